@@ -1,0 +1,40 @@
+# krinor builds, tests and sign-off runs
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := $(wildcard rtl/*.sv)
+CORNER ?= typical
+
+.PHONY: all deps build rtl lint test signoff loop dco-plot sweeps clean
+
+all: build
+
+# Python packages the scripts import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+build: rtl
+
+rtl: build/rtl/kr_ctrl.vvp lint
+
+build/rtl/kr_ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s kr_ctrl $(RTL)
+
+lint: $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module kr_ctrl $(RTL)
+
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@cat signoff/pending
+
+# Typical closed loop on transistors, and its lock transient
+loop: deps build
+	signoff sim signoff/krinor.toml loop --corner $(CORNER) --samples 0
+	$(PYTHON) -m krinor.plot_loop build/signoff/krinor.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+clean:
+	rm -rf build

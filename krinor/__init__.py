@@ -1,0 +1,1 @@
+"""krinor: measurement and loop scripts for the krinor PLL benches."""

@@ -1,0 +1,165 @@
+import numpy as np
+import pytest
+
+from krinor import wave
+from krinor.post import nor
+
+VDD = 1.2
+EDGE = 30e-12
+
+
+def square(t, rises, falls):
+    """Trapezoid logic signal with the given 50% rise and fall times."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v += np.clip((t - rise) / EDGE + 0.5, 0, 1)
+    for fall in falls:
+        v -= np.clip((t - fall) / EDGE + 0.5, 0, 1)
+    return VDD * v
+
+
+def divider_run(frequency, modulus, delay=150e-12, current=200e-6, start=2, pulses=None,
+                high_level=1.0, cycles=None):
+    """Columns of an ideal counter run: out rises delay after ck rise start, then every modulus."""
+    period = 1 / frequency
+    cycles = cycles or 7 + 9 * modulus
+    t = np.arange(0, cycles * period, period / 100)
+    ck_rises = np.arange(cycles) * period + 50e-12
+    enable = 2.25 * period
+    after = ck_rises[ck_rises > enable]
+    launches = after[start - 1 :: modulus]
+    if pulses is not None:
+        launches = launches[pulses]
+    out_rises = launches + delay
+    out = square(t, out_rises, out_rises + 2 * period)
+    if high_level != 1.0:
+        runt = (t > out_rises[3] - EDGE) & (t < out_rises[3] + 2 * period + EDGE)
+        out[runt] *= high_level
+    return {
+        "time": t,
+        "v(vdd)": np.full_like(t, VDD),
+        "v(ck)": square(t, ck_rises, ck_rises + period / 2),
+        "v(en)": square(t, [enable], []),
+        "v(out)": out,
+        "i(vnor)": np.full_like(t, -current),
+    }
+
+
+def write_run(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:>16}" for name in names)]
+    lines += [" ".join(f"{value: .9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("modulus", [4, 5])
+def test_a_good_counter_passes_with_its_delay_and_power(modulus):
+    ok, reason, delay, power = nor.check(divider_run(1e9, modulus, delay=170e-12), modulus)
+    assert ok, reason
+    assert delay == pytest.approx(170e-12, abs=2e-12)
+    assert power == pytest.approx(VDD * 200e-6, rel=1e-3)
+
+
+def test_divide_by_four_is_not_divide_by_five():
+    ok, reason, _, _ = nor.check(divider_run(1e9, 4), 5)
+    assert not ok
+    assert "4" in reason
+
+
+def test_a_missing_output_pulse_fails():
+    keep = [0, 1, 2, 3, 5, 6, 7, 8, 9, 10, 11]
+    ok, reason, _, _ = nor.check(divider_run(1e9, 4, pulses=keep, cycles=60), 4)
+    assert not ok
+    assert "8" in reason
+
+
+@pytest.mark.parametrize("start", [1, 3])
+def test_a_start_on_the_wrong_ck_edge_fails(start):
+    ok, reason, _, _ = nor.check(divider_run(1e9, 5, start=start), 5)
+    assert not ok
+    assert "first out rise" in reason
+
+
+def test_a_runt_output_period_fails():
+    ok, reason, _, _ = nor.check(divider_run(1e9, 4, high_level=0.8), 4)
+    assert not ok
+    assert "full swing" in reason
+
+
+def test_too_few_output_periods_fail():
+    ok, _, _, _ = nor.check(divider_run(1e9, 4, pulses=slice(0, 6)), 4)
+    assert not ok
+
+
+def test_a_clock_with_no_edges_is_an_error():
+    run = divider_run(1e9, 4)
+    run["v(ck)"] = np.zeros_like(run["time"])
+    with pytest.raises(wave.WaveError):
+        nor.check(run, 4)
+
+
+def test_range_is_the_passing_run_around_one_gigahertz():
+    passing = {600: True, 700: False, 800: True, 900: True, 1000: True, 1100: True,
+               1150: False, 1200: True}
+    assert nor.correct_range(passing) == (800, 1100)
+
+
+def test_range_needs_one_gigahertz_to_pass():
+    with pytest.raises(wave.WaveError):
+        nor.correct_range({900: True, 1000: False, 1100: True})
+    with pytest.raises(wave.WaveError):
+        nor.correct_range({900: True, 1100: True})
+
+
+def fill(folder, frequencies, current=None, delay=None):
+    for frequency in frequencies:
+        for modulus in (4, 5):
+            amps = (current or {}).get(modulus, 200e-6)
+            seconds = (delay or {}).get(modulus, 150e-12)
+            write_run(folder / f"nor_{frequency}_{modulus}.txt",
+                      divider_run(frequency * 1e6, modulus, current=amps, delay=seconds))
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+@pytest.mark.parametrize("larger", [4, 5])
+def test_main_prints_each_figure_once_and_the_worse_modulus(tmp_path, monkeypatch, capsys, larger):
+    smaller = 9 - larger
+    fill(tmp_path, [900, 1000, 1100], {larger: 300e-6, smaller: 100e-6},
+         {larger: 150e-12, smaller: 90e-12})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nor.main() == 0
+    printed = capsys.readouterr().out
+    assert sorted(line.split(" = ")[0] for line in printed.splitlines()) == \
+        ["delay_ps", "f_max_mhz", "f_min_mhz", "power_mw"]
+    values = figures(printed)
+    assert values["f_min_mhz"] == 900 and values["f_max_mhz"] == 1100
+    assert values["power_mw"] == pytest.approx(VDD * 300e-3, rel=1e-3)
+    assert values["delay_ps"] == pytest.approx(150, abs=2)
+
+
+def test_main_fails_on_a_garbled_run(tmp_path, monkeypatch):
+    fill(tmp_path, [1000])
+    (tmp_path / "nor_1000_5.txt").write_text("time v(ck)\n0 1.2\n1e-9 zz\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nor.main() != 0
+
+
+def test_main_fails_on_a_missing_modulus(tmp_path, monkeypatch):
+    fill(tmp_path, [1000])
+    (tmp_path / "nor_1000_4.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nor.main() != 0
+
+
+def test_main_fails_with_no_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nor.main() != 0
+
+
+def test_main_fails_without_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert nor.main() != 0

@@ -1,0 +1,132 @@
+krinor glitch bench: output multiplexer and spine buffer through switches, band changes, a lost reference and a reset
+
+.param vdd=1.2
+.param band=20
+.param band_up={band+1}
+.param band_jump={band >= 3 ? band-3 : band+5}
+.func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
+
+* supplies: output path alone on vpath, so that its power can be read
+Vpath vdd_path 0 {vdd}
+Vring vdd_ring 0 {vdd}
+Vlog vlog 0 {vdd}
+
+* event times (ns), with ref rising at 3 + 16k and falling at 11 + 16k
+*   5         rst_n released after power-up
+*   24        sel_ring rises: bypass to ring
+*   110, 140  band steps up by one, then jumps down by four
+*   157-221   reference lost, four cycles, ring selected
+*   232       sel_ring falls: ring to bypass
+*   269-333   reference lost, four cycles, bypass selected
+*   344       sel_ring rises again
+*   384-400   rst_n pulse, with sel_ring low at 385 and the ring stopped at 388
+
+* reference, gated low during the losses while it is low
+Vref_src ref_src 0 PULSE(0 {vdd} 3n 40p 40p 8n 16n)
+Vref_ok ref_ok_src 0 PWL(0 {vdd} 157n {vdd} 157.04n 0 221n 0 221.04n {vdd} 269n {vdd} 269.04n 0 333n 0 333.04n {vdd})
+Xbuf_ref_ok ref_ok ref_ok_src vlog 0 sg13g2_buf_1
+Xgate_ref ref_gated ref_src ref_ok vlog 0 sg13g2_and2_1
+Xbuf_ref ref ref_gated vlog 0 sg13g2_buf_2
+
+* logic outputs through kit buffers
+Vsel sel_src 0 PWL(0 0 24n 0 24.04n {vdd} 232n {vdd} 232.04n 0 344n 0 344.04n {vdd} 385n {vdd} 385.04n 0)
+Xbuf_sel sel_ring sel_src vlog 0 sg13g2_buf_1
+Vrst rst_src 0 PWL(0 0 5n 0 5.04n {vdd} 384n {vdd} 384.04n 0 400n 0 400.04n {vdd})
+Xbuf_rst rst_n rst_src vlog 0 sg13g2_buf_1
+Vdco_en dco_en_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 388n {vdd} 388.04n 0)
+Xbuf_dco_en dco_en dco_en_src vlog 0 sg13g2_buf_1
+Vbias_en bias_en_src 0 {vdd}
+Xbuf_bias_en bias_en bias_en_src vlog 0 sg13g2_buf_1
+
+* band code: one step at 110 ns, several at 140 ns
+Vband5 band5_src 0 PWL(0 {bit(band, 5)} 110n {bit(band, 5)} 110.04n {bit(band_up, 5)} 140n {bit(band_up, 5)} 140.04n {bit(band_jump, 5)})
+Vband4 band4_src 0 PWL(0 {bit(band, 4)} 110n {bit(band, 4)} 110.04n {bit(band_up, 4)} 140n {bit(band_up, 4)} 140.04n {bit(band_jump, 4)})
+Vband3 band3_src 0 PWL(0 {bit(band, 3)} 110n {bit(band, 3)} 110.04n {bit(band_up, 3)} 140n {bit(band_up, 3)} 140.04n {bit(band_jump, 3)})
+Vband2 band2_src 0 PWL(0 {bit(band, 2)} 110n {bit(band, 2)} 110.04n {bit(band_up, 2)} 140n {bit(band_up, 2)} 140.04n {bit(band_jump, 2)})
+Vband1 band1_src 0 PWL(0 {bit(band, 1)} 110n {bit(band, 1)} 110.04n {bit(band_up, 1)} 140n {bit(band_up, 1)} 140.04n {bit(band_jump, 1)})
+Vband0 band0_src 0 PWL(0 {bit(band, 0)} 110n {bit(band, 0)} 110.04n {bit(band_up, 0)} 140n {bit(band_up, 0)} 140.04n {bit(band_jump, 0)})
+Xbuf_band5 band5 band5_src vlog 0 sg13g2_buf_1
+Xbuf_band4 band4 band4_src vlog 0 sg13g2_buf_1
+Xbuf_band3 band3 band3_src vlog 0 sg13g2_buf_1
+Xbuf_band2 band2 band2_src vlog 0 sg13g2_buf_1
+Xbuf_band1 band1 band1_src vlog 0 sg13g2_buf_1
+Xbuf_band0 band0 band0_src vlog 0 sg13g2_buf_1
+
+* fine code at mid-scale (64)
+Vfine_hi fine_hi 0 {vdd}
+Vfine_lo fine_lo 0 0
+Xbuf_fine6 fine6 fine_hi vlog 0 sg13g2_buf_1
+Xbuf_fine5 fine5 fine_lo vlog 0 sg13g2_buf_1
+Xbuf_fine4 fine4 fine_lo vlog 0 sg13g2_buf_1
+Xbuf_fine3 fine3 fine_lo vlog 0 sg13g2_buf_1
+Xbuf_fine2 fine2 fine_lo vlog 0 sg13g2_buf_1
+Xbuf_fine1 fine1 fine_lo vlog 0 sg13g2_buf_1
+Xbuf_fine0 fine0 fine_lo vlog 0 sg13g2_buf_1
+
+* ring
+Xbias bias_en vbn vbp vdd_ring 0 kr_bias
+Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_ring 0 kr_dco
+
+* the two prescaler clock inputs, one inv_2 each
+Xload_nor load_nor ck vlog 0 sg13g2_inv_2
+Xload_static load_static ck vlog 0 sg13g2_inv_2
+
+* output path
+Xmux ref ck sel_ring rst_n mux_out ack vdd_path 0 kr_outmux
+Cw_mux_out mux_out 0 2f $ wire estimate
+Xspine mux_out spine vdd_path 0 kr_spinebuf
+* spine: 14.1 um square MIM is 0.30 pF at typical (0.27 fast, 0.33 slow)
+Xspine_load spine 0 cap_cmim w=14.1u l=14.1u
+
+* ack goes to one logic input
+Xload_ack load_ack ack vlog 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Bisect for the band nearest 1.0 GHz at this corner, fine code at mid-scale,
+* from short runs. Higher codes run slower. Rises 2 to 4 come within 14 ns down
+* to 300 MHz; only a ring above 0.8 GHz is timed again over rises 3 to 9, so
+* that no measure can fail.
+let lo = 0
+let hi = 63
+let f_lo = 1e9
+let f_hi = 1e9
+while hi - lo > 1
+  let mid = floor((lo + hi) / 2)
+  alterparam band = $&mid
+  reset
+  tran 20p 14n
+  meas tran t_coarse_first when v(ck)=0.6 rise=2
+  meas tran t_coarse_last when v(ck)=0.6 rise=4
+  let f_mid = 2 / (t_coarse_last - t_coarse_first)
+  if f_mid > 0.8e9
+    meas tran t_first when v(ck)=0.6 rise=3
+    meas tran t_last when v(ck)=0.6 rise=9
+    let f_mid = 6 / (t_last - t_first)
+  end
+  if f_mid > 1e9
+    let lo = mid
+    let f_lo = f_mid
+  else
+    let hi = mid
+    let f_hi = f_mid
+  end
+end
+let pick = hi
+let f_pick = f_hi
+if abs(f_lo - 1e9) < abs(f_hi - 1e9)
+  let pick = lo
+  let f_pick = f_lo
+end
+let f_pick_mhz = f_pick / 1e6
+echo glitch: band $&pick, ring near $&f_pick_mhz MHz at fine 64
+
+alterparam band = $&pick
+reset
+tran 20p 440n
+wrdata glitch.txt v(ck) v(ref) v(sel_ring) v(rst_n) v(spine) v(vdd_path) i(vpath) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(mux_out) v(ack) v(dco_en)
+.endc
+
+.end

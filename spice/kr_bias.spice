@@ -1,0 +1,41 @@
+* krinor bias: beta multiplier with start-up, starving bias for the DCO
+.subckt kr_bias en vbn vbp VDD VSS
+
+* enable
+XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
+XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic only
+Cw_enb enb VSS 1f $ wire estimate
+
+* beta multiplier core
+XMC1 nb nb VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ long L: match and Vt spread
+XMC2 nr nb sr VSS sg13_lv_nmos w=16u l=1u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ K=4 against XMC1
+XRC sr VSS VSS rppd w=1u l=19u $ 5 kOhm sets 20 uA
+XMC3 nr nr VDD VDD sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ long L: mirror accuracy
+XMC4 nb nr VDD VDD sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ matches XMC3
+Cw_nb nb VSS 2f $ wire estimate
+Cw_nr nr VSS 2f $ wire estimate
+Cw_sr sr VSS 1f $ wire estimate
+
+* start-up
+XMST_P st enb VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak pull-up, about 1 uA
+XMST_S st nb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ overrides pull-up once nb rises
+XMST_K st enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds start-up off while disabled
+XMST_I nr st nb VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ kick current into nb
+Cw_st st VSS 1f $ wire estimate
+
+* core off while disabled
+XMOFF_N nb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
+XMOFF_P nr en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
+
+* vbn output
+XMON_P vbn nr VDD VDD sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
+XMON_D vbn vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ narrow and long: vbn near 0.9 V for light starving
+XMON_OFF vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
+XCN vbn VSS cap_cmim w=18u l=18u $ 0.5 pF filter
+
+* vbp output
+XMOP_N vbp nb VSS VSS sg13_lv_nmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
+XMOP_D vbp vbp VDD VDD sg13_lv_pmos w=4.5u l=1u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u $ vbp near VDD-0.9 V
+XMOP_OFF vbp en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
+XCP vbp VDD cap_cmim w=18u l=18u $ 0.5 pF filter
+.ends kr_bias

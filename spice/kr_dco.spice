@@ -1,0 +1,129 @@
+* krinor DCO: three-stage current-starved ring, MIM band bank, MOS fine DAC
+.subckt kr_dco en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck VDD VSS
+
+* enable
+XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
+XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic only
+Cw_enb enb VSS 1f $ wire estimate
+
+* stage 1
+XMS1P sp1 vbp VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 2x Lmin for flicker, wide for light starving
+XMI1P n2 n1 sp1 VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ Lmin, the weak PMOS sets the slow-corner speed
+XMI1N n2 n1 se1 VSS sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2x Lmin for flicker
+XMEN1 se1 en sn1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ enable in series, as wide as the starving device
+Cw_se1 se1 VSS 1f $ wire estimate
+XMS1N sn1 vbn VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2x Lmin for flicker, wide for light starving
+Cw_sp1 sp1 VSS 1f $ wire estimate
+Cw_sn1 sn1 VSS 1f $ wire estimate
+Cw_n2 n2 VSS 3f $ wire estimate
+
+* stage 2
+XMS2P sp2 vbp VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 2x Lmin for flicker, wide for light starving
+XMI2P n3 n2 sp2 VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ Lmin, the weak PMOS sets the slow-corner speed
+XMI2N n3 n2 sn2 VSS sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2x Lmin for flicker
+XMS2N sn2 vbn VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2x Lmin for flicker, wide for light starving
+Cw_sp2 sp2 VSS 1f $ wire estimate
+Cw_sn2 sn2 VSS 1f $ wire estimate
+Cw_n3 n3 VSS 3f $ wire estimate
+
+* stage 3
+XMS3P sp3 vbp VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 2x Lmin for flicker, wide for light starving
+XMI3P n1 n3 sp3 VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ Lmin, the weak PMOS sets the slow-corner speed
+XMI3N n1 n3 sn3 VSS sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2x Lmin for flicker
+XMS3N sn3 vbn VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2x Lmin for flicker, wide for light starving
+Cw_sp3 sp3 VSS 1f $ wire estimate
+Cw_sn3 sn3 VSS 1f $ wire estimate
+Cw_n1 n1 VSS 3f $ wire estimate
+
+* parked state while disabled: n2 high, n3 low, n1 high
+XMEN2 n2 en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds n2 while the series enable is off
+XMEN3 n3 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds n3, and ck, low with the bias off too
+
+* band bank on n1, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
+XCB1_0 n1 bb1_0 cap_cmim w=1.650u l=1.650u
+XMB1_0 bb1_0 band0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb1_0 bb1_0 VSS 0.2f $ wire estimate, grows with the bit
+XCB1_1 n1 bb1_1 cap_cmim w=2.355u l=2.355u
+XMB1_1 bb1_1 band1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb1_1 bb1_1 VSS 0.4f $ wire estimate, grows with the bit
+XCB1_2 n1 bb1_2 cap_cmim w=3.352u l=3.352u
+XMB1_2 bb1_2 band2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb1_2 bb1_2 VSS 0.8f $ wire estimate, grows with the bit
+XCB1_3 n1 bb1_3 cap_cmim w=4.762u l=4.762u
+XMB1_3 bb1_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb1_3 bb1_3 VSS 1.6f $ wire estimate, grows with the bit
+XCB1_4 n1 bb1_4 cap_cmim w=6.757u l=6.757u
+XMB1_4 bb1_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb1_4 bb1_4 VSS 3.2f $ wire estimate, grows with the bit
+XCB1_5 n1 bb1_5 cap_cmim w=9.578u l=9.578u
+XMB1_5 bb1_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb1_5 bb1_5 VSS 6.4f $ wire estimate, grows with the bit
+
+* band bank on n2, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
+XCB2_0 n2 bb2_0 cap_cmim w=1.650u l=1.650u
+XMB2_0 bb2_0 band0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb2_0 bb2_0 VSS 0.2f $ wire estimate, grows with the bit
+XCB2_1 n2 bb2_1 cap_cmim w=2.355u l=2.355u
+XMB2_1 bb2_1 band1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb2_1 bb2_1 VSS 0.4f $ wire estimate, grows with the bit
+XCB2_2 n2 bb2_2 cap_cmim w=3.352u l=3.352u
+XMB2_2 bb2_2 band2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb2_2 bb2_2 VSS 0.8f $ wire estimate, grows with the bit
+XCB2_3 n2 bb2_3 cap_cmim w=4.762u l=4.762u
+XMB2_3 bb2_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb2_3 bb2_3 VSS 1.6f $ wire estimate, grows with the bit
+XCB2_4 n2 bb2_4 cap_cmim w=6.757u l=6.757u
+XMB2_4 bb2_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb2_4 bb2_4 VSS 3.2f $ wire estimate, grows with the bit
+XCB2_5 n2 bb2_5 cap_cmim w=9.578u l=9.578u
+XMB2_5 bb2_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb2_5 bb2_5 VSS 6.4f $ wire estimate, grows with the bit
+
+* band bank on n3, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
+XCB3_0 n3 bb3_0 cap_cmim w=1.650u l=1.650u
+XMB3_0 bb3_0 band0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb3_0 bb3_0 VSS 0.2f $ wire estimate, grows with the bit
+XCB3_1 n3 bb3_1 cap_cmim w=2.355u l=2.355u
+XMB3_1 bb3_1 band1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb3_1 bb3_1 VSS 0.4f $ wire estimate, grows with the bit
+XCB3_2 n3 bb3_2 cap_cmim w=3.352u l=3.352u
+XMB3_2 bb3_2 band2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb3_2 bb3_2 VSS 0.8f $ wire estimate, grows with the bit
+XCB3_3 n3 bb3_3 cap_cmim w=4.762u l=4.762u
+XMB3_3 bb3_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb3_3 bb3_3 VSS 1.6f $ wire estimate, grows with the bit
+XCB3_4 n3 bb3_4 cap_cmim w=6.757u l=6.757u
+XMB3_4 bb3_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb3_4 bb3_4 VSS 3.2f $ wire estimate, grows with the bit
+XCB3_5 n3 bb3_5 cap_cmim w=9.578u l=9.578u
+XMB3_5 bb3_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
+Cw_bb3_5 bb3_5 VSS 6.4f $ wire estimate, grows with the bit
+
+* fine DAC on n1, a gate-switched NMOS capacitor a bit
+XMF0 n1 fine0 n1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, L sets the fine range
+XMF1 n1 fine1 n1 VSS sg13_lv_nmos w=0.3u l=0.2u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units, L sets the fine range
+XMF2 n1 fine2 n1 VSS sg13_lv_nmos w=0.6u l=0.2u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units, L sets the fine range
+XMF3 n1 fine3 n1 VSS sg13_lv_nmos w=1.2u l=0.2u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units, L sets the fine range
+XMF4 n1 fine4 n1 VSS sg13_lv_nmos w=2.4u l=0.2u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units, L sets the fine range
+XMF5 n1 fine5 n1 VSS sg13_lv_nmos w=4.8u l=0.2u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 32 units, L sets the fine range
+XMF6 n1 fine6 n1 VSS sg13_lv_nmos w=9.6u l=0.2u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 64 units, L sets the fine range
+Cw_fine n1 VSS 2f $ wire estimate, fine DAC strap
+
+* fine line decoupling: sixteen times the channel a bit, so the code buffer
+* impedance does not let the gate follow n1 and shrink the fine range
+XMFD0 VSS fine0 VSS VSS sg13_lv_nmos w=0.96u l=0.5u ng=1 ad=0.3264p as=0.3264p pd=2.6u ps=2.6u $ 0.48 um2, 16x the fine gate of this bit
+XMFD1 VSS fine1 VSS VSS sg13_lv_nmos w=1.92u l=0.5u ng=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u $ 0.96 um2, 16x the fine gate of this bit
+XMFD2 VSS fine2 VSS VSS sg13_lv_nmos w=3.84u l=0.5u ng=1 ad=1.306p as=1.306p pd=8.36u ps=8.36u $ 1.92 um2, 16x the fine gate of this bit
+XMFD3 VSS fine3 VSS VSS sg13_lv_nmos w=1.92u l=2u ng=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u $ 3.84 um2, 16x the fine gate of this bit
+XMFD4 VSS fine4 VSS VSS sg13_lv_nmos w=3.84u l=2u ng=1 ad=1.306p as=1.306p pd=8.36u ps=8.36u $ 7.68 um2, 16x the fine gate of this bit
+XMFD5 VSS fine5 VSS VSS sg13_lv_nmos w=7.68u l=2u ng=1 ad=2.611p as=2.611p pd=16.04u ps=16.04u $ 15.4 um2, 16x the fine gate of this bit
+XMFD6 VSS fine6 VSS VSS sg13_lv_nmos w=15.36u l=2u ng=1 ad=5.222p as=5.222p pd=31.4u ps=31.4u $ 30.7 um2, 16x the fine gate of this bit
+
+* tap buffer
+XMT1N t1 n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small, loads n3
+XMT1P t1 n3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ small, loads n3
+XMT2N ck t1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ drives both prescalers and the output multiplexer
+XMT2P ck t1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ drives both prescalers and the output multiplexer
+Cw_t1 t1 VSS 1f $ wire estimate
+Cw_ck ck VSS 8f $ wire estimate, route to the prescalers and multiplexer
+.ends kr_dco

@@ -1,0 +1,18 @@
+# Band overlap short of its aim at the slow corner
+
+## Seen
+
+The band overlap is 38% to 45% at typical and 52% to 58% at fast, but only 19% to 28% at slow (ss, 1.14 V, 125 C), against an aim of about 40%. The limit of 10% holds at every corner.
+
+## Cause
+
+A fine capacitor is an NMOS whose channel forms only while n1 is below VDD minus its threshold. At slow the supply is lower and the threshold higher, so the channel is there for a smaller part of the swing. In band 0 the fine range is 7.1% of the frequency at slow, 8.4% at typical and 9.6% at fast. The MIM band step hardly moves with the corner, so the ratio of band step to fine range is largest at slow.
+
+## Not fixed
+
+Either way of restoring 40% at slow costs a target that is met now:
+
+- A band step 26% smaller would cut the bank's span. By a 1/C estimate the lowest frequency at fast would rise from 661 MHz to about 830 MHz, past the 750 MHz limit.
+- A fine range 35% larger would put the fine step near 1 GHz at about 0.51 MHz at typical (0.38 MHz now) and 0.59 MHz at slow, against the 0.4 MHz budget.
+
+A fine capacitor that stays on over the whole swing, an NMOS and PMOS pair on complementary code lines, should follow the corner less. It has not been tried.

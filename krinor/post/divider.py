@@ -1,0 +1,221 @@
+"""Divider bench figures: ratio errors, prescaler path delays, ck-to-div delay and counter power."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from krinor import wave
+
+# One waveform file for each ck frequency, written by benches/divider.sp.
+RUNS = {"divider_1000.txt": 1.0e9, "divider_750.txt": 750e6}
+POWER_RUN = "divider_1000.txt"
+
+CODE_BITS = ("m2", "m1", "m0", "s2", "s1", "s0")
+
+# A code may not change this close to a div rising edge, because the counters
+# load it about one ck period before that edge.
+GUARD_BEFORE = 3e-9
+GUARD_AFTER = 1e-9
+
+
+def column(table, name):
+    """One named column, or WaveError naming what is missing."""
+    if name not in table:
+        raise wave.WaveError(f"no column {name}")
+    return table[name]
+
+
+def ratio(m, s):
+    """Division ratio of the program count M and swallow count S."""
+    return 4 * m + s
+
+
+def codes_at(t, bits, times, level):
+    """N set by the m and s buses at each of the given times."""
+    values = {}
+    for name in CODE_BITS:
+        v = np.interp(times, t, bits[name])
+        values[name] = (v > level).astype(int)
+    m = 4 * values["m2"] + 2 * values["m1"] + values["m0"]
+    s = 4 * values["s2"] + 2 * values["s1"] + values["s0"]
+    return ratio(m, s)
+
+
+def code_changes(t, bits, level):
+    """Times at which any m or s bit crosses level."""
+    return np.sort(np.concatenate([wave.crossings(t, bits[name], level, "both") for name in CODE_BITS]))
+
+
+def expected_ratios(div_rises, change_times, ratio_at):
+    """N expected for each div period [div[i], div[i+1]).
+
+    The counters load M and S at the terminal count, one ck period before the div
+    rising edge that opens a period. A code written during a period therefore
+    leaves that period at its old N and sets the next one, so each period is held
+    to the N on the buses at its opening edge. A code change within the guard
+    window around an opening edge cannot be placed in either period and is an error.
+    """
+    starts = np.asarray(div_rises[:-1], float)
+    changes = np.asarray(change_times, float)
+    for start in starts:
+        near = changes[(changes > start - GUARD_BEFORE) & (changes < start + GUARD_AFTER)]
+        if near.size:
+            raise wave.WaveError(f"code changes at {near[0] * 1e9:.3f} ns, too close to the div edge at {start * 1e9:.3f} ns")
+    return ratio_at(starts)
+
+
+def checked_periods(div_rises, rst_fall):
+    """div rising edges that open the checked periods: from the second edge after reset is released."""
+    after = np.asarray(div_rises, float)
+    after = after[after > rst_fall]
+    return after[1:]
+
+
+def ratio_errors(ck_rises, div_rises, expected):
+    """Number of periods whose ck rising-edge count differs from the expected N, and their counts."""
+    counts = wave.counts_between(ck_rises, div_rises)
+    if len(counts) != len(expected):
+        raise wave.WaveError("expected ratios do not match the periods")
+    return int(np.count_nonzero(counts != np.asarray(expected))), counts
+
+
+def previous(edges, times):
+    """For each time, the last edge at or before it (nan where there is none)."""
+    edges = np.asarray(edges, float)
+    places = np.searchsorted(edges, times, side="right") - 1
+    out = np.full(len(times), np.nan)
+    ok = places >= 0
+    out[ok] = edges[places[ok]]
+    return out
+
+
+def path_delays(ck_rises, source_edges, input_edges):
+    """Delay from the ck edge that moves a prescaler output to that output's crossing at the flop input.
+
+    Each crossing of the flop input is traced to the last crossing of the source
+    (in the same direction) before it, and that to the last ck rising edge before it.
+    """
+    source = previous(source_edges, input_edges)
+    ck = previous(ck_rises, source)
+    delays = np.asarray(input_edges, float) - ck
+    return delays[np.isfinite(delays)]
+
+
+def level_at(t, v, times, level):
+    """Whether v is above level at each of the given times."""
+    return np.interp(times, t, v) > level
+
+
+def delays_by_mode(table, level, ck_rises):
+    """Largest ck-to-flop-input delay through each prescaler, split by the selected prescaler."""
+    t = table["time"]
+    nor_selected = column(table, "v(xcnt.use_nor)")
+    flop_input = column(table, "v(xcnt.dr)")
+    worst = {}
+    for edge in ("rise", "fall"):
+        crossings = wave.crossings(t, flop_input, level, edge)
+        on_nor = level_at(t, nor_selected, crossings, level)
+        for name, source, chosen in (("nor", "v(pn)", on_nor), ("static", "v(ps)", ~on_nor)):
+            source_edges = wave.crossings(t, column(table, source), level, edge)
+            delays = path_delays(ck_rises, source_edges, crossings[chosen])
+            if delays.size:
+                worst[name] = max(worst.get(name, 0.0), float(delays.max()))
+    return worst
+
+
+def ck_to_div(ck_rises, div_rises):
+    """Delay from each div rising edge's ck edge to the div edge."""
+    div_rises = np.asarray(div_rises, float)
+    ck = previous(ck_rises, div_rises)
+    delays = div_rises - ck
+    return delays[np.isfinite(delays)]
+
+
+def mode_step(delays, on_nor):
+    """Difference of the mean ck-to-div delay with the NOR prescaler selected and with the static one."""
+    delays, on_nor = np.asarray(delays, float), np.asarray(on_nor, bool)
+    if not on_nor.any() or on_nor.all():
+        raise wave.WaveError("div edges in only one mode")
+    return float(delays[on_nor].mean() - delays[~on_nor].mean())
+
+
+def mean_power(t, current, supply, start, stop):
+    """Mean supply power between two times, from the source current (negative into the circuit)."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise wave.WaveError("no samples in the power window")
+    energy = np.trapezoid(-current[inside] * supply[inside], t[inside])
+    return energy / (t[inside][-1] - t[inside][0])
+
+
+def nor_mode_power(table, level, div_rises):
+    """Counter power over whole div periods with the NOR prescaler selected and the static one stopped."""
+    t = table["time"]
+    selected = level_at(t, column(table, "v(xcnt.use_nor)"), div_rises, level)
+    static_on = level_at(t, column(table, "v(en_static)"), div_rises, level)
+    inside = np.asarray(div_rises)[selected & ~static_on]
+    wave.require_edges(inside, 3, "div edges in NOR mode with the static prescaler stopped")
+    return mean_power(t, column(table, "i(vcnt)"), column(table, "v(vdd_cnt)"), inside[1], inside[-1])
+
+
+def analyse(table):
+    """Figures of one waveform file."""
+    t = table["time"]
+    level = 0.5 * float(np.median(column(table, "v(vdd)")))
+    ck_rises = wave.require_edges(wave.crossings(t, column(table, "v(ck)"), level), 100, "ck")
+    div_rises = wave.require_edges(wave.crossings(t, column(table, "v(div)"), level), 5, "div")
+    rst_falls = wave.require_edges(wave.crossings(t, column(table, "v(rst)"), level, "fall"), 1, "rst")
+    bits = {name: column(table, f"v({name})") for name in CODE_BITS}
+
+    after_reset = div_rises[div_rises > rst_falls[0]]
+    opening = checked_periods(div_rises, rst_falls[0])
+    wave.require_edges(opening, 2, "div after reset")
+    expected = expected_ratios(opening, code_changes(t, bits, level), lambda at: codes_at(t, bits, at, level))
+    errors, _ = ratio_errors(ck_rises, opening, expected)
+    return {
+        "errors": errors,
+        "cycles": len(expected),
+        "delays": delays_by_mode(table, level, ck_rises),
+        "ck_to_div": ck_to_div(ck_rises, after_reset),
+        "div_on_nor": level_at(t, column(table, "v(xcnt.use_nor)"), after_reset, level),
+        "table": table,
+        "level": level,
+        "div_rises": div_rises,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    results = {name: analyse(wave.read(folder / name)) for name in RUNS}
+
+    errors = sum(r["errors"] for r in results.values())
+    cycles = sum(r["cycles"] for r in results.values())
+    delays = {}
+    for r in results.values():
+        for name, value in r["delays"].items():
+            delays[name] = max(delays.get(name, 0.0), value)
+    for name in ("static", "nor"):
+        if name not in delays:
+            raise wave.WaveError(f"no flop input edge came through the {name} prescaler")
+    ck_div = np.concatenate([r["ck_to_div"] for r in results.values()])
+    step = mode_step(ck_div, np.concatenate([r["div_on_nor"] for r in results.values()]))
+    power_run = results[POWER_RUN]
+    power = nor_mode_power(power_run["table"], power_run["level"], power_run["div_rises"])
+
+    print(f"ratio_errors = {errors}")
+    print(f"cycles_checked = {cycles}")
+    print(f"delay_static_ps = {delays['static'] * 1e12:.1f}")
+    print(f"delay_nor_ps = {delays['nor'] * 1e12:.1f}")
+    print(f"ck_to_div_ps = {ck_div.max() * 1e12:.1f}")
+    print(f"ck_to_div_step_ps = {step * 1e12:.1f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except wave.WaveError as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -33,8 +33,8 @@ signoff: build
 
 # Typical closed loop on transistors, and its lock transient
 loop: deps build
-	signoff sim signoff/krinor.toml loop --corner $(CORNER) --samples 0
-	$(PYTHON) -m krinor.plot_loop build/signoff/krinor.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	KRINOR_LOOP_WHOLE=1 signoff sim signoff/krinor.toml loop --corner $(CORNER) --samples 0
+	$(PYTHON) -m krinor.plot_loop build/signoff/krinor.sim.loop/spec/loop/$(CORNER) --out doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

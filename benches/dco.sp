@@ -44,11 +44,30 @@ Xben dco_en cen vlog 0 sg13g2_buf_1
 Xbias bias_en vbn vbp vdut 0 kr_bias
 Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut 0 kr_dco
 
-* ck load until the real blocks exist: inv_4 for the output multiplexer,
-* one inv_2 each for kr_presc_nor and kr_presc_static
-Xld_mux ld_mux ck vlog 0 sg13g2_inv_4
-Xld_nor ld_nor ck vlog 0 sg13g2_inv_2
-Xld_static ld_static ck vlog 0 sg13g2_inv_2
+* ck load: the output multiplexer on bypass and both prescalers running
+* The counters' ck input (14.4 fF) is stood in for by an inv_4 and an inv_2,
+* because with the counters in place every one of the 128 runs needs source
+* stepping to find its operating point.
+Vhold_hi hold_hi 0 {vdd}
+Vhold_lo hold_lo 0 0
+Vpre_en pre_en_src 0 PWL(0 0 2n 0 2.04n {vdd})
+Xbhold_ref mux_ref hold_lo vlog 0 sg13g2_buf_1
+Xbhold_sel sel_ring hold_lo vlog 0 sg13g2_buf_1
+Xbhold_rst_n rst_n hold_hi vlog 0 sg13g2_buf_1
+Xbhold_sel4 sel4 hold_hi vlog 0 sg13g2_buf_1
+Xbhold_sel5 sel5 hold_lo vlog 0 sg13g2_buf_1
+Xbpre_en pre_en pre_en_src vlog 0 sg13g2_buf_1
+Xmux mux_ref ck sel_ring rst_n mux_out ack vlog 0 kr_outmux
+Xnor ck sel4 pre_en pn vlog 0 kr_presc_nor
+Xstatic ck sel5 pre_en ps vlog 0 kr_presc_static
+Xld_cnt4 ld_cnt4 ck vlog 0 sg13g2_inv_4
+Xld_cnt2 ld_cnt2 ck vlog 0 sg13g2_inv_2
+Xld_pn ld_pn pn vlog 0 sg13g2_inv_1
+Xld_ps ld_ps ps vlog 0 sg13g2_inv_1
+Xld_mux ld_mux mux_out vlog 0 sg13g2_inv_1
+Cw_ck ck 0 10f $ wire estimate
+Cw_pn pn 0 3f $ wire estimate
+Cw_ps ps 0 3f $ wire estimate
 
 .control
 * Each run starts from the parked ring and times rising edges 5 to 13 of ck.

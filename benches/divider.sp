@@ -8,22 +8,37 @@ Vdd vdd 0 {vdd}
 Vcnt vdd_cnt 0 {vdd}
 
 * ck as from the ring's tap buffer, first rising edge at one period
-Vck ck_src 0 PULSE(0 {vdd} {tck} 40p 40p {tck/2-40p} {tck})
-Xck1 ck_mid ck_src vdd 0 sg13g2_buf_2
-Xck2 ck ck_mid vdd 0 sg13g2_buf_4
+* The tap buffer gives edges of about 170 ps rising and 150 ps falling (10 to
+* 90 %) into this load at ss, 1.14 V, 125 C. A kit inv_4 needs slow input edges
+* to match it. In a scratch run at that corner with 375 ps input edges it gave
+* 169 ps rising and 130 ps falling at ck, so the edge that sets ck falling is
+* slower still. With the edges below, ck took 170 ps rising and 158 ps falling
+* at that corner in this bench, and 150 ps and 143 ps at typical.
+Vck ckn_src 0 PULSE({vdd} 0 {tck} 375p 500p {tck/2-437.5p} {tck})
+Xck ck ckn_src vdd 0 sg13g2_inv_4
 Cw_ck ck 0 10f $ wire estimate, to both prescalers, the counters and the output mux
 
-* Output multiplexer's ck input (two inverters of about its gate width)
-Xmux1 nc_mux1 ck vdd 0 sg13g2_inv_1
-Xmux2 nc_mux2 ck vdd 0 sg13g2_inv_1
+* Output multiplexer, ring selected in use and out of reset
+Xmux ref ck sel_ring rst_n mux_out ack vdd 0 kr_outmux
+Xref ref 0 vdd 0 sg13g2_buf_1
+Xsel sel_ring 0 vdd 0 sg13g2_buf_1
+Xrst_n rst_n vdd vdd 0 sg13g2_buf_1
+Xout nc_out mux_out vdd 0 sg13g2_inv_1
+Xack nc_ack ack vdd 0 sg13g2_inv_1
 
 * Codes and controls from the logic
 * All times are in ck periods, so that both runs keep the same schedule. Each
 * code changes in the middle of a divider period, so that the next period takes
-* the new N. Periods from the first div edge after reset (period 0): N = 16;
-* static mode 12 12 12 13 13 14 14 15 15 16 16; NOR mode 12 12 13 13 14 14 15
-* 15 16 16; static again 12 13 15 14. run_nor rises in period 2, sel_nor in
-* period 9, and both fall in period 19, each in mid-period.
+* the new N. The first div edge after reset follows ck edge 35 and opens a period
+* of N = 16. The post script checks the periods from ck edge 51 against this
+* table, its SCHEDULE, with the ck edges that open the first period and close the
+* last of each segment.
+*   static   12 from 51 to 87, 13 to 113, 14 to 141, 15 to 171, 16 to 203
+*   NOR      12 from 203 to 227, 13 to 253, 14 to 281, 15 to 311, 16 to 343
+*   static   12 from 343 to 355, 13 to 368, 15 to 383, 14 to 397
+* run_nor rises in the second period at N = 12, sel_nor in the period that opens
+* at ck edge 156, and both fall in the period that opens at ck edge 296, each in
+* mid-period.
 Vrst rst_src 0 PWL(0 {vdd} {20.5*tck} {vdd} {20.5*tck+50p} 0)
 Vm2 m2_src 0 PWL(0 {vdd} {43*tck} {vdd} {43*tck+50p} 0 {163.5*tck} 0 {163.5*tck+50p} {vdd} {195*tck} {vdd} {195*tck+50p} 0 {303.5*tck} 0 {303.5*tck+50p} {vdd} {335*tck} {vdd} {335*tck+50p} 0)
 Vm1 m1_src 0 PWL(0 0 {43*tck} 0 {43*tck+50p} {vdd} {163.5*tck} {vdd} {163.5*tck+50p} 0 {195*tck} 0 {195*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0 {335*tck} 0 {335*tck+50p} {vdd})

@@ -8,22 +8,36 @@ Static 4/5 fallback counter: correct range in both moduli, power and delay at 1.
 Vdd vdd 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
-* Clock as from the ring's tap buffer (40 ps edges into two kit buffers)
+* Clock as from the DCO tap buffer
+* With the load below, ck's 10-90% edges at slow (ss, 1.14 V, 125 C) and 1 GHz take
+* 200 ps rising and 145 ps falling, against about 170 ps and 150 ps on chip. The running
+* counter loads ck more than a parked one, so the nor bench's edges are faster.
 Vck ck_src 0 PULSE(0 {vdd} {tck/2} 40p 40p {tck/2-40p} {tck})
-Xckb1 ck_mid ck_src vdd 0 sg13g2_buf_2
-Xckb2 ck ck_mid vdd 0 sg13g2_buf_4
-Cw_ck ck 0 5f $ wire estimate, tap buffer to both prescalers
-* the NOR prescaler's clock input on the same net
-Xck_nor nc_ck_nor ck vdd 0 sg13g2_inv_2
+Xckb1 ck_mid ck_src vdd 0 sg13g2_inv_1
+Xckb2 ck ck_mid vdd 0 sg13g2_inv_2
+
+* ck load besides the counter under test
+* The NOR prescaler sits parked. Kit cells stand in for the clock inputs of
+* kr_counters (its clock buffer and flip-flops) and kr_outmux.
+Xtie parked vdd 0 sg13g2_tielo
+Xnor ck parked parked nc_nor vdd 0 kr_presc_nor
+Xcounters_ck nc_counters1 ck vdd 0 sg13g2_buf_2
+Xcounters_ff nc_counters2 ck vdd 0 sg13g2_inv_1
+Xoutmux1 nc_outmux1 ck vdd 0 sg13g2_inv_1
+Xoutmux2 nc_outmux2 ck vdd 0 sg13g2_inv_1
+Cw_ck ck 0 10f $ wire estimate, tap buffer to all four blocks
 
 * Enable and modulus control as from kr_counters
 * en rises 0.3 period after a ck falling edge. Where that is too late for the next
 * rising edge, the count starts an edge later, within the periods that are skipped.
+* en passes through the same two cells as ck, loaded alike, so that it keeps its place
+* against ck at every corner and frequency.
 Ven en_src 0 PWL(0 0 {3.3*tck} 0 {3.3*tck+40p} {vdd})
 Vsel sel_src 0 {modsel*vdd}
-Xenb en en_src vdd 0 sg13g2_buf_1
+Xenb1 en_mid en_src vdd 0 sg13g2_inv_1
+Xenb2 en en_mid vdd 0 sg13g2_inv_2
+Cw_en en 0 25f $ with the en input, about the load on ck
 Xselb sel5 sel_src vdd 0 sg13g2_buf_1
-Cw_en en 0 2f $ wire estimate
 Cw_sel5 sel5 0 2f $ wire estimate
 
 Xdut ck sel5 en out vdd_dut 0 kr_presc_static
@@ -74,11 +88,16 @@ while phase < 5
     tran $&tstep $&tstop 0 $&tstep
 
     * edges on the sample grid, from 3 out periods after en to a period before the end
+    * The window opens and closes on ck rises, so that no out edge straddles an end.
     let vd = mean(v(vdd))
     let count = length(time)
-    let later = (time[1,count-1] gt (5 + 3*nmod)*period)*(time[1,count-1] lt tstop - period)
     let ck_high = v(ck) gt 0.5*vd
     let ck_rise = ck_high[1,count-1]*(1 - ck_high[0,count-2])
+    let tr = time[1,count-1]
+    let settled = ck_rise*(tr gt (5 + 3*nmod)*period)
+    let opens = vecmin(tr*settled + tstop*(1 - settled))
+    let closes = vecmax(tr*ck_rise*(tr lt tstop - period))
+    let later = (tr ge opens)*(tr lt closes)
     let out_mid = v(out) gt 0.5*vd
     let out_rise = out_mid[1,count-1]*(1 - out_mid[0,count-2])
     let out_low = v(out) gt 0.1*vd

@@ -67,9 +67,27 @@ Xbuf_fine0 fine0 fine_lo vlog 0 sg13g2_buf_1
 Xbias bias_en vbn vbp vdd_ring 0 kr_bias
 Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_ring 0 kr_dco
 
-* the two prescaler clock inputs, one inv_2 each
-Xload_nor load_nor ck vlog 0 sg13g2_inv_2
-Xload_static load_static ck vlog 0 sg13g2_inv_2
+* ck load: both prescalers running and the counters held in reset with M = 4, S = 0
+* The counters hold en_nor low in reset, so the NOR prescaler has its own enable.
+Vhold_hi hold_hi 0 {vdd}
+Vhold_lo hold_lo 0 0
+Vnor_en nor_en_src 0 PWL(0 0 2n 0 2.04n {vdd})
+Xbuf_cnt_rst cnt_rst hold_hi vlog 0 sg13g2_buf_1
+Xbuf_run_nor run_nor hold_lo vlog 0 sg13g2_buf_1
+Xbuf_sel_nor sel_nor hold_lo vlog 0 sg13g2_buf_1
+Xbuf_m2 m2 hold_hi vlog 0 sg13g2_buf_1
+Xbuf_m1 m1 hold_lo vlog 0 sg13g2_buf_1
+Xbuf_m0 m0 hold_lo vlog 0 sg13g2_buf_1
+Xbuf_s2 s2 hold_lo vlog 0 sg13g2_buf_1
+Xbuf_s1 s1 hold_lo vlog 0 sg13g2_buf_1
+Xbuf_s0 s0 hold_lo vlog 0 sg13g2_buf_1
+Xbuf_nor_en nor_en nor_en_src vlog 0 sg13g2_buf_1
+Xnor ck sel4 nor_en pn vlog 0 kr_presc_nor
+Xstatic ck sel5 en_static ps vlog 0 kr_presc_static
+Xcnt ck pn ps run_nor sel_nor m2 m1 m0 s2 s1 s0 cnt_rst div sel4 sel5 en_nor en_static nor_ok vlog 0 kr_counters
+Cw_ck ck 0 10f $ wire estimate
+Cw_pn pn 0 3f $ wire estimate
+Cw_ps ps 0 3f $ wire estimate
 
 * output path
 Xmux ref ck sel_ring rst_n mux_out ack vdd_path 0 kr_outmux
@@ -98,12 +116,12 @@ while hi - lo > 1
   alterparam band = $&mid
   reset
   tran 20p 14n
-  meas tran t_coarse_first when v(ck)=0.6 rise=2
-  meas tran t_coarse_last when v(ck)=0.6 rise=4
+  meas tran t_coarse_first when v(ck)=0.6 rise=2 > /dev/null
+  meas tran t_coarse_last when v(ck)=0.6 rise=4 > /dev/null
   let f_mid = 2 / (t_coarse_last - t_coarse_first)
   if f_mid > 0.8e9
-    meas tran t_first when v(ck)=0.6 rise=3
-    meas tran t_last when v(ck)=0.6 rise=9
+    meas tran t_first when v(ck)=0.6 rise=3 > /dev/null
+    meas tran t_last when v(ck)=0.6 rise=9 > /dev/null
     let f_mid = 6 / (t_last - t_first)
   end
   if f_mid > 1e9
@@ -126,7 +144,7 @@ echo glitch: band $&pick, ring near $&f_pick_mhz MHz at fine 64
 alterparam band = $&pick
 reset
 tran 20p 440n
-wrdata glitch.txt v(ck) v(ref) v(sel_ring) v(rst_n) v(spine) v(vdd_path) i(vpath) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(mux_out) v(ack) v(dco_en)
+wrdata glitch.txt v(ck) v(ref) v(sel_ring) v(rst_n) v(spine) v(vdd_path) i(vpath) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(mux_out) v(ack) v(dco_en) v(pn) v(ps)
 .endc
 
 .end

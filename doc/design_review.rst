@@ -64,9 +64,9 @@ First review of the plan
    * - R7
      - The whole transistor loop may take about an hour a corner.
      - Risks every loop row and CI time
-     - A short run from preset codes with the lock count and NOR window preset by register, timed at typical
-       when the loop first closed.
-     - ``runs/loop-cpu.md``.
+     - A short run from preset codes with the lock count and NOR window preset by register, and a phase probe
+       that sets the starting phase error. Timed at typical when the loop first closed.
+     - ``runs/loop-cpu.md``. The whole loop runs at typical. The substitute runs for slow and fast are pending.
 
 Second review of the plan
 -------------------------
@@ -106,6 +106,7 @@ Second review of the plan
    * - S4
      - The two substitute loop runs never switch prescalers on transistors.
      - Leaves the switch untested at a corner
-     - The whole transistor loop runs at every corner inside the time limit, so the substitute runs are
-       not used. The ``divider`` bench also switches in both directions at every corner.
-     - ``loop`` bench at every corner, ``divider`` bench at every corner.
+     - The ten-cycle transistor run is to start in fallback and switch to the NOR counter within its ten
+       cycles, checking every divider period. The ``divider`` bench switches in both directions at every corner.
+     - ``divider`` bench at every corner. The substitute runs are not built yet (pending
+       ``substitute_loop_runs``), so the loop rows at slow and fast stay pending.

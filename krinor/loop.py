@@ -23,7 +23,13 @@ WINDOW_CODE = 0        # 8-cycle NOR check window
 SETTLE_CODE = 0        # 8 cycles of bias settling
 HOLD_CYCLES = 18
 MAX_CYCLES = 220
-MINUTES = 55
+MINUTES = 85
+# Corners at which the bench runs the whole transistor loop
+WHOLE_LOOP_CORNERS = ("typical",)
+# Largest time step of every run, the DCO presets included, so that the preset and the loop see the
+# same ring. About 25 points a DCO cycle: the step moves the ring's frequency by a few tenths of a
+# percent, which the preset absorbs, and the loop run fits the bench's time.
+MAX_STEP = 40e-12
 # Phase error of the first divider edge that the run starts from (div early)
 START_ERROR = -150e-12
 
@@ -200,11 +206,11 @@ def measure(waves, vdd, check_prescaler=True):
     return figures, {"t": t, "ref_edges": ref_edges, "offsets": cycle_offsets, "first_lock": first_lock, "switch": switch}
 
 
-def ring_delay(t, ref, div, ck, level, target=START_ERROR):
-    """Delay of the ring's start that moves the first divider edge to target from its nearest reference edge.
+def release_delay(t, ref, div, ck, level, target=START_ERROR):
+    """Delay of the counters' release that brings the first divider edge nearest to target from its reference edge.
 
-    Starting the ring later by d moves every ck edge, and so the first divider edge, later by d, modulo one
-    ck period; the result lies in [0, one ck period)."""
+    A release later by a whole number of ck periods starts the count that many ck edges later, so it moves the
+    first divider edge by exactly those periods. Returns the delay, the probe's error and the ck period."""
     ref_edges, div_edges, ck_edges = crossings(t, ref, level), crossings(t, div, level), crossings(t, ck, level)
     if len(div_edges) == 0 or len(ref_edges) == 0:
         raise LoopError("the phase probe saw no divider or no reference edge")
@@ -217,7 +223,8 @@ def ring_delay(t, ref, div, ck, level, target=START_ERROR):
     # The reference is a periodic source, so the edge after the last one simulated is one period on.
     nearest = min((before[-1], before[-1] + REFERENCE_PERIOD), key=lambda edge: abs(div_edges[0] - edge))
     error = div_edges[0] - nearest
-    return float((target - error) % period), error, period
+    steps = max(0, int(round((target - error) / period)))
+    return steps * period, error, period
 
 
 # Simulation
@@ -263,7 +270,7 @@ def dco_deck(header, netlist, vdd, cases, title):
                   f"Xdco{index} en {' '.join(names)} vbn{index} vbp{index} ck{index} vdd 0 kr_dco",
                   f"Cw{index} ck{index} 0 20f", ""]
     saves = " ".join(f"v(ck{index})" for index in range(len(cases)))
-    lines += [".control", "set num_threads=1", "option klu", f"save {saves}", "tran 5p 45n 0 10p",
+    lines += [".control", "set num_threads=1", "option klu", f"save {saves}", f"tran 5p 45n 0 {MAX_STEP * 1e12:.0f}p",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {title.split()[0]}.txt {saves}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -309,10 +316,10 @@ def choose_preset(folder, header, netlist, vdd, minutes):
     return band, fine
 
 
-def compile_logic(folder, band, fine, stand_ins, release_delay_ps, dco_delay_ps=0):
+def compile_logic(folder, band, fine, stand_ins, release_delay_ps):
     """iverilog the logic and the testbench top into folder/kr_loop.vvp."""
     flags = {"BAND": band, "FINE": fine, "M": M, "S": S, "LOCK_CODE": LOCK_CODE, "WINDOW_CODE": WINDOW_CODE,
-             "SETTLE_CODE": SETTLE_CODE, "HOLD_CYCLES": HOLD_CYCLES, "RELEASE_DELAY_PS": release_delay_ps, "DCO_DELAY_PS": dco_delay_ps,
+             "SETTLE_CODE": SETTLE_CODE, "HOLD_CYCLES": HOLD_CYCLES, "RELEASE_DELAY_PS": release_delay_ps,
              "DCO_MODEL": int("osc" in stand_ins), "DIVIDER_MODEL": int("divider" in stand_ins),
              "TDC_MODEL": int("tdc" in stand_ins), "OUTPUT_MODEL": int("output" in stand_ins)}
     bench = sorted((ROOT / "benches/loop").glob("*.sv"))
@@ -413,7 +420,7 @@ def loop_deck(header, netlist, vdd, stand_ins, tstop, probe=False):
         "option klu",
         f"save {' '.join(saves)}",
         f"stop when v({'div' if probe else 'done_a'}) > {vdd / 2}",
-        f"tran 5p {tstop:.4g} 0 20p",
+        f"tran 5p {tstop:.4g} 0 {MAX_STEP * 1e12:.0f}p",
         *derived,
         "set wr_singlescale",
         "set wr_vecnames",
@@ -429,7 +436,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stand-in", default="", help="comma-separated block groups replaced by bench stand-ins: " + ", ".join(GROUPS))
     parser.add_argument("--preset", help="band,fine to start from instead of this corner's DCO runs (reruns only)")
-    parser.add_argument("--release-delay-ps", type=int, default=0, help="delay of the counters' release, which sets the starting phase error")
+    parser.add_argument("--release-delay-ps", type=int, help="delay of the counters' release, which sets the starting phase error "
+                        "(default: from a phase probe run at this corner)")
+    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop at any corner; KRINOR_LOOP_WHOLE=1 does the same")
     options = parser.parse_args(argv)
     stand_ins = [group for group in options.stand_in.split(",") if group]
     started = time.monotonic()
@@ -446,24 +455,29 @@ def main(argv=None):
             if not path.exists():
                 raise LoopError(f"{path} does not exist")
 
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in WHOLE_LOOP_CORNERS and not (options.whole or os.environ.get("KRINOR_LOOP_WHOLE") == "1"):
+            raise LoopError(f"the whole transistor loop is run at {', '.join(WHOLE_LOOP_CORNERS)} only: it takes about an hour "
+                            f"a corner (runs/loop-cpu.md), and the specification's two shorter runs that stand in for it at "
+                            f"{corner or 'this corner'} are not built yet")
         if options.preset:
             band, fine = (int(word) for word in options.preset.split(","))
         elif "osc" in stand_ins:
             band, fine = 18, 12
         else:
             band, fine = choose_preset(folder, header, netlist, vdd, 10)
-        delay_ps, probe_cpu = 0, 0.0
-        if "osc" not in stand_ins and "divider" not in stand_ins:
-            compile_logic(folder, band, fine, stand_ins, options.release_delay_ps)
+        release_ps, probe_cpu = options.release_delay_ps, 0.0
+        if release_ps is None and "osc" not in stand_ins and "divider" not in stand_ins:
+            compile_logic(folder, band, fine, stand_ins, 0)
             probe = folder / "probe.cir"
             probe.write_text(loop_deck(header, netlist, vdd, stand_ins, MAX_CYCLES * REFERENCE_PERIOD, probe=True))
             probe_cpu = run_ngspice(probe, folder, MINUTES - (time.monotonic() - started) / 60, "probe.log", allow_shim_time=True)
             waves = read_waves(folder / "probe.txt")
-            delay, error, period = ring_delay(waves["time"], waves["v(ref)"], waves["v(div)"], waves["v(ck)"], vdd / 2)
-            delay_ps = int(round(delay * 1e12))
+            delay, error, period = release_delay(waves["time"], waves["v(ref)"], waves["v(div)"], waves["v(ck)"], vdd / 2)
+            release_ps = int(round(delay * 1e12))
             (folder / "preset.txt").open("a").write(f"phase probe: first divider edge {error * 1e12:.1f} ps from its reference edge, "
-                                                    f"ck period {period * 1e12:.2f} ps, ring started {delay_ps} ps later\n")
-        compile_logic(folder, band, fine, stand_ins, options.release_delay_ps, delay_ps)
+                                                    f"ck period {period * 1e12:.2f} ps, counters released {release_ps} ps later\n")
+        compile_logic(folder, band, fine, stand_ins, release_ps or 0)
         deck = folder / "loop.cir"
         deck.write_text(loop_deck(header, netlist, vdd, stand_ins, MAX_CYCLES * REFERENCE_PERIOD))
         minutes = MINUTES - (time.monotonic() - started) / 60
@@ -477,7 +491,7 @@ def main(argv=None):
     if stand_ins:
         print(f"loop: bench stand-ins for {', '.join(stand_ins)}; these figures are not the transistor loop's", file=sys.stderr)
     reversals = len(SHIM_TIME.findall((folder / "loop.log").read_text(errors="replace")))
-    (folder / "preset.txt").open("a").write(f"loop preset band {band} fine {fine} release delay {options.release_delay_ps} ps\n"
+    (folder / "preset.txt").open("a").write(f"loop preset band {band} fine {fine} release delay {release_ps} ps\n"
                                             f"Icarus shim time reversals {reversals}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -265,31 +265,44 @@ def pulse_train(edges, stop, step=1e-12, width=0.4e-9):
     return t, v
 
 
-@pytest.mark.parametrize("error", [-0.6e-9, -0.2e-9, 0.1e-9])
-def test_ring_delay_moves_the_first_edge_to_the_target(error):
+@pytest.mark.parametrize("error, steps", [(-1.16e-9, 1), (-0.2e-9, 0), (0.1e-9, 0), (-2.1e-9, 2)])
+def test_release_delay_steps_whole_ck_periods_toward_the_target(error, steps):
     stop = 60e-9
     t, ref = pulse_train(np.arange(2e-9, stop, 16e-9), stop)
     _, ck = pulse_train(np.arange(0.3e-9, stop, 1.0e-9), stop)
     _, div = pulse_train([34e-9 + error], stop)
-    delay, seen, period = loop.ring_delay(t, ref, div, ck, 0.6, target=-150e-12)
+    delay, seen, period = loop.release_delay(t, ref, div, ck, 0.6, target=-150e-12)
     assert abs(seen - error) < 3e-12
     assert abs(period - 1e-9) < 3e-12
-    assert 0 <= delay < period
-    assert abs(((seen + delay) - (-150e-12) + 0.5e-9) % 1e-9 - 0.5e-9) < 3e-12
+    assert abs(delay - steps * 1e-9) < 5e-12
 
 
-def test_ring_delay_takes_the_reference_edge_after_a_late_probe_end():
+def test_release_delay_takes_the_reference_edge_after_a_late_probe_end():
     stop = 34.2e-9
     t, ref = pulse_train(np.arange(2e-9, stop, 16e-9), stop)
     _, ck = pulse_train(np.arange(0.3e-9, stop, 1.0e-9), stop)
     _, div = pulse_train([33.7e-9], stop)
-    _, seen, _ = loop.ring_delay(t, ref, div, ck, 0.6)
+    _, seen, _ = loop.release_delay(t, ref, div, ck, 0.6)
     assert abs(seen - (-0.3e-9)) < 3e-12
 
 
-def test_ring_delay_fails_without_a_divider_edge():
+def test_release_delay_fails_without_a_divider_edge():
     stop = 40e-9
     t, ref = pulse_train(np.arange(2e-9, stop, 16e-9), stop)
     _, ck = pulse_train(np.arange(0.3e-9, stop, 1.0e-9), stop)
     with pytest.raises(loop.LoopError):
-        loop.ring_delay(t, ref, np.zeros_like(t), ck, 0.6)
+        loop.release_delay(t, ref, np.zeros_like(t), ck, 0.6)
+
+
+def test_main_refuses_the_whole_loop_at_a_corner_it_does_not_run(tmp_path, monkeypatch, capsys):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.14\n")
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
+                        ("SIGNOFF_VDD", "1.14"), ("SIGNOFF_CORNER", "slow")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("KRINOR_LOOP_WHOLE", raising=False)
+    assert loop.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not built yet" in captured.err

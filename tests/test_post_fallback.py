@@ -126,6 +126,11 @@ def test_range_needs_both_moduli():
     assert fallback.correct_range(results) == (100e6, 1.0e9)
 
 
+def test_range_bottom_with_no_run_below_it_is_an_error():
+    with pytest.raises(wave.WaveError, match="bottom"):
+        fallback.correct_range(sweep(lambda f: f <= 1.0e9, [300e6, 750e6, 1.0e9, 1.02e9]))
+
+
 def test_range_fails_at_anchor():
     results = sweep(lambda f: f < 700e6, [100e6, 300e6, 750e6, 937.5e6])
     assert fallback.correct_range(results) == (0.0, 0.0)
@@ -161,12 +166,12 @@ def test_supply_sinking_current_is_an_error():
 
 # the whole script
 
-def bench_folder(folder, top_hz=2.0e9):
-    frequencies = [750e6, 300e6, 100e6, 1.5e9, top_hz, top_hz + 20e6]
+def bench_folder(folder, top_hz=2.0e9, bottom_hz=100e6):
+    frequencies = [750e6, 300e6, 100e6, 280e6, 1.5e9, top_hz, top_hz + 20e6]
     rows = ["# file frequency_hz modulus verdict"]
     for index, frequency in enumerate(frequencies):
         for modulus in (5, 4):
-            passing = frequency <= top_hz
+            passing = bottom_hz <= frequency <= top_hz
             pattern = None if passing else [modulus + 1] * 40
             name = f"fallback_run_{index}_{modulus}.txt"
             write_run(folder / name, divider_run(frequency, modulus, pattern))
@@ -182,13 +187,22 @@ def figures(text):
     return {name: float(value) for name, value in lines}
 
 
-def test_main_prints_each_figure_once(tmp_path, capsys):
+def test_main_prints_each_figure_once_and_marks_a_bottom_at_the_floor(tmp_path, capsys):
+    # The counter passes at the search's 100 MHz floor, so f_min_mhz is the floor, a bound.
     bench_folder(tmp_path)
     fallback.main(tmp_path)
     printed = capsys.readouterr().out
     assert figures(printed) == pytest.approx(
-        {"f_max_mhz": 2000.0, "f_min_mhz": 100.0, "power_mw": 0.12, "delay_ps": 220.0}, rel=1e-2)
-    assert len(printed.splitlines()) == 4
+        {"f_max_mhz": 2000.0, "f_min_mhz": 100.0, "f_min_at_floor": 1, "power_mw": 0.12,
+         "delay_ps": 220.0}, rel=1e-2)
+    assert len(printed.splitlines()) == 5
+
+
+def test_main_prints_a_bottom_above_the_floor(tmp_path, capsys):
+    bench_folder(tmp_path, bottom_hz=300e6)
+    fallback.main(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["f_min_mhz"] == 300.0 and values["f_min_at_floor"] == 0
 
 
 def test_main_missing_run_file_fails(tmp_path):

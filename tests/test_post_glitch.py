@@ -14,14 +14,15 @@ PATH_DELAY = 0.3 * NS
 
 def ring_rises(period_before=1 * NS, period_after=1 * NS, change=200 * NS):
     rises, time = [], 0.25 * NS
-    while time < STOP:
+    while time < STOP + 2 * NS:
         rises.append(time)
         time += period_before if time < change else period_after
     return np.array(rises)
 
 
-def ref_pulses():
-    return [(3 * NS + k * REF_PERIOD, 11 * NS + k * REF_PERIOD) for k in range(int(STOP / REF_PERIOD))]
+def ref_pulses(lost=()):
+    pulses = [(3 * NS + k * REF_PERIOD, 11 * NS + k * REF_PERIOD) for k in range(int(STOP / REF_PERIOD))]
+    return [pulse for pulse in pulses if not any(lo <= pulse[0] < hi for lo, hi in lost)]
 
 
 def level(t, pulses):
@@ -34,11 +35,12 @@ def level(t, pulses):
 
 def scenario(duty_before=0.48, duty_after=0.48, period_after=1 * NS, replace=(), current=-1e-3,
              ring_spans=((70 * NS, 302 * NS),), bypass_spans=((0, 60 * NS), (335 * NS, STOP)),
-             sel_pulses=((40 * NS, 300 * NS),), spine_level=None):
+             sel_pulses=((40 * NS, 300 * NS),), spine_level=None, drop=lambda start: False, ref_lost=(),
+             rst_pulses=((5 * NS, STOP + NS),)):
     """Columns as the bench writes them: one switch to the ring and back, a band edge at 200 ns."""
     clock = ring_rises(period_after=period_after)
     ck = [(rise, rise + 0.5 * (later - rise)) for rise, later in zip(clock[:-1], clock[1:])]
-    ref = ref_pulses()
+    ref = ref_pulses(ref_lost)
 
     spine = []
     for rise, later in zip(clock[:-1], clock[1:]):
@@ -48,10 +50,13 @@ def scenario(duty_before=0.48, duty_after=0.48, period_after=1 * NS, replace=(),
             spine.append(pulse)
     spine += [pulse for pulse in ref if any(lo <= pulse[0] and pulse[1] <= hi for lo, hi in bypass_spans)]
     for old_start, new_pulse in replace:
-        spine = [pulse for pulse in spine if abs(pulse[0] - old_start) > 0.1 * NS] + [new_pulse]
+        spine = [pulse for pulse in spine if abs(pulse[0] - old_start) > 0.1 * NS]
+        if new_pulse:
+            spine.append(new_pulse)
+    spine = sorted(pulse for pulse in spine if not drop(pulse[0]))
 
     pulses = {"ck": ck, "ref": ref, "spine": spine, "sel": list(sel_pulses),
-              "rst": [(5 * NS, STOP + NS)], "band": [(200 * NS, STOP + NS)]}
+              "rst": list(rst_pulses), "band": [(200 * NS, STOP + NS)]}
     breaks = {0.0, STOP}
     for group in pulses.values():
         for start, end in group:
@@ -78,7 +83,9 @@ def ring_pulse_start(ns):
 
 
 def test_clean_run():
-    values = glitch.figures(scenario())
+    faults = []
+    values = glitch.figures(scenario(), faults)
+    assert faults == []
     assert values["min_pulse_pct"] == pytest.approx(48, abs=0.2)
     assert values["duty_pct_min"] == pytest.approx(48, abs=0.2)
     assert values["duty_pct_max"] == pytest.approx(48, abs=0.2)
@@ -121,9 +128,108 @@ def test_pulse_in_a_switch_window_uses_the_shorter_period():
     assert values["min_pulse_pct"] == pytest.approx(48, abs=0.2)
 
 
-def test_pulse_during_reset_is_left_out():
-    values = glitch.figures(scenario(replace=[(2 * NS, (2 * NS, 2.05 * NS))]))
+def reset_at_376(extra=None):
+    """rst_n low from 376 to 390 ns on bypass: the reference pulse from 371 ns is cut at 376.2 ns."""
+    replace = [(371 * NS, (371 * NS, 376.2 * NS)), (387 * NS, None)]
+    if extra:
+        replace.append((extra[0], extra))
+    return scenario(replace=replace, rst_pulses=((5 * NS, 376 * NS), (390 * NS, STOP + NS)))
+
+
+def test_pulse_cut_by_the_reset_is_left_out():
+    faults = []
+    values = glitch.figures(reset_at_376(), faults)
+    assert faults == []
     assert values["min_pulse_pct"] == pytest.approx(48, abs=0.2)
+
+
+def test_pulse_that_begins_during_reset_is_judged():
+    # 1 ns of a 16 ns reference period
+    values = glitch.figures(reset_at_376(extra=(380 * NS, 381 * NS)))
+    assert values["min_pulse_pct"] == pytest.approx(100 / 16, abs=0.2)
+
+
+def test_pulse_that_begins_during_the_first_reset_is_judged():
+    values = glitch.figures(scenario(replace=[(1 * NS, (1 * NS, 2 * NS))]))
+    assert values["min_pulse_pct"] == pytest.approx(100 / 16, abs=0.2)
+
+
+def test_cut_by_reset():
+    resets = [(10.0, 20.0)]
+    assert glitch.cut_by_reset(8.0, 10.3, True, resets)
+    assert not glitch.cut_by_reset(8.0, 10.3, False, resets)
+    assert not glitch.cut_by_reset(11.0, 12.0, True, resets)
+    assert not glitch.cut_by_reset(8.0, 21.0, True, resets)
+    assert not glitch.cut_by_reset(21.0, 22.0, True, resets)
+
+
+def assert_clock_fault(columns, words):
+    faults = []
+    assert glitch.figures(columns, faults)["min_pulse_pct"] == 0
+    assert any(words in fault for fault in faults), faults
+
+
+def test_spine_dead_after_the_switch_back_fails():
+    assert_clock_fault(scenario(drop=lambda start: start > 300 * NS), "no reference clock")
+
+
+def test_spine_dead_in_the_ring_span_fails():
+    assert_clock_fault(scenario(drop=lambda start: 120 * NS < start < 180 * NS), "ring clock")
+
+
+def test_spine_at_half_the_ring_rate_fails():
+    def every_other(start):
+        return 120 * NS < start < 180 * NS and round((start - PATH_DELAY) / NS - 0.25) % 2 == 1
+    assert_clock_fault(scenario(drop=every_other), "is 2.00 of the ring clock")
+
+
+def test_spine_with_the_reference_while_the_ring_is_selected_fails():
+    # reference pulses from 150 to 250 ns in place of the ring
+    columns = scenario(ring_spans=((70 * NS, 150 * NS), (250 * NS, 302 * NS)),
+                       bypass_spans=((0, 60 * NS), (150 * NS, 250 * NS), (335 * NS, STOP)))
+    assert_clock_fault(columns, "ring clock")
+
+
+def test_spine_dead_after_the_first_reset_fails():
+    assert_clock_fault(scenario(drop=lambda start: start < 40 * NS), "no reference clock")
+
+
+def test_reference_lost_on_bypass_is_left_out():
+    faults = []
+    values = glitch.figures(scenario(ref_lost=((350 * NS, 390 * NS),)), faults)
+    assert faults == []
+    assert values["min_pulse_pct"] == pytest.approx(48, abs=0.2)
+
+
+def test_spine_dead_after_the_reference_returns_fails():
+    columns = scenario(ref_lost=((350 * NS, 390 * NS),), drop=lambda start: start > 390 * NS)
+    assert_clock_fault(columns, "reference clock")
+
+
+def short_bypass(drop=lambda start: False):
+    """Back to bypass at 232 ns, reference lost from 275 to 323 ns, ring again at 344 ns."""
+    return scenario(sel_pulses=((40 * NS, 232 * NS), (344 * NS, STOP + NS)),
+                    ring_spans=((70 * NS, 234 * NS), (366 * NS, STOP + NS)),
+                    bypass_spans=((0, 60 * NS), (240 * NS, 350 * NS)), ref_lost=((260 * NS, 330 * NS),), drop=drop)
+
+
+def test_reference_returning_shortly_before_the_ring_passes():
+    faults = []
+    glitch.figures(short_bypass(), faults)
+    assert faults == []
+
+
+def test_spine_without_the_returning_reference_fails():
+    assert_clock_fault(short_bypass(drop=lambda start: 335 * NS < start < 345 * NS), "no spine pulse")
+
+
+def test_spine_dead_in_the_ring_span_prints_a_zero(tmp_path, monkeypatch, capsys):
+    write(tmp_path / glitch.WAVES, scenario(drop=lambda start: start > 300 * NS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert glitch.main() == 0
+    output = capsys.readouterr()
+    assert "min_pulse_pct = 0\n" in output.out
+    assert "no reference clock" in output.err
 
 
 def test_ring_period_follows_a_band_change():

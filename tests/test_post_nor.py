@@ -112,33 +112,73 @@ def test_range_needs_one_gigahertz_to_pass():
         nor.correct_range({900: True, 1100: True})
 
 
-def fill(folder, frequencies, current=None, delay=None):
+WALK = [100, 200, 500, 750, 1000, 1250, 1500, 2000, 2500, 3000, 3500, 4000]
+
+
+def test_range_runs_to_the_floor_and_the_ceiling():
+    assert nor.correct_range({frequency: True for frequency in WALK}) == (100, 4000)
+
+
+@pytest.mark.parametrize("failing, expected", [(1250, (100, 1000)), (500, (750, 4000)),
+                                               (3000, (100, 2500))])
+def test_one_failure_inside_the_walk_breaks_the_range_there(failing, expected):
+    passing = {frequency: frequency != failing for frequency in WALK}
+    assert nor.correct_range(passing) == expected
+
+
+def test_a_range_end_with_no_run_beyond_it_is_an_error():
+    with pytest.raises(wave.WaveError, match="bottom"):
+        nor.correct_range({500: True, 1000: True, 1500: True, 1525: False})
+    with pytest.raises(wave.WaveError, match="top"):
+        nor.correct_range({100: True, 1000: True, 1500: True})
+
+
+def fill(folder, frequencies, current=None, delay=None, broken=()):
     for frequency in frequencies:
         for modulus in (4, 5):
             amps = (current or {}).get(modulus, 200e-6)
             seconds = (delay or {}).get(modulus, 150e-12)
+            divides_by = 9 - modulus if frequency in broken else modulus
             write_run(folder / f"nor_{frequency}_{modulus}.txt",
-                      divider_run(frequency * 1e6, modulus, current=amps, delay=seconds))
+                      divider_run(frequency * 1e6, divides_by, current=amps, delay=seconds))
 
 
 def figures(text):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
 
 
+NAMES = ["delay_ps", "f_max_at_ceiling", "f_max_mhz", "f_min_at_floor", "f_min_mhz", "power_mw"]
+
+
 @pytest.mark.parametrize("larger", [4, 5])
 def test_main_prints_each_figure_once_and_the_worse_modulus(tmp_path, monkeypatch, capsys, larger):
     smaller = 9 - larger
-    fill(tmp_path, [900, 1000, 1100], {larger: 300e-6, smaller: 100e-6},
-         {larger: 150e-12, smaller: 90e-12})
+    fill(tmp_path, [100, 500, 750, 1000, 1250, 1500, 1525], {larger: 300e-6, smaller: 100e-6},
+         {larger: 150e-12, smaller: 90e-12}, broken=[1525])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert nor.main() == 0
     printed = capsys.readouterr().out
-    assert sorted(line.split(" = ")[0] for line in printed.splitlines()) == \
-        ["delay_ps", "f_max_mhz", "f_min_mhz", "power_mw"]
+    assert sorted(line.split(" = ")[0] for line in printed.splitlines()) == NAMES
     values = figures(printed)
-    assert values["f_min_mhz"] == 900 and values["f_max_mhz"] == 1100
+    assert values["f_min_mhz"] == 100 and values["f_min_at_floor"] == 1
+    assert values["f_max_mhz"] == 1500 and values["f_max_at_ceiling"] == 0
     assert values["power_mw"] == pytest.approx(VDD * 300e-3, rel=1e-3)
     assert values["delay_ps"] == pytest.approx(150, abs=2)
+
+
+def test_main_marks_the_ceiling_and_a_bottom_above_the_floor(tmp_path, monkeypatch, capsys):
+    fill(tmp_path, [100, 475, 500, 750, 1000, 1250, 1500, 2000, 3000, 4000], broken=[100, 475])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nor.main() == 0
+    values = figures(capsys.readouterr().out)
+    assert values["f_min_mhz"] == 500 and values["f_min_at_floor"] == 0
+    assert values["f_max_mhz"] == 4000 and values["f_max_at_ceiling"] == 1
+
+
+def test_main_fails_when_a_named_frequency_never_ran(tmp_path, monkeypatch):
+    fill(tmp_path, [100, 500, 750, 1000, 1500, 1525], broken=[1525])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert nor.main() != 0
 
 
 def test_main_fails_on_a_garbled_run(tmp_path, monkeypatch):

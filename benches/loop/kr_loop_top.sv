@@ -15,7 +15,6 @@ module kr_loop_top #(
     parameter integer SETTLE_CODE = 1,
     parameter integer HOLD_CYCLES = 24,
     parameter integer RELEASE_DELAY_PS = 0,
-    parameter integer DCO_DELAY_PS = 0,
     parameter integer DCO_MODEL = 0,
     parameter integer DIVIDER_MODEL = 0,
     parameter integer TDC_MODEL = 0,
@@ -41,7 +40,6 @@ module kr_loop_top #(
     wire [2:0] m, s;
     wire       sel_nor, run_nor, sel_ring, dco_en, bias_en, div_rst, lock;
     reg        div_rst_late;
-    reg        dco_en_late;
     reg        done;
 
     wire ck_m, div_m, ps_m, nor_ok_m, ring_ack_m, clk_out_m;
@@ -64,18 +62,11 @@ module kr_loop_top #(
         if (div_rst) div_rst_late = 1'b1;
         else div_rst_late <= #(RELEASE_DELAY_PS) 1'b0;
 
-    // The ring starts DCO_DELAY_PS after the logic enables it. This moves the
-    // ring's phase at the counters' release continuously, which sets the phase
-    // error of the first divider edge.
-    always @(dco_en)
-        if (!dco_en) dco_en_late = 1'b0;
-        else dco_en_late <= #(DCO_DELAY_PS) 1'b1;
-
     // band[5], fine[6], m[2] and div_rst reset high. ngspice solves the operating
     // point with every d_cosim output at 0, and the counters find none with
     // their reset low, so these four leave inverted and the deck bridges them back.
     localparam [27:0] RESET_HIGH = 28'h1040808;
-    assign logic_out = {rst_n, bias_en, dco_en_late, band, fine, m, s, sel_nor, run_nor, div_rst_late, sel_ring, lock, done} ^ RESET_HIGH;
+    assign logic_out = {rst_n, bias_en, dco_en, band, fine, m, s, sel_nor, run_nor, div_rst_late, sel_ring, lock, done} ^ RESET_HIGH;
 
     // Reset and register writes
     integer edges = 0;
@@ -101,7 +92,6 @@ module kr_loop_top #(
         wdata = 8'd0;
         done = 1'b0;
         div_rst_late = 1'b1;
-        dco_en_late = 1'b0;
     end
 
     // End of the run: HOLD_CYCLES reference cycles after the NOR switch

@@ -19,6 +19,26 @@ CODE_BITS = ("m2", "m1", "m0", "s2", "s1", "s0")
 GUARD_BEFORE = 3e-9
 GUARD_AFTER = 1e-9
 
+# Periods checked in each run, as the deck sets them: N, then the ck rising edges
+# (counted from the first, at one ck period) that open the segment's first period
+# and close its last. The first period after reset (ck edges 35 to 51) is left out.
+SCHEDULE = (
+    (12, 51, 87),
+    (13, 87, 113),
+    (14, 113, 141),
+    (15, 141, 171),
+    (16, 171, 203),
+    (12, 203, 227),
+    (13, 227, 253),
+    (14, 253, 281),
+    (15, 281, 311),
+    (16, 311, 343),
+    (12, 343, 355),
+    (13, 355, 368),
+    (15, 368, 383),
+    (14, 383, 397),
+)
+
 
 def column(table, name):
     """One named column, or WaveError naming what is missing."""
@@ -48,8 +68,8 @@ def code_changes(t, bits, level):
     return np.sort(np.concatenate([wave.crossings(t, bits[name], level, "both") for name in CODE_BITS]))
 
 
-def expected_ratios(div_rises, change_times, ratio_at):
-    """N expected for each div period [div[i], div[i+1]).
+def expected_ratios(openings, change_times, ratio_at):
+    """N on the buses for each period opened at the given times.
 
     The counters load M and S at the terminal count, one ck period before the div
     rising edge that opens a period. A code written during a period therefore
@@ -57,7 +77,7 @@ def expected_ratios(div_rises, change_times, ratio_at):
     to the N on the buses at its opening edge. A code change within the guard
     window around an opening edge cannot be placed in either period and is an error.
     """
-    starts = np.asarray(div_rises[:-1], float)
+    starts = np.asarray(openings, float)
     changes = np.asarray(change_times, float)
     for start in starts:
         near = changes[(changes > start - GUARD_BEFORE) & (changes < start + GUARD_AFTER)]
@@ -66,19 +86,42 @@ def expected_ratios(div_rises, change_times, ratio_at):
     return ratio_at(starts)
 
 
-def checked_periods(div_rises, rst_fall):
-    """div rising edges that open the checked periods: from the second edge after reset is released."""
-    after = np.asarray(div_rises, float)
-    after = after[after > rst_fall]
-    return after[1:]
+def scheduled_periods(schedule):
+    """Opening ck edge and N of every period in the schedule, in order."""
+    openings, ratios = [], []
+    end = None
+    for n, start, stop in schedule:
+        if end is not None and start != end:
+            raise ValueError(f"schedule segment at ck edge {start} does not follow the one ending at {end}")
+        if n < 1 or stop <= start or (stop - start) % n:
+            raise ValueError(f"schedule segment N = {n} from ck edge {start} to {stop} is not whole periods")
+        openings += range(start, stop, n)
+        ratios += [n] * ((stop - start) // n)
+        end = stop
+    return np.array(openings, int), np.array(ratios, int)
 
 
-def ratio_errors(ck_rises, div_rises, expected):
-    """Number of periods whose ck rising-edge count differs from the expected N, and their counts."""
-    counts = wave.counts_between(ck_rises, div_rises)
-    if len(counts) != len(expected):
-        raise wave.WaveError("expected ratios do not match the periods")
-    return int(np.count_nonzero(counts != np.asarray(expected))), counts
+def ck_edge_index(ck_rises, times):
+    """Number of ck rising edges at or before each time: a div edge's index names the ck edge that moved it."""
+    return np.searchsorted(np.asarray(ck_rises, float), times, side="right")
+
+
+def ratio_errors(ck_rises, div_rises, schedule):
+    """Number of scheduled periods that are missing or of the wrong length, and the number scheduled.
+
+    A period is right when div rises after its opening ck edge and after its
+    closing ck edge, N edges later, and not in between. A divider that stops or
+    slips a cycle therefore fails every period it misses, whatever it does after.
+    """
+    openings, ratios = scheduled_periods(schedule)
+    moved = ck_edge_index(ck_rises, div_rises)
+    found = set(moved.tolist())
+    errors = 0
+    for start, n in zip(openings, ratios):
+        between = np.count_nonzero((moved > start) & (moved < start + n))
+        if start not in found or start + n not in found or between:
+            errors += 1
+    return errors, len(ratios)
 
 
 def previous(edges, times):
@@ -160,23 +203,37 @@ def nor_mode_power(table, level, div_rises):
     return mean_power(t, column(table, "i(vcnt)"), column(table, "v(vdd_cnt)"), inside[1], inside[-1])
 
 
-def analyse(table):
+def schedule_matches_codes(t, bits, level, ck_rises, rst_fall, schedule):
+    """Check that the buses set each scheduled N at its opening ck edge, away from any code change."""
+    openings, ratios = scheduled_periods(schedule)
+    if openings[-1] + ratios[-1] > len(ck_rises):
+        raise wave.WaveError(f"the run ends before ck edge {openings[-1] + ratios[-1]}, which closes the schedule")
+    opening_times = np.asarray(ck_rises, float)[openings - 1]
+    if rst_fall >= opening_times[0]:
+        raise wave.WaveError("rst falls after the first scheduled period opens")
+    on_buses = expected_ratios(opening_times, code_changes(t, bits, level), lambda at: codes_at(t, bits, at, level))
+    wrong = np.nonzero(on_buses != ratios)[0]
+    if wrong.size:
+        first = wrong[0]
+        raise wave.WaveError(f"the buses set N = {on_buses[first]} at ck edge {openings[first]}, where the schedule has {ratios[first]}")
+
+
+def analyse(table, schedule=SCHEDULE):
     """Figures of one waveform file."""
     t = table["time"]
     level = 0.5 * float(np.median(column(table, "v(vdd)")))
     ck_rises = wave.require_edges(wave.crossings(t, column(table, "v(ck)"), level), 100, "ck")
-    div_rises = wave.require_edges(wave.crossings(t, column(table, "v(div)"), level), 5, "div")
+    div_rises = wave.crossings(t, column(table, "v(div)"), level)
     rst_falls = wave.require_edges(wave.crossings(t, column(table, "v(rst)"), level, "fall"), 1, "rst")
     bits = {name: column(table, f"v({name})") for name in CODE_BITS}
 
+    schedule_matches_codes(t, bits, level, ck_rises, rst_falls[0], schedule)
     after_reset = div_rises[div_rises > rst_falls[0]]
-    opening = checked_periods(div_rises, rst_falls[0])
-    wave.require_edges(opening, 2, "div after reset")
-    expected = expected_ratios(opening, code_changes(t, bits, level), lambda at: codes_at(t, bits, at, level))
-    errors, _ = ratio_errors(ck_rises, opening, expected)
+    wave.require_edges(after_reset, 2, "div after reset")
+    errors, cycles = ratio_errors(ck_rises, after_reset, schedule)
     return {
         "errors": errors,
-        "cycles": len(expected),
+        "cycles": cycles,
         "delays": delays_by_mode(table, level, ck_rises),
         "ck_to_div": ck_to_div(ck_rises, after_reset),
         "div_on_nor": level_at(t, column(table, "v(xcnt.use_nor)"), after_reset, level),
@@ -186,19 +243,29 @@ def analyse(table):
     }
 
 
+def worst_over_runs(results):
+    """Largest static and NOR path delays and ck-to-div delay over all runs."""
+    worst = {}
+    for r in results:
+        for name, value in r["delays"].items():
+            worst[name] = max(worst.get(name, value), value)
+    for name in ("static", "nor"):
+        if name not in worst:
+            raise wave.WaveError(f"no flop input edge came through the {name} prescaler")
+    ck_div = np.concatenate([np.asarray(r["ck_to_div"], float) for r in results])
+    if not ck_div.size:
+        raise wave.WaveError("no div edge to time from ck")
+    worst["ck_to_div"] = float(ck_div.max())
+    return worst
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     results = {name: analyse(wave.read(folder / name)) for name in RUNS}
 
     errors = sum(r["errors"] for r in results.values())
     cycles = sum(r["cycles"] for r in results.values())
-    delays = {}
-    for r in results.values():
-        for name, value in r["delays"].items():
-            delays[name] = max(delays.get(name, 0.0), value)
-    for name in ("static", "nor"):
-        if name not in delays:
-            raise wave.WaveError(f"no flop input edge came through the {name} prescaler")
+    worst = worst_over_runs(list(results.values()))
     ck_div = np.concatenate([r["ck_to_div"] for r in results.values()])
     step = mode_step(ck_div, np.concatenate([r["div_on_nor"] for r in results.values()]))
     power_run = results[POWER_RUN]
@@ -206,9 +273,9 @@ def main():
 
     print(f"ratio_errors = {errors}")
     print(f"cycles_checked = {cycles}")
-    print(f"delay_static_ps = {delays['static'] * 1e12:.1f}")
-    print(f"delay_nor_ps = {delays['nor'] * 1e12:.1f}")
-    print(f"ck_to_div_ps = {ck_div.max() * 1e12:.1f}")
+    print(f"delay_static_ps = {worst['static'] * 1e12:.1f}")
+    print(f"delay_nor_ps = {worst['nor'] * 1e12:.1f}")
+    print(f"ck_to_div_ps = {worst['ck_to_div'] * 1e12:.1f}")
     print(f"ck_to_div_step_ps = {step * 1e12:.1f}")
     print(f"power_mw = {power * 1e3:.4f}")
 

@@ -10,6 +10,7 @@ from krinor import wave
 
 LOW, MID, HIGH = 0.1, 0.5, 0.9
 ANCHOR_HZ = 750e6
+FLOOR_HZ = 100e6
 MODULI = (5, 4)
 WARMUP_PERIODS = 3
 MEASURED_PERIODS = 8
@@ -89,7 +90,8 @@ def correct_range(results):
     """Bottom and top (Hz) of the contiguous range around 750 MHz where every modulus divides.
 
     results holds (frequency, modulus, verdict). A frequency passes when both moduli ran and
-    passed. Zero for both when 750 MHz itself fails.
+    passed. Zero for both when 750 MHz itself fails. A bottom with no run below it must be the
+    floor of the search.
     """
     by_frequency = {}
     for frequency, modulus, verdict in results:
@@ -117,6 +119,8 @@ def correct_range(results):
     if top + 1 < len(frequencies) and frequencies[top + 1] - frequencies[top] > RESOLUTION_HZ:
         raise wave.WaveError(f"top of range unresolved between {frequencies[top] / 1e6:.1f} "
                              f"and {frequencies[top + 1] / 1e6:.1f} MHz")
+    if bottom == 0 and abs(frequencies[bottom] - FLOOR_HZ) > 1e6:
+        raise wave.WaveError(f"no run below {frequencies[bottom] / 1e6:.1f} MHz, bottom of range not found")
     if bottom > 0 and frequencies[bottom] - frequencies[bottom - 1] > RESOLUTION_HZ:
         raise wave.WaveError(f"bottom of range unresolved between {frequencies[bottom - 1] / 1e6:.1f} "
                              f"and {frequencies[bottom] / 1e6:.1f} MHz")
@@ -172,6 +176,7 @@ def main(folder):
 
     print(f"f_max_mhz = {top / 1e6:.1f}")
     print(f"f_min_mhz = {bottom / 1e6:.1f}")
+    print(f"f_min_at_floor = {int(abs(bottom - FLOOR_HZ) < 1e6)}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"delay_ps = {delay * 1e12:.1f}")
 

@@ -3,8 +3,17 @@
 Each spine pulse is judged against the output period of its moment: the ring
 cycle that contains it (ck shifted by the path delay) while the ring is
 selected, the reference period on bypass, and the shorter of the two within a
-switch window after a sel_ring edge. Pulses that begin while rst_n is low are
-left out, since the reset may cut a pulse short.
+switch window after a sel_ring edge. rst_n clears the multiplexer
+asynchronously, so a high pulse under way when rst_n falls is cut short and
+ends while rst_n is low. Only such pulses are left out. A pulse that begins
+while rst_n is low is a glitch of the cleared multiplexer and is judged.
+
+The spine must also carry the selected clock through the whole run. After each
+sel_ring edge and each reset release the selected clock must reach the spine
+within the switch window, and from then until the next edge its rises must
+come at 0.8 to 1.25 times the selected clock's period, with no longer gap.
+Stretches without a reference on bypass are left out. A run that breaks this
+reports min_pulse_pct = 0.
 """
 
 import os
@@ -24,6 +33,12 @@ SWITCH_REF_PERIODS = 3.0
 BAND_SETTLE = 10e-9
 
 MIN_STEADY_CYCLES = 20
+
+# spine periods accepted against the selected clock's
+PERIOD_LOW, PERIOD_HIGH = 0.8, 1.25
+
+# a reference pulse on the spine is at least this share of its period
+REF_PULSE_SHARE = 0.25
 
 
 def column(columns, name):
@@ -48,9 +63,105 @@ def low_intervals(t, v, level):
 
 
 def spine_pulses(rises, falls):
-    """Complete high and low pulses as (start, end), in time order."""
+    """Complete pulses as (start, end, high), in time order."""
     edges = np.sort(np.concatenate([rises, falls]))
-    return list(zip(edges[:-1], edges[1:]))
+    starts_high = np.isin(edges, rises)
+    return [(start, end, bool(high)) for start, end, high in zip(edges[:-1], edges[1:], starts_high[:-1])]
+
+
+def cut_by_reset(start, end, high, resets):
+    """A high pulse under way when rst_n falls that ends while it is still low."""
+    return high and any(start < span_start < end <= span_end for span_start, span_end in resets)
+
+
+def reference_losses(ref_rises, ref_period):
+    """Stretches with no reference rise, from half a period after the last one to just before the next."""
+    gaps = np.nonzero(np.diff(ref_rises) > 1.5 * ref_period)[0]
+    return [(ref_rises[k] + 0.5 * ref_period, ref_rises[k + 1] - 0.1 * ref_period) for k in gaps]
+
+
+def without(span, holes):
+    """Parts of span outside the holes."""
+    parts = [span]
+    for hole_start, hole_end in holes:
+        kept = []
+        for start, end in parts:
+            if hole_end <= start or hole_start >= end:
+                kept.append((start, end))
+                continue
+            if hole_start > start:
+                kept.append((start, hole_start))
+            if hole_end < end:
+                kept.append((hole_end, end))
+        parts = kept
+    return parts
+
+
+def overlap(span, holes):
+    return sum(max(0.0, min(span[1], end) - max(span[0], start)) for start, end in holes)
+
+
+def clock_faults(t, sel, level, resets, spine_rises, spine_falls, ring_rises, ref_rises, ref_period, window):
+    """Stretches in which the spine does not carry the selected clock, as messages."""
+    losses = reference_losses(ref_rises, ref_period)
+    sel_edges = [edge for edge in wave.crossings(t, sel, level, "both")
+                 if not any(lo <= edge < hi for lo, hi in resets)]
+    releases = [hi for lo, hi in resets if hi < t[-1]]
+    starts = sorted(sel_edges + releases)
+    stops = sorted(starts + [lo for lo, hi in resets if lo > t[0]] + [t[-1]])
+
+    def ring_period(time):
+        index = int(np.clip(np.searchsorted(ring_rises, time, side="right"), 1, len(ring_rises) - 1))
+        return float(ring_rises[index] - ring_rises[index - 1])
+
+    def arrival(begin, stop, ring):
+        later = spine_rises[(spine_rises > begin) & (spine_rises < stop)]
+        for k, rise in enumerate(later):
+            if ring:
+                if k + 1 < len(later) and later[k + 1] - rise < 0.5 * ref_period:
+                    return rise
+                continue
+            fall = spine_falls[spine_falls > rise]
+            if len(fall) and fall[0] - rise >= REF_PULSE_SHARE * ref_period:
+                return rise
+        return None
+
+    faults = []
+    for begin in starts:
+        ring = np.interp(begin + 1e-12, t, sel) > level
+        name = "ring" if ring else "reference"
+        stop = next(edge for edge in stops if edge > begin)
+        deadline = begin + window
+        if not ring:
+            deadline += overlap((begin, deadline), losses)
+        # out of reset the reference passes at once
+        next_ref = ref_rises[ref_rises > begin]
+        if begin in releases and not ring and len(next_ref):
+            deadline = next_ref[0] + REF_PULSE_SHARE * ref_period
+        first = arrival(begin, min(stop, deadline), ring)
+        if first is None:
+            if stop > deadline:
+                faults.append(f"no {name} clock on the spine within {1e9 * (deadline - begin):.1f} ns "
+                              f"after {1e9 * begin:.1f} ns")
+            continue
+        phases = [(first, stop)] if ring else without((first, stop), losses)
+        for lo, hi in phases:
+            expected = ring_rises if ring else ref_rises
+            period = ring_period if ring else (lambda time: ref_period)
+            rises = spine_rises[(spine_rises >= lo) & (spine_rises <= hi)]
+            due = expected[(expected >= lo) & (expected <= hi - 0.1 * period(hi))]
+            where = f"{name} clock from {1e9 * lo:.1f} to {1e9 * hi:.1f} ns"
+            if len(due) and not len(rises):
+                faults.append(f"no spine pulse in the {where}")
+                continue
+            marks = np.concatenate([[lo], rises, [hi]])
+            for k, (early, late) in enumerate(zip(marks[:-1], marks[1:])):
+                share = (late - early) / period(0.5 * (early + late))
+                whole = 0 < k < len(marks) - 2
+                if share > PERIOD_HIGH or (whole and share < PERIOD_LOW):
+                    faults.append(f"spine period at {1e9 * early:.1f} ns is {share:.2f} of the {where}")
+                    break
+    return faults
 
 
 def period_at(clock_rises, time):
@@ -74,7 +185,8 @@ def overlaps(start, end, spans):
     return any(start < span_end and end > span_start for span_start, span_end in spans)
 
 
-def figures(columns):
+def figures(columns, faults=None):
+    """The figures, with messages for clock faults appended to faults when it is a list."""
     t = columns["time"]
     ck, ref = column(columns, "v(ck)"), column(columns, "v(ref)")
     sel, rst_n = column(columns, "v(sel_ring)"), column(columns, "v(rst_n)")
@@ -119,8 +231,8 @@ def figures(columns):
 
     # narrowest pulse as a share of its period
     shares = []
-    for start, end in spine_pulses(spine_rises, spine_falls):
-        if overlaps(start, end, resets):
+    for start, end, high in spine_pulses(spine_rises, spine_falls):
+        if cut_by_reset(start, end, high, resets):
             continue
         middle = 0.5 * (start + end)
         ring_period = period_at(ck_rises + delay, middle)
@@ -135,6 +247,14 @@ def figures(columns):
     if not shares:
         raise wave.WaveError("no spine pulse outside reset")
     min_pulse_pct = min(shares)
+
+    # selected clock on the spine throughout
+    found = clock_faults(t, sel, level, resets, spine_rises, spine_falls, ck_rises + delay, ref_rises + delay,
+                         ref_period, window)
+    if found:
+        min_pulse_pct = 0.0
+    if faults is not None:
+        faults.extend(found)
 
     duties = []
     for begin, end in zip(spine_rises[:-1], spine_rises[1:]):
@@ -181,11 +301,14 @@ def main():
     if not folder:
         print("glitch: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    faults = []
     try:
-        values = figures(wave.read(Path(folder) / WAVES))
+        values = figures(wave.read(Path(folder) / WAVES), faults)
     except wave.WaveError as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
+    for fault in faults:
+        print(f"glitch: {fault}", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -15,6 +15,9 @@ SKIPPED_PERIODS = 1
 CHECKED_PERIODS = 8
 SWING = 0.1
 CENTRE_MHZ = 1000
+FLOOR_MHZ = 100
+CEILING_MHZ = 4000
+NAMED_MHZ = (500, 750, 1000, 1250, 1500)
 
 RUN_NAME = re.compile(r"nor_(\d+)_([45])\.txt$")
 
@@ -67,7 +70,8 @@ def check(columns, modulus):
 def correct_range(passing):
     """Ends of the contiguous run of passing frequencies that holds the centre.
 
-    passing maps frequency in MHz to True or False. Returns (f_min, f_max).
+    passing maps frequency in MHz to True or False. Returns (f_min, f_max). An end that is
+    the last frequency run that way must be the floor or the ceiling of the walk.
     """
     if passing.get(CENTRE_MHZ) is not True:
         raise wave.WaveError(f"no correct division at {CENTRE_MHZ} MHz")
@@ -78,6 +82,10 @@ def correct_range(passing):
         low -= 1
     while high < len(frequencies) - 1 and passing[frequencies[high + 1]]:
         high += 1
+    if low == 0 and frequencies[low] != FLOOR_MHZ:
+        raise wave.WaveError(f"no run below {frequencies[low]} MHz, bottom of range not found")
+    if high == len(frequencies) - 1 and frequencies[high] != CEILING_MHZ:
+        raise wave.WaveError(f"no run above {frequencies[high]} MHz, top of range not found")
     return frequencies[low], frequencies[high]
 
 
@@ -94,6 +102,9 @@ def runs(folder):
     for frequency, moduli in found.items():
         if set(moduli) != {4, 5}:
             raise wave.WaveError(f"{frequency} MHz: runs for moduli {sorted(moduli)} only")
+    missing = [frequency for frequency in NAMED_MHZ if frequency not in found]
+    if missing:
+        raise wave.WaveError(f"no runs at {', '.join(map(str, missing))} MHz")
     return found
 
 
@@ -120,7 +131,9 @@ def main():
         return 1
 
     print(f"f_min_mhz = {f_min}")
+    print(f"f_min_at_floor = {int(f_min == FLOOR_MHZ)}")
     print(f"f_max_mhz = {f_max}")
+    print(f"f_max_at_ceiling = {int(f_max == CEILING_MHZ)}")
     print(f"power_mw = {max(power for _, power in centre.values()) * 1e3:.4g}")
     print(f"delay_ps = {max(delay for delay, _ in centre.values()) * 1e12:.4g}")
     return 0

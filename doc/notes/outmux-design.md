@@ -27,17 +27,17 @@ Four inverters (non-inverting), tapered by about 3.3 from 1.6 um to 60 um of NMO
 
 ## Glitch bench
 
-`benches/glitch.sp` takes `ck` from `kr_dco` and `kr_bias`. It first bisects for the band nearest 1.0 GHz with the fine code at 64, then runs 440 ns of events: bypass at start, a switch to the ring at 24 ns, a band step of +1 at 110 ns and of -4 at 140 ns, four missing reference cycles with the ring selected, a switch back to bypass at 232 ns, four missing reference cycles on bypass, a second switch to the ring at 344 ns, and a reset pulse (384 to 400 ns) with `sel_ring` falling and the ring stopped inside it. `krinor.post.glitch` judges each spine pulse against the output period of its moment. That is the ring cycle that contains it, the reference period on bypass, and the shorter of the two within three reference periods of a `sel_ring` edge. Pulses that begin while `rst_n` is low are left out.
+`benches/glitch.sp` takes `ck` from `kr_dco` and `kr_bias`, loaded by the multiplexer, both prescalers running, `kr_counters` held in reset and a 10 fF wire estimate. It first bisects for the band nearest 1.0 GHz with the fine code at 64, then runs 440 ns of events: bypass at start, a switch to the ring at 24 ns, a band step of +1 at 110 ns and of -4 at 140 ns, four missing reference cycles with the ring selected, a switch back to bypass at 232 ns, four missing reference cycles on bypass, a second switch to the ring at 344 ns, and a reset pulse (384 to 400 ns) with `sel_ring` falling and the ring stopped inside it. `krinor.post.glitch` judges each spine pulse against the output period of its moment. That is the ring cycle that contains it, the reference period on bypass, and the shorter of the two within three reference periods of a `sel_ring` edge. Only a high pulse cut short by the falling edge of `rst_n` is left out. The script also requires the selected clock on the spine through the whole run, at 0.8 to 1.25 times its period, and reports `min_pulse_pct` = 0 where it is missing (see outmux-glitch-checks.md).
 
 Schematic results, `signoff sim signoff/krinor.toml glitch --samples 0`, run folders `build/signoff/krinor.sim.glitch/spec/glitch/CORNER`. The band is the one the bench picked, and `switch_ns` is the slower of the two switches to the ring.
 
 | Corner | Band (ring) | min_pulse_pct | duty_pct_min | duty_pct_max | switch_ns | power_mw |
 |---|---|---|---|---|---|---|
-| typical | 18 (1005 MHz) | 46.93 | 47.44 | 47.60 | 22.02 | 1.473 |
-| slow | 7 (1019 MHz) | 48.21 | 48.70 | 48.85 | 21.94 | 1.348 |
+| typical | 18 (1005 MHz) | 46.85 | 47.11 | 47.33 | 22.06 | 1.473 |
+| slow | 7 (1019 MHz) | 48.21 | 48.61 | 48.75 | 22.01 | 1.345 |
 | fast | 36 (992 MHz) | 46.79 | 46.96 | 47.11 | 21.73 | 1.616 |
 
-The spine duty follows the ring. `ck` itself runs at about 47.0% (typical and fast) to 48.4% (slow) duty, and the multiplexer and buffer add between 0.1 and 0.5 points. At every corner the narrowest pulse is a ring pulse at the first band step, where the ring's own duty dips for one cycle (46.5% on `ck` at typical). Each corner takes about 2.5 minutes.
+The spine duty follows the ring. `ck` itself runs at about 47.0% (typical and fast) to 48.4% (slow) duty, and the multiplexer and buffer add between 0.1 and 0.5 points. At every corner the narrowest pulse is a ring pulse at the first band step, where the ring's own duty dips for one cycle (46.5% on `ck` at typical). The typical and slow rows are from the bench with the prescalers and counters on `ck`, and the fast row and the two crossings below are from the earlier bench with kit inverters in their place. With the real load a corner takes 16 to 17 minutes, most of it in the 440 ns run, where both prescalers switch at the ring's rate.
 
 The glitch row has no hot or cold case, but the bench was also run once at two crossings, `--at temp=-40` on the slow corner and `--at temp=125` on the fast corner (schematic, run folders `slow_temp_-40.0` and `fast_temp_125.0`):
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read against the specification by reviewers who had no part in it, each working concrete
-cases through it by hand. The table keeps each fault that held, its severity, the fix that the plan or the
+cases through it by calculation. The table keeps each fault that held, its severity, the fix that the plan or the
 design now carries, and the test or run that covers it. A run still to come is named as such, and the part
 stands in ``signoff/pending`` until it exists.
 
@@ -66,7 +66,9 @@ First review of the plan
      - Risks every loop row and CI time
      - A short run from preset codes with the lock count and NOR window preset by register, and a phase probe
        that sets the starting phase error. Timed at typical when the loop first closed.
-     - ``runs/loop-cpu.md``. The whole loop runs at typical. The substitute runs for slow and fast are pending.
+     - ``runs/loop-cpu.md``. The fault held: the whole loop still takes over an hour at typical, so
+       ``loop_lock_typical`` and ``power`` stay pending, and the substitute runs for slow and fast are pending
+       (``substitute_loop_runs``).
 
 Second review of the plan
 -------------------------

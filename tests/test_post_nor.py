@@ -1,4 +1,5 @@
 import numpy as np
+from signals import logic
 import pytest
 
 from krinor import wave
@@ -8,14 +9,7 @@ VDD = 1.2
 EDGE = 30e-12
 
 
-def square(t, rises, falls):
-    """Trapezoid logic signal with the given 50% rise and fall times."""
-    v = np.zeros_like(t)
-    for rise in rises:
-        v += np.clip((t - rise) / EDGE + 0.5, 0, 1)
-    for fall in falls:
-        v -= np.clip((t - fall) / EDGE + 0.5, 0, 1)
-    return VDD * v
+square = logic
 
 
 def divider_run(frequency, modulus, delay=150e-12, current=200e-6, start=2, pulses=None,

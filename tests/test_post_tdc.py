@@ -1,4 +1,5 @@
 import numpy as np
+from signals import logic
 import pytest
 
 from krinor import wave
@@ -13,14 +14,7 @@ def thermometer(ones):
     return np.array([1] * ones + [0] * (32 - ones))
 
 
-def ramp(t, rises, falls):
-    """Logic signal with 50% crossings at the given rises and falls."""
-    v = np.zeros_like(t)
-    for rise in rises:
-        v += np.clip((t - rise) / EDGE + 0.5, 0, 1)
-    for fall in falls:
-        v -= np.clip((t - fall) / EDGE + 0.5, 0, 1)
-    return VDD * v
+ramp = logic
 
 
 def bench_run(offsets, ones, glitch=None, resolution=5e-12, flip=False):

@@ -23,7 +23,7 @@ WINDOW_CODE = 0        # 8-cycle NOR check window
 SETTLE_CODE = 0        # 8 cycles of bias settling
 HOLD_CYCLES = 18
 MAX_CYCLES = 220
-MINUTES = 70
+MINUTES = 60
 # Corners at which the bench runs the whole transistor loop
 WHOLE_LOOP_CORNERS = ("typical",)
 # Largest time step of every run, the DCO presets included, so that the preset and the loop see the

@@ -49,7 +49,7 @@ so their rows stand in `signoff/pending`.
 
 The whole transistor loop (every block as transistors, `kr_ctrl` in d_cosim, N = 16, the NOR counter in the
 loop) runs and closes at typical, but no run has yet reached the NOR switch and its 16 held cycles inside the
-bench's 70 minutes on this machine. `runs/loop-cpu.md` records each run and how far it got, and
+bench's 60 minutes on this machine. `runs/loop-cpu.md` records each run and how far it got, and
 `doc/notes/loop-run-time.md` the reasons. The loop rows at slow and fast wait for the specification's two
 shorter runs, which are not built yet. `doc/plots/lock_transient.png` is drawn by `make loop` once a run
 finishes, so it is not in the tree yet. The logic's own closed-loop tests around real-number block models

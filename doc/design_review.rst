@@ -112,3 +112,73 @@ Second review of the plan
        cycles, checking every divider period. The ``divider`` bench switches in both directions at every corner.
      - ``divider`` bench at every corner. The substitute runs are not built yet (pending
        ``substitute_loop_runs``), so the loop rows at slow and fast stay pending.
+
+Review after the first landing
+------------------------------
+
+The whole transistor loop took over an hour at typical, so the review worked the two-run form through the
+landed tree with a cycle-level model of the filter's arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A transistor run that sequences from reset reaches the ring at 258 ns, lock near 434 ns and the switch
+       near 706 ns, about 43 CPU minutes with the probe, and whole-period release steps leave up to 500 ps
+       of start error against the TDC's 349 ps reach.
+     - Breaks 30 minutes a corner
+     - The bench top loads the logic's state at release, bias and ring start from ``.ic`` values, the
+       reference source is delayed by the probe's residual, and settling and the transistor run are two
+       benches.
+     - ``loop`` bench at every corner, its CPU time in ``runs/loop-cpu.md``.
+   * - T2
+     - With a start error of 2 to 3 TDC steps, a one-code difference is 33 to 50 % of it, so the model
+       comparison judges rounding.
+     - Blocks ``loop_model_agreement``, ``loop_sign``
+     - A phase step of about 8 TDC steps, and divider edge offsets compared in place of codes. The sign check
+       counts only cycles with at least 2 steps of error.
+     - ``loop.model_error_pct`` and ``loop.sign_errors`` at every corner.
+   * - T3
+     - At slow a 20 MHz residual after search rails the fine code at cycle 159, and a band step at the rail
+       with no fine shift hunts. No lock after 48 us.
+     - Blocks ``lock_time``
+     - The integral is preset from the chosen band's count and the counted fine step. The band steps only after
+       32 cycles at a rail, and the integral and fine code are shifted by the measured band step.
+     - ``logic`` bench case at the slow parameters with a 20 MHz residual, and ``model.lock_us`` at slow.
+   * - T4
+     - Trials 32, 16, 8, 4, 6, 7 with band 8 5.6 MHz below the target and band 7 40 MHz above keep band 7,
+       which the fine code cannot reach.
+     - Blocks ``lock_time``
+     - The final compare is between the two bands that bracket the target, and the one counted over 64
+       cycles is counted again over 128.
+     - ``logic`` bench case with that band placement.
+   * - T5
+     - After a DIV write from (4, 0) to (3, 3) in lock, or a NOR counter that misdivides once the static one
+       has stopped, nothing acts, and the clock stays 4 to 7 % fast with the sequencer in NOR mode.
+     - Wrong clock with no flag
+     - A loss of lock in NOR mode returns the divider to the static counter. A loss lasting 64 cycles, or a
+       DIV write while enabled, returns the output to bypass and restarts band search. Lock detection has
+       hysteresis (in within 3 steps for 32 cycles, out after 4 cycles outside 10).
+     - ``logic`` bench cases: DIV write in lock, misdividing NOR counter, phase step of 8 steps.
+   * - T6
+     - The gain trim steps the fine code inside the lock window, so a trim with the flag high can drop it.
+     - Risks ``loop_lock_drops``
+     - The trim runs before the lock flag rises.
+     - ``logic`` bench cold-start cases, ``settle.lock_drops``.
+   * - T7
+     - The behavioural ring of the settling run has exactly 50 % duty, so a pulse figure from it proves
+       nothing.
+     - Hides a glitch
+     - ``loop_pulse`` is taken from the transistor run.
+     - ``loop.min_pulse_pct`` at every corner.
+   * - T8
+     - The untrimmed loop gain spans 0.66 to 1.29 of its design value over corners and N.
+     - Risks acquisition stability
+     - The trim accepts 0.6 to 1.5, and the acquisition set is stable over that span.
+     - ``logic`` bench cold starts with each corner's parameters, and its case where calibration cannot succeed.

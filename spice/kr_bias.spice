@@ -28,14 +28,22 @@ XMOFF_N nb enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XMOFF_P nr en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
 
 * vbn output
-XMON_P vbn nr VDD VDD sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
-XMON_D vbn vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ narrow and long: vbn near 0.9 V for light starving
-XMON_OFF vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
-XCN vbn VSS cap_cmim w=18u l=18u $ 0.5 pF filter
+XMON_P vbn_core nr VDD VDD sg13_lv_pmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
+XMON_D vbn_core vbn_core VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ narrow and long: vbn near 0.9 V for light starving
+XMON_OFF vbn_core enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch
+XCN vbn_core VSS cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the ring's kick
+XRN vbn_core vbn VSS rhigh w=0.5u l=67.6u $ 200 kOhm, no DC current, so no drop and no flicker
+XCNF vbn VSS cap_cmim w=36u l=36u $ 2 pF: with XRN a 400 kHz corner, well below the loop bandwidth
+XMOFF_F vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ discharges the filter while disabled
+Cw_vbn_core vbn_core VSS 1f $ wire estimate
 
 * vbp output
-XMOP_N vbp nb VSS VSS sg13_lv_nmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
-XMOP_D vbp vbp VDD VDD sg13_lv_pmos w=4.5u l=1u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u $ vbp near VDD-0.9 V
-XMOP_OFF vbp en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
-XCP vbp VDD cap_cmim w=18u l=18u $ 0.5 pF filter
+XMOP_N vbp_core nb VSS VSS sg13_lv_nmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
+XMOP_D vbp_core vbp_core VDD VDD sg13_lv_pmos w=4.5u l=1u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u $ vbp near VDD-0.9 V
+XMOP_OFF vbp_core en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
+XCP vbp_core VDD cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the ring's kick
+XRP vbp_core vbp VSS rhigh w=0.5u l=67.6u $ 200 kOhm, no DC current, so no drop and no flicker
+XCPF vbp VDD cap_cmim w=36u l=36u $ 2 pF: with XRP a 400 kHz corner, well below the loop bandwidth
+XMOFF_G vbp en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ charges the filter to VDD while disabled
+Cw_vbp_core vbp_core VSS 1f $ wire estimate
 .ends kr_bias

@@ -1,0 +1,54 @@
+# Jitter budget from device noise
+
+The `model` bench takes its `jitter_ps` from `krinor/noise.py`. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from the schematic's device noise and simulated sensitivities. None of it is measured jitter, and no noiseless transient is read as random jitter.
+
+## How the estimate is made
+
+The budget runs five short decks of its own at the corner, through the corner's header and netlist, and combines them with the loop's transfers.
+
+**Ring.** We run the ring alone at the band that gives the output frequency (fine 64), with `vbn` and `vbp` held at the bias block's operating point so that the bias noise stays a separate term. In one transient we inject 48 charge kicks of 1 fC (10 ps triangles), 16 phases on each stage node, three cycles apart. The same deck is run once more with the kicks at zero charge, so both runs share their breakpoints, and the change in the n1 edge delay across each kick gives the impulse sensitivity h (seconds of edge delay per coulomb). The two runs agree to a few femtoseconds against shifts of about 1 ps. At each kick instant we take the three stage voltages from the zero-charge run, hold all three nodes there with voltage sources, and run `.noise` on the current into the kicked node, with one summary a point so that every device's contribution is kept. Each device's spectrum is fitted as white plus k/f.
+
+The free-running timing PSD is then (W + F/f)/(2 pi f)^2, with W the cycle mean of h^2 times the node's white noise, summed over the nodes, and F the sum over devices of the squared cycle mean of h times the square root of that device's k. Flicker is summed device by device because the PMOS and NMOS of a stage act on opposite edges, where h has opposite signs. A common sum would let them cancel, which independent sources never do. This is the impulse sensitivity arithmetic of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), with the cyclostationary noise taken at the bias points.
+
+**Bias.** `.noise` of `kr_bias` (with the parked ring's gates as load) gives the noise of `vbn`, `vbp`, their sum and their difference, and the last two give the correlation. Five rings at ±10 mV on each bias line give the ring's frequency sensitivity. The two lines move in opposite directions and the ring speeds up on both, so their noise adds.
+
+**Quantization.** The TDC is taken as white at step^2/12 a reference cycle, and the fine code as 1/12 code^2 a cycle, which moves the divider edge by N kdco / f_out^2 a cycle.
+
+**Edges.** One TDC line stage with its tap load is held at half supply with its input at each rail. The charging current, the node capacitance from an AC run, and the stage's noise current give the delay tau = C (vdd/2) / I, a white variance S tau / (2 I^2) per edge and a flicker term (tau/I)^2 k. We count 5 such stages on the divider side (retiming flop, div driver, TDC clock drivers) and 19 on the reference side (two buffers, the launch stage and a whole line). The prescaler's own edge noise does not reach the TDC, because `kr_counters` retimes `div` on `ck`, so both prescaler modes give the same figure.
+
+**Reference.** The reference floor is assumed at -150 dBc/Hz at 62.5 MHz. It is not simulated.
+
+**Loop.** The open loop is L(z) = K (alpha + rho/(1 - 1/z)) z^-2 / (1 - 1/z), with K = N kdco / (f_out^2 step) and the tracking set after gain trim, which scales alpha and rho so that K alpha stays at the design's 0.121. Ring and bias noise see 1/(1 + L), the TDC, edges and reference see L/(1 + L), and the fine-code error sees (N kdco / f_out^2) / (1 - 1/z) / (1 + L). Each term is integrated from 10 kHz to 31.25 MHz and the terms are summed in power.
+
+## Results
+
+Runs of `python3 -m krinor.noise --n N --kdco-hz K --tdc-step-s T` on 2026-12-22, folders `build/work/noise/CORNER/rc_nN`. The netlist is the schematic netlist (`cells.spice`) that `signoff sim signoff/krinor.toml settle --corner fast` wrote, with `kr_bias` replaced by the current `spice/kr_bias.spice` (200 kOhm and 2 pF on each output). The fast header is that run's. The typical and slow headers were written in the same form from the limits file's corners. The fine step (0.385, 0.437 and 0.323 MHz a code) is the `dco` bench's and the TDC step (21.8, 30.8 and 15.7 ps) the `tdc` bench's, both on the schematic. At N = 12 we took 0.22 MHz a code, the 1 GHz step scaled by (750/1000)^2. The ring's band was searched by the budget itself.
+
+| Corner, N | Total | Ring | Bias | TDC | DAC | Divider | TDC line | Reference | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical, 16 | 12.5 | 6.69 | 9.55 | 1.78 | 4.00 | 0.12 | 0.23 | 0.18 | 172 s |
+| typical, 12 | 12.3 | 6.52 | 9.83 | 1.78 | 3.05 | 0.12 | 0.23 | 0.18 | 215 s |
+| slow, 16 | 10.5 | 8.41 | 3.57 | 2.52 | 4.54 | 0.17 | 0.32 | 0.18 | 168 s |
+| fast, 16 | 9.7 | 5.20 | 7.36 | 1.28 | 3.35 | 0.08 | 0.16 | 0.18 | 189 s |
+
+All figures are ps rms, 10 kHz to 31.25 MHz, against the specification's 15 ps. `doc/plots/phase_noise_typical.png` shows the typical N = 16 run by source. The same runs with the earlier `kr_bias`, which had no low-pass (folders `CORNER/nN`), gave 18.9, 19.2, 11.6 and 13.1 ps, with 17.2 ps of bias noise at typical (`doc/notes/bias-noise.md`).
+
+The bias is still the largest term at typical and fast. Below the filter's 400 kHz corner the beta-multiplier core still makes 87% of the `vbn` minus `vbp` noise at 100 kHz (XMC3, XMC4 and XMC1), and the two 200 kOhm resistors add 4%. A larger core would lower it further, since its flicker goes as 1/(W L).
+
+| Ring, free running | typical | slow | fast |
+|---|---|---|---|
+| Band, frequency | 18, 1003.3 MHz | 7, 1015.8 MHz | 35, 1008.2 MHz |
+| L(1 MHz) | -93.4 dBc/Hz | -91.3 dBc/Hz | -95.5 dBc/Hz |
+| 1/f^3 corner | 7.5 MHz | 5.9 MHz | 8.7 MHz |
+| df/dvbn, df/dvbp | 237, -531 MHz/V | 169, -288 MHz/V | 348, -609 MHz/V |
+
+The ring's flicker comes mostly from the minimum-length inverter PMOS of the three stages (83% at typical, N = 16), the inverter NMOS give 12% and the starving devices 5%. Lengthening those PMOS would lower the ring term, at the cost of the slow corner's speed.
+
+## What is coarse
+
+- The ISF and the noise are sampled at 16 phases a node. Their product is peaked, so the cycle means may be off by some tens of percent.
+- The flicker of each device is taken as one source modulated along the cycle. Its upconversion near the harmonics is left out.
+- The ring is run on fixed `vbn` and `vbp`, without the coupling of its edges into the bias filters.
+- The edge terms use one line stage for every gate on both paths. They are two orders below the ring, so a factor of a few there changes nothing.
+- Quantization is taken as white. Near lock the fine code and TDC code dither rather than spread, which this does not model.
+- The reference floor is assumed.

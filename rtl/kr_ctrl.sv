@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 // krinor control logic, clocked by the reference.
-// It holds the register map, decodes the TDC code on the falling edge, runs
-// the PI filter that sets the fine code, detects lock and sequences start-up,
-// the move to the ring and the NOR prescaler check. Every output is a
-// flip-flop output with a reset value.
+// It holds the register map, decodes the TDC code on the falling edge and
+// runs the PI filter that sets the fine code. The sequencer takes the loop
+// through band search, acquisition, gain trim and lock, onto the ring and the
+// NOR prescaler, and back when lock, N or the reference is lost. Band search
+// counts on ps and the reference-loss detector runs on div.
 module kr_ctrl (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -29,9 +30,26 @@ module kr_ctrl (
   output logic        lock
 );
 
-  // Loop gain readback in Q2.6. It stays at 1.0 until the gain trim exists.
-  localparam logic [7:0] LOOP_GAIN = 8'h40;
-  localparam logic [3:0] N_BASE    = 4'd12;
+  localparam logic [3:0]  N_BASE = 4'd12;
+
+  // The ring's frequency still rises for microseconds after enable (schematic
+  // drift runs of runs/ring-drift.md: 840 ppm/us at slow from 0.33 to 1 us,
+  // 330 ppm/us after), so band search lets it run 1 us before the first count.
+  localparam logic [10:0] RUN_IN = 11'd64;
+
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] BIAS      = 4'd1;
+  localparam logic [3:0] SEARCH    = 4'd2;
+  localparam logic [3:0] START     = 4'd3;
+  localparam logic [3:0] ACQUIRE   = 4'd4;
+  localparam logic [3:0] TRIM      = 4'd5;
+  localparam logic [3:0] QUALIFY   = 4'd6;
+  localparam logic [3:0] RING      = 4'd7;
+  localparam logic [3:0] FALLBACK  = 4'd8;
+  localparam logic [3:0] NOR_CHECK = 4'd9;
+  localparam logic [3:0] NOR_MODE  = 4'd10;
+  localparam logic [3:0] NOR_LEAVE = 4'd11;
+  localparam logic [3:0] BYPASS    = 4'd12;
 
   logic        enable, nor_allow, preset;
   logic [2:0]  div_m, div_s;
@@ -40,25 +58,42 @@ module kr_ctrl (
   logic [2:0]  lock_code, window_code;
   logic [1:0]  settle_code;
   logic [2:0]  nor_low, nor_high;
-  logic        nor_fail_clear;
-  logic        nor_fail;
+  logic        nor_fail_clear, div_changed;
+  logic        nor_fail, cal_fail, resume;
   logic [3:0]  state_code;
 
   logic signed [5:0] error;
   logic [16:0] integral;
-  logic        loop_run, track;
   logic [9:0]  qualify;
   logic [4:0]  n_next;
   logic        nor_eligible;
-  logic        div_hold;
   logic [1:0]  nor_ok_sync, ring_ack_sync;
+  logic        hold, lock_rst_n;
+  logic        lock_next, settled, centred;
 
-  // div and ps feed the reference-loss detector and band search, which
-  // this revision does not contain yet. The integral's last bit is below
-  // the readback resolution.
+  logic        closed, track, tracking, arm, counting, stepping;
+  logic        filter_load, filter_run, filter_trim;
+  logic [16:0] load_value;
+  logic signed [18:0] shift;
+  logic        rail_up, rail_down, step_up, step_down;
+  logic [5:0]  after_step;
+
+  logic [5:0]  search_band;
+  logic [6:0]  search_fine;
+  logic        search_done, search_fail;
+  logic [16:0] search_integral;
+  logic [17:0] band_step;
+
+  logic signed [4:0] trim_offset;
+  logic        trim_done, trim_fail, trimmed;
+  logic [7:0]  loop_gain;
+  logic [9:0]  inverse_gain;
+
+  // The integral's last bit is below the readback resolution, and the band
+  // step reads back in whole fine codes.
   /* verilator lint_off UNUSEDSIGNAL */
   logic unused_bits;
-  assign unused_bits = div ^ ps ^ integral[0];
+  assign unused_bits = integral[0] ^ (^band_step[9:0]);
   /* verilator lint_on UNUSEDSIGNAL */
 
   // input synchronisers
@@ -76,22 +111,86 @@ module kr_ctrl (
     .clk(ref_clk), .rst_n, .wr_en, .addr, .wdata, .rdata,
     .enable, .nor_allow, .preset, .div_m, .div_s, .band_preset, .fine_preset,
     .lock_code, .window_code, .settle_code, .nor_low, .nor_high, .nor_fail_clear,
-    .lock, .ref_lost(1'b0), .nor_active(sel_nor), .cal_fail(1'b0), .nor_fail,
+    .div_changed,
+    .lock, .ref_lost(hold && state_code != IDLE), .nor_active(sel_nor), .cal_fail, .nor_fail,
     .ring_on(sel_ring && ring_ack_sync[1]), .band, .fine, .integral(integral[16:1]),
-    .loop_gain(LOOP_GAIN), .seq_state(state_code)
+    .loop_gain, .band_step(band_step[17:10]), .seq_state(state_code)
   );
 
   kr_tdc_capture tdc_capture (.clk(ref_clk), .rst_n, .q, .error);
 
+  // reference loss, which also clears the lock flag at once
+  kr_refloss refloss (.ref_clk, .div, .rst_n, .lock, .hold);
+
+  assign lock_rst_n = rst_n && !hold;
+
+  // state decodes
+  assign tracking = state_code == QUALIFY || state_code == RING || state_code == FALLBACK ||
+                    state_code == NOR_CHECK || state_code == NOR_MODE || state_code == NOR_LEAVE;
+  assign closed   = state_code == ACQUIRE || tracking;
+  assign arm      = tracking;
+  assign counting = closed;
+  assign stepping = closed && state_code != NOR_LEAVE && !hold;
+
   assign qualify = 10'd4 << lock_code;
+  assign centred = error >= -6'sd1 && error <= 6'sd1;
 
   kr_lockdet lockdet (
-    .clk(ref_clk), .rst_n, .run(loop_run), .error, .qualify, .lock
+    .clk(ref_clk), .rst_n(lock_rst_n), .run(counting), .arm, .error, .qualify,
+    .lock, .lock_next, .settled
   );
 
+  kr_search search (
+    .clk(ref_clk), .rst_n, .run(state_code == SEARCH), .ps, .m, .run_in(RUN_IN),
+    .band(search_band), .fine(search_fine), .done(search_done), .fail(search_fail),
+    .integral_preset(search_integral), .band_step
+  );
+
+  kr_trim trim (
+    .clk(ref_clk), .rst_n, .run(state_code == TRIM), .clear(state_code == IDLE || state_code == BYPASS),
+    .error, .offset(trim_offset), .done(trim_done), .fail(trim_fail), .trimmed,
+    .gain(loop_gain), .inverse(inverse_gain)
+  );
+
+  // Filter control. The preset codes are loaded while the loop is open, the
+  // search codes during band search, and the search result as the counters
+  // start. After a reference loss the restored integral is kept instead.
+  assign filter_load = state_code == IDLE || state_code == BIAS || state_code == SEARCH ||
+                       (state_code == START && !resume);
+  assign filter_trim = state_code == TRIM && !trim_done;
+  assign filter_run  = closed || (state_code == TRIM && trim_done);
+  assign track       = (tracking && after_step == '0) || state_code == TRIM;
+
+  always_comb begin
+    if (state_code == SEARCH)                  load_value = {search_fine, 10'd0};
+    else if (state_code == START && !preset)   load_value = search_integral;
+    else                                       load_value = {fine_preset, 10'd0};
+  end
+
+  // band step at a rail, with the integral shifted in the same update
+  assign step_up   = stepping && rail_up && band != 6'd63;
+  assign step_down = stepping && rail_down && band != 6'd0;
+
+  always_comb begin
+    if (step_up)        shift = -$signed({1'b0, band_step});
+    else if (step_down) shift = $signed({1'b0, band_step});
+    else                shift = '0;
+  end
+
+  // The band step is measured to about a tenth, so the fine code can land a
+  // few codes off after a step. The acquisition set pulls that in for 64
+  // cycles before the tracking set takes over again, to keep the phase error
+  // inside the lock window.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)                    after_step <= '0;
+    else if (step_up || step_down) after_step <= '1;
+    else if (after_step != '0)     after_step <= after_step - 6'd1;
+  end
+
   kr_filter filter (
-    .clk(ref_clk), .rst_n, .run(loop_run), .track, .error, .fine_preset,
-    .fine, .integral
+    .clk(ref_clk), .rst_n, .load(filter_load), .load_value, .run(filter_run), .track,
+    .trim(filter_trim), .trim_offset, .hold, .shift, .inverse_gain, .error,
+    .fine, .integral, .rail_up, .rail_down
   );
 
   // NOR window on the programmed N
@@ -101,30 +200,33 @@ module kr_ctrl (
 
   kr_seq seq (
     .clk(ref_clk), .rst_n, .enable, .preset, .nor_allow, .nor_eligible,
-    .settle_code, .window_code, .lock, .nor_ok(nor_ok_sync[1]),
-    .ring_ack(ring_ack_sync[1]), .nor_fail_clear,
-    .bias_en, .dco_en, .div_rst, .loop_run, .track, .sel_ring, .run_nor,
-    .sel_nor, .nor_fail, .state_code
+    .settle_code, .window_code, .lock, .lock_next, .settled, .centred,
+    .nor_ok(nor_ok_sync[1]), .ring_ack(ring_ack_sync[1]), .nor_fail_clear,
+    .div_changed, .search_done, .search_fail, .trim_done, .trim_fail, .trimmed, .hold,
+    .bias_en, .dco_en, .div_rst, .sel_ring, .run_nor, .sel_nor, .nor_fail, .cal_fail,
+    .resume, .state_code
   );
 
-  // Divider ratio. A new N outside the NOR window waits until the NOR
-  // prescaler has stopped, so it never divides outside its window.
-  assign div_hold = run_nor && !nor_eligible;
-
+  // A new N reaches the counters only while the NOR prescaler is stopped, so
+  // it never divides outside its window.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       m <= 3'd4;
       s <= 3'd0;
-    end else if (!div_hold) begin
+    end else if (!run_nor) begin
       m <= div_m;
       s <= div_s;
     end
   end
 
-  // band preset, loaded while the loop is open
+  // band code
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)         band <= 6'd32;
-    else if (!loop_run) band <= band_preset;
+    if (!rst_n)                                  band <= 6'd32;
+    else if (state_code == IDLE || state_code == BIAS) band <= band_preset;
+    else if (state_code == SEARCH)               band <= search_band;
+    else if (state_code == START && !resume)     band <= preset ? band_preset : search_band;
+    else if (step_up)                            band <= band + 6'd1;
+    else if (step_down)                          band <= band - 6'd1;
   end
 
 endmodule

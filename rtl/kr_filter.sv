@@ -1,18 +1,28 @@
 `timescale 1ns / 1ps
 // Proportional-integral loop filter, updated on the rising edge of ref_clk.
-// The integral holds the fine code with ten fraction bits and starts from the
-// FINE preset. The output is the rounded integral less the proportional term:
-// fine = clamp(round(integral - alpha*e)), integral -= rho*e. A positive error
-// means the DCO is slow, and lowering fine raises its frequency.
+// The integral holds the fine code with ten fraction bits, and the output is
+// the rounded integral less the proportional term: fine = clamp(round(integral
+// - alpha*e)), integral -= rho*e. A positive error means the DCO is slow, and
+// a higher fine code lowers its frequency. The filter also keeps the integral
+// of the last four cycles for a reference loss, and asks for a band step once
+// the integral has sat within 8 codes of one rail for 32 cycles.
 module kr_filter (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              run,
-  input  logic              track,
-  input  logic signed [5:0] error,
-  input  logic [6:0]        fine_preset,
-  output logic [6:0]        fine,
-  output logic [16:0]       integral
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               load,
+  input  logic [16:0]        load_value,
+  input  logic               run,
+  input  logic               track,
+  input  logic               trim,
+  input  logic signed [4:0]  trim_offset,
+  input  logic               hold,
+  input  logic signed [18:0] shift,
+  input  logic [9:0]         inverse_gain,
+  input  logic signed [5:0]  error,
+  output logic [6:0]         fine,
+  output logic [16:0]        integral,
+  output logic               rail_up,
+  output logic               rail_down
 );
 
   localparam int FRAC = 10;
@@ -25,41 +35,52 @@ module kr_filter (
   //
   // Tracking: crossover 1.2 MHz gives K*alpha = 2*pi*1.2e6*16e-9 = 0.121, so
   // alpha = 0.471 (482/1024). The integral zero a decade below gives
-  // rho/alpha = 0.0121, rho = 0.0057 (6/1024).
+  // rho/alpha = 0.0121, rho = 0.0057 (6/1024). Both are scaled by the inverse
+  // of the loop gain that the trim measured (Q2.8, 256 untrimmed).
   //
   // Acquisition: crossover 2 MHz gives alpha = 0.785, taken as 3/4 (768/1024),
   // with the zero a factor five below, rho = 1/32 (32/1024). Phase margin stays
   // above 50 degrees for a loop gain error of 0.5 to 2.
-  localparam logic signed [10:0] ALPHA_TRACK = 11'sd482;
-  localparam logic signed [10:0] RHO_TRACK   = 11'sd6;
-  localparam logic signed [10:0] ALPHA_ACQ   = 11'sd768;
-  localparam logic signed [10:0] RHO_ACQ     = 11'sd32;
+  localparam logic signed [11:0] ALPHA_TRACK = 12'sd482;
+  localparam logic signed [11:0] RHO_TRACK   = 12'sd6;
+  localparam logic signed [11:0] ALPHA_ACQ   = 12'sd768;
+  localparam logic signed [11:0] RHO_ACQ     = 12'sd32;
 
-  localparam logic signed [19:0] INTEGRAL_MAX = 20'sd131071;
-  localparam logic signed [19:0] HALF         = 20'sd512;
+  localparam logic signed [20:0] INTEGRAL_MAX = 21'sd131071;
+  localparam logic signed [20:0] HALF         = 21'sd512;
+  localparam logic [4:0]         RAIL_CYCLES  = 5'd31;
 
-  logic signed [19:0] proportional;
-  logic signed [19:0] step;
-  logic signed [19:0] integral_sum;
-  logic signed [19:0] integral_next;
-  logic signed [19:0] output_sum;
-  logic signed [19:0] fine_wide;
+  logic signed [11:0] alpha, rho;
+  logic signed [20:0] proportional;
+  logic signed [20:0] step;
+  logic signed [20:0] integral_sum;
+  logic signed [20:0] integral_next;
+  logic signed [20:0] output_sum;
+  logic signed [20:0] fine_wide;
   logic [6:0]         fine_next;
+  logic [6:0]         fine_trim;
+  logic [6:0]         fine_load;
+  logic signed [8:0]  trim_sum;
+  logic [16:0]        history [4];
+  logic [4:0]         rail_count;
+  logic               top, bottom;
 
-  // coefficient set
+  // coefficient set, the tracking one trimmed and rounded
   always_comb begin
     if (track) begin
-      proportional = 20'(error * ALPHA_TRACK);
-      step         = 20'(error * RHO_TRACK);
+      alpha = 12'((20'(ALPHA_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
+      rho   = 12'((20'(RHO_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
     end else begin
-      proportional = 20'(error * ALPHA_ACQ);
-      step         = 20'(error * RHO_ACQ);
+      alpha = ALPHA_ACQ;
+      rho   = RHO_ACQ;
     end
+    proportional = 21'(error * alpha);
+    step         = 21'(error * rho);
   end
 
-  // integral with clamp
+  // integral with clamp, band step shift included
   always_comb begin
-    integral_sum = $signed({3'b000, integral}) - step;
+    integral_sum = $signed({4'b0000, integral}) - step + 21'(shift);
     if (integral_sum < 0)                 integral_next = '0;
     else if (integral_sum > INTEGRAL_MAX) integral_next = INTEGRAL_MAX;
     else                                  integral_next = integral_sum;
@@ -69,22 +90,66 @@ module kr_filter (
   always_comb begin
     output_sum = integral_next - proportional + HALF;
     fine_wide  = output_sum >>> FRAC;
-    if (fine_wide < 0)          fine_next = 7'd0;
-    else if (fine_wide > 127)   fine_next = 7'd127;
-    else                        fine_next = fine_wide[6:0];
+    if (fine_wide < 0)        fine_next = 7'd0;
+    else if (fine_wide > 127) fine_next = 7'd127;
+    else                      fine_next = fine_wide[6:0];
   end
+
+  // trim step around the frozen integral
+  always_comb begin
+    trim_sum = $signed({2'b00, integral[16:FRAC]}) + 9'(integral[FRAC-1]) + 9'(trim_offset);
+    if (trim_sum < 0)        fine_trim = 7'd0;
+    else if (trim_sum > 127) fine_trim = 7'd127;
+    else                     fine_trim = trim_sum[6:0];
+  end
+
+  assign fine_load = load_value[16:FRAC] == 7'd127 ? 7'd127
+                                                   : load_value[16:FRAC] + 7'(load_value[FRAC-1]);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integral <= {7'd64, 10'd0};
       fine     <= 7'd64;
-    end else if (!run) begin
-      integral <= {fine_preset, 10'd0};
-      fine     <= fine_preset;
-    end else begin
+    end else if (hold) begin
+      integral <= history[3];
+    end else if (load) begin
+      integral <= load_value;
+      fine     <= fine_load;
+    end else if (trim) begin
+      fine     <= fine_trim;
+    end else if (run) begin
       integral <= integral_next[16:0];
       fine     <= fine_next;
     end
   end
+
+  // Integral history. It stops while the reference is lost, so the value
+  // restored is the one from four cycles before the loss.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < 4; k++) history[k] <= {7'd64, 10'd0};
+    end else if (load) begin
+      for (int k = 0; k < 4; k++) history[k] <= load_value;
+    end else if (!hold) begin
+      history[0] <= integral;
+      for (int k = 1; k < 4; k++) history[k] <= history[k-1];
+    end
+  end
+
+  // Cycles near a rail. The rail zone is 8 codes deep so that a drifting ring
+  // still has fine range to follow while the count runs out; at the rail
+  // itself the phase error would leave the lock window within the 32 cycles.
+  assign top    = integral[16:FRAC] >= 7'd120;
+  assign bottom = integral[16:FRAC] < 7'd8;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                  rail_count <= '0;
+    else if (!run || hold || shift != 0)         rail_count <= '0;
+    else if (!top && !bottom)                    rail_count <= '0;
+    else if (rail_count != RAIL_CYCLES)          rail_count <= rail_count + 5'd1;
+  end
+
+  assign rail_up   = run && top && rail_count == RAIL_CYCLES;
+  assign rail_down = run && bottom && rail_count == RAIL_CYCLES;
 
 endmodule

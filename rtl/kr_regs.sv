@@ -3,7 +3,8 @@
 // Writes take effect at the next rising edge and rdata is registered, so a
 // read returns the register at addr one cycle later. A DIV write outside the
 // five legal (M, S) pairs and any write to CODE change nothing and set the
-// sticky REFUSED flag in STATUS, which a write of 1 to that bit clears.
+// sticky REFUSED flag in STATUS. A legal DIV write that changes N pulses
+// div_changed, which restarts a running loop.
 module kr_regs (
   input  logic        clk,
   input  logic        rst_n,
@@ -25,6 +26,7 @@ module kr_regs (
   output logic [2:0]  nor_low,
   output logic [2:0]  nor_high,
   output logic        nor_fail_clear,
+  output logic        div_changed,
 
   input  logic        lock,
   input  logic        ref_lost,
@@ -36,6 +38,7 @@ module kr_regs (
   input  logic [6:0]  fine,
   input  logic [15:0] integral,
   input  logic [7:0]  loop_gain,
+  input  logic [7:0]  band_step,
   input  logic [3:0]  seq_state
 );
 
@@ -50,6 +53,7 @@ module kr_regs (
 
   logic [2:0] read_select;
   logic       refused;
+  logic       ref_lost_seen;
   logic       div_legal;
   logic [7:0] code;
   logic [7:0] read_value;
@@ -76,7 +80,7 @@ module kr_regs (
       band_preset <= 6'd32;
       fine_preset <= 7'd64;
       lock_code   <= 3'd3;
-      window_code <= 3'd3;
+      window_code <= 3'd4;
       settle_code <= 2'd3;
       nor_low     <= 3'd0;
       nor_high    <= 3'd4;
@@ -117,6 +121,15 @@ module kr_regs (
   end
 
   assign nor_fail_clear = wr_en && addr == ADDR_STATUS && wdata[5];
+  assign div_changed    = wr_en && addr == ADDR_DIV && div_legal &&
+                          {wdata[5:3], wdata[2:0]} != {div_m, div_s};
+
+  // sticky reference loss, cleared by writing 1
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                        ref_lost_seen <= 1'b0;
+    else if (ref_lost)                                 ref_lost_seen <= 1'b1;
+    else if (wr_en && addr == ADDR_STATUS && wdata[1]) ref_lost_seen <= 1'b0;
+  end
 
   // code readback
   always_comb begin
@@ -127,6 +140,7 @@ module kr_regs (
       3'd3:    code = integral[7:0];
       3'd4:    code = loop_gain;
       3'd5:    code = {4'b0000, seq_state};
+      3'd6:    code = band_step;
       default: code = 8'h00;
     endcase
   end
@@ -139,7 +153,7 @@ module kr_regs (
       ADDR_FINE:   read_value = {1'b0, fine_preset};
       ADDR_TIMING: read_value = {settle_code, window_code, lock_code};
       ADDR_NORWIN: read_value = {1'b0, nor_high, 1'b0, nor_low};
-      ADDR_STATUS: read_value = {1'b0, ring_on, nor_fail, refused, cal_fail, nor_active, ref_lost, lock};
+      ADDR_STATUS: read_value = {1'b0, ring_on, nor_fail, refused, cal_fail, nor_active, ref_lost_seen, lock};
       default:     read_value = code;
     endcase
   end

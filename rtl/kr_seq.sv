@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 // Start-up and mode sequencer.
-// After enable it settles the bias, starts the DCO from the preset codes,
-// closes the loop with the acquisition coefficients and, at first lock, moves
-// the output to the ring. With NOR mode allowed and N inside the NOR window it
-// runs the NOR prescaler beside the static one for the check window and
-// selects it if nor_ok held. Disable unwinds in the reverse order and keeps
-// dco_en high until the mux has released the ring.
+// After enable it settles the bias, searches the band (or takes the preset
+// codes), acquires with the fast coefficients, trims the gain and qualifies
+// lock with the tracking set before the output moves to the ring. With NOR
+// mode allowed it then checks the NOR prescaler beside the static one and
+// selects it. Lost lock, a new N and a lost reference each have their way
+// back, and disable unwinds in the reverse order.
 module kr_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -16,128 +16,172 @@ module kr_seq (
   input  logic [1:0]  settle_code,
   input  logic [2:0]  window_code,
   input  logic        lock,
+  input  logic        lock_next,
+  input  logic        settled,
+  input  logic        centred,
   input  logic        nor_ok,
   input  logic        ring_ack,
   input  logic        nor_fail_clear,
+  input  logic        div_changed,
+  input  logic        search_done,
+  input  logic        search_fail,
+  input  logic        trim_done,
+  input  logic        trim_fail,
+  input  logic        trimmed,
+  input  logic        hold,
   output logic        bias_en,
   output logic        dco_en,
   output logic        div_rst,
-  output logic        loop_run,
-  output logic        track,
   output logic        sel_ring,
   output logic        run_nor,
   output logic        sel_nor,
   output logic        nor_fail,
+  output logic        cal_fail,
+  output logic        resume,
   output logic [3:0]  state_code
 );
 
-  typedef enum logic [3:0] {
-    IDLE      = 4'd0,
-    BIAS      = 4'd1,
-    START     = 4'd2,
-    ACQUIRE   = 4'd3,
-    RING      = 4'd4,
-    FALLBACK  = 4'd5,
-    NOR_CHECK = 4'd6,
-    NOR_MODE  = 4'd7,
-    NOR_LEAVE = 4'd8,
-    STOP      = 4'd9
-  } state_t;
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] BIAS      = 4'd1;
+  localparam logic [3:0] SEARCH    = 4'd2;
+  localparam logic [3:0] START     = 4'd3;
+  localparam logic [3:0] ACQUIRE   = 4'd4;
+  localparam logic [3:0] TRIM      = 4'd5;
+  localparam logic [3:0] QUALIFY   = 4'd6;
+  localparam logic [3:0] RING      = 4'd7;
+  localparam logic [3:0] FALLBACK  = 4'd8;
+  localparam logic [3:0] NOR_CHECK = 4'd9;
+  localparam logic [3:0] NOR_MODE  = 4'd10;
+  localparam logic [3:0] NOR_LEAVE = 4'd11;
+  localparam logic [3:0] BYPASS    = 4'd12;
+  localparam logic [3:0] RECOVER   = 4'd13;
+  localparam logic [3:0] FAIL      = 4'd14;
+  localparam logic [3:0] STOP      = 4'd15;
 
-  // The counters reset for four cycles after the ring starts, and the loop
-  // closes two cycles after they are released, once the TDC holds a code
-  // from a real div edge.
-  localparam logic [10:0] SETTLE_FULL = 11'd64;
+  // The bias outputs are filtered with a time constant of about 0.47 us and
+  // are within 0.3 MHz of ring frequency about 3.5 us after enable (typical,
+  // schematic, settling run of the filtered kr_bias), so the full settle is
+  // 224 cycles. The counters reset for four cycles after the ring starts,
+  // and the loop closes two cycles after they are released, once the TDC
+  // holds a code from a real div edge.
+  localparam logic [10:0] BIAS_FULL   = 11'd224;
   localparam logic [10:0] RELEASE     = 11'd4;
   localparam logic [10:0] CLOSE       = 11'd6;
   localparam logic [10:0] NOR_START   = 11'd16;
   localparam logic [10:0] NOR_HOLD    = 11'd4;
   localparam logic [10:0] ACK_QUIET   = 11'd4;
+  localparam logic [10:0] ACQ_LIMIT   = 11'd1024;
+  localparam logic [6:0]  UNLOCK_LIMIT = 7'd64;
 
-  state_t      state, state_next;
+  logic [3:0]  state, state_next;
+  logic [3:0]  leave_to, leave_next;
   logic [10:0] count, count_next;
+  logic [6:0]  unlocked, unlocked_next;
   logic        seen, seen_next;
+  logic        ring, ring_next;
+  logic        resume_next;
   logic        fail_next;
-  logic        track_next;
   logic [10:0] settle;
   logic [10:0] window;
+  logic        locked_state;
+  logic        restart;
+  logic        give_up;
 
-  assign settle = preset ? (11'd8 << settle_code) : SETTLE_FULL;
-  assign window = 11'd8 << window_code;
+  assign settle = preset ? (11'd8 << settle_code) : BIAS_FULL;
+  assign window = 11'd4 << window_code;
+
+  assign locked_state = state == RING || state == FALLBACK || state == NOR_CHECK ||
+                        state == NOR_MODE || state == NOR_LEAVE;
+
+  // lost lock long enough to start again
+  assign unlocked_next = locked_state && !lock ? unlocked + 7'd1 : 7'd0;
+  assign give_up       = unlocked_next >= UNLOCK_LIMIT;
+  assign restart       = div_changed || give_up;
 
   always_comb begin
-    state_next = state;
-    count_next = count + 11'd1;
-    seen_next  = seen;
-    fail_next  = nor_fail;
-    track_next = track;
+    state_next  = state;
+    leave_next  = leave_to;
+    seen_next   = seen;
+    ring_next   = ring;
+    resume_next = resume;
+    fail_next   = nor_fail;
 
     unique case (state)
       IDLE: begin
-        count_next = '0;
-        track_next = 1'b0;
-        fail_next  = 1'b0;
+        ring_next   = 1'b0;
+        resume_next = 1'b0;
+        fail_next   = 1'b0;
         if (enable) state_next = BIAS;
       end
 
       BIAS: begin
-        if (!enable) begin
-          state_next = STOP;
-          count_next = '0;
-        end else if (count + 11'd1 >= settle) begin
-          state_next = START;
-          count_next = '0;
-        end
+        if (!enable)                 state_next = STOP;
+        else if (count + 11'd1 >= settle) state_next = preset ? START : SEARCH;
+      end
+
+      SEARCH: begin
+        if (!enable)          state_next = STOP;
+        else if (restart)     state_next = BYPASS;
+        else if (search_fail) state_next = FAIL;
+        else if (search_done) state_next = START;
       end
 
       START: begin
-        if (!enable) begin
-          state_next = STOP;
-          count_next = '0;
-        end else if (count + 11'd1 >= CLOSE) begin
-          state_next = ACQUIRE;
-          count_next = '0;
-        end
+        if (!enable)                     state_next = STOP;
+        else if (restart)                state_next = BYPASS;
+        else if (count + 11'd1 >= CLOSE) state_next = ACQUIRE;
       end
 
+      // The trim starts from a settled loop with the phase centred.
       ACQUIRE: begin
-        if (!enable) begin
-          state_next = STOP;
-          count_next = '0;
-        end else if (lock) begin
-          state_next = RING;
-          track_next = 1'b1;
-        end
+        if (!enable)                         state_next = STOP;
+        else if (restart)                    state_next = BYPASS;
+        else if (settled && trimmed)         state_next = QUALIFY;
+        else if (settled && centred)         state_next = TRIM;
+        else if (count + 11'd1 >= ACQ_LIMIT) state_next = BYPASS;
+      end
+
+      TRIM: begin
+        if (!enable)        state_next = STOP;
+        else if (restart)   state_next = BYPASS;
+        else if (trim_done) state_next = trim_fail ? FAIL : QUALIFY;
+      end
+
+      QUALIFY: begin
+        if (!enable)                         state_next = STOP;
+        else if (restart)                    state_next = BYPASS;
+        else if (hold)                       state_next = RECOVER;
+        else if (lock)                       state_next = ring ? FALLBACK : RING;
+        else if (count + 11'd1 >= ACQ_LIMIT) state_next = BYPASS;
       end
 
       RING: begin
-        if (!enable) begin
-          state_next = STOP;
-          count_next = '0;
-        end else if (ring_ack) begin
-          state_next = FALLBACK;
-        end
+        if (!enable)       state_next = STOP;
+        else if (restart)  state_next = BYPASS;
+        else if (hold)     state_next = RECOVER;
+        else if (ring_ack) state_next = FALLBACK;
       end
 
       FALLBACK: begin
-        count_next = '0;
-        seen_next  = 1'b0;
-        if (!enable) state_next = STOP;
-        else if (nor_allow && nor_eligible && !nor_fail) state_next = NOR_CHECK;
+        seen_next = 1'b0;
+        if (!enable)      state_next = STOP;
+        else if (restart) state_next = BYPASS;
+        else if (hold)    state_next = RECOVER;
+        else if (nor_allow && nor_eligible && !nor_fail && lock && lock_next)
+          state_next = NOR_CHECK;
       end
 
       // The window opens when nor_ok is first seen high, which proves the NOR
-      // counter ran, and it must then stay high to the end.
+      // counter ran, and it must then stay high to the end. The switch waits
+      // for a cycle that keeps lock.
       NOR_CHECK: begin
-        if (!enable) begin
-          state_next = STOP;
-          count_next = '0;
-        end else if (!nor_allow || !nor_eligible) begin
-          state_next = FALLBACK;
-        end else if (!seen) begin
+        if (!enable)                          state_next = STOP;
+        else if (restart)                     state_next = BYPASS;
+        else if (hold)                        state_next = RECOVER;
+        else if (!lock || !nor_allow || !nor_eligible) state_next = FALLBACK;
+        else if (!seen) begin
           if (nor_ok) begin
-            seen_next  = 1'b1;
-            count_next = '0;
+            seen_next = 1'b1;
           end else if (count + 11'd1 >= NOR_START) begin
             state_next = FALLBACK;
             fail_next  = 1'b1;
@@ -146,69 +190,112 @@ module kr_seq (
           state_next = FALLBACK;
           fail_next  = 1'b1;
         end else if (count + 11'd1 >= window) begin
-          state_next = NOR_MODE;
+          state_next = lock_next ? NOR_MODE : FALLBACK;
         end
       end
 
       NOR_MODE: begin
-        count_next = '0;
-        if (!enable || !nor_allow || !nor_eligible) state_next = NOR_LEAVE;
+        leave_next = FALLBACK;
+        if (!enable)      leave_next = STOP;
+        else if (restart) leave_next = BYPASS;
+        if (hold)
+          state_next = RECOVER;
+        else if (!enable || restart || !lock || !nor_allow || !nor_eligible)
+          state_next = NOR_LEAVE;
       end
 
       // sel_nor is low and run_nor stays high until the counters have been
       // through a terminal count on the static prescaler.
       NOR_LEAVE: begin
-        if (count + 11'd1 >= NOR_HOLD) begin
-          count_next = '0;
-          if (enable) state_next = FALLBACK;
-          else        state_next = STOP;
-        end
+        if (!enable)                              leave_next = STOP;
+        else if (restart && leave_to == FALLBACK) leave_next = BYPASS;
+        if (hold && leave_next == FALLBACK)       state_next = RECOVER;
+        else if (count + 11'd1 >= NOR_HOLD)       state_next = leave_next;
+      end
+
+      // Hand the spine back to the reference, then start again.
+      BYPASS: begin
+        ring_next   = 1'b0;
+        resume_next = 1'b0;
+        if (!enable) state_next = STOP;
+        else if (ring_ack || sel_ring) state_next = BYPASS;
+        else if (count + 11'd1 >= ACK_QUIET) state_next = preset ? START : SEARCH;
+      end
+
+      // Reference lost: the filter restores and holds its integral. Once ref
+      // is back and hold released, the counters restart and the loop
+      // reacquires from the held code.
+      RECOVER: begin
+        resume_next = 1'b1;
+        if (!enable) state_next = STOP;
+        else if (!hold && count + 11'd1 >= NOR_HOLD) state_next = START;
+      end
+
+      FAIL: begin
+        if (!enable)          state_next = STOP;
+        else if (div_changed) state_next = BYPASS;
       end
 
       // Wait for the mux to release the ring before the ring stops.
       STOP: begin
-        if (ring_ack) count_next = '0;
-        else if (count + 11'd1 >= ACK_QUIET) state_next = IDLE;
+        ring_next = 1'b0;
+        if (!ring_ack && !sel_ring && count + 11'd1 >= ACK_QUIET) state_next = IDLE;
       end
 
       default: state_next = IDLE;
     endcase
 
     if (nor_fail_clear) fail_next = 1'b0;
+    if (state_next == RING) ring_next = 1'b1;
+
+    // a fresh count in each state, and when the NOR window opens
+    if (state_next != state || (state == NOR_CHECK && !seen && seen_next) ||
+        (state == BYPASS && (ring_ack || sel_ring)) || (state == STOP && (ring_ack || sel_ring)))
+      count_next = '0;
+    else if (count != '1)
+      count_next = count + 11'd1;
+    else
+      count_next = count;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= IDLE;
-      count      <= '0;
-      seen       <= 1'b0;
-      track      <= 1'b0;
-      nor_fail   <= 1'b0;
-      bias_en    <= 1'b0;
-      dco_en     <= 1'b0;
-      div_rst    <= 1'b1;
-      loop_run   <= 1'b0;
-      sel_ring   <= 1'b0;
-      run_nor    <= 1'b0;
-      sel_nor    <= 1'b0;
+      state    <= IDLE;
+      leave_to <= FALLBACK;
+      count    <= '0;
+      unlocked <= '0;
+      seen     <= 1'b0;
+      ring     <= 1'b0;
+      resume   <= 1'b0;
+      nor_fail <= 1'b0;
+      cal_fail <= 1'b0;
+      bias_en  <= 1'b0;
+      dco_en   <= 1'b0;
+      div_rst  <= 1'b1;
+      sel_ring <= 1'b0;
+      run_nor  <= 1'b0;
+      sel_nor  <= 1'b0;
     end else begin
       state    <= state_next;
+      leave_to <= leave_next;
       count    <= count_next;
+      unlocked <= give_up ? 7'd0 : unlocked_next;
       seen     <= seen_next;
-      track    <= track_next;
+      ring     <= ring_next;
+      resume   <= resume_next;
       nor_fail <= fail_next;
+      cal_fail <= state_next == FAIL;
 
       // outputs follow the next state
       bias_en  <= state_next != IDLE;
-      dco_en   <= state_next != IDLE && state_next != BIAS && !(state_next == STOP && !loop_run);
-      div_rst  <= state_next == IDLE || state_next == BIAS ||
-                  (state_next == START && count_next < RELEASE) ||
-                  (state_next == STOP && !loop_run);
-      loop_run <= state_next != IDLE && state_next != BIAS && state_next != START &&
-                  !(state_next == STOP && !loop_run);
-      sel_ring <= state_next == RING || state_next == FALLBACK || state_next == NOR_CHECK ||
-                  state_next == NOR_MODE || state_next == NOR_LEAVE;
-      run_nor  <= state_next == NOR_CHECK || state_next == NOR_MODE || state_next == NOR_LEAVE;
+      dco_en   <= state_next == STOP ? dco_en
+                                     : state_next != IDLE && state_next != BIAS && state_next != FAIL;
+      div_rst  <= state_next == STOP ? div_rst
+                                     : state_next == IDLE || state_next == BIAS || state_next == FAIL ||
+                                       ((state_next == SEARCH || state_next == START) && count_next < RELEASE);
+      sel_ring <= ring_next;
+      run_nor  <= state_next == NOR_CHECK || state_next == NOR_MODE || state_next == NOR_LEAVE ||
+                  (state_next == RECOVER && run_nor && count_next < NOR_HOLD);
       sel_nor  <= state_next == NOR_MODE;
     end
   end

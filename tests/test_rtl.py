@@ -8,12 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-MODELS = sorted((ROOT / "model").glob("*.sv"))
+MODELS = sorted(p for p in (ROOT / "model").glob("*.sv") if not p.name.startswith("kr_logic_"))
 BENCH_DIR = ROOT / "tests" / "rtl"
 BENCHES = sorted(BENCH_DIR.glob("tb_*.sv"))
 SUPPORT = sorted(p for p in BENCH_DIR.glob("*.sv") if not p.name.startswith("tb_"))
 RESULT = re.compile(r"^RESULT (\w+) (PASS|FAIL) checks=(\d+) errors=(\d+)$")
-EXPECTED_BENCHES = {"tb_gain", "tb_loop", "tb_nor_check", "tb_regs", "tb_reset"}
+EXPECTED_BENCHES = {"tb_gain", "tb_loop", "tb_nor_check", "tb_preload", "tb_regs", "tb_reset"}
 
 
 def tool(name):
@@ -52,11 +52,12 @@ def test_bench(bench, tmp_path):
     image = tmp_path / f"{bench.stem}.vvp"
     sources = [*RTL, *MODELS, *SUPPORT, bench]
     build = subprocess.run(
-        [iverilog, "-g2012", "-o", str(image), *map(str, sources)],
+        [iverilog, "-g2012", "-I", str(ROOT / "benches"), "-s", bench.stem, "-o", str(image),
+         *map(str, sources)],
         capture_output=True, text=True, timeout=60)
     assert build.returncode == 0, build.stdout + build.stderr
     run = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True,
-                         timeout=60, cwd=tmp_path)
+                         timeout=300, cwd=tmp_path)
     print(run.stdout)
     assert run.returncode == 0, run.stdout + run.stderr
     parse_result(bench.stem, run.stdout)

@@ -30,7 +30,7 @@ module kr_harness #(
 
   always #(T_REF / 2.0) ref_clk = ~ref_clk;
 
-  kr_ctrl dut (
+  kr_ctrl ctrl (
     .ref_clk, .rst_n, .div, .ps, .q, .nor_ok, .ring_ack, .wr_en, .addr, .wdata,
     .rdata, .band, .fine, .m, .s, .sel_nor, .run_nor, .sel_ring, .dco_en,
     .bias_en, .div_rst, .lock
@@ -48,6 +48,8 @@ module kr_harness #(
   kr_tdc_model #(.T_REF(T_REF)) tdc (.ref_clk, .div, .q);
 
   kr_outmux_model outmux (.ck, .rst_n, .sel_ring, .ring_ack);
+
+  `include "kr_ctrl_preload.svh"
 
   // register access
   task automatic write_reg(input logic [2:0] address, input logic [7:0] data);
@@ -120,8 +122,8 @@ module kr_harness #(
 
   // invariants
   logic [4:0] nor_low_n, nor_high_n;
-  assign nor_low_n  = 5'd12 + 5'(dut.nor_low);
-  assign nor_high_n = 5'd12 + 5'(dut.nor_high);
+  assign nor_low_n  = 5'd12 + 5'(ctrl.nor_low);
+  assign nor_high_n = 5'd12 + 5'(ctrl.nor_high);
 
   always @(posedge ref_clk) if (checking) begin
     checks++;
@@ -147,7 +149,7 @@ module kr_harness #(
 
   always @(posedge use_nor) if (checking) begin
     checks++;
-    if (!dut.nor_allow) fail("NOR prescaler selected with NOR mode not allowed");
+    if (!ctrl.nor_allow) fail("NOR prescaler selected with NOR mode not allowed");
   end
 
   always @(negedge dco_en) if (checking) begin

@@ -23,8 +23,8 @@ module tb_loop;
   always @(negedge h.lock) if (holding) h.fail("lock dropped after first lock");
 
   always @(posedge h.ref_clk) if (holding) begin
-    if (h.dut.error > worst_error) worst_error = h.dut.error;
-    if (-h.dut.error > worst_error) worst_error = -h.dut.error;
+    if (h.ctrl.error > worst_error) worst_error = h.ctrl.error;
+    if (-h.ctrl.error > worst_error) worst_error = -h.ctrl.error;
   end
 
   task automatic run_at(input int n);
@@ -36,7 +36,7 @@ module tb_loop;
     h.write_reg(3'd1, h.div_code(n));
     h.write_reg(3'd2, band_code);
     h.write_reg(3'd3, fine_code);
-    h.write_reg(3'd4, 8'h1b);  // settle 8, NOR window 64, lock count 32
+    h.write_reg(3'd4, 8'h1b);  // settle 8, NOR window 32, lock count 32
     h.write_reg(3'd0, CTRL_RUN);
 
     cycle = 0;
@@ -46,7 +46,7 @@ module tb_loop;
     end
     lock_cycle = cycle;
     h.check(h.lock === 1'b1, $sformatf("N=%0d no lock", n));
-    h.check(h.dut.track === 1'b0, "tracking set before first lock");
+    h.check(h.ctrl.trimmed === 1'b1, "lock before the gain trim");
     worst_error = 0;
     holding = 1'b1;
 
@@ -55,7 +55,7 @@ module tb_loop;
     `WAIT_FOR(h.run_nor, 20, "run_nor")
     `WAIT_FOR(h.sel_nor, 200, "sel_nor")
     `WAIT_FOR(h.use_nor, 20, "NOR prescaler in use")
-    h.check(h.dut.track === 1'b1, "tracking set after lock");
+    h.check(h.ctrl.track === 1'b1, "tracking set after lock");
 
     repeat (600) @(posedge h.ref_clk);
     h.check(h.lock === 1'b1 && h.use_nor === 1'b1, "NOR mode held");

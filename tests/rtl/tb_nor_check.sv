@@ -25,7 +25,7 @@ module tb_nor_check;
     h.write_reg(DIV, h.div_code(n));
     h.write_reg(BAND, band_code);
     h.write_reg(FINE, fine_code);
-    h.write_reg(TIMING, 8'h1b);
+    h.write_reg(TIMING, 8'h23);
     h.write_reg(NORWIN, norwin);
     run_nor_rises = 0;
     sel_nor_rises = 0;
@@ -71,7 +71,7 @@ module tb_nor_check;
 
     // NOR counter fails half way through the window
     start_locked(12, 8'h40, 8'h07);
-    wait (h.dut.seq.seen === 1'b1);
+    wait (h.ctrl.seq.seen === 1'b1);
     repeat (30) @(posedge h.ref_clk);
     h.nor_fault = 1'b1;
     expect_fallback("nor_ok falls in the window", 400);

@@ -19,7 +19,7 @@ module tb_regs;
   // outputs a DIV write must leave alone
   function automatic logic [19:0] steady_outputs();
     return {h.band, h.sel_nor, h.run_nor, h.sel_ring, h.dco_en, h.bias_en,
-            h.div_rst, h.lock, h.use_nor, h.ring_ack, h.dut.state_code};
+            h.div_rst, h.lock, h.use_nor, h.ring_ack, h.ctrl.state_code};
   endfunction
 
   task automatic save_registers();
@@ -58,6 +58,9 @@ module tb_regs;
 
     if (legal(m, s)) begin
       taken++;
+      // A new N in lock leaves NOR mode first, and m, s follow once run_nor is low.
+      for (int k = 0; k < 20 && h.run_nor === 1'b1; k++) @(posedge h.ref_clk);
+      #2;
       h.check(h.m === 3'(m) && h.s === 3'(s), {when, ": legal pair not taken"});
       refused_is(1'b0, when);
       h.read_reg(DIV, value);
@@ -89,7 +92,7 @@ module tb_regs;
     h.read_reg(DIV, value);    h.check(value === 8'h20, "DIV reset value");
     h.read_reg(BAND, value);   h.check(value === 8'h20, "BAND reset value");
     h.read_reg(FINE, value);   h.check(value === 8'h40, "FINE reset value");
-    h.read_reg(TIMING, value); h.check(value === 8'hdb, "TIMING reset value");
+    h.read_reg(TIMING, value); h.check(value === 8'he3, "TIMING reset value");
     h.read_reg(NORWIN, value); h.check(value === 8'h40, "NORWIN reset value");
     h.read_reg(STATUS, value); h.check(value === 8'h00, "STATUS reset value");
 
@@ -136,7 +139,11 @@ module tb_regs;
       for (int s = 0; s < 8; s++)
         if (!legal(m, s) || (m == 4 && s == 0)) try_pair(m, s, 1'b1);
     h.check(taken == 1, "locked sweep took the current pair");
-    for (int s = 0; s < 4; s++) try_pair(3, s, 1'b0);
+    for (int s = 0; s < 4; s++) begin
+      try_pair(3, s, 1'b0);
+      h.check(h.sel_ring === 1'b0 && h.use_nor === 1'b0,
+              $sformatf("(3,%0d) in lock: output not back on bypass", s));
+    end
     h.check(taken == 5, $sformatf("locked sweep took %0d pairs", taken));
 
     $display("RESULT tb_regs %s checks=%0d errors=%0d",

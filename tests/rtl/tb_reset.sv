@@ -1,6 +1,7 @@
 `timescale 1ns / 1fs
 // Every output is known while rst_n is held, whatever the inputs, and takes
-// its reset value at once when rst_n falls in the middle of a run.
+// its reset value at once when rst_n falls in the middle of a run. The bits
+// seen unknown at any check are reported as UNKNOWN_MASK.
 module tb_reset;
 
   logic        ref_clk = 1'b0;
@@ -18,6 +19,7 @@ module tb_reset;
 
   int errors = 0;
   int checks = 0;
+  logic [33:0] unknown_mask = '0;
 
   localparam logic [33:0] RESET_VALUE =
     {8'h00, 6'd32, 7'd64, 3'd4, 3'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
@@ -37,6 +39,8 @@ module tb_reset;
   // Icarus 13 gets $isunknown wrong on vectors wider than 32 bits.
   task automatic check_known(input string when);
     checks++;
+    for (int k = 0; k < 34; k++)
+      if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown_mask[k] = 1'b1;
     if ((^outputs) === 1'bx) begin
       errors++;
       if (errors <= 20) $display("ERROR %0.1f ns: %s: outputs %b", $realtime, when, outputs);
@@ -115,6 +119,7 @@ module tb_reset;
       check_reset_value("mid-run reset held");
     end
 
+    $display("UNKNOWN_MASK %b", unknown_mask);
     $display("RESULT tb_reset %s checks=%0d errors=%0d",
              errors == 0 ? "PASS" : "FAIL", checks, errors);
     $finish;

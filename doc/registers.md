@@ -1,4 +1,4 @@
-# kr_ctrl registers
+# kr_ctrl registers and sequencer
 
 The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` high with `addr` and `wdata`) takes effect at the rising edge that samples it. `rdata` is registered, so it shows the register at `addr` one cycle after `addr` was applied. Reserved bits read as 0 and are ignored on write.
 
@@ -10,7 +10,7 @@ The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` hig
 | 1 | DIV | R/W | 0x20 | bits 5:3 M, bits 2:0 S (reset M = 4, S = 0, N = 16) |
 | 2 | BAND | R/W | 0x20 | bits 5:0 preset band |
 | 3 | FINE | R/W | 0x40 | bits 6:0 preset fine code, also the starting integral |
-| 4 | TIMING | R/W | 0xDB | bits 2:0 LOCK_CODE, bits 5:3 WINDOW_CODE, bits 7:6 SETTLE_CODE |
+| 4 | TIMING | R/W | 0xE3 | bits 2:0 LOCK_CODE, bits 5:3 WINDOW_CODE, bits 7:6 SETTLE_CODE |
 | 5 | NORWIN | R/W | 0x40 | bits 2:0 lowest N − 12, bits 6:4 highest N − 12 (reset 12 and 16) |
 | 6 | STATUS | R, W1C | 0x00 | see below |
 | 7 | CODE | R | | code chosen by CTRL.READ_SEL |
@@ -21,27 +21,27 @@ The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` hig
 |---|---|
 | EN | Starts the sequencer. Clearing it unwinds NOR mode, releases the ring and then stops the DCO and bias. |
 | NOR_ALLOW | The NOR check may run, and NOR mode may stay, only while this bit is set. |
-| PRESET | Start from BAND, FINE and an integral of FINE, and use the short bias settle from SETTLE_CODE. Band search is not built yet, so the sequencer starts from the preset codes whether or not this bit is set, with a settle of 64 cycles when it is clear. |
+| PRESET | Start from BAND, FINE and an integral of FINE with the bias settle from SETTLE_CODE, and skip band search. The gain trim still runs, because the tracking set needs the measured loop gain. |
 | M, S | Divider ratio N = 4M + S. Only (3,0), (3,1), (3,2), (3,3) and (4,0) are taken. |
-| BAND, FINE | Loaded into `band`, `fine` and the integral while the loop is open. A write while the loop runs is used at the next start. |
+| BAND, FINE | Loaded into `band`, `fine` and the integral while the loop is open, and again at each restart in PRESET mode. |
 | LOCK_CODE | Lock qualification count, 2^(LOCK_CODE+2) cycles (4 to 512, reset 32). |
-| WINDOW_CODE | NOR check window, 2^(WINDOW_CODE+3) cycles (8 to 1024, reset 64). |
-| SETTLE_CODE | Bias settle in preset mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). |
+| WINDOW_CODE | NOR check window, 2^(WINDOW_CODE+2) cycles (4 to 512, reset 64). |
+| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 224 cycles. |
 | READ_SEL | Selects the CODE readback. |
 
-A testbench that wants a quick start writes TIMING = 0x1B (settle 8, window 64, lock count 32) or 0x00 (settle 8, window 8, lock count 4).
+A testbench that wants a quick start writes TIMING = 0x1B (settle 8, window 32, lock count 32) or 0x00 (settle 8, window 4, lock count 4).
 
 | STATUS bit | Name | Meaning |
 |---|---|---|
 | 0 | LOCK | Lock detector output, the same as the `lock` port |
-| 1 | REF_LOST | Reference loss. Always 0, because the detector is not built yet. |
+| 1 | REF_LOST | Sticky. Set when the reference-loss detector fired. Cleared by writing 1 to this bit. |
 | 2 | NOR_ACTIVE | `sel_nor` is high |
-| 3 | CAL_FAIL | Calibration failed. Always 0, because band search and gain trim are not built yet. |
+| 3 | CAL_FAIL | The sequencer holds in FAIL because calibration could not succeed |
 | 4 | REFUSED | Sticky. Set by a DIV write outside the five pairs or by any write to CODE. Cleared by writing 1 to this bit. |
 | 5 | NOR_FAIL | Sticky. Set when the NOR check fails. Cleared by writing 1 to this bit, which lets the check run again, or by a restart through EN. |
 | 6 | RING | `sel_ring` is high and the mux has acknowledged it |
 
-Writes of 0 to STATUS bits change nothing, and writes to bits 0 to 3 and 6 are ignored.
+Writes of 0 to STATUS bits change nothing, and writes to bits 0, 2, 3 and 6 are ignored.
 
 | READ_SEL | CODE reads |
 |---|---|
@@ -49,29 +49,70 @@ Writes of 0 to STATUS bits change nothing, and writes to bits 0 to 3 and 6 are i
 | 1 | `fine` |
 | 2 | integral bits 16:9, the integral in half fine steps |
 | 3 | integral bits 8:1, its fraction |
-| 4 | loop gain in Q2.6 (0x40 = 1.0). It reads 0x40 until the gain trim is built. |
+| 4 | loop gain measured by the trim, Q2.6 (0x40 = 1.0, the value before a trim) |
 | 5 | sequencer state (below) |
-| 6, 7 | 0 |
+| 6 | band step in whole fine codes, as band search measured it (80 before the first search) |
+| 7 | 0 |
 
 The integral is 17 bits wide, seven integer bits and ten fraction bits of a fine step. For example a reading of 0x80 at READ_SEL = 2 is an integral of 64.0.
 
 ## Refused writes
 
-DIV takes exactly the five legal pairs. Every other value of bits 5:0 (59 of the 64 pairs of M and S) leaves DIV, `m` and `s` untouched and sets REFUSED. A write to CODE is refused in the same way. Bits 7:6 of a DIV write are ignored and do not make it refused. A legal DIV write while the loop runs reaches `m` and `s` at the next rising edge, and the counters take it at their next terminal count. The one exception is a new N outside the NOR window while the NOR prescaler runs: `m` and `s` then keep their old value until the sequencer has left NOR mode and `run_nor` has fallen, so the NOR prescaler never divides outside its window.
+DIV takes exactly the five legal pairs. Every other value of bits 5:0 (59 of the 64 pairs of M and S) leaves DIV, `m` and `s` untouched and sets REFUSED. A write to CODE is refused in the same way. Bits 7:6 of a DIV write are ignored and do not make it refused. A legal write of the pair already held changes nothing. A legal write of a new pair while EN is set restarts the loop (see below). `m` and `s` follow DIV whenever `run_nor` is low, so the NOR prescaler never divides at an N it was not checked for.
 
-## Sequencer states
+## Sequence
 
-| Code | State | Outputs high |
+After EN the sequencer settles the bias, searches the band, acquires, trims the gain and qualifies lock, and only then moves the output to the ring. With NOR_ALLOW set and N inside NORWIN it then checks the NOR prescaler against the static one and selects it.
+
+| Code | State | What happens |
 |---|---|---|
-| 0 | IDLE | `div_rst` |
-| 1 | BIAS | `bias_en`, `div_rst` |
-| 2 | START | `bias_en`, `dco_en`, `div_rst` for four cycles |
-| 3 | ACQUIRE | `bias_en`, `dco_en`, loop closed with the acquisition set |
-| 4 | RING | as ACQUIRE with the tracking set, and `sel_ring` |
-| 5 | FALLBACK | as RING, static prescaler |
-| 6 | NOR_CHECK | as RING, and `run_nor` |
-| 7 | NOR_MODE | as NOR_CHECK, and `sel_nor` |
-| 8 | NOR_LEAVE | as NOR_CHECK, four cycles |
-| 9 | STOP | `bias_en`, and `dco_en` with the loop still closed if it had been closed, until `ring_ack` has been low for four cycles |
+| 0 | IDLE | Everything off, `div_rst` high |
+| 1 | BIAS | `bias_en`; 224 cycles, or SETTLE_CODE in PRESET mode |
+| 2 | SEARCH | Band search on `ps` (below), DCO running, counters released after 4 cycles |
+| 3 | START | Counters reset for 4 cycles and released on a reference edge, band and integral loaded from the search or the preset; the loop closes after 6 cycles |
+| 4 | ACQUIRE | Loop closed with the acquisition set until 16 consecutive cycles within ±3 TDC steps |
+| 5 | TRIM | Gain trim, 12 cycles |
+| 6 | QUALIFY | Tracking set scaled by the trim; lock qualification |
+| 7 | RING | `sel_ring` high, waiting for the mux's acknowledge |
+| 8 | FALLBACK | Locked on the ring with the static prescaler |
+| 9 | NOR_CHECK | `run_nor` high, both prescalers compared |
+| 10 | NOR_MODE | `sel_nor` high |
+| 11 | NOR_LEAVE | `sel_nor` low, `run_nor` held for 4 cycles so the counters go back to the static prescaler at a terminal count |
+| 12 | BYPASS | `sel_ring` low, waiting until the acknowledge has been low for 4 cycles, then a restart |
+| 13 | RECOVER | Reference returned after a loss: the counters stop the NOR prescaler and the reference-loss flag is cleared |
+| 14 | FAIL | Calibration failed: DCO off, output on bypass, CAL_FAIL set |
+| 15 | STOP | Disable: `sel_ring` low, DCO kept running until the acknowledge has been low for 4 cycles |
 
-The NOR check starts from FALLBACK when NOR_ALLOW is set, N lies inside NORWIN and NOR_FAIL is clear. Its window opens when the synchronised `nor_ok` is first seen high, which must happen within 16 cycles of `run_nor`, and `nor_ok` must then stay high for the whole window. In NOR mode `nor_ok` is no longer watched, because the static counter stops. Clearing NOR_ALLOW, moving N or NORWIN so that N falls outside the window, or clearing EN takes the sequencer through NOR_LEAVE, which drops `sel_nor` and holds `run_nor` for four more cycles so that the counters go back to the static prescaler at a terminal count first.
+The bias outputs now pass a low-pass filter with a time constant of about 0.47 us, and a settling run of the filtered `kr_bias` at typical (schematic, ring disabled) put the ring within about 0.3 MHz of its final frequency 3.5 us after enable, so BIAS lasts 224 cycles (3.6 us). The ring itself still speeds up for microseconds after it starts (schematic drift runs of `runs/ring-drift.md`, taken with the bias before its filter: about 840 ppm/us at slow between 0.33 and 1 us, 330 ppm/us after), so band search lets it run for 64 cycles (1 us) before its first count. Both figures must be taken again with the filtered bias.
+
+### Band search
+
+A 12-bit Gray counter clocked by `ps` is read in the reference domain through a two-flop synchroniser. With the counters running, `ps` carries M pulses a divider period, so at the target frequency a window of 64 reference cycles reads 64M. The search is binary on `band` with `fine` at 64: trials at 32, then ±16, ±8, ±4 counted over 64 cycles, then ±2 and ±1 counted over 128 cycles. A count at or above the target means the band is fast, and the next trial takes a higher band (more capacitance).
+
+The search then keeps the highest fast band and the lowest slow band, which bracket the target. Whichever of the two was counted over 64 cycles only is counted again over 128, and the nearer of the two counts wins. For example with band 8 5.6 MHz below the target and band 7 40 MHz above, the trials are 32, 16, 8, 4, 6, 7, band 8 is recounted, and band 8 is kept. If every trial is slow, band 0 is counted too. If no pair brackets the target, calibration fails.
+
+One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, 2026-12-22) the lock flag rose 17.6 to 20.2 us after EN from a cold start, bias settle, band search and trim included.
+
+### Gain trim
+
+Once acquisition has settled and the error reads within ±1 step, the integral is frozen, and the fine code is held 7 codes off it for 5 cycles one way and 5 cycles the other (away from the side the phase already leans to first). The TDC error is read at the start, at the turn and at the end, and the sum of the two ramps, 2·5·7·K steps, gives the loop gain K against its design value of 0.256 steps a code. A residual frequency error adds to one ramp and subtracts from the other, so it cancels. Sums of 11 to 27 (gain 0.61 to 1.51) are taken, the gain goes to CODE at READ_SEL = 4, and the tracking α and ρ are divided by it. Any other sum fails calibration. The lock flag stays low through the trim.
+
+### Lock detector
+
+The lock flag rises after LOCK_CODE consecutive cycles with |e| ≤ 3 steps, and only in QUALIFY and the states after it. It falls after 4 consecutive cycles with |e| > 10. An error between the two limits restarts both counts and leaves the flag alone, so a phase step of 8 steps does not drop lock.
+
+### Band step in lock
+
+In ACQUIRE and every locked state, an integral that stays within 8 codes of a rail for 32 cycles steps the band by one. The integral and the fine code move by the measured band step in the same update (down a band step when the band goes up). Because that step is measured only to about a tenth, the filter runs the acquisition set for 64 cycles after a band step before it returns to the trimmed tracking set (`doc/notes/logic-band-step-error.md`). In PRESET mode, where no search has run, the band step is 80 codes until a search measures it.
+
+### Losing lock, a new N and the reference
+
+| Event | Response |
+|---|---|
+| Lock lost in NOR mode | NOR_LEAVE, then FALLBACK with the loop still closed; the NOR check runs again once lock returns |
+| Lock low for 64 cycles after first lock | NOR_LEAVE if needed, BYPASS, then band search (or START from the preset codes in PRESET mode) and a new trim |
+| New legal DIV pair while EN is set | As above, from any state |
+| Acquisition or qualification not done within 1024 cycles | BYPASS and restart |
+| NOR check window ends on a cycle that loses lock | No switch; back to FALLBACK |
+
+The reference-loss detector runs on the falling edge of `div`. A two-bit Gray count of reference edges is sampled there through two flip-flops, and while the loop is locked a divider period without a reference edge sets the lost flag. The flag reaches the reference domain asynchronously, because `ref_clk` may have stopped, and from there it drops `lock` at once, freezes `fine` and restores the integral saved four cycles before the loss. In the `logic` bench (model, 2026-12-22) the flag dropped 2.1 reference periods after the missing edge at every parameter set. When the reference returns, the reference domain clears the flag after four cycles, the sequencer goes through RECOVER and START (counters restarted on a reference edge) and reacquires from the held integral, without band search and without a new trim. The output stays on the ring throughout, and REF_LOST is set.

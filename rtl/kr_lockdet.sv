@@ -36,7 +36,9 @@ module kr_lockdet (
     if (!run) begin
       lock_next = 1'b0;
     end else if (in_window) begin
-      good_next = good >= qualify ? good : good + 10'd1;
+      // count on to SETTLED too, which the sequencer waits for even with a
+      // lock count below it
+      good_next = (good >= qualify && good >= SETTLED) ? good : good + 10'd1;
       if (arm && good + 10'd1 >= qualify) lock_next = 1'b1;
     end else if (out_window) begin
       bad_next = bad == DROP ? bad : bad + 3'd1;

@@ -25,6 +25,7 @@ module kr_refloss (
 
   logic [1:0] seen_meta, seen, seen_last;
   logic [1:0] arm_sync;
+  logic [2:0] primed;
   logic [1:0] clear_sync;
   logic       lost;
 
@@ -35,12 +36,16 @@ module kr_refloss (
   end
 
   // div domain: two-flop synchronisers on the falling edge
+  // The compare waits until seen_last holds a real sample (the fourth div
+  // fall after reset), so a start with lock already high never reads the
+  // reset values as a stopped reference.
   always_ff @(negedge div or negedge rst_n) begin
     if (!rst_n) begin
       seen_meta  <= 2'b00;
       seen       <= 2'b00;
       seen_last  <= 2'b00;
       arm_sync   <= 2'b00;
+      primed     <= 3'b000;
       clear_sync <= 2'b00;
       lost       <= 1'b0;
     end else begin
@@ -48,9 +53,10 @@ module kr_refloss (
       seen       <= seen_meta;
       seen_last  <= seen;
       arm_sync   <= {arm_sync[0], lock};
+      primed     <= {primed[1:0], 1'b1};
       clear_sync <= {clear_sync[0], clear_request};
       if (clear_sync[1])                      lost <= 1'b0;
-      else if (arm_sync[1] && seen == seen_last) lost <= 1'b1;
+      else if (arm_sync[1] && primed[2] && seen == seen_last) lost <= 1'b1;
     end
   end
 

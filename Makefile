@@ -31,10 +31,9 @@ signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@cat signoff/pending
 
-# Typical closed loop on transistors, and its lock transient
+# Whole closed loop on transistors from reset at the typical corner, outside CI (over an hour)
 loop: deps build
-	KRINOR_LOOP_WHOLE=1 signoff sim signoff/krinor.toml loop --corner $(CORNER) --samples 0
-	$(PYTHON) -m krinor.plot_loop build/signoff/krinor.sim.loop/spec/loop/$(CORNER) --out doc/plots/lock_transient.png
+	$(PYTHON) -m krinor.loop whole
 
 clean:
 	rm -rf build

@@ -1,9 +1,8 @@
-"""Closed-loop bench: kr_ctrl in d_cosim around the transistor blocks, N = 16, typical start near lock."""
+"""Closed loop at one corner in two runs, the settling run (settle) and the transistor run (loop), and the whole loop."""
 
-import argparse
+import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -11,45 +10,44 @@ from pathlib import Path
 
 import numpy as np
 
-from krinor import wave
+from krinor import fit, wave
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 REFERENCE_PERIOD = 16e-9
 TARGET_HZ = 1.0e9
 M, S = 4, 0
-LOCK_CODE = 0          # 4 cycles to qualify lock
-WINDOW_CODE = 0        # 8-cycle NOR check window
-SETTLE_CODE = 0        # 8 cycles of bias settling
-HOLD_CYCLES = 18
-MAX_CYCLES = 220
-MINUTES = 60
-# Corners at which the bench runs the whole transistor loop
-WHOLE_LOOP_CORNERS = ("typical",)
-# Largest time step of every run, the DCO presets included, so that the preset and the loop see the
-# same ring. About 25 points a DCO cycle: the step moves the ring's frequency by a few tenths of a
-# percent, which the preset absorbs, and the loop run fits the bench's time.
-MAX_STEP = 40e-12
-# Phase error of the first divider edge that the run starts from (div early)
-START_ERROR = -150e-12
+N = 4 * M + S
+MAX_STEP = fit.MAX_STEP
+MINUTES = 28
+# One ngspice at a time in the fits, because the three corners of a bench run side by side.
+FIT_JOBS = 1
 
-# Block groups that a bench stand-in can replace while their transistors are missing
-GROUPS = {
-    "osc": ("kr_bias", "kr_dco"),
-    "divider": ("kr_presc_nor", "kr_presc_static", "kr_counters"),
-    "tdc": ("kr_tdc",),
-    "output": ("kr_outmux", "kr_spinebuf"),
-}
+# Settling run
+# TIMING: lock count 16, NOR window 4 cycles. The 32-cycle count of the reset value would add 16 cycles
+# of the TDC on transistors. A count below 16 never lets the sequencer leave ACQUIRE, because kr_lockdet
+# stops its count of good cycles at the lock count and calls the loop settled only at 16.
+LOCK_CODE, WINDOW_CODE = 2, 0
+# The fitted divider's edge reaches the TDC through a dac bridge and a kit buffer, about this much later
+DIV_PATH = 60e-12
+HOLD_CYCLES = 18
+SETTLE_MAX_CYCLES = 200
+PRESET_OFFSET = 4
+START_STEPS = 3
+NOMINAL_TDC = {"step_s": 22e-12, "offset_s": 0.0, "taps": 32}
+
+# Whole transistor loop from reset, outside CI
+WHOLE_MINUTES = 240
+WHOLE_MAX_CYCLES = 400
+
+# Transistor run
+LOOP_START_STEPS = 8
+LOOP_CYCLES_AFTER_LOAD = 12
+INIT_STOP = 36e-9
+INIT_SNAPSHOT = 34e-9
+
 SUPPLIES = ("bias", "dco", "tdc", "nor", "static", "cnt", "mux", "spine")
-LOGIC_OUT = ["rst_n", "bias_en", "dco_en", *(f"band{k}" for k in range(5, -1, -1)), *(f"fine{k}" for k in range(6, -1, -1)),
-             "m2", "m1", "m0", "s2", "s1", "s0", "sel_nor", "run_nor", "div_rst", "sel_ring", "lock_a", "done_a"]
 Q = [f"q{k}" for k in range(31, -1, -1)]
-# Outputs whose reset value is 1. The testbench top sends them inverted and an
-# inverting bridge restores them, so they are high at the operating point.
-RESET_HIGH = ["band5", "fine6", "m2", "div_rst"]
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|"
-                   r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|no such vector|"
-                   r"Too (few|many) parameters for subcircuit|Icarus shim failed|[Ss]egmentation fault|^\S+:\d+: (error|syntax error)", re.M)
+SHIM_TIME = fit.SHIM_TIME
 
 
 class LoopError(Exception):
@@ -175,199 +173,250 @@ def read_waves(path):
         raise LoopError(str(error)) from None
 
 
-def measure(waves, vdd, check_prescaler=True):
-    """The loop's figures from its waveforms."""
-    need = ["time", "v(ref)", "v(div)", "v(clk_out)", "v(lock_a)", "v(sel_nor)", "power"] + (["v(xpll.pn)"] if check_prescaler else [])
+# Run length
+
+def stop_held(hold):
+    """Reference edges with sel_nor high at which the bench top ends the run.
+
+    sel_nor rises just after reference edge k, the first whole cycle in NOR mode is [k+1, k+2), and the
+    top counts edge k+1 as its first. Hold whole cycles are complete at edge k+1+hold, the count's
+    hold+1, and one more edge gives the last cycle's lock sample and divider edge room."""
+    return hold + 2
+
+
+# Settling run
+
+def settle_measure(waves, vdd, hold=16):
+    """nor_cycles, lock_drops, hold_error_ps and switch_error_ps of a settling run."""
+    need = ["time", "v(ref)", "v(div)", "v(lock)", "v(sel_nor)"]
     missing = [name for name in need if name not in waves]
     if missing:
         raise LoopError(f"the waveforms lack {', '.join(missing)}")
     t, level = waves["time"], vdd / 2
     ref_edges = crossings(t, waves["v(ref)"], level)
     div_edges = crossings(t, waves["v(div)"], level)
-    if len(ref_edges) < 20:
+    if len(ref_edges) < hold + 4:
         raise LoopError(f"only {len(ref_edges)} reference edges")
     cycle_offsets = offsets(ref_edges[:-1], div_edges)
-    locked = lock_states(t, waves["v(lock_a)"], ref_edges, level)
-    first_lock = first_rise(t, waves["v(lock_a)"], level, "lock")
+    locked = lock_states(t, waves["v(lock)"], ref_edges, level)
+    first_lock = first_rise(t, waves["v(lock)"], level, "lock")
     switch = first_rise(t, waves["v(sel_nor)"], level, "sel_nor")
     starts = ref_edges[:-1]
     after_switch = int(np.searchsorted(starts, switch))
-    counts = counts_per_cycle(ref_edges, crossings(t, waves["v(xpll.pn)"], level)) if check_prescaler else None
+    if len(starts) - after_switch < hold:
+        raise LoopError(f"the run ends {len(starts) - after_switch} whole reference cycles after the NOR switch, "
+                        f"before {hold}")
     figures = {
-        "nor_cycles": nor_cycles(ref_edges, locked, cycle_offsets, switch, counts, M),
+        "nor_cycles": nor_cycles(ref_edges, locked, cycle_offsets, switch),
         "lock_drops": lock_drops(ref_edges, locked, first_lock),
-        "hold_error_ps": 1e12 * worst_offset(cycle_offsets, len(starts) - 16, 16),
+        "hold_error_ps": 1e12 * worst_offset(cycle_offsets, len(starts) - hold, hold),
         "switch_error_ps": 1e12 * worst_offset(cycle_offsets, after_switch, 8),
-        "min_pulse_pct": min_pulse_pct(t, waves["v(clk_out)"], level, switch - 2 * REFERENCE_PERIOD, switch + 8 * REFERENCE_PERIOD),
     }
-    if len(starts) - 16 < after_switch + 2:
-        raise LoopError("the run ends before 16 whole reference cycles in NOR mode")
-    figures["power_mw"] = 1e3 * average_power(t, waves["power"], ref_edges[-17], ref_edges[-1])
-    return figures, {"t": t, "ref_edges": ref_edges, "offsets": cycle_offsets, "first_lock": first_lock, "switch": switch}
+    return figures, {"ref_edges": ref_edges, "offsets": cycle_offsets, "first_lock": first_lock, "switch": switch}
 
 
-def release_delay(t, ref, div, ck, level, target=START_ERROR):
-    """Delay of the counters' release that brings the first divider edge nearest to target from its reference edge.
+# Transistor run
 
-    A release later by a whole number of ck periods starts the count that many ck edges later, so it moves the
-    first divider edge by exactly those periods. Returns the delay, the probe's error and the ck period."""
-    ref_edges, div_edges, ck_edges = crossings(t, ref, level), crossings(t, div, level), crossings(t, ck, level)
-    if len(div_edges) == 0 or len(ref_edges) == 0:
-        raise LoopError("the phase probe saw no divider or no reference edge")
-    if len(ck_edges) < 12:
-        raise LoopError("the phase probe saw fewer than 12 ck edges")
-    period = float(np.median(np.diff(ck_edges[-11:])))
-    before = ref_edges[ref_edges <= div_edges[0]]
-    if len(before) == 0:
-        raise LoopError("the phase probe's first divider edge comes before any reference edge")
-    # The reference is a periodic source, so the edge after the last one simulated is one period on.
-    nearest = min((before[-1], before[-1] + REFERENCE_PERIOD), key=lambda edge: abs(div_edges[0] - edge))
-    error = div_edges[0] - nearest
-    steps = max(0, int(round((target - error) / period)))
-    return steps * period, error, period
+def period_counts(clock_edges, output_edges):
+    """Clock edges in each whole period [out[i], out[i+1]) of an output."""
+    if len(output_edges) < 2:
+        return np.array([], int)
+    return np.diff(np.searchsorted(np.sort(clock_edges), output_edges))
 
 
-# Simulation
+def count_errors(ck_edges, div_edges, prescaler_edges, modulus=N, prescaler_lengths=(4,)):
+    """Divider periods that are not modulus ck periods long, and prescaler periods of any other length
+    than prescaler_lengths, over every whole period of each output given."""
+    errors = int(np.sum(period_counts(ck_edges, div_edges) != modulus))
+    for edges in prescaler_edges:
+        errors += int(np.sum(~np.isin(period_counts(ck_edges, edges), prescaler_lengths)))
+    return errors
 
-SHIM_TIME = re.compile(r"time reversal .* in Icarus Shim VPI")
+
+def nor_periods(ck_edges, div_edges, use_nor, modulus=N):
+    """Whole divider periods that start at or after the counters take the NOR output, each modulus long,
+    counted until the first wrong one."""
+    div_edges = np.asarray(div_edges, float)
+    counts = period_counts(ck_edges, div_edges)
+    held = 0
+    for start, count in zip(div_edges[:-1], counts):
+        if start < use_nor:
+            continue
+        if count != modulus:
+            break
+        held += 1
+    return held
 
 
-def run_ngspice(deck, folder, minutes, log_name, allow_shim_time=False):
-    """Run one deck in folder, single thread; the CPU seconds it took, or LoopError on any error or time-out."""
-    log = folder / log_name
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
+def sign_errors(errors_steps, fine_codes, integrals, least=2.0):
+    """Cycles with an error of at least least TDC steps whose fine code stands on the wrong side of the
+    integral. A positive error (div late) means a slow ring, which a fine code below the integral speeds up."""
+    errors_steps, fine_codes, integrals = (np.asarray(x, float) for x in (errors_steps, fine_codes, integrals))
+    if not len(errors_steps) == len(fine_codes) == len(integrals):
+        raise LoopError("the errors, fine codes and integrals differ in length")
+    if len(errors_steps) == 0:
+        raise LoopError("no cycle to check the correction's sign on")
+    if np.any(np.isnan(errors_steps)):
+        raise LoopError("a cycle has no divider edge")
+    late = (errors_steps >= least) & (fine_codes > integrals)
+    early = (errors_steps <= -least) & (fine_codes < integrals)
+    return int(np.sum(late | early))
+
+
+def read_trace(path):
+    """Rows of the bench top's logic trace: time (s), band, fine, integral (fine steps), error, lock, state, sel_nor."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no logic trace")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 8:
+            raise LoopError(f"{path}: unparsed trace line {line!r}")
         try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise LoopError(f"{deck.name} ran past {minutes:.0f} minutes; see {log}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if allow_shim_time:
-        errors = [line for line in errors if not SHIM_TIME.search(line)]
-    if done.returncode != 0 or errors:
-        raise LoopError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}; see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            values = [int(word) for word in words]
+        except ValueError:
+            raise LoopError(f"{path}: unparsed trace line {line!r}") from None
+        rows.append(values)
+    if not rows:
+        raise LoopError(f"{path}: empty logic trace")
+    table = np.array(rows, float)
+    table[:, 0] *= 1e-12
+    table[:, 3] /= 1024.0
+    error = table[:, 4].copy()
+    table[:, 4] = np.where(error >= 32, error - 64, error)
+    return table
 
 
-def includes(header, netlist, stubs=""):
-    """ngspice keeps the first definition of a subcircuit: stand-ins, then the netlist, then the kit's cells."""
-    lines = [f'.include "{header}"', *([stubs] if stubs else []), f'.include "{netlist}"']
-    return "\n".join(lines + [f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"'])
+def trace_at(trace, times, column):
+    """The trace's column as it stood just after the update at each of the given reference edges."""
+    times = np.asarray(times, float)
+    places = np.searchsorted(trace[:, 0], times + 1e-12)
+    if np.any(places >= len(trace)):
+        raise LoopError("the logic trace ends before the last reference edge asked for")
+    found = trace[places, 0]
+    if np.any(np.abs(found - times) > 100e-12):
+        raise LoopError("the logic trace has no row at a reference edge")
+    return trace[places, column]
 
 
-def dco_deck(header, netlist, vdd, cases, title):
-    """Several kr_dco instances with their own bias, each at one (band, fine), codes through kit buffers."""
-    lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Ven en 0 PWL(0 0 1n 0 1.05n {vdd})", "Vhi hi 0 {vdd}", ""]
-    for index, (band, fine) in enumerate(cases):
-        bits = [(band >> k) & 1 for k in range(5, -1, -1)] + [(fine >> k) & 1 for k in range(6, -1, -1)]
-        names = [f"c{index}_{k}" for k in range(13)]
-        for name, bit in zip(names, bits):
-            lines.append(f"Xb_{name} {name} {'hi' if bit else '0'} vdd 0 sg13g2_buf_1")
-        lines += [f"Xbias{index} hi vbn{index} vbp{index} vdd 0 kr_bias",
-                  f"Xdco{index} en {' '.join(names)} vbn{index} vbp{index} ck{index} vdd 0 kr_dco",
-                  f"Cw{index} ck{index} 0 20f", ""]
-    saves = " ".join(f"v(ck{index})" for index in range(len(cases)))
-    lines += [".control", "set num_threads=1", "option klu", f"save {saves}", f"tran 5p 45n 0 {MAX_STEP * 1e12:.0f}p",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {title.split()[0]}.txt {saves}", ".endc", ".end", ""]
+# Decks
+
+def bridges(name, inputs, outputs, low_at_op=None):
+    """adc bridges into the logic, d_cosim, and dac bridges out of it. Outputs listed in low_at_op are
+    inverted on both sides, so that the operating point, solved while every d_cosim output is 0, sees them
+    high."""
+    inverted = set(low_at_op or ())
+    digital_in = [f"d_in_{k}" for k in range(len(inputs))]
+    digital_out = [f"d_{n}" for n in outputs]
+    lines = [f"Ain [{' '.join(inputs)}] [{' '.join(digital_in)}] to_logic",
+             f"Actrl [{' '.join(digital_in)}] [{' '.join(digital_out)}] {name}"]
+    plain = [n for n in outputs if n not in inverted]
+    flipped = [n for n in outputs if n in inverted]
+    if plain:
+        lines.append(f"Aout [{' '.join('d_' + n for n in plain)}] [{' '.join(plain)}] from_logic")
+    if flipped:
+        lines.append(f"Aout_high [{' '.join('d_' + n for n in flipped)}] [{' '.join(flipped)}] from_logic_high")
+    return lines
+
+
+def bridge_models(vdd, vvp, name):
+    return [f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+            f".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p",
+            f".model from_logic_high dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=40p t_fall=40p",
+            f'.model {name} d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p']
+
+
+def control(saves, written, output, stop_node, vdd, tstop, derived=(), start=0.0, step=MAX_STEP):
+    lines = [".control", "set num_threads=1", "option klu", f"save {' '.join(saves)}"]
+    if stop_node:
+        lines.append(f"stop when v({stop_node}) > {vdd / 2}")
+    lines += [f"tran 5p {tstop:.6g} {start:.6g} {step * 1e12:.0f}p", *derived, "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {output} {' '.join(written)}", ".endc", ".end", ""]
+    return lines
+
+
+SETTLE_OUT = ["rst_n", "sel_ring", "ck_m", "div_m", "lock", "sel_nor", "done", "bias_en",
+              *(f"fine{k}" for k in range(6, -1, -1)), "dco_en"]
+
+
+def settle_deck(header, netlist, vdd, tstop):
+    """Settling run: the TDC, output multiplexer and spine buffer on transistors around kr_settle_top."""
+    lines = [
+        "krinor settling run, N = 16: fitted ring and divider, TDC and output on transistors",
+        fit.includes(header, netlist),
+        "",
+        "* Supplies",
+        "Vbench vdd_bench 0 {vdd}",
+        "Vdig vdd_dig 0 {vdd}",
+        "Vtdc vdd_tdc 0 {vdd}",
+        "Vmux vdd_mux 0 {vdd}",
+        "Vspine vdd_spine 0 {vdd}",
+        "",
+        "* Reference, 62.5 MHz with 50 ps edges, through kit buffers",
+        "Vref ref_src 0 PULSE(0 {vdd} 2n 50p 50p 7.95n 16n)",
+        "Xref1 ref_mid ref_src vdd_bench 0 sg13g2_buf_2",
+        "Xref2 ref ref_mid vdd_bench 0 sg13g2_buf_4",
+        "",
+        "* Fitted ring and divider from the logic top, through kit buffers",
+        "Xck_buf ck ck_m vdd_bench 0 sg13g2_buf_4",
+        "Xdiv_buf div div_m vdd_bench 0 sg13g2_buf_2",
+        "",
+        "* Transistor blocks with the wire estimates of kr_pll",
+        f"Xtdc ref div {' '.join(Q)} vdd_tdc 0 kr_tdc",
+        "Xb_rst_n rst_n_b rst_n vdd_dig 0 sg13g2_buf_1",
+        "Xb_sel_ring sel_ring_b sel_ring vdd_dig 0 sg13g2_buf_1",
+        "Xmux ref ck sel_ring_b rst_n_b mux_out ring_ack vdd_mux 0 kr_outmux",
+        "Xspine mux_out clk_out vdd_spine 0 kr_spinebuf",
+        "* Spine load: a 14.1 um square MIM, 0.30 pF at typical as in the glitch bench",
+        "Xspine_load clk_out 0 cap_cmim w=14.1u l=14.1u",
+        "Cw_ck ck 0 10f",
+        "Cw_div div 0 5f",
+        "Cw_ref ref 0 5f",
+        "Cw_mux mux_out 0 3f",
+        "",
+        "* Logic",
+        *bridges("settle_logic", ["ref", "ring_ack", *Q], SETTLE_OUT),
+        *bridge_models(vdd, "kr_settle.vvp", "settle_logic"),
+        "",
+    ]
+    fine = "+".join(f"{2 ** k}*v(fine{k})" for k in range(7))
+    saves = ["v(ref)", "v(div)", "v(clk_out)", "v(lock)", "v(sel_nor)", "v(sel_ring)", "v(done)", "v(dco_en)",
+             *(f"v(fine{k})" for k in range(7))]
+    written = ["v(ref)", "v(div)", "v(clk_out)", "v(lock)", "v(sel_nor)", "v(sel_ring)", "v(done)", "v(dco_en)", "fine_code"]
+    lines += control(saves, written, "settle.txt", "done", vdd, tstop, derived=[f"let fine_code = ({fine})/{vdd}"])
     return "\n".join(lines)
 
 
-def dco_frequencies(folder, header, netlist, vdd, cases, name, minutes):
-    deck = folder / f"{name}.cir"
-    deck.write_text(dco_deck(header, netlist, vdd, cases, f"{name} DCO preset, one instance a code"))
-    run_ngspice(deck, folder, minutes, f"{name}.log")
-    waves = read_waves(folder / f"{name}.txt")
-    result = []
-    for index in range(len(cases)):
-        rises = crossings(waves["time"], waves[f"v(ck{index})"], vdd / 2)
-        rises = rises[rises > 20e-9]
-        if len(rises) < 10:
-            raise LoopError(f"{name}: the DCO at band {cases[index][0]}, fine {cases[index][1]} gave {len(rises)} edges after 20 ns")
-        result.append((len(rises) - 1) / (rises[-1] - rises[0]))
-    return result
+LOOP_OUT = ["rst_n", "bias_en", "dco_en", *(f"band{k}" for k in range(5, -1, -1)), *(f"fine{k}" for k in range(6, -1, -1)),
+            "m2", "m1", "m0", "s2", "s1", "s0", "sel_nor", "run_nor", "div_rst", "sel_ring", "lock", "done"]
 
 
-def choose_preset(folder, header, netlist, vdd, minutes):
-    """Band and fine nearest 1.0 GHz from two short DCO runs at this corner."""
-    bands = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-    coarse = dco_frequencies(folder, header, netlist, vdd, [(band, 64) for band in bands], "dco_bands", minutes)
-    periods = 1 / np.array(coarse)
-    if not np.all(np.diff(periods) > 0):
-        raise LoopError(f"the DCO period does not rise with band: {np.round(np.array(coarse) / 1e6, 1)} MHz")
-    if not periods[0] <= 1 / TARGET_HZ <= periods[-1]:
-        raise LoopError(f"1.0 GHz lies outside the bands at mid fine: {coarse[0] / 1e6:.0f} to {coarse[-1] / 1e6:.0f} MHz")
-    guess = int(round(np.interp(1 / TARGET_HZ, periods, bands)))
-    near = sorted({min(63, max(0, band)) for band in (guess - 1, guess, guess + 1)})
-    cases = [(guess, 0), (guess, 127)] + [(band, 64) for band in near]
-    fine_run = dco_frequencies(folder, header, netlist, vdd, cases, "dco_fine", minutes)
-    slope = (fine_run[1] - fine_run[0]) / 127
-    if not slope < 0:
-        raise LoopError("raising fine does not lower the DCO frequency")
-    mids = dict(zip(near, fine_run[2:]))
-    band = min(mids, key=lambda key: abs(mids[key] - TARGET_HZ))
-    fine = int(np.clip(round(64 + (TARGET_HZ - mids[band]) / slope), 0, 127))
-    table = [f"{case[0]:3d} {case[1]:4d} {frequency / 1e6:9.2f}" for case, frequency in
-             zip([(b, 64) for b in bands] + cases, coarse + fine_run)]
-    (folder / "preset.txt").write_text("band fine MHz\n" + "\n".join(table) + f"\nchosen band {band} fine {fine}, "
-                                       f"fine step {-slope / 1e6:.3f} MHz\n")
-    return band, fine
+def operating_levels(band, fine, ring_running):
+    """Logic outputs that are high at the operating point of the transistor run: the codes, the enables and the
+    ring selected, with the counters held in reset. The init run starts with the ring stopped."""
+    high = {"rst_n", "bias_en", "sel_ring", "div_rst", "m2"}
+    if ring_running:
+        high.add("dco_en")
+    high |= {f"band{k}" for k in range(6) if (band >> k) & 1}
+    high |= {f"fine{k}" for k in range(7) if (fine >> k) & 1}
+    return high
 
 
-def compile_logic(folder, band, fine, stand_ins, release_delay_ps):
-    """iverilog the logic and the testbench top into folder/kr_loop.vvp."""
-    flags = {"BAND": band, "FINE": fine, "M": M, "S": S, "LOCK_CODE": LOCK_CODE, "WINDOW_CODE": WINDOW_CODE,
-             "SETTLE_CODE": SETTLE_CODE, "HOLD_CYCLES": HOLD_CYCLES, "RELEASE_DELAY_PS": release_delay_ps,
-             "DCO_MODEL": int("osc" in stand_ins), "DIVIDER_MODEL": int("divider" in stand_ins),
-             "TDC_MODEL": int("tdc" in stand_ins), "OUTPUT_MODEL": int("output" in stand_ins)}
-    bench = sorted((ROOT / "benches/loop").glob("*.sv"))
-    logic = sorted((ROOT / "rtl").glob("*.sv"))
-    if not logic or not bench:
-        raise LoopError("no RTL in rtl/ or no testbench in benches/loop/")
-    # The testbench files come first so that the RTL takes their timescale.
-    command = ["iverilog", "-g2012", "-o", str(folder / "kr_loop.vvp"), "-s", "kr_loop_top",
-               *(f"-Pkr_loop_top.{name}={value}" for name, value in flags.items()), *map(str, bench + logic)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise LoopError(f"iverilog failed: {done.stderr.strip().splitlines()[-1] if done.stderr.strip() else done.returncode}")
+def operating_mask(high):
+    """The same set as a mask over LOOP_OUT, most significant bit first, for the bench top."""
+    return sum(1 << (len(LOOP_OUT) - 1 - index) for index, name in enumerate(LOOP_OUT) if name in high)
 
 
-def stub(cell, ports):
-    """An empty bench stand-in for cell: the d_cosim model drives its outputs from the top level."""
-    return "\n".join([f".subckt {cell} {' '.join(ports)}", *(f"Rstub_{port} {port} VSS 1e9" for port in ports[:-1]), ".ends"])
-
-
-STUB_PORTS = {
-    "kr_bias": "en vbn vbp VDD VSS",
-    "kr_dco": "en b5 b4 b3 b2 b1 b0 f6 f5 f4 f3 f2 f1 f0 vbn vbp ck VDD VSS",
-    "kr_presc_nor": "ck sel4 en out VDD VSS",
-    "kr_presc_static": "ck sel5 en out VDD VSS",
-    "kr_counters": "ck pn ps run_nor sel_nor m2 m1 m0 s2 s1 s0 rst div sel4 sel5 en_nor en_static nor_ok VDD VSS",
-    "kr_tdc": "ref div " + " ".join(Q) + " VDD VSS",
-    "kr_outmux": "ref ck sel_ring rst_n out ack VDD VSS",
-    "kr_spinebuf": "in out VDD VSS",
-}
-
-
-def loop_deck(header, netlist, vdd, stand_ins, tstop, probe=False):
-    """The closed-loop deck: reference, supplies, kr_pll, bridges and the d_cosim logic."""
-    stubs = "\n".join(stub(cell, STUB_PORTS[cell].split()) for group in stand_ins for cell in GROUPS[group])
-    pll_ports = (["ref", *LOGIC_OUT[:-2], "ck", "div", "ps", *Q, "nor_ok", "ring_ack", "clk_out", "vdd_dig"]
+def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0, initial=None, start=0.0):
+    """The transistor run: kr_pll with every block, bridges and the logic top. mode is init, probe, loop or whole."""
+    pll_ports = (["ref", *LOOP_OUT[:-2], "ck", "div", "ps", *Q, "nor_ok", "ring_ack", "clk_out", "vdd_dig"]
                  + [f"vdd_{name}" for name in SUPPLIES] + ["0"])
-    # Inputs that a stand-in makes inside the logic are tied low, so no 1 GHz edge
-    # is bridged that nothing reads.
-    wanted = {"ref": True, "ck": "divider" in stand_ins and "osc" not in stand_ins,
-              "div": "divider" not in stand_ins, "ps": "divider" not in stand_ins,
-              "nor_ok": "divider" not in stand_ins, "ring_ack": "output" not in stand_ins}
-    analog_in = [name if use else "0" for name, use in wanted.items()]
-    q_in = ["0"] * 32 if "tdc" in stand_ins else Q
-    model_nodes = {"ck": "osc", "div": "divider", "ps": "divider", "nor_ok": "divider", "ring_ack": "output", "clk_out": "output"}
     lines = [
-        "krinor closed loop, N = 16, kr_ctrl in d_cosim",
-        includes(header, netlist, stubs),
+        f"krinor transistor run, N = 16, kr_ctrl in d_cosim ({mode})",
+        fit.includes(header, netlist),
         f'.include "{ROOT}/spice/kr_pll.spice"',
         "",
         "* Supplies",
@@ -377,7 +426,7 @@ def loop_deck(header, netlist, vdd, stand_ins, tstop, probe=False):
         *(f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES),
         "",
         "* Reference, 62.5 MHz with 50 ps edges, through kit buffers",
-        "Vref ref_src 0 PULSE(0 {vdd} 2n 50p 50p 7.95n 16n)",
+        f"Vref ref_src 0 PULSE(0 {{vdd}} {2e-9 + reference_delay:.6g} 50p 50p 7.95n 16n)",
         "Xref1 ref_mid ref_src vdd_bench 0 sg13g2_buf_2",
         "Xref2 ref ref_mid vdd_bench 0 sg13g2_buf_4",
         "",
@@ -387,117 +436,379 @@ def loop_deck(header, netlist, vdd, stand_ins, tstop, probe=False):
         "Xspine_load clk_out 0 cap_cmim w=14.1u l=14.1u",
         "",
         "* Logic",
-        f"Ain [{' '.join(analog_in + q_in)}] [{' '.join('d_' + re.sub(r'^0$', 'zero', n) + str(k) for k, n in enumerate(analog_in + q_in))}] to_logic",
-        f"Actrl [{' '.join('d_' + re.sub(r'^0$', 'zero', n) + str(k) for k, n in enumerate(analog_in + q_in))}]"
-        f" [{' '.join('d_' + n for n in LOGIC_OUT)} {' '.join('dm_' + n for n in Q)} {' '.join('dm_' + n for n in model_nodes)}] loop_logic",
-        f"Aout [{' '.join('d_' + n for n in LOGIC_OUT if n not in RESET_HIGH)}] [{' '.join(n for n in LOGIC_OUT if n not in RESET_HIGH)}] from_logic",
-        f"Aout_high [{' '.join('d_' + n for n in RESET_HIGH)}] [{' '.join(RESET_HIGH)}] from_logic_high",
-    ]
-    driven = [(f"dm_{node}", node) for node, group in model_nodes.items() if group in stand_ins]
-    driven += [(f"dm_{n}", n) for n in Q] if "tdc" in stand_ins else []
-    if driven:
-        lines.append(f"Amodel [{' '.join(d for d, _ in driven)}] [{' '.join(a for _, a in driven)}] from_logic")
-    lines += [
-        f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        f".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p",
-        f".model from_logic_high dac_bridge out_low={vdd} out_high=0 out_undef={vdd} t_rise=40p t_fall=40p",
-        '.model loop_logic d_cosim simulation="ivlng" sim_args=["kr_loop.vvp"] delay=1p',
+        *bridges("loop_logic", ["ref", "div", "ps", *Q, "nor_ok", "ring_ack"], LOOP_OUT, low_at_op=high),
+        *bridge_models(vdd, vvp, "loop_logic"),
         "",
     ]
-    fine = "+".join(f"{2 ** k}*v(fine{k})" for k in range(7))
+    if initial:
+        lines += ["* Ring, bias and output from the init run", *(f".ic v({node})={value:.6g}" for node, value in initial.items()), ""]
     power = "+".join(f"v{name}#branch" for name in SUPPLIES)
-    saves = ["v(ref)", "v(div)", "v(clk_out)", "v(lock_a)", "v(sel_nor)", "v(sel_ring)", "v(done_a)",
-             *(f"v(fine{k})" for k in range(7)), *(f"v{name}#branch" for name in SUPPLIES)]
-    written = ["v(ref)", "v(div)", "v(clk_out)", "v(lock_a)", "v(sel_nor)", "v(sel_ring)", "v(done_a)", "fine_code", "power"]
-    if "divider" not in stand_ins:
-        saves.append("v(xpll.pn)")
-        written.append("v(xpll.pn)")
-    derived = [f"let fine_code = ({fine})/{vdd}", f"let power = -{vdd}*({power})"]
-    if probe:
-        saves, written, derived = ["v(ref)", "v(div)", "v(ck)"], ["v(ref)", "v(div)", "v(ck)"], []
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        f"save {' '.join(saves)}",
-        f"stop when v({'div' if probe else 'done_a'}) > {vdd / 2}",
-        f"tran 5p {tstop:.4g} 0 {MAX_STEP * 1e12:.0f}p",
-        *derived,
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {'probe' if probe else 'loop'}.txt {' '.join(written)}",
-        ".endc",
-        ".end",
-        "",
-    ]
+    if mode == "init":
+        # The linearized plot holds every node on a 2 ns grid, from which the snapshot is read.
+        lines += [".control", "set num_threads=1", "option klu", "save all", f"tran 2n {tstop:.6g} 0 {MAX_STEP * 1e12:.0f}p",
+                  "set wr_singlescale", "set wr_vecnames", "wrdata init_ck.txt v(ck) v(ref) v(ring_ack)", "linearize",
+                  "wrdata init.txt all", ".endc", ".end", ""]
+        return "\n".join(lines)
+    if mode == "probe":
+        lines += control(["v(ref)", "v(div)", "v(ck)"], ["v(ref)", "v(div)", "v(ck)"], "probe.txt", "div", vdd, tstop)
+        return "\n".join(lines)
+    saves = ["v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)", "v(lock)",
+             "v(sel_nor)", "v(sel_ring)", "v(done)", *(f"v{name}#branch" for name in SUPPLIES)]
+    written = ["v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)", "v(lock)",
+               "v(sel_nor)", "v(sel_ring)", "v(done)", "power"]
+    lines += control(saves, written, f"{mode}.txt", "done", vdd, tstop, derived=[f"let power = -{vdd}*({power})"])
     return "\n".join(lines)
 
 
+# Logic build and runs
+
+def compile_top(folder, top, parameters, output):
+    """iverilog the bench top, its models and the RTL into folder/output."""
+    bench = [ROOT / "benches/loop" / f"{top}.sv"] + sorted((ROOT / "benches/loop").glob("kr_*_fit.sv"))
+    logic = sorted((ROOT / "rtl").glob("*.sv"))
+    if not logic:
+        raise LoopError("no RTL in rtl/")
+    # The bench files come first so that the RTL takes their timescale.
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(folder / output), "-s", top,
+               *(f"-P{top}.{name}={value}" for name, value in parameters.items()), *map(str, bench + logic)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{top}.iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LoopError(f"iverilog failed on {top}: {done.stderr.strip().splitlines()[-1] if done.stderr.strip() else done.returncode}")
+
+
+def run_deck(folder, name, text, minutes):
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    try:
+        return fit.run_ngspice(deck, minutes, allow_shim_time=True)
+    except fit.FitError as error:
+        raise LoopError(str(error)) from None
+
+
+def ring_table(dco):
+    """64 rows of band, period at fine 0 and period at fine 127 (ps), from the fit, with the band that holds
+    1 GHz taken from the runs near it."""
+    rows = []
+    for band in range(64):
+        low = 1 / fit.interpolate_code(dco["bands"], dco["f_fine0_hz"], dco["f_fine127_hz"], band, 0)
+        high = 1 / fit.interpolate_code(dco["bands"], dco["f_fine0_hz"], dco["f_fine127_hz"], band, 127)
+        if band == dco["band_for_1ghz"]:
+            (fine_low, fine_high), (f_low, f_high) = dco["near_fines"], dco["near_hz"]
+            slope = (1 / f_high - 1 / f_low) / (fine_high - fine_low)
+            low = 1 / f_low - slope * fine_low
+            high = low + slope * 127
+        rows.append(f"{band} {low * 1e12:.4f} {high * 1e12:.4f}")
+    return "\n".join(rows) + "\n"
+
+
+def settle(folder, header, netlist, vdd, started):
+    left = lambda: MINUTES - (time.monotonic() - started) / 60
+    # The run takes the bias as settled and needs the TDC's figures only to place its start, so it fits
+    # the ring and the divider and takes the TDC's from its nominal line.
+    fit.JOBS = FIT_JOBS
+    dco = fit.dco(folder, header, netlist, vdd, left(), bias=False)
+    divider = fit.divider(folder, header, netlist, vdd, left(), dco["band_for_1ghz"])
+    tdc = dict(NOMINAL_TDC)
+    fits = {"dco": dco, "divider": divider, "tdc": tdc}
+    (folder / "fits.json").write_text(json.dumps(fits, indent=1))
+    (folder / "ring_table.txt").write_text(ring_table(dco))
+    # The run starts with the bias settled, as a preset voltage: the behavioural ring follows only its own
+    # drift from dco_en, so the shortest bias settle serves.
+    settle_code = 0
+
+    band, fine = dco["band_for_1ghz"], min(127, dco["fine_for_1ghz"] + PRESET_OFFSET)
+    start_error = tdc["offset_s"] + START_STEPS * tdc["step_s"] - DIV_PATH
+    parameters = {"BAND": band, "FINE": fine, "M": M, "S": S, "TIMING": settle_code << 6 | WINDOW_CODE << 3 | LOCK_CODE, "STOP_HELD": stop_held(HOLD_CYCLES),
+                  "START_ERROR_PS": f"{start_error * 1e12:.3f}", "CK_TO_DIV_PS": f"{divider['ck_to_div_s'] * 1e12:.3f}",
+                  "CK_TO_PS_PS": f"{divider['ck_to_ps_s'] * 1e12:.3f}", "DRIFT_PPM": f"{dco['drift_ppm']:.3f}",
+                  "DRIFT_TAU_PS": f"{dco['drift_tau_us'] * 1e6:.1f}"}
+    compile_top(folder, "kr_settle_top", parameters, "kr_settle.vvp")
+    cpu = run_deck(folder, "settle", settle_deck(header, netlist, vdd, SETTLE_MAX_CYCLES * REFERENCE_PERIOD), left())
+    figures, detail = settle_measure(read_waves(folder / "settle.txt"), vdd)
+    reversals = len(SHIM_TIME.findall((folder / "settle.log").read_text(errors="replace")))
+    summary = {"preset": {"band": band, "fine": fine, "start_error_s": start_error}, "figures": figures,
+               "first_lock_s": detail["first_lock"], "switch_s": detail["switch"], "settle_cpu_s": cpu,
+               "fit_cpu_s": dco["cpu_s"], "shim_time_reversals": reversals}
+    (folder / "settle.json").write_text(json.dumps(summary, indent=1))
+    return figures
+
+
+def all_fits(folder, header, netlist, vdd, minutes):
+    """The three block fits at this corner: the DCO first, then the TDC and the divider side by side."""
+    started = time.monotonic()
+    fit.JOBS = FIT_JOBS
+    dco = fit.dco(folder, header, netlist, vdd, minutes)
+    left = minutes - (time.monotonic() - started) / 60
+    with fit.ThreadPoolExecutor(max_workers=2) as pool:
+        tdc = pool.submit(fit.tdc, folder, header, netlist, vdd, left)
+        divider = pool.submit(fit.divider, folder, header, netlist, vdd, left, dco["band_for_1ghz"])
+        return {"dco": dco, "tdc": tdc.result(), "divider": divider.result()}
+
+
+def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xmux.", "xpll.xspine."),
+                  nets=("xpll.vbn", "xpll.vbp", "xpll.mux_out", "ck", "clk_out", "ring_ack")):
+    """Node voltages of the ring, bias and output at time_s of the init run, for .ic lines."""
+    # ngspice writes every vector of the plot, with a second time column before the branch currents, so
+    # each name's first column is taken.
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no init waveforms")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise LoopError(f"{path}: fewer than two samples")
+    try:
+        table = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError:
+        raise LoopError(f"{path}: unparsed sample") from None
+    if table.ndim != 2 or table.shape[1] != len(lines[0]):
+        raise LoopError(f"{path}: rows do not match the named columns")
+    waves = {}
+    for index, name in enumerate(lines[0]):
+        waves.setdefault(name, table[:, index])
+    if "time" not in waves:
+        raise LoopError(f"{path}: no time column")
+    t = waves["time"]
+    if not t[0] <= time_s <= t[-1]:
+        raise LoopError(f"the init run does not reach {time_s * 1e9:.1f} ns")
+    index = int(np.argmin(np.abs(t - time_s)))
+    values = {}
+    for name, column in waves.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node == "time":
+            continue
+        if node.startswith(prefixes) or node in nets:
+            values[node] = float(column[index])
+    if not any(node.startswith("xpll.xdco.") for node in values) or "ck" not in values:
+        raise LoopError("the init run's snapshot holds no ring node")
+    return values
+
+
+def phase_plan(first_div, ck_period, reference_edge, error, release):
+    """Counter release and reference delay that move the probe's first divider edge to error after the
+    reference edge: a release later by whole ck periods moves that edge by those periods, and the
+    reference source is delayed by the rest, less than one period."""
+    whole = int(np.ceil((reference_edge + error - first_div) / ck_period))
+    delay = first_div + whole * ck_period - reference_edge - error
+    if whole < 0:
+        raise LoopError("the probe's first divider edge comes too late to be moved onto its reference edge")
+    return release + whole * ck_period, delay
+
+
+def gain_q6(dco, tdc):
+    """Loop gain against the design's 0.256 TDC steps a fine code and reference cycle, in Q2.6."""
+    steps_per_code = N * dco["fine_step_hz"] / TARGET_HZ ** 2 / tdc["step_s"]
+    return int(round(64 * steps_per_code / 0.256))
+
+
+def transistor_loop(folder, header, netlist, vdd, corner, started):
+    left = lambda: MINUTES - (time.monotonic() - started) / 60
+    fits = all_fits(folder, header, netlist, vdd, left())
+    dco, tdc = fits["dco"], fits["tdc"]
+    band, fine = dco["band_for_1ghz"], dco["fine_for_1ghz"]
+    gain = gain_q6(dco, tdc)
+    notes = {"fit_cpu_s": dco["cpu_s"], "fit_fine": fine}
+
+    # init run: the ring started from rest, its state and its frequency in this deck
+    high = operating_levels(band, fine, ring_running=False)
+    compile_top(folder, "kr_loop_top", {"BAND": band, "FINE": fine, "INIT": 1, "HIGH_AT_OP": f"28'd{operating_mask(high)}"},
+                "kr_init.vvp")
+    cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init"), left())
+    initial = init_snapshot(folder / "init.txt", INIT_SNAPSHOT)
+    ck = fit.rises(read_waves(folder / "init_ck.txt"), "v(ck)", vdd / 2)
+    f_init = fit.settled_frequency(ck[ck > 4e-9])
+    fine = int(np.clip(fine + round((f_init - TARGET_HZ) / dco["fine_step_hz"]), 0, 127))
+    notes.update({"init_hz": f_init, "init_fine": fine})
+
+    # phase probe, repeated once if its ring still stands more than a code and a half off
+    release, error = 1e-9, tdc["offset_s"] + LOOP_START_STEPS * tdc["step_s"]
+    for attempt in range(2):
+        high = operating_levels(band, fine, ring_running=True)
+        # The state is loaded at the reference edge that the first divider edge follows, so the first
+        # update reads a whole cycle.
+        parameters = {"BAND": band, "FINE": fine, "INTEGRAL_Q10": fine * 1024, "GAIN_Q6": gain, "RELEASE_PS": round(release * 1e12),
+                      "LOAD_EDGE": 2,
+                      "HIGH_AT_OP": f"28'd{operating_mask(high)}"}
+        compile_top(folder, "kr_loop_top", parameters, "kr_probe.vvp")
+        cpu += run_deck(folder, "probe", loop_deck(header, netlist, vdd, "kr_probe.vvp", high, 60e-9, "probe",
+                                                   initial=initial), left())
+        waves = read_waves(folder / "probe.txt")
+        ck, divs = fit.rises(waves, "v(ck)", vdd / 2), fit.rises(waves, "v(div)", vdd / 2)
+        refs = fit.rises(waves, "v(ref)", vdd / 2)
+        if len(divs) == 0 or len(refs) == 0:
+            raise LoopError("the phase probe saw no divider or no reference edge")
+        period = fit.ring_periods(ck, ck[0], divs[0])
+        offset = (1 / period - TARGET_HZ) / dco["fine_step_hz"]
+        notes[f"probe{attempt}"] = {"fine": fine, "hz": 1 / period, "first_div_s": float(divs[0]), "first_ref_s": float(refs[0])}
+        if abs(offset) <= 1.5 or attempt == 1:
+            break
+        fine = int(np.clip(fine + round(offset), 0, 127))
+    release_at, delay = phase_plan(divs[0], period, refs[0] + REFERENCE_PERIOD, error, release)
+    notes.update({"release_s": release_at, "reference_delay_s": delay, "wanted_error_s": error})
+
+    # the run
+    parameters.update({"RELEASE_PS": round(release_at * 1e12)})
+    compile_top(folder, "kr_loop_top", parameters, "kr_loop.vvp")
+    stop = 2e-9 + delay + (LOOP_CYCLES_AFTER_LOAD + 8) * REFERENCE_PERIOD
+    cpu += run_deck(folder, "loop", loop_deck(header, netlist, vdd, "kr_loop.vvp", high, stop, "loop",
+                                              reference_delay=delay, initial=initial), left())
+    figures, state = loop_measure(read_waves(folder / "loop.txt"), read_trace(folder / "trace.txt"), vdd, tdc)
+    state = {"corner": corner, "vdd": vdd, "m": M, "s": S, "fit": fits,
+             "start": {"band": band, "fine": fine, "integral_q10": fine * 1024, "gain_q6": gain,
+                       "phase_error_s": state["div_offsets_s"][0]}, **state}
+    (folder / "loop_state.json").write_text(json.dumps(state, indent=1))
+    notes.update({"run_cpu_s": cpu, "figures": figures})
+    (folder / "loop_notes.json").write_text(json.dumps(notes, indent=1))
+    try:
+        from krinor import model
+        figures["model_error_pct"] = float(model.compare(state))
+    except Exception as error:  # the comparison is another part's; its failure leaves its row unmeasured
+        print(f"loop: no model_error_pct, the model comparison did not run: {type(error).__name__}: {error}", file=sys.stderr)
+    return figures
+
+
+def loop_measure(waves, trace, vdd, tdc):
+    """count_errors, sign_errors, nor_periods, min_pulse_pct and power_mw of a transistor run, and the state
+    that the model comparison starts from."""
+    need = ["time", "v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)",
+            "v(sel_nor)", "power"]
+    missing = [name for name in need if name not in waves]
+    if missing:
+        raise LoopError(f"the waveforms lack {', '.join(missing)}")
+    t, level = waves["time"], vdd / 2
+    ref_edges, div_edges = crossings(t, waves["v(ref)"], level), crossings(t, waves["v(div)"], level)
+    ck_edges = crossings(t, waves["v(ck)"], level)
+    if len(div_edges) < 3:
+        raise LoopError(f"only {len(div_edges)} divider edges")
+    use_nor = first_rise(t, waves["v(xpll.xcnt.use_nor)"], level, "use_nor")
+    switch = first_rise(t, waves["v(sel_nor)"], level, "sel_nor")
+
+    # cycles from the first divider edge on
+    cycles = ref_edges[(ref_edges > div_edges[0] - REFERENCE_PERIOD / 2) & (ref_edges < div_edges[-1] + REFERENCE_PERIOD / 2)]
+    cycle_offsets = offsets(cycles, div_edges)
+    if len(cycles) < 10:
+        raise LoopError(f"only {len(cycles)} reference cycles with a divider edge")
+    errors = (cycle_offsets - tdc["offset_s"]) / tdc["step_s"]
+    updates = cycles[1:]
+    fine_after = trace_at(trace, updates, 2)
+    integral_after = trace_at(trace, updates, 3)
+    fine_during = trace_at(trace, cycles, 2)
+
+    power_start = ref_edges[ref_edges > use_nor]
+    if len(power_start) < 3:
+        raise LoopError("fewer than two whole reference cycles in NOR mode")
+    figures = {
+        "count_errors": count_errors(ck_edges, div_edges, [crossings(t, waves["v(ps)"], level),
+                                                           crossings(t, waves["v(xpll.pn)"], level)],
+                                     N, (4, 5) if S else (4,)),
+        "sign_errors": sign_errors(errors[:-1], fine_after, integral_after),
+        "nor_periods": nor_periods(ck_edges, div_edges, use_nor),
+        "min_pulse_pct": min_pulse_pct(t, waves["v(clk_out)"], level, switch - 2 * REFERENCE_PERIOD, t[-1]),
+        "power_mw": 1e3 * average_power(t, waves["power"], power_start[0], power_start[-1]),
+    }
+    state = {"ref_edges_s": [float(x) for x in cycles], "div_offsets_s": [float(x) for x in cycle_offsets],
+             "fine_codes": [int(x) for x in fine_during], "switch_s": float(switch), "use_nor_s": float(use_nor)}
+    return figures, state
+
+
+def whole(folder, header, netlist, vdd, started):
+    """The whole transistor loop from reset, preset codes a few fine steps off lock, to HOLD_CYCLES in NOR mode."""
+    fit.JOBS = FIT_JOBS
+    dco = fit.dco(folder, header, netlist, vdd, WHOLE_MINUTES, bias=False)
+    band, fine = dco["band_for_1ghz"], min(127, dco["fine_for_1ghz"] + PRESET_OFFSET)
+    high = {"band5", "fine6", "m2", "div_rst"}
+    parameters = {"BAND": band, "FINE": fine, "M": M, "S": S, "TIMING": 3 << 6 | WINDOW_CODE << 3 | 3,
+                  "STOP_HELD": stop_held(HOLD_CYCLES), "HIGH_AT_OP": f"28'd{operating_mask(high)}"}
+    compile_top(folder, "kr_whole_top", parameters, "kr_whole.vvp")
+    left = WHOLE_MINUTES - (time.monotonic() - started) / 60
+    run_deck(folder, "whole", loop_deck(header, netlist, vdd, "kr_whole.vvp", high, WHOLE_MAX_CYCLES * REFERENCE_PERIOD,
+                                        "whole"), left)
+    waves = read_waves(folder / "whole.txt")
+    figures, detail = settle_measure(waves, vdd)
+    t, level = waves["time"], vdd / 2
+    ck_edges, div_edges = crossings(t, waves["v(ck)"], level), crossings(t, waves["v(div)"], level)
+    refs = crossings(t, waves["v(ref)"], level)
+    after = refs[refs > detail["switch"]]
+    figures.update({
+        "count_errors": count_errors(ck_edges, div_edges[div_edges > detail["first_lock"]],
+                                     [crossings(t, waves["v(xpll.pn)"], level)]),
+        "min_pulse_pct": min_pulse_pct(t, waves["v(clk_out)"], level, detail["switch"] - 2 * REFERENCE_PERIOD, t[-1]),
+        "power_mw": 1e3 * average_power(t, waves["power"], after[1], after[-1]),
+    })
+    return figures
+
+
+TYPICAL_HEADER = """* typical
+.lib {models}/cornerMOSlv.lib mos_tt
+.lib {models}/cornerMOShv.lib mos_tt
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.lib {models}/cornerHBT.lib hbt_typ
+.lib {models}/cornerDIO.lib dio_tt
+.include {models}/sg13g2_bondpad.lib
+.option seed=1 method=trap
+.temp 25
+.param vdd=1.2
+"""
+
+
+def whole_environment(folder):
+    """Header, netlist and ngspice start-up file of the typical corner for the whole loop outside signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(TYPICAL_HEADER.format(models=root / "models"))
+    cells = [path for path in sorted((ROOT / "spice").glob("kr_*.spice")) if path.name != "kr_pll.spice"]
+    netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+            *(f"osdi {path}" for path in sorted((root / "osdi").glob("*.osdi")))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return header, netlist, folder, 1.2, "typical"
+
+
+def environment():
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ.get("SIGNOFF_VDD") or re.search(r"(?m)^\.param vdd=(\S+)", header.read_text())[1])
+    except (KeyError, TypeError) as error:
+        raise LoopError(f"no {error} from signoff") from None
+    for path in (header, netlist, folder):
+        if not path.exists():
+            raise LoopError(f"{path} does not exist")
+    return header, netlist, folder, vdd, os.environ.get("SIGNOFF_CORNER", "")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stand-in", default="", help="comma-separated block groups replaced by bench stand-ins: " + ", ".join(GROUPS))
-    parser.add_argument("--preset", help="band,fine to start from instead of this corner's DCO runs (reruns only)")
-    parser.add_argument("--release-delay-ps", type=int, help="delay of the counters' release, which sets the starting phase error "
-                        "(default: from a phase probe run at this corner)")
-    parser.add_argument("--whole", action="store_true", help="run the whole transistor loop at any corner; KRINOR_LOOP_WHOLE=1 does the same")
-    options = parser.parse_args(argv)
-    stand_ins = [group for group in options.stand_in.split(",") if group]
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if not argv or argv[0] not in ("model", "settle", "loop", "whole"):
+        print("usage: python3 -m krinor.loop model|settle|loop|whole [options]", file=sys.stderr)
+        return 2
+    mode, rest = argv[0], argv[1:]
+    if mode == "model":
+        from krinor import model
+        return model.main(rest)
+    if rest:
+        print(f"loop: {mode} takes no options, not {' '.join(rest)}", file=sys.stderr)
+        return 2
     started = time.monotonic()
     try:
-        unknown = [group for group in stand_ins if group not in GROUPS]
-        if unknown:
-            raise LoopError(f"unknown stand-in group {unknown[0]}")
-        try:
-            header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-            vdd = float(os.environ.get("SIGNOFF_VDD") or re.search(r"(?m)^\.param vdd=(\S+)", header.read_text())[1])
-        except (KeyError, TypeError) as error:
-            raise LoopError(f"no {error} from signoff") from None
-        for path in (header, netlist, folder):
-            if not path.exists():
-                raise LoopError(f"{path} does not exist")
-
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        if corner not in WHOLE_LOOP_CORNERS and not (options.whole or os.environ.get("KRINOR_LOOP_WHOLE") == "1"):
-            raise LoopError(f"the whole transistor loop is run at {', '.join(WHOLE_LOOP_CORNERS)} only: it takes about an hour "
-                            f"a corner (runs/loop-cpu.md), and the specification's two shorter runs that stand in for it at "
-                            f"{corner or 'this corner'} are not built yet")
-        if options.preset:
-            band, fine = (int(word) for word in options.preset.split(","))
-        elif "osc" in stand_ins:
-            band, fine = 18, 12
+        if mode == "whole" and "SIGNOFF_HEADER" not in os.environ:
+            header, netlist, folder, vdd, corner = whole_environment(ROOT / "build/work/loop-whole")
         else:
-            band, fine = choose_preset(folder, header, netlist, vdd, 10)
-        release_ps, probe_cpu = options.release_delay_ps, 0.0
-        if release_ps is None and "osc" not in stand_ins and "divider" not in stand_ins:
-            compile_logic(folder, band, fine, stand_ins, 0)
-            probe = folder / "probe.cir"
-            probe.write_text(loop_deck(header, netlist, vdd, stand_ins, MAX_CYCLES * REFERENCE_PERIOD, probe=True))
-            probe_cpu = run_ngspice(probe, folder, MINUTES - (time.monotonic() - started) / 60, "probe.log", allow_shim_time=True)
-            waves = read_waves(folder / "probe.txt")
-            delay, error, period = release_delay(waves["time"], waves["v(ref)"], waves["v(div)"], waves["v(ck)"], vdd / 2)
-            release_ps = int(round(delay * 1e12))
-            (folder / "preset.txt").open("a").write(f"phase probe: first divider edge {error * 1e12:.1f} ps from its reference edge, "
-                                                    f"ck period {period * 1e12:.2f} ps, counters released {release_ps} ps later\n")
-        compile_logic(folder, band, fine, stand_ins, release_ps or 0)
-        deck = folder / "loop.cir"
-        deck.write_text(loop_deck(header, netlist, vdd, stand_ins, MAX_CYCLES * REFERENCE_PERIOD))
-        minutes = MINUTES - (time.monotonic() - started) / 60
-        # The Icarus shim reports its clock a few picoseconds ahead of ngspice's
-        # as "time reversal"; that line alone is let through and counted.
-        cpu = probe_cpu + run_ngspice(deck, folder, minutes, "loop.log", allow_shim_time=True)
-        figures, _ = measure(read_waves(folder / "loop.txt"), vdd, check_prescaler="divider" not in stand_ins)
-    except LoopError as error:
-        print(f"loop: {error}", file=sys.stderr)
+            header, netlist, folder, vdd, corner = environment()
+        if mode == "settle":
+            figures = settle(folder, header, netlist, vdd, started)
+        elif mode == "whole":
+            figures = whole(folder, header, netlist, vdd, started)
+        else:
+            figures = transistor_loop(folder, header, netlist, vdd, corner, started)
+    except (LoopError, fit.FitError) as error:
+        print(f"loop {mode}: {error}", file=sys.stderr)
         return 1
-    if stand_ins:
-        print(f"loop: bench stand-ins for {', '.join(stand_ins)}; these figures are not the transistor loop's", file=sys.stderr)
-    reversals = len(SHIM_TIME.findall((folder / "loop.log").read_text(errors="replace")))
-    (folder / "preset.txt").open("a").write(f"loop preset band {band} fine {fine} release delay {release_ps} ps\n"
-                                            f"Icarus shim time reversals {reversals}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
+    return 0 if all(np.isfinite(value) for value in figures.values()) else 1
 
 
 if __name__ == "__main__":

@@ -156,11 +156,12 @@ def test_counts_per_cycle():
     assert list(loop.counts_per_cycle(refs, pn)) == [4, 5, 3]
 
 
-def synthetic_run(switch_cycle=30, cycles=60, drop=None, narrow_pulse=False, late_ps=None):
-    """Waves of a run that locks at cycle 10, switches at switch_cycle and holds."""
+def synthetic_run(switch_cycle=30, cycles=60, drop=None, late_ps=None, stop_edge=None):
+    """Waves of a settling run that locks at cycle 10, switches at switch_cycle and holds."""
     step = 5e-12
-    t = np.arange(0, cycles * PERIOD + 1e-9, step)
     refs = 2e-9 + np.arange(cycles) * PERIOD
+    stop = cycles * PERIOD + 1e-9 if stop_edge is None else refs[stop_edge] + 60e-12
+    t = np.arange(0, stop, step)
     offsets = np.where(np.arange(cycles) < 10, 200e-12 * np.exp(-np.arange(cycles) / 3), 10e-12)
     offsets[switch_cycle + 2] = -60e-12
     if late_ps is not None:
@@ -171,54 +172,62 @@ def synthetic_run(switch_cycle=30, cycles=60, drop=None, narrow_pulse=False, lat
     lock = (t > refs[10] + 1e-9)
     if drop is not None:
         lock &= ~((t > refs[drop] + 1e-9) & (t < refs[drop + 2] + 1e-9))
-    waves["v(lock_a)"] = np.where(lock, VDD, 0.0)
+    waves["v(lock)"] = np.where(lock, VDD, 0.0)
     waves["v(sel_nor)"] = np.where(t > refs[switch_cycle] + 0.1e-9, VDD, 0.0)
-    out = square(t, 1e-9, 0.3e-9)
-    if narrow_pulse:
-        near = refs[switch_cycle] + 3e-9
-        out[(t >= near + 0.3e-9) & (t < near + 0.8e-9)] = 0.0
-        out[(t >= near + 0.3e-9) & (t < near + 0.65e-9)] = VDD
-    waves["v(clk_out)"] = out
-    waves["power"] = np.full_like(t, 7.5e-3)
-    waves["v(xpll.pn)"] = square(t, 4e-9, 2.5e-9)
     return waves
 
 
-def test_measure_a_clean_run():
-    figures, info = loop.measure(synthetic_run(), VDD)
+def test_settle_measure_a_clean_run():
+    figures, info = loop.settle_measure(synthetic_run(), VDD)
     assert figures["nor_cycles"] == 28
     assert figures["lock_drops"] == 0
     assert figures["hold_error_ps"] == pytest.approx(10, abs=1)
     assert figures["switch_error_ps"] == pytest.approx(60, abs=1)
-    assert figures["min_pulse_pct"] == pytest.approx(50, abs=1)
-    assert figures["power_mw"] == pytest.approx(7.5, rel=1e-3)
 
 
-def test_measure_sees_drops_a_late_edge_and_a_narrow_pulse():
-    figures, _ = loop.measure(synthetic_run(drop=40, narrow_pulse=True, late_ps=-90), VDD)
+def test_settle_measure_sees_drops_and_a_late_edge():
+    figures, _ = loop.settle_measure(synthetic_run(drop=40, late_ps=-90), VDD)
     assert figures["lock_drops"] == 2
     assert figures["nor_cycles"] == 9
     assert figures["hold_error_ps"] == pytest.approx(90, abs=1)
-    assert figures["min_pulse_pct"] == pytest.approx(35, abs=1)
 
 
-def test_measure_fails_when_the_switch_never_comes():
+def test_settle_measure_fails_when_the_switch_never_comes():
     waves = synthetic_run()
     waves["v(sel_nor)"] = np.zeros_like(waves["time"])
     with pytest.raises(loop.LoopError):
-        loop.measure(waves, VDD)
+        loop.settle_measure(waves, VDD)
 
 
-def test_measure_fails_when_the_run_ends_too_soon_after_the_switch():
+def test_settle_measure_fails_when_the_run_ends_too_soon_after_the_switch():
     with pytest.raises(loop.LoopError):
-        loop.measure(synthetic_run(switch_cycle=50), VDD)
+        loop.settle_measure(synthetic_run(switch_cycle=50), VDD)
 
 
-def test_measure_fails_on_a_missing_column():
+def test_settle_measure_fails_on_a_missing_column():
     waves = synthetic_run()
-    del waves["power"]
+    del waves["v(lock)"]
     with pytest.raises(loop.LoopError):
-        loop.measure(waves, VDD)
+        loop.settle_measure(waves, VDD)
+
+
+@pytest.mark.parametrize("hold", [16, 18])
+def test_run_end_and_figures_agree(hold):
+    # The bench top counts reference edges with sel_nor high from the edge after the switch and ends the
+    # run just after the stop_held(hold)-th; the figures must then see hold whole NOR cycles.
+    switch_cycle = 20
+    stop_edge = switch_cycle + loop.stop_held(hold)
+    figures, _ = loop.settle_measure(synthetic_run(switch_cycle=switch_cycle, cycles=stop_edge + 3,
+                                                   stop_edge=stop_edge), VDD, hold=hold)
+    assert figures["nor_cycles"] >= hold
+
+
+def test_a_run_ended_one_edge_early_fails():
+    switch_cycle, hold = 20, 16
+    stop_edge = switch_cycle + loop.stop_held(hold) - 2
+    with pytest.raises(loop.LoopError):
+        loop.settle_measure(synthetic_run(switch_cycle=switch_cycle, cycles=stop_edge + 3, stop_edge=stop_edge),
+                            VDD, hold=hold)
 
 
 def test_read_waves_round_trip(tmp_path):
@@ -243,66 +252,160 @@ def test_read_waves_refuses_a_missing_file(tmp_path):
         loop.read_waves(tmp_path / "none.txt")
 
 
-def test_run_ngspice_fails_on_an_error_line(tmp_path):
-    deck = tmp_path / "bad.cir"
-    deck.write_text("bad deck\nR1 a 0 1k\nXnone a b nosuchcell\n.tran 1n 10n\n.end\n")
-    with pytest.raises(loop.LoopError):
-        loop.run_ngspice(deck, tmp_path, 1, "bad.log")
-
-
 def test_main_fails_without_signoff_variables(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert loop.main([]) == 1
+    assert loop.main(["settle"]) == 1
     assert capsys.readouterr().out == ""
 
 
-def pulse_train(edges, stop, step=1e-12, width=0.4e-9):
-    t = np.arange(0, stop, step)
-    v = np.zeros_like(t)
-    for edge in edges:
-        v[(t >= edge) & (t < edge + width)] = 1.2
-    return t, v
+def test_main_needs_a_mode(capsys):
+    assert loop.main([]) == 2
+    assert loop.main(["reset"]) == 2
 
 
-@pytest.mark.parametrize("error, steps", [(-1.16e-9, 1), (-0.2e-9, 0), (0.1e-9, 0), (-2.1e-9, 2)])
-def test_release_delay_steps_whole_ck_periods_toward_the_target(error, steps):
-    stop = 60e-9
-    t, ref = pulse_train(np.arange(2e-9, stop, 16e-9), stop)
-    _, ck = pulse_train(np.arange(0.3e-9, stop, 1.0e-9), stop)
-    _, div = pulse_train([34e-9 + error], stop)
-    delay, seen, period = loop.release_delay(t, ref, div, ck, 0.6, target=-150e-12)
-    assert abs(seen - error) < 3e-12
-    assert abs(period - 1e-9) < 3e-12
-    assert abs(delay - steps * 1e-9) < 5e-12
+def test_model_mode_hands_over(monkeypatch):
+    import sys
+    import types
+    seen = {}
+    fake = types.ModuleType("krinor.model")
+    fake.main = lambda argv: seen.setdefault("argv", argv) and 0
+    monkeypatch.setitem(sys.modules, "krinor.model", fake)
+    import krinor
+    monkeypatch.setattr(krinor, "model", fake, raising=False)
+    loop.main(["model", "--x", "1"])
+    assert seen["argv"] == ["--x", "1"]
 
 
-def test_release_delay_takes_the_reference_edge_after_a_late_probe_end():
-    stop = 34.2e-9
-    t, ref = pulse_train(np.arange(2e-9, stop, 16e-9), stop)
-    _, ck = pulse_train(np.arange(0.3e-9, stop, 1.0e-9), stop)
-    _, div = pulse_train([33.7e-9], stop)
-    _, seen, _ = loop.release_delay(t, ref, div, ck, 0.6)
-    assert abs(seen - (-0.3e-9)) < 3e-12
+# Transistor run
+
+def ck_and_outputs(periods_div, prescaler_pattern, ck_period=1e-9):
+    """ck edges and divider edges with the given divider period lengths in ck edges, and prescaler edges
+    every prescaler_pattern ck edges (cycled)."""
+    total = sum(periods_div) + 2
+    ck = np.arange(total) * ck_period
+    div = 0.2e-9 + ck[np.concatenate([[0], np.cumsum(periods_div)])]
+    marks, position = [0], 0
+    while True:
+        position += prescaler_pattern[len(marks) % len(prescaler_pattern)]
+        if position >= total:
+            break
+        marks.append(position)
+    prescaler = 0.3e-9 + ck[marks]
+    return ck, div, prescaler
 
 
-def test_release_delay_fails_without_a_divider_edge():
-    stop = 40e-9
-    t, ref = pulse_train(np.arange(2e-9, stop, 16e-9), stop)
-    _, ck = pulse_train(np.arange(0.3e-9, stop, 1.0e-9), stop)
+def test_count_errors_clean_and_faulty():
+    ck, div, ps = ck_and_outputs([16] * 6, [4])
+    assert loop.count_errors(ck, div, [ps]) == 0
+    ck, div, ps = ck_and_outputs([16, 16, 15, 16, 17], [4, 4, 4, 5])
+    fives = int(np.sum(np.round(np.diff(ps) / 1e-9) == 5))
+    assert fives > 0
+    assert loop.count_errors(ck, div, [ps]) == 2 + fives
+    assert loop.count_errors(ck, div, [ps], prescaler_lengths=(4, 5)) == 2
+
+
+def test_count_errors_counts_every_output_given():
+    ck, div, ps = ck_and_outputs([16] * 4, [4])
+    _, _, pn = ck_and_outputs([16] * 4, [4, 3])
+    assert loop.count_errors(ck, div, [ps, pn]) == loop.count_errors(ck, div, [pn]) > 0
+
+
+def test_nor_periods_from_the_switch_until_a_wrong_one():
+    ck, div, _ = ck_and_outputs([16] * 8 + [15] + [16] * 3, [4])
+    assert loop.nor_periods(ck, div, div[2] - 0.1e-9) == 6
+    assert loop.nor_periods(ck, div, div[9] + 0.1e-9) == 2
+    assert loop.nor_periods(ck, div, div[-1] + 1e-9) == 0
+
+
+def test_sign_errors_in_both_directions():
+    errors = np.array([3.0, -3.0, 1.0, 2.0, -2.5])
+    right = np.array([60.0, 66.0, 70.0, 60.0, 66.0])
+    integral = np.full(5, 63.0)
+    assert loop.sign_errors(errors, right, integral) == 0
+    wrong = np.array([66.0, 60.0, 70.0, 64.0, 66.0])
+    assert loop.sign_errors(errors, wrong, integral) == 3
+    assert loop.sign_errors(-errors, right, integral) == 4
+
+
+def test_sign_errors_refuse_bad_input():
     with pytest.raises(loop.LoopError):
-        loop.release_delay(t, ref, np.zeros_like(t), ck, 0.6)
+        loop.sign_errors([1.0, 2.0], [60.0], [63.0, 63.0])
+    with pytest.raises(loop.LoopError):
+        loop.sign_errors([np.nan], [60.0], [63.0])
+    with pytest.raises(loop.LoopError):
+        loop.sign_errors([], [], [])
 
 
-def test_main_refuses_the_whole_loop_at_a_corner_it_does_not_run(tmp_path, monkeypatch, capsys):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text(".param vdd=1.14\n")
-    netlist.write_text("* cells\n")
-    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path),
-                        ("SIGNOFF_VDD", "1.14"), ("SIGNOFF_CORNER", "slow")):
-        monkeypatch.setenv(name, str(value))
-    monkeypatch.delenv("KRINOR_LOOP_WHOLE", raising=False)
-    assert loop.main([]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "not built yet" in captured.err
+def test_read_trace_and_lookup(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("2002 18 70 71680 -3 1 9 0\n18002 18 69 71700 2 1 10 1\n")
+    trace = loop.read_trace(path)
+    assert trace[0, 3] == pytest.approx(70.0) and trace[0, 4] == -3
+    assert loop.trace_at(trace, [2e-9, 18e-9], 2).tolist() == [70, 69]
+    with pytest.raises(loop.LoopError):
+        loop.trace_at(trace, [34e-9], 2)
+    with pytest.raises(loop.LoopError):
+        loop.trace_at(trace, [10e-9], 2)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "2002 18 70 x -3 1 9 0\n"])
+def test_read_trace_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "trace.txt"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.read_trace(path)
+
+
+def test_phase_plan_places_the_first_edge():
+    release, delay = loop.phase_plan(first_div=17.2e-9, ck_period=1.0e-9, reference_edge=18e-9, error=150e-12, release=1e-9)
+    assert release == pytest.approx(2e-9)
+    assert delay == pytest.approx(17.2e-9 + 1e-9 - 18e-9 - 150e-12)
+    assert 0 <= delay < 1e-9
+    release, delay = loop.phase_plan(first_div=18.5e-9, ck_period=1.0e-9, reference_edge=18e-9, error=-100e-12, release=1e-9)
+    assert release == pytest.approx(1e-9) and delay == pytest.approx(0.6e-9)
+
+
+def test_phase_plan_refuses_a_late_probe_edge():
+    with pytest.raises(loop.LoopError):
+        loop.phase_plan(first_div=21e-9, ck_period=1.0e-9, reference_edge=18e-9, error=0.0, release=1e-9)
+
+
+def test_operating_mask_order():
+    assert loop.operating_mask({"rst_n"}) == 1 << 27
+    assert loop.operating_mask({"done"}) == 1
+    assert loop.operating_mask(loop.operating_levels(1, 0, True)) & (1 << (27 - loop.LOOP_OUT.index("band0")))
+
+
+def test_gain_of_the_design_values_is_one():
+    assert loop.gain_q6({"fine_step_hz": 0.4e6}, {"step_s": 25e-12}) == 64
+    assert loop.gain_q6({"fine_step_hz": 0.8e6}, {"step_s": 25e-12}) == 128
+
+
+def test_init_snapshot_reads_the_first_column_of_each_name(tmp_path):
+    path = tmp_path / "init.txt"
+    path.write_text(" time xpll.xdco.n1 ck xpll.xtdc.a1 time vdco#branch\n"
+                    " 0 0.1 0.2 0.3 0 1\n 2e-9 0.4 0.5 0.6 2e-9 2\n 4e-9 0.7 0.8 0.9 4e-9 3\n")
+    values = loop.init_snapshot(path, 2e-9)
+    assert values == {"xpll.xdco.n1": 0.4, "ck": 0.5}
+
+
+@pytest.mark.parametrize("text", [" time ck\n 0 1\n 2e-9 1\n", " time xpll.xdco.n1 ck\n 0 1 1\n 2e-9 x 1\n",
+                                  " time xpll.xdco.n1 ck\n 0 1 1\n"])
+def test_init_snapshot_refuses_bad_files(tmp_path, text):
+    path = tmp_path / "init.txt"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.init_snapshot(path, 1e-9)
+
+
+def test_ring_table_rows():
+    dco = {"bands": [0, 63], "f_fine0_hz": [2e9, 0.5e9], "f_fine127_hz": [1.8e9, 0.45e9], "band_for_1ghz": 20,
+           "near_fines": [32, 96], "near_hz": [1.01e9, 0.99e9]}
+    rows = [line.split() for line in loop.ring_table(dco).splitlines()]
+    assert len(rows) == 64 and rows[0][0] == "0" and rows[63][0] == "63"
+    assert float(rows[0][1]) == pytest.approx(500.0, rel=1e-6)
+    band = [float(x) for x in rows[20][1:]]
+    slope = (1 / 0.99e9 - 1 / 1.01e9) / 64 * 1e12
+    assert band[0] == pytest.approx(1e12 / 1.01e9 - 32 * slope, rel=1e-6)
+    assert band[1] > band[0]

@@ -1,128 +1,96 @@
-// Loop testbench top for d_cosim: kr_ctrl, its register writes, and the bench stand-ins.
+// Transistor-run top for d_cosim: kr_ctrl loaded in lock at release, and the run's end.
 //
 // Icarus hands d_cosim the ports in declaration order with each vector's most
 // significant bit first, and a port wider than 32 bits breaks the shim, so the
-// analog side sees the vectors below exactly as the deck lists them.
+// deck lists the vectors below in exactly this order.
 `timescale 1ps/1ps
 
 module kr_loop_top #(
-    parameter integer BAND = 32,
+    parameter integer BAND = 18,
     parameter integer FINE = 64,
-    parameter integer M = 4,
-    parameter integer S = 0,
-    parameter integer LOCK_CODE = 1,
-    parameter integer WINDOW_CODE = 0,
-    parameter integer SETTLE_CODE = 1,
-    parameter integer HOLD_CYCLES = 24,
-    parameter integer RELEASE_DELAY_PS = 0,
-    parameter integer DCO_MODEL = 0,
-    parameter integer DIVIDER_MODEL = 0,
-    parameter integer TDC_MODEL = 0,
-    parameter integer OUTPUT_MODEL = 0
+    parameter integer INTEGRAL_Q10 = 65536,
+    parameter integer GAIN_Q6 = 64,
+    parameter integer INIT = 0,
+    parameter integer RING_ON_PS = 1000,
+    parameter integer RELEASE_PS = 1000,
+    parameter integer LOAD_EDGE = 1,
+    parameter integer MIN_EDGES = 11,
+    parameter integer MAX_EDGES = 18,
+    parameter integer NOR_EDGES = 6,
+    parameter [27:0] HIGH_AT_OP = 28'h0
 ) (
-    input  [5:0]  analog_in,
+    input  [2:0]  analog_a,
     input  [31:0] q_in,
-    output [27:0] logic_out,
-    output [31:0] q_model,
-    output [5:0]  model_out
+    input  [1:0]  analog_b,
+    output [27:0] logic_out
 );
 
-    wire ref_clk, ck_in, div_in, ps_in, nor_ok_in, ring_ack_in;
-    assign {ref_clk, ck_in, div_in, ps_in, nor_ok_in, ring_ack_in} = analog_in;
+    wire ref_clk, div, ps, nor_ok, ring_ack;
+    assign {ref_clk, div, ps} = analog_a;
+    assign {nor_ok, ring_ack} = analog_b;
 
-    reg        rst_n;
-    reg        wr_en;
-    reg  [2:0] addr;
-    reg  [7:0] wdata;
+    reg        rst_n = 1'b0;
     wire [7:0] rdata;
     wire [5:0] band;
     wire [6:0] fine;
     wire [2:0] m, s;
     wire       sel_nor, run_nor, sel_ring, dco_en, bias_en, div_rst, lock;
-    reg        div_rst_late;
-    reg        done;
-
-    wire ck_m, div_m, ps_m, nor_ok_m, ring_ack_m, clk_out_m;
-    wire ck = DCO_MODEL ? ck_m : ck_in;
-    wire div = DIVIDER_MODEL ? div_m : div_in;
-    wire ps = DIVIDER_MODEL ? ps_m : ps_in;
-    wire nor_ok = DIVIDER_MODEL ? nor_ok_m : nor_ok_in;
-    wire ring_ack = OUTPUT_MODEL ? ring_ack_m : ring_ack_in;
-    wire [31:0] q = TDC_MODEL ? q_model : q_in;
 
     kr_ctrl ctrl (
-        .ref_clk, .rst_n, .div, .ps, .q, .nor_ok, .ring_ack,
-        .wr_en, .addr, .wdata, .rdata,
+        .ref_clk, .rst_n, .div, .ps, .q(q_in), .nor_ok, .ring_ack,
+        .wr_en(1'b0), .addr(3'd0), .wdata(8'd0), .rdata,
         .band, .fine, .m, .s, .sel_nor, .run_nor, .sel_ring, .dco_en, .bias_en, .div_rst, .lock
     );
 
-    // The counters leave reset RELEASE_DELAY_PS after the logic lets them go,
-    // which sets the phase error that the loop starts from.
-    always @(div_rst)
-        if (div_rst) div_rst_late = 1'b1;
-        else div_rst_late <= #(RELEASE_DELAY_PS) 1'b0;
+    `include "kr_ctrl_preload.svh"
 
-    // band[5], fine[6], m[2] and div_rst reset high. ngspice solves the operating
-    // point with every d_cosim output at 0, and the counters find none with
-    // their reset low, so these four leave inverted and the deck bridges them back.
-    localparam [27:0] RESET_HIGH = 28'h1040808;
-    assign logic_out = {rst_n, bias_en, dco_en, band, fine, m, s, sel_nor, run_nor, div_rst_late, sel_ring, lock, done} ^ RESET_HIGH;
-
-    // Reset and register writes
-    integer edges = 0;
-    always @(negedge ref_clk) begin
-        edges <= edges + 1;
-        wr_en <= 1'b0;
-        case (edges)
-            1: rst_n <= 1'b1;
-            2: {wr_en, addr, wdata} <= {1'b1, 3'd1, 2'b00, 3'(M), 3'(S)};
-            3: {wr_en, addr, wdata} <= {1'b1, 3'd2, 8'(BAND)};
-            4: {wr_en, addr, wdata} <= {1'b1, 3'd3, 8'(FINE)};
-            5: {wr_en, addr, wdata} <= {1'b1, 3'd4, 2'(SETTLE_CODE), 3'(WINDOW_CODE), 3'(LOCK_CODE)};
-            6: {wr_en, addr, wdata} <= {1'b1, 3'd0, 8'b0000_0111};
-            default: ;
-        endcase
-    end
-
-    // rst_n starts unknown and falls at time zero, so the asynchronous resets see an edge.
+    // Until the load the outputs hold the levels of the operating point, with
+    // the codes at lock, the ring selected and the counters in reset until
+    // RELEASE_PS. The init run starts the ring at RING_ON_PS instead.
+    reg loaded = 1'b0;
+    reg released = 1'b0;
+    reg ring_on = 1'b0;
+    reg done = 1'b0;
     initial begin
-        rst_n = 1'b0;
-        wr_en = 1'b0;
-        addr = 3'd0;
-        wdata = 8'd0;
-        done = 1'b0;
-        div_rst_late = 1'b1;
+        #1000 rst_n = 1'b1;
+    end
+    initial begin
+        #(RELEASE_PS) released = (INIT == 0);
+    end
+    initial begin
+        #(RING_ON_PS) ring_on = 1'b1;
     end
 
-    // End of the run: HOLD_CYCLES reference cycles after the NOR switch
-    integer held = 0;
-    always @(posedge ref_clk)
-        if (sel_nor) begin
-            held <= held + 1;
-            if (held + 1 >= HOLD_CYCLES) done <= 1'b1;
-        end
+    wire [27:0] held = {1'b1, 1'b1, INIT ? ring_on : 1'b1, 6'(BAND), 7'(FINE), 3'd4, 3'd0, 1'b0, 1'b0,
+                        !released, 1'b1, 1'b0, 1'b0};
+    wire [27:0] live = {1'b1, bias_en, dco_en, band, fine, m, s, sel_nor, run_nor, div_rst || !released, sel_ring,
+                        lock, done};
+    assign logic_out = (loaded ? live : held) ^ HIGH_AT_OP;
 
-    // Progress in the ngspice log
-    reg [3:0] state_seen = 4'd15;
+    // State load at reference edge LOAD_EDGE, then the run's end
+    integer edges = 0;
+    integer nor_edges = 0;
     always @(posedge ref_clk) begin
-        if (ctrl.seq.state != state_seen)
-            $display("kr_loop_top: %0t ps sequencer state %0d, fine %0d, lock %b", $time, ctrl.seq.state, fine, lock);
-        state_seen <= ctrl.seq.state;
+        edges = edges + 1;
+        if (INIT == 0 && edges == LOAD_EDGE) begin
+            kr_ctrl_preload_locked(BAND, FINE, INTEGRAL_Q10, GAIN_Q6);
+            loaded = 1'b1;
+        end
+        if (loaded && sel_nor) nor_edges = nor_edges + 1;
+        if (loaded && ((edges - LOAD_EDGE >= MIN_EDGES && nor_edges >= NOR_EDGES) || edges - LOAD_EDGE >= MAX_EDGES))
+            done <= 1'b1;
     end
 
-    // Bench stand-ins
-    kr_dco_standin dco_standin (.en(dco_en), .band, .fine, .ck(ck_m));
-
-    kr_divider_standin divider_standin (
-        .ck, .rst(div_rst_late), .m, .s, .run_nor, .sel_nor, .div(div_m), .ps(ps_m), .nor_ok(nor_ok_m)
-    );
-
-    kr_tdc_standin tdc_standin (.ref_clk, .div, .q(q_model));
-
-    kr_output_standin output_standin (
-        .ref_clk, .ck, .sel_ring, .rst_n, .out(clk_out_m), .ack(ring_ack_m)
-    );
-
-    assign model_out = {ck_m, div_m, ps_m, nor_ok_m, ring_ack_m, clk_out_m};
+    // Logic state at every reference edge, after the update
+    integer trace;
+    initial trace = $fopen("trace.txt", "w");
+    always @(posedge ref_clk) begin
+        #2;
+        if (loaded) begin
+            $fdisplay(trace, "%0d %0d %0d %0d %0d %0d %0d %0d", $time, ctrl.band, ctrl.fine, ctrl.filter.integral,
+                      ctrl.error, ctrl.lock, ctrl.state_code, ctrl.sel_nor);
+            $fflush(trace);
+        end
+    end
 
 endmodule

@@ -1,0 +1,528 @@
+"""Block fits of the loop benches: the ring with its loop loads, the divider delays and the TDC line."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from krinor import wave
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TARGET_HZ = 1.0e9
+# Largest time step of every ring simulation: the loop runs, the probe and these fits alike,
+# because the step moves a ring's frequency by a few tenths of a percent.
+MAX_STEP = 40e-12
+TAPS = 32
+JOBS = 3
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|no such vector|Too (few|many) parameters for subcircuit|Icarus shim failed|"
+                   r"[Ss]egmentation fault|^\S+:\d+: (error|syntax error)|Message: .*(failed to|cannot open|mismatched)", re.M)
+SHIM_TIME = re.compile(r"time reversal .* in Icarus Shim VPI")
+
+
+class FitError(Exception):
+    """A simulation or waveform that cannot give a fit."""
+
+
+# Running ngspice
+
+def run_ngspice(deck, minutes, allow_shim_time=False):
+    """Run deck in its own folder on one thread; its CPU seconds, or FitError on any error line or time-out."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    deadline = time.monotonic() + max(1.0, minutes * 60)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise FitError(f"{deck.name} ran past {minutes:.1f} minutes; see {log}")
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR.search(line)]
+    if allow_shim_time:
+        errors = [line for line in errors if not SHIM_TIME.search(line)]
+    if process.returncode != 0 or errors:
+        raise FitError(f"ngspice failed on {deck.name} (exit {process.returncode}): "
+                       f"{'; '.join(errors[:3]) or 'no message'}; see {log}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_all(decks, minutes, jobs=None):
+    """Run several decks, at most jobs (default JOBS) at once; their total CPU seconds."""
+    with ThreadPoolExecutor(max_workers=jobs or JOBS) as pool:
+        return sum(pool.map(lambda deck: run_ngspice(deck, minutes), decks))
+
+
+def includes(header, netlist):
+    """The corner's header and netlist first, so their cells win over the kit's."""
+    return "\n".join([f'.include "{header}"', f'.include "{netlist}"',
+                      f'.include "{os.environ["PDK_ROOT"]}/{STDCELLS}"'])
+
+
+def read_waves(path):
+    try:
+        return wave.read(path)
+    except wave.WaveError as error:
+        raise FitError(str(error)) from None
+
+
+def rises(waves, name, level):
+    if name not in waves or "time" not in waves:
+        raise FitError(f"the waveforms lack {name}")
+    try:
+        return wave.crossings(waves["time"], waves[name], level, "rise")
+    except wave.WaveError as error:
+        raise FitError(f"{name}: {error}") from None
+
+
+def code_bits(band, fine):
+    """Levels of band5..band0 and fine6..fine0 as 0 or 1."""
+    if not (0 <= band <= 63 and 0 <= fine <= 127):
+        raise FitError(f"code out of range: band {band}, fine {fine}")
+    return [(band >> k) & 1 for k in range(5, -1, -1)] + [(fine >> k) & 1 for k in range(6, -1, -1)]
+
+
+# Ring with its loop loads
+
+def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=True):
+    """One kr_bias and kr_dco with the loads that ck drives in kr_pll: both prescalers, the counters and the
+    output multiplexer, with kr_pll's wire estimates. Codes reach the ring through kit buffers."""
+    names = [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(6, -1, -1)]
+    lines = [f"* ring {index}: band {band}, fine {fine}"]
+    for name, bit in zip(names, code_bits(band, fine)):
+        lines.append(f"Xb{index}_{name} {name}_{index} {'hi' if bit else '0'} vdd 0 sg13g2_buf_1")
+    lines += [
+        f"Vbias_en{index} bias_en_src{index} 0 PWL(0 0 {bias_on_ps}p 0 {bias_on_ps + 40}p {{vdd}})" if bias_on_ps
+        else f"Vbias_en{index} bias_en_src{index} 0 {{vdd}}",
+        f"Vdco_en{index} dco_en_src{index} 0 PWL(0 0 {ring_on_ps}p 0 {ring_on_ps + 40}p {{vdd}})",
+        f"Vrst{index} rst_src{index} 0 PWL(0 {{vdd}} {release_ps}p {{vdd}} {release_ps + 40}p 0)",
+        f"Xb{index}_hi hib{index} hi vdd 0 sg13g2_buf_1",
+        f"Xb{index}_lo lob{index} 0 vdd 0 sg13g2_buf_1",
+        f"Xb{index}_bias_en bias_en_{index} bias_en_src{index} vdd 0 sg13g2_buf_1",
+        f"Xb{index}_dco_en dco_en_{index} dco_en_src{index} vdd 0 sg13g2_buf_1",
+        f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1",
+        f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} 0 kr_bias",
+        f"Xdco{index} dco_en_{index} {' '.join(f'{name}_{index}' for name in names)} vbn{index} vbp{index} ck{index} "
+        f"vdd_ring{index} 0 kr_dco",
+        f"Vring{index} vdd_ring{index} 0 {{vdd}}",
+        f"Cw_ck{index} ck{index} 0 10f",
+        f"Cw_vbn{index} vbn{index} 0 3f",
+        f"Cw_vbp{index} vbp{index} 0 3f",
+    ]
+    if not loads:
+        return lines + [f"Xld_ck{index} nc_ck{index} ck{index} vdd 0 sg13g2_inv_1", ""]
+    lines += [
+        f"Xnor{index} ck{index} sel4_{index} en_nor{index} pn{index} vdd 0 kr_presc_nor",
+        f"Xstatic{index} ck{index} sel5_{index} en_static{index} ps{index} vdd 0 kr_presc_static",
+        f"Xcnt{index} ck{index} pn{index} ps{index} lob{index} lob{index} hib{index} lob{index} lob{index} lob{index} lob{index} lob{index} rst_{index} div{index} sel4_{index} sel5_{index} "
+        f"en_nor{index} en_static{index} nor_ok{index} vdd 0 kr_counters",
+        f"Xmux{index} lob{index} ck{index} lob{index} hib{index} mux_out{index} ack{index} vdd 0 kr_outmux",
+        f"Xld_div{index} nc_div{index} div{index} vdd 0 sg13g2_inv_1",
+        f"Xld_mux{index} nc_mux{index} mux_out{index} vdd 0 sg13g2_inv_1",
+        f"Cw_pn{index} pn{index} 0 3f",
+        f"Cw_ps{index} ps{index} 0 3f",
+        f"Cw_div{index} div{index} 0 5f",
+        f"Cw_mux{index} mux_out{index} 0 3f",
+        "",
+    ]
+    return lines
+
+
+def ring_deck(title, header, netlist, cases, stop_s, output, step=MAX_STEP, extra=(), loads=True):
+    """cases: (band, fine, bias_on_ps, ring_on_ps, release_ps) for each ring; writes v(ck<i>) and the nodes in extra."""
+    lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", ""]
+    for index, case in enumerate(cases):
+        lines += ring_circuit(index, *case, loads=loads)
+    saves = [f"v(ck{index})" for index in range(len(cases))] + list(extra)
+    lines += [".control", "set num_threads=1", "option klu", f"save {' '.join(saves)}",
+              f"tran 5p {stop_s:.4g} 0 {step * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_periods(rise_times, start, stop):
+    """Mean period of the rising edges within [start, stop], from a straight-line fit of edge time on edge count."""
+    edges = np.asarray(rise_times, float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 8:
+        raise FitError(f"{len(edges)} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, at least 8 needed")
+    slope, _ = np.polyfit(np.arange(len(edges)), edges, 1)
+    if not slope > 0:
+        raise FitError("the ring's edges do not advance")
+    return float(slope)
+
+
+def frequency_track(rise_times, window):
+    """(centre time, frequency) of consecutive windows of whole ring periods, each about window long."""
+    edges = np.asarray(rise_times, float)
+    if len(edges) < 3:
+        raise FitError("fewer than three ring edges")
+    period = float(np.median(np.diff(edges)))
+    count = max(2, int(round(window / period)))
+    centres, frequencies = [], []
+    for first in range(0, len(edges) - count, count):
+        span = edges[first + count] - edges[first]
+        centres.append((edges[first + count] + edges[first]) / 2)
+        frequencies.append(count / span)
+    return np.array(centres), np.array(frequencies)
+
+
+# TDC line
+
+def tdc_deck(title, header, netlist, period_s, first_s, last_s, count, output):
+    """kr_tdc with ref and div from kit buffers, div swept from first_s to last_s after ref over count cycles."""
+    slip = (last_s - first_s) / (count - 1)
+    q = [f"q{k}" for k in range(TAPS - 1, -1, -1)]
+    lines = [title, includes(header, netlist), "",
+             "Vdd vdd 0 {vdd}", "Vtdc vdd_tdc 0 {vdd}",
+             f"Vref ref_src 0 PULSE(0 {{vdd}} 2n 40p 40p {period_s / 2 - 40e-12:.6g} {period_s:.6g})",
+             f"Vdiv div_src 0 PULSE(0 {{vdd}} {2e-9 + first_s:.6g} 40p 40p {period_s / 2 - 40e-12:.6g} {period_s + slip:.6g})",
+             "Xrb1 ref_mid ref_src vdd 0 sg13g2_buf_2", "Xrb2 ref ref_mid vdd 0 sg13g2_buf_2",
+             "Xdb1 div_mid div_src vdd 0 sg13g2_buf_2", "Xdb2 div div_mid vdd 0 sg13g2_buf_2",
+             "Cw_ref ref 0 5f", "Cw_div div 0 5f",
+             f"Xtdc ref div {' '.join(q)} vdd_tdc 0 kr_tdc"]
+    lines += [f"Xld_{name} nc_{name} {name} vdd 0 sg13g2_inv_1" for name in q]
+    lines += [f"Cw_{name} {name} 0 3f" for name in q]
+    saves = ["v(ref)", "v(div)", *(f"v({name})" for name in q)]
+    stop = 2e-9 + count * period_s
+    lines += ["", ".control", "set num_threads=1", "option klu", f"save {' '.join(saves)}",
+              f"tran 5p {stop:.6g} 0 {MAX_STEP * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tdc_codes(waves, level):
+    """(div minus ref, ones in q) for every div edge that has a reference edge within half a period before it."""
+    ref_edges, div_edges = rises(waves, "v(ref)", level), rises(waves, "v(div)", level)
+    if len(ref_edges) < 2 or len(div_edges) < 2:
+        raise FitError("the TDC run has fewer than two reference or divider edges")
+    period = float(np.median(np.diff(ref_edges)))
+    missing = [k for k in range(TAPS) if f"v(q{k})" not in waves]
+    if missing:
+        raise FitError(f"the TDC run lacks q{missing[0]}")
+    t = waves["time"]
+    delays, codes = [], []
+    for edge in div_edges:
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
+        read = edge + period / 4
+        if abs(edge - nearest) > period / 4 or read > t[-1]:
+            continue
+        ones = sum(int(np.interp(read, t, waves[f"v(q{k})"]) > level) for k in range(TAPS))
+        delays.append(edge - nearest)
+        codes.append(ones)
+    if len(codes) < 8:
+        raise FitError(f"only {len(codes)} TDC readings")
+    return np.array(delays), np.array(codes)
+
+
+def tdc_line(delays, codes):
+    """Step and offset from the readings that are off both rails.
+
+    The step is the inverse slope of a straight line through code against delay, and the offset the delay at
+    which that line reads the middle code (16 of 32), so the centre of the delays that give an error of 0.
+    The offset is positive when div must come late to read zero."""
+    delays, codes = np.asarray(delays, float), np.asarray(codes, float)
+    inside = (codes > 0) & (codes < TAPS)
+    if np.sum(inside) < 6:
+        raise FitError(f"only {int(np.sum(inside))} TDC readings lie off the rails")
+    slope, intercept = np.polyfit(delays[inside], codes[inside], 1)
+    if not slope > 0:
+        raise FitError("the TDC code does not rise with the divider's delay")
+    step = 1.0 / slope
+    offset = (TAPS / 2 - intercept) / slope
+    rms = float(np.sqrt(np.mean((codes[inside] - (slope * delays[inside] + intercept)) ** 2)))
+    if rms > 1.5:
+        raise FitError(f"the TDC code departs from a straight line by {rms:.2f} codes rms")
+    return float(step), float(offset)
+
+
+def tdc(folder, header, netlist, vdd, minutes):
+    """TDC step and offset at this corner, from one run of kr_tdc with div swept across ref."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "fit_tdc.cir"
+    deck.write_text(tdc_deck("TDC fit: div swept across ref, one delay a cycle", header, netlist,
+                             6e-9, -0.56e-9, 0.56e-9, 33, "fit_tdc.txt"))
+    run_ngspice(deck, minutes)
+    delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2)
+    step, offset = tdc_line(delays, codes)
+    return {"step_s": step, "offset_s": offset, "taps": TAPS}
+
+
+# Divider delays
+
+def edge_delays(clock_edges, output_edges):
+    """Each output edge minus the last clock edge before it."""
+    clock_edges, output_edges = np.sort(np.asarray(clock_edges, float)), np.asarray(output_edges, float)
+    places = np.searchsorted(clock_edges, output_edges) - 1
+    keep = places >= 0
+    return output_edges[keep] - clock_edges[places[keep]]
+
+
+def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
+    """ck-to-div and ck-to-ps delays of kr_counters and the static prescaler, clocked by the ring with its loads."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if band is None:
+        band = 18
+    deck = folder / "fit_divider.cir"
+    deck.write_text(ring_deck("Divider fit: ring with its loads, counters at N = 16", header, netlist,
+                              [(band, fine, 0, 1000, 6000)], 50e-9, "fit_divider.txt", extra=("v(div0)", "v(ps0)")))
+    run_ngspice(deck, minutes)
+    waves = read_waves(folder / "fit_divider.txt")
+    level = vdd / 2
+    ck = rises(waves, "v(ck0)", level)
+    div_edges, ps_edges = rises(waves, "v(div0)", level), rises(waves, "v(ps0)", level)
+    div_edges, ps_edges = div_edges[div_edges > 10e-9], ps_edges[ps_edges > 10e-9]
+    if len(div_edges) < 2 or len(ps_edges) < 4:
+        raise FitError(f"the divider gave {len(div_edges)} div and {len(ps_edges)} ps edges after 10 ns")
+    periods = np.diff(div_edges) / float(np.median(np.diff(ck)))
+    if np.any(np.abs(periods - 16) > 0.25):
+        raise FitError(f"the divider's periods are {np.round(periods, 2)} ck periods, not 16")
+    to_div, to_ps = edge_delays(ck, div_edges), edge_delays(ck, ps_edges)
+    return {"ck_to_div_s": float(np.median(to_div)), "ck_to_ps_s": float(np.median(to_ps))}
+
+
+# DCO
+
+TABLE_BANDS = (0, 21, 42, 63)
+# The ring's frequency converges with the time step: at typical, band 18, fine 64 it ran at 998.1, 1001.7
+# and 1002.7 MHz with a largest step of 40, 20 and 10 ps. The band table is taken at 40 ps with the ring
+# alone to save time, and scaled onto the runs near 1 GHz, which have the ck loads and a 10 ps step.
+NEAR_STEP = 10e-12
+NEAR_FINES = (32, 96)
+# The drift run has the ring and bias alone. The ck loads sit behind the tap buffer and left the drift
+# unchanged at typical (-446 against -452 ppm 30 ns after enable, 1 us runs at 40 ps), while they made the
+# run eight times slower. At 80 ps the windows scattered by 1000 ppm at fast.
+DRIFT_STOP = 1.0e-6
+BIAS_STOP = 1.5e-6
+DRIFT_STEP = 40e-12
+DRIFT_WINDOW = 60e-9
+
+
+def settled_frequency(rise_times, skip=4, least=8):
+    """Frequency of the edges after the first skip, which the ring needs to reach its running state."""
+    edges = np.asarray(rise_times, float)[skip:]
+    if len(edges) < least:
+        raise FitError(f"{len(edges)} ring edges after the first {skip}, at least {least} needed")
+    return 1.0 / ring_periods(edges, edges[0], edges[-1])
+
+
+def interpolate_code(bands, f_fine0, f_fine127, band, fine):
+    """Frequency at (band, fine), with the period linear in band between table rows and in fine within a band."""
+    bands = np.asarray(bands, float)
+    period0 = np.interp(band, bands, 1 / np.asarray(f_fine0, float))
+    period127 = np.interp(band, bands, 1 / np.asarray(f_fine127, float))
+    return 1.0 / (period0 + (period127 - period0) * fine / 127)
+
+
+def choose_band(bands, f_fine0, f_fine127, target=TARGET_HZ):
+    """Band whose mid-scale fine code lies nearest target, among the bands that hold it."""
+    mids = {band: interpolate_code(bands, f_fine0, f_fine127, band, 64) for band in range(64)}
+    holding = [band for band in range(64) if interpolate_code(bands, f_fine0, f_fine127, band, 127) <= target
+               <= interpolate_code(bands, f_fine0, f_fine127, band, 0)]
+    if not holding:
+        raise FitError(f"no band holds {target / 1e6:.0f} MHz")
+    return min(holding, key=lambda band: abs(mids[band] - target))
+
+
+def drift_fit(centres, frequencies, skip_s=60e-9):
+    """Exponential approach f_inf - a exp(-t / tau) fitted to the track after skip_s; (f_inf, a, tau)."""
+    centres, frequencies = np.asarray(centres, float), np.asarray(frequencies, float)
+    keep = centres >= skip_s
+    t, f = centres[keep], frequencies[keep]
+    if len(t) < 5:
+        raise FitError(f"only {len(t)} frequency windows after {skip_s * 1e9:.0f} ns")
+    def residual(tau):
+        basis = np.column_stack([np.ones_like(t), -np.exp(-t / tau)])
+        solution, *_ = np.linalg.lstsq(basis, f, rcond=None)
+        return float(np.sum((basis @ solution - f) ** 2)), solution[0], solution[1], tau
+
+    grid = np.geomspace(20e-9, 20e-6, 200)
+    best = min((residual(tau) for tau in grid), key=lambda item: item[0])
+    ratio = grid[1] / grid[0]
+    fine_grid = np.geomspace(best[3] / ratio, best[3] * ratio, 201)
+    best = min((residual(tau) for tau in fine_grid), key=lambda item: item[0])
+    _, f_inf, amplitude, tau = best
+    return float(f_inf), float(amplitude), float(tau)
+
+
+def drift_rate_ppm_per_us(f_inf, amplitude, tau, start_s=1e-6, stop_s=2e-6):
+    """Mean rate of the fitted approach over [start_s, stop_s] after enable, in ppm of f_inf a microsecond."""
+    rise = amplitude * (np.exp(-start_s / tau) - np.exp(-stop_s / tau))
+    return float(1e6 * rise / f_inf / ((stop_s - start_s) * 1e6))
+
+
+def settle_time(centres, ratio, tolerance):
+    """Time after which every window's frequency lies within tolerance (a share) of the settled bias's."""
+    centres, ratio = np.asarray(centres, float), np.asarray(ratio, float)
+    if len(centres) < 4:
+        raise FitError("fewer than four frequency windows from the bias enable")
+    # The drift runs' step leaves a numerical scatter from window to window, so the tolerance is
+    # never below four times its robust spread, taken from the steps between windows of the second half.
+    steps = np.diff(ratio[len(ratio) // 2:])
+    spread = 1.4826 * float(np.median(np.abs(steps - np.median(steps)))) / np.sqrt(2) if len(steps) else 0.0
+    tolerance = max(tolerance, 4 * spread)
+    outside = np.nonzero(np.abs(ratio - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return float(centres[0])
+    if outside[-1] >= len(centres) - 2:
+        raise FitError(f"the ring has not come within {tolerance * 1e6:.0f} ppm of its settled-bias frequency "
+                       f"by {centres[-1] * 1e6:.2f} us after the bias enable")
+    return float(centres[outside[-1] + 1])
+
+
+def bias_settling(centres, ratio, tolerance, skip_s=0.4e-6):
+    """Time from the bias enable until the ring's frequency stays within tolerance (a share) of its
+    settled-bias value, the bias's time constant, and the share reached 1 us after enable.
+
+    Where the run ends before that, the time comes from an exponential approach to 1 fitted to the last
+    windows after skip_s, extrapolated."""
+    centres, ratio = np.asarray(centres, float), np.asarray(ratio, float)
+    share_at_1us = float(np.interp(1e-6, centres, ratio))
+    try:
+        return settle_time(centres, ratio, tolerance), float("nan"), share_at_1us
+    except FitError:
+        pass
+    keep = (centres >= skip_s) & (ratio < 1)
+    if np.sum(keep) < 4:
+        raise FitError("too few windows to extrapolate the bias settling")
+    slope, intercept = np.polyfit(centres[keep], np.log(1 - ratio[keep]), 1)
+    if not slope < 0:
+        raise FitError("the ring's frequency does not approach its settled-bias value")
+    tau = -1 / slope
+    return float(max(centres[-1], tau * (intercept - np.log(tolerance)))), float(tau), share_at_1us
+
+
+def dco(folder, header, netlist, vdd, minutes, bias=True):
+    """The ring with its loop loads at this corner: band table, fine step and codes for 1 GHz, drift from enable,
+    and with bias the ring's approach to its frequency from the bias enable."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    level = vdd / 2
+    started = time.monotonic()
+    left = lambda: minutes - (time.monotonic() - started) / 60
+
+    # band table at fine 0 and 127 with the bias at its operating point, and the drift from enable
+    groups = [TABLE_BANDS[:2], TABLE_BANDS[2:]]
+    decks = []
+    for number, group in enumerate(groups):
+        cases = [(band, fine, 0, 1000, 1000000) for band in group for fine in (0, 127)]
+        deck = folder / f"fit_dco_table{number}.cir"
+        deck.write_text(ring_deck(f"DCO fit: band table, bands {group[0]} and {group[1]}", header, netlist, cases,
+                                  (20e-9, 40e-9)[number], deck.with_suffix(".txt").name, loads=False))
+        decks.append(deck)
+    cpu = run_all(decks, left())
+
+    f_fine0, f_fine127 = [], []
+    for number, group in enumerate(groups):
+        waves = read_waves(folder / f"fit_dco_table{number}.txt")
+        for index, band in enumerate(group):
+            f_fine0.append(settled_frequency(rises(waves, f"v(ck{2 * index})", level)))
+            f_fine127.append(settled_frequency(rises(waves, f"v(ck{2 * index + 1})", level)))
+    check_table(TABLE_BANDS, f_fine0, f_fine127)
+
+    # fine step near 1 GHz at the small step, one deck a code, and the drift from enable
+    band = choose_band(TABLE_BANDS, f_fine0, f_fine127)
+    decks = []
+    for name, bias_on, stop in (("drift", 0, DRIFT_STOP), ("bias", 1000, BIAS_STOP))[:2 if bias else 1]:
+        deck = folder / f"fit_dco_{name}.cir"
+        deck.write_text(ring_deck(f"DCO fit: frequency against time from enable, band {band}, fine 64, "
+                                  f"bias {'on from the start' if not bias_on else 'enabled with the ring'}", header, netlist,
+                                  [(band, 64, bias_on, 1000, 1000)], stop, deck.with_suffix(".txt").name,
+                                  step=DRIFT_STEP, loads=False))
+        decks.append(deck)
+    for fine in NEAR_FINES:
+        deck = folder / f"fit_dco_near{fine}.cir"
+        deck.write_text(ring_deck(f"DCO fit: band {band}, fine {fine}", header, netlist, [(band, fine, 0, 1000, 1000)],
+                                  30e-9, deck.with_suffix(".txt").name, step=NEAR_STEP))
+        decks.append(deck)
+    cpu += run_all(decks, left())
+    near = [settled_frequency(rises(read_waves(folder / f"fit_dco_near{fine}.txt"), "v(ck0)", level), skip=12)
+            for fine in NEAR_FINES]
+    result = near_fit(TABLE_BANDS, f_fine0, f_fine127, band, NEAR_FINES, near)
+
+    # drift of the ring from its enable with the bias settled, and the bias settling from its own enable
+    centres, frequencies = frequency_track(rises(read_waves(folder / "fit_dco_drift.txt"), "v(ck0)", level),
+                                           DRIFT_WINDOW)
+    centres = centres - 1e-9
+    f_inf, amplitude, tau = drift_fit(centres, frequencies)
+    result.update({"drift_ppm_per_us": drift_rate_ppm_per_us(f_inf, amplitude, tau)})
+    if bias:
+        bias_centres, bias_frequencies = frequency_track(rises(read_waves(folder / "fit_dco_bias.txt"), "v(ck0)", level),
+                                                         DRIFT_WINDOW)
+        bias_centres = bias_centres - 1e-9
+        ratio = bias_frequencies / (f_inf - amplitude * np.exp(-bias_centres / tau))
+        bias_settle, bias_tau, bias_share = bias_settling(bias_centres, ratio, result["fine_step_hz"] / TARGET_HZ / 2)
+        result.update({"bias_settle_us": 1e6 * bias_settle, "bias_tau_us": 1e6 * bias_tau, "bias_share_at_1us": bias_share,
+                       "bias_track": [[float(c), float(r)] for c, r in zip(bias_centres, ratio)]})
+    result.update({
+        "drift_ppm": float(1e6 * amplitude / f_inf),
+        "drift_tau_us": float(tau * 1e6),
+        "drift_track": [[float(c), float(f / f_inf)] for c, f in zip(centres, frequencies)],
+        "cpu_s": float(cpu),
+    })
+    return result
+
+
+def check_table(bands, f_fine0, f_fine127):
+    f_fine0, f_fine127 = np.asarray(f_fine0, float), np.asarray(f_fine127, float)
+    if len(f_fine0) != len(bands) or len(f_fine127) != len(bands):
+        raise FitError("the band table has missing rows")
+    if not np.all(f_fine0 > f_fine127):
+        raise FitError("raising fine does not lower the ring's frequency")
+    if not np.all(np.diff(f_fine0) < 0):
+        raise FitError("raising band does not lower the ring's frequency")
+
+
+def near_fit(bands, f_fine0, f_fine127, band, fines, near, target=TARGET_HZ):
+    """Scale the table onto the small-step runs near target and find the codes for target."""
+    (fine_low, fine_high), (f_low, f_high) = fines, near
+    if not f_low > f_high:
+        raise FitError("raising fine does not lower the ring's frequency near 1 GHz")
+    step = (f_low - f_high) / (fine_high - fine_low)
+    f_mid = f_low - step * (64 - fine_low)
+    scale = f_mid / interpolate_code(bands, f_fine0, f_fine127, band, 64)
+    fine = int(round(fine_low + (f_low - target) / step))
+    if not 0 <= fine <= 127:
+        raise FitError(f"band {band} needs fine {fine} for {target / 1e6:.0f} MHz")
+    return {"bands": [int(b) for b in bands],
+            "f_fine0_hz": [float(f * scale) for f in f_fine0],
+            "f_fine127_hz": [float(f * scale) for f in f_fine127],
+            "fine_step_hz": float(step), "band_for_1ghz": int(band), "fine_for_1ghz": fine,
+            "near_fines": [int(f) for f in fines], "near_hz": [float(f) for f in near],
+            "table_scale": float(scale), "step_s": NEAR_STEP}
+
+
+def main(argv=None):
+    """python3 -m krinor.fit dco|divider|tdc FOLDER: one fit through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] not in ("dco", "divider", "tdc"):
+        print("usage: python3 -m krinor.fit dco|divider|tdc FOLDER", file=sys.stderr)
+        return 2
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ.get("SIGNOFF_VDD") or re.search(r"(?m)^\.param vdd=(\S+)", Path(header).read_text())[1])
+        result = globals()[argv[0]](argv[1], header, netlist, vdd, 20)
+    except (FitError, KeyError, TypeError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    print(json.dumps(result, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

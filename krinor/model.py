@@ -1,0 +1,646 @@
+"""Loop model bench: block fits at this corner, then kr_ctrl around the real-number block models in Verilator."""
+
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BLOCKS = sorted((ROOT / "model").glob("kr_*_model.sv"))
+TOP = ROOT / "model" / "top" / "kr_model_top.sv"
+PRELOAD = ROOT / "benches" / "kr_ctrl_preload.svh"
+
+F_REF = 62.5e6
+T_REF_NS = 16.0
+DIVIDES = (12, 13, 14, 15, 16)
+LOCK_DIVIDES = (12, 16)
+MODES = {"nor": 1, "fallback": 0}
+BANDWIDTH_MHZ = (1.0, 4.0)
+# The NOR counter's specified range (500 MHz fast and hot to 1.25 GHz slow and hot). The divider model
+# flags NOR mode outside it.
+NOR_RANGE_HZ = (500e6, 1.25e9)
+
+# Lock runs start cold and may take up to 60 us. Every other run ends 4 us after the loop reaches its mode.
+RUN_US = 60.0
+HOLD_US = 4.0
+LOSS_US = 20.0
+# Phase modulation of the reference, in TDC steps. It must be large against the step, or the TDC's
+# dead band shows as a lag, and the phase error must stay inside the lock detector's 10 steps, so the
+# tones near and above the bandwidth, where the error is as large as the modulation, get less.
+AMPLITUDE_STEPS = 8.0
+AMPLITUDE_HIGH_STEPS = 5.0
+AMPLITUDE_CORNER_HZ = 1.0e6
+# Tones are whole fractions of the reference, so each window holds whole periods of both.
+TONE_PERIODS = np.unique(np.round(np.geomspace(600, 5, 40)).astype(int))
+SETTLE_NS = 10000.0
+MEASURE_NS = 16000.0
+
+VERILATOR_MINUTES = 10
+RUN_MINUTES = 5
+FIT_MINUTES = {"dco": 10, "divider": 4, "tdc": 5}
+NOISE_MINUTES = 10
+
+FIGURE = re.compile(r"^\w+ = -?\d")
+
+
+class ModelError(Exception):
+    """A fit, build, run or record that cannot give a figure."""
+
+
+# DCO table
+
+def dco_table(fit):
+    """Rows (band, period at fine 0 in ns, at fine 127, bow) for all 64 bands.
+
+    The period is linear in band between the fitted bands, and within a band
+    T = T0 + (T127 - T0) (x + bow x (1 - x)), x = fine / 127. The bow makes the local
+    step at the code that holds 1 GHz equal to the fitted fine step."""
+    bands = np.asarray(fit["bands"], float)
+    if len(bands) < 2 or np.any(np.diff(bands) <= 0) or bands[0] > 0 or bands[-1] < 63:
+        raise ModelError(f"the DCO fit's bands {fit['bands']} do not span 0 to 63 in order")
+    f0, f127 = np.asarray(fit["f_fine0_hz"], float), np.asarray(fit["f_fine127_hz"], float)
+    if len(f0) != len(bands) or len(f127) != len(bands) or not np.all(f0 > f127) or not np.all(f127 > 0):
+        raise ModelError("the DCO fit's frequency table is incomplete or not falling with fine")
+    every = np.arange(64)
+    t0 = np.interp(every, bands, 1e9 / f0)
+    t127 = np.interp(every, bands, 1e9 / f127)
+
+    band, fine = int(fit["band_for_1ghz"]), int(fit["fine_for_1ghz"])
+    x = fine / 127
+    period = t0[band] + (t127[band] - t0[band]) * x
+    step_ns = float(fit["fine_step_hz"]) * period ** 2 * 1e-9
+    ratio = step_ns * 127 / (t127[band] - t0[band])
+    bow = 0.0 if abs(1 - 2 * x) < 0.1 else (ratio - 1) / (1 - 2 * x)
+    bow = float(np.clip(bow, -0.9, 0.9))
+    return [(b, float(t0[b]), float(t127[b]), bow) for b in every]
+
+
+def period_ns(rows, band, fine):
+    _, first, last, bow = rows[band]
+    x = fine / 127
+    return first + (last - first) * (x + bow * x * (1 - x))
+
+
+def write_table(path, rows):
+    Path(path).write_text("".join(f"{b} {t0:.9f} {t127:.9f} {bow:.6f}\n" for b, t0, t127, bow in rows))
+
+
+def fine_step_hz(rows, n):
+    """Output frequency step of one fine code at N f_ref, on the band whose fine range holds it nearest mid-scale."""
+    target = 1e9 / (n * F_REF)
+    best = None
+    for band in range(64):
+        low, high = period_ns(rows, band, 0), period_ns(rows, band, 127)
+        if low <= target <= high:
+            fine = min(range(128), key=lambda f: abs(period_ns(rows, band, f) - target))
+            if best is None or abs(fine - 64) < abs(best[1] - 64):
+                best = (band, fine)
+    if best is None:
+        raise ModelError(f"no band holds {n * F_REF / 1e6:.1f} MHz")
+    band, fine = best
+    fine = min(max(fine, 1), 126)
+    step = (period_ns(rows, band, fine + 1) - period_ns(rows, band, fine - 1)) / 2
+    return band, fine, step / target ** 2 * 1e9
+
+
+# Verilator build and runs
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def build(folder, preload=False):
+    """Verilate kr_model_top into folder/obj on one job; the executable."""
+    verilator = shutil.which("verilator")
+    if verilator is None:
+        raise ModelError("verilator not found on PATH")
+    missing = [str(path) for path in [*RTL, *BLOCKS, TOP] if not path.is_file()]
+    if not RTL or not BLOCKS or missing:
+        raise ModelError(f"model sources missing: {', '.join(missing) or 'rtl or model folder empty'}")
+    if preload and not PRELOAD.is_file():
+        raise ModelError(f"{PRELOAD.relative_to(ROOT)} is not in the tree")
+    folder = Path(folder).resolve()
+    obj = folder / ("obj_preload" if preload else "obj")
+    command = [verilator, "--binary", "--timing", "-j", "1", "-Wno-fatal", "-Wno-ZERODLY", "-O2",
+               "--top-module", "kr_model_top", "-Mdir", str(obj), "-o", "kr_model"]
+    if preload:
+        command += ["-DKR_PRELOAD", f"-I{PRELOAD.parent}"]
+    command += [str(path) for path in [*RTL, *BLOCKS, TOP]]
+    log = folder / ("build_preload.log" if preload else "build.log")
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder,
+                                  timeout=VERILATOR_MINUTES * 60, env={**os.environ, "MAKEFLAGS": "-j1"})
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"verilator ran past {VERILATOR_MINUTES} minutes; see {log}") from None
+    binary = obj / "kr_model"
+    if done.returncode != 0 or not binary.is_file():
+        errors = [line for line in log.read_text(errors="replace").splitlines() if "%Error" in line]
+        raise ModelError(f"verilator failed (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}; see {log}")
+    return binary
+
+
+def plusargs(fits, drift=True):
+    """Block parameters of the run, from the corner's fits; drift gives the ring its settling after enable."""
+    dco, divider, tdc = fits["dco"], fits["divider"], fits["tdc"]
+    args = [f"+tdc_step_ns={tdc['step_s'] * 1e9:.6f}", f"+tdc_offset_ns={tdc['offset_s'] * 1e9:.6f}",
+            f"+ck_to_div_ns={divider['ck_to_div_s'] * 1e9:.6f}", f"+ck_to_ps_ns={divider['ck_to_ps_s'] * 1e9:.6f}",
+            f"+nor_min_hz={NOR_RANGE_HZ[0]:.1f}", f"+nor_max_hz={NOR_RANGE_HZ[1]:.1f}"]
+    if "ck_to_div_nor_s" in divider:
+        args.append(f"+ck_to_div_nor_ns={divider['ck_to_div_nor_s'] * 1e9:.6f}")
+    if drift:
+        settle, tau = settle_drift(dco)
+        args += [f"+settle_ppm={settle:.3f}", f"+settle_tau_us={tau:.6f}"]
+    return args
+
+
+def settle_drift(dco):
+    """The ring's approach to its settled frequency after the bias is enabled, f_inf - a exp(-t / tau), as
+    (a / f_inf in ppm, tau in us). The band table is taken with the bias settled."""
+    try:
+        settle, tau = float(dco["drift_ppm"]), float(dco["drift_tau_us"])
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("the DCO fit gives no drift from enable (drift_ppm, drift_tau_us)") from None
+    if not (math.isfinite(settle) and math.isfinite(tau) and tau > 0):
+        raise ModelError(f"the DCO fit's drift from enable ({settle:.0f} ppm, tau {tau:.3g} us) is not a settling ring")
+    return settle, tau
+
+
+def run(binary, folder, name, args):
+    """One model run; its record."""
+    folder = Path(folder).resolve()
+    record = folder / f"{name}.txt"
+    log = folder / f"{name}.log"
+    if record.exists():
+        record.unlink()
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run([str(binary), f"+record={record.name}", *args], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=RUN_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"model run {name} ran past {RUN_MINUTES} minutes; see {log}") from None
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if "%Error" in line or "Assertion failed" in line]
+    if done.returncode != 0 or errors:
+        raise ModelError(f"model run {name} failed (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}; "
+                         f"see {log}")
+    return read_record(record)
+
+
+# Record
+
+class Record:
+    """Edges and codes of one model run, times in ns."""
+
+    def __init__(self):
+        self.scenario = None
+        self.refs, self.codes, self.divs = [], [], []
+        self.lock_edges, self.marks, self.tones, self.ticks = [], {}, [], []
+        self.missing = None
+        self.start = None
+
+
+def read_record(path):
+    """Parse a record; a missing, garbled or unfinished one fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no model record")
+    record = Record()
+    ended = False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            kind = words[0]
+            if kind == "R" and len(words) == 9:
+                record.refs.append(float(words[1]))
+                record.codes.append([int(word) for word in words[2:9]])
+            elif kind == "D" and len(words) == 2:
+                record.divs.append(float(words[1]))
+            elif kind == "K" and len(words) == 3:
+                record.lock_edges.append((float(words[1]), int(words[2])))
+            elif kind == "C" and len(words) == 4:
+                record.scenario = (words[1], int(words[2]), int(words[3]))
+            elif kind in ("E", "H", "L", "N") and len(words) >= 2:
+                record.marks[kind] = float(words[1])
+            elif kind == "M" and len(words) == 5:
+                record.tones.append(tuple(float(word) for word in words[1:]))
+            elif kind == "F" and len(words) == 6:
+                record.ticks.append((float(words[1]), int(words[2]), float(words[3]), int(words[4]), int(words[5])))
+            elif kind == "X" and len(words) == 3:
+                record.missing = float(words[2])
+            elif kind == "S" and len(words) == 3:
+                record.start = (float(words[1]), float(words[2]))
+            elif kind == "Z" and len(words) >= 2:
+                ended = True
+            else:
+                raise ValueError(kind)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: unparsed line {line[:60]!r}") from None
+    if record.scenario is None or not ended:
+        raise ModelError(f"{path}: the record has no {'header' if record.scenario is None else 'end'} line")
+    return record
+
+
+# Measures
+
+def lock_time_us(enable_ns, lock_edges):
+    """Time from the enable write to the lock flag's first rise."""
+    rises = [at for at, level in lock_edges if level == 1 and at >= enable_ns]
+    if not rises:
+        raise ModelError("the lock flag never rose")
+    return (rises[0] - enable_ns) / 1000.0
+
+
+def edge_offsets(refs, divs, reach=T_REF_NS / 2):
+    """For each reference edge, the nearest divider edge minus it (positive when div is late), or nan."""
+    refs, divs = np.asarray(refs, float), np.sort(np.asarray(divs, float))
+    result = np.full(len(refs), np.nan)
+    if len(divs) == 0:
+        return result
+    places = np.searchsorted(divs, refs)
+    for index, (edge, place) in enumerate(zip(refs, places)):
+        near = [divs[k] - edge for k in (place - 1, place) if 0 <= k < len(divs)]
+        best = min(near, key=abs)
+        if abs(best) < reach:
+            result[index] = best
+    return result
+
+
+def transfer(refs, divs, frequency_hz, start_ns, stop_ns, period_ns=T_REF_NS):
+    """Complex phase transfer from the reference edges to the divider edges at one tone.
+
+    Each edge's deviation from the reference grid is taken over the reference edges in [start, stop), and
+    the ratio of the two tones' Fourier coefficients is returned. The window must hold whole tone periods."""
+    refs, divs = np.asarray(refs, float), np.asarray(divs, float)
+    inside = (refs >= start_ns) & (refs < stop_ns)
+    edges = refs[inside]
+    if len(edges) < 8:
+        raise ModelError(f"only {len(edges)} reference edges in the window at {frequency_hz / 1e6:.3f} MHz")
+    grid = edges[0] + period_ns * np.round((edges - edges[0]) / period_ns)
+    offsets = edge_offsets(edges, divs)
+    if np.any(np.isnan(offsets)):
+        raise ModelError(f"a reference edge has no divider edge at {frequency_hz / 1e6:.3f} MHz")
+    x = edges - grid
+    y = x + offsets
+    turns = np.exp(-2j * math.pi * frequency_hz * grid * 1e-9)
+    reference = np.sum((x - x.mean()) * turns)
+    if abs(reference) < 1e-9 * len(edges):
+        raise ModelError(f"the reference carries no tone at {frequency_hz / 1e6:.3f} MHz")
+    return complex(np.sum((y - y.mean()) * turns) / reference)
+
+
+def bandwidth_peaking(frequencies_hz, gains):
+    """-3 dB frequency (interpolated in log frequency) and peaking in dB of a measured closed-loop magnitude."""
+    order = np.argsort(frequencies_hz)
+    frequencies, db = np.asarray(frequencies_hz, float)[order], 20 * np.log10(np.abs(np.asarray(gains))[order])
+    if len(frequencies) < 3 or not np.all(np.isfinite(db)):
+        raise ModelError("too few or non-finite points for a bandwidth")
+    if db[0] < -1.0:
+        raise ModelError(f"the transfer is {db[0]:.1f} dB at its lowest tone, so the loop does not track there")
+    below = np.nonzero(db < -3.0)[0]
+    if len(below) == 0:
+        raise ModelError("the transfer never falls 3 dB within the tones")
+    k = below[0]
+    fraction = (db[k - 1] + 3.0) / (db[k - 1] - db[k])
+    bandwidth = math.exp(math.log(frequencies[k - 1]) + fraction * math.log(frequencies[k] / frequencies[k - 1]))
+    return bandwidth, float(max(db.max(), 0.0))
+
+
+def worst_bandwidth(values, limits=BANDWIDTH_MHZ):
+    """The bandwidth that fails by most, else the one nearest a limit."""
+    values = list(values)
+    if not values:
+        raise ModelError("no bandwidth to judge")
+    low, high = limits
+    outside = [v for v in values if v < low or v > high]
+    if outside:
+        return max(outside, key=lambda v: max(low - v, v - high))
+    return min(values, key=lambda v: min(v - low, high - v))
+
+
+def fit_loop(frequencies_hz, gains, f_ref=F_REF):
+    """K alpha and K rho of L(z) = (Ka + Kr / (1 - 1/z)) z^-2 / (1 - 1/z) fitted to a measured H = L / (1 + L).
+
+    L = H / (1 - H) is linear in both, so a weighted least-squares solve does; the weight |1 - H| keeps the
+    residual in H's own units."""
+    frequencies, gains = np.asarray(frequencies_hz, float), np.asarray(gains, complex)
+    z = np.exp(2j * math.pi * frequencies / f_ref)
+    loop = gains / (1 - gains)
+    target = loop * (1 - 1 / z) * z ** 2
+    weight = np.abs(1 - gains)
+    basis = np.column_stack([np.ones_like(z), 1 / (1 - 1 / z)]) * weight[:, None]
+    rows = np.vstack([basis.real, basis.imag])
+    values = np.concatenate([(target * weight).real, (target * weight).imag])
+    (k_alpha, k_rho), *_ = np.linalg.lstsq(rows, values, rcond=None)
+    return float(k_alpha), float(k_rho)
+
+
+def flag_drop_periods(missing_ns, lock_edges, period_ns=T_REF_NS):
+    """Reference periods from the first missing edge to the lock flag's fall."""
+    if missing_ns is None or missing_ns < 0:
+        raise ModelError("the record holds no missing reference edge")
+    falls = [at for at, level in lock_edges if level == 0 and at >= missing_ns]
+    if not falls:
+        raise ModelError("the lock flag did not fall after the reference stopped")
+    earlier = [at for at, level in lock_edges if at < missing_ns]
+    if not earlier or lock_edges[len(earlier) - 1][1] != 1:
+        raise ModelError("the lock flag was not high when the reference stopped")
+    return (falls[0] - missing_ns) / period_ns
+
+
+def holdover_pct(ticks, start_ns, span_ns, nominal_hz):
+    """Largest deviation from nominal of the output frequency, averaged over the whole ck periods between ticks."""
+    rows = [(at, edges, last) for at, edges, last, *_ in ticks]
+    deviations = []
+    for (at0, edges0, last0), (at1, edges1, last1) in zip(rows, rows[1:]):
+        if at0 < start_ns or at1 > start_ns + span_ns:
+            continue
+        if edges1 - edges0 < 2 or last1 <= last0:
+            raise ModelError(f"the ring stopped near {at1:.0f} ns")
+        frequency = (edges1 - edges0) / ((last1 - last0) * 1e-9)
+        deviations.append(abs(frequency / nominal_hz - 1))
+    if not rows or rows[-1][0] < start_ns + span_ns - 2 * T_REF_NS or len(deviations) < span_ns / T_REF_NS / 2:
+        raise ModelError(f"the record covers less than {span_ns / 1000:.0f} us after the loss")
+    return 100.0 * max(deviations)
+
+
+def lock_drops(lock_edges, after_ns):
+    return sum(1 for at, level in lock_edges if level == 0 and at > after_ns)
+
+
+# Runs
+
+def tones(step_ns):
+    """(frequency, settle, measure, amplitude) of each tone in Hz and ns; the measure window holds whole periods."""
+    rows = []
+    for period in TONE_PERIODS:
+        length = period * T_REF_NS
+        frequency = F_REF / period
+        measure = length * max(1, math.ceil(MEASURE_NS / length))
+        settle = max(SETTLE_NS, 3 * length)
+        size = AMPLITUDE_STEPS if frequency < AMPLITUDE_CORNER_HZ else AMPLITUDE_HIGH_STEPS
+        rows.append((frequency, settle, measure, size * step_ns))
+    return rows
+
+
+def response_run(binary, folder, fits, n, mode):
+    """Closed-loop phase transfer at N in one mode; (bandwidth MHz, peaking dB, tones, gains)."""
+    name = f"response_n{n}_{mode}"
+    schedule = tones(fits["tdc"]["step_s"] * 1e9)
+    tone_file = Path(folder) / "tones.txt"
+    tone_file.write_text("".join(f"{f:.6f} {s:.3f} {m:.3f} {a:.6f}\n" for f, s, m, a in schedule))
+    record = run(binary, folder, name, [*plusargs(fits), "+table=dco_table.txt", "+scenario=response", f"+n={n}",
+                                        f"+nor={MODES[mode]}", f"+run_us={RUN_US}", f"+hold_us={HOLD_US}",
+                                        f"+tones={tone_file.name}"])
+    if "H" not in record.marks:
+        raise ModelError(f"N {n}, {mode}: the loop did not lock in its mode within {RUN_US:.0f} us")
+    if len(record.tones) != len(TONE_PERIODS):
+        raise ModelError(f"N {n}, {mode}: {len(record.tones)} of {len(TONE_PERIODS)} tones ran")
+    drops = lock_drops(record.lock_edges, record.marks["H"])
+    if drops:
+        raise ModelError(f"N {n}, {mode}: the lock flag fell {drops} times under modulation")
+    frequencies, gains = [], []
+    for (start, frequency, settle, _), (_, _, measure, _) in zip(record.tones, schedule):
+        frequencies.append(frequency)
+        gains.append(transfer(record.refs, record.divs, frequency, start + settle, start + settle + measure))
+    bandwidth, peaking = bandwidth_peaking(frequencies, gains)
+    return bandwidth / 1e6, peaking, frequencies, gains
+
+
+def lock_run(binary, folder, fits, n):
+    record = run(binary, folder, f"lock_n{n}", [*plusargs(fits), "+table=dco_table.txt", "+scenario=lock", f"+n={n}",
+                                                "+nor=1", f"+run_us={RUN_US}", f"+hold_us={HOLD_US}"])
+    if "E" not in record.marks:
+        raise ModelError(f"N {n}: the record has no enable write")
+    return lock_time_us(record.marks["E"], record.lock_edges), record
+
+
+def loss_run(binary, folder, fits, n, mode):
+    record = run(binary, folder, f"loss_n{n}_{mode}", [*plusargs(fits), "+table=dco_table.txt", "+scenario=loss",
+                                                       f"+n={n}", f"+nor={MODES[mode]}", f"+run_us={RUN_US}",
+                                                       f"+hold_us={HOLD_US}", f"+loss_us={LOSS_US}"])
+    if "H" not in record.marks:
+        raise ModelError(f"N {n}, {mode}: the loop did not lock in its mode within {RUN_US:.0f} us")
+    periods = flag_drop_periods(record.missing, record.lock_edges)
+    holdover = holdover_pct(record.ticks, record.missing, LOSS_US * 1000, n * F_REF)
+    return periods, holdover
+
+
+def fit_blocks(folder, header, netlist, vdd, say):
+    from krinor import fit
+    # one simulation at a time, the bench's share of the machine
+    fit.JOBS = 1
+    fits = {}
+    for name in ("dco", "divider", "tdc"):
+        started = cpu_seconds()
+        # the divider runs on the ring at this corner's codes for 1 GHz
+        codes = {"band": fits["dco"]["band_for_1ghz"], "fine": fits["dco"]["fine_for_1ghz"]} if name == "divider" else {}
+        try:
+            fits[name] = getattr(fit, name)(Path(folder) / f"fit_{name}", header, netlist, vdd, FIT_MINUTES[name], **codes)
+        except fit.FitError as error:
+            raise ModelError(f"{name} fit: {error}") from None
+        say(f"{name} fit: {json.dumps({k: v for k, v in fits[name].items() if k != 'drift_track'})} "
+            f"({(cpu_seconds() - started) / 60:.1f} CPU minutes)")
+    return fits
+
+
+def main(argv):
+    """The model bench at one corner: prints lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct
+    and jitter_ps, and exits non-zero if any of them could not be measured."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: {error} is not set", file=sys.stderr)
+        return 1
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    folder.mkdir(parents=True, exist_ok=True)
+    started_cpu, started_wall = cpu_seconds() + time.process_time(), time.monotonic()
+    failures = []
+
+    def say(text):
+        print(text, flush=True)
+
+    def figure(name, value, note):
+        say(f"{name} = {value:.4g}")
+        say(f"  {name}: {note}")
+
+    try:
+        fits = fit_blocks(folder, header, netlist, vdd, say)
+        (folder / "fits.json").write_text(json.dumps(fits, indent=1) + "\n")
+        rows = dco_table(fits["dco"])
+        write_table(folder / "dco_table.txt", rows)
+        settle, tau = settle_drift(fits["dco"])
+        say(f"ring model: {abs(settle):.0f} ppm {'below' if settle > 0 else 'above'} its settled frequency at bias "
+            f"enable, tau {tau:.3f} us, "
+            f"fine step {fine_step_hz(rows, 16)[2] / 1e6:.3f} MHz at 1 GHz")
+        started = cpu_seconds()
+        binary = build(folder)
+        say(f"model built in {(cpu_seconds() - started) / 60:.1f} CPU minutes")
+    except ModelError as error:
+        say(f"model: {error}")
+        return 1
+
+    # lock from a cold start
+    try:
+        times = {}
+        for n in LOCK_DIVIDES:
+            times[n], _ = lock_run(binary, folder, fits, n)
+            say(f"lock at N {n}: {times[n]:.2f} us from the enable write")
+        worst = max(times, key=times.get)
+        figure("lock_us", times[worst], f"model, {corner}, cold start with PRESET clear, worst at N {worst}")
+    except ModelError as error:
+        failures.append("lock_us")
+        say(f"lock_us not measured: {error}")
+
+    # closed-loop phase transfer
+    loops = {}
+    try:
+        results = {}
+        for n in DIVIDES:
+            for mode in MODES:
+                bandwidth, peaking, frequencies, gains = response_run(binary, folder, fits, n, mode)
+                results[(n, mode)] = (bandwidth, peaking)
+                loops[(n, mode)] = fit_loop(frequencies, gains)
+                say(f"N {n}, {mode}: bandwidth {bandwidth:.3f} MHz, peaking {peaking:.2f} dB, fitted K alpha "
+                    f"{loops[(n, mode)][0]:.4f}, K rho {loops[(n, mode)][1]:.5f}")
+        bandwidths = {key: value[0] for key, value in results.items()}
+        chosen = worst_bandwidth(bandwidths.values())
+        key = next(k for k, v in bandwidths.items() if v == chosen)
+        low = min(bandwidths, key=bandwidths.get)
+        high = max(bandwidths, key=bandwidths.get)
+        figure("bandwidth_mhz", chosen, f"model, {corner}, N {key[0]}, {key[1]}; the worst of N 12 to 16 "
+               f"in both modes, from sinusoidal phase modulation of the reference")
+        say(f"bandwidth_min_mhz = {bandwidths[low]:.4g}")
+        say(f"bandwidth_max_mhz = {bandwidths[high]:.4g}")
+        peak = max(results, key=lambda k: results[k][1])
+        figure("peaking_db", results[peak][1], f"model, {corner}, worst at N {peak[0]}, {peak[1]}")
+    except ModelError as error:
+        failures += ["bandwidth_mhz", "peaking_db"]
+        say(f"bandwidth_mhz and peaking_db not measured: {error}")
+
+    # reference loss
+    try:
+        drops, holds = {}, {}
+        for n in LOCK_DIVIDES:
+            for mode in MODES:
+                drops[(n, mode)], holds[(n, mode)] = loss_run(binary, folder, fits, n, mode)
+                say(f"loss at N {n}, {mode}: flag down after {drops[(n, mode)]:.2f} periods, "
+                    f"largest deviation {holds[(n, mode)]:.3f} %")
+        worst = max(drops, key=drops.get)
+        figure("flag_drop_periods", drops[worst], f"model, {corner}, worst at N {worst[0]}, {worst[1]}")
+        worst = max(holds, key=holds.get)
+        figure("holdover_pct", holds[worst], f"model, {corner}, worst over {LOSS_US:.0f} us at N {worst[0]}, "
+               f"{worst[1]}")
+    except ModelError as error:
+        failures += ["flag_drop_periods", "holdover_pct"]
+        say(f"flag_drop_periods and holdover_pct not measured: {error}")
+
+    # noise budget
+    try:
+        jitters = noise_budget(folder, header, netlist, vdd, fits, rows, loops, say)
+        worst = max(jitters, key=lambda k: jitters[k])
+        figure("jitter_ps", jitters[worst], f"estimate from the schematic's device noise, {corner}, worse mode "
+               f"{worst}")
+    except ModelError as error:
+        failures.append("jitter_ps")
+        say(f"jitter_ps not measured: {error}")
+
+    cpu = cpu_seconds() + time.process_time() - started_cpu
+    say(f"model bench: {cpu / 60:.1f} CPU minutes, {(time.monotonic() - started_wall) / 60:.1f} minutes")
+    if failures:
+        say(f"model: not measured: {', '.join(failures)}")
+        return 1
+    return 0
+
+
+def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
+    """Jitter estimate of each mode at N = 16, with the loop coefficients fitted to the model's own transfer."""
+    try:
+        from krinor import noise
+    except ImportError as error:
+        raise ModelError(f"the noise budget cannot be imported ({error})") from None
+    n = 16
+    band, fine, kdco = fine_step_hz(rows, n)
+    step = fits["tdc"]["step_s"]
+    k = n * kdco / (n * F_REF) ** 2 / step
+    jitters = {}
+    for mode in MODES:
+        if (n, mode) not in loops:
+            raise ModelError(f"no measured loop transfer at N {n}, {mode}")
+        k_alpha, k_rho = loops[(n, mode)]
+        loop = {"n": n, "f_ref_hz": F_REF, "kdco_hz_per_code": kdco, "tdc_step_s": step, "alpha": k_alpha / k,
+                "rho": max(k_rho, 0.0) / k, "delay_cycles": 1.5, "f_out_hz": n * F_REF, "mode": mode,
+                "band": band, "fine": fine}
+        started = cpu_seconds()
+        try:
+            result = noise.budget(Path(folder) / f"noise_{mode}", header, netlist, vdd, loop, NOISE_MINUTES)
+        except Exception as error:
+            raise ModelError(f"noise budget, {mode}: {error}") from None
+        jitters[mode] = float(result["jitter_ps"])
+        shares = ", ".join(f"{name} {value:.2f}" for name, value in result.get("sources", {}).items())
+        say(f"jitter estimate, N {n}, {mode}: {jitters[mode]:.2f} ps rms ({shares}; "
+            f"{(cpu_seconds() - started) / 60:.1f} CPU minutes)")
+    return jitters
+
+
+# Comparison with the transistor run
+
+def compare(state, folder=None):
+    """model_error_pct: the model started from the transistor run's state, the largest difference of the divider
+    edge offset over the run's cycles, as a share of the starting phase error.
+
+    state["div_offsets_s"][0] is the run's first divider edge, which the model places at start.phase_error_s
+    after its reference edge; the following cycles are compared one for one."""
+    try:
+        start, offsets = state["start"], np.asarray(state["div_offsets_s"], float)
+        fits = state["fit"]
+        n = 4 * int(state["m"]) + int(state["s"])
+        error_s = float(start["phase_error_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the loop state lacks {error}") from None
+    if len(offsets) < 2 or abs(error_s) <= 0 or np.any(np.isnan(offsets)):
+        raise ModelError("the loop state needs a phase error and a divider offset in every cycle")
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="kr_model_")).resolve()
+    folder = folder / "model_compare" if folder.name != "model_compare" else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    write_table(folder / "dco_table.txt", dco_table(fits["dco"]))
+    binary = build(folder, preload=True)
+    # The transistor run starts with its bias and ring settled, so the model's ring does not drift.
+    record = run(binary, folder, "start", [*plusargs(fits, drift=False), "+table=dco_table.txt", "+scenario=start",
+                                           f"+n={n}",
+                                           f"+start_band={int(start['band'])}", f"+start_fine={int(start['fine'])}",
+                                           f"+start_integral={int(start['integral_q10'])}",
+                                           f"+start_gain={int(start['gain_q6'])}",
+                                           f"+start_error_ns={error_s * 1e9:.6f}",
+                                           f"+start_cycles={len(offsets) + 4}"])
+    if record.start is None:
+        raise ModelError("the model record has no start line")
+    if not record.refs:
+        raise ModelError("the model record has no reference edge")
+    refs = np.asarray(record.refs)
+    first = int(np.argmin(np.abs(refs - (record.start[1] - error_s * 1e9))))
+    model = edge_offsets(refs, record.divs)[first:first + len(offsets)]
+    if len(model) < len(offsets) or np.any(np.isnan(model)):
+        raise ModelError(f"the model gave {np.sum(~np.isnan(model))} divider edges for {len(offsets)} cycles")
+    (folder / "compare.json").write_text(json.dumps({"transistor_s": offsets.tolist(), "model_s": (model * 1e-9).tolist()},
+                                                    indent=1) + "\n")
+    return float(100.0 * np.max(np.abs(model * 1e-9 - offsets)) / abs(error_s))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

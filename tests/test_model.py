@@ -1,0 +1,311 @@
+"""Measurements of the loop model bench, on signals with known answers, and one short run of the model."""
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from krinor import model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+T = model.T_REF_NS
+
+
+def typed_fits(case):
+    """Fit-shaped parameters from the figures typed into a case: the period is linear in band, 1 GHz at
+    fine 64 of band_1ghz and 750 MHz at fine 64 of band_750mhz."""
+    step = case["fine_step_hz"] / 1e18 * 1e9
+    band_step = (1e9 / 750e6 - 1.0) / (case["band_750mhz"] - case["band_1ghz"])
+    first = lambda band: 1.0 - 64 * step + (band - case["band_1ghz"]) * band_step
+    bands = [0, 63]
+    return {"dco": {"bands": bands, "f_fine0_hz": [1e9 / first(b) for b in bands],
+                    "f_fine127_hz": [1e9 / (first(b) + 127 * step) for b in bands],
+                    "fine_step_hz": case["fine_step_hz"], "band_for_1ghz": case["band_1ghz"], "fine_for_1ghz": 64,
+                    "drift_ppm": case["drift_ppm"], "drift_tau_us": case["drift_tau_us"]},
+            "divider": {"ck_to_div_s": case["ck_to_div_s"], "ck_to_ps_s": case["ck_to_ps_s"]},
+            "tdc": {"step_s": case["tdc_step_s"], "offset_s": case["tdc_offset_s"], "taps": 32}}
+
+
+def filtered_edges(frequency, cycles, pole, amplitude=0.1, late=0.3):
+    """Reference edges phase-modulated by a tone, and divider edges through H(z) = (1 - p) z^-1 / (1 - p z^-1),
+    late by a fixed offset."""
+    k = np.arange(cycles)
+    grid = 8.0 + k * T
+    x = amplitude * np.sin(2 * math.pi * frequency * grid * 1e-9)
+    y = np.zeros(cycles)
+    for i in range(1, cycles):
+        y[i] = pole * y[i - 1] + (1 - pole) * x[i - 1]
+    return grid + x, grid + y + late
+
+
+def first_order(frequency, pole):
+    z = np.exp(2j * math.pi * frequency * T * 1e-9)
+    return (1 - pole) / z / (1 - pole / z)
+
+
+# phase transfer
+
+@pytest.mark.parametrize("frequency", [0.3e6, 1.5e6, 5.0e6])
+def test_transfer_of_a_known_filter(frequency):
+    pole = 0.8
+    period = round(model.F_REF / frequency)
+    frequency = model.F_REF / period
+    refs, divs = filtered_edges(frequency, 40 * period + 400, pole)
+    start = refs[400] - 1.0
+    measured = model.transfer(refs, divs, frequency, start, start + 40 * period * T)
+    expected = first_order(frequency, pole)
+    assert abs(measured) == pytest.approx(abs(expected), rel=0.005)
+    assert np.angle(measured) == pytest.approx(np.angle(expected), abs=0.01)
+
+
+def test_transfer_sign_of_the_divider_offset():
+    # A divider that moves against the reference gives a transfer of -1, not +1.
+    period = 40
+    frequency = model.F_REF / period
+    grid = 8.0 + np.arange(20 * period) * T
+    x = 0.1 * np.sin(2 * math.pi * frequency * grid * 1e-9)
+    assert model.transfer(grid + x, grid + x + 0.2, frequency, 0, grid[-1] + 1) == pytest.approx(1.0, abs=1e-6)
+    assert model.transfer(grid + x, grid - x + 0.2, frequency, 0, grid[-1] + 1) == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_transfer_fails_without_divider_edges_or_tone():
+    grid = 8.0 + np.arange(400) * T
+    with pytest.raises(model.ModelError):
+        model.transfer(grid, grid[::2], model.F_REF / 40, 0, grid[-1] + 1)
+    with pytest.raises(model.ModelError):
+        model.transfer(grid, grid + 0.1, model.F_REF / 40, 0, grid[-1] + 1)
+
+
+def test_edge_offsets_sign():
+    refs = np.array([8.0, 24.0, 40.0])
+    offsets = model.edge_offsets(refs, refs + np.array([0.05, -0.03, 9.0]))
+    assert offsets[0] == pytest.approx(0.05)
+    assert offsets[1] == pytest.approx(-0.03)
+    assert np.isnan(offsets[2])
+
+
+# bandwidth and peaking
+
+def test_bandwidth_of_a_first_order_lowpass():
+    frequencies = np.geomspace(0.1e6, 10e6, 41)
+    gains = 1 / (1 + 1j * frequencies / 2.0e6)
+    bandwidth, peaking = model.bandwidth_peaking(frequencies, gains)
+    assert bandwidth == pytest.approx(2.0e6, rel=0.01)
+    assert peaking == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bandwidth_and_peaking_of_a_resonance():
+    q, f0 = 1.5, 1.0e6
+    frequencies = np.geomspace(0.05e6, 10e6, 400)
+    s = frequencies / f0
+    gains = 1 / (1 - s ** 2 + 1j * s / q)
+    a = 1 - 1 / (2 * q ** 2)
+    bandwidth, peaking = model.bandwidth_peaking(frequencies[::-1], gains[::-1])
+    assert bandwidth == pytest.approx(f0 * math.sqrt(a + math.sqrt(a ** 2 + 1)), rel=0.005)
+    assert peaking == pytest.approx(20 * math.log10(q / math.sqrt(1 - 1 / (4 * q ** 2))), abs=0.02)
+
+
+def test_bandwidth_fails_when_not_measurable():
+    frequencies = np.geomspace(0.1e6, 1e6, 10)
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(frequencies, np.ones(10))
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(frequencies, 0.1 * np.ones(10))
+    with pytest.raises(model.ModelError):
+        model.bandwidth_peaking(frequencies, np.full(10, np.nan))
+
+
+def test_worst_bandwidth_in_both_orders():
+    assert model.worst_bandwidth([1.4, 2.8]) == 1.4
+    assert model.worst_bandwidth([2.8, 1.4]) == 1.4
+    assert model.worst_bandwidth([1.9, 3.7]) == 3.7
+    assert model.worst_bandwidth([3.7, 1.9]) == 3.7
+    assert model.worst_bandwidth([0.8, 2.0, 4.1]) == 0.8
+    assert model.worst_bandwidth([4.1, 2.0, 0.8]) == 0.8
+    assert model.worst_bandwidth([4.5, 0.9]) == 4.5
+    with pytest.raises(model.ModelError):
+        model.worst_bandwidth([])
+
+
+def test_fit_loop_recovers_the_coefficients():
+    frequencies = np.geomspace(0.1e6, 10e6, 30)
+    z = np.exp(2j * math.pi * frequencies / model.F_REF)
+    loop = (0.121 + 0.00146 / (1 - 1 / z)) * z ** -2 / (1 - 1 / z)
+    k_alpha, k_rho = model.fit_loop(frequencies, loop / (1 + loop))
+    assert k_alpha == pytest.approx(0.121, rel=1e-6)
+    assert k_rho == pytest.approx(0.00146, rel=1e-6)
+
+
+# reference loss
+
+def test_flag_drop_periods():
+    edges = [(1000.0, 1), (5040.0, 0)]
+    assert model.flag_drop_periods(5000.0, edges) == pytest.approx(2.5)
+    with pytest.raises(model.ModelError):
+        model.flag_drop_periods(5000.0, [(1000.0, 1)])
+    with pytest.raises(model.ModelError):
+        model.flag_drop_periods(5000.0, [(1000.0, 1), (2000.0, 0), (6000.0, 0)])
+    with pytest.raises(model.ModelError):
+        model.flag_drop_periods(None, edges)
+
+
+def ticks_of(frequency_at, start, stop):
+    """Timer ticks with the ring's rising edge count and last edge time, for a ring of the given frequency."""
+    ticks, edges, last, at = [], 0, 0.0, 0.0
+    for tick in np.arange(start, stop, T):
+        while True:
+            step = 1e9 / frequency_at(at)
+            if at + step > tick:
+                break
+            at += step
+            edges += 1
+            last = at
+        ticks.append((tick, edges, last, 0, 64))
+    return ticks
+
+
+def test_holdover_of_a_known_deviation():
+    nominal = 1.0e9
+    # 0.3 % fast from 10 us to 12 us after the loss at 1 us, 0.1 % slow from 15 us on
+    frequency = lambda at: nominal * (1.003 if 11000 <= at < 13000 else 0.999 if at >= 16000 else 1.0)
+    ticks = ticks_of(frequency, 1000, 22000)
+    assert model.holdover_pct(ticks, 1000, 20000, nominal) == pytest.approx(0.3, rel=0.02)
+    assert model.holdover_pct(ticks, 1000, 20000, nominal / 1.003) == pytest.approx(100 * (1.003 ** 2 - 1), rel=0.02)
+
+
+def test_holdover_fails_on_a_short_or_stopped_record():
+    nominal = 1.0e9
+    ticks = ticks_of(lambda at: nominal, 1000, 8000)
+    with pytest.raises(model.ModelError):
+        model.holdover_pct(ticks, 1000, 20000, nominal)
+    stopped = [(at, 100, 50.0, 0, 64) for at in np.arange(1000, 22000, T)]
+    with pytest.raises(model.ModelError):
+        model.holdover_pct(stopped, 1000, 20000, nominal)
+
+
+def test_lock_time():
+    assert model.lock_time_us(100.0, [(50.0, 0), (14100.0, 1), (15000.0, 0)]) == pytest.approx(14.0)
+    with pytest.raises(model.ModelError):
+        model.lock_time_us(100.0, [(50.0, 1)])
+
+
+# records and runs
+
+GOOD = "C lock 16 1\nE 105.0 enable\nR 120.0 32 64 0 0 0 0 3\nD 121.0\nK 500.0 1\nZ 600.0 end\n"
+
+
+def test_read_record(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(GOOD)
+    record = model.read_record(path)
+    assert record.scenario == ("lock", 16, 1)
+    assert record.marks["E"] == 105.0 and record.refs == [120.0] and record.divs == [121.0]
+    assert record.lock_edges == [(500.0, 1)]
+
+
+@pytest.mark.parametrize("text", ["", GOOD.replace("Z 600.0 end\n", ""), GOOD.replace("C lock 16 1\n", ""),
+                                  GOOD.replace("D 121.0", "D 12x.0"), GOOD.replace("R 120.0 32 64 0 0 0 0 3", "R 120.0 32"),
+                                  GOOD + "Q 1.0\n"])
+def test_read_record_fails_on_garbled_input(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_record(path)
+
+
+def test_read_record_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_record(tmp_path / "none.txt")
+
+
+def fake_binary(tmp_path, body):
+    script = tmp_path / "fake"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(0o755)
+    return script
+
+
+def test_run_fails_on_an_assertion_or_exit(tmp_path):
+    record = GOOD.replace("\n", "\\n")
+    good = fake_binary(tmp_path, f'printf "{record}" > "${{1#+record=}}"\n')
+    assert model.run(good, tmp_path, "good", []).scenario == ("lock", 16, 1)
+    failing = fake_binary(tmp_path, f'printf "{record}" > "${{1#+record=}}"\necho "%Error: x.sv:1: Assertion failed"\n')
+    with pytest.raises(model.ModelError):
+        model.run(failing, tmp_path, "assert", [])
+    exiting = fake_binary(tmp_path, f'printf "{record}" > "${{1#+record=}}"\nexit 3\n')
+    with pytest.raises(model.ModelError):
+        model.run(exiting, tmp_path, "exit", [])
+    silent = fake_binary(tmp_path, "true\n")
+    with pytest.raises(model.ModelError):
+        model.run(silent, tmp_path, "silent", [])
+
+
+# DCO table
+
+def test_dco_table_holds_the_fit():
+    fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
+    rows = model.dco_table(fits["dco"])
+    assert len(rows) == 64
+    assert model.period_ns(rows, 18, 64) == pytest.approx(1.0, abs=1e-9)
+    assert model.period_ns(rows, 30, 64) == pytest.approx(1e9 / 750e6, abs=1e-9)
+    band, fine, step = model.fine_step_hz(rows, 16)
+    assert (band, fine) == (18, 64)
+    assert step == pytest.approx(0.385e6, rel=0.001)
+
+
+def test_dco_table_bow_matches_the_fine_step():
+    dco = {"bands": [0, 63], "f_fine0_hz": [2.0e9, 0.7e9], "f_fine127_hz": [1.8e9, 0.66e9],
+           "band_for_1ghz": 30, "fine_for_1ghz": 20, "fine_step_hz": 0.5e6}
+    rows = model.dco_table(dco)
+    period = model.period_ns(rows, 30, 20)
+    local = (model.period_ns(rows, 30, 21) - model.period_ns(rows, 30, 19)) / 2
+    assert local / period ** 2 * 1e9 == pytest.approx(0.5e6, rel=0.02)
+    assert rows[0][1] == pytest.approx(0.5) and rows[63][2] == pytest.approx(1 / 0.66)
+    with pytest.raises(model.ModelError):
+        model.dco_table({**dco, "bands": [0, 40]})
+    with pytest.raises(model.ModelError):
+        model.dco_table({**dco, "f_fine127_hz": [2.1e9, 0.66e9]})
+
+
+# the model itself
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator not found on PATH")
+    folder = tmp_path_factory.mktemp("model")
+    return folder, model.build(folder)
+
+
+def test_model_locks_and_tracks_at_typical(binary):
+    folder, executable = binary
+    fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
+    model.write_table(folder / "dco_table.txt", model.dco_table(fits["dco"]))
+    lock_us, record = model.lock_run(executable, folder, fits, 16)
+    assert 1.0 < lock_us < 25.0
+    assert "H" in record.marks
+    drops, holdover = model.loss_run(executable, folder, fits, 16, "nor")
+    assert 0 < drops <= 4
+    assert holdover < 0.5
+
+
+def test_compare_with_its_own_run(tmp_path):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator not found on PATH")
+    fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
+    error = 8 * fits["tdc"]["step_s"]
+    state = {"corner": "typical", "vdd": 1.2, "m": 4, "s": 0, "fit": fits,
+             "start": {"band": 18, "fine": 64, "integral_q10": 64 * 1024, "gain_q6": 64, "phase_error_s": error},
+             "ref_edges_s": [], "div_offsets_s": [error] * 12, "fine_codes": []}
+    model.compare(state, tmp_path)
+    offsets = json.loads((tmp_path / "model_compare" / "compare.json").read_text())["model_s"]
+    assert offsets[0] == pytest.approx(error, abs=1e-13)
+    assert abs(offsets[-1]) < error / 2
+    assert model.compare({**state, "div_offsets_s": offsets}, tmp_path) == pytest.approx(0.0, abs=1e-6)
+    shifted = [offsets[0]] + [value + 0.15 * error for value in offsets[1:]]
+    assert model.compare({**state, "div_offsets_s": shifted}, tmp_path) == pytest.approx(15.0, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.compare({**state, "start": {**state["start"], "phase_error_s": 0.0}}, tmp_path)

@@ -1,0 +1,36 @@
+# DCO fit with the loop's loads, and the twelve-code miss
+
+## Seen
+
+The first whole transistor loop at typical took band 18, fine 59 from its own DCO preset runs (each ring with 20 fF on `ck`, 40 ps largest step, timed 20 to 45 ns after enable), but it locked at fine 70 to 71. The phase probe saw 1002.9 MHz at fine 59. Twelve codes are about 4.6 MHz, or 74 ps of phase a reference cycle.
+
+## Cause
+
+We took the ring apart in three pieces at typical, band 18, fine 64, with short runs outside the benches (schematic, 2026-12-22 18:11 to 18:40, kr_bias as it stood before its output filter was added).
+
+| Effect | Run | Ring frequency | Share of the miss |
+|---|---|---|---|
+| Largest time step 40, 20, 10 ps | ring with its loop loads, bias settled | 998.06, 1001.74, 1002.68 MHz | about 12 codes |
+| Loop loads against 20 fF | both at 40 ps, about 27 ns after enable | 998.03 MHz loaded, fine 59 then reads 999.96 MHz against the preset's 1000 | under 0.2 code |
+| Settling after enable | ring with its loads, 1.3 us at 40 ps | rises 0.6 MHz over 1.2 us | about 1.5 codes |
+
+Almost all of the miss is numerical. The preset ran each ring alone, where the 40 ps limit sets the time step, and there a ring runs 0.46 % slow. In the whole loop the TDC, the counters and the reference add so many time points that the ring runs nearly as it does at 10 ps. The load hardly matters because `ck` is the tap buffer's output, and the prescalers, counters and multiplexer sit behind it. The drift is the ring's own and is the same with the bias enabled 128 ns earlier or settled at the operating point.
+
+## Fix
+
+`krinor/fit.py` now takes the DCO fit in four short runs, all through the corner's header and netlist:
+
+- a band table (bands 0, 21, 42 and 63 at fine 0 and 127) on the ring alone at 40 ps, read from edge 5 on, in windows long enough for at least eight edges at the slowest band at slow (20 ns and 40 ns runs);
+- the two codes near 1 GHz (fine 32 and 96 on the band that holds 1 GHz nearest mid-scale) with the loop's loads (both prescalers, `kr_counters`, `kr_outmux` and kr_pll's wire estimates) at a 10 ps step, read from edge 13 on; the table is scaled onto them (`table_scale`);
+- the ring's drift from its enable with the bias settled, 1 us on the ring alone at 40 ps, fitted as an exponential approach;
+- the ring enabled together with the bias, 1.5 us, which gives the bias settling time.
+
+The transistor run does not rely on the fit's absolute frequency either. It measures the ring in its own deck, first in the init run and again in the phase probe, and moves the fine code before the run.
+
+| Corner | Fine step near 1 GHz, loop loads, 10 ps | dco bench | Band, fine for 1 GHz | Drift with the bias settled | Bias settling from enable |
+|---|---|---|---|---|---|
+| typical | 0.385 MHz | 0.385 MHz | 18, 74 | -538 ppm, 1.23 us | 3.3 us (extrapolated from 1.5 us; 12 % slow at 1 us) |
+| slow | 0.441 MHz | 0.437 MHz | 7, 97 | +1210 ppm, 0.30 us | not taken |
+| fast | 0.335 MHz | 0.323 MHz | 35, 91 | not taken with the present bias | not taken |
+
+The typical and slow rows come from the fits of the `settle` runs of 2026-12-22 20:01 (`build/signoff/settle-CORNER/spec/settle/CORNER/fits.json`), the typical bias settling from `python3 -m krinor.fit dco` at 19:21 (`build/work/loop/fit/typical`), all schematic with the filtered kr_bias. The fast row is from the same command at 19:04 with the earlier kr_bias, whose DC levels the filter does not change. A drift in ppm is the rise from the first edges to the settled value, so a negative figure is a ring that starts fast. The bias settling is far beyond the 1 us of the architecture since the 200 kOhm and 2 pF filter was added to kr_bias; band search must wait about 3.5 us at typical.

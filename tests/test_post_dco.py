@@ -148,3 +148,119 @@ def test_main_prints_each_figure_once(tmp_path, monkeypatch, capsys):
     for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_750", "band_1000",
                  "fine_step_mhz", "power_mw"):
         assert names.count(name) == 1
+
+
+# Ring drift after enable
+
+def drift_columns(f_final=1.0e9, share=2e-3, tau=300e-9, enable=1e-9, stop=2.1e-6, vdd=1.2, bias_tau=50e-9):
+    """A ring whose frequency falls exponentially onto f_final, and bias drives that settle with bias_tau."""
+    phase_end = (stop - enable) * f_final * (1 + share)
+    count = int(phase_end) + 2
+    cycles = np.arange(count, dtype=float)
+    # edge time of each cycle from the frequency law, by integrating the period numerically
+    fine = np.linspace(0, stop - enable, 400001)
+    frequency = f_final * (1 + share * np.exp(-fine / tau))
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(fine))))
+    edges = enable + np.interp(cycles, phase, fine)
+    edges = edges[edges < stop - 0.2e-9]
+    time = np.sort(np.concatenate((edges - 5e-12, edges + 5e-12, edges + 0.5 / f_final - 5e-12,
+                                   edges + 0.5 / f_final + 5e-12, [0.0, stop])))
+    time = time[(time >= 0) & (time <= stop)]
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge + 5e-12) & (time < edge + 0.5 / f_final - 5e-12)] = vdd
+    after = np.clip(time - enable, 0, None)
+    vbn = 0.9 * (1 - np.exp(-after / bias_tau))
+    vbp = vdd - 0.9 * (1 - np.exp(-after / bias_tau))
+    return {"time": time, "v(ck)": clock, "v(vbn)": vbn, "v(vbp)": vbp}
+
+
+def test_drift_table_follows_a_known_law():
+    results = dco.drift_figures(drift_columns(share=2e-3, tau=300e-9), 1e-9, 1.2)
+    rows = {mark: ppm for mark, _, ppm in results["rows"]}
+    # window mean of 2000 ppm x exp(-t / 300 ns) over [t, t + 16 ns]
+    for mark in (128, 330, 1000):
+        expected = 2000 * np.exp(-mark / 300) * 300 / 16 * (1 - np.exp(-16 / 300))
+        assert rows[mark] == pytest.approx(expected, abs=6)
+    assert results["f_final_mhz"] == pytest.approx(1000.0, rel=2e-6)
+    assert results["f_tau_ns"] == pytest.approx(300, rel=0.05)
+
+
+@pytest.mark.parametrize("share", [2e-3, -2e-3])
+def test_drift_sign(share):
+    results = dco.drift_figures(drift_columns(share=share, tau=300e-9), 1e-9, 1.2)
+    rows = {mark: ppm for mark, _, ppm in results["rows"]}
+    assert np.sign(rows[330]) == np.sign(share)
+    assert np.sign(results["f_end_mhz"] - results["f_final_mhz"]) == np.sign(share)
+
+
+def test_exponential_tail_known_answer():
+    law = lambda t: 0.9 - 0.2 * np.exp(-t / 0.5e-6)
+    final, tau = dco.exponential_tail(law(1e-6), law(1.45e-6), law(1.9e-6), 0.45e-6)
+    assert final == pytest.approx(0.9, abs=1e-9)
+    assert tau == pytest.approx(0.5e-6, rel=1e-6)
+
+
+def test_exponential_tail_that_turns_fails():
+    with pytest.raises(dco.TableError):
+        dco.exponential_tail(0.80, 0.85, 0.84, 0.45e-6)
+
+
+def test_bias_settle_of_an_exponential():
+    results = dco.drift_figures(drift_columns(bias_tau=50e-9), 1e-9, 1.2)
+    # a 16 ns window mean is within 0.1 % once t > 50 ns x ln(1000) less part of a window
+    assert 300 <= results["vbn_settle_ns"] <= 360
+    assert results["vbp_settle_ns"] == pytest.approx(results["vbn_settle_ns"], abs=16)
+    assert results["vbp_final_v"] == pytest.approx(0.3, abs=1e-3)
+    assert "vbn_settle_extrapolated" not in results
+
+
+def test_bias_settle_past_the_run_is_extrapolated():
+    results = dco.drift_figures(drift_columns(bias_tau=0.5e-6), 1e-9, 1.2)
+    # 0.5 us x ln(1000) = 3454 ns, beyond the 2.1 us run
+    assert results["vbn_settle_extrapolated"] == 1
+    assert results["vbn_settle_ns"] == pytest.approx(3454, abs=30)
+    assert results["vbn_final_v"] == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("slow", ["v(vbn)", "v(vbp)"])
+def test_bias_settle_takes_each_output_alone(slow):
+    columns = drift_columns(bias_tau=20e-9)
+    after = np.clip(columns["time"] - 1e-9, 0, None)
+    swing = 0.9 * (1 - np.exp(-after / 100e-9))
+    columns[slow] = swing if slow == "v(vbn)" else 1.2 - swing
+    results = dco.drift_figures(columns, 1e-9, 1.2)
+    other = "vbp_settle_ns" if slow == "v(vbn)" else "vbn_settle_ns"
+    mine = "vbn_settle_ns" if slow == "v(vbn)" else "vbp_settle_ns"
+    assert results[mine] > 600 > 200 > results[other]
+
+
+def test_drift_without_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert dco.main(["drift"]) != 0
+
+
+def test_drift_run_that_stops_early_fails():
+    columns = drift_columns()
+    keep = columns["time"] < 0.6e-6
+    with pytest.raises(dco.TableError):
+        dco.drift_figures({name: values[keep] for name, values in columns.items()}, 1e-9, 1.2)
+
+
+def test_ring_that_stops_fails():
+    columns = drift_columns()
+    gap = (columns["time"] > 0.99e-6) & (columns["time"] < 1.03e-6)
+    columns["v(ck)"][gap] = 0.0
+    with pytest.raises(dco.TableError):
+        dco.drift_figures(columns, 1e-9, 1.2)
+
+
+def test_missed_slot_fails(tmp_path):
+    f0, f127 = ladder()
+    write_sweep(tmp_path, f0, f127)
+    lines = (tmp_path / "dco_sweep.txt").read_text().splitlines()
+    lines = ["12 0 slot_missed slot_missed" if line.startswith("12 0 ") else line for line in lines]
+    (tmp_path / "dco_sweep.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(dco.TableError, match="slot_missed"):
+        dco.figures(tmp_path)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from krinor import wave
+
 BANDS = 64
 FINE_FULL = 127
 FINE_MID = 64
@@ -153,14 +155,146 @@ def figures(folder):
     }
 
 
-def main():
+# Ring drift after enable
+
+DRIFT_WINDOW_S = 16e-9
+DRIFT_MARKS_NS = (16, 64, 128, 256, 330, 500, 700, 1000, 1100, 1500, 2000, 2500, 3000, 3400)
+TAIL_WINDOW_S = 64e-9
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the whole periods between the first and last edge inside [start, stop]."""
+    edges = np.asarray(edges, float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 3:
+        raise TableError(f"{len(inside)} ring edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, at least 3 needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a sampled waveform over [start, stop]."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise TableError(f"window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, value)
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def exponential_tail(first, middle, last, spacing, flat=1e-6):
+    """Final value and time constant of v = final + a exp(-t / tau) from three values spaced evenly in time.
+
+    A tail that moves by less than flat (a share of the last value) is taken as settled.
+    """
+    step_one, step_two = middle - first, last - middle
+    if max(abs(step_one), abs(step_two)) <= flat * abs(last):
+        return last, 0.0
+    if step_one == 0 or step_two == 0 or step_two / step_one <= 0 or step_two / step_one >= 1:
+        raise TableError(f"the tail {first:.6g}, {middle:.6g}, {last:.6g} is not a decaying exponential")
+    ratio = step_two / step_one
+    return last + step_two * ratio / (1 - ratio), -spacing / np.log(ratio)
+
+
+def tail_fit(measure, end):
+    """(final, tau, last value) of a quantity read by measure(start, stop) over the last three windows' span."""
+    spacing = 0.45e-6
+    values = [measure(end - TAIL_WINDOW_S - spacing * (2 - k), end - spacing * (2 - k)) for k in range(3)]
+    final, tau = exponential_tail(*values, spacing)
+    return final, tau, values[-1]
+
+
+def settle_time(time, value, start, tolerance, final, window=DRIFT_WINDOW_S):
+    """Time after start from which every window mean stays within tolerance of final, or None if the run ends first.
+
+    value is the gate drive to be judged (vbn from VSS, VDD minus vbp), so the tolerance
+    is a share of the drive the ring sees. Window means hide the ring's own ripple.
+    """
+    end = float(np.asarray(time)[-1])
+    starts = np.arange(start, end - window, window)
+    if len(starts) < 2:
+        raise TableError("run too short for a settling time")
+    means = np.array([window_mean(time, value, first, first + window) for first in starts])
+    outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(starts) - 1:
+        return None
+    return starts[outside[-1]] + window - start
+
+
+def drift_figures(columns, enable_s, vdd):
+    """Frequency against time from enable, its ppm from the final value, and the bias settling times.
+
+    The final values come from an exponential through the last microsecond, because the
+    filtered bias is still settling when the run ends. Where the run ends before a drive
+    is within 0.1 %, the settling time is taken from the same exponential.
+    """
+    time = columns["time"]
+    edges = wave.crossings(time, columns["v(ck)"], vdd / 2, "rise")
+    end = float(time[-1])
+    if len(edges) < 10:
+        raise TableError(f"{len(edges)} ring edges in the whole run")
+
+    final, tau, last = tail_fit(lambda start, stop: window_frequency(edges, start, stop), end)
+    # rows before the ring runs fast enough to fill a window read nan; a gap after that fails
+    rows = []
+    running = False
+    for mark in DRIFT_MARKS_NS:
+        start = enable_s + mark * 1e-9
+        if start + DRIFT_WINDOW_S > end:
+            continue
+        try:
+            frequency = window_frequency(edges, start, start + DRIFT_WINDOW_S)
+            running = True
+        except TableError:
+            if running:
+                raise
+            frequency = float("nan")
+        rows.append((mark, frequency, 1e6 * (frequency / final - 1)))
+
+    results = {"rows": rows, "first_edge_ns": (edges[0] - enable_s) * 1e9, "f_end_mhz": last / 1e6,
+               "f_final_mhz": final / 1e6, "f_tau_ns": tau * 1e9}
+    for name, drive in (("vbn", columns["v(vbn)"]), ("vbp", vdd - columns["v(vbp)"])):
+        drive_final, drive_tau, drive_last = tail_fit(lambda start, stop: window_mean(time, drive, start, stop), end)
+        settle = settle_time(time, drive, enable_s, 1e-3, drive_final)
+        if settle is None:
+            left = abs(drive_last - drive_final) / (1e-3 * abs(drive_final))
+            settle = end - TAIL_WINDOW_S / 2 - enable_s + drive_tau * np.log(left)
+            results[f"{name}_settle_extrapolated"] = 1
+        results[f"{name}_settle_ns"] = settle * 1e9
+        results[f"{name}_tau_ns"] = drive_tau * 1e9
+        results[f"{name}_final_v"] = drive_final if name == "vbn" else vdd - drive_final
+    return results
+
+
+def main_drift(folder, vdd):
+    columns = wave.read(Path(folder) / "drift_wave.txt")
+    for name in ("v(ck)", "v(vbn)", "v(vbp)"):
+        if name not in columns:
+            raise TableError(f"drift_wave.txt has no {name} column")
+    results = drift_figures(columns, 1.0e-9, vdd)
+    with open(Path(folder) / "drift_table.csv", "w") as table:
+        table.write("from_enable_ns,f_mhz,ppm_from_final\n")
+        for mark, frequency, ppm in results.pop("rows"):
+            table.write(f"{mark},{frequency / 1e6:.4f},{ppm:.0f}\n")
+    return results
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("dco: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        results = figures(folder)
-    except TableError as error:
+        if argv == ["drift"]:
+            if "SIGNOFF_VDD" not in os.environ:
+                raise TableError("SIGNOFF_VDD is not set")
+            results = main_drift(folder, float(os.environ["SIGNOFF_VDD"]))
+        else:
+            results = figures(folder)
+    except (TableError, wave.WaveError) as error:
         print(f"dco: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

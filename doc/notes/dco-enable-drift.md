@@ -13,4 +13,4 @@ The starving gates are large (3 x 12 um NMOS, 3 x 32 um PMOS at 0.26 um, about 1
 - The starving gates take `vbn` and `vbp` directly. The ring is stopped like a NAND ring: a series NMOS on `en` in stage 1's pull-down path and a PMOS on `en` that holds n2 high. With `en` low the ring parks at n2 high, n3 low, n1 high, so `ck` is low. A small NMOS on the inverted `en` holds n3 low when the bias is off as well.
 - The bias output branches run at 60 uA instead of 20 uA, which shortens their recovery from the ring's coupling through the starving gates.
 
-The period is now within 0.3% of its final value from the fifth cycle and within 0.1% after about ten. The bench times rising edges 5 to 13 of `ck` after enable, so its frequencies read up to about 0.2% high. The error is nearly the same in neighbouring bands, so the overlap hardly moves.
+With the bias of that time the period was within 0.3% of its final value from the fifth cycle and within 0.1% after about ten. The bias now has a 200 kOhm and 2 pF filter on each output, and the ring still reads up to 1.2 % fast over its first ten periods after release (band 0 at fine 0, typical, 2026-12-22, `build/work/dco/band0-run`), so the `dco` bench now waits fifteen periods after release before it times anything (`dco-bench-time.md`).

@@ -2,11 +2,11 @@
 
 ## Seen
 
-The band overlap is 38% to 45% at typical and 52% to 58% at fast, but only 19% to 28% at slow (ss, 1.14 V, 125 C), against an aim of about 40%. The limit of 10% holds at every corner.
+The band overlap is 38% to 47% at typical and 50% to 59% at fast, but only 17% to 30% at slow (ss, 1.14 V, 125 C), against an aim of about 40%. The limit of 10% holds at every corner. These figures are from the `dco` bench on the schematic, 2026-12-22 (`runs/crossings-dco.md`).
 
 ## Cause
 
-A fine capacitor is an NMOS whose channel forms only while n1 is below VDD minus its threshold. At slow the supply is lower and the threshold higher, so the channel is there for a smaller part of the swing. In band 0 the fine range is 7.1% of the frequency at slow, 8.4% at typical and 9.6% at fast. The MIM band step hardly moves with the corner, so the ratio of band step to fine range is largest at slow.
+A fine capacitor is an NMOS whose channel forms only while n1 is below VDD minus its threshold. At slow the supply is lower and the threshold higher, so the channel is there for a smaller part of the swing. In band 0 the fine range is 7.1% of the frequency at slow, 8.3% at typical and 9.2% at fast. The MIM band step hardly moves with the corner, so the ratio of band step to fine range is largest at slow.
 
 ## Not fixed
 

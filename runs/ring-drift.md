@@ -1,0 +1,80 @@
+# Ring drift after enable
+
+The ring was run at fixed codes from the moment that the bias and the ring are enabled together, as the sequencer does. The deck is `benches/dco_drift.sp`: schematic `kr_dco` and `kr_bias` with the `dco` bench's ck load (both prescalers running, the output multiplexer on bypass, an inv_4 and an inv_2 for the counters' ck input, wire estimates), codes through kit buffers, trapezoidal rule with a 20 ps step (50 steps a cycle at 1 GHz). `bias_en` and `dco_en` rise together at 1 ns. The fine code is 64 and the band is the one the `dco` bench uses at 1.0 GHz at that corner.
+
+The runs were made on 2026-12-22 with a scratch configuration of kind models, `build/work/dco/drift.toml` (not in the tree). It lists the leaf cells of `signoff/krinor.toml`, the three corners of the locked limits with the band as a corner parameter (`params = {band = 18}` at typical, 7 at slow, 36 at fast), and one bench with the deck above:
+
+    signoff sim build/work/dco/drift.toml drift2 --corner CORNER
+    SIGNOFF_DIR=RUN SIGNOFF_VDD=VDD python3 -m krinor.post.dco drift
+
+The second line turns `drift_wave.txt` into `drift_table.csv` and the figures below. Each frequency is the mean over the whole ring periods inside a 16 ns window (one reference period) that starts at the given time. The run ends at 3.5 us, before the filtered bias has settled, so the final values are taken from an exponential through three 64 ns window means 0.45 us apart at the end of the run. The ppm column is measured from that extrapolated final frequency.
+
+## With the filtered bias
+
+`kr_bias` as it stands now, with 200 kOhm and 2 pF after each diode node (a 0.47 us time constant).
+
+| Corner | Band, fine | ngspice CPU | Run folder |
+|---|---|---|---|
+| typical (tt, 1.20 V, 25 C) | 18, 64 | 22.8 min | `build/work/dco/drift2-typical` |
+| slow (ss, 1.14 V, 125 C, wcs) | 7, 64 | 20.9 min | `build/work/dco/drift2-slow` |
+| fast (ff, 1.26 V, -40 C, bcs) | 36, 64 | 20.0 min | `build/work/dco/drift2-fast` |
+
+The ring does not oscillate until `vbn` has risen to about 0.3 V. Its first ck edge comes 238 ns after enable at typical, 192 ns at slow and 203 ns at fast. Its frequency then follows the bias up.
+
+| From enable (ns) | typical (MHz) | ppm | slow (MHz) | ppm | fast (MHz) | ppm |
+|---|---|---|---|---|---|---|
+| 330 | not running |  | 230.984 | -772296 | 230.283 | -767237 |
+| 500 | 425.308 | -575620 | 574.824 | -433339 | 568.679 | -425196 |
+| 700 | 701.825 | -299706 | 804.240 | -207181 | 795.134 | -196302 |
+| 1000 | 881.600 | -120323 | 924.878 | -88256 | 917.082 | -73040 |
+| 1100 | 909.495 | -92488 | 944.170 | -69238 | 935.654 | -54268 |
+| 1500 | 966.081 | -36025 | 985.343 | -28650 | 971.465 | -18071 |
+| 2000 | 989.784 | -12375 | 1003.725 | -10529 | 984.445 | -4952 |
+| 2500 | 997.726 | -4450 | 1010.304 | -4043 | 987.974 | -1385 |
+| 3000 | 1000.466 | -1715 | 1012.755 | -1627 | 988.937 | -412 |
+| 3400 | 1001.415 | -769 | 1013.639 | -755 | 989.213 | -133 |
+| final, extrapolated | 1002.185 | 0 | 1014.405 | 0 | 989.344 | 0 |
+| time constant of the tail | 507 ns | | 542 ns | | 381 ns | |
+
+From the tail, the ring comes within a given distance of its final frequency at these times after enable:
+
+| Within | typical | slow | fast |
+|---|---|---|---|
+| 1000 ppm | 3.3 us | 3.3 us | 2.6 us |
+| one fine step near 1 GHz (385, 437, 323 kHz) | 3.8 us | 3.7 us | 3.1 us |
+| 100 ppm | 4.4 us | 4.5 us | 3.5 us |
+
+The drift rate that remains is the tail's distance from final divided by its time constant: about 1270 ppm/us at 3.5 us, 470 ppm/us at 4 us and 70 ppm/us at 5 us at typical and slow, and 270, 70 and 5 ppm/us at fast. The exponential describes the bias settling only. The ring's own slower drift seen with the earlier bias (below) comes on top of it and is not in the extrapolation.
+
+### Bias settling
+
+The settling time is the time after enable from which every 16 ns window mean of the gate drive stays within 0.1 % of its final value (`vbn` from VSS, VDD minus `vbp`), so the ring's own ripple on the bias lines is averaged out. Where the run ended before that, the time is extrapolated from the same exponential tail and marked so.
+
+| Corner | vbn settle | vbp settle | vbn final | vbp final | time constants (vbn, vbp) |
+|---|---|---|---|---|---|
+| typical | 3.23 us | 3.51 us, extrapolated | 0.9037 V | 0.3128 V | 469 ns, 517 ns |
+| slow | 3.46 us | 3.73 us, extrapolated | 0.9913 V | 0.1712 V | 500 ns, 541 ns |
+| fast | 2.53 us | 2.80 us | 0.8335 V | 0.3840 V | 359 ns, 401 ns |
+
+`kr_bias` therefore no longer meets the 1 us that the plan gives it, by design of the new filter. A bias settle before band search must be about 3.8 us (240 reference cycles) for the ring to be within one fine step, and the drift that remains after it must be followed by acquisition and tracking.
+
+## With the earlier, unfiltered bias
+
+These runs were taken before the filter was added, with `benches/dco_drift.sp` run to 2.1 us without KLU (command `signoff sim build/work/dco/drift.toml drift --corner CORNER`, folders `build/work/dco/drift-CORNER`). Here the final value is the mean over the last 100 ns (1.999 to 2.099 us after enable), because the bias had settled. They are kept because they separate the ring's own drift from the bias: the bias drives settled within 0.1 % in 48 ns at typical (48 ns for `vbp`), 48 ns and 64 ns at slow and 32 ns at fast, and at typical their window means stayed within 10 ppm from 64 ns to the end, while the frequency still moved by 750 ppm. `doc/notes/dco-band-plate-drift.md` gives the cause.
+
+| From enable (ns) | typical (MHz) | ppm | slow (MHz) | ppm | fast (MHz) | ppm |
+|---|---|---|---|---|---|---|
+| 32 | 1000.028 | -2386 | 1007.106 | -7161 | 989.585 | -298 |
+| 64 | 1001.689 | -730 | 1012.535 | -1808 | 989.627 | -255 |
+| 128 | 1001.804 | -616 | 1012.955 | -1394 | 989.671 | -210 |
+| 256 | 1001.990 | -429 | 1013.291 | -1063 | 989.706 | -175 |
+| 330 | 1002.018 | -401 | 1013.483 | -874 | 989.743 | -138 |
+| 500 | 1002.083 | -337 | 1013.673 | -686 | 989.718 | -163 |
+| 700 | 1002.197 | -223 | 1013.870 | -492 | 989.770 | -111 |
+| 1000 | 1002.231 | -189 | 1014.050 | -314 | 989.775 | -106 |
+| 1100 | 1002.288 | -132 | 1014.104 | -262 | 989.811 | -69 |
+| 1500 | 1002.368 | -53 | 1014.211 | -156 | 989.856 | -23 |
+| 2000 | 1002.438 | 17 | 1014.380 | 11 | 989.829 | -51 |
+| last 100 ns | 1002.421 | 0 | 1014.369 | 0 | 989.879 | 0 |
+
+The frequency always rose. Its rate, from a line through every 16 ns window from 1 us to the end, was still 149 ppm/us at typical, 287 ppm/us at slow and 51 ppm/us at fast. A single 16 ns window reads to about 20 ppm, so the fast corner's last rows are at the resolution of the method. The CPU times were 12.2, 14.1 and 14.5 minutes.

@@ -77,6 +77,12 @@ Cw_div div 0 5f $ wire estimate
 * nor_ok into the logic
 Xok nc_ok nor_ok vdd 0 sg13g2_inv_1
 
+* Operating point
+* A 1 Tohm shunt on every node lets the operating point converge at ss and -40 C,
+* where the dynamic nodes of the counters leak too little to be defined. It draws
+* at most 1.3 pA, which moves a 1 fF node by 1.3 mV in a 1 ns ck period.
+.option rshunt=1e12
+
 .save time v(ck) v(pn) v(ps) v(div) v(rst) v(m2) v(m1) v(m0) v(s2) v(s1) v(s0) v(en_static) v(xcnt.use_nor) v(xcnt.dr) v(vdd) v(vdd_cnt) i(vcnt) v(nor_ok) v(en_nor)
 .tran 20p 400n
 

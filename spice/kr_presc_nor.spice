@@ -62,7 +62,8 @@ Cw_n2 n2 VSS 0.2f $ wire estimate
 *   second edge after en rises. en must rise at least 100 ps before the first of those edges.
 * - sel4 is sampled by the edge that makes out fall, the second edge after the one that makes
 *   it rise. Hold sel4 steady from 100 ps before to 200 ps after that edge.
-* - ck to out rise at 1 GHz: 184 ps typical, 255 ps slow, 135 ps fast.
+* - ck to out rise at 1 GHz: 225 ps typical, 313 ps slow, 166 ps fast (nor bench,
+*   schematic, build/signoff/nor-CORNER, 2026-12-22).
 .subckt kr_presc_nor ck sel4 en out VDD VSS
 * clock gate: cki follows ck while en is high and parks high while en is low
 XMP1 ckb ck VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the 7 um clock gate

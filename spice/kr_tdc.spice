@@ -302,14 +302,12 @@ Cw_o3 o3 VSS 1.5f $ wire estimate
 Xo4 o3 o4 VDD VSS kr_tdc_stage
 Xo4_ld o4 VDD VSS kr_tdc_load
 Cw_o4 o4 VSS 1.5f $ wire estimate
-Xo_dly0 o4 VDD VSS kr_tdc_load
-Xo_dly1 o4 VDD VSS kr_tdc_load
-Xo_dly2 o4 VDD VSS kr_tdc_load
-Xo_dly3 o4 VDD VSS kr_tdc_load
-Xo_dly4 o4 VDD VSS kr_tdc_load
-Xo_dly5 o4 VDD VSS kr_tdc_load
-Xo_dly6 o4 VDD VSS kr_tdc_load
-Xo_dly7 o4 VDD VSS kr_tdc_load
+Xo_dly0 o4 VDD VSS kr_tdc_load $ six of these centre the line, keeper included
+Xo_dly1 o4 VDD VSS kr_tdc_load $ as Xo_dly0
+Xo_dly2 o4 VDD VSS kr_tdc_load $ as Xo_dly0
+Xo_dly3 o4 VDD VSS kr_tdc_load $ as Xo_dly0
+Xo_dly4 o4 VDD VSS kr_tdc_load $ as Xo_dly0
+Xo_dly5 o4 VDD VSS kr_tdc_load $ as Xo_dly0
 Xck1 o4 ckn VDD VSS kr_tdc_invc
 Xck2 ckn ck VDD VSS kr_tdc_invd
 Cw_ckn ckn VSS 1.0f $ wire estimate

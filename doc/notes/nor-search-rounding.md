@@ -2,7 +2,7 @@
 
 ## Seen
 
-The first `nor` run at typical printed `f_min_mhz = 800`. The search log showed that 800 MHz had failed, yet `krinor.post.nor` passed every file, 800 MHz included.
+The first version of the `nor` deck printed `f_min_mhz = 800` at typical. The search log showed that 800 MHz had failed, yet `krinor.post.nor` passed every file, 800 MHz included.
 
 ## Cause
 
@@ -10,4 +10,4 @@ The search in the deck counts the out rises as `mean(rise) * length(rise)`. In f
 
 ## Fix
 
-The deck now compares with 7.5, and likewise 0.5 for the count of misplaced rises. The search found the whole sweep from 100 MHz to 2.5 GHz correct at typical after that. The figures themselves always came from the Python check, so this bug could only make the range look narrower than it was, never wider.
+The deck now compares with 7.5, and likewise 0.5 for the count of misplaced rises. With that and the present walk, the typical corner passes from the 100 MHz floor up to 3675 MHz (`nor` bench, `build/signoff/nor-typical`, schematic, 2026-12-22). The figures themselves always came from the Python check, so this bug could only make the range look narrower than it was, never wider.

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The tdc bench (101 cycles of 16 ns, four lines, 32 flip-flops, `trtol=1`) took 9.8 minutes at typical, 10.8 at slow and 10.9 at fast with `signoff sim`, against an aim of about 5 minutes. The machine was shared with other simulations at the time, so these are wall times under load.
+The tdc bench (101 cycles of 16 ns, four lines, 32 flip-flops, `trtol=1`) took 9.9 CPU minutes at typical, 9.2 at slow and 11.1 at fast with `signoff sim` (`build/signoff/tdc-CORNER`, 2026-12-22, on a shared machine), against an aim of about 5 minutes.
 
 ## Cause
 

@@ -14,4 +14,4 @@ When the data rises inside the aperture, node `b` is left part way down. The out
 
 The first stage is faster (data NMOS 0.45u), `b` evaluates faster (0.6u), and the output stage is stronger (0.6u). The keeper is now a full-strength clocked inverter (0.3u/0.45u at minimum length) that is switched off for seven stage delays after each rising `ck` by a NAND of `ck` and its delayed complement. The decision is made with no keeper, and the keeper then regenerates `x`. In the scratch characterisation the worst settling fell to 0.7 ns after the clock and the hysteresis was 11 ps to 18 ps, depending on the length of the off window. The data NMOS loads every tap, so the launch trims were set again afterwards.
 
-Some hysteresis remains and the loop model does not include it. The q outputs reach a rail 1.0 ns to 1.5 ns after the div edge in the typical sweep, because about 0.5 ns of that is the offset delay that centres the line. This misses the 1 ns aim but leaves more than 6 ns before the logic reads q.
+Some hysteresis remains and the loop model does not include it. In the `tdc` bench the q outputs reach a rail at most 1.18 ns after the div edge at typical and fast and 1.98 ns at slow (`build/signoff/tdc-CORNER`, 2026-12-22), because about 0.5 ns of that is the offset delay that centres the line. This misses the 1 ns aim, so the bench's `hold_fail_cycles` counts 22, 42 and 1 cycles that are not steady 1 ns after the div edge, but more than 6 ns are left before the logic reads q.

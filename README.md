@@ -25,52 +25,65 @@ terminal count.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no
-layout yet), taken from the run folders of `.ci/run` on a clean clone of 2026-12-22 04:09
-(`build/signoff/krinor/spec/BENCH/CORNER`), except the loop, described below the table.
-The worst corner is given. The model, the logic's sign-off benches, the flow and the layout are not built yet,
-so their rows stand in `signoff/pending`.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout
+yet) or from the model, as its row says, and names its run. Block-bench runs are `signoff sim` runs of
+2026-12-22 at each corner (`build/signoff/BENCH-CORNER` or `build/signoff/krinor.sim.BENCH`); the worst corner
+is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
 
-| Row | Limit | Figure | Worst at | Run |
+| Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
-| dco_low (lowest band, fine all on) | at most 750 MHz | 660.9 MHz | fast | `dco` bench |
-| dco_high (highest band, fine all off) | at least 1000 MHz | 1497 MHz | slow | `dco` bench |
-| dco_overlap | at least 10 % | 18.5 % | slow | `dco` bench |
-| dco_overlap_mismatch (6 samples) | at least 10 % | 36.8 % | typical sample 4 | `dco` bench |
-| nor_low (125 C) | at most 500 MHz | 100 MHz, the sweep's floor | every corner | `nor` bench |
-| nor_high (125 C) | at least 1250 MHz | 2650 MHz | slow | `nor` bench |
-| nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 100 / 2650 MHz | slow | `nor` bench |
-| nor_mismatch (6 samples) | at least 1250 MHz | 3475 MHz | typical sample 6 | `nor` bench |
-| nor_stretch (printed only) | at least 1500 MHz | 2650 MHz | slow | `nor` bench |
-| fallback_high (125 C) | at least 1100 MHz | 2089 MHz | slow | `fallback` bench |
-| divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 of 50 | every corner | `divider` bench |
-| glitch_pulse | at least 40 % | 46.7 % | fast | `glitch` bench |
-| loop_lock_typical, power | at least 16 cycles, at most 18 mW | not yet shown | typical | see below |
+| dco_low (lowest band, fine all on) | at most 750 MHz | 661.4 MHz | fast | schematic, `dco` bench |
+| dco_high (highest band, fine all off) | at least 1000 MHz | 1488 MHz | slow | schematic, `dco` bench |
+| dco_overlap | at least 10 % | 17.4 % | slow | schematic, `dco` bench |
+| dco_overlap_mismatch (6 samples) | at least 10 % | 36.8 % | typical sample 4 | schematic, `dco` bench before it was shortened (first landing's CI) |
+| nor_low (125 C) | at most 500 MHz | 100 MHz, the sweep's floor | every corner | schematic, `nor` bench |
+| nor_high (125 C) | at least 1250 MHz | 2650 MHz | slow | schematic, `nor` bench |
+| nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 100 / 2650 MHz | slow | schematic, `nor` bench |
+| nor_mismatch (6 samples) | at least 1250 MHz | 3475 MHz | typical sample 6 | schematic, `nor` bench (first landing's CI) |
+| nor_stretch (printed only) | at least 1500 MHz | 2650 MHz | slow | schematic, `nor` bench |
+| fallback_high (125 C) | at least 1100 MHz | 2089 MHz | slow | schematic, `fallback` bench |
+| divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | typical, slow | schematic, `divider` bench |
+| glitch_pulse | at least 40 % | 46.7 % | fast | schematic, `glitch` bench (first landing's CI) |
+| lock_time (cold start, N = 12 and 16) | at most 25 us | 19.9 us | slow, N = 12 | model, `model` bench |
+| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.455 to 1.886 MHz | typical, N = 13 (low end) | model, `model` bench |
+| peaking | at most 2 dB | 0.78 dB | slow, N = 15 | model, `model` bench |
+| jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 12.0 ps | typical | model, estimate from the schematic's device noise |
+| flag_drop | at most 4 periods | 2.17 periods | typical, slow | model, `model` bench |
+| holdover (20 us) | at most 0.5 % | 0.037 % | slow | model, `model` bench |
+| logic_bench | 0 failed checks | 0 of 51 cases | | model, `logic` bench |
+| logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
+| loop rows (settle and loop benches), power | | not yet shown | | see below |
 
-The whole transistor loop (every block as transistors, `kr_ctrl` in d_cosim, N = 16, the NOR counter in the
-loop) runs and closes at typical, but no run has yet reached the NOR switch and its 16 held cycles inside the
-bench's 60 minutes on this machine. `runs/loop-cpu.md` records each run and how far it got, and
-`doc/notes/loop-run-time.md` the reasons. The loop rows at slow and fast wait for the specification's two
-shorter runs, which are not built yet. `doc/plots/lock_transient.png` is drawn by `make loop` once a run
-finishes, so it is not in the tree yet. The logic's own closed-loop tests around real-number block models
-(`tests/rtl/tb_loop.sv`) lock at N = 12 and 16, pass the NOR check, switch and hold.
+The model rows come from `build/signoff/krinor.sim.model/spec/model/typical` and
+`build/signoff/model-slow/spec/model/slow`. The fast corner is run by CI. The logic bench runs 16 cases at each of
+three parameter sets typed in from the block benches (`tests/cases/logic/`), plus the review's slow-corner cases,
+and the logic fault (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail.
 
-Other figures of the same runs, against the plan's budgets:
+The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
+divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as
+transistors, and `kr_ctrl` in d_cosim. The transistor run (`loop`) has every block as transistors and starts in
+lock from a loaded logic state. Both are built. At typical and slow the settling run locked and reached the NOR
+check inside its 25 CPU minutes, but no run has yet finished with its figures, and the transistor run's start
+from the loaded state is not yet right. Every attempt is in `runs/loop-cpu.md`, and the loop rows stand in
+`signoff/pending`. `doc/plots/lock_transient.png` is drawn from the settling run at typical once one finishes.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| DCO band used at 750 MHz / 1.0 GHz | 30 / 18 | 15 / 7 | 54 / 36 |
-| DCO fine step near 1.0 GHz | 0.385 MHz | 0.437 MHz | 0.323 MHz |
-| Ring, tap buffer and bias power near 1.0 GHz | 0.92 mW | 0.67 mW | 1.32 mW |
-| NOR prescaler power at 1.0 GHz | 0.21 mW | | |
-| Prescaler output delay at the retiming flop, static / NOR | | 425 / 506 ps (limit 600) | |
-| ck to div | | 227 ps | |
-| Output multiplexer and spine buffer power at 1.0 GHz | 1.47 mW | | |
+Other figures, against the plan's budgets:
 
-The fine step misses the plan's 0.4 MHz at the slow corner, and the slow corner's band overlap (18.5 %) is
-below the plan's 40 %, although both locked rows hold. `doc/notes/dco-slow-overlap.md` gives the trade.
-The NOR counter's range rows are meant for the extracted layout, which is not drawn yet. The `nor` bench sweeps
-from 100 MHz to 4 GHz, so 100 MHz is a bound, not the end of the range.
+| Figure | typical | slow | fast | Source and run |
+|---|---|---|---|---|
+| DCO band used at 750 MHz / 1.0 GHz | 30 / 18 | 15 / 7 | 54 / 36 | schematic, `dco` bench |
+| DCO fine step near 1.0 GHz | 0.385 MHz | 0.438 MHz | 0.323 MHz | schematic, `dco` bench |
+| Ring, tap buffer and bias power near 1.0 GHz | 0.92 mW | 0.67 mW | 1.32 mW | schematic, `dco` bench |
+| Ring within one fine step of final after enable | 3.8 us | 3.7 us | 3.1 us | schematic, `runs/ring-drift.md` |
+| TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench |
+| NOR prescaler power, ck to out at 1 GHz | 0.21 mW, 225 ps | 0.16 mW, 313 ps | 0.30 mW, 166 ps | schematic, `nor` bench |
+| Jitter estimate by source (ring / bias / DAC / TDC) | 6.7 / 9.6 / 4.0 / 1.8 ps | 8.4 / 3.6 / 4.5 / 2.5 ps | 5.2 / 7.4 / 3.4 / 1.3 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`) |
+
+The slow corner's band overlap (17.4 %) is below the plan's 40 %, although the locked row holds
+(`doc/notes/dco-slow-overlap.md`). The bias outputs now pass through a 400 kHz low-pass against the core's flicker
+noise (`doc/notes/bias-noise.md`), so the bias needs about 3.8 us after enable and the sequencer waits 224 cycles
+and a 64-cycle run-in before band search. The NOR counter's range rows are meant for the extracted layout, which is
+not drawn yet. Corner crossings outside CI are in `runs/crossings.md` and `runs/crossings-dco.md`.
 
 ## Running it
 
@@ -78,7 +91,7 @@ Two commands do the whole set-up on a fresh machine (each installs the Python pa
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the whole closed loop on transistors at the typical corner (over an hour) and draws `doc/plots/lock_transient.png` |
+| `make loop` | runs the whole closed loop on transistors at the typical corner from reset (over an hour), outside CI |
 | `make test` | builds the logic and runs the project's tests (`python3 -m pytest -q tests`) |
 
 `make signoff` runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
@@ -98,10 +111,10 @@ IHP SG13G2 PDK under `$PDK_ROOT`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `kr_pll` |
 | `rtl/` | the control logic `kr_ctrl` in SystemVerilog |
-| `benches/` | ngspice decks of the block benches, and the loop's d_cosim wrapper in `benches/loop/` |
-| `krinor/` | measurement scripts of the benches and the loop command |
-| `model/` | real-number block models used by the logic's closed-loop tests |
+| `benches/` | ngspice decks of the block benches, the loop's d_cosim bench tops and fitted ring and divider in `benches/loop/`, and the logic preload used by the bench tops |
+| `krinor/` | measurement scripts of the benches, the block fits, the loop command (`model`, `settle`, `loop`), the noise budget and the logic benches |
+| `model/` | real-number block models, the logic bench top, and the Verilator loop model in `model/top/` |
 | `tests/` | pytest tests of the measurements, the logic's Icarus testbenches, and test inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, register map, notes on design failures, plots |
-| `runs/` | records of long runs |
+| `runs/` | records of long runs, crossings and each bench's CPU time (`runs/ci-cpu.md`) |

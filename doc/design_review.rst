@@ -39,14 +39,15 @@ First review of the plan
      - Blocks ``lock_time``
      - Gray counter on the static prescaler output, 64 then 128 cycles, the nearer of the last two bands,
        and a band step in acquisition at a fine rail.
-     - Band search is not built yet (pending ``band_search``).
+     - ``logic`` bench cold starts at N = 12 to 16 with each corner's parameters, and ``model.lock_us``.
    * - R4
      - Gain trim before acquisition reads a saturated TDC, because the residual after search slips the
        divider edge 215 to 286 ps a cycle.
      - Blocks ``lock_time``
      - Acquire first with a coefficient set that is stable over the untrimmed gain spread, then trim in lock.
-     - The acquisition set is in the filter and checked in ``tests/test_filter_design.py``. Gain trim is not
-       built yet (pending ``gain_trim``).
+     - The acquisition set is in the filter and checked in ``tests/test_filter_design.py``. The trim runs in
+       lock and is checked by ``tests/rtl/tb_gain.sv`` (gains 0.62 and 1.45 lock, 0.50 and 1.70 fail) and the
+       ``logic`` bench cold starts.
    * - R5
      - The prescaler swap moves ``div`` by about 6 TDC steps (static clock-to-Q 236 ps against 90 ps for the
        ratioed stages), so lock drops at the switch.
@@ -59,16 +60,15 @@ First review of the plan
      - Blocks ``peaking``
      - Tracking set with the crossover near 1.2 MHz and the zero a decade below, and a faster set for
        acquisition.
-     - ``tests/test_filter_design.py`` (z-domain, gain error 0.75 to 1.33). The model rows are pending
-       ``model``.
+     - ``tests/test_filter_design.py`` (z-domain, gain error 0.75 to 1.33), and ``model.bandwidth_mhz`` and
+       ``model.peaking_db`` from the model's measured phase transfer at N = 12 to 16, both modes, every corner.
    * - R7
      - The whole transistor loop may take about an hour a corner.
      - Risks every loop row and CI time
      - A short run from preset codes with the lock count and NOR window preset by register, and a phase probe
        that sets the starting phase error. Timed at typical when the loop first closed.
-     - ``runs/loop-cpu.md``. The fault held: the whole loop still takes over an hour at typical, so
-       ``loop_lock_typical`` and ``power`` stay pending, and the substitute runs for slow and fast are pending
-       (``substitute_loop_runs``).
+     - ``runs/loop-cpu.md``. The fault held: the whole loop took over an hour at typical, so the two-run form
+       of the specification stands in at every corner (T1).
 
 Second review of the plan
 -------------------------
@@ -89,7 +89,8 @@ Second review of the plan
      - Loses lock in the field
      - In lock, near a rail, step the band by one and shift the fine code and the integral by the measured
        band step in the same update. Supply and temperature ramps in the model bench, with continuous lock.
-     - Not built yet (pending ``tracking_band_step``). It needs the measured band step of band search.
+     - ``logic`` bench case ``drift_lock`` at each parameter set. The supply and temperature ramps of the model
+       bench are not built; the case drifts the ring's frequency instead.
    * - S2
      - The output multiplexer cannot return to bypass once the ring has stopped. If ``sel_ring`` and
        ``dco_en`` fall together, the ring path stays selected and the spine has no clock. At power-up the
@@ -110,8 +111,8 @@ Second review of the plan
      - Leaves the switch untested at a corner
      - The ten-cycle transistor run is to start in fallback and switch to the NOR counter within its ten
        cycles, checking every divider period. The ``divider`` bench switches in both directions at every corner.
-     - ``divider`` bench at every corner. The substitute runs are not built yet (pending
-       ``substitute_loop_runs``), so the loop rows at slow and fast stay pending.
+     - ``divider`` bench at every corner, and the ``loop`` bench, which switches to the NOR counter inside its
+       reference cycles at every corner (``loop.count_errors``, ``loop.nor_periods``).
 
 Review after the first landing
 ------------------------------
@@ -150,14 +151,15 @@ landed tree with a cycle-level model of the filter's arithmetic.
      - Blocks ``lock_time``
      - The integral is preset from the chosen band's count and the counted fine step. The band steps only after
        32 cycles at a rail, and the integral and fine code are shifted by the measured band step.
-     - ``logic`` bench case at the slow parameters with a 20 MHz residual, and ``model.lock_us`` at slow.
+     - ``logic`` bench cases ``t3_search_residual`` and ``t3_preset_rail`` at the slow parameters, and
+       ``model.lock_us`` at slow.
    * - T4
      - Trials 32, 16, 8, 4, 6, 7 with band 8 5.6 MHz below the target and band 7 40 MHz above keep band 7,
        which the fine code cannot reach.
      - Blocks ``lock_time``
      - The final compare is between the two bands that bracket the target, and the one counted over 64
        cycles is counted again over 128.
-     - ``logic`` bench case with that band placement.
+     - ``logic`` bench case ``t4_bracket`` with that band placement.
    * - T5
      - After a DIV write from (4, 0) to (3, 3) in lock, or a NOR counter that misdivides once the static one
        has stopped, nothing acts, and the clock stays 4 to 7 % fast with the sequencer in NOR mode.
@@ -165,12 +167,13 @@ landed tree with a cycle-level model of the filter's arithmetic.
      - A loss of lock in NOR mode returns the divider to the static counter. A loss lasting 64 cycles, or a
        DIV write while enabled, returns the output to bypass and restarts band search. Lock detection has
        hysteresis (in within 3 steps for 32 cycles, out after 4 cycles outside 10).
-     - ``logic`` bench cases: DIV write in lock, misdividing NOR counter, phase step of 8 steps.
+     - ``logic`` bench cases ``div_write_lock``, ``nor_misdivide``, ``nor_switch_edge`` and ``phase_step_8``.
    * - T6
      - The gain trim steps the fine code inside the lock window, so a trim with the flag high can drop it.
      - Risks ``loop_lock_drops``
      - The trim runs before the lock flag rises.
-     - ``logic`` bench cold-start cases, ``settle.lock_drops``.
+     - The ``logic`` bench checks in every case that the flag stays low through the trim, and
+       ``settle.lock_drops`` at every corner.
    * - T7
      - The behavioural ring of the settling run has exactly 50 % duty, so a pulse figure from it proves
        nothing.

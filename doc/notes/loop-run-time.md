@@ -9,3 +9,5 @@ Two changes followed at once. The deck now asks for the KLU solver, which ran a 
 The second run, with KLU and the shorter sequence (started 02:46), reached the bias settle at 130 ns, started the ring at 258 ns and closed the loop at 354 ns. With the ring running it advanced about 20 ns of simulated time a minute of CPU, and it was stopped at 552 ns after 22.6 minutes, before lock. At that rate the whole run needs about an hour at typical on this shared machine, past both our 25 minutes and the bench's 60-minute limit. The transistor loop therefore has no figures yet. Past 30 minutes a corner the specification lets two runs stand in: a settling run with a behavioural ring and dividers fitted to their benches, and ten reference cycles on transistors started in lock.
 
 The third run (03:14) kept the 20 ps step and added the phase probe (doc/notes/loop-start-phase.md); it was stopped after 36 minutes, still acquiring. From then on every run of the loop command, the DCO preset runs included, takes its largest step from `MAX_STEP` in `krinor/loop.py`, now 40 ps (25 points a DCO cycle). The ring then runs a few tenths of a percent away from its 10 ps frequency, but the preset is found at the same step, so the loop starts as near lock as before, and a constant offset of that size is what the loop corrects anyway. The step halves the points of the whole run. The run still takes about an hour at typical on a loaded machine, most of it after the hand-over to the ring, where the spine buffer, both prescalers and the counters all switch at the ring's rate. For that reason the whole loop is run at the typical corner only, and the loop rows at slow and fast stay pending until the specification's two shorter runs exist.
+
+The two runs now stand in at every corner, typical included (benches `settle` and `loop`), and the whole transistor loop from reset is kept as `make loop` outside CI. `doc/notes/loop-dco-fit.md` found that the 40 ps step, not the load, moved the ring by about 12 fine codes, so the fits now take the ring near 1 GHz at a 10 ps step.

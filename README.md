@@ -54,8 +54,9 @@ is given. The flow and the layout are not built yet, so their rows stand in `sig
 | logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
 | loop rows (settle and loop benches), power | | not yet shown | | see below |
 
-The model rows come from `build/signoff/krinor.sim.model/spec/model/typical` and
-`build/signoff/model-slow/spec/model/slow`. The fast corner is run by CI. The logic bench runs 16 cases at each of
+The model rows come from `build/signoff/krinor.sim.model/spec/model/typical`,
+`build/signoff/model-slow/spec/model/slow` and `build/coord/model-fast/spec/model/fast` (fast: lock 19.6 us,
+bandwidth 1.48 to 1.79 MHz, peaking 0.57 dB, jitter 10.3 ps, flag drop 2.17 periods, holdover 0.026 %). The logic bench runs 16 cases at each of
 three parameter sets typed in from the block benches (`tests/cases/logic/`), plus the review's slow-corner cases,
 and the logic fault (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail.
 

@@ -12,7 +12,7 @@ the 8 cores of CI.
 | divider | | | | 3 runs | about 36 | first landing's CI |
 | glitch | | | | 3 runs | about 34 | first landing's CI |
 | tdc | 9.9 | 9.2 | 11.1 | | 30 | `doc/notes/tdc-offset.md`, 2026-12-22 |
-| model | 12.9 | 13.5 | not yet timed | | about 40 | `signoff sim ... model`, 2026-12-22 |
+| model | 12.9 | 13.5 | 13.2 | | 39.6 | `signoff sim ... model`, 2026-12-22 |
 | settle | about 25 | about 25 | not yet timed | | about 75 | `runs/loop-cpu.md` (runs stopped before their end) |
 | loop | limit 30 | limit 30 | limit 30 | | at most 90 | `runs/loop-cpu.md` |
 | logic | 0.75 | | | no corners | 0.75 | `signoff sim ... logic`, 2026-12-22 |

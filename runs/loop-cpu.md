@@ -24,6 +24,7 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-22 20:01 | typical, slow | lock count 8, NOR window 4, ring gated until `sel_ring` | about 4 min of fits, then 800 ns in ACQUIRE | stopped at 20:16: with a lock count of 8 the sequencer never leaves ACQUIRE (doc/notes/loop-settle-run-time.md) |
 | 2026-12-22 20:16 | typical | lock count 16, NOR window 4, ring gated until `sel_ring`; fits of the ring (bands, near 1 GHz at 10 ps, drift) and of the divider (about 5 min) | still running at 20:40, 24 min in | preset band 18, fine 78 (lock near 73); ACQUIRE to 0.82 us, gain trim, lock at about 1.3 us, on the ring and in the NOR check at 1.39 us; no figures by the time of this record |
 | 2026-12-22 20:16 | slow | as above | still running at 20:40, 24 min in | preset band 7, fine 101 (lock near 97 to 100); locked by 1.19 us, in the NOR check at 1.36 us; no figures by the time of this record |
+| 2026-12-22 20:42 | typical | `signoff sim signoff/krinor.toml settle --corner typical --out build/coord/settle-typical`, with the refloss and lock-count fixes in `rtl/`, lock count 16, NOR window 4; eight other simulations ran beside it | fits, then the run stopped by the command's own 28-minute budget (22.9 minutes left for the deck) | no figures: at 1.49 us the loop was locked (flag high), in the NOR check (state 9), band 18, fine 73, error within 2 steps. A copy of the deck was started by hand without the budget in `build/work/coord/settle-rerun` |
 
 ## Transistor run (bench `loop`), this revision
 
@@ -32,6 +33,7 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-22 20:01 | typical | `--out build/signoff/loop-typical` | stopped in its fits | the init run's snapshot reader could not read ngspice's file with its second time column; fixed before any ngspice time was spent on it |
 | 2026-12-22 20:10 | typical | same | fits, init run (36 ns), two phase probes; the loop run was stopped at 20:26 | the init run put the ring at 998.2 MHz in the loop's own deck with the fit's fine 74; the second probe read 1000.14 MHz at fine 71, first divider edge at 17.91 ns. The state was loaded at the first reference edge, one cycle before the first divider edge, so the first update read a TDC code from a cycle with no divider edge (error +16) and moved fine from 71 to 59. The load now comes at the second edge. |
 | 2026-12-22 20:27 | typical | the loop deck of the 20:10 run, rerun by hand in `build/work/loop/lm` with the load at the second edge, counters released at 2.0 ns, reference delayed 0.58 ns | about 8 min, stopped at 20:36 at about 55 ns of simulated time | no figures: the TDC read -16 (no ones) in the first two cycles after the load, and the fine code railed to 84. Not yet explained; no waveform was written before the stop. |
+| 2026-12-22 20:42 | typical | `signoff sim signoff/krinor.toml loop --corner typical --out build/coord/loop-typical`, state loaded at the second reference edge, reference delayed 2.58 ns by the probe | fits, init run and probe, then the loop deck stopped by the command's budget (14.2 minutes left for it) | no figures: the TDC read -16 (no ones, divider edge more than half the line early) in every cycle to 130 ns, and the tracking loop walked the fine code up from 86, one code a cycle. The start phase that the probe sets is wrong by more than the TDC's reach; not yet explained |
 
 No `loop` row has a figure in this revision, and slow and fast were not run.
 

@@ -25,40 +25,40 @@ terminal count.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout
-yet) or from the model, as its row says, and names its run. Block-bench runs are `signoff sim` runs of
-2026-12-22 at each corner (`build/signoff/BENCH-CORNER` or `build/signoff/krinor.sim.BENCH`); the worst corner
-is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
+Every figure in the first table is from the schematic (transistors with junction areas and estimated wire loads,
+no layout yet) or from the model, as its row says, taken from the run folders of `.ci/run` on a clean clone of
+2026-12-22 20:58 (`build/signoff/krinor/spec/BENCH/CORNER`, 64 minutes in all). The worst corner is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
 | dco_low (lowest band, fine all on) | at most 750 MHz | 661.4 MHz | fast | schematic, `dco` bench |
 | dco_high (highest band, fine all off) | at least 1000 MHz | 1488 MHz | slow | schematic, `dco` bench |
 | dco_overlap | at least 10 % | 17.4 % | slow | schematic, `dco` bench |
-| dco_overlap_mismatch (6 samples) | at least 10 % | 36.8 % | typical sample 4 | schematic, `dco` bench before it was shortened (first landing's CI) |
+| dco_overlap_mismatch (6 samples) | at least 10 % | 35.0 % | typical sample 6 | schematic, `dco` bench |
 | nor_low (125 C) | at most 500 MHz | 100 MHz, the sweep's floor | every corner | schematic, `nor` bench |
 | nor_high (125 C) | at least 1250 MHz | 2650 MHz | slow | schematic, `nor` bench |
 | nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 100 / 2650 MHz | slow | schematic, `nor` bench |
-| nor_mismatch (6 samples) | at least 1250 MHz | 3475 MHz | typical sample 6 | schematic, `nor` bench (first landing's CI) |
+| nor_mismatch (6 samples) | at least 1250 MHz | 3475 MHz | typical sample 6 | schematic, `nor` bench |
 | nor_stretch (printed only) | at least 1500 MHz | 2650 MHz | slow | schematic, `nor` bench |
 | fallback_high (125 C) | at least 1100 MHz | 2089 MHz | slow | schematic, `fallback` bench |
-| divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | typical, slow | schematic, `divider` bench |
-| glitch_pulse | at least 40 % | 46.7 % | fast | schematic, `glitch` bench (first landing's CI) |
-| lock_time (cold start, N = 12 and 16) | at most 25 us | 19.9 us | slow, N = 12 | model, `model` bench |
-| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.455 to 1.886 MHz | typical, N = 13 (low end) | model, `model` bench |
-| peaking | at most 2 dB | 0.78 dB | slow, N = 15 | model, `model` bench |
-| jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 12.0 ps | typical | model, estimate from the schematic's device noise |
+| divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | every corner | schematic, `divider` bench |
+| glitch_pulse | at least 40 % | 46.6 % | fast | schematic, `glitch` bench |
+| lock_time (cold start, N = 12 and 16) | at most 25 us | 19.9 us | slow | model, `model` bench |
+| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.443 MHz at the low end | typical | model, `model` bench |
+| peaking | at most 2 dB | 0.78 dB | slow | model, `model` bench |
+| jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 12.8 ps | typical | model, estimate from the schematic's device noise |
 | flag_drop | at most 4 periods | 2.17 periods | typical, slow | model, `model` bench |
 | holdover (20 us) | at most 0.5 % | 0.037 % | slow | model, `model` bench |
 | logic_bench | 0 failed checks | 0 of 51 cases | | model, `logic` bench |
 | logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
 | loop rows (settle and loop benches), power | | not yet shown | | see below |
 
-The model rows come from `build/signoff/krinor.sim.model/spec/model/typical`,
-`build/signoff/model-slow/spec/model/slow` and `build/coord/model-fast/spec/model/fast` (fast: lock 19.6 us,
-bandwidth 1.48 to 1.79 MHz, peaking 0.57 dB, jitter 10.3 ps, flag drop 2.17 periods, holdover 0.026 %). The logic bench runs 16 cases at each of
+The model rows ran at every corner in that run. Earlier `signoff sim` runs of the model bench gave lock 18.1, 19.9
+and 19.6 us and jitter 12.0, 10.1 and 10.3 ps at typical, slow and fast; the jitter moved to 12.8 ps at typical in
+CI because each run fits its own ring. The logic bench runs 16 cases at each of
 three parameter sets typed in from the block benches (`tests/cases/logic/`), plus the review's slow-corner cases,
-and the logic fault (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail.
+and the logic fault (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check
+confirmed.
 
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as

@@ -22,3 +22,7 @@ The sum is about 420 CPU minutes, about 53 minutes on 8 cores at best, against C
 120. The settling and transistor runs are most of it, and their length is set by the TDC on transistors
 (`doc/notes/loop-settle-run-time.md`). Before another bench is added, the settling run should drop to the 10 to 15
 minutes it was planned at.
+
+The clean-clone `.ci/run` of 2026-12-22 20:58 took 64 minutes of wall time: about a minute of build and 378 tests,
+then 62 minutes for the sign-off benches of `signoff/krinor.toml` on 8 cores. Its settle runs stopped at the
+command's 28-minute budget and its loop runs at their budget, so both benches used their whole allowance there.

@@ -63,10 +63,12 @@ confirmed.
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as
 transistors, and `kr_ctrl` in d_cosim. The transistor run (`loop`) has every block as transistors and starts in
-lock from a loaded logic state. Both are built. At typical and slow the settling run locked and reached the NOR
-check inside its 25 CPU minutes, but no run has yet finished with its figures, and the transistor run's start
-from the loaded state is not yet right. Every attempt is in `runs/loop-cpu.md`, and the loop rows stand in
-`signoff/pending`. `doc/plots/lock_transient.png` is drawn from the settling run at typical once one finishes.
+lock from a loaded logic state. Both are built. A settling run at typical, rerun by hand without the command's time budget
+(`build/work/coord/settle-rerun`, about 33 CPU minutes), locked at 1.28 us, switched to the NOR counter at 1.51 us
+and held 19 cycles with no lock drop, a hold error of 49 ps and a switch error of 33 ps. Inside the bench the same
+run is stopped by its 28-minute budget, so CI has no settle figure yet, and the transistor run's start from the
+loaded state is not yet right. Every attempt is in `runs/loop-cpu.md`, and the loop rows stand in
+`signoff/pending`. `doc/plots/lock_transient.png` is drawn from that run by `krinor/plot_loop.py`.
 
 Other figures, against the plan's budgets:
 

@@ -25,6 +25,7 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-22 20:16 | typical | lock count 16, NOR window 4, ring gated until `sel_ring`; fits of the ring (bands, near 1 GHz at 10 ps, drift) and of the divider (about 5 min) | still running at 20:40, 24 min in | preset band 18, fine 78 (lock near 73); ACQUIRE to 0.82 us, gain trim, lock at about 1.3 us, on the ring and in the NOR check at 1.39 us; no figures by the time of this record |
 | 2026-12-22 20:16 | slow | as above | still running at 20:40, 24 min in | preset band 7, fine 101 (lock near 97 to 100); locked by 1.19 us, in the NOR check at 1.36 us; no figures by the time of this record |
 | 2026-12-22 20:42 | typical | `signoff sim signoff/krinor.toml settle --corner typical --out build/coord/settle-typical`, with the refloss and lock-count fixes in `rtl/`, lock count 16, NOR window 4; eight other simulations ran beside it | fits, then the run stopped by the command's own 28-minute budget (22.9 minutes left for the deck) | no figures: at 1.49 us the loop was locked (flag high), in the NOR check (state 9), band 18, fine 73, error within 2 steps. A copy of the deck was started by hand without the budget in `build/work/coord/settle-rerun` |
+| 2026-12-22 21:43 | typical | the deck of the 20:42 run (`build/coord/settle-typical`), rerun by hand with ngspice alone in `build/work/coord/settle-rerun` and no time budget, beside the clean-clone CI run; figures from `krinor.loop.settle_measure` on its `settle.txt` | about 33 min of ngspice CPU on a full machine | nor_cycles 19, lock_drops 0, hold_error_ps 49.3, switch_error_ps 33.4: first lock at 1.282 us, switch to the NOR counter at 1.506 us, the run ends at 1.83 us. These meet the four settle rows at typical, but outside the bench: the command's own 28-minute budget stops the same run in CI |
 
 ## Transistor run (bench `loop`), this revision
 

@@ -47,7 +47,7 @@ module kr_harness #(
 
   kr_tdc_model #(.T_REF(T_REF)) tdc (.ref_clk, .div, .q);
 
-  kr_outmux_model outmux (.ck, .rst_n, .sel_ring, .ring_ack);
+  kr_mux_model outmux (.ck, .rst_n, .sel_ring, .ring_ack);
 
   `include "kr_ctrl_preload.svh"
 

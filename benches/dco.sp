@@ -78,6 +78,10 @@ Cw_ck ck 0 10f $ wire estimate
 Cw_pn pn 0 3f $ wire estimate
 Cw_ps ps 0 3f $ wire estimate
 
+* A 1 TOhm shunt on every node lets the operating point converge at ss and -40 C,
+* where the dynamic nodes of the counters on ck leak too little to be defined.
+.option rshunt=1e12
+
 .control
 option klu
 save v(ck) i(vdut) v(vdut)

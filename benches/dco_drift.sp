@@ -1,4 +1,4 @@
-krinor ring drift bench: frequency against time after bias and ring are enabled together
+krinor ring drift bench: frequency after bias and ring are enabled together, and after two band changes
 
 .param vdd=1.2
 * band near 1 GHz at this corner, from the corner parameters of the run
@@ -10,12 +10,15 @@ Vlog vlog 0 {vdd}
 .func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
 
 * band and fine codes through kit buffers
-Vcb5 cb5 0 {bit(band, 5)}
-Vcb4 cb4 0 {bit(band, 4)}
-Vcb3 cb3 0 {bit(band, 3)}
-Vcb2 cb2 0 {bit(band, 2)}
-Vcb1 cb1 0 {bit(band, 1)}
-Vcb0 cb0 0 {bit(band, 0)}
+* every band bit flips at 1.201 us and back at 1.401 us, so that every bit
+* turns off once after a band change
+.param tflip=1.201u tback=1.401u
+Vcb5 cb5 0 PWL(0 {bit(band, 5)} {tflip} {bit(band, 5)} {tflip+40p} {vdd-bit(band, 5)} {tback} {vdd-bit(band, 5)} {tback+40p} {bit(band, 5)})
+Vcb4 cb4 0 PWL(0 {bit(band, 4)} {tflip} {bit(band, 4)} {tflip+40p} {vdd-bit(band, 4)} {tback} {vdd-bit(band, 4)} {tback+40p} {bit(band, 4)})
+Vcb3 cb3 0 PWL(0 {bit(band, 3)} {tflip} {bit(band, 3)} {tflip+40p} {vdd-bit(band, 3)} {tback} {vdd-bit(band, 3)} {tback+40p} {bit(band, 3)})
+Vcb2 cb2 0 PWL(0 {bit(band, 2)} {tflip} {bit(band, 2)} {tflip+40p} {vdd-bit(band, 2)} {tback} {vdd-bit(band, 2)} {tback+40p} {bit(band, 2)})
+Vcb1 cb1 0 PWL(0 {bit(band, 1)} {tflip} {bit(band, 1)} {tflip+40p} {vdd-bit(band, 1)} {tback} {vdd-bit(band, 1)} {tback+40p} {bit(band, 1)})
+Vcb0 cb0 0 PWL(0 {bit(band, 0)} {tflip} {bit(band, 0)} {tflip+40p} {vdd-bit(band, 0)} {tback} {vdd-bit(band, 0)} {tback+40p} {bit(band, 0)})
 Vcf6 cf6 0 {bit(fine, 6)}
 Vcf5 cf5 0 {bit(fine, 5)}
 Vcf4 cf4 0 {bit(fine, 4)}
@@ -69,13 +72,14 @@ Cw_ps ps 0 3f $ wire estimate
 
 .control
 * 20 ps is 50 steps a cycle at 1 GHz
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-save v(ck) v(vbn) v(vbp) i(vdut) v(xbias.vbn_core) v(xbias.vbp_core)
-let tstop = 3.5e-6
+save v(ck) v(vbn) v(vbp) i(vdut) v(xbias.kick) v(xdco.bb1_5) v(xdco.bb1_0)
+let tstop = 1.601e-6
 tran 20p $&tstop
-wrdata drift_wave.txt v(ck) v(vbn) v(vbp) i(vdut) v(xbias.vbn_core) v(xbias.vbp_core)
+wrdata drift_wave.txt v(ck) v(vbn) v(vbp) i(vdut) v(xbias.kick) v(xdco.bb1_5) v(xdco.bb1_0)
 let points = length(time)
 echo "points = $&points"
 .endc

@@ -99,6 +99,10 @@ Xspine_load spine 0 cap_cmim w=14.1u l=14.1u
 * ack goes to one logic input
 Xload_ack load_ack ack vlog 0 sg13g2_buf_1
 
+* A 1 TOhm shunt on every node lets the operating point converge at ss and -40 C, where
+* the dynamic nodes of the counters, held in reset, leak too little to be defined.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -94,6 +94,10 @@ Cw_q31 q31 0 3f $ wire estimate
 * Tight truncation error: at the default trtol the line runs up to 100 ps late by its
 * last tap, against 1 ps a stage here.
 .option trtol=1
+
+* A 1 TOhm shunt on every node. At ss and -40 C the off devices leak so little that the
+* matrix has tiny pivots, and each LU factorisation then takes about 40 times as long.
+.option rshunt=1e12
 .tran 0.32n 1.613u
 
 .control

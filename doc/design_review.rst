@@ -185,3 +185,60 @@ landed tree with a cycle-level model of the filter's arithmetic.
      - Risks acquisition stability
      - The trim accepts 0.6 to 1.5, and the acquisition set is stable over that span.
      - ``logic`` bench cold starts with each corner's parameters, and its case where calibration cannot succeed.
+
+Faults found while closing the corners
+--------------------------------------
+
+These came from the block runs, the crossings and the loop runs after the first landing, and each has its
+note in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The bottom plates of the band bits that are off float and are pumped up over microseconds, so the ring
+       creeps by 600 to 1400 ppm after enable and after every band change (``dco-band-plate-drift.md``).
+     - Moves the band search's counts
+     - A weak long PMOS pulls each off plate of bits 3 to 5 to VDD.
+     - ``benches/dco_drift.sp`` at every corner (``runs/ring-drift.md``) and the ``dco`` bench rows.
+   * - U2
+     - Behind its 200 kOhm and 2 pF noise filter the bias takes 3.8 us to settle, and a PRESET start with the
+       longest settle (1 us) slips cycles with the TDC saturated (``bias-filter-settling.md``,
+       ``loop-whole-preset-bias.md``).
+     - PRESET cannot lock
+     - A one-shot bypasses the filter resistors for about 250 ns after enable. The full bias settle is
+       32 cycles and the run-in 16.
+     - ``benches/dco_drift.sp``, the bias ``.noise`` comparison, ``model.lock_us`` and the ``logic`` bench.
+   * - U3
+     - After U1 the untrimmed loop gain at slow and N = 12 is 0.61, on the trim's lower limit, and the
+       ``logic`` bench's cold start there fails calibration (``dco-fine-gain-margin.md``).
+     - Blocks ``lock_time`` at slow
+     - Fine DAC unit length 0.21 um (was 0.2 um), which centres the gain spread in the trim's window.
+     - ``logic`` bench cold starts at N = 12 to 16 with the parameter sets of ``tests/cases/logic/``.
+   * - U4
+     - A reset that falls just before a rising ``ck`` clears the ring enable part-way through the next high
+       phase, and the spine pulse shrinks to 23 % at fast (``outmux-reset-cut.md``).
+     - Runt on the spine
+     - The clear reaches the enable flip-flop's slave only through its input gate, at the next low phase.
+     - ``glitch`` bench at every corner and at the crossings (``runs/crossings.md``).
+   * - U5
+     - The transistor run's start phase was wrong by more than the TDC's reach, because the counters release
+       the first divider edge four prescaler periods after reset whatever the release time, and one logic
+       counter stayed unknown after the load (``loop-start-prescaler-count.md``,
+       ``loop-start-unknown-state.md``).
+     - No ``loop`` figure
+     - Only the reference source is delayed to place the start, the run checks its measured start against
+       the plan, and the bench top gives the logic a real reset before the load.
+     - ``loop`` bench at every corner, and the phase-plan tests of ``tests/test_loop.py``.
+   * - U6
+     - The TDC bench at slow and cold ran out of time in the solver's factorisation, because the off devices
+       leak so little that pivots become tiny (``tdc-slow-cold.md``).
+     - No TDC figure at the crossing
+     - The block benches set a 1 TOhm shunt on every node (``.option rshunt``).
+     - ``tdc`` bench at slow_cold (``runs/crossings.md``).

@@ -281,7 +281,7 @@ def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
     deck = folder / "fit_divider.cir"
     deck.write_text(ring_deck("Divider fit: ring with its loads, counters at N = 16", header, netlist,
                               [(band, fine, 0, 1000, 6000)], 50e-9, "fit_divider.txt", extra=("v(div0)", "v(ps0)")))
-    run_ngspice(deck, minutes)
+    cpu = run_ngspice(deck, minutes)
     waves = read_waves(folder / "fit_divider.txt")
     level = vdd / 2
     ck = rises(waves, "v(ck0)", level)
@@ -293,7 +293,7 @@ def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
     if np.any(np.abs(periods - 16) > 0.25):
         raise FitError(f"the divider's periods are {np.round(periods, 2)} ck periods, not 16")
     to_div, to_ps = edge_delays(ck, div_edges), edge_delays(ck, ps_edges)
-    return {"ck_to_div_s": float(np.median(to_div)), "ck_to_ps_s": float(np.median(to_ps))}
+    return {"ck_to_div_s": float(np.median(to_div)), "ck_to_ps_s": float(np.median(to_ps)), "cpu_s": float(cpu)}
 
 
 # DCO

@@ -1,8 +1,10 @@
 """Closed loop at one corner in two runs, the settling run (settle) and the transistor run (loop), and the whole loop."""
 
 import json
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -18,20 +20,21 @@ TARGET_HZ = 1.0e9
 M, S = 4, 0
 N = 4 * M + S
 MAX_STEP = fit.MAX_STEP
-MINUTES = 28
 # One ngspice at a time in the fits, because the three corners of a bench run side by side.
 FIT_JOBS = 1
 
 # Settling run
-# TIMING: lock count 16, NOR window 4 cycles. The 32-cycle count of the reset value would add 16 cycles
-# of the TDC on transistors. A count below 16 never lets the sequencer leave ACQUIRE, because kr_lockdet
-# stops its count of good cycles at the lock count and calls the loop settled only at 16.
-LOCK_CODE, WINDOW_CODE = 2, 0
+# TIMING: the shortest settle, lock count and NOR window that the registers allow (8, 4 and 4 cycles).
+# kr_lockdet counts on to 16 good cycles, which the sequencer waits for before the gain trim, so the short
+# lock count only shortens the qualification after the trim.
+LOCK_CODE, WINDOW_CODE = 0, 0
 # The fitted divider's edge reaches the TDC through a dac bridge and a kit buffer, about this much later
 DIV_PATH = 60e-12
-HOLD_CYCLES = 18
+HOLD_CYCLES = 16
+# The run has no wall-time budget of its own. It ends HOLD_CYCLES after the NOR switch, or at this many
+# reference cycles, and signoff's bench minutes bound the command.
 SETTLE_MAX_CYCLES = 200
-PRESET_OFFSET = 4
+PRESET_OFFSET = 2
 START_STEPS = 3
 NOMINAL_TDC = {"step_s": 22e-12, "offset_s": 0.0, "taps": 32}
 
@@ -40,10 +43,18 @@ WHOLE_MINUTES = 240
 WHOLE_MAX_CYCLES = 400
 
 # Transistor run
+# No wall-time budget of its own: every run ends on its cycle count, and signoff's bench minutes bound the
+# command.
+LOOP_MINUTES = math.inf
 LOOP_START_STEPS = 8
 LOOP_CYCLES_AFTER_LOAD = 12
-INIT_STOP = 36e-9
-INIT_SNAPSHOT = 34e-9
+LOAD_EDGE = 2
+RELEASE = 1e-9
+REFERENCE_START = 2e-9
+# A start further than this from the plan means the probe no longer describes the run.
+START_TOLERANCE_STEPS = 3
+INIT_STOP = 22e-9
+INIT_SNAPSHOT = 20e-9
 
 SUPPLIES = ("bias", "dco", "tdc", "nor", "static", "cnt", "mux", "spine")
 Q = [f"q{k}" for k in range(31, -1, -1)]
@@ -179,14 +190,14 @@ def stop_held(hold):
     """Reference edges with sel_nor high at which the bench top ends the run.
 
     sel_nor rises just after reference edge k, the first whole cycle in NOR mode is [k+1, k+2), and the
-    top counts edge k+1 as its first. Hold whole cycles are complete at edge k+1+hold, the count's
-    hold+1, and one more edge gives the last cycle's lock sample and divider edge room."""
-    return hold + 2
+    top counts edge k+1 as its first. Hold whole cycles are complete at edge k+1+hold, the count's hold+1,
+    and the last cycle's lock sample and divider edge both come before it."""
+    return hold + 1
 
 
 # Settling run
 
-def settle_measure(waves, vdd, hold=16):
+def settle_measure(waves, vdd, hold=HOLD_CYCLES):
     """nor_cycles, lock_drops, hold_error_ps and switch_error_ps of a settling run."""
     need = ["time", "v(ref)", "v(div)", "v(lock)", "v(sel_nor)"]
     missing = [name for name in need if name not in waves]
@@ -426,7 +437,7 @@ def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0,
         *(f"V{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES),
         "",
         "* Reference, 62.5 MHz with 50 ps edges, through kit buffers",
-        f"Vref ref_src 0 PULSE(0 {{vdd}} {2e-9 + reference_delay:.6g} 50p 50p 7.95n 16n)",
+        f"Vref ref_src 0 PULSE(0 {{vdd}} {REFERENCE_START + reference_delay:.6g} 50p 50p 7.95n 16n)",
         "Xref1 ref_mid ref_src vdd_bench 0 sg13g2_buf_2",
         "Xref2 ref ref_mid vdd_bench 0 sg13g2_buf_4",
         "",
@@ -502,13 +513,12 @@ def ring_table(dco):
     return "\n".join(rows) + "\n"
 
 
-def settle(folder, header, netlist, vdd, started):
-    left = lambda: MINUTES - (time.monotonic() - started) / 60
+def settle(folder, header, netlist, vdd):
     # The run takes the bias as settled and needs the TDC's figures only to place its start, so it fits
     # the ring and the divider and takes the TDC's from its nominal line.
     fit.JOBS = FIT_JOBS
-    dco = fit.dco(folder, header, netlist, vdd, left(), bias=False)
-    divider = fit.divider(folder, header, netlist, vdd, left(), dco["band_for_1ghz"])
+    dco = fit.dco(folder, header, netlist, vdd, math.inf, bias=False)
+    divider = fit.divider(folder, header, netlist, vdd, math.inf, dco["band_for_1ghz"])
     tdc = dict(NOMINAL_TDC)
     fits = {"dco": dco, "divider": divider, "tdc": tdc}
     (folder / "fits.json").write_text(json.dumps(fits, indent=1))
@@ -524,26 +534,24 @@ def settle(folder, header, netlist, vdd, started):
                   "CK_TO_PS_PS": f"{divider['ck_to_ps_s'] * 1e12:.3f}", "DRIFT_PPM": f"{dco['drift_ppm']:.3f}",
                   "DRIFT_TAU_PS": f"{dco['drift_tau_us'] * 1e6:.1f}"}
     compile_top(folder, "kr_settle_top", parameters, "kr_settle.vvp")
-    cpu = run_deck(folder, "settle", settle_deck(header, netlist, vdd, SETTLE_MAX_CYCLES * REFERENCE_PERIOD), left())
+    cpu = run_deck(folder, "settle", settle_deck(header, netlist, vdd, SETTLE_MAX_CYCLES * REFERENCE_PERIOD), math.inf)
     figures, detail = settle_measure(read_waves(folder / "settle.txt"), vdd)
     reversals = len(SHIM_TIME.findall((folder / "settle.log").read_text(errors="replace")))
     summary = {"preset": {"band": band, "fine": fine, "start_error_s": start_error}, "figures": figures,
                "first_lock_s": detail["first_lock"], "switch_s": detail["switch"], "settle_cpu_s": cpu,
-               "fit_cpu_s": dco["cpu_s"], "shim_time_reversals": reversals}
+               "fit_cpu_s": dco["cpu_s"] + divider["cpu_s"], "shim_time_reversals": reversals}
     (folder / "settle.json").write_text(json.dumps(summary, indent=1))
     return figures
 
 
 def all_fits(folder, header, netlist, vdd, minutes):
-    """The three block fits at this corner: the DCO first, then the TDC and the divider side by side."""
-    started = time.monotonic()
+    """The three block fits at this corner, one ngspice at a time. The run starts with its bias settled, so the
+    DCO fit leaves out the bias settling."""
     fit.JOBS = FIT_JOBS
-    dco = fit.dco(folder, header, netlist, vdd, minutes)
-    left = minutes - (time.monotonic() - started) / 60
-    with fit.ThreadPoolExecutor(max_workers=2) as pool:
-        tdc = pool.submit(fit.tdc, folder, header, netlist, vdd, left)
-        divider = pool.submit(fit.divider, folder, header, netlist, vdd, left, dco["band_for_1ghz"])
-        return {"dco": dco, "tdc": tdc.result(), "divider": divider.result()}
+    dco = fit.dco(folder, header, netlist, vdd, minutes, bias=False)
+    tdc = fit.tdc(folder, header, netlist, vdd, minutes)
+    divider = fit.divider(folder, header, netlist, vdd, minutes, dco["band_for_1ghz"])
+    return {"dco": dco, "tdc": tdc, "divider": divider}
 
 
 def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xmux.", "xpll.xspine."),
@@ -584,15 +592,16 @@ def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xmu
     return values
 
 
-def phase_plan(first_div, ck_period, reference_edge, error, release):
-    """Counter release and reference delay that move the probe's first divider edge to error after the
-    reference edge: a release later by whole ck periods moves that edge by those periods, and the
-    reference source is delayed by the rest, less than one period."""
-    whole = int(np.ceil((reference_edge + error - first_div) / ck_period))
-    delay = first_div + whole * ck_period - reference_edge - error
-    if whole < 0:
-        raise LoopError("the probe's first divider edge comes too late to be moved onto its reference edge")
-    return release + whole * ck_period, delay
+def phase_plan(first_div, first_reference, error, load_edge=LOAD_EDGE):
+    """Reference delay that puts reference edge load_edge exactly error ahead of the probe's first divider edge.
+
+    The counters count prescaler periods and the static prescaler runs through their reset, so the first
+    divider edge is set by the ring's start and stays where the probe saw it. Only the reference moves."""
+    delay = first_div - error - (first_reference + (load_edge - 1) * REFERENCE_PERIOD)
+    if REFERENCE_START + delay <= 0:
+        raise LoopError(f"the probe's first divider edge at {first_div * 1e9:.3f} ns comes too early for reference "
+                        f"edge {load_edge}")
+    return delay
 
 
 def gain_q6(dco, tdc):
@@ -602,8 +611,7 @@ def gain_q6(dco, tdc):
 
 
 def transistor_loop(folder, header, netlist, vdd, corner, started):
-    left = lambda: MINUTES - (time.monotonic() - started) / 60
-    fits = all_fits(folder, header, netlist, vdd, left())
+    fits = all_fits(folder, header, netlist, vdd, LOOP_MINUTES)
     dco, tdc = fits["dco"], fits["tdc"]
     band, fine = dco["band_for_1ghz"], dco["fine_for_1ghz"]
     gain = gain_q6(dco, tdc)
@@ -613,7 +621,7 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
     high = operating_levels(band, fine, ring_running=False)
     compile_top(folder, "kr_loop_top", {"BAND": band, "FINE": fine, "INIT": 1, "HIGH_AT_OP": f"28'd{operating_mask(high)}"},
                 "kr_init.vvp")
-    cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init"), left())
+    cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init"), LOOP_MINUTES)
     initial = init_snapshot(folder / "init.txt", INIT_SNAPSHOT)
     ck = fit.rises(read_waves(folder / "init_ck.txt"), "v(ck)", vdd / 2)
     f_init = fit.settled_frequency(ck[ck > 4e-9])
@@ -621,17 +629,15 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
     notes.update({"init_hz": f_init, "init_fine": fine})
 
     # phase probe, repeated once if its ring still stands more than a code and a half off
-    release, error = 1e-9, tdc["offset_s"] + LOOP_START_STEPS * tdc["step_s"]
+    error = tdc["offset_s"] + LOOP_START_STEPS * tdc["step_s"]
     for attempt in range(2):
         high = operating_levels(band, fine, ring_running=True)
-        # The state is loaded at the reference edge that the first divider edge follows, so the first
-        # update reads a whole cycle.
-        parameters = {"BAND": band, "FINE": fine, "INTEGRAL_Q10": fine * 1024, "GAIN_Q6": gain, "RELEASE_PS": round(release * 1e12),
-                      "LOAD_EDGE": 2,
+        parameters = {"BAND": band, "FINE": fine, "INTEGRAL_Q10": fine * 1024, "GAIN_Q6": gain,
+                      "RELEASE_PS": round(RELEASE * 1e12), "LOAD_EDGE": LOAD_EDGE,
                       "HIGH_AT_OP": f"28'd{operating_mask(high)}"}
         compile_top(folder, "kr_loop_top", parameters, "kr_probe.vvp")
         cpu += run_deck(folder, "probe", loop_deck(header, netlist, vdd, "kr_probe.vvp", high, 60e-9, "probe",
-                                                   initial=initial), left())
+                                                   initial=initial), LOOP_MINUTES)
         waves = read_waves(folder / "probe.txt")
         ck, divs = fit.rises(waves, "v(ck)", vdd / 2), fit.rises(waves, "v(div)", vdd / 2)
         refs = fit.rises(waves, "v(ref)", vdd / 2)
@@ -643,28 +649,84 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
         if abs(offset) <= 1.5 or attempt == 1:
             break
         fine = int(np.clip(fine + round(offset), 0, 127))
-    release_at, delay = phase_plan(divs[0], period, refs[0] + REFERENCE_PERIOD, error, release)
-    notes.update({"release_s": release_at, "reference_delay_s": delay, "wanted_error_s": error})
+
+    # The load comes at the reference edge just ahead of the first divider edge, so the first update reads
+    # the code of a whole cycle.
+    delay = phase_plan(divs[0], refs[0], error)
+    notes.update({"reference_delay_s": delay, "wanted_error_s": error})
 
     # the run
-    parameters.update({"RELEASE_PS": round(release_at * 1e12)})
     compile_top(folder, "kr_loop_top", parameters, "kr_loop.vvp")
-    stop = 2e-9 + delay + (LOOP_CYCLES_AFTER_LOAD + 8) * REFERENCE_PERIOD
+    stop = REFERENCE_START + delay + (LOOP_CYCLES_AFTER_LOAD + 8) * REFERENCE_PERIOD
     cpu += run_deck(folder, "loop", loop_deck(header, netlist, vdd, "kr_loop.vvp", high, stop, "loop",
-                                              reference_delay=delay, initial=initial), left())
-    figures, state = loop_measure(read_waves(folder / "loop.txt"), read_trace(folder / "trace.txt"), vdd, tdc)
-    state = {"corner": corner, "vdd": vdd, "m": M, "s": S, "fit": fits,
-             "start": {"band": band, "fine": fine, "integral_q10": fine * 1024, "gain_q6": gain,
-                       "phase_error_s": state["div_offsets_s"][0]}, **state}
+                                              reference_delay=delay, initial=initial), LOOP_MINUTES)
+    figures, measured = loop_measure(read_waves(folder / "loop.txt"), read_trace(folder / "trace.txt"), vdd, tdc)
+    # In the loop the TDC reads about 40 ps away from its fit's offset (typical and slow runs of 2026-12-22
+    # in build/work/loop), where the fit drives div from kit buffers and the loop from the counters. The model
+    # takes the offset as this run's logic read it.
+    errors = trace_at(read_trace(folder / "trace.txt"), measured["ref_edges_s"][1:], 4)
+    measured_fits = {**model_fits(fits, band, fine, 1 / period), "tdc": loop_tdc(tdc, measured["div_offsets_s"][:-1], errors)}
+    state = run_state(corner, vdd, measured_fits, band, fine, gain, measured)
+    start_error = state["start"]["phase_error_s"]
     (folder / "loop_state.json").write_text(json.dumps(state, indent=1))
-    notes.update({"run_cpu_s": cpu, "figures": figures})
+    notes.update({"run_cpu_s": cpu, "start_error_s": start_error, "figures": dict(figures)})
     (folder / "loop_notes.json").write_text(json.dumps(notes, indent=1))
+    if abs(start_error - error) > START_TOLERANCE_STEPS * tdc["step_s"]:
+        raise LoopError(f"the run started {start_error * 1e12:.0f} ps from its reference edge, where the probe "
+                        f"planned {error * 1e12:.0f} ps")
+
+    from krinor import model
     try:
-        from krinor import model
         figures["model_error_pct"] = float(model.compare(state))
-    except Exception as error:  # the comparison is another part's; its failure leaves its row unmeasured
-        print(f"loop: no model_error_pct, the model comparison did not run: {type(error).__name__}: {error}", file=sys.stderr)
+    except (model.ModelError, OSError) as failure:
+        # The other figures still print, and the command fails on the missing one.
+        print(f"loop: the model comparison failed: {failure}", file=sys.stderr)
+        figures["model_error_pct"] = math.nan
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    notes.update({"figures": dict(figures), "command_cpu_s": used.ru_utime + used.ru_stime})
+    (folder / "loop_notes.json").write_text(json.dumps(notes, indent=1))
+    print(f"loop: {notes['command_cpu_s'] / 60:.1f} CPU minutes in ngspice, iverilog and the model", file=sys.stderr)
     return figures
+
+
+def model_fits(fits, band, fine, hz):
+    """The fits with the DCO table scaled so that the model's ring runs at hz at the loaded codes.
+
+    The block fit takes the ring near 1 GHz at a 10 ps step, while the loop deck runs at 40 ps, where the
+    same ring ran about three fine codes slower (2026-12-22, typical and slow). The scale keeps the fitted
+    fine step as a share of the frequency."""
+    from krinor import model
+
+    dco = dict(fits["dco"])
+    dco["fine_for_1ghz"] = int(fine)
+    period = model.period_ns(model.dco_table(dco), band, fine) * 1e-9
+    scale = hz * period
+    for key in ("f_fine0_hz", "f_fine127_hz", "near_hz"):
+        dco[key] = [float(f * scale) for f in dco[key]]
+    dco["fine_step_hz"] = float(dco["fine_step_hz"] * scale)
+    dco["loop_scale"] = float(scale)
+    return {**fits, "dco": dco}
+
+
+def loop_tdc(tdc, offsets, errors):
+    """The TDC as the run's logic read it: the fitted step, and the offset that puts the fitted line through the
+    codes of the run's own cycles (error k read at the update after cycle k), those on a rail left out."""
+    offsets, errors = np.asarray(offsets, float), np.asarray(errors, float)
+    if len(offsets) != len(errors):
+        raise LoopError("the offsets and the codes read differ in length")
+    inside = np.abs(errors) < 16
+    if np.sum(inside) < 4:
+        raise LoopError("fewer than four cycles read the TDC off its rails")
+    offset = float(np.mean(offsets[inside] - errors[inside] * tdc["step_s"]))
+    return {**tdc, "offset_s": offset, "fit_offset_s": tdc["offset_s"]}
+
+
+def run_state(corner, vdd, fits, band, fine, gain, measured):
+    """What the model comparison starts from: the loaded codes and the first divider offset of the run as its
+    phase error, with the run's own offsets and fine codes."""
+    return {"corner": corner, "vdd": vdd, "m": M, "s": S, "fit": fits,
+            "start": {"band": band, "fine": fine, "integral_q10": fine * 1024, "gain_q6": gain,
+                      "phase_error_s": measured["div_offsets_s"][0]}, **measured}
 
 
 def loop_measure(waves, trace, vdd, tdc):
@@ -694,12 +756,15 @@ def loop_measure(waves, trace, vdd, tdc):
     integral_after = trace_at(trace, updates, 3)
     fine_during = trace_at(trace, cycles, 2)
 
+    # Prescaler periods count from the load edge. The static prescaler starts from the operating point, and at
+    # slow its first period after time zero was three ck periods long (run of 2026-12-23 01:11).
+    prescalers = [crossings(t, waves["v(ps)"], level), crossings(t, waves["v(xpll.pn)"], level)]
+
     power_start = ref_edges[ref_edges > use_nor]
     if len(power_start) < 3:
         raise LoopError("fewer than two whole reference cycles in NOR mode")
     figures = {
-        "count_errors": count_errors(ck_edges, div_edges, [crossings(t, waves["v(ps)"], level),
-                                                           crossings(t, waves["v(xpll.pn)"], level)],
+        "count_errors": count_errors(ck_edges, div_edges, [prescaler[prescaler >= cycles[0]] for prescaler in prescalers],
                                      N, (4, 5) if S else (4,)),
         "sign_errors": sign_errors(errors[:-1], fine_after, integral_after),
         "nor_periods": nor_periods(ck_edges, div_edges, use_nor),
@@ -798,7 +863,7 @@ def main(argv=None):
         else:
             header, netlist, folder, vdd, corner = environment()
         if mode == "settle":
-            figures = settle(folder, header, netlist, vdd, started)
+            figures = settle(folder, header, netlist, vdd)
         elif mode == "whole":
             figures = whole(folder, header, netlist, vdd, started)
         else:

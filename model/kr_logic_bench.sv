@@ -150,6 +150,11 @@ module kr_logic_bench #(
     end
   endtask
 
+  // Band whose fine 64 lies nearest the target of N
+  function automatic int target_band(input int n);
+    return $rtoi((T_REF / n - T_BASE - 64.0 * T_FINE) / T_BAND + 0.5);
+  endfunction
+
   task automatic reset_all();
     checking = 1'b0;
     ref_on = 1'b1;
@@ -638,7 +643,8 @@ module kr_logic_bench #(
       for (int n = 12; n <= 16; n++) run_cold(n);
       run_cal_fail("cal_fail_bands_slow", 0, 40.0, T_BAND * 1.0e3, 1.0);
       run_cal_fail("cal_fail_bands_fast", 63, -40.0, 5.0, 1.0);
-      run_cal_fail("cal_fail_gain", -1, 0.0, 0.0, 0.4);
+      // The gain case puts the target on a band's fine 64, so that only the gain can fail.
+      run_cal_fail("cal_fail_gain", target_band(16), 0.0, T_BAND * 1.0e3, 0.4);
       run_div_writes_idle();
       run_div_writes_locked();
       run_div_write_lock();

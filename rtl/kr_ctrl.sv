@@ -32,10 +32,10 @@ module kr_ctrl (
 
   localparam logic [3:0]  N_BASE = 4'd12;
 
-  // The ring's frequency still rises for microseconds after enable (schematic
-  // drift runs of runs/ring-drift.md: 840 ppm/us at slow from 0.33 to 1 us,
-  // 330 ppm/us after), so band search lets it run 1 us before the first count.
-  localparam logic [10:0] RUN_IN = 11'd64;
+  // After the bias settle the ring still drifts by up to about 130 ppm/us
+  // (schematic drift runs of runs/ring-drift.md), so band search lets it run
+  // 16 cycles before the first count.
+  localparam logic [10:0] RUN_IN = 11'd16;
 
   localparam logic [3:0] IDLE      = 4'd0;
   localparam logic [3:0] BIAS      = 4'd1;

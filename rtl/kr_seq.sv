@@ -58,13 +58,13 @@ module kr_seq (
   localparam logic [3:0] FAIL      = 4'd14;
   localparam logic [3:0] STOP      = 4'd15;
 
-  // The bias outputs are filtered with a time constant of about 0.47 us and
-  // are within 0.3 MHz of ring frequency about 3.5 us after enable (typical,
-  // schematic, settling run of the filtered kr_bias), so the full settle is
-  // 224 cycles. The counters reset for four cycles after the ring starts,
-  // and the loop closes two cycles after they are released, once the TDC
-  // holds a code from a real div edge.
-  localparam logic [10:0] BIAS_FULL   = 11'd224;
+  // The bias filter is bypassed for about 250 ns after enable, and the ring
+  // is within one fine step of its settled frequency 240 ns after enable at
+  // worst (schematic drift runs of runs/ring-drift.md), so the full settle of
+  // 32 cycles is about twice that. The counters reset for four cycles after
+  // the ring starts, and the loop closes two cycles after they are released,
+  // once the TDC holds a code from a real div edge.
+  localparam logic [10:0] BIAS_FULL   = 11'd32;
   localparam logic [10:0] RELEASE     = 11'd4;
   localparam logic [10:0] CLOSE       = 11'd6;
   localparam logic [10:0] NOR_START   = 11'd16;

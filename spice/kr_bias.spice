@@ -35,6 +35,7 @@ XCN vbn_core VSS cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the
 XRN vbn_core vbn VSS rhigh w=0.5u l=67.6u $ 200 kOhm, no DC current, so no drop and no flicker
 XCNF vbn VSS cap_cmim w=36u l=36u $ 2 pF: with XRN a 400 kHz corner, well below the loop bandwidth
 XMOFF_F vbn enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ discharges the filter while disabled
+XMBY_N vbn_core kick_b vbn VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass: PMOS, since vbn sits too near VDD for an NMOS to pass; small for little charge injection
 Cw_vbn_core vbn_core VSS 1f $ wire estimate
 
 * vbp output
@@ -45,5 +46,24 @@ XCP vbp_core VDD cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the
 XRP vbp_core vbp VSS rhigh w=0.5u l=67.6u $ 200 kOhm, no DC current, so no drop and no flicker
 XCPF vbp VDD cap_cmim w=36u l=36u $ 2 pF: with XRP a 400 kHz corner, well below the loop bandwidth
 XMOFF_G vbp en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ charges the filter to VDD while disabled
+XMBY_P vbp_core kick vbp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass: NMOS, since vbp sits too near VSS for a PMOS to pass; small for little charge injection
 Cw_vbp_core vbp_core VSS 1f $ wire estimate
+
+* filter bypass one-shot
+* The two bypass switches close for about 250 ns after en rises, so the
+* diode branches charge the 2 pF filters directly and the bias settles well
+* inside 1 us. Open, they only add their junctions to the filter nodes.
+XRD enb dly VSS rhigh w=0.5u l=172.5u $ 510 kOhm, with XCD about 250 ns to the inverter's low threshold
+XCD dly VSS cap_cmim w=18u l=18u $ 0.5 pF
+XMDI_N dlyx dly VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long L: the slow ramp draws only a few uA through the inverter
+XMDI_P dlyx dly VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L: the slow ramp draws only a few uA through the inverter
+XMK_PA kick_s enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic only, series pair
+XMK_PB kick dlyx kick_s VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic only, series pair
+XMK_NA kick enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only
+XMK_NB kick dlyx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only
+XMKB_N kick_b kick VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only
+XMKB_P kick_b kick VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ logic only
+Cw_dly dly VSS 1f $ wire estimate
+Cw_kick kick VSS 2f $ wire estimate, to the vbp bypass
+Cw_kick_b kick_b VSS 2f $ wire estimate, to the vbn bypass
 .ends kr_bias

@@ -40,6 +40,11 @@ XMEN2 n2 en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XMEN3 n3 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds n3, and ck, low with the bias off too
 
 * band bank on n1, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
+* When bits 3 to 5 are off, a weak PMOS pulls their bottom plates to VDD.
+* Left floating, a plate is pumped up by its switch over microseconds and
+* the ring creeps. Bits 0 to 2 have none, because a pull-up weak enough for
+* their small plates adds more gate capacitance than the plate has, and
+* their switches hold only 7 of the 63 junction units.
 XCB1_0 n1 bb1_0 cap_cmim w=1.650u l=1.650u
 XMB1_0 bb1_0 band0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_0 bb1_0 VSS 0.2f $ wire estimate, grows with the bit
@@ -52,12 +57,15 @@ Cw_bb1_2 bb1_2 VSS 0.8f $ wire estimate, grows with the bit
 XCB1_3 n1 bb1_3 cap_cmim w=4.762u l=4.762u
 XMB1_3 bb1_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_3 bb1_3 VSS 1.6f $ wire estimate, grows with the bit
+XMBP1_3 bb1_3 band3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 XCB1_4 n1 bb1_4 cap_cmim w=6.757u l=6.757u
 XMB1_4 bb1_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_4 bb1_4 VSS 3.2f $ wire estimate, grows with the bit
+XMBP1_4 bb1_4 band4 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 XCB1_5 n1 bb1_5 cap_cmim w=9.578u l=9.578u
 XMB1_5 bb1_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_5 bb1_5 VSS 6.4f $ wire estimate, grows with the bit
+XMBP1_5 bb1_5 band5 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 
 * band bank on n2, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
 XCB2_0 n2 bb2_0 cap_cmim w=1.650u l=1.650u
@@ -72,12 +80,15 @@ Cw_bb2_2 bb2_2 VSS 0.8f $ wire estimate, grows with the bit
 XCB2_3 n2 bb2_3 cap_cmim w=4.762u l=4.762u
 XMB2_3 bb2_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb2_3 bb2_3 VSS 1.6f $ wire estimate, grows with the bit
+XMBP2_3 bb2_3 band3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 XCB2_4 n2 bb2_4 cap_cmim w=6.757u l=6.757u
 XMB2_4 bb2_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb2_4 bb2_4 VSS 3.2f $ wire estimate, grows with the bit
+XMBP2_4 bb2_4 band4 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 XCB2_5 n2 bb2_5 cap_cmim w=9.578u l=9.578u
 XMB2_5 bb2_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb2_5 bb2_5 VSS 6.4f $ wire estimate, grows with the bit
+XMBP2_5 bb2_5 band5 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 
 * band bank on n3, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
 XCB3_0 n3 bb3_0 cap_cmim w=1.650u l=1.650u
@@ -92,32 +103,35 @@ Cw_bb3_2 bb3_2 VSS 0.8f $ wire estimate, grows with the bit
 XCB3_3 n3 bb3_3 cap_cmim w=4.762u l=4.762u
 XMB3_3 bb3_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb3_3 bb3_3 VSS 1.6f $ wire estimate, grows with the bit
+XMBP3_3 bb3_3 band3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 XCB3_4 n3 bb3_4 cap_cmim w=6.757u l=6.757u
 XMB3_4 bb3_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb3_4 bb3_4 VSS 3.2f $ wire estimate, grows with the bit
+XMBP3_4 bb3_4 band4 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 XCB3_5 n3 bb3_5 cap_cmim w=9.578u l=9.578u
 XMB3_5 bb3_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb3_5 bb3_5 VSS 6.4f $ wire estimate, grows with the bit
+XMBP3_5 bb3_5 band5 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: about 130 kOhm, far above the plate reactance, little gate on the plate
 
 * fine DAC on n1, a gate-switched NMOS capacitor a bit
-XMF0 n1 fine0 n1 VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, L sets the fine range
-XMF1 n1 fine1 n1 VSS sg13_lv_nmos w=0.3u l=0.2u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units, L sets the fine range
-XMF2 n1 fine2 n1 VSS sg13_lv_nmos w=0.6u l=0.2u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units, L sets the fine range
-XMF3 n1 fine3 n1 VSS sg13_lv_nmos w=1.2u l=0.2u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units, L sets the fine range
-XMF4 n1 fine4 n1 VSS sg13_lv_nmos w=2.4u l=0.2u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units, L sets the fine range
-XMF5 n1 fine5 n1 VSS sg13_lv_nmos w=4.8u l=0.2u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 32 units, L sets the fine range
-XMF6 n1 fine6 n1 VSS sg13_lv_nmos w=9.6u l=0.2u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 64 units, L sets the fine range
+XMF0 n1 fine0 n1 VSS sg13_lv_nmos w=0.15u l=0.21u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, L sets the fine range (0.21 um centres the untrimmed loop gain in the trim's window)
+XMF1 n1 fine1 n1 VSS sg13_lv_nmos w=0.3u l=0.21u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units, L sets the fine range
+XMF2 n1 fine2 n1 VSS sg13_lv_nmos w=0.6u l=0.21u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units, L sets the fine range
+XMF3 n1 fine3 n1 VSS sg13_lv_nmos w=1.2u l=0.21u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units, L sets the fine range
+XMF4 n1 fine4 n1 VSS sg13_lv_nmos w=2.4u l=0.21u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units, L sets the fine range
+XMF5 n1 fine5 n1 VSS sg13_lv_nmos w=4.8u l=0.21u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 32 units, L sets the fine range
+XMF6 n1 fine6 n1 VSS sg13_lv_nmos w=9.6u l=0.21u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 64 units, L sets the fine range
 Cw_fine n1 VSS 2f $ wire estimate, fine DAC strap
 
 * fine line decoupling: sixteen times the channel a bit, so the code buffer
 * impedance does not let the gate follow n1 and shrink the fine range
-XMFD0 VSS fine0 VSS VSS sg13_lv_nmos w=0.96u l=0.5u ng=1 ad=0.3264p as=0.3264p pd=2.6u ps=2.6u $ 0.48 um2, 16x the fine gate of this bit
-XMFD1 VSS fine1 VSS VSS sg13_lv_nmos w=1.92u l=0.5u ng=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u $ 0.96 um2, 16x the fine gate of this bit
-XMFD2 VSS fine2 VSS VSS sg13_lv_nmos w=3.84u l=0.5u ng=1 ad=1.306p as=1.306p pd=8.36u ps=8.36u $ 1.92 um2, 16x the fine gate of this bit
-XMFD3 VSS fine3 VSS VSS sg13_lv_nmos w=1.92u l=2u ng=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u $ 3.84 um2, 16x the fine gate of this bit
-XMFD4 VSS fine4 VSS VSS sg13_lv_nmos w=3.84u l=2u ng=1 ad=1.306p as=1.306p pd=8.36u ps=8.36u $ 7.68 um2, 16x the fine gate of this bit
-XMFD5 VSS fine5 VSS VSS sg13_lv_nmos w=7.68u l=2u ng=1 ad=2.611p as=2.611p pd=16.04u ps=16.04u $ 15.4 um2, 16x the fine gate of this bit
-XMFD6 VSS fine6 VSS VSS sg13_lv_nmos w=15.36u l=2u ng=1 ad=5.222p as=5.222p pd=31.4u ps=31.4u $ 30.7 um2, 16x the fine gate of this bit
+XMFD0 VSS fine0 VSS VSS sg13_lv_nmos w=1.008u l=0.5u ng=1 ad=0.3427p as=0.3427p pd=2.696u ps=2.696u $ 0.504 um2, 16x the fine gate of this bit
+XMFD1 VSS fine1 VSS VSS sg13_lv_nmos w=2.016u l=0.5u ng=1 ad=0.6854p as=0.6854p pd=4.712u ps=4.712u $ 1.01 um2, 16x the fine gate of this bit
+XMFD2 VSS fine2 VSS VSS sg13_lv_nmos w=4.032u l=0.5u ng=1 ad=1.3709p as=1.3709p pd=8.744u ps=8.744u $ 2.02 um2, 16x the fine gate of this bit
+XMFD3 VSS fine3 VSS VSS sg13_lv_nmos w=2.016u l=2u ng=1 ad=0.6854p as=0.6854p pd=4.712u ps=4.712u $ 4.03 um2, 16x the fine gate of this bit
+XMFD4 VSS fine4 VSS VSS sg13_lv_nmos w=4.032u l=2u ng=1 ad=1.3709p as=1.3709p pd=8.744u ps=8.744u $ 8.06 um2, 16x the fine gate of this bit
+XMFD5 VSS fine5 VSS VSS sg13_lv_nmos w=8.064u l=2u ng=1 ad=2.7418p as=2.7418p pd=16.808u ps=16.808u $ 16.1 um2, 16x the fine gate of this bit
+XMFD6 VSS fine6 VSS VSS sg13_lv_nmos w=16.128u l=2u ng=1 ad=5.4835p as=5.4835p pd=32.936u ps=32.936u $ 32.3 um2, 16x the fine gate of this bit
 
 * tap buffer
 XMT1N t1 n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small, loads n3

@@ -95,7 +95,7 @@ XMACK_P ack en_ckb VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p
 XMACK_N ack en_ckb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one logic input and a short route
 .ends kr_outmux
 
-* static master-slave flip-flop, captures on the falling edge of cp, rst_n low clears q
+* static master-slave flip-flop, captures on the falling edge of cp, rst_n low clears q at the next low cp
 .subckt kr_outmux_dff d cp cn rst_n q qb VDD VSS
 
 * master, transparent while cp is high
@@ -119,15 +119,16 @@ XMS_TN mb cn s VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u
 XMS_TP mb cp s VDD sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u $ wide: clock-to-q at the slow corner
 XMS_QP q s VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the clock gate and the handshake
 XMS_QN q s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the clock gate and the handshake
+* The clear reaches the slave only through its input gate, while cp is low.
+* A clear on the keeper acted part-way through a high phase and cut the
+* last ring pulse at reset (doc/notes/outmux-reset-cut.md); the clock is
+* held low whenever its source is off, so the clear still completes.
 XMS_PA sf q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
-XMS_PB sf rst_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
-XMS_NA sf q s_x VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
-XMS_NB s_x rst_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
+XMS_NA sf q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
 XMS_KN sf cp s VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper: weak
 XMS_KP sf cn s VDD sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u $ keeper: weak
 XMQB_P qb q VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ logic only
 XMQB_N qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only
 Cw_s s VSS 0.5f $ wire estimate
 Cw_sf sf VSS 0.5f $ wire estimate
-Cw_s_x s_x VSS 0.5f $ wire estimate
 .ends kr_outmux_dff

@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -214,17 +217,17 @@ def test_settle_measure_fails_on_a_missing_column():
 @pytest.mark.parametrize("hold", [16, 18])
 def test_run_end_and_figures_agree(hold):
     # The bench top counts reference edges with sel_nor high from the edge after the switch and ends the
-    # run just after the stop_held(hold)-th; the figures must then see hold whole NOR cycles.
+    # run just after the stop_held(hold)-th; the figures must then see exactly hold whole NOR cycles.
     switch_cycle = 20
     stop_edge = switch_cycle + loop.stop_held(hold)
     figures, _ = loop.settle_measure(synthetic_run(switch_cycle=switch_cycle, cycles=stop_edge + 3,
                                                    stop_edge=stop_edge), VDD, hold=hold)
-    assert figures["nor_cycles"] >= hold
+    assert figures["nor_cycles"] == hold
 
 
 def test_a_run_ended_one_edge_early_fails():
-    switch_cycle, hold = 20, 16
-    stop_edge = switch_cycle + loop.stop_held(hold) - 2
+    switch_cycle, hold = 20, loop.HOLD_CYCLES
+    stop_edge = switch_cycle + loop.stop_held(hold) - 1
     with pytest.raises(loop.LoopError):
         loop.settle_measure(synthetic_run(switch_cycle=switch_cycle, cycles=stop_edge + 3, stop_edge=stop_edge),
                             VDD, hold=hold)
@@ -357,18 +360,31 @@ def test_read_trace_refuses_garbled_files(tmp_path, text):
         loop.read_trace(path)
 
 
-def test_phase_plan_places_the_first_edge():
-    release, delay = loop.phase_plan(first_div=17.2e-9, ck_period=1.0e-9, reference_edge=18e-9, error=150e-12, release=1e-9)
-    assert release == pytest.approx(2e-9)
-    assert delay == pytest.approx(17.2e-9 + 1e-9 - 18e-9 - 150e-12)
-    assert 0 <= delay < 1e-9
-    release, delay = loop.phase_plan(first_div=18.5e-9, ck_period=1.0e-9, reference_edge=18e-9, error=-100e-12, release=1e-9)
-    assert release == pytest.approx(1e-9) and delay == pytest.approx(0.6e-9)
+def load_edge_offset(first_div, first_reference, delay):
+    """div minus ref at the load edge of a run whose reference is delayed by delay."""
+    refs = first_reference + delay + np.arange(4) * PERIOD
+    return loop.offsets(refs, [first_div])[loop.LOAD_EDGE - 1]
 
 
-def test_phase_plan_refuses_a_late_probe_edge():
+@pytest.mark.parametrize("error", [176e-12, -90e-12])
+def test_phase_plan_puts_the_first_divider_edge_late_by_the_error(error):
+    # probe of the typical run of 2026-12-22 20:42: first reference edge 2.157 ns, first divider edge 17.914 ns
+    delay = loop.phase_plan(first_div=17.914e-9, first_reference=2.157e-9, error=error)
+    assert delay == pytest.approx(17.914e-9 - error - 18.157e-9, abs=1e-15)
+    assert load_edge_offset(17.914e-9, 2.157e-9, delay) == pytest.approx(error, abs=1e-15)
+
+
+def test_phase_plan_with_a_swapped_sign_misses():
+    # the same plan with the error's sign swapped starts 352 ps from the plan, which the run's start check refuses
+    swapped = 17.914e-9 + 176e-12 - 18.157e-9
+    start = load_edge_offset(17.914e-9, 2.157e-9, swapped)
+    assert start == pytest.approx(-176e-12, abs=1e-15)
+    assert abs(start - 176e-12) > loop.START_TOLERANCE_STEPS * 22e-12
+
+
+def test_phase_plan_refuses_a_reference_before_time_zero():
     with pytest.raises(loop.LoopError):
-        loop.phase_plan(first_div=21e-9, ck_period=1.0e-9, reference_edge=18e-9, error=0.0, release=1e-9)
+        loop.phase_plan(first_div=15.9e-9, first_reference=2.157e-9, error=176e-12)
 
 
 def test_operating_mask_order():
@@ -409,3 +425,173 @@ def test_ring_table_rows():
     slope = (1 / 0.99e9 - 1 / 1.01e9) / 64 * 1e12
     assert band[0] == pytest.approx(1e12 / 1.01e9 - 32 * slope, rel=1e-6)
     assert band[1] > band[0]
+
+
+def transistor_run(offsets, narrow_at=None):
+    """Waveforms and logic trace of a transistor run that holds the given divider offsets, one a reference
+    cycle from the load edge, with the NOR switch at cycle 5 and the counters on the NOR output from the
+    divider edge of cycle 6."""
+    step = 2e-12
+    first = 17.7e-9
+    refs = first + np.arange(len(offsets)) * PERIOD
+    stop = refs[-1] + PERIOD / 2
+    t = np.arange(0.0, stop, step)
+    divs = refs + np.asarray(offsets)
+    ck = 0.3e-9 + np.arange(int(stop / 1e-9)) * 1e-9
+    out = edges_wave(t, ck, 0.5e-9)
+    if narrow_at is not None:
+        out[(t >= narrow_at + 0.45e-9) & (t < narrow_at + 0.6e-9)] = 0.0
+    waves = {
+        "time": t, "v(ref)": edges_wave(t, np.concatenate([refs - 2 * PERIOD, refs]), PERIOD / 2),
+        "v(div)": edges_wave(t, divs, 2e-9), "v(ck)": edges_wave(t, ck, 0.5e-9),
+        "v(ps)": edges_wave(t, ck[::4] + 0.15e-9, 2e-9), "v(xpll.pn)": edges_wave(t, ck[1::4] + 0.15e-9, 2e-9),
+        "v(xpll.xcnt.use_nor)": np.where(t > divs[6] + 0.3e-9, VDD, 0.0),
+        "v(sel_nor)": np.where(t > refs[5] + 0.1e-9, VDD, 0.0),
+        "v(clk_out)": out, "power": np.full_like(t, 3e-3),
+    }
+    return waves, refs, divs
+
+
+def trace_rows(refs, fines, integral):
+    return np.array([[round(edge * 1e12) * 1e-12 + 2e-12, 18, fine, integral, 0, 1, 9, 0] for edge, fine in zip(refs, fines)])
+
+
+TDC = {"step_s": 22e-12, "offset_s": 0.0}
+START = [176e-12, 150e-12, 110e-12, 70e-12, 40e-12, 20e-12, 0.0, -10e-12, -20e-12, 10e-12, 5e-12, 0.0]
+
+
+def test_loop_measure_of_a_known_run():
+    waves, refs, divs = transistor_run(START, narrow_at=0.3e-9 + 120e-9)
+    # fine below the integral after every late cycle, except once after cycle 2
+    fines = [70, 69, 69, 71, 69, 70, 70, 70, 70, 70, 70, 70]
+    figures, measured = loop.loop_measure(waves, trace_rows(refs, fines, 70.0), VDD, TDC)
+    assert figures["count_errors"] == 0
+    assert figures["sign_errors"] == 1
+    assert figures["nor_periods"] == 4
+    assert figures["min_pulse_pct"] == pytest.approx(45.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(3.0, rel=1e-6)
+    assert np.allclose(measured["div_offsets_s"], START, atol=3e-12)
+    assert measured["fine_codes"] == fines
+
+
+def test_loop_measure_counts_prescaler_periods_from_the_load_edge():
+    waves, refs, divs = transistor_run(START)
+    t = waves["time"]
+    early = np.concatenate([[0.3e-9 + 1e-9 * 0], 0.3e-9 + np.arange(3, 200, 4) * 1e-9]) + 0.15e-9
+    waves["v(ps)"] = edges_wave(t, early[early < t[-1]], 1.5e-9)
+    fines = [70] * len(refs)
+    figures, _ = loop.loop_measure(waves, trace_rows(refs, fines, 70.0), VDD, TDC)
+    assert figures["count_errors"] == 0
+    late = np.sort(np.concatenate([early, [refs[3] + 0.7e-9]]))
+    waves["v(ps)"] = edges_wave(t, late[late < t[-1]], 0.4e-9)
+    figures, _ = loop.loop_measure(waves, trace_rows(refs, fines, 70.0), VDD, TDC)
+    assert figures["count_errors"] == 2
+
+
+def fake_model(monkeypatch, refs_s, offsets_s):
+    from krinor import model
+
+    record = model.Record()
+    record.refs = list(np.asarray(refs_s) * 1e9)
+    record.divs = list((np.asarray(refs_s) + np.asarray(offsets_s)) * 1e9)
+    record.start = (0.0, record.divs[0])
+    monkeypatch.setattr(model, "build", lambda folder, preload=True: "binary")
+    monkeypatch.setattr(model, "run", lambda binary, folder, name, args: record)
+    monkeypatch.setattr(model, "write_table", lambda path, table: None)
+    monkeypatch.setattr(model, "dco_table", lambda dco: None)
+    return model
+
+
+@pytest.mark.parametrize("shifts, expected", [({3: 0.25, 6: -0.1}, 25.0), ({3: -0.1, 6: 0.25}, 25.0), ({}, 0.0)])
+def test_model_error_of_a_known_run(monkeypatch, tmp_path, shifts, expected):
+    waves, refs, divs = transistor_run(START)
+    _, measured = loop.loop_measure(waves, trace_rows(refs, [70] * len(refs), 70.0), VDD, TDC)
+    fits = {"dco": {}, "tdc": TDC, "divider": {"ck_to_div_s": 160e-12, "ck_to_ps_s": 120e-12}}
+    state = loop.run_state("typical", VDD, fits, 18, 70, 64, measured)
+    start = state["start"]["phase_error_s"]
+    assert start == pytest.approx(176e-12, abs=3e-12)
+    model_offsets = np.array(measured["div_offsets_s"])
+    for cycle, share in shifts.items():
+        model_offsets[cycle] += share * start
+    model = fake_model(monkeypatch, measured["ref_edges_s"], model_offsets)
+    assert model.compare(state, tmp_path) == pytest.approx(expected, abs=1e-6)
+
+
+def test_model_fits_put_the_ring_on_the_probe_frequency():
+    from krinor import model
+
+    dco = {"bands": [0, 21, 42, 63], "f_fine0_hz": [2.0e9, 1.4e9, 1.0e9, 0.7e9], "f_fine127_hz": [1.8e9, 1.2e9, 0.85e9, 0.6e9],
+           "near_hz": [1.01e9, 0.99e9], "near_fines": [32, 96], "fine_step_hz": 0.4e6, "band_for_1ghz": 30,
+           "fine_for_1ghz": 64}
+    fits = {"dco": dco, "tdc": TDC, "divider": {}}
+    before = 1e9 / model.period_ns(model.dco_table({**dco, "fine_for_1ghz": 70}), 30, 70)
+    scaled = loop.model_fits(fits, 30, 70, 0.995e9)
+    assert 1e9 / model.period_ns(model.dco_table(scaled["dco"]), 30, 70) == pytest.approx(0.995e9, rel=1e-6)
+    assert scaled["dco"]["loop_scale"] == pytest.approx(0.995e9 / before, rel=1e-9)
+    assert scaled["dco"]["fine_step_hz"] == pytest.approx(0.4e6 * 0.995e9 / before, rel=1e-9)
+    assert fits["dco"]["f_fine0_hz"][0] == 2.0e9
+
+
+END_BENCH = """
+`timescale 1ps/1ps
+module end_tb;
+    reg ref_clk = 0, div = 0, ps = 0;
+    wire [27:0] logic_out;
+    kr_loop_top #(.LOAD_EDGE(2)) top (.analog_a({ref_clk, div, ps}), .q_in(32'h0000ffff), .analog_b(2'b11),
+                                     .logic_out(logic_out));
+    always #8000 ref_clk = !ref_clk;
+    initial begin
+        #8176;
+        forever begin div = 1; #2000 div = 0; #14000; end
+    end
+    initial begin
+        #500;
+        while ($time < STOP_PS) begin ps = 1; #2000 ps = 0; #2000; end
+    end
+    initial begin
+        @(posedge logic_out[0]);
+        $display("done %0d", $time);
+        $finish;
+    end
+    initial #400000 $finish;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("stop_ps, done_ps", [
+    # ps stops 2 ns after the divider edge of cycle 5 after the load (reference edge 2 at 24 ns): NOR periods
+    # from the edge of cycle 6, four whole ones by the edge of cycle 10, the earliest end the cycle count allows
+    (24_000 + 5 * 16_000 + 2_176, 24_000 + 10 * 16_000 + 176 + 1_000),
+    (24_000 + 6 * 16_000 + 2_176, 24_000 + 11 * 16_000 + 176 + 1_000),
+    # ps never stops: the run ends on reference edge 18 after the load
+    (10**9, 24_000 + 18 * 16_000)])
+def test_loop_top_ends_after_four_nor_periods(tmp_path, stop_ps, done_ps):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog not found on PATH")
+    bench = tmp_path / "end_tb.sv"
+    bench.write_text(END_BENCH.replace("STOP_PS", str(stop_ps)))
+    top = loop.ROOT / "benches/loop/kr_loop_top.sv"
+    rtl = sorted(str(path) for path in (loop.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-I", str(loop.ROOT / "benches"), "-o", str(tmp_path / "end.vvp"), "-s", "end_tb",
+                    str(bench), str(top), *rtl], check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "end.vvp")], cwd=tmp_path, check=True, capture_output=True, text=True)
+    assert f"done {done_ps}" in done.stdout
+
+
+def test_loop_tdc_offset_from_the_codes_read():
+    offsets = np.array([176e-12, 150e-12, 100e-12, 44e-12, 500e-12])
+    errors = np.round((offsets + 36e-12) / 22e-12)
+    errors[-1] = 16
+    found = loop.loop_tdc({"step_s": 22e-12, "offset_s": 0.0, "taps": 32}, offsets, errors)
+    assert found["offset_s"] == pytest.approx(np.mean(offsets[:4] - errors[:4] * 22e-12), abs=1e-15)
+    assert -47e-12 < found["offset_s"] < -25e-12
+    assert found["fit_offset_s"] == 0.0 and found["step_s"] == 22e-12
+    late = loop.loop_tdc({"step_s": 22e-12, "offset_s": 0.0}, offsets, np.round((offsets - 36e-12) / 22e-12))
+    assert 25e-12 < late["offset_s"] < 47e-12
+
+
+def test_loop_tdc_refuses_railed_or_unequal_input():
+    with pytest.raises(loop.LoopError):
+        loop.loop_tdc({"step_s": 22e-12, "offset_s": 0.0}, [1e-12] * 5, [16, -16, 16, 3, 2])
+    with pytest.raises(loop.LoopError):
+        loop.loop_tdc({"step_s": 22e-12, "offset_s": 0.0}, [1e-12] * 5, [1, 2, 3])

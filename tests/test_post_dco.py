@@ -264,3 +264,112 @@ def test_missed_slot_fails(tmp_path):
     (tmp_path / "dco_sweep.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(dco.TableError, match="slot_missed"):
         dco.figures(tmp_path)
+
+
+# Ring and bias after enable and band changes
+
+CHANGES = (1.201e-6, 1.401e-6)
+
+
+def ring_columns(frequency, enable=1e-9, stop=1.601e-6, vdd=1.2, bias_tau=50e-9):
+    """A ring that follows frequency(t) from enable, and bias drives that settle with bias_tau."""
+    fine = np.linspace(0, stop - enable, 800001)
+    law = frequency(enable + fine)
+    phase = np.concatenate(([0.0], np.cumsum((law[1:] + law[:-1]) / 2 * np.diff(fine))))
+    edges = enable + np.interp(np.arange(int(phase[-1]) + 1, dtype=float), phase, fine)
+    edges = edges[edges < stop - 0.2e-9]
+    half = 0.5 / np.interp(edges, enable + fine, law)
+    time = np.sort(np.concatenate((edges - 5e-12, edges + 5e-12, edges + half - 5e-12, edges + half + 5e-12,
+                                   [0.0, stop])))
+    time = time[(time >= 0) & (time <= stop)]
+    clock = np.zeros_like(time)
+    for edge, width in zip(edges, half):
+        clock[(time >= edge + 5e-12) & (time < edge + width - 5e-12)] = vdd
+    after = np.clip(time - enable, 0, None)
+    vbn = 0.9 * (1 - np.exp(-after / bias_tau))
+    return {"time": time, "v(ck)": clock, "v(vbn)": vbn, "v(vbp)": vdd - vbn}
+
+
+def stepped_law(start_share=-1e-2, start_tau=100e-9, hop_share=2e-3, hop_tau=10e-9, back_ppm=0.0):
+    """1 GHz settling from enable, 1.3 GHz after the first change, back to 1 GHz (plus back_ppm) after the second."""
+    def frequency(t):
+        first = 1e9 * (1 + start_share * np.exp(-(t - 1e-9) / start_tau))
+        hop = 1.3e9 * (1 + hop_share * np.exp(-np.clip(t - CHANGES[0], 0, None) / hop_tau))
+        back = 1e9 * (1 + back_ppm * 1e-6) * (1 + hop_share * np.exp(-np.clip(t - CHANGES[1], 0, None) / hop_tau))
+        return np.where(t < CHANGES[0], first, np.where(t < CHANGES[1], hop, back))
+    return frequency
+
+
+def test_steps_follow_a_known_law():
+    results = dco.step_figures(ring_columns(stepped_law()), 1e-9, 1.2, CHANGES, 0.4e6)
+    # 16 ns window mean of 1 % x exp(-t / 100 ns) is 400 ppm at 100 ns x ln(25 x 0.924) = 314 ns
+    assert 306 <= results["enable_settle_ns"] <= 318
+    # 2000 ppm x exp(-t / 10 ns) averaged over 16 ns is 400 ppm at 10 ns x ln(2.5) = 9.2 ns
+    assert 8 <= results["change1_settle_ns"] <= 13
+    assert 8 <= results["change2_settle_ns"] <= 13
+    assert results["f_band_mhz"] == pytest.approx(1000.0, rel=1e-5)
+    assert results["change1_f_mhz"] == pytest.approx(1300.0, rel=1e-5)
+    assert results["vbn_settle_ns"] == pytest.approx(results["vbp_settle_ns"], abs=1)
+    assert 300 <= results["vbn_settle_ns"] <= 360
+
+
+def test_steps_settle_scales_with_the_tolerance():
+    columns = ring_columns(stepped_law())
+    wide = dco.step_figures(columns, 1e-9, 1.2, CHANGES, 0.8e6)
+    narrow = dco.step_figures(columns, 1e-9, 1.2, CHANGES, 0.4e6)
+    # twice the tolerance is 100 ns x ln(2) earlier
+    assert narrow["enable_settle_ns"] - wide["enable_settle_ns"] == pytest.approx(69, abs=5)
+
+
+@pytest.mark.parametrize("back_ppm", [300.0, -300.0])
+def test_steps_return_sign(back_ppm):
+    results = dco.step_figures(ring_columns(stepped_law(back_ppm=back_ppm)), 1e-9, 1.2, CHANGES, 0.4e6)
+    assert results["return_ppm"] == pytest.approx(back_ppm, abs=25)
+
+
+def test_steps_rows_from_the_first_segment():
+    results = dco.step_figures(ring_columns(stepped_law()), 1e-9, 1.2, CHANGES, 0.4e6)
+    rows = {mark: ppm for mark, _, ppm in results["rows"]}
+    assert set(rows) == {128, 256, 330, 500, 700, 1000, 1100}
+    expected = -1e4 * np.exp(-330 / 100) * 100 / 16 * (1 - np.exp(-16 / 100))
+    assert rows[330] == pytest.approx(expected, abs=10)
+
+
+def test_steps_with_a_ring_that_stops_fail():
+    columns = ring_columns(stepped_law())
+    late = columns["time"] > 1.37e-6
+    columns["v(ck)"][late & (columns["time"] < CHANGES[1])] = 0.0
+    with pytest.raises(dco.TableError):
+        dco.step_figures(columns, 1e-9, 1.2, CHANGES, 0.4e6)
+
+
+def test_steps_with_a_slow_bias_fail():
+    with pytest.raises(dco.TableError, match="vbn"):
+        dco.step_figures(ring_columns(stepped_law(), bias_tau=0.5e-6), 1e-9, 1.2, CHANGES, 0.4e6)
+
+
+def test_steps_change_outside_the_run_fails():
+    with pytest.raises(dco.TableError):
+        dco.step_figures(ring_columns(stepped_law()), 1e-9, 1.2, (1.201e-6, 1.7e-6), 0.4e6)
+
+
+@pytest.mark.parametrize("arguments", [["steps"], ["steps", "0.4"], ["steps", "x", "1201"]])
+def test_steps_without_arguments_fail(tmp_path, monkeypatch, arguments):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert dco.main(arguments) != 0
+
+
+def test_steps_without_waveform_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert dco.main(["steps", "0.4", "1201", "1401"]) != 0
+
+
+@pytest.mark.parametrize("rate", [200.0, -200.0])
+def test_steps_drift_rate_of_a_ramp(rate):
+    def frequency(t):
+        ramp = 1e9 * (1 + rate * 1e-6 * (t - 1.2e-6) * 1e6)
+        return np.where(t < CHANGES[0], ramp, stepped_law()(t))
+    results = dco.step_figures(ring_columns(frequency), 1e-9, 1.2, CHANGES, 0.4e6)
+    assert results["rate_ppm_per_us"] == pytest.approx(rate, abs=15)

@@ -14,9 +14,11 @@ module kr_loop_top #(
     parameter integer RING_ON_PS = 1000,
     parameter integer RELEASE_PS = 1000,
     parameter integer LOAD_EDGE = 1,
-    parameter integer MIN_EDGES = 11,
+    parameter integer MIN_EDGES = 10,
     parameter integer MAX_EDGES = 18,
-    parameter integer NOR_EDGES = 6,
+    parameter integer NOR_DIVS = 5,
+    parameter integer STALE_PS = 6000,
+    parameter integer DONE_PS = 1000,
     parameter [27:0] HIGH_AT_OP = 28'h0
 ) (
     input  [2:0]  analog_a,
@@ -29,7 +31,7 @@ module kr_loop_top #(
     assign {ref_clk, div, ps} = analog_a;
     assign {nor_ok, ring_ack} = analog_b;
 
-    reg        rst_n = 1'b0;
+    reg        rst_n;
     wire [7:0] rdata;
     wire [5:0] band;
     wire [6:0] fine;
@@ -51,7 +53,10 @@ module kr_loop_top #(
     reg released = 1'b0;
     reg ring_on = 1'b0;
     reg done = 1'b0;
+    // rst_n starts unknown and falls at time zero, so the asynchronous resets
+    // see an edge. Without it the flip-flops that no load sets stay unknown.
     initial begin
+        rst_n = 1'b0;
         #1000 rst_n = 1'b1;
     end
     initial begin
@@ -67,18 +72,29 @@ module kr_loop_top #(
                         lock, done};
     assign logic_out = (loaded ? live : held) ^ HIGH_AT_OP;
 
-    // State load at reference edge LOAD_EDGE, then the run's end
+    // State load at reference edge LOAD_EDGE
     integer edges = 0;
-    integer nor_edges = 0;
     always @(posedge ref_clk) begin
         edges = edges + 1;
         if (INIT == 0 && edges == LOAD_EDGE) begin
             kr_ctrl_preload_locked(BAND, FINE, INTEGRAL_Q10, GAIN_Q6);
             loaded = 1'b1;
         end
-        if (loaded && sel_nor) nor_edges = nor_edges + 1;
-        if (loaded && ((edges - LOAD_EDGE >= MIN_EDGES && nor_edges >= NOR_EDGES) || edges - LOAD_EDGE >= MAX_EDGES))
-            done <= 1'b1;
+        if (loaded && edges - LOAD_EDGE >= MAX_EDGES) done <= 1'b1;
+    end
+
+    // Run's end
+    // The static prescaler stops once the counters follow the NOR counter, so
+    // a divider edge with no ps edge in the STALE_PS before it starts a NOR
+    // period. The run ends NOR_DIVS such edges later, which holds NOR_DIVS - 1
+    // whole NOR periods, and DONE_PS after that divider edge, so that the
+    // waveforms hold it.
+    time last_ps = 0;
+    integer nor_divs = 0;
+    always @(posedge ps) last_ps = $time;
+    always @(posedge div) begin
+        if (loaded && $time - last_ps > STALE_PS) nor_divs = nor_divs + 1;
+        if (loaded && edges - LOAD_EDGE >= MIN_EDGES && nor_divs >= NOR_DIVS) done <= #(DONE_PS) 1'b1;
     end
 
     // Logic state at every reference edge, after the update

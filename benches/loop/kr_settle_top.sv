@@ -50,27 +50,36 @@ module kr_settle_top #(
         .ck, .rst(div_rst), .m, .s, .run_nor, .sel_nor, .div, .ps, .nor_ok
     );
 
-    // ck reaches the transistor multiplexer from the first low phase after
-    // sel_ring rises. Before that the multiplexer only resynchronises a low
-    // sel_ring in the ck domain, so its state is the same, and the run saves the
-    // ring's edges in the analog solver while the TDC alone sets its time steps.
+    // ck reaches the transistor multiplexer while a hand-over runs, in either
+    // direction, and for RUN_ON reference cycles after ring_ack has answered.
+    // Before sel_ring rises the multiplexer only resynchronises a low sel_ring
+    // in the ck domain, so its state is the same with or without the edges.
+    // Once the hand-over is done nothing in the multiplexer or the spine reaches
+    // the loop (own supplies, ring and divider in the logic top), while their
+    // edges at 1 GHz would set most of the run's cost. The gate changes only in
+    // a low phase of ck.
+    localparam integer RUN_ON = 2;
     reg ck_gate = 1'b0;
-    always @(negedge ck) if (sel_ring) ck_gate <= 1'b1;
+    integer quiet = RUN_ON;
+    always @(posedge ref_clk) quiet <= sel_ring != ring_ack ? 0 : quiet < RUN_ON ? quiet + 1 : quiet;
+    always @(negedge ck) ck_gate <= sel_ring != ring_ack || quiet < RUN_ON;
 
     assign logic_out = {rst_n, sel_ring, ck && ck_gate, div, lock, sel_nor, done, bias_en, fine, dco_en};
 
     // Reset and register writes
+    // Enable is written with the reset release, and the other registers land
+    // during the bias settle, which loads the band and fine presets on every
+    // cycle and compares its count with TIMING on every cycle.
     integer edges = 0;
     always @(negedge ref_clk) begin
         edges <= edges + 1;
         wr_en <= 1'b0;
         case (edges)
-            0: rst_n <= 1'b1;
-            1: {wr_en, addr, wdata} <= {1'b1, 3'd1, 2'b00, 3'(M), 3'(S)};
+            0: {rst_n, wr_en, addr, wdata} <= {1'b1, 1'b1, 3'd0, 8'b0000_0111};
+            1: {wr_en, addr, wdata} <= {1'b1, 3'd4, 8'(TIMING)};
             2: {wr_en, addr, wdata} <= {1'b1, 3'd2, 8'(BAND)};
             3: {wr_en, addr, wdata} <= {1'b1, 3'd3, 8'(FINE)};
-            4: {wr_en, addr, wdata} <= {1'b1, 3'd4, 8'(TIMING)};
-            5: {wr_en, addr, wdata} <= {1'b1, 3'd0, 8'b0000_0111};
+            4: {wr_en, addr, wdata} <= {1'b1, 3'd1, 2'b00, 3'(M), 3'(S)};
             default: ;
         endcase
     end

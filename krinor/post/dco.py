@@ -1,4 +1,4 @@
-"""Figures of the dco bench: range, band overlap, band choice, fine step, power and supply pushing."""
+"""Figures of the dco bench (range, band overlap, band choice, fine step, power, supply pushing) and of the ring drift deck."""
 
 import os
 import sys
@@ -281,6 +281,115 @@ def main_drift(folder, vdd):
     return results
 
 
+# Ring and bias after enable and band changes
+
+STEP_SETTLED_S = 100e-9
+STEP_HOP_S = 4e-9
+STEP_MARKS_NS = (128, 256, 330, 500, 700, 1000, 1100)
+STEP_RATE_FROM_S = 600e-9
+
+
+def segment_settle(edges, start, stop, final, tolerance):
+    """Time after start from which every 16 ns window, moved 4 ns at a time, is within tolerance (Hz) of final.
+
+    A window in which the ring does not yet run counts as outside. None if the last window is outside.
+    """
+    starts = np.arange(start, stop - DRIFT_WINDOW_S + 1e-15, STEP_HOP_S)
+    if len(starts) < 2:
+        raise TableError(f"segment {start * 1e9:.1f} to {stop * 1e9:.1f} ns too short for a settling time")
+    inside = []
+    for first in starts:
+        try:
+            inside.append(abs(window_frequency(edges, first, first + DRIFT_WINDOW_S) - final) <= tolerance)
+        except TableError:
+            inside.append(False)
+    outside = np.nonzero(~np.array(inside))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(starts) - 1:
+        return None
+    return starts[outside[-1] + 1] - start
+
+
+def step_figures(columns, enable_s, vdd, changes_s, tolerance_hz):
+    """Settling of the ring after enable and after each band change, and of the bias after enable.
+
+    The settled value of each segment is the mean over its last 100 ns. The bias is judged
+    before the first change, against its mean over the 100 ns before it. The drift rate that
+    remains is a line through the 16 ns windows from 600 ns after enable to the first change.
+    """
+    time = columns["time"]
+    end = float(time[-1])
+    bounds = [enable_s, *changes_s, end]
+    if any(later - earlier <= STEP_SETTLED_S for earlier, later in zip(bounds, bounds[1:])):
+        raise TableError("band changes outside the run or closer than 100 ns")
+    edges = wave.crossings(time, columns["v(ck)"], vdd / 2, "rise")
+    if len(edges) < 10:
+        raise TableError(f"{len(edges)} ring edges in the whole run")
+
+    finals, settles = [], []
+    for start, stop in zip(bounds, bounds[1:]):
+        final = window_frequency(edges, stop - STEP_SETTLED_S, stop)
+        settle = segment_settle(edges, start, stop, final, tolerance_hz)
+        if settle is None:
+            raise TableError(f"ring not settled at the end of the segment from {start * 1e9:.1f} ns")
+        finals.append(final)
+        settles.append(settle)
+
+    rows = []
+    for mark in STEP_MARKS_NS:
+        start = enable_s + mark * 1e-9
+        if start + DRIFT_WINDOW_S > changes_s[0]:
+            continue
+        try:
+            frequency = window_frequency(edges, start, start + DRIFT_WINDOW_S)
+        except TableError:
+            frequency = float("nan")
+        rows.append((mark, frequency, 1e6 * (frequency / finals[0] - 1)))
+
+    results = {"rows": rows, "first_edge_ns": (edges[0] - enable_s) * 1e9, "f_band_mhz": finals[0] / 1e6,
+               "enable_settle_ns": settles[0] * 1e9}
+    for number, (final, settle) in enumerate(zip(finals[1:], settles[1:]), start=1):
+        results[f"change{number}_settle_ns"] = settle * 1e9
+        results[f"change{number}_f_mhz"] = final / 1e6
+    results["return_ppm"] = 1e6 * (finals[-1] / finals[0] - 1)
+    starts = np.arange(enable_s + STEP_RATE_FROM_S, changes_s[0] - DRIFT_WINDOW_S + 1e-15, DRIFT_WINDOW_S)
+    if len(starts) < 8:
+        raise TableError("first segment too short for a drift rate")
+    shares = [window_frequency(edges, first, first + DRIFT_WINDOW_S) / finals[0] - 1 for first in starts]
+    results["rate_ppm_per_us"] = np.polyfit(starts * 1e6, np.array(shares) * 1e6, 1)[0]
+
+    before = time <= changes_s[0]
+    for name, drive in (("vbn", columns["v(vbn)"]), ("vbp", vdd - columns["v(vbp)"])):
+        drive_final = window_mean(time, drive, changes_s[0] - STEP_SETTLED_S, changes_s[0])
+        settle = settle_time(time[before], drive[before], enable_s, 1e-3, drive_final)
+        if settle is None:
+            raise TableError(f"{name} not within 0.1 % before the first band change")
+        results[f"{name}_settle_ns"] = settle * 1e9
+        results[f"{name}_final_v"] = drive_final if name == "vbn" else vdd - drive_final
+    return results
+
+
+def main_steps(folder, vdd, arguments):
+    try:
+        tolerance_hz = float(arguments[0]) * 1e6
+        changes_s = [float(value) * 1e-9 for value in arguments[1:]]
+    except (IndexError, ValueError):
+        raise TableError("steps needs the tolerance in MHz and the band change times in ns") from None
+    if not changes_s or tolerance_hz <= 0:
+        raise TableError("steps needs the tolerance in MHz and the band change times in ns")
+    columns = wave.read(Path(folder) / "drift_wave.txt")
+    for name in ("v(ck)", "v(vbn)", "v(vbp)"):
+        if name not in columns:
+            raise TableError(f"drift_wave.txt has no {name} column")
+    results = step_figures(columns, 1.0e-9, vdd, changes_s, tolerance_hz)
+    with open(Path(folder) / "steps_table.csv", "w") as table:
+        table.write("from_enable_ns,f_mhz,ppm_from_settled\n")
+        for mark, frequency, ppm in results.pop("rows"):
+            table.write(f"{mark},{frequency / 1e6:.4f},{ppm:.0f}\n")
+    return results
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = os.environ.get("SIGNOFF_DIR")
@@ -288,10 +397,12 @@ def main(argv=None):
         print("dco: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
+        if argv[:1] in (["drift"], ["steps"]) and "SIGNOFF_VDD" not in os.environ:
+            raise TableError("SIGNOFF_VDD is not set")
         if argv == ["drift"]:
-            if "SIGNOFF_VDD" not in os.environ:
-                raise TableError("SIGNOFF_VDD is not set")
             results = main_drift(folder, float(os.environ["SIGNOFF_VDD"]))
+        elif argv[:1] == ["steps"]:
+            results = main_steps(folder, float(os.environ["SIGNOFF_VDD"]), argv[1:])
         else:
             results = figures(folder)
     except (TableError, wave.WaveError) as error:

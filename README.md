@@ -74,19 +74,20 @@ Other figures, against the plan's budgets:
 
 | Figure | typical | slow | fast | Source and run |
 |---|---|---|---|---|
-| DCO band used at 750 MHz / 1.0 GHz | 30 / 18 | 15 / 7 | 54 / 36 | schematic, `dco` bench |
-| DCO fine step near 1.0 GHz | 0.385 MHz | 0.438 MHz | 0.323 MHz | schematic, `dco` bench |
-| Ring, tap buffer and bias power near 1.0 GHz | 0.92 mW | 0.67 mW | 1.32 mW | schematic, `dco` bench |
-| Ring within one fine step of final after enable | 3.8 us | 3.7 us | 3.1 us | schematic, `runs/ring-drift.md` |
+| DCO band used at 750 MHz / 1.0 GHz | 31 / 18 | 15 / 8 | 54 / 36 | schematic, `dco` bench, `build/coord/dco-CORNER`, 2026-12-23 |
+| DCO fine step near 1.0 GHz | 0.417 MHz | 0.420 MHz | 0.351 MHz | schematic, `dco` bench, same runs |
+| Ring, tap buffer and bias power near 1.0 GHz | 0.93 mW | 0.67 mW | 1.33 mW | schematic, `dco` bench, same runs |
+| Ring within one fine step of final after enable | 240 ns | 204 ns | 196 ns | schematic, `benches/dco_drift.sp` with the fine DAC at 0.2 um (`runs/ring-drift.md`) |
 | TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench |
 | NOR prescaler power, ck to out at 1 GHz | 0.21 mW, 225 ps | 0.16 mW, 313 ps | 0.30 mW, 166 ps | schematic, `nor` bench |
 | Jitter estimate by source (ring / bias / DAC / TDC) | 6.7 / 9.6 / 4.0 / 1.8 ps | 8.4 / 3.6 / 4.5 / 2.5 ps | 5.2 / 7.4 / 3.4 / 1.3 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`) |
 
-The slow corner's band overlap (17.4 %) is below the plan's 40 %, although the locked row holds
-(`doc/notes/dco-slow-overlap.md`). The bias outputs now pass through a 400 kHz low-pass against the core's flicker
-noise (`doc/notes/bias-noise.md`), so the bias needs about 3.8 us after enable and the sequencer waits 224 cycles
-and a 64-cycle run-in before band search. The NOR counter's range rows are meant for the extracted layout, which is
-not drawn yet. Corner crossings outside CI are in `runs/crossings.md` and `runs/crossings-dco.md`.
+The slow corner's band overlap (17.5 % in the same run) is below the plan's 40 %, although the locked row holds
+(`doc/notes/dco-slow-overlap.md`). The bias outputs pass through a 400 kHz low-pass against the core's flicker
+noise (`doc/notes/bias-noise.md`), which a one-shot bypasses for about 250 ns after enable, so the sequencer waits
+32 cycles and a 16-cycle run-in before band search. Weak pull-ups hold the bottom plates of the band bits that are
+off, so the ring no longer creeps for microseconds after enable and band changes (`doc/notes/dco-band-plate-drift.md`).
+The NOR counter's range rows are meant for the extracted layout, which is not drawn yet. Corner crossings outside CI are in `runs/crossings.md` and `runs/crossings-dco.md`.
 
 ## Running it
 

@@ -26,7 +26,7 @@ The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` hig
 | BAND, FINE | Loaded into `band`, `fine` and the integral while the loop is open, and again at each restart in PRESET mode. |
 | LOCK_CODE | Lock qualification count, 2^(LOCK_CODE+2) cycles (4 to 512, reset 32). |
 | WINDOW_CODE | NOR check window, 2^(WINDOW_CODE+2) cycles (4 to 512, reset 64). |
-| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 224 cycles. |
+| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 32 cycles. |
 | READ_SEL | Selects the CODE readback. |
 
 A testbench that wants a quick start writes TIMING = 0x1B (settle 8, window 32, lock count 32) or 0x00 (settle 8, window 4, lock count 4).
@@ -67,7 +67,7 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 | Code | State | What happens |
 |---|---|---|
 | 0 | IDLE | Everything off, `div_rst` high |
-| 1 | BIAS | `bias_en`; 224 cycles, or SETTLE_CODE in PRESET mode |
+| 1 | BIAS | `bias_en`; 32 cycles, or SETTLE_CODE in PRESET mode |
 | 2 | SEARCH | Band search on `ps` (below), DCO running, counters released after 4 cycles |
 | 3 | START | Counters reset for 4 cycles and released on a reference edge, band and integral loaded from the search or the preset; the loop closes after 6 cycles |
 | 4 | ACQUIRE | Loop closed with the acquisition set until 16 consecutive cycles within ±3 TDC steps |
@@ -83,7 +83,7 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 | 14 | FAIL | Calibration failed: DCO off, output on bypass, CAL_FAIL set |
 | 15 | STOP | Disable: `sel_ring` low, DCO kept running until the acknowledge has been low for 4 cycles |
 
-The bias outputs now pass a low-pass filter with a time constant of about 0.47 us, and a settling run of the filtered `kr_bias` at typical (schematic, ring disabled) put the ring within about 0.3 MHz of its final frequency 3.5 us after enable, so BIAS lasts 224 cycles (3.6 us). The ring itself still speeds up for microseconds after it starts (schematic drift runs of `runs/ring-drift.md`, taken with the bias before its filter: about 840 ppm/us at slow between 0.33 and 1 us, 330 ppm/us after), so band search lets it run for 64 cycles (1 us) before its first count. Both figures must be taken again with the filtered bias.
+The bias outputs pass a low-pass filter (200 kOhm and 2 pF), which is bypassed for about 250 ns after `bias_en` rises. In the schematic drift runs of `runs/ring-drift.md` the ring is within one fine step of its settled frequency 240 ns after enable at worst, so BIAS lasts 32 cycles (512 ns), about twice that. After it the ring still drifts by up to about 130 ppm/us, so band search lets it run for 16 cycles before its first count.
 
 ### Band search
 
@@ -91,7 +91,7 @@ A 12-bit Gray counter clocked by `ps` is read in the reference domain through a 
 
 The search then keeps the highest fast band and the lowest slow band, which bracket the target. Whichever of the two was counted over 64 cycles only is counted again over 128, and the nearer of the two counts wins. For example with band 8 5.6 MHz below the target and band 7 40 MHz above, the trials are 32, 16, 8, 4, 6, 7, band 8 is recounted, and band 8 is kept. If every trial is slow, band 0 is counted too. If no pair brackets the target, calibration fails.
 
-One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, 2026-12-22) the lock flag rose 17.6 to 20.2 us after EN from a cold start, bias settle, band search and trim included.
+One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, 2026-12-23, `build/coord/logic`) the lock flag rose 13.6 to 16.5 us after EN from a cold start, bias settle, band search and trim included.
 
 ### Gain trim
 

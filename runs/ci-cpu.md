@@ -10,18 +10,19 @@ the 8 cores of CI.
 | nor | | | | 14 runs (3 corners, 125 C at each, 6 samples) | about 37 | first landing's CI |
 | fallback | | | | 3 corners and 125 C | about 12 | first landing's CI |
 | divider | | | | 3 runs | about 36 | first landing's CI |
-| glitch | | | | 3 runs | about 34 | first landing's CI |
+| glitch | 14.5 | 13.6 | 15.1 | | 43 | `signoff sim ... glitch`, 2026-12-23, `build/coord/glitch-CORNER`, wall minutes of one-thread runs |
 | tdc | 9.9 | 9.2 | 11.1 | | 30 | `doc/notes/tdc-offset.md`, 2026-12-22 |
 | model | 12.9 | 13.5 | 13.2 | | 39.6 | `signoff sim ... model`, 2026-12-22 |
-| settle | about 25 | about 25 | not yet timed | | about 75 | `runs/loop-cpu.md` (runs stopped before their end) |
-| loop | limit 30 | limit 30 | limit 30 | | at most 90 | `runs/loop-cpu.md` |
+| settle | 18.0 to 20.8 | 17.1 to 18.0 | 26.9 to 28.7 | | about 67 | `runs/loop-cpu.md`, session runs of 2026-12-23 on the earlier fine DACs, fits included |
+| loop | 36.8 | 33.8 | 36.3 | | 107 | `runs/loop-cpu.md`, session runs of 2026-12-23 on the DAC before 01:11 |
 | logic | 0.75 | | | no corners | 0.75 | `signoff sim ... logic`, 2026-12-22 |
 | reset | 0.02 | | | no corners | 0.02 | `signoff sim ... reset`, 2026-12-22 |
 
-The sum is about 420 CPU minutes, about 53 minutes on 8 cores at best, against CI's aim of 30 and its limit of
-120. The settling and transistor runs are most of it, and their length is set by the TDC on transistors
-(`doc/notes/loop-settle-run-time.md`). Before another bench is added, the settling run should drop to the 10 to 15
-minutes it was planned at.
+The sum is about 440 CPU minutes, about 55 minutes on 8 cores at best, against CI's aim of 30 and its limit of
+120. The transistor loop run is the largest share and is over the 30 CPU minutes a corner that it was planned at
+(34 to 37); its NOR switch comes 8 to 10 reference cycles after the load, and a later load with the NOR counter
+already running is the next cut (`runs/loop-cpu.md`). The settling run now ends on its cycle count and passes the
+multiplexer only the ring edges around a hand-over (`doc/notes/loop-settle-run-time.md`).
 
 The clean-clone `.ci/run` of 2026-12-22 20:58 took 64 minutes of wall time: about a minute of build and 378 tests,
 then 62 minutes for the sign-off benches of `signoff/krinor.toml` on 8 cores. Its settle runs stopped at the

@@ -26,6 +26,22 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-22 20:16 | slow | as above | still running at 20:40, 24 min in | preset band 7, fine 101 (lock near 97 to 100); locked by 1.19 us, in the NOR check at 1.36 us; no figures by the time of this record |
 | 2026-12-22 20:42 | typical | `signoff sim signoff/krinor.toml settle --corner typical --out build/coord/settle-typical`, with the refloss and lock-count fixes in `rtl/`, lock count 16, NOR window 4; eight other simulations ran beside it | fits, then the run stopped by the command's own 28-minute budget (22.9 minutes left for the deck) | no figures: at 1.49 us the loop was locked (flag high), in the NOR check (state 9), band 18, fine 73, error within 2 steps. A copy of the deck was started by hand without the budget in `build/work/coord/settle-rerun` |
 | 2026-12-22 21:43 | typical | the deck of the 20:42 run (`build/coord/settle-typical`), rerun by hand with ngspice alone in `build/work/coord/settle-rerun` and no time budget, beside the clean-clone CI run; figures from `krinor.loop.settle_measure` on its `settle.txt` | about 33 min of ngspice CPU on a full machine | nor_cycles 19, lock_drops 0, hold_error_ps 49.3, switch_error_ps 33.4: first lock at 1.282 us, switch to the NOR counter at 1.506 us, the run ends at 1.83 us. These meet the four settle rows at typical, but outside the bench: the command's own 28-minute budget stops the same run in CI |
+| 2026-12-22 23:38 | typical | timed copy `build/work/settle/base`: the deck of the 21:43 run (its fits and cells) with the registers written during the bias settle, lock count 4 and the preset 2 codes above the fit's code; stopped at 600 ns | 324 s | no figures (timing copy). 19655 time points, 64315 Newton iterations |
+| 2026-12-22 23:42 | typical | `t250`: as `base` with a 250 ps largest step | 200 s | every TDC code as in `base`, divider offsets within 2.1 ps of it |
+| 2026-12-22 23:48 | typical | `t1n`: as `base` with a 1 ns largest step | 196 s | as `t250` |
+| 2026-12-22 23:48 | typical | `full250`: as `t250` to the end | stopped by hand after 550 s at 0.95 us | 0.90 us in 400 s, then 50 to 60 s a reference cycle with the ring in the multiplexer |
+| 2026-12-22 23:52 | typical | `tol`: as `t250` with vntol 1e-5 and abstol 1e-10 | stopped by hand at 0.45 us | slower than `t250` beside it; not kept |
+| 2026-12-23 00:04 | typical | `cos250` and `cos40`: d_cosim output delay of 250 ps (with a 250 ps step) and 40 ps (40 ps step), the start error corrected for twice the delay, to 1.1 us | stopped by hand after about 12 min each, at 0.99 and 0.91 us | 50 to 60 s a reference cycle with the ring in the multiplexer, as without the delay; not kept |
+| 2026-12-23 00:20 | typical | `tdcsweep`: the TDC fit deck with `div` swept over +-300 ps in 6.25 ps steps; largest step 20, 40, 100 and 250 ps, and 250 ps with reltol 3e-3 and trtol 20 or with reltol 1e-2 | 478, 344, 292, 277, 99 and 20 s | TDC offset -3.43, -3.23, +5.65 and +6.13 ps, 0.37, 0.44, 1.02 and 1.04 codes rms off a straight line; the two loosened runs lost most divider edges. The step stays at 40 ps |
+| 2026-12-23 00:23 | typical | `micro`: kit buffer, multiplexer and spine with a 1 GHz pulse on `ck`, 100 ns, 250 ps step, then the same with the TDC | 18 s and 132 s | 21629 and 22852 Newton iterations: the TDC adds few time points but makes each iteration about five times dearer |
+| 2026-12-23 00:40 | typical | `gate40`: 40 ps step, `ck` into the multiplexer only during the hand-over and two cycles after it, stop after 16 NOR cycles; the ring and bias before the 00:34 landing | 921 s (deck only) | nor_cycles 16, lock_drops 0, hold_error_ps 39.3, switch_error_ps 34.1; 84 reference cycles to 1.346 us |
+| 2026-12-23 00:46 | typical | signoff, `--out build/signoff/settle-typical`; the settings of `gate40`, the ring and bias of the 00:34 landing with the fine DAC before 01:11; band 18, preset fine 100 (fit 98) | 20.8 min (deck 15.5, fits 5.3), 23.3 min wall, full machine | nor_cycles 16, lock_drops 0, hold_error_ps 15.9, switch_error_ps 15.9; first lock 1.026 us, NOR switch 1.250 us, 94 reference cycles |
+| 2026-12-23 00:53 | slow | as above, `--out build/signoff/settle-slow`; band 7, preset fine 119 (fit 117) | 18.0 min (deck 12.8, fits 5.2), 20.3 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 22.3, switch_error_ps 22.1; first lock 0.834 us, NOR switch 1.058 us, 84 reference cycles |
+| 2026-12-23 00:55 | fast | as above, `--out build/signoff/settle-fast`; band 36, preset fine 68 (fit 66); the fitted ring drifts by -1749 ppm with a 0.43 us time constant, so the lock code falls from 66 to 60 during the run | 26.9 min (deck 21.0, fits 5.9), 29.3 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 41.6, switch_error_ps 41.6; first lock 1.634 us, NOR switch 1.858 us, 134 reference cycles, 57 of them in acquisition and 19 in qualification while the error followed the drift at 2 to 5 steps |
+| 2026-12-23 01:20 | typical | as above on the fine DAC of 01:20 to 01:32 (L = 0.215 um), `--out build/signoff/settle-typical-2`; band 18, preset fine 90 (fit 88) | 18.0 min (deck 13.1, fits 4.9), 19.5 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 74.9, switch_error_ps 72.1; first lock 0.930 us, NOR switch 1.154 us, 90 reference cycles. After the gain trim the offset stayed near +65 ps (error code 2 to 3) with fine on 86 while the tracking integral crept down, and came to +40 ps only at the end. Plot in `doc/plots/lock_transient.png` |
+| 2026-12-23 01:20 | slow | as above, L = 0.215 um, `--out build/signoff/settle-slow-2`; band 7, preset fine 106 (fit 104) | 17.1 min (deck 12.0, fits 5.1), 18.6 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 13.5, switch_error_ps 13.5; first lock 0.850 us, NOR switch 1.074 us, 85 reference cycles |
+| 2026-12-23 01:27 | fast | as above, L = 0.215 um, `--out build/signoff/settle-fast-2` | 28.7 min, 29.9 min wall | no figures: the deck reached its cap of 160 reference cycles (2.56 us) locked and in NOR mode, 12 whole cycles after the switch, so the command failed. Acquisition and qualification waited longer than on the previous DAC for the ring's drift. The cap is now 200 cycles, not yet run |
+| 2026-12-23 02:02 | fast | the final fine DAC (L = 0.21 um) and the 200-cycle cap, `signoff sim -j 1 signoff/krinor.toml settle --corner fast --out build/coord/settle-fast`; band 36, preset fine 63 | 23.0 min (deck 18.1, fits 4.9) | nor_cycles 16, lock_drops 0, hold_error_ps 27.5, switch_error_ps 27.5; first lock 1.570 us, NOR switch 1.794 us |
 
 ## Transistor run (bench `loop`), this revision
 
@@ -34,10 +50,21 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-22 20:01 | typical | `--out build/signoff/loop-typical` | stopped in its fits | the init run's snapshot reader could not read ngspice's file with its second time column; fixed before any ngspice time was spent on it |
 | 2026-12-22 20:10 | typical | same | fits, init run (36 ns), two phase probes; the loop run was stopped at 20:26 | the init run put the ring at 998.2 MHz in the loop's own deck with the fit's fine 74; the second probe read 1000.14 MHz at fine 71, first divider edge at 17.91 ns. The state was loaded at the first reference edge, one cycle before the first divider edge, so the first update read a TDC code from a cycle with no divider edge (error +16) and moved fine from 71 to 59. The load now comes at the second edge. |
 | 2026-12-22 20:27 | typical | the loop deck of the 20:10 run, rerun by hand in `build/work/loop/lm` with the load at the second edge, counters released at 2.0 ns, reference delayed 0.58 ns | about 8 min, stopped at 20:36 at about 55 ns of simulated time | no figures: the TDC read -16 (no ones) in the first two cycles after the load, and the fine code railed to 84. Not yet explained; no waveform was written before the stop. |
-| 2026-12-22 20:42 | typical | `signoff sim signoff/krinor.toml loop --corner typical --out build/coord/loop-typical`, state loaded at the second reference edge, reference delayed 2.58 ns by the probe | fits, init run and probe, then the loop deck stopped by the command's budget (14.2 minutes left for it) | no figures: the TDC read -16 (no ones, divider edge more than half the line early) in every cycle to 130 ns, and the tracking loop walked the fine code up from 86, one code a cycle. The start phase that the probe sets is wrong by more than the TDC's reach; not yet explained |
+| 2026-12-22 20:42 | typical | `signoff sim signoff/krinor.toml loop --corner typical --out build/coord/loop-typical`, state loaded at the second reference edge, reference source delayed by 0.58 ns (pulse start 2.58 ns) and the counters released one ck period later, by the probe | fits, init run and probe, then the loop deck stopped by the command's budget (14.2 minutes left for it) | no figures: the TDC read -16 (no ones, divider edge more than half the line early) in every cycle to 130 ns, and the tracking loop walked the fine code up from 86, one code a cycle |
+| 2026-12-22 23:36 | typical | the loop deck of the 20:42 run rerun by hand to 56 ns with `ref`, `div`, `ps`, the counters' controls and the TDC's taps saved, `build/work/loop/diag1` | about 4.5 min | first divider edge at 17.914 ns in both the probe and the loop deck, although the loop deck released the counters 1 ns later; reference edge 2 at 18.738 ns, so the divider edge came 824 ps early and every tap read low. Cause and fix in `doc/notes/loop-start-saturated.md` |
+| 2026-12-22 23:48 | typical | corrected phase plan (reference alone moved, here by -0.42 ns), run outside signoff with the typical header and the cells of that time (`build/work/loop/run.sh`, `build/work/loop/typ1`); init 36 ns, two probes, end rule of 6 reference edges with `sel_nor` high | 41.3 min (DCO fit 4.1; init, probes and loop deck 33.5; TDC and divider fits and the model 3.7), 41.6 min wall | start 174.5 ps late against 176.3 ps planned. count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.96, power_mw 2.93, model_error_pct 154.8 (model ring at the fit's frequency, 1 MHz above the probe's). The logic filtered with its acquisition set (`doc/notes/loop-start-unknown-state.md`), so these figures describe a start that the product never makes |
+| 2026-12-22 23:48 | slow | as above, slow header, `build/work/loop/slow1` | 37.4 min (DCO fit 3.7; init, probes and loop deck 30.2), 37.7 min wall | start 253.9 ps late against 252.5 ps planned. count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 48.24, power_mw 2.44, model_error_pct 94.8; acquisition set as above |
+| 2026-12-23 00:35 | typical, slow | first signoff runs of the corrected command, `--out build/signoff/loop-CORNER` | stopped by hand after a minute in the fits | restarted with the model taking the TDC offset from the run (`krinor.loop.loop_tdc`); no figures |
+| 2026-12-23 00:36 | typical | `signoff sim signoff/krinor.toml loop --corner typical -j 1 --out build/signoff/loop-typical`, circuits of the dco landing of 00:34 (fine DAC at L = 0.2 um, before the change of 01:25), bench top with the reset edge, init 22 ns, end four NOR periods after `ps` stops; band 18, fine 97, gain 71/64, start 174.8 ps late (176.3 planned) | 36.8 min (DCO fit 4.9; init, probes and loop deck 28.1), about 38 min wall | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.87, power_mw 2.934, model_error_pct 7.44 (model ring scaled by 0.9986 to the probe's frequency, TDC offset -33.7 ps as the logic read it). All six rows met |
+| 2026-12-23 00:36 | slow | the same, `--corner slow --out build/signoff/loop-slow`; band 7, fine 118, gain 57/64, start 253.2 ps late (252.5 planned) | 33.8 min (DCO fit 4.5; init, probes and loop deck 25.6), about 34 min wall | count_errors 1, sign_errors 0, nor_periods 4, min_pulse_pct 48.21, power_mw 2.447, model_error_pct 42.2 (scale 0.9983, TDC offset -45.1 ps). The one count error is the static prescaler's first period after time zero, 17 ns before the load (`doc/notes/loop-start-prescaler-count.md`); `loop_measure` as fixed reads 0 on the same waveforms. The model miss is open (`doc/notes/loop-start-model-slow.md`) |
+| 2026-12-23 01:11 | fast | the same, `--corner fast --out build/signoff/loop-fast`, started when the slow run ended, on the DCO of the 00:34 landing; band 36, fine 63, gain 78/64, start 140.0 ps late (140.9 planned) | 36.3 min (DCO fit 4.2; init, probes and loop deck 29.0), about 40 min wall | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.77, power_mw 3.630, model_error_pct 46.2 (scale 0.9989, TDC offset -28.4 ps). The transistor run stalls near +55 ps with the logic reading +5 for the last eight cycles, while the model goes on to 0 ps; not yet explained. The switch came at the tenth cycle after the load, two later than at typical |
 
-No `loop` row has a figure in this revision, and slow and fast were not run.
+Every final run above took more than the 30 CPU minutes a corner that the project allows (33.8 to 36.8 minutes on a machine running eight or more simulations), and the loop deck alone 26 to 29 of them. At typical all six rows are met; at slow and fast `loop_model_agreement` is missed after one recorded attempt each.
 
 ## Whole transistor loop (`make loop`)
 
-`make loop` now runs `python3 -m krinor.loop whole`: the typical corner from reset with the fitted DCO preset a few codes off lock, to 18 cycles held in NOR mode, with the same end rule as the settling run. It was compiled but not run in this revision, since the three cores of this work were taken by the settle and loop runs until 20:45.
+`make loop` runs `python3 -m krinor.loop whole`: the typical corner from reset, PRESET with the fitted DCO preset a few codes off lock and SETTLE_CODE 3 (64 cycles of bias settle), to the held NOR cycles of the settling run's end rule. Run folder `build/work/loop-whole`.
+
+| Date | Circuits | ngspice CPU | Result |
+|---|---|---|---|
+| 2026-12-22 23:32 | filtered bias without its bypass, floating band plates, fine DAC at L = 0.2 um; band 18, fine 78 | 43 min, stopped by hand at 1.47 us of circuit time (copy in `build/work/coord/whole-1`) | no figures: from ACQUIRE at 1.22 us the TDC read +16 and -16 in turns of seven cycles, the ring about 7 % off frequency behind the unsettled bias (`doc/notes/loop-whole-preset-bias.md`). `make loop` exited 2 on the stop. |

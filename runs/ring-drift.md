@@ -1,17 +1,52 @@
 # Ring drift after enable
 
-The ring was run at fixed codes from the moment that the bias and the ring are enabled together, as the sequencer does. The deck is `benches/dco_drift.sp`: schematic `kr_dco` and `kr_bias` with the `dco` bench's ck load (both prescalers running, the output multiplexer on bypass, an inv_4 and an inv_2 for the counters' ck input, wire estimates), codes through kit buffers, trapezoidal rule with a 20 ps step (50 steps a cycle at 1 GHz). `bias_en` and `dco_en` rise together at 1 ns. The fine code is 64 and the band is the one the `dco` bench uses at 1.0 GHz at that corner.
+The ring was run at fixed codes from the moment that the bias and the ring are enabled together, as the sequencer does. The deck is `benches/dco_drift.sp`: schematic `kr_dco` and `kr_bias` with the `dco` bench's ck load (both prescalers running, the output multiplexer on bypass, an inv_4 and an inv_2 for the counters' ck input, wire estimates), codes through kit buffers, trapezoidal rule with a 20 ps step (50 steps a cycle at 1 GHz). `bias_en` and `dco_en` rise together at 1 ns. The fine code is 64 and the band is the one the `dco` bench gave for 1.0 GHz at that corner before the plate pull-ups (18, 7 and 36). Every band bit flips at 1.201 us and flips back at 1.401 us, and the run ends at 1.601 us.
 
-The runs were made on 2026-12-22 with a scratch configuration of kind models, `build/work/dco/drift.toml` (not in the tree). It lists the leaf cells of `signoff/krinor.toml`, the three corners of the locked limits with the band as a corner parameter (`params = {band = 18}` at typical, 7 at slow, 36 at fast), and one bench with the deck above:
+## With the plate pull-ups and the filter bypass
 
-    signoff sim build/work/dco/drift.toml drift2 --corner CORNER
-    SIGNOFF_DIR=RUN SIGNOFF_VDD=VDD python3 -m krinor.post.dco drift
+These runs have a weak PMOS on the bottom plates of band bits 3 to 5 (`doc/notes/dco-band-plate-drift.md`) and a bypass across each bias filter resistor for the first 200 to 270 ns (`doc/notes/bias-filter-settling.md`), as landed in `spice/` at 00:34 on 2026-12-23. They have the fine DAC of 00:34 (0.2 um units). The later change to 0.215 um units in `spice/kr_dco.spice` (01:11) is not in them. The runs were made on 2026-12-22/23 in a copy of the tree (`build/work/dco/tree`) with a scratch configuration, `build/work/dco/tree/signoff/dcowork.toml`, which is not in the tree. It lists the leaf cells of `signoff/krinor.toml`, the three corners of the locked limits with the band as a corner parameter, and one bench `drift3` with the deck above. From the copy's root:
 
-The second line turns `drift_wave.txt` into `drift_table.csv` and the figures below. Each frequency is the mean over the whole ring periods inside a 16 ns window (one reference period) that starts at the given time. The run ends at 3.5 us, before the filtered bias has settled, so the final values are taken from an exponential through three 64 ns window means 0.45 us apart at the end of the run. The ppm column is measured from that extrapolated final frequency.
+    signoff sim signoff/dcowork.toml drift3 --corner CORNER -j 1 --out build/work/dco/drift3-CORNER
+    SIGNOFF_DIR=RUN SIGNOFF_VDD=VDD python3 -m krinor.post.dco steps FINE_STEP_MHZ 1201 1401
 
-## With the filtered bias
+The second line writes `steps_table.csv` and prints the figures below. A segment's settled frequency is the mean over its last 100 ns (1.101 to 1.201 us for the first). A settling time is the time from the segment's start after which every 16 ns window, moved 4 ns at a time, is within the tolerance of that value. The tolerance is one fine step near 1 GHz from the `dco` bench run of the same circuits (`runs/crossings-dco.md`).
 
-`kr_bias` as it stands now, with 200 kOhm and 2 pF after each diode node (a 0.47 us time constant).
+| Corner | Band, fine | Fine step | ngspice CPU | Run folder |
+|---|---|---|---|---|
+| typical (tt, 1.20 V, 25 C) | 18, 64 | 0.3607 MHz | 11.8 min | `build/work/dco/drift3-typical` |
+| slow (ss, 1.14 V, 125 C, wcs) | 7, 64 | 0.3873 MHz | 13.5 min | `build/work/dco/drift3-slow` |
+| fast (ff, 1.26 V, -40 C, bcs) | 36, 64 | 0.3267 MHz | 11.8 min | `build/work/dco/drift3-fast` |
+
+| From enable (ns) | typical (MHz) | ppm | slow (MHz) | ppm | fast (MHz) | ppm |
+|---|---|---|---|---|---|---|
+| 128 | 984.361 | -26724 | 1008.448 | -14301 | 988.973 | -8690 |
+| 256 | 1011.224 | -164 | 1023.110 | 31 | 997.443 | -200 |
+| 330 | 1011.270 | -119 | 1023.151 | 71 | 997.462 | -181 |
+| 500 | 1011.274 | -114 | 1023.133 | 53 | 997.520 | -123 |
+| 700 | 1011.316 | -73 | 1023.107 | 28 | 997.598 | -44 |
+| 1000 | 1011.340 | -49 | 1023.080 | 2 | 997.680 | 38 |
+| 1100 | 1011.401 | 11 | 1023.076 | -2 | 997.658 | 16 |
+| settled, 1.101 to 1.201 us | 1011.3 | 0 | 1023.1 | 0 | 997.6 | 0 |
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| first ck edge after enable | 56 ns | 53 ns | 46 ns |
+| ring within one fine step after enable | 240 ns | 204 ns | 196 ns |
+| within one fine step after every bit flips | 16 ns (576.5 MHz) | 4 ns (326.3 MHz) | 28 ns (1184 MHz) |
+| within one fine step after they flip back | 44 ns | 80 ns | 12 ns |
+| settled value after flipping back, against before | -79 ppm | -61 ppm | -19 ppm |
+| drift left, line through the windows from 0.6 to 1.2 us | +111 ppm/us | -61 ppm/us | +134 ppm/us |
+| `vbn` within 0.1 % | 240 ns | 224 ns | 208 ns |
+| `vbp` within 0.1 % | 192 ns | 192 ns | 144 ns |
+| bypass pulse (`kick` above VDD/2) | 251 ns | 266 ns | 201 ns |
+
+The ring is within one fine step of its settled frequency about 0.25 us after enable at every corner, and within one fine step at most 80 ns after a band change. The drift that remains is under half a fine step a microsecond. It comes from bits 0 to 2, which have no pull-up, and at slow, where those bits are on, from the tail of the bias filter. A single 16 ns window reads to about 20 ppm, so the rates carry about 20 ppm/us of noise.
+
+The same deck was run once more at typical on the tree as it stood at 01:18, with the fine DAC's 0.215 um units (command `signoff sim build/work/dco/tree/signoff/dcowork.toml drift3 --corner typical -j 1 --out build/work/dco/drift4-typical` from the tree's root, 10.2 CPU minutes, tolerance still 0.3607 MHz because the `dco` bench was not rerun here). Band 18 settled at 1008.3 MHz, the ring was within one fine step 236 ns after enable and 12 ns and 44 ns after the two band changes, the value after flipping back was -84 ppm against before, the drift left was +89 ppm/us, and `vbn` and `vbp` were within 0.1 % at 240 ns and 192 ns.
+
+## Earlier circuits: filtered bias without bypass, floating plates
+
+These runs had `kr_bias` with 200 kOhm and 2 pF after each diode node (a 0.47 us time constant) and no bypass, and `kr_dco` with every off plate floating. The deck then held the band fixed and ran to 3.5 us. They were made on 2026-12-22 with a scratch configuration of kind models, `build/work/dco/drift.toml` (not in the tree), whose corners carried the band as a parameter (`signoff sim build/work/dco/drift.toml drift2 --corner CORNER`, then `SIGNOFF_DIR=RUN SIGNOFF_VDD=VDD python3 -m krinor.post.dco drift`). Each frequency is the mean over the whole ring periods inside a 16 ns window that starts at the given time, and the final values come from an exponential through three 64 ns window means 0.45 us apart at the end of the run.
 
 | Corner | Band, fine | ngspice CPU | Run folder |
 |---|---|---|---|
@@ -46,7 +81,7 @@ From the tail, the ring comes within a given distance of its final frequency at 
 
 The drift rate that remains is the tail's distance from final divided by its time constant: about 1270 ppm/us at 3.5 us, 470 ppm/us at 4 us and 70 ppm/us at 5 us at typical and slow, and 270, 70 and 5 ppm/us at fast. The exponential describes the bias settling only. The ring's own slower drift seen with the earlier bias (below) comes on top of it and is not in the extrapolation.
 
-### Bias settling
+### Bias settling, earlier filtered bias
 
 The settling time is the time after enable from which every 16 ns window mean of the gate drive stays within 0.1 % of its final value (`vbn` from VSS, VDD minus `vbp`), so the ring's own ripple on the bias lines is averaged out. Where the run ended before that, the time is extrapolated from the same exponential tail and marked so.
 
@@ -58,7 +93,7 @@ The settling time is the time after enable from which every 16 ns window mean of
 
 `kr_bias` therefore no longer meets the 1 us that the plan gives it, by design of the new filter. A bias settle before band search must be about 3.8 us (240 reference cycles) for the ring to be within one fine step, and the drift that remains after it must be followed by acquisition and tracking.
 
-## With the earlier, unfiltered bias
+## Earlier circuits: unfiltered bias, floating plates
 
 These runs were taken before the filter was added, with `benches/dco_drift.sp` run to 2.1 us without KLU (command `signoff sim build/work/dco/drift.toml drift --corner CORNER`, folders `build/work/dco/drift-CORNER`). Here the final value is the mean over the last 100 ns (1.999 to 2.099 us after enable), because the bias had settled. They are kept because they separate the ring's own drift from the bias: the bias drives settled within 0.1 % in 48 ns at typical (48 ns for `vbp`), 48 ns and 64 ns at slow and 32 ns at fast, and at typical their window means stayed within 10 ppm from 64 ns to the end, while the frequency still moved by 750 ppm. `doc/notes/dco-band-plate-drift.md` gives the cause.
 

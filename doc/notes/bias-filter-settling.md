@@ -1,4 +1,4 @@
-# Bias takes 3.5 us to settle behind its noise filter
+# Bias taking 3.5 us to settle behind its noise filter
 
 ## Seen
 
@@ -16,8 +16,20 @@ The vbp times at typical and slow are extrapolated from the exponential tail, be
 
 The filter's time constant is 200 kOhm times 2 pF, 0.4 us, and the diode node behind it adds a little. Settling to 0.1 % takes about seven time constants, and the filter capacitor starts from the rail, because it is discharged while `en` is low.
 
-## Proposed fix
+## Fix
 
-Charge the filter capacitors through a bypass at enable. A switch across each 200 kOhm resistor (an NMOS across `XRN`, a PMOS across `XRP`) is closed for the first 200 to 300 ns after `en` rises and then opened. The diode branches carry 60 uA, so they would bring 2 pF to within 1 % in well under 100 ns (slewing 0.9 V takes about 40 ns), and the filter would then only have to remove the switch's small charge injection. The switch needs a one-shot inside `kr_bias` timed from `en` (for example a kit resistor and MIM capacitor delay into a gate), because the block has no other input. Open, the switch adds only its leakage to the filter.
+A bypass switch across each filter resistor is closed for the first 200 to 270 ns after `en` rises, so the diode branches charge the 2 pF capacitors directly. The switch across `XRN` is a PMOS, because `vbn` sits only 0.2 to 0.3 V below VDD and an NMOS with its gate at VDD would hardly conduct there. The switch across `XRP` is an NMOS for the same reason at the other rail. Both are 0.5 um by 0.13 um, small so that the charge they inject when they open leaves the drives within 0.1% (table below).
 
-Without the fix, the logic's bias settle before band search must be about 3.8 us (240 reference cycles), which takes 2.8 us of the 6.9 us lock-time margin in the plan, and acquisition must follow the tail of the drift.
+A one-shot inside `kr_bias` drives them. Its delay node is a 0.5 pF MIM capacitor fed from the inverted enable through a 510 kOhm `rhigh` resistor. While `en` is low the node sits at VDD. When `en` rises the node discharges with a 255 ns time constant, a long-channel inverter squares the ramp up, and a NOR of that and the inverted enable gives the pulse. After `en` falls the node takes about four time constants (1 us) to recharge, so a new enable sooner than that gets a shorter pulse.
+
+Open, the switches sit between two nodes at the same DC level, so their leakage makes no error, and by their size each adds about a femtofarad to a 2 pF node. At DC both gates are at their off rail (`kick` at 0 V and `kick_b` at 1.2 V in the operating point). A `.noise` run of the old and the new `kr_bias` side by side at typical, each loaded by a parked ring (deck `build/work/dco/tree/scratch/bias_noise.sp`, not in the tree, run `build/work/dco/biasnoise-typical`, schematic), gave the same output noise to 0.02% at every frequency from 10 kHz to 10 MHz, and 143.3 uV and 160.1 uV rms from 10 kHz to 31.25 MHz on `vbn` and `vbp` for both. The filter corner is where `doc/notes/noise-budget.md` puts it.
+
+Figures from `benches/dco_drift.sp` with the fixed `kr_bias` and `kr_dco` as landed at 00:34 (schematic, 2026-12-22/23, `runs/ring-drift.md`). A drive is settled when every 16 ns window mean stays within 0.1% of its mean over the 100 ns before the first band change (1.1 to 1.2 us).
+
+| Corner | Pulse | vbn within 0.1 % | vbp within 0.1 % | vbn | vbp | Ring within one fine step |
+|---|---|---|---|---|---|---|
+| typical | 251 ns | 240 ns | 192 ns | 0.9036 V | 0.3128 V | 240 ns |
+| slow | 266 ns | 224 ns | 192 ns | 0.9913 V | 0.1712 V | 204 ns |
+| fast | 201 ns | 208 ns | 144 ns | 0.8335 V | 0.3840 V | 196 ns |
+
+The bias now settles within 0.25 us of `en` at the three corners, inside the plan's 1 us. The final levels are those of the earlier runs to 0.1 mV.

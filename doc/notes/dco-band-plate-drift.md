@@ -12,8 +12,20 @@ A run of the same deck to 0.6 us with the bottom plates of node n1 saved (typica
 
 Each band change starts the process again on every bit that turns off, so after band search the final band's off plates start from wherever the search left them.
 
-## Proposed fix
+## Fix
 
-Give each off bottom plate a defined level, so that it settles with a short time constant and the switch junction stays reverse-biased over the whole swing. A weak PMOS from the plate to VDD with its gate on the band bit (on while the bit is low and the switch is off, off while the switch is on) does this. A long, narrow device (about 0.15 um by 1 um) keeps its junction and its current small and settles the plate within a few nanoseconds. The off-state load of each bit then changes, so the band table, the overlap at slow and the drift must be measured again with the `dco` bench and `benches/dco_drift.sp`. This is a circuit change in `kr_dco`, which has not been made or simulated here.
+While bits 3 to 5 are off, a weak PMOS (0.15 um by 1 um, gate on the band bit, source at VDD) holds each of their bottom plates near VDD. The plate still follows its ring node through the MIM capacitor, but its mean is now set by a real conductance, so it settles within a few tens of nanoseconds (bit 5's plate mean rises with a time constant of about 17 ns after the bit turns off at typical, which puts the PMOS near 110 kOhm), and the switch's junction stays reverse-biased over the whole swing. The top of the swing reaches about VDD + 0.4 V and forward-biases the PMOS drain a little, which only pulls the mean to about 1.09 V at typical (bit 5, read from `v(xdco.bb1_5)`).
 
-Until it lands, the loop's behavioural ring should drift by the rates in `runs/ring-drift.md`, and the tracking set must hold the phase error while the ring moves by up to about 0.7 fine codes a microsecond at slow after the first microsecond.
+Bits 0 to 2 have no pull-up. Their plates are small (4.35 to 17.4 fF), and a PMOS long enough to stay far above their reactance at 1 GHz has more gate capacitance than the plate itself. A first attempt with such devices failed on the band table (`dco-plate-pullup-gate.md`). Their switches hold 7 of the 63 junction units, so the creep they leave is a small share of the old one.
+
+Each pulled-up bit has a lower off-state load than before, because its switch junction sits at about 1 V of reverse bias instead of near 0 V. The band table therefore moved up by up to 1.4% where bits 3 to 5 are off, and the step at each code where bit 3 turns on grew. The band for 1 GHz moved from 18 to 19 at typical and from 7 to 8 at slow, and the slow corner's smallest overlap fell from 17.41% to 10.95% (band 39), against the specification's 10%. From the typical table we estimate that shrinking the MIM of bits 3 to 5 by about 1.4% would give the margin back. It has not been tried.
+
+Figures from `benches/dco_drift.sp` (enable at 1 ns, band flipped in every bit at 1.201 us and back at 1.401 us, fine 64) and the `dco` bench, on the schematic, 2026-12-22/23. The tolerance is one fine step at each corner, taken from the `dco` bench run of the same circuits. Run folders are under `build/work/dco/`, and `runs/ring-drift.md` has the commands. The runs have the fine DAC of that time (0.2 um units), not the 0.215 um units that `spice/kr_dco.spice` has had since 01:11.
+
+| Corner, band | Ring within one fine step of settled, after enable | After the band flips | After it flips back | Back against before | Drift left, 0.6 to 1.2 us |
+|---|---|---|---|---|---|
+| typical, 18 | 240 ns | 16 ns | 44 ns | -79 ppm | +111 ppm/us |
+| slow, 7 | 204 ns | 4 ns | 80 ns | -61 ppm | -61 ppm/us |
+| fast, 36 | 196 ns | 28 ns | 12 ns | -19 ppm | +134 ppm/us |
+
+The ring is within one fine step within about 0.25 us of enable at the three corners, and within one fine step at most 80 ns after a band change. The drift that remains is under half a fine step a microsecond. At typical and fast, where bits 0 and 2 (typical) or 0 and 1 (fast) float, it rises as before. At slow, with bits 0 to 2 on, it is slightly negative and is likely the tail of the bias filter.

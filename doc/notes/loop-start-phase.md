@@ -9,16 +9,8 @@ stopped after 36 minutes of CPU time, still acquiring.
 
 ## Cause
 
-The counters count 15 ck edges from the first one after their release and then need about 160 ps to retime
-`div`, so with the ring near 1.0 GHz the first divider edge lands about one ck period short of the next
-reference edge. Where exactly it lands within that period depends on the ring's phase at the release, which
-the bench does not set.
+The counters count periods of the static prescaler, which runs from the ring's start because its enable is held high while the counters are in reset. The first divider edge is the fourth `ps` period after the release, retimed on ck, so where it lands against the reference edge depends on the ring's phase and the prescaler's state at the start, which the bench does not set.
 
 ## Fix
 
-`krinor/loop.py` first runs the same deck until the first divider edge (the phase probe), then delays the
-counters' release in the bench's d_cosim top by the whole number of ck periods that brings that edge nearest
-to 150 ps early. A release one ck period later starts the count one ck edge later, so it moves the first
-divider edge by exactly one period. The residual error lies within half a ck period of the target, which is
-inside or just outside the TDC's range. A continuous correction, by delaying the ring's start, was tried on
-paper and dropped, because the count's start edge can wrap by one period at an unknown point.
+`krinor/loop.py` first runs the same deck until the first divider edge (the phase probe). The loop run then releases the counters at the same time, which leaves that edge where the probe saw it, and delays the reference source so that the load edge lies the wanted error (about 8 TDC steps, div late) ahead of it. A first version moved the release by whole ck periods instead; a release moves the edge only by whole prescaler periods, and that version started the run 824 ps off (`loop-start-saturated.md`).

@@ -10,4 +10,8 @@ The bench holds `kr_counters` in reset on the ring's `ck`, as the divider bench 
 
 ## Fix
 
-Add `.option rshunt=1e12` to `benches/glitch.sp`, as the divider bench does. A 1 TOhm shunt on every node draws at most about a picoampere and moves no figure of the bench visibly. The change has not been made or run yet, so the glitch figures at the three corners stay those of the present deck and the crossing stays unmet until the bench is rerun at slow_cold and at the three corners.
+`benches/glitch.sp` sets `.option rshunt=1e12`, as the divider bench does. A 1 TΩ shunt on every node draws at most about a picoampere and moves no figure of the bench visibly. With it, an operating-point run of the same deck at slow_cold converged in 9.4 CPU seconds (`build/work/blocks/r2/glitchop-slow_cold-rshunt`, 2026-12-23).
+
+## Result
+
+The bench then ran to its figures at slow_cold and at the other crossings (`runs/crossings.md`). At slow_cold and fast_hot_low it misses `glitch_pulse` on a pulse that the reset trims, not on the operating point (`outmux-reset-cut.md`).

@@ -22,12 +22,12 @@ One load moves the crossing by about 6 ps at typical and 9 ps at the other two c
 
 ## Result
 
-Schematic with estimated wire loads, `signoff sim signoff/krinor.toml tdc --corner CORNER --out build/signoff/tdc-CORNER`, 2026-12-22.
+Schematic with estimated wire loads, `signoff sim -j 1 signoff/krinor.toml tdc --corner CORNER --samples 0 --out build/work/blocks/r2/tdc-CORNER-rshunt`, 2026-12-22 and 23, with the bench's node shunt (`tdc-slow-cold.md`).
 
 | Corner | offset_ps | step_ps | range_ps | dnl_max_lsb | power_uw | hold_fail_cycles | settle_max_ns |
 |---|---|---|---|---|---|---|---|
-| typical | -1.98 | 21.76 | 671.7 | 0.449 | 110.62 | 22 | 1.176 |
-| slow | +3.20 | 30.91 | 948.5 | 0.552 | 97.75 | 42 | 1.983 |
-| fast | +0.73 | 15.66 | 480.6 | 0.532 | 126.65 | 1 | 1.182 |
+| typical | -1.98 | 21.76 | 671.7 | 0.449 | 110.65 | 22 | 1.176 |
+| slow | +3.20 | 30.91 | 948.5 | 0.552 | 97.75 | 42 | 1.979 |
+| fast | +0.73 | 15.66 | 480.6 | 0.532 | 126.65 | 1 | 1.185 |
 
-All three runs are monotonic with no bubble cycle. The offset is now within a tenth of a step at each corner. At typical the same bench with eight loads gave a step of 21.79 ps, a range of 660.7 ps, a DNL of 0.653 LSB, 110.52 µW, 28 hold-fail cycles and 1.494 ns settling. The power figure rose by 0.1 µW although two gates came out, because one more sweep cycle now lands inside the line and toggles its flip-flops. The hold-fail count and the settling time fell because `ck` now rises about 20 ps earlier after the div edge.
+All three runs are monotonic with no bubble cycle. The offset is now within a tenth of a step at each corner. The runs before the shunt (`build/signoff/tdc-CORNER`) gave the same figures but 110.62 µW at typical and a settling of 1.983 ns at slow and 1.182 ns at fast. At typical the same bench with eight loads gave a step of 21.79 ps, a range of 660.7 ps, a DNL of 0.653 LSB, 110.52 µW, 28 hold-fail cycles and 1.494 ns settling. The power figure rose by 0.1 µW although two gates came out, because one more sweep cycle now lands inside the line and toggles its flip-flops. The hold-fail count and the settling time fell because `ck` now rises about 20 ps earlier after the div edge.

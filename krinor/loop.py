@@ -592,16 +592,18 @@ def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xmu
     return values
 
 
-def phase_plan(first_div, first_reference, error, load_edge=LOAD_EDGE):
-    """Reference delay that puts reference edge load_edge exactly error ahead of the probe's first divider edge.
+def phase_plan(first_div, first_reference, error, divider_period, load_edge=LOAD_EDGE):
+    """Reference delay that puts reference edge load_edge exactly error ahead of a divider edge of the probe.
 
     The counters count prescaler periods and the static prescaler runs through their reset, so the first
-    divider edge is set by the ring's start and stays where the probe saw it. Only the reference moves."""
-    delay = first_div - error - (first_reference + (load_edge - 1) * REFERENCE_PERIOD)
-    if REFERENCE_START + delay <= 0:
-        raise LoopError(f"the probe's first divider edge at {first_div * 1e9:.3f} ns comes too early for reference "
-                        f"edge {load_edge}")
-    return delay
+    divider edge is set by the ring's start and stays where the probe saw it. Only the reference moves. When
+    the first divider edge comes too early for the reference to reach it, the plan takes the next one, a
+    divider period later."""
+    for later in range(3):
+        delay = first_div + later * divider_period - error - (first_reference + (load_edge - 1) * REFERENCE_PERIOD)
+        if REFERENCE_START + delay > 0:
+            return delay
+    raise LoopError(f"no divider edge of the probe from {first_div * 1e9:.3f} ns on can meet reference edge {load_edge}")
 
 
 def gain_q6(dco, tdc):
@@ -652,7 +654,7 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
 
     # The load comes at the reference edge just ahead of the first divider edge, so the first update reads
     # the code of a whole cycle.
-    delay = phase_plan(divs[0], refs[0], error)
+    delay = phase_plan(divs[0], refs[0], error, N * period)
     notes.update({"reference_delay_s": delay, "wanted_error_s": error})
 
     # the run
@@ -745,8 +747,13 @@ def loop_measure(waves, trace, vdd, tdc):
     use_nor = first_rise(t, waves["v(xpll.xcnt.use_nor)"], level, "use_nor")
     switch = first_rise(t, waves["v(sel_nor)"], level, "sel_nor")
 
-    # cycles from the first divider edge on
-    cycles = ref_edges[(ref_edges > div_edges[0] - REFERENCE_PERIOD / 2) & (ref_edges < div_edges[-1] + REFERENCE_PERIOD / 2)]
+    # cycles from the load edge on; a divider edge may come with the reference edge before it
+    if len(ref_edges) < LOAD_EDGE:
+        raise LoopError("the run holds no load edge")
+    run_edges = div_edges[div_edges > ref_edges[LOAD_EDGE - 1] - REFERENCE_PERIOD / 2]
+    if len(run_edges) < 3:
+        raise LoopError(f"only {len(run_edges)} divider edges from the load on")
+    cycles = ref_edges[(ref_edges > run_edges[0] - REFERENCE_PERIOD / 2) & (ref_edges < run_edges[-1] + REFERENCE_PERIOD / 2)]
     cycle_offsets = offsets(cycles, div_edges)
     if len(cycles) < 10:
         raise LoopError(f"only {len(cycles)} reference cycles with a divider edge")

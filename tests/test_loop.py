@@ -369,7 +369,7 @@ def load_edge_offset(first_div, first_reference, delay):
 @pytest.mark.parametrize("error", [176e-12, -90e-12])
 def test_phase_plan_puts_the_first_divider_edge_late_by_the_error(error):
     # probe of the typical run of 2026-12-22 20:42: first reference edge 2.157 ns, first divider edge 17.914 ns
-    delay = loop.phase_plan(first_div=17.914e-9, first_reference=2.157e-9, error=error)
+    delay = loop.phase_plan(first_div=17.914e-9, first_reference=2.157e-9, error=error, divider_period=16e-9)
     assert delay == pytest.approx(17.914e-9 - error - 18.157e-9, abs=1e-15)
     assert load_edge_offset(17.914e-9, 2.157e-9, delay) == pytest.approx(error, abs=1e-15)
 
@@ -382,9 +382,16 @@ def test_phase_plan_with_a_swapped_sign_misses():
     assert abs(start - 176e-12) > loop.START_TOLERANCE_STEPS * 22e-12
 
 
-def test_phase_plan_refuses_a_reference_before_time_zero():
+def test_phase_plan_takes_the_next_divider_edge_when_the_first_is_too_early():
+    # slow corner of the clean-clone CI run of 2026-12-23: first divider edge at 7.980 ns
+    delay = loop.phase_plan(first_div=7.98e-9, first_reference=2.0e-9, error=250e-12, divider_period=16.01e-9)
+    assert delay == pytest.approx(7.98e-9 + 16.01e-9 - 250e-12 - 18.0e-9, abs=1e-15)
+    assert load_edge_offset(7.98e-9 + 16.01e-9, 2.0e-9, delay) == pytest.approx(250e-12, abs=1e-15)
+
+
+def test_phase_plan_refuses_when_no_divider_edge_fits():
     with pytest.raises(loop.LoopError):
-        loop.phase_plan(first_div=15.9e-9, first_reference=2.157e-9, error=176e-12)
+        loop.phase_plan(first_div=-40e-9, first_reference=2.157e-9, error=176e-12, divider_period=16e-9)
 
 
 def test_operating_mask_order():

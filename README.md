@@ -27,14 +27,14 @@ terminal count.
 
 Every figure in the first table is from the schematic (transistors with junction areas and estimated wire loads,
 no layout yet) or from the model, as its row says, taken from the run folders of `.ci/run` on a clean clone of
-2026-12-22 20:58 (`build/signoff/krinor/spec/BENCH/CORNER`, 64 minutes in all). The worst corner is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
+commit f9deb91 on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 84 minutes in all). The worst corner is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
-| dco_low (lowest band, fine all on) | at most 750 MHz | 661.4 MHz | fast | schematic, `dco` bench |
-| dco_high (highest band, fine all off) | at least 1000 MHz | 1488 MHz | slow | schematic, `dco` bench |
-| dco_overlap | at least 10 % | 17.4 % | slow | schematic, `dco` bench |
-| dco_overlap_mismatch (6 samples) | at least 10 % | 35.0 % | typical sample 6 | schematic, `dco` bench |
+| dco_low (lowest band, fine all on) | at most 750 MHz | 660 MHz | fast | schematic, `dco` bench |
+| dco_high (highest band, fine all off) | at least 1000 MHz | 1499 MHz | slow | schematic, `dco` bench |
+| dco_overlap | at least 10 % | 18.4 % | slow | schematic, `dco` bench |
+| dco_overlap_mismatch (6 samples) | at least 10 % | 34.4 % | typical sample 2 | schematic, `dco` bench |
 | nor_low (125 C) | at most 500 MHz | 100 MHz, the sweep's floor | every corner | schematic, `nor` bench |
 | nor_high (125 C) | at least 1250 MHz | 2650 MHz | slow | schematic, `nor` bench |
 | nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 100 / 2650 MHz | slow | schematic, `nor` bench |
@@ -42,33 +42,41 @@ no layout yet) or from the model, as its row says, taken from the run folders of
 | nor_stretch (printed only) | at least 1500 MHz | 2650 MHz | slow | schematic, `nor` bench |
 | fallback_high (125 C) | at least 1100 MHz | 2089 MHz | slow | schematic, `fallback` bench |
 | divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | every corner | schematic, `divider` bench |
-| glitch_pulse | at least 40 % | 46.6 % | fast | schematic, `glitch` bench |
-| lock_time (cold start, N = 12 and 16) | at most 25 us | 19.9 us | slow | model, `model` bench |
-| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.443 MHz at the low end | typical | model, `model` bench |
-| peaking | at most 2 dB | 0.78 dB | slow | model, `model` bench |
-| jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 12.8 ps | typical | model, estimate from the schematic's device noise |
-| flag_drop | at most 4 periods | 2.17 periods | typical, slow | model, `model` bench |
-| holdover (20 us) | at most 0.5 % | 0.037 % | slow | model, `model` bench |
+| glitch_pulse | at least 40 % | 45.0 % | typical | schematic, `glitch` bench |
+| lock_time (cold start, N = 12 and 16) | at most 25 us | 15.9 us | slow | model, `model` bench |
+| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.51 MHz at the low end | fast | model, `model` bench |
+| peaking | at most 2 dB | 0.83 dB | slow | model, `model` bench |
+| jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 13.2 ps | typical | model, estimate from the schematic's device noise |
+| flag_drop | at most 4 periods | 2.17 periods | slow | model, `model` bench |
+| holdover (20 us) | at most 0.5 % | 0.023 % | fast | model, `model` bench |
 | logic_bench | 0 failed checks | 0 of 51 cases | | model, `logic` bench |
 | logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
-| loop rows (settle and loop benches), power | | not yet shown | | see below |
+| loop_lock_typical / loop_lock (settle) | at least 16 NOR cycles | 16 | every corner | behavioural ring and divider, TDC and output on transistors, `settle` bench |
+| loop_lock_drops (settle) | 0 | 0 | every corner | `settle` bench |
+| loop_hold_error (settle) | at most 150 ps | 27.5 ps | fast | `settle` bench |
+| loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | typical and fast | every block on transistors, `loop` bench |
+| loop_model_agreement (loop) | at most 20 % | 16.5 % at typical, 51.9 % at fast (missed) | fast | `loop` bench against the model |
+| power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.93 mW | typical | `loop` bench, analog supplies |
 
-The model rows ran at every corner in that run. Earlier `signoff sim` runs of the model bench gave lock 18.1, 19.9
-and 19.6 us and jitter 12.0, 10.1 and 10.3 ps at typical, slow and fast; the jitter moved to 12.8 ps at typical in
-CI because each run fits its own ring. The logic bench runs 16 cases at each of
-three parameter sets typed in from the block benches (`tests/cases/logic/`), plus the review's slow-corner cases,
-and the logic fault (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check
-confirmed.
+The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.8 us, jitter 13.2, 10.3 and 9.9 ps at
+typical, slow and fast). The logic bench runs 16 cases at each of three parameter sets typed in from the block
+benches (`tests/cases/logic/`), plus the review's slow-corner cases, and the logic fault
+(`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check confirmed.
 
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as
-transistors, and `kr_ctrl` in d_cosim. The transistor run (`loop`) has every block as transistors and starts in
-lock from a loaded logic state. Both are built. A settling run at typical, rerun by hand without the command's time budget
-(`build/work/coord/settle-rerun`, about 33 CPU minutes), locked at 1.28 us, switched to the NOR counter at 1.51 us
-and held 19 cycles with no lock drop, a hold error of 49 ps and a switch error of 33 ps. Inside the bench the same
-run is stopped by its 28-minute budget, so CI has no settle figure yet, and the transistor run's start from the
-loaded state is not yet right. Every attempt is in `runs/loop-cpu.md`, and the loop rows stand in
-`signoff/pending`. `doc/plots/lock_transient.png` is drawn from that run by `krinor/plot_loop.py`.
+transistors, and `kr_ctrl` in d_cosim. It starts two fine codes and three TDC steps off lock and runs through
+acquisition, gain trim, lock, hand-over, NOR check and switch to 16 held NOR cycles, ended by its cycle count.
+The transistor run (`loop`) has every block as transistors and starts in lock from a loaded logic state with
+about 8 TDC steps of phase error, and goes through the switch to the NOR counter. In CI the `loop` bench met every row at typical and every row but
+the model comparison at fast. At slow it stopped before its run: the ring with the final fine DAC put the probe's
+first divider edge too early for the phase plan, which has been mended since CI
+(`doc/notes/loop-start-early-divider.md`) and not yet run again in CI. The comparison with the model is missed at
+fast (51.9 %) and stays in `signoff/pending`, with its cause open (`doc/notes/loop-start-model-slow.md`). Each
+transistor run takes 34 to 37 CPU minutes, over the 30 it was planned at.
+Every attempt is in `runs/loop-cpu.md`. `doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the
+settling run at typical of the same CI run. The dip near 0.7 us is the gain trim, which steps the fine code by
+7 codes each way with the lock flag still low.
 
 Other figures, against the plan's budgets:
 

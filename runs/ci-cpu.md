@@ -27,3 +27,8 @@ multiplexer only the ring edges around a hand-over (`doc/notes/loop-settle-run-t
 The clean-clone `.ci/run` of 2026-12-22 20:58 took 64 minutes of wall time: about a minute of build and 378 tests,
 then 62 minutes for the sign-off benches of `signoff/krinor.toml` on 8 cores. Its settle runs stopped at the
 command's 28-minute budget and its loop runs at their budget, so both benches used their whole allowance there.
+
+The clean-clone `.ci/run` of commit f9deb91 (2026-12-23 02:39, empty HOME, `shared/` beside the clone) took 84
+minutes of wall time and 460 CPU minutes: a minute of build and 405 tests, then the two configurations, for which
+signoff reported 4913 s on the spec items of `signoff/krinor.toml`. One `make loop` run shared the machine with it for its
+first 40 minutes. Its settle runs took 18 to 28 CPU minutes a corner and its loop runs 34 to 38.

@@ -42,6 +42,7 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-23 01:20 | slow | as above, L = 0.215 um, `--out build/signoff/settle-slow-2`; band 7, preset fine 106 (fit 104) | 17.1 min (deck 12.0, fits 5.1), 18.6 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 13.5, switch_error_ps 13.5; first lock 0.850 us, NOR switch 1.074 us, 85 reference cycles |
 | 2026-12-23 01:27 | fast | as above, L = 0.215 um, `--out build/signoff/settle-fast-2` | 28.7 min, 29.9 min wall | no figures: the deck reached its cap of 160 reference cycles (2.56 us) locked and in NOR mode, 12 whole cycles after the switch, so the command failed. Acquisition and qualification waited longer than on the previous DAC for the ring's drift. The cap is now 200 cycles, not yet run |
 | 2026-12-23 02:02 | fast | the final fine DAC (L = 0.21 um) and the 200-cycle cap, `signoff sim -j 1 signoff/krinor.toml settle --corner fast --out build/coord/settle-fast`; band 36, preset fine 63 | 23.0 min (deck 18.1, fits 4.9) | nor_cycles 16, lock_drops 0, hold_error_ps 27.5, switch_error_ps 27.5; first lock 1.570 us, NOR switch 1.794 us |
+| 2026-12-23 02:39 | typical, slow, fast | clean-clone `.ci/run` of commit f9deb91, final circuits, run folders `build/signoff/krinor/spec/settle/CORNER` | deck 15.4 / 12.8 / 22.5 min, fits 5.5 / 5.1 / 5.5 min | typical 16, 0, 18.2 ps, 18.2 ps; slow 16, 0, 7.5 ps, 7.3 ps; fast 16, 0, 27.5 ps, 27.5 ps (nor_cycles, lock_drops, hold_error_ps, switch_error_ps). Every settle row met at every corner |
 
 ## Transistor run (bench `loop`), this revision
 
@@ -61,6 +62,13 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 
 Every final run above took more than the 30 CPU minutes a corner that the project allows (33.8 to 36.8 minutes on a machine running eight or more simulations), and the loop deck alone 26 to 29 of them. At typical all six rows are met; at slow and fast `loop_model_agreement` is missed after one recorded attempt each.
 
+| Date | Corner | Settings | CPU | Result |
+|---|---|---|---|---|
+| 2026-12-23 02:39 | typical | clean-clone `.ci/run` of commit f9deb91, final circuits, `build/signoff/krinor/spec/loop/typical` | probes and loop deck 29.4 min, DCO fit 4.4 min | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.86, power_mw 2.935, model_error_pct 16.5: every row met |
+| 2026-12-23 02:39 | slow | the same run, `loop/slow` | fits and probe only | no figures: "the probe's first divider edge at 7.980 ns comes too early for reference edge 2"; the phase plan was mended after CI (`doc/notes/loop-start-early-divider.md`) |
+| 2026-12-23 02:39 | fast | the same run, `loop/fast` | probes and loop deck 32.9 min, DCO fit 4.6 min | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.79, power_mw 3.630, model_error_pct 51.9: the model comparison missed again (second attempt at fast) |
+| 2026-12-23 03:42 | slow | the mended phase plan, `signoff sim -j 1 signoff/krinor.toml loop --corner slow --out build/coord/loop-slow`, beside the end of the CI run | still running at the end of this record | no figures read |
+
 ## Whole transistor loop (`make loop`)
 
 `make loop` runs `python3 -m krinor.loop whole`: the typical corner from reset, PRESET with the fitted DCO preset a few codes off lock and SETTLE_CODE 3 (64 cycles of bias settle), to the held NOR cycles of the settling run's end rule. Run folder `build/work/loop-whole`.
@@ -68,3 +76,4 @@ Every final run above took more than the 30 CPU minutes a corner that the projec
 | Date | Circuits | ngspice CPU | Result |
 |---|---|---|---|
 | 2026-12-22 23:32 | filtered bias without its bypass, floating band plates, fine DAC at L = 0.2 um; band 18, fine 78 | 43 min, stopped by hand at 1.47 us of circuit time (copy in `build/work/coord/whole-1`) | no figures: from ACQUIRE at 1.22 us the TDC read +16 and -16 in turns of seven cycles, the ring about 7 % off frequency behind the unsettled bias (`doc/notes/loop-whole-preset-bias.md`). `make loop` exited 2 on the stop. |
+| 2026-12-23 02:10 | plate pull-ups, filter bypass, fine DAC at L = 0.21 um, settle-run constants of this revision (preset 2 codes off); band 18, fine 93 | 66 min of CPU in all (fits included), 71 min wall beside the clean-clone CI run; stopped by hand at 1.95 us of circuit time to free a core for CI | no figures, but the PRESET start now pulls in: ACQUIRE from 1.22 us, the TDC out of saturation by 1.39 us and the error down from +11 to +4 steps by 1.95 us, integral from 96.5 to 87.7 codes. `make loop` exited 2 on the stop. At this rate lock and the NOR switch would need about two more hours. |

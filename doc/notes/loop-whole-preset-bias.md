@@ -10,4 +10,4 @@ A 14-cycle sawtooth of saturated codes means that the divider edge walks once ro
 
 ## Fix
 
-The bias must settle within PRESET's settle, as the architecture plans (1 us). `kr_bias` now bypasses its filter resistors for about 250 ns after enable, and the ring is within one fine step of its settled frequency 196 to 240 ns after enable (`bias-filter-settling.md`, `runs/ring-drift.md`), well inside even PRESET's shortest settle of 8 cycles. `make loop` was started again on the repaired circuits; `runs/loop-cpu.md` has the run.
+The bias must settle within PRESET's settle, as the architecture plans (1 us). `kr_bias` now bypasses its filter resistors for about 250 ns after enable, and the ring is within one fine step of its settled frequency 196 to 240 ns after enable (`bias-filter-settling.md`, `runs/ring-drift.md`), well inside even PRESET's shortest settle of 8 cycles. `make loop` was started again on the repaired circuits and pulled in from the saturated start; it was stopped at 1.95 us, still acquiring, and `runs/loop-cpu.md` has the run.

@@ -55,7 +55,7 @@ commit f9deb91 on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 84 minut
 | loop_lock_drops (settle) | 0 | 0 | every corner | `settle` bench |
 | loop_hold_error (settle) | at most 150 ps | 27.5 ps | fast | `settle` bench |
 | loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | typical and fast | every block on transistors, `loop` bench |
-| loop_model_agreement (loop) | at most 20 % | 16.5 % at typical, 51.9 % at fast (missed) | fast | `loop` bench against the model |
+| loop_model_agreement (loop) | at most 20 % | 16.5 % at typical, 51.9 % at fast (missed); 61.9 % at slow outside CI | fast | `loop` bench against the model |
 | power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.93 mW | typical | `loop` bench, analog supplies |
 
 The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.8 us, jitter 13.2, 10.3 and 9.9 ps at
@@ -71,7 +71,8 @@ The transistor run (`loop`) has every block as transistors and starts in lock fr
 about 8 TDC steps of phase error, and goes through the switch to the NOR counter. In CI the `loop` bench met every row at typical and every row but
 the model comparison at fast. At slow it stopped before its run: the ring with the final fine DAC put the probe's
 first divider edge too early for the phase plan, which has been mended since CI
-(`doc/notes/loop-start-early-divider.md`) and not yet run again in CI. The comparison with the model is missed at
+(`doc/notes/loop-start-early-divider.md`). A session run at slow with the mend met every row but the model
+comparison (61.9 %), outside CI. The comparison with the model is missed at
 fast (51.9 %) and stays in `signoff/pending`, with its cause open (`doc/notes/loop-start-model-slow.md`). Each
 transistor run takes 34 to 37 CPU minutes, over the 30 it was planned at.
 Every attempt is in `runs/loop-cpu.md`. `doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the

@@ -67,7 +67,7 @@ Every final run above took more than the 30 CPU minutes a corner that the projec
 | 2026-12-23 02:39 | typical | clean-clone `.ci/run` of commit f9deb91, final circuits, `build/signoff/krinor/spec/loop/typical` | probes and loop deck 29.4 min, DCO fit 4.4 min | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.86, power_mw 2.935, model_error_pct 16.5: every row met |
 | 2026-12-23 02:39 | slow | the same run, `loop/slow` | fits and probe only | no figures: "the probe's first divider edge at 7.980 ns comes too early for reference edge 2"; the phase plan was mended after CI (`doc/notes/loop-start-early-divider.md`) |
 | 2026-12-23 02:39 | fast | the same run, `loop/fast` | probes and loop deck 32.9 min, DCO fit 4.6 min | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.79, power_mw 3.630, model_error_pct 51.9: the model comparison missed again (second attempt at fast) |
-| 2026-12-23 03:42 | slow | the mended phase plan, `signoff sim -j 1 signoff/krinor.toml loop --corner slow --out build/coord/loop-slow`, beside the end of the CI run | still running at the end of this record | no figures read |
+| 2026-12-23 03:42 | slow | the mended phase plan, `signoff sim -j 1 signoff/krinor.toml loop --corner slow --out build/coord/loop-slow`, beside the end of the CI run | probes and loop deck 22.3 min, DCO fit 4.6 min | reference delayed 5.52 ns, start 245.6 ps late; count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 48.2, power_mw 2.450, model_error_pct 61.9: every row met but the model comparison (second attempt at slow) |
 
 ## Whole transistor loop (`make loop`)
 

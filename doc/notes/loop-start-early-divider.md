@@ -10,4 +10,4 @@ The plan only moves the reference source. It puts reference edge 2, the load edg
 
 ## Fix
 
-In lock the divider period is one reference period, so any later divider edge of the probe serves as well. The plan now takes the first divider edge that the reference can reach, trying up to two divider periods later (period from the probe's ring frequency at the loaded codes). A divider edge may then come with the reference edge before the load, so `loop_measure` counts the run's cycles from the load edge on. Both are covered by `tests/test_loop.py` (the 7.98 ns case with its known delay). The `loop` bench at slow has not been run with the fix; `runs/loop-cpu.md` records the failed CI run.
+In lock the divider period is one reference period, so any later divider edge of the probe serves as well. The plan now takes the first divider edge that the reference can reach, trying up to two divider periods later (period from the probe's ring frequency at the loaded codes). A divider edge may then come with the reference edge before the load, so `loop_measure` counts the run's cycles from the load edge on. Both are covered by `tests/test_loop.py` (the 7.98 ns case with its known delay). A `loop` run at slow with the fix (`build/coord/loop-slow`, 2026-12-23 03:42, outside CI) delayed the reference by 5.52 ns, started 245.6 ps late and met every row but the model comparison; `runs/loop-cpu.md` records it and the failed CI run.

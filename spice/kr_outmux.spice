@@ -121,8 +121,9 @@ XMS_QP q s VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u p
 XMS_QN q s VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the clock gate and the handshake
 * The clear reaches the slave only through its input gate, while cp is low.
 * A clear on the keeper acted part-way through a high phase and cut the
-* last ring pulse at reset (doc/notes/outmux-reset-cut.md); the clock is
-* held low whenever its source is off, so the clear still completes.
+* last ring pulse at reset (doc/notes/outmux-reset-cut.md). The ring holds
+* ck low when it is off, so the ring side still clears; a reference stopped
+* high leaves the reference side uncleared until it falls (not simulated).
 XMS_PA sf q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
 XMS_NA sf q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeper: weak
 XMS_KN sf cp s VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ keeper: weak

@@ -25,6 +25,6 @@ Whether a run shows it depends on where the ring's edge falls at the reset. The 
 
 ## Fix
 
-We went the other way from a faster clear: the clear no longer acts on the slave's keeper in `kr_outmux_dff`, whose keeper is now a plain inverter. The master is still cleared at once, and the slave takes the cleared value through its input gate at the next low phase of its clock, exactly as it takes a normal capture. At reset the ring enable therefore falls after `ck` has fallen, like a normal hand-back, and the last pulse is whole. A clock that is off is held low (the ring with `en` low, the reference source at rest), so the clear still completes without a running clock.
+We went the other way from a faster clear: the clear no longer acts on the slave's keeper in `kr_outmux_dff`, whose keeper is now a plain inverter. The master is still cleared at once, and the slave takes the cleared value through its input gate at the next low phase of its clock, exactly as it takes a normal capture. At reset the ring enable therefore falls after `ck` has fallen, like a normal hand-back, and the last pulse is whole. The ring holds `ck` low when it is off, so the ring side still clears without a running clock. A reference that stops high leaves the reference-side flip-flops uncleared until it falls; that case was not simulated.
 
 With the fix the `glitch` bench gave `min_pulse_pct` 45.00 at typical, 47.03 at slow and 46.77 at fast (schematic, `signoff sim -j 1 signoff/krinor.toml glitch --corner CORNER --samples 0 --out build/coord/glitch-CORNER`, 2026-12-23, fine DAC at L = 0.21 um). The crossings of the table above were run again with it and are in `runs/crossings.md`.

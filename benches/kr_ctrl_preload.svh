@@ -60,6 +60,7 @@ task automatic kr_ctrl_preload_locked(input int band, input int fine, input int 
   ctrl.seq.count = '0;
   ctrl.seq.seen = 1'b0;
   ctrl.seq.unlocked = '0;
+  ctrl.seq.misses = '0;
   ctrl.seq.ring = 1'b1;
   ctrl.seq.resume = 1'b0;
   ctrl.seq.leave_to = 4'd8;  // FALLBACK

@@ -242,3 +242,19 @@ note in ``doc/notes/``.
      - No TDC figure at the crossing
      - The block benches set a 1 TOhm shunt on every node (``.option rshunt``).
      - ``tdc`` bench at slow_cold (``runs/crossings.md``).
+   * - U7
+     - The ring comes up to speed over about 60 ns after enable (0.23 % at slow, a 20 ns time constant) while
+       the pull-ups recharge the off band plates. The transistor run's snapshot was taken 19 ns after enable,
+       so its ring sped up under the model's and the comparison missed at slow and fast
+       (``loop-start-ring-rise.md``, ``loop-start-model-slow.md``).
+     - Misses ``loop_model_agreement``
+     - The init run takes its snapshot 100 ns after enable and reads the fine step there, and the model's
+       ring is scaled to the run's own frequency at the loaded codes.
+     - ``loop`` bench at every corner (``runs/loop-cpu.md``).
+   * - U8
+     - With no band whose fine range reaches the target, calibration went from band search to acquisition
+       and back without end and never raised CAL_FAIL (``logic-cal-fail-band-gap.md``).
+     - Calibration never ends
+     - ``kr_seq`` counts acquisitions that end without lock and fails calibration at the third, the count
+       cleared at enable, on a DIV write and in lock.
+     - ``logic`` bench cases ``cal_fail_gap`` and ``cal_retry_clear``.

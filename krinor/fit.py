@@ -249,13 +249,14 @@ def tdc_line(delays, codes):
     return float(step), float(offset)
 
 
-def tdc(folder, header, netlist, vdd, minutes):
-    """TDC step and offset at this corner, from one run of kr_tdc with div swept across ref."""
+def tdc(folder, header, netlist, vdd, minutes, count=33, reach=0.56e-9):
+    """TDC step and offset at this corner, from one run of kr_tdc with div swept across ref from -reach to
+    +reach in count cycles."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "fit_tdc.cir"
     deck.write_text(tdc_deck("TDC fit: div swept across ref, one delay a cycle", header, netlist,
-                             6e-9, -0.56e-9, 0.56e-9, 33, "fit_tdc.txt"))
+                             6e-9, -reach, reach, count, "fit_tdc.txt"))
     run_ngspice(deck, minutes)
     delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2)
     step, offset = tdc_line(delays, codes)
@@ -407,6 +408,39 @@ def bias_settling(centres, ratio, tolerance, skip_s=0.4e-6):
     return float(max(centres[-1], tau * (intercept - np.log(tolerance)))), float(tau), share_at_1us
 
 
+def band_table(folder, header, netlist, vdd, minutes):
+    """Ring frequency at fine 0 and 127 at each of TABLE_BANDS with the bias at its operating point; (f_fine0,
+    f_fine127, cpu)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    level = vdd / 2
+    groups = [TABLE_BANDS[:2], TABLE_BANDS[2:]]
+    decks = []
+    for number, group in enumerate(groups):
+        cases = [(band, fine, 0, 1000, 1000000) for band in group for fine in (0, 127)]
+        deck = folder / f"fit_dco_table{number}.cir"
+        deck.write_text(ring_deck(f"DCO fit: band table, bands {group[0]} and {group[1]}", header, netlist, cases,
+                                  (20e-9, 40e-9)[number], deck.with_suffix(".txt").name, loads=False))
+        decks.append(deck)
+    cpu = run_all(decks, minutes)
+
+    f_fine0, f_fine127 = [], []
+    for number, group in enumerate(groups):
+        waves = read_waves(folder / f"fit_dco_table{number}.txt")
+        for index, band in enumerate(group):
+            f_fine0.append(settled_frequency(rises(waves, f"v(ck{2 * index})", level)))
+            f_fine127.append(settled_frequency(rises(waves, f"v(ck{2 * index + 1})", level)))
+    check_table(TABLE_BANDS, f_fine0, f_fine127)
+    return f_fine0, f_fine127, cpu
+
+
+def code_for(bands, f_fine0, f_fine127, band, target=TARGET_HZ):
+    """Fine code nearest target in band, with the period linear in fine."""
+    period0 = 1 / interpolate_code(bands, f_fine0, f_fine127, band, 0)
+    period127 = 1 / interpolate_code(bands, f_fine0, f_fine127, band, 127)
+    return int(np.clip(round(127 * (1 / target - period0) / (period127 - period0)), 0, 127))
+
+
 def dco(folder, header, netlist, vdd, minutes, bias=True):
     """The ring with its loop loads at this corner: band table, fine step and codes for 1 GHz, drift from enable,
     and with bias the ring's approach to its frequency from the bias enable."""
@@ -416,24 +450,7 @@ def dco(folder, header, netlist, vdd, minutes, bias=True):
     started = time.monotonic()
     left = lambda: minutes - (time.monotonic() - started) / 60
 
-    # band table at fine 0 and 127 with the bias at its operating point, and the drift from enable
-    groups = [TABLE_BANDS[:2], TABLE_BANDS[2:]]
-    decks = []
-    for number, group in enumerate(groups):
-        cases = [(band, fine, 0, 1000, 1000000) for band in group for fine in (0, 127)]
-        deck = folder / f"fit_dco_table{number}.cir"
-        deck.write_text(ring_deck(f"DCO fit: band table, bands {group[0]} and {group[1]}", header, netlist, cases,
-                                  (20e-9, 40e-9)[number], deck.with_suffix(".txt").name, loads=False))
-        decks.append(deck)
-    cpu = run_all(decks, left())
-
-    f_fine0, f_fine127 = [], []
-    for number, group in enumerate(groups):
-        waves = read_waves(folder / f"fit_dco_table{number}.txt")
-        for index, band in enumerate(group):
-            f_fine0.append(settled_frequency(rises(waves, f"v(ck{2 * index})", level)))
-            f_fine127.append(settled_frequency(rises(waves, f"v(ck{2 * index + 1})", level)))
-    check_table(TABLE_BANDS, f_fine0, f_fine127)
+    f_fine0, f_fine127, cpu = band_table(folder, header, netlist, vdd, left())
 
     # fine step near 1 GHz at the small step, one deck a code, and the drift from enable
     band = choose_band(TABLE_BANDS, f_fine0, f_fine127)

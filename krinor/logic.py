@@ -18,8 +18,8 @@ PARAMETERS = ("T_BASE", "T_BAND", "T_FINE", "TDC_STEP", "TDC_OFFSET", "CK_TO_DIV
               "CK_TO_DIV_NOR", "PATH_STATIC", "PATH_NOR")
 GROUPS = {
     "general": ["cold_n12", "cold_n13", "cold_n14", "cold_n15", "cold_n16",
-                "cal_fail_bands_slow", "cal_fail_bands_fast", "cal_fail_gain",
-                "div_writes_idle", "div_writes_locked", "div_write_lock", "nor_misdivide",
+                "cal_fail_bands_slow", "cal_fail_bands_fast", "cal_fail_gain", "cal_fail_gap",
+                "cal_retry_clear", "div_writes_idle", "div_writes_locked", "div_write_lock", "nor_misdivide",
                 "phase_step_8", "drift_lock", "ref_loss", "nor_switch_edge"],
     "placement": ["t3_search_residual", "t3_preset_rail", "t4_bracket"],
 }

@@ -48,13 +48,28 @@ WHOLE_MAX_CYCLES = 400
 LOOP_MINUTES = math.inf
 LOOP_START_STEPS = 8
 LOOP_CYCLES_AFTER_LOAD = 12
+LOOP_TDC_DELAYS = 13
+LOOP_TDC_REACH = 0.3e-9
+# divider edges of the probe after its first one at which the load comes
+LOAD_DIVIDER_EDGE = 2
 LOAD_EDGE = 2
 RELEASE = 1e-9
 REFERENCE_START = 2e-9
 # A start further than this from the plan means the probe no longer describes the run.
 START_TOLERANCE_STEPS = 3
-INIT_STOP = 22e-9
-INIT_SNAPSHOT = 20e-9
+# The init run enables the bias and the ring together, as the sequencer does, and takes its snapshot at 280 ns,
+# once the ring has settled. From its enable the ring comes up to speed over about 60 ns while the weak pull-ups
+# recharge the off band plates (doc/notes/loop-start-ring-rise.md), and the bias settles behind its filter's
+# bypass, which ends near 250 ns. At typical the ring then stays within 60 kHz from 280 to 720 ns. A bias held
+# at its operating point while the ring starts drifts for microseconds instead (-780 ppm over 0.7 us at typical,
+# build/work/coord/biasinit). The init reads the frequency over the 40 ns before the snapshot, then moves the
+# fine code by INIT_FINE_APART and reads it again for the fine step. Only the part from INIT_SAVED on is kept.
+INIT_STOP = 332e-9
+INIT_SAVED = 238e-9
+INIT_SNAPSHOT = 280e-9
+INIT_LATER = 281e-9
+INIT_FINE_APART = 32
+INIT_WINDOWS = ((240e-9, 280e-9), (296e-9, 331e-9))
 
 SUPPLIES = ("bias", "dco", "tdc", "nor", "static", "cnt", "mux", "spine")
 Q = [f"q{k}" for k in range(31, -1, -1)]
@@ -407,10 +422,11 @@ LOOP_OUT = ["rst_n", "bias_en", "dco_en", *(f"band{k}" for k in range(5, -1, -1)
 
 def operating_levels(band, fine, ring_running):
     """Logic outputs that are high at the operating point of the transistor run: the codes, the enables and the
-    ring selected, with the counters held in reset. The init run starts with the ring stopped."""
-    high = {"rst_n", "bias_en", "sel_ring", "div_rst", "m2"}
+    ring selected, with the counters held in reset. The probe and the run ask for the NOR counter from the
+    start, as the loaded state does. The init run starts with the bias and the ring off."""
+    high = {"rst_n", "sel_ring", "div_rst", "m2"}
     if ring_running:
-        high.add("dco_en")
+        high |= {"bias_en", "dco_en", "run_nor"}
     high |= {f"band{k}" for k in range(6) if (band >> k) & 1}
     high |= {f"fine{k}" for k in range(7) if (fine >> k) & 1}
     return high
@@ -421,14 +437,54 @@ def operating_mask(high):
     return sum(1 << (len(LOOP_OUT) - 1 - index) for index, name in enumerate(LOOP_OUT) if name in high)
 
 
-def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0, initial=None, start=0.0):
-    """The transistor run: kr_pll with every block, bridges and the logic top. mode is init, probe, loop or whole."""
+# Cut-down kr_pll netlists for the init run and the phase probe
+BENCH_PLL = {
+    "init": (("Xnor", "Xstatic", "Xcnt", "Xtdc"),
+             ["* prescalers, counters and TDC left out of the init run", "Cinit_ck ck vss 20f",
+              *(f"Rinit_{net} {net} vss 100k" for net in ("div", "ps", "pn", "nor_ok", *Q))]),
+}
+
+
+def bench_pll(path, kind):
+    """kr_pll cut down for the init run, as the subcircuit kr_pll_<kind>.
+
+    The init run only brings the ring, bias and output to their running state for the snapshot, with the
+    counters held in reset. The clocked counters made it five times dearer (36 s against 7 s for 20 ns at
+    slow, build/work/coord/initcost), and behind its two-stage output buffer the ring's period does not
+    depend on the load on ck, so their ck gates are replaced by a 20 fF estimate. Nets left undriven are
+    tied low through resistors so that the logic bridges see a level.
+
+    The probe keeps the whole netlist. Its counters start from the operating point, not from the snapshot,
+    and without the TDC that point put div high at fast (2026-12-23), so the probe's first divider edge no
+    longer stood for the run's."""
+    left_out, added = BENCH_PLL[kind]
+    lines, cut = [], []
+    for line in (ROOT / "spice/kr_pll.spice").read_text().splitlines():
+        words = line.split()
+        if line.startswith(".subckt kr_pll "):
+            line = line.replace(".subckt kr_pll ", f".subckt kr_pll_{kind} ", 1)
+        elif words[:1] and words[0] in left_out:
+            cut.append(words[0])
+            continue
+        elif words[:1] == [".ends"]:
+            lines += added
+            line = f".ends kr_pll_{kind}"
+        lines.append(line)
+    if sorted(cut) != sorted(left_out):
+        raise LoopError(f"spice/kr_pll.spice holds {', '.join(cut) or 'none'} of {', '.join(left_out)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return f"kr_pll_{kind}"
+
+
+def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0, initial=None, start=0.0, pll=None):
+    """The transistor run: kr_pll with every block, bridges and the logic top. mode is init, probe, loop or whole.
+    pll is (netlist, subcircuit) of a cut-down kr_pll from bench_pll."""
     pll_ports = (["ref", *LOOP_OUT[:-2], "ck", "div", "ps", *Q, "nor_ok", "ring_ack", "clk_out", "vdd_dig"]
                  + [f"vdd_{name}" for name in SUPPLIES] + ["0"])
     lines = [
         f"krinor transistor run, N = 16, kr_ctrl in d_cosim ({mode})",
         fit.includes(header, netlist),
-        f'.include "{ROOT}/spice/kr_pll.spice"',
+        f'.include "{pll[0] if pll else ROOT / "spice/kr_pll.spice"}"',
         "",
         "* Supplies",
         "* Each analog block has its own source so that its power can be read.",
@@ -442,7 +498,7 @@ def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0,
         "Xref2 ref ref_mid vdd_bench 0 sg13g2_buf_4",
         "",
         "* Loop",
-        f"Xpll {' '.join(pll_ports)} kr_pll",
+        f"Xpll {' '.join(pll_ports)} {pll[1] if pll else 'kr_pll'}",
         "* Spine load: a 14.1 um square MIM, 0.30 pF at typical as in the glitch bench",
         "Xspine_load clk_out 0 cap_cmim w=14.1u l=14.1u",
         "",
@@ -456,7 +512,8 @@ def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0,
     power = "+".join(f"v{name}#branch" for name in SUPPLIES)
     if mode == "init":
         # The linearized plot holds every node on a 2 ns grid, from which the snapshot is read.
-        lines += [".control", "set num_threads=1", "option klu", "save all", f"tran 2n {tstop:.6g} 0 {MAX_STEP * 1e12:.0f}p",
+        lines += [".control", "set num_threads=1", "option klu", "save all",
+                  f"tran 2n {tstop:.6g} {INIT_SAVED:.6g} {MAX_STEP * 1e12:.0f}p",
                   "set wr_singlescale", "set wr_vecnames", "wrdata init_ck.txt v(ck) v(ref) v(ring_ack)", "linearize",
                   "wrdata init.txt all", ".endc", ".end", ""]
         return "\n".join(lines)
@@ -545,13 +602,46 @@ def settle(folder, header, netlist, vdd):
 
 
 def all_fits(folder, header, netlist, vdd, minutes):
-    """The three block fits at this corner, one ngspice at a time. The run starts with its bias settled, so the
-    DCO fit leaves out the bias settling."""
+    """The ring's band table and the TDC's step at this corner, one ngspice at a time.
+
+    The fine step near 1 GHz comes from the init run, the TDC's offset and the divider's delays from the run
+    itself, so the TDC fit needs only its step. 13 delays over +-0.3 ns serve for it, which keeps ten off the
+    rails at fast, where the line is shortest (16 TDC steps of 17 ps)."""
     fit.JOBS = FIT_JOBS
-    dco = fit.dco(folder, header, netlist, vdd, minutes, bias=False)
-    tdc = fit.tdc(folder, header, netlist, vdd, minutes)
-    divider = fit.divider(folder, header, netlist, vdd, minutes, dco["band_for_1ghz"])
-    return {"dco": dco, "tdc": tdc, "divider": divider}
+    f_fine0, f_fine127, cpu = fit.band_table(folder, header, netlist, vdd, minutes)
+    tdc = fit.tdc(folder, header, netlist, vdd, minutes, count=LOOP_TDC_DELAYS, reach=LOOP_TDC_REACH)
+    return {"table": {"f_fine0_hz": f_fine0, "f_fine127_hz": f_fine127, "cpu_s": cpu}, "tdc": tdc}
+
+
+def init_codes(table):
+    """Band, and the two fine codes of the init run: the table's code for 1 GHz and one 32 codes from it."""
+    band = fit.choose_band(fit.TABLE_BANDS, table["f_fine0_hz"], table["f_fine127_hz"])
+    first = fit.code_for(fit.TABLE_BANDS, table["f_fine0_hz"], table["f_fine127_hz"], band)
+    return band, first, first + INIT_FINE_APART if first + INIT_FINE_APART <= 127 else first - INIT_FINE_APART
+
+
+def init_dco(table, band, codes, edges):
+    """The DCO fit from the init run: the band table scaled onto the ring's frequency at the two fine codes,
+    read from the settled ck edges in INIT_WINDOWS."""
+    edges = np.asarray(edges, float)
+    near = [fit.settled_frequency(edges[(edges > start) & (edges < stop)], skip=0) for start, stop in INIT_WINDOWS]
+    order = np.argsort(codes)
+    dco = fit.near_fit(fit.TABLE_BANDS, table["f_fine0_hz"], table["f_fine127_hz"], band,
+                       [int(codes[k]) for k in order], [near[k] for k in order])
+    return {**dco, "step_s": MAX_STEP, "cpu_s": table["cpu_s"]}
+
+
+def run_divider(ck_edges, div_edges, ps_edges, use_nor, first_cycle):
+    """ck-to-div and ck-to-ps delays of the run from the load on, div split at the NOR counter's hand-over."""
+    ck_edges, div_edges, ps_edges = (np.asarray(edges, float) for edges in (ck_edges, div_edges, ps_edges))
+    static = div_edges[(div_edges >= first_cycle) & (div_edges < use_nor)]
+    nor = div_edges[div_edges > use_nor + REFERENCE_PERIOD]
+    ps = ps_edges[(ps_edges >= first_cycle) & (ps_edges < use_nor)]
+    if len(static) < 2 or len(nor) < 2 or len(ps) < 4:
+        raise LoopError(f"the run gave {len(static)} static and {len(nor)} NOR divider edges and {len(ps)} ps edges")
+    delays = {"ck_to_div_s": fit.edge_delays(ck_edges, static), "ck_to_ps_s": fit.edge_delays(ck_edges, ps),
+              "ck_to_div_nor_s": fit.edge_delays(ck_edges, nor)}
+    return {name: float(np.median(values)) for name, values in delays.items()}
 
 
 def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xmux.", "xpll.xspine."),
@@ -614,21 +704,24 @@ def gain_q6(dco, tdc):
 
 def transistor_loop(folder, header, netlist, vdd, corner, started):
     fits = all_fits(folder, header, netlist, vdd, LOOP_MINUTES)
-    dco, tdc = fits["dco"], fits["tdc"]
-    band, fine = dco["band_for_1ghz"], dco["fine_for_1ghz"]
-    gain = gain_q6(dco, tdc)
-    notes = {"fit_cpu_s": dco["cpu_s"], "fit_fine": fine}
+    tdc = fits["tdc"]
+    band, first, second = init_codes(fits["table"])
+    notes = {"fit_cpu_s": fits["table"]["cpu_s"], "init_codes": [first, second]}
 
-    # init run: the ring started from rest, its state and its frequency in this deck
-    high = operating_levels(band, fine, ring_running=False)
-    compile_top(folder, "kr_loop_top", {"BAND": band, "FINE": fine, "INIT": 1, "HIGH_AT_OP": f"28'd{operating_mask(high)}"},
-                "kr_init.vvp")
-    cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init"), LOOP_MINUTES)
+    # init run: the ring started from rest, its state, and its frequency at two fine codes in this deck
+    high = operating_levels(band, first, ring_running=False)
+    compile_top(folder, "kr_loop_top", {"BAND": band, "FINE": first, "FINE_LATER": second,
+                                        "LATER_PS": round(INIT_LATER * 1e12), "INIT": 1,
+                                        "HIGH_AT_OP": f"28'd{operating_mask(high)}"}, "kr_init.vvp")
+    init_pll = (folder / "kr_pll_init.spice", bench_pll(folder / "kr_pll_init.spice", "init"))
+    cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init",
+                                             pll=init_pll), LOOP_MINUTES)
     initial = init_snapshot(folder / "init.txt", INIT_SNAPSHOT)
-    ck = fit.rises(read_waves(folder / "init_ck.txt"), "v(ck)", vdd / 2)
-    f_init = fit.settled_frequency(ck[ck > 4e-9])
-    fine = int(np.clip(fine + round((f_init - TARGET_HZ) / dco["fine_step_hz"]), 0, 127))
-    notes.update({"init_hz": f_init, "init_fine": fine})
+    dco = init_dco(fits["table"], band, (first, second), fit.rises(read_waves(folder / "init_ck.txt"), "v(ck)", vdd / 2))
+    fits["dco"] = dco
+    fine = dco["fine_for_1ghz"]
+    gain = gain_q6(dco, tdc)
+    notes.update({"init_hz": dco["near_hz"], "init_fine": fine, "fine_step_hz": dco["fine_step_hz"]})
 
     # phase probe, repeated once if its ring still stands more than a code and a half off
     error = tdc["offset_s"] + LOOP_START_STEPS * tdc["step_s"]
@@ -652,9 +745,12 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
             break
         fine = int(np.clip(fine + round(offset), 0, 127))
 
-    # The load comes at the reference edge just ahead of the first divider edge, so the first update reads
-    # the code of a whole cycle.
-    delay = phase_plan(divs[0], refs[0], error, N * period)
+    # The load comes at the reference edge just ahead of the third divider edge, so the first update reads
+    # the code of a whole cycle. The NOR counter, asked to run from the start, is started by the counters'
+    # mode control in the divider cycle after the first edge, so by the third it runs and agrees, the NOR
+    # window opens at once and the switch comes five cycles after the load. A load at the first edge
+    # switched eight cycles after it, and one at the second edge seven (2026-12-23, runs/loop-cpu.md).
+    delay = phase_plan(divs[0] + LOAD_DIVIDER_EDGE * N * period, refs[0], error, N * period)
     notes.update({"reference_delay_s": delay, "wanted_error_s": error})
 
     # the run
@@ -662,12 +758,20 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
     stop = REFERENCE_START + delay + (LOOP_CYCLES_AFTER_LOAD + 8) * REFERENCE_PERIOD
     cpu += run_deck(folder, "loop", loop_deck(header, netlist, vdd, "kr_loop.vvp", high, stop, "loop",
                                               reference_delay=delay, initial=initial), LOOP_MINUTES)
-    figures, measured = loop_measure(read_waves(folder / "loop.txt"), read_trace(folder / "trace.txt"), vdd, tdc)
+    waves = read_waves(folder / "loop.txt")
+    figures, measured = loop_measure(waves, read_trace(folder / "trace.txt"), vdd, tdc)
+    t, level = waves["time"], vdd / 2
+    ck_edges = crossings(t, waves["v(ck)"], level)
+    f_run = loaded_frequency(ck_edges, measured["ref_edges_s"][1])
+    divider = run_divider(ck_edges, crossings(t, waves["v(div)"], level), crossings(t, waves["v(ps)"], level),
+                          measured["use_nor_s"], measured["ref_edges_s"][0])
+    notes.update({"probe_hz": 1 / period, "run_hz": f_run, "divider": divider})
     # In the loop the TDC reads about 40 ps away from its fit's offset (typical and slow runs of 2026-12-22
     # in build/work/loop), where the fit drives div from kit buffers and the loop from the counters. The model
     # takes the offset as this run's logic read it.
     errors = trace_at(read_trace(folder / "trace.txt"), measured["ref_edges_s"][1:], 4)
-    measured_fits = {**model_fits(fits, band, fine, 1 / period), "tdc": loop_tdc(tdc, measured["div_offsets_s"][:-1], errors)}
+    measured_fits = {**model_fits(fits, band, fine, f_run), "divider": divider,
+                     "tdc": loop_tdc(tdc, measured["div_offsets_s"][:-1], errors)}
     state = run_state(corner, vdd, measured_fits, band, fine, gain, measured)
     start_error = state["start"]["phase_error_s"]
     (folder / "loop_state.json").write_text(json.dumps(state, indent=1))
@@ -691,12 +795,22 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
     return figures
 
 
-def model_fits(fits, band, fine, hz):
-    """The fits with the DCO table scaled so that the model's ring runs at hz at the loaded codes.
+def loaded_frequency(ck_edges, first_update, skip=4, least=8):
+    """The run's ring frequency at its loaded codes, from its ck edges after the first skip up to the first update
+    of the fine code."""
+    edges = np.asarray(ck_edges, float)[skip:]
+    edges = edges[edges < first_update]
+    if len(edges) < least:
+        raise LoopError(f"{len(edges)} ring edges before the first update, at least {least} needed")
+    slope, _ = np.polyfit(np.arange(len(edges)), edges, 1)
+    if not slope > 0:
+        raise LoopError("the ring's edges do not advance before the first update")
+    return float(1 / slope)
 
-    The block fit takes the ring near 1 GHz at a 10 ps step, while the loop deck runs at 40 ps, where the
-    same ring ran about three fine codes slower (2026-12-22, typical and slow). The scale keeps the fitted
-    fine step as a share of the frequency."""
+
+def model_fits(fits, band, fine, hz):
+    """The fits with the DCO table scaled so that the model's ring runs at hz at the loaded codes, the run's own
+    frequency before its first update. The scale keeps the fitted fine step as a share of the frequency."""
     from krinor import model
 
     dco = dict(fits["dco"])

@@ -196,6 +196,7 @@ module kr_logic_bench #(
   int          unlocked_nor;
   bit          searched;
   int          lock_drops;
+  int          cal_fail_cycles;
 
   assign outputs = {rdata, band, fine, m, s, sel_nor, run_nor, sel_ring, dco_en,
                     bias_en, div_rst, lock};
@@ -230,6 +231,7 @@ module kr_logic_bench #(
     if (unlocked_nor > 12) fail("NOR counter kept for 12 cycles without lock");
     if (ctrl.state_code == SEARCH) searched = 1'b1;
     if (lock_before && !lock) lock_drops++;
+    if (ctrl.cal_fail) cal_fail_cycles++;
   end
 
   always @(posedge use_nor) if (checking) begin
@@ -321,6 +323,121 @@ module kr_logic_bench #(
     check(value === 8'h00 && !bias_en, "disable after a failure");
     end_case($sformatf("state=%0d band_fast=%0d band_slow=%0d trim_sum=%0d", fail_state,
                        ctrl.search.fast_band, ctrl.search.slow_band, ctrl.trim.sum));
+  endtask
+
+  // Gapped bands: every band's fine range scaled to 0.4 about fine 64, with
+  // the target of N = 16 halfway across the gap between two of them. Band
+  // search brackets the target, acquisition rails the fine code and the band
+  // steps back and forth without lock, so the sequencer must give up after
+  // its third attempt. Each attempt takes at most about 2100 cycles (search,
+  // 1024 of acquisition, bypass), so CAL_FAIL must rise within 6400 cycles
+  // of EN, with no lock flag and the output on bypass, and hold. Where the
+  // gap is narrow the phase slips slowly enough for acquisition to settle,
+  // and the trim then fails on the 0.4 gain instead.
+  localparam int GAP_BOUND = 6400;
+
+  task automatic gapped_bands(input real t_band, output real gap_ps, output int below);
+    real t_target, t_low, t_high, t_offset;
+    t_target = T_REF / 16.0;
+    below = $rtoi($floor((t_target - T_BASE - 64.0 * T_FINE) / T_BAND));
+    t_low  = T_BASE + t_band * below + (64.0 + 0.4 * 63.0) * T_FINE;
+    t_high = T_BASE + t_band * (below + 1) + (64.0 - 0.4 * 64.0) * T_FINE;
+    gap_ps = (t_high - t_low) * 1.0e3;
+    check(gap_ps > 0.0, $sformatf("bands overlap by %0.2f ps at 0.4, no gap", -gap_ps));
+    t_offset = t_target - (t_low + t_high) / 2.0;
+    for (int b = 0; b < 64; b++) begin
+      dco.t0[b]   = T_BASE + t_band * b + t_offset + 0.6 * 64.0 * T_FINE;
+      dco.t127[b] = dco.t0[b] + 0.4 * 127.0 * T_FINE;
+      dco.bow[b]  = 0.0;
+    end
+  endtask
+
+  task automatic run_cal_fail_gap();
+    real gap_ps;
+    logic [7:0] value;
+    int below, cycle, fail_cycle, lock_seen, ring_seen, searches;
+    logic [3:0] state_last;
+    begin_case("cal_fail_gap");
+    reset_all();
+    gapped_bands(T_BAND, gap_ps, below);
+
+    write_reg(DIV, div_code(16));
+    write_reg(CTRL, 8'h03);
+    cycle = 0;
+    lock_seen = 0;
+    ring_seen = 0;
+    searches = 0;
+    state_last = ctrl.state_code;
+    while (!ctrl.cal_fail && cycle < GAP_BOUND) begin
+      @(posedge ref_clk);
+      cycle++;
+      if (lock) lock_seen++;
+      if (sel_ring || ring_ack) ring_seen++;
+      if (ctrl.state_code == SEARCH && state_last != SEARCH) searches++;
+      state_last = ctrl.state_code;
+    end
+    fail_cycle = cycle;
+    repeat (200) begin
+      @(posedge ref_clk);
+      if (lock) lock_seen++;
+      if (sel_ring || ring_ack) ring_seen++;
+    end
+    read_reg(STATUS, value);
+    check(value[3] === 1'b1 && value[0] === 1'b0 && value[6] === 1'b0,
+          $sformatf("STATUS %02h after %0d cycles, state %0d", value, cycle, ctrl.state_code));
+    check(fail_cycle < GAP_BOUND, $sformatf("no CAL_FAIL within %0d cycles", GAP_BOUND));
+    check(lock_seen == 0, $sformatf("lock flag high for %0d cycles", lock_seen));
+    check(ring_seen == 0, "output left bypass");
+    check(ctrl.state_code == FAIL && !dco_en && !sel_ring && div_rst,
+          "not held in FAIL with the ring stopped");
+    write_reg(CTRL, 8'h00);
+    cycles(20);
+    read_reg(STATUS, value);
+    check(value === 8'h00 && !bias_en, "disable after a failure");
+    end_case($sformatf("gap_ps=%0.2f bands=%0d,%0d cal_fail_cycle=%0d searches=%0d trim_sum=%0d",
+                       gap_ps, below, below + 1, fail_cycle, searches, ctrl.trim.sum));
+  endtask
+
+  // Failed attempts are counted only within one calibration. Two attempts
+  // fail on gapped bands, the ring is mended and the loop locks, which
+  // clears the count. The gap then returns in lock, the loop gives up and
+  // fails two more attempts, and a DIV write clears the count again. None of
+  // this may raise CAL_FAIL. The bands are spread to at least 1.5 times
+  // their fine range here, so that the gap is wide enough at every parameter
+  // set for acquisition never to settle, and the trim is never reached.
+  task automatic run_cal_retry_clear();
+    real gap_ps, t_band;
+    int below, misses_locked, misses_div;
+    begin_case("cal_retry_clear");
+    reset_all();
+    cal_fail_cycles = 0;
+    t_band = 1.5 * 0.4 * 127.0 * T_FINE;
+    if (t_band < T_BAND) t_band = T_BAND;
+    gapped_bands(t_band, gap_ps, below);
+    write_reg(DIV, div_code(16));
+    write_reg(CTRL, 8'h03);
+    `WAIT_FOR(ctrl.seq.misses == 2'd2, 4500, "two failed attempts")
+
+    straight_bands();
+    `WAIT_FOR(lock === 1'b1, 3000, "lock on the mended ring")
+    misses_locked = ctrl.seq.misses;
+    check(misses_locked == 0, $sformatf("count %0d in lock", misses_locked));
+    `WAIT_FOR(use_nor === 1'b1, 400, "NOR mode")
+
+    gapped_bands(t_band, gap_ps, below);
+    `WAIT_FOR(lock === 1'b0, 2000, "lock lost on the gapped ring")
+    `WAIT_FOR(ctrl.seq.misses == 2'd2, 6000, "two failed attempts after lock")
+    write_reg(DIV, div_code(15));
+    misses_div = ctrl.seq.misses;
+    check(misses_div == 0, $sformatf("count %0d after the DIV write", misses_div));
+    straight_bands();
+    `WAIT_FOR(lock === 1'b1, 3000, "lock at N = 15")
+    `WAIT_FOR(use_nor === 1'b1, 400, "NOR mode at N = 15")
+    check(cal_fail_cycles == 0, $sformatf("CAL_FAIL high for %0d cycles", cal_fail_cycles));
+    check(dco.frequency_hz > 0.999 * 15 / T_REF * 1.0e9 && dco.frequency_hz < 1.001 * 15 / T_REF * 1.0e9,
+          $sformatf("ring at %0.2f MHz", dco.frequency_hz / 1.0e6));
+    end_case($sformatf("gap_ps=%0.2f bands=%0d,%0d cal_fail_cycles=%0d", gap_ps, below, below + 1,
+                       cal_fail_cycles));
   endtask
 
   // DIV writes of all 64 pairs, idle and in lock
@@ -645,6 +762,8 @@ module kr_logic_bench #(
       run_cal_fail("cal_fail_bands_fast", 63, -40.0, 5.0, 1.0);
       // The gain case puts the target on a band's fine 64, so that only the gain can fail.
       run_cal_fail("cal_fail_gain", target_band(16), 0.0, T_BAND * 1.0e3, 0.4);
+      run_cal_fail_gap();
+      run_cal_retry_clear();
       run_div_writes_idle();
       run_div_writes_locked();
       run_div_write_lock();

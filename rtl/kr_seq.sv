@@ -73,10 +73,20 @@ module kr_seq (
   localparam logic [10:0] ACQ_LIMIT   = 11'd1024;
   localparam logic [6:0]  UNLOCK_LIMIT = 7'd64;
 
+  // The 1024 cycles of acquisition hold about 30 band steps of 32 cycles at
+  // a rail, so a target that any band reaches locks within one attempt even
+  // from a search a band or two off. We allow two more attempts for a search
+  // upset by drift or a lost edge and fail calibration at the end of the
+  // third. With a search of up to about 1000 cycles that is within 6400
+  // cycles (100 us) of EN.
+  localparam logic [1:0]  MISS_LIMIT  = 2'd3;
+
   logic [3:0]  state, state_next;
   logic [3:0]  leave_to, leave_next;
   logic [10:0] count, count_next;
   logic [6:0]  unlocked, unlocked_next;
+  logic [1:0]  misses, misses_next;
+  logic        missed;
   logic        seen, seen_next;
   logic        ring, ring_next;
   logic        resume_next;
@@ -105,6 +115,7 @@ module kr_seq (
     ring_next   = ring;
     resume_next = resume;
     fail_next   = nor_fail;
+    missed      = 1'b0;
 
     unique case (state)
       IDLE: begin
@@ -138,7 +149,10 @@ module kr_seq (
         else if (restart)                    state_next = BYPASS;
         else if (settled && trimmed)         state_next = QUALIFY;
         else if (settled && centred)         state_next = TRIM;
-        else if (count + 11'd1 >= ACQ_LIMIT) state_next = BYPASS;
+        else if (count + 11'd1 >= ACQ_LIMIT) begin
+          state_next = BYPASS;
+          missed     = 1'b1;
+        end
       end
 
       TRIM: begin
@@ -152,7 +166,10 @@ module kr_seq (
         else if (restart)                    state_next = BYPASS;
         else if (hold)                       state_next = RECOVER;
         else if (lock)                       state_next = ring ? FALLBACK : RING;
-        else if (count + 11'd1 >= ACQ_LIMIT) state_next = BYPASS;
+        else if (count + 11'd1 >= ACQ_LIMIT) begin
+          state_next = BYPASS;
+          missed     = 1'b1;
+        end
       end
 
       RING: begin
@@ -213,13 +230,16 @@ module kr_seq (
         else if (count + 11'd1 >= NOR_HOLD)       state_next = leave_next;
       end
 
-      // Hand the spine back to the reference, then start again.
+      // Hand the spine back to the reference, then start again. The last
+      // failed attempt waits here too, so the ring is released before FAIL
+      // stops it.
       BYPASS: begin
         ring_next   = 1'b0;
         resume_next = 1'b0;
         if (!enable) state_next = STOP;
         else if (ring_ack || sel_ring) state_next = BYPASS;
-        else if (count + 11'd1 >= ACK_QUIET) state_next = preset ? START : SEARCH;
+        else if (count + 11'd1 >= ACK_QUIET)
+          state_next = misses >= MISS_LIMIT ? FAIL : preset ? START : SEARCH;
       end
 
       // Reference lost: the filter restores and holds its integral. Once ref
@@ -248,6 +268,11 @@ module kr_seq (
     if (nor_fail_clear) fail_next = 1'b0;
     if (state_next == RING) ring_next = 1'b1;
 
+    // attempts ended without lock since enable, the last DIV write or lock
+    if (state == IDLE || div_changed || lock) misses_next = '0;
+    else if (missed && misses != '1)       misses_next = misses + 2'd1;
+    else                                   misses_next = misses;
+
     // a fresh count in each state, and when the NOR window opens
     if (state_next != state || (state == NOR_CHECK && !seen && seen_next) ||
         (state == BYPASS && (ring_ack || sel_ring)) || (state == STOP && (ring_ack || sel_ring)))
@@ -264,6 +289,7 @@ module kr_seq (
       leave_to <= FALLBACK;
       count    <= '0;
       unlocked <= '0;
+      misses   <= '0;
       seen     <= 1'b0;
       ring     <= 1'b0;
       resume   <= 1'b0;
@@ -280,6 +306,7 @@ module kr_seq (
       leave_to <= leave_next;
       count    <= count_next;
       unlocked <= give_up ? 7'd0 : unlocked_next;
+      misses   <= misses_next;
       seen     <= seen_next;
       ring     <= ring_next;
       resume   <= resume_next;

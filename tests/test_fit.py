@@ -157,3 +157,4 @@ def test_code_bits_order_and_range():
     assert fit.code_bits(32, 1) == [1, 0, 0, 0, 0, 0] + [0, 0, 0, 0, 0, 0, 1]
     with pytest.raises(fit.FitError):
         fit.code_bits(64, 0)
+

@@ -524,7 +524,7 @@ def test_model_error_of_a_known_run(monkeypatch, tmp_path, shifts, expected):
     assert model.compare(state, tmp_path) == pytest.approx(expected, abs=1e-6)
 
 
-def test_model_fits_put_the_ring_on_the_probe_frequency():
+def test_model_fits_put_the_ring_on_the_given_frequency():
     from krinor import model
 
     dco = {"bands": [0, 21, 42, 63], "f_fine0_hz": [2.0e9, 1.4e9, 1.0e9, 0.7e9], "f_fine127_hz": [1.8e9, 1.2e9, 0.85e9, 0.6e9],
@@ -602,3 +602,101 @@ def test_loop_tdc_refuses_railed_or_unequal_input():
         loop.loop_tdc({"step_s": 22e-12, "offset_s": 0.0}, [1e-12] * 5, [16, -16, 16, 3, 2])
     with pytest.raises(loop.LoopError):
         loop.loop_tdc({"step_s": 22e-12, "offset_s": 0.0}, [1e-12] * 5, [1, 2, 3])
+
+
+def test_loaded_frequency_reads_the_edges_before_the_update():
+    # 1.002 GHz up to the update at 30 ns, half as fast after it
+    before = np.arange(0, 30e-9, 1 / 1.002e9)
+    after = before[-1] + np.arange(1, 20) * 2 / 1.002e9
+    hz = loop.loaded_frequency(np.concatenate([before, after]), 30e-9)
+    assert hz == pytest.approx(1.002e9, rel=1e-6)
+
+
+def test_loaded_frequency_skips_the_first_edges():
+    # the first four periods run 1 % slow
+    edges = np.concatenate([np.arange(5) * 1.01e-9, 4 * 1.01e-9 + np.arange(1, 25) * 1e-9])
+    assert loop.loaded_frequency(edges, 40e-9) == pytest.approx(1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [np.arange(10) * 1e-9, np.zeros(30)])
+def test_loaded_frequency_refuses_few_or_still_edges(edges):
+    with pytest.raises(loop.LoopError):
+        loop.loaded_frequency(edges, 20e-9)
+
+
+def test_bench_pll_for_the_init_run_leaves_out_the_counters_and_tdc(tmp_path):
+    path = tmp_path / "kr_pll_init.spice"
+    assert loop.bench_pll(path, "init") == "kr_pll_init"
+    lines = path.read_text().splitlines()
+    firsts = [line.split()[0] for line in lines if line.split()]
+    assert any(line.startswith(".subckt kr_pll_init ") for line in lines)
+    assert lines[-1] == ".ends kr_pll_init"
+    assert not {"Xnor", "Xstatic", "Xcnt", "Xtdc"} & set(firsts)
+    assert {"Xdco", "Xbias", "Xmux", "Xspine"} <= set(firsts)
+    assert all(f"Rinit_{net}" in firsts for net in ("div", "ps", "pn", "nor_ok", "q0", "q31"))
+
+
+def test_bench_pll_refuses_a_netlist_without_its_counters(tmp_path, monkeypatch):
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "kr_pll.spice").write_text(".subckt kr_pll ref vss\nXdco a b kr_dco\nXtdc c d kr_tdc\n.ends\n")
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.LoopError):
+        loop.bench_pll(tmp_path / "init.spice", "init")
+
+
+def divider_run(use_nor=100e-9):
+    ck = np.arange(0, 200) * 1e-9
+    div = np.array([k * 16e-9 + (0.30e-9 if k * 16e-9 < use_nor else 0.35e-9) for k in range(12)])
+    ps = np.array([k * 4e-9 + 0.20e-9 for k in range(48) if k * 4e-9 < use_nor])
+    return ck, div, ps
+
+
+def test_run_divider_reads_each_mode_from_its_own_edges():
+    ck, div, ps = divider_run()
+    delays = loop.run_divider(ck, div, ps, use_nor=100e-9, first_cycle=16e-9)
+    assert delays["ck_to_div_s"] == pytest.approx(0.30e-9, abs=1e-15)
+    assert delays["ck_to_div_nor_s"] == pytest.approx(0.35e-9, abs=1e-15)
+    assert delays["ck_to_ps_s"] == pytest.approx(0.20e-9, abs=1e-15)
+
+
+def test_run_divider_refuses_a_run_without_nor_edges():
+    ck, div, ps = divider_run(use_nor=1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.run_divider(ck, div, ps, use_nor=180e-9, first_cycle=16e-9)
+    with pytest.raises(loop.LoopError):
+        loop.run_divider(ck, div, [], use_nor=100e-9, first_cycle=16e-9)
+
+
+TABLE = {"f_fine0_hz": [2.0e9, 1.3e9, 0.9e9, 0.6e9], "f_fine127_hz": [1.6e9, 1.1e9, 0.75e9, 0.5e9], "cpu_s": 30.0}
+
+
+def init_edges(f_first, f_second):
+    """ck edges of an init run: f_first until the fine code moves at INIT_LATER, f_second after it."""
+    first = np.arange(loop.INIT_SAVED, loop.INIT_LATER, 1 / f_first)
+    second = first[-1] + np.arange(1, (loop.INIT_STOP - loop.INIT_LATER) * f_second) / f_second
+    return np.concatenate([first, second])
+
+
+def test_init_codes_take_the_table_code_and_one_32_apart():
+    band, first, second = loop.init_codes(TABLE)
+    assert 0 <= band <= 63 and abs(second - first) == 32
+    assert loop.fit.interpolate_code(loop.fit.TABLE_BANDS, TABLE["f_fine0_hz"], TABLE["f_fine127_hz"], band, first) \
+        == pytest.approx(1e9, rel=2e-3)
+
+
+@pytest.mark.parametrize("codes,rates", [((60, 92), (1.0020e9, 0.9868e9)), ((92, 60), (0.9868e9, 1.0020e9))])
+def test_init_dco_reads_the_step_and_code_in_either_order(codes, rates):
+    band, _, _ = loop.init_codes(TABLE)
+    dco = loop.init_dco(TABLE, band, codes, init_edges(*rates))
+    assert dco["fine_step_hz"] == pytest.approx((1.0020e9 - 0.9868e9) / 32, rel=1e-4)
+    assert dco["fine_for_1ghz"] == 60 + round(2.0e6 / dco["fine_step_hz"])
+    assert dco["near_fines"] == [60, 92] and dco["step_s"] == loop.MAX_STEP
+
+
+def test_init_dco_refuses_a_ring_that_does_not_slow_with_fine():
+    band, _, _ = loop.init_codes(TABLE)
+    with pytest.raises(loop.fit.FitError):
+        loop.init_dco(TABLE, band, (60, 92), init_edges(0.99e9, 1.01e9))
+    with pytest.raises(loop.fit.FitError):
+        loop.init_dco(TABLE, band, (60, 92), init_edges(1.0e9, 1.0e9)[:50])

@@ -12,6 +12,8 @@ module kr_loop_top #(
     parameter integer GAIN_Q6 = 64,
     parameter integer INIT = 0,
     parameter integer RING_ON_PS = 1000,
+    parameter integer FINE_LATER = 64,
+    parameter integer LATER_PS = 1000000,
     parameter integer RELEASE_PS = 1000,
     parameter integer LOAD_EDGE = 1,
     parameter integer MIN_EDGES = 10,
@@ -47,9 +49,12 @@ module kr_loop_top #(
     `include "kr_ctrl_preload.svh"
 
     // Until the load the outputs hold the levels of the operating point, with
-    // the codes at lock, the ring selected and the counters in reset until
-    // RELEASE_PS. The init run starts the ring at RING_ON_PS instead.
+    // the codes at lock, the ring selected, the NOR counter asked to run and
+    // the counters in reset until RELEASE_PS. The init run enables the bias and the ring together at
+    // RING_ON_PS, as the sequencer does, and moves the fine code to FINE_LATER
+    // at LATER_PS for the fine step.
     reg loaded = 1'b0;
+    reg later = 1'b0;
     reg released = 1'b0;
     reg ring_on = 1'b0;
     reg done = 1'b0;
@@ -65,9 +70,12 @@ module kr_loop_top #(
     initial begin
         #(RING_ON_PS) ring_on = 1'b1;
     end
+    initial begin
+        #(LATER_PS) later = (INIT != 0);
+    end
 
-    wire [27:0] held = {1'b1, 1'b1, INIT ? ring_on : 1'b1, 6'(BAND), 7'(FINE), 3'd4, 3'd0, 1'b0, 1'b0,
-                        !released, 1'b1, 1'b0, 1'b0};
+    wire [27:0] held = {1'b1, INIT ? ring_on : 1'b1, INIT ? ring_on : 1'b1, 6'(BAND), later ? 7'(FINE_LATER) : 7'(FINE),
+                        3'd4, 3'd0, 1'b0, INIT == 0, !released, 1'b1, 1'b0, 1'b0};
     wire [27:0] live = {1'b1, bias_en, dco_en, band, fine, m, s, sel_nor, run_nor, div_rst || !released, sel_ring,
                         lock, done};
     assign logic_out = (loaded ? live : held) ^ HIGH_AT_OP;

@@ -68,13 +68,10 @@ divider fitted by its own short simulations at the corner, the TDC, output multi
 transistors, and `kr_ctrl` in d_cosim. It starts two fine codes and three TDC steps off lock and runs through
 acquisition, gain trim, lock, hand-over, NOR check and switch to 16 held NOR cycles, ended by its cycle count.
 The transistor run (`loop`) has every block as transistors and starts in lock from a loaded logic state with
-about 8 TDC steps of phase error, and goes through the switch to the NOR counter. In CI the `loop` bench met every row at typical and every row but
-the model comparison at fast. At slow it stopped before its run: the ring with the final fine DAC put the probe's
-first divider edge too early for the phase plan, which has been mended since CI
-(`doc/notes/loop-start-early-divider.md`). A session run at slow with the mend met every row but the model
-comparison (61.9 %), outside CI. The comparison with the model is missed at
-fast (51.9 %) and stays in `signoff/pending`, with its cause open (`doc/notes/loop-start-model-slow.md`). Each
-transistor run takes 34 to 37 CPU minutes, over the 30 it was planned at.
+about 8 TDC steps of phase error, and goes through the switch to the NOR counter. The run's init simulation enables the bias and the ring together,
+as the sequencer does, and takes the ring's state 280 ns later, once the band plates and the bias have settled
+(`doc/notes/loop-start-ring-rise.md`). Session runs of the bench as committed met every row at every corner
+(model comparison 2.5 %, 9.0 % and 3.1 % at slow, typical and fast) in 23.5 to 29.9 CPU minutes a corner.
 Every attempt is in `runs/loop-cpu.md`. `doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the
 settling run at typical of the same CI run. The dip near 0.7 us is the gain trim, which steps the fine code by
 7 codes each way with the lock flag still low.

@@ -36,7 +36,7 @@ A testbench that wants a quick start writes TIMING = 0x1B (settle 8, window 32, 
 | 0 | LOCK | Lock detector output, the same as the `lock` port |
 | 1 | REF_LOST | Sticky. Set when the reference-loss detector fired. Cleared by writing 1 to this bit. |
 | 2 | NOR_ACTIVE | `sel_nor` is high |
-| 3 | CAL_FAIL | The sequencer holds in FAIL because calibration could not succeed |
+| 3 | CAL_FAIL | The sequencer holds in FAIL because calibration could not succeed (see Calibration failure). It stays set until EN is cleared or a new legal DIV pair is written. |
 | 4 | REFUSED | Sticky. Set by a DIV write outside the five pairs or by any write to CODE. Cleared by writing 1 to this bit. |
 | 5 | NOR_FAIL | Sticky. Set when the NOR check fails. Cleared by writing 1 to this bit, which lets the check run again, or by a restart through EN. |
 | 6 | RING | `sel_ring` is high and the mux has acknowledged it |
@@ -80,7 +80,7 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 | 11 | NOR_LEAVE | `sel_nor` low, `run_nor` held for 4 cycles so the counters go back to the static prescaler at a terminal count |
 | 12 | BYPASS | `sel_ring` low, waiting until the acknowledge has been low for 4 cycles, then a restart |
 | 13 | RECOVER | Reference returned after a loss: the counters stop the NOR prescaler and the reference-loss flag is cleared |
-| 14 | FAIL | Calibration failed: DCO off, output on bypass, CAL_FAIL set |
+| 14 | FAIL | Calibration failed: DCO off, output on bypass, counters in reset, CAL_FAIL set, until EN is cleared or a new DIV pair is written |
 | 15 | STOP | Disable: `sel_ring` low, DCO kept running until the acknowledge has been low for 4 cycles |
 
 The bias outputs pass a low-pass filter (200 kOhm and 2 pF), which is bypassed for about 250 ns after `bias_en` rises. In the schematic drift runs of `runs/ring-drift.md` the ring is within one fine step of its settled frequency 240 ns after enable at worst, so BIAS lasts 32 cycles (512 ns), about twice that. After it the ring still drifts by up to about 130 ppm/us, so band search lets it run for 16 cycles before its first count.
@@ -112,7 +112,24 @@ In ACQUIRE and every locked state, an integral that stays within 8 codes of a ra
 | Lock lost in NOR mode | NOR_LEAVE, then FALLBACK with the loop still closed; the NOR check runs again once lock returns |
 | Lock low for 64 cycles after first lock | NOR_LEAVE if needed, BYPASS, then band search (or START from the preset codes in PRESET mode) and a new trim |
 | New legal DIV pair while EN is set | As above, from any state |
-| Acquisition or qualification not done within 1024 cycles | BYPASS and restart |
+| Acquisition or qualification not done within 1024 cycles | BYPASS and restart, or FAIL after the third such attempt (see Calibration failure) |
 | NOR check window ends on a cycle that loses lock | No switch; back to FALLBACK |
 
 The reference-loss detector runs on the falling edge of `div`. A two-bit Gray count of reference edges is sampled there through two flip-flops, and while the loop is locked a divider period without a reference edge sets the lost flag. The flag reaches the reference domain asynchronously, because `ref_clk` may have stopped, and from there it drops `lock` at once, freezes `fine` and restores the integral saved four cycles before the loss. In the `logic` bench (model, 2026-12-22) the flag dropped 2.1 reference periods after the missing edge at every parameter set. When the reference returns, the reference domain clears the flag after four cycles, the sequencer goes through RECOVER and START (counters restarted on a reference edge) and reacquires from the held integral, without band search and without a new trim. The output stays on the ring throughout, and REF_LOST is set.
+
+### Calibration failure
+
+Calibration fails, and the sequencer goes to FAIL with CAL_FAIL set, in four cases:
+
+| Cause | Where it is decided |
+|---|---|
+| No pair of search trials brackets the target (every band fast, or every band slow) | End of band search |
+| The fine step of the chosen band is under 4 counts | End of band search |
+| The trim sum lies outside 11 to 27 (gain outside 0.61 to 1.51) | End of the trim |
+| The third acquisition in a row ends without lock | BYPASS after the third time-out |
+
+The last case covers a ring whose bands are gapped, so that the target falls between two bands and no fine code reaches it. Band search then brackets the target, acquisition rails the fine code and the band steps back and forth without lock until the 1024-cycle limit. The sequencer counts these attempts, and the third one goes from BYPASS to FAIL instead of back to band search, so the ring has already been released from the spine when the DCO stops. The count is cleared in IDLE, by a new legal DIV pair and while the lock flag is high. A loop that loses lock in operation and searches again after 64 cycles is therefore never flagged, however often it happens, because each of those restarts follows a lock. In PRESET mode the same count applies to the restarts from the preset codes.
+
+In FAIL the DCO is off, `div_rst` is high, the output stays on bypass, the lock flag is low and `bias_en` stays high. CAL_FAIL reads 1 in STATUS, and writing 1 to it does nothing. Clearing EN goes through STOP to IDLE and clears it, and a new legal DIV pair while EN is set goes to BYPASS and starts a fresh calibration with the count at zero.
+
+In the `logic` bench (model, `signoff sim signoff/krinor.toml logic --out build/work/logic/logic`, 2026-12-23), case `cal_fail_gap` scales every band's fine range to 0.4 about fine 64 and puts 1.0 GHz halfway across the gap between two bands. CAL_FAIL rose 5377 reference cycles after EN at the typical set (gap 6.9 ps) and 5776 at the slow set (gap 19.3 ps), after three searches, with no lock flag. At the fast set the gap is only 0.17 ps, so acquisition settles on the rail and the trim fails first, after 1081 cycles. The bench allows 6400 cycles. Case `cal_retry_clear` fails two attempts, locks, loses lock and fails two more, then writes DIV, and CAL_FAIL never rises.

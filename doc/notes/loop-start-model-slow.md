@@ -13,8 +13,8 @@ The transistor ring's edge moves 9 ps earlier in the first cycle, before any cor
 
 ## Cause
 
-Not found. The first cycle points at a ring that runs faster in the run than in the probe that measured it, by about 0.5 MHz, which the model does not see. A fine step in the loop that differs from the fit's 0.44 MHz, or the TDC's hysteresis (about 37 ps at slow, `tdc-hysteresis.md`), which the model's memoryless TDC leaves out, could add to it.
+The transistor run started on a ring that had not settled. Its init run took the snapshot 19 ns after the ring's enable, while the ring was still coming up to speed behind the band plates' pull-ups, so the probe that scaled the model read the ring about 1.3 MHz slow. The init run also held the bias at its operating point while the ring started, and a bias started that way drifts for microseconds behind its filter, which is what remained at typical and fast once the first cause was mended. Both are described in `loop-start-ring-rise.md`.
 
 ## Fix
 
-Open. The next step is to read the ring's period cycle by cycle from the run's ck edges and set it against the model's for the same fine codes.
+The init run now enables the bias and the ring together, as the sequencer does, and takes its snapshot at 300 ns, and the model's ring is scaled to the run's own frequency at the loaded codes (`loop-start-ring-rise.md`). The figures after each step are in `runs/loop-cpu.md`.

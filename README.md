@@ -27,7 +27,7 @@ terminal count.
 
 Every figure in the first table is from the schematic (transistors with junction areas and estimated wire loads,
 no layout yet) or from the model, as its row says, taken from the run folders of `.ci/run` on a clean clone of
-commit f9deb91 on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 84 minutes in all). The worst corner is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
+commit 3d9a3db on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 67 minutes in all). The worst corner is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
@@ -49,18 +49,19 @@ commit f9deb91 on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 84 minut
 | jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 13.2 ps | typical | model, estimate from the schematic's device noise |
 | flag_drop | at most 4 periods | 2.17 periods | slow | model, `model` bench |
 | holdover (20 us) | at most 0.5 % | 0.023 % | fast | model, `model` bench |
-| logic_bench | 0 failed checks | 0 of 51 cases | | model, `logic` bench |
+| logic_bench | 0 failed checks | 0 of 57 cases | | model, `logic` bench |
 | logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
 | loop_lock_typical / loop_lock (settle) | at least 16 NOR cycles | 16 | every corner | behavioural ring and divider, TDC and output on transistors, `settle` bench |
 | loop_lock_drops (settle) | 0 | 0 | every corner | `settle` bench |
 | loop_hold_error (settle) | at most 150 ps | 27.5 ps | fast | `settle` bench |
-| loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | typical and fast | every block on transistors, `loop` bench |
-| loop_model_agreement (loop) | at most 20 % | 16.5 % at typical, 51.9 % at fast (missed); 61.9 % at slow outside CI | fast | `loop` bench against the model |
+| loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | fast, every corner | every block on transistors, `loop` bench |
+| loop_model_agreement (loop) | at most 20 % | 9.0 % (2.5 % at slow, 3.1 % at fast) | typical | `loop` bench against the model |
 | power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.93 mW | typical | `loop` bench, analog supplies |
 
 The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.8 us, jitter 13.2, 10.3 and 9.9 ps at
-typical, slow and fast). The logic bench runs 16 cases at each of three parameter sets typed in from the block
-benches (`tests/cases/logic/`), plus the review's slow-corner cases, and the logic fault
+typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets typed in from the block
+benches (`tests/cases/logic/`), plus the review's slow-corner cases, among them calibration on gapped bands,
+which must end in CAL_FAIL after three attempts (`doc/registers.md`), and the logic fault
 (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check confirmed.
 
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
@@ -70,8 +71,9 @@ acquisition, gain trim, lock, hand-over, NOR check and switch to 16 held NOR cyc
 The transistor run (`loop`) has every block as transistors and starts in lock from a loaded logic state with
 about 8 TDC steps of phase error, and goes through the switch to the NOR counter. The run's init simulation enables the bias and the ring together,
 as the sequencer does, and takes the ring's state 280 ns later, once the band plates and the bias have settled
-(`doc/notes/loop-start-ring-rise.md`). Session runs of the bench as committed met every row at every corner
-(model comparison 2.5 %, 9.0 % and 3.1 % at slow, typical and fast) in 23.5 to 29.9 CPU minutes a corner.
+(`doc/notes/loop-start-ring-rise.md`). In CI it met every row at every corner, the model comparison at 2.5 %,
+9.0 % and 3.1 % at slow, typical and fast, in 23.9, 26.3 and 30.3 CPU minutes. The fast run is 0.3 minutes over
+the 30 planned on a machine with all eight cores busy. The settling runs took 18.5 to 25.5 CPU minutes.
 Every attempt is in `runs/loop-cpu.md`. `doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the
 settling run at typical of the same CI run. The dip near 0.7 us is the gain trim, which steps the fine code by
 7 codes each way with the lock flag still low.

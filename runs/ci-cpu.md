@@ -11,18 +11,15 @@ the 8 cores of CI.
 | fallback | | | | 3 corners and 125 C | about 12 | first landing's CI |
 | divider | | | | 3 runs | about 36 | first landing's CI |
 | glitch | 14.5 | 13.6 | 15.1 | | 43 | `signoff sim ... glitch`, 2026-12-23, `build/coord/glitch-CORNER`, wall minutes of one-thread runs |
-| tdc | 9.9 | 9.2 | 11.1 | | 30 | `doc/notes/tdc-offset.md`, 2026-12-22 |
-| model | 12.9 | 13.5 | 13.2 | | 39.6 | `signoff sim ... model`, 2026-12-22 |
-| settle | 18.0 to 20.8 | 17.1 to 18.0 | 26.9 to 28.7 | | about 67 | `runs/loop-cpu.md`, session runs of 2026-12-23 on the earlier fine DACs, fits included |
-| loop | 36.8 | 33.8 | 36.3 | | 107 | `runs/loop-cpu.md`, session runs of 2026-12-23 on the DAC before 01:11 |
+| tdc | 9.9 | 9.2 | 11.1 | | 30, not run in CI | `doc/notes/tdc-offset.md`, 2026-12-22; signoff runs no bench that no row reads, and no row reads `tdc` |
+| model | 14.5 | 14.3 | 15.1 | | 43.9 | clean-clone `.ci/run` of 3d9a3db, 2026-12-23 |
+| settle | 20.5 | 18.5 | 25.5 | | 64.5 | clean-clone `.ci/run` of 3d9a3db, 2026-12-23, fits included |
+| loop | 26.3 | 23.9 | 30.3 | | 80.5 | clean-clone `.ci/run` of 3d9a3db, 2026-12-23 (`runs/loop-cpu.md`) |
 | logic | 0.75 | | | no corners | 0.75 | `signoff sim ... logic`, 2026-12-22 |
 | reset | 0.02 | | | no corners | 0.02 | `signoff sim ... reset`, 2026-12-22 |
 
-The sum is about 440 CPU minutes, about 55 minutes on 8 cores at best, against CI's aim of 30 and its limit of
-120. The transistor loop run is the largest share and is over the 30 CPU minutes a corner that it was planned at
-(34 to 37); its NOR switch comes 8 to 10 reference cycles after the load, and a later load with the NOR counter
-already running is the next cut (`runs/loop-cpu.md`). The settling run now ends on its cycle count and passes the
-multiplexer only the ring edges around a hand-over (`doc/notes/loop-settle-run-time.md`).
+The sum is about 380 CPU minutes, about 48 minutes on 8 cores at best, against CI's aim of 30 and its limit of
+120. The transistor loop run is the largest share, 24 to 30 CPU minutes a corner.
 
 The clean-clone `.ci/run` of 2026-12-22 20:58 took 64 minutes of wall time: about a minute of build and 378 tests,
 then 62 minutes for the sign-off benches of `signoff/krinor.toml` on 8 cores. Its settle runs stopped at the
@@ -32,3 +29,9 @@ The clean-clone `.ci/run` of commit f9deb91 (2026-12-23 02:39, empty HOME, `shar
 minutes of wall time and 460 CPU minutes: a minute of build and 405 tests, then the two configurations, for which
 signoff reported 4913 s on the spec items of `signoff/krinor.toml`. One `make loop` run shared the machine with it for its
 first 40 minutes. Its settle runs took 18 to 28 CPU minutes a corner and its loop runs 34 to 38.
+
+The clean-clone `.ci/run` of commit 3d9a3db (2026-12-23 08:33, empty HOME, `shared/` beside the clone) took 67
+minutes of wall time: a minute of build and 418 tests, then the two configurations, for which signoff reported
+3844 s on the spec items of `signoff/krinor.toml` and 61 s on the logic fault. Signoff ran the deck benches
+first and the command benches (settle, loop, model) after them, whatever their order in the configuration, so
+the loop runs started about 33 minutes in and ended the run.

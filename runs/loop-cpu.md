@@ -87,8 +87,9 @@ Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --samples
 | 2026-12-23 07:57 | slow | `/work/snap/loopD`, the bench as committed: as loopC with the snapshot at 280 ns, the load at the third divider edge, so that the NOR counter already agrees and the switch comes five cycles after the load, and the TDC fit at 13 delays over +-0.3 ns | 23.5 min | 0, 0, 4, 48.21 %, 2.45 mW, model_error_pct 2.48: every row met |
 | 2026-12-23 07:57 | typical | the same | 26.0 min (fits 1.4, init 3.1, probe 2.0, loop deck 19.4) | 0, 0, 4, 46.86 %, 2.93 mW, model_error_pct 9.03: every row met. The shorter TDC fit read a step of 22.85 ps against 21.83 ps from 17 delays over +-0.56 ns in loopC |
 | 2026-12-23 07:57 | fast | the same | 29.9 min | 0, 0, 4, 46.78 %, 3.63 mW, model_error_pct 3.07: every row met |
+| 2026-12-23 08:33 | typical, slow, fast | clean-clone `.ci/run` of commit 3d9a3db, run folders `build/signoff/krinor/spec/loop/CORNER`, all eight cores busy | 26.3 / 23.9 / 30.3 min | typical 0, 0, 4, 46.86 %, 2.93 mW, 9.03 %; slow 0, 0, 4, 48.20 %, 2.45 mW, 2.48 %; fast 0, 0, 4, 46.78 %, 3.63 mW, 3.07 % (count_errors, sign_errors, nor_periods, min_pulse_pct, power_mw, model_error_pct). Every row met at every corner; the fast run is 0.3 CPU minutes over the 30 planned |
 
-With a settled ring the model comparison holds at every corner (third attempt at slow and fast), and the bench as committed takes 23.5 to 29.9 CPU minutes a corner, on a machine running three to five other simulations.
+With a settled ring the model comparison holds at every corner (third attempt at slow and fast). The bench as committed took 23.5 to 29.9 CPU minutes a corner beside three to five other simulations, and 23.9 to 30.3 in CI with every core busy. The init run (2.6 to 3.7 minutes) and the phase probe (2.0 to 2.8) are the next places to cut at fast.
 
 ## Whole transistor loop (`make loop`)
 

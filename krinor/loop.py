@@ -450,9 +450,10 @@ def bench_pll(path, kind):
 
     The init run only brings the ring, bias and output to their running state for the snapshot, with the
     counters held in reset. The clocked counters made it five times dearer (36 s against 7 s for 20 ns at
-    slow, build/work/coord/initcost), and behind its two-stage output buffer the ring's period does not
-    depend on the load on ck, so their ck gates are replaced by a 20 fF estimate. Nets left undriven are
-    tied low through resistors so that the logic bridges see a level.
+    slow, build/work/coord/initcost). The ring drives ck through a two-stage output buffer, so their ck gates
+    are replaced by a 20 fF estimate: in the CI run of 2026-12-23 the probe, on the whole netlist, read the
+    ring within 0.18 MHz (under half a fine code) of 1 GHz at the code that the init had chosen, at every
+    corner. Nets left undriven are tied low through resistors so that the logic bridges see a level.
 
     The probe keeps the whole netlist. Its counters start from the operating point, not from the snapshot,
     and without the TDC that point put div high at fast (2026-12-23), so the probe's first divider edge no
@@ -795,17 +796,11 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
     return figures
 
 
-def loaded_frequency(ck_edges, first_update, skip=4, least=8):
+def loaded_frequency(ck_edges, first_update, skip=4):
     """The run's ring frequency at its loaded codes, from its ck edges after the first skip up to the first update
     of the fine code."""
-    edges = np.asarray(ck_edges, float)[skip:]
-    edges = edges[edges < first_update]
-    if len(edges) < least:
-        raise LoopError(f"{len(edges)} ring edges before the first update, at least {least} needed")
-    slope, _ = np.polyfit(np.arange(len(edges)), edges, 1)
-    if not slope > 0:
-        raise LoopError("the ring's edges do not advance before the first update")
-    return float(1 / slope)
+    edges = np.asarray(ck_edges, float)
+    return fit.settled_frequency(edges[edges < first_update], skip=skip)
 
 
 def model_fits(fits, band, fine, hz):

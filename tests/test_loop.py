@@ -620,7 +620,7 @@ def test_loaded_frequency_skips_the_first_edges():
 
 @pytest.mark.parametrize("edges", [np.arange(10) * 1e-9, np.zeros(30)])
 def test_loaded_frequency_refuses_few_or_still_edges(edges):
-    with pytest.raises(loop.LoopError):
+    with pytest.raises(loop.fit.FitError):
         loop.loaded_frequency(edges, 20e-9)
 
 

@@ -3,8 +3,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= typical
+LAYOUT := build/layout/kr_presc_nor.gds
 
-.PHONY: all deps build rtl lint test signoff loop dco-plot sweeps clean
+.PHONY: all deps build rtl lint layout layout-plot test signoff loop dco-plot sweeps clean
 
 all: build
 
@@ -12,8 +13,9 @@ all: build
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 
-build: rtl
+build: rtl layout
 
 rtl: build/rtl/kr_ctrl.vvp lint
 
@@ -23,6 +25,15 @@ build/rtl/kr_ctrl.vvp: $(RTL)
 
 lint: $(RTL)
 	verilator --lint-only -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL --top-module kr_ctrl $(RTL)
+
+# NOR counter drawn from the kit's PCells
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/kr_presc_nor.py
+	$(PYTHON) layout/kr_presc_nor.py
+
+layout-plot: deps $(LAYOUT)
+	$(PYTHON) -m krinor.plot_layout
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

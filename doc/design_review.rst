@@ -248,8 +248,9 @@ note in ``doc/notes/``.
        so its ring sped up under the model's and the comparison missed at slow and fast
        (``loop-start-ring-rise.md``, ``loop-start-model-slow.md``).
      - Misses ``loop_model_agreement``
-     - The init run takes its snapshot 100 ns after enable and reads the fine step there, and the model's
-       ring is scaled to the run's own frequency at the loaded codes.
+     - The init run enables the bias and the ring together, as the sequencer does, takes its snapshot at
+       280 ns and reads the fine step there, and the model's ring is scaled to the run's own frequency at
+       the loaded codes.
      - ``loop`` bench at every corner (``runs/loop-cpu.md``).
    * - U8
      - With no band whose fine range reaches the target, calibration went from band search to acquisition

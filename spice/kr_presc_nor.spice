@@ -22,11 +22,6 @@ XMP3 y rstn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28
 XMP4 q y VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives next ratioed input
 XMN6 q clk n2 VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ two-high stack
 XMN7 n2 y VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ as XMN6
-
-Cw_x x VSS 0.5f $ wire estimate
-Cw_y y VSS 0.5f $ wire estimate
-Cw_n1 n1 VSS 0.2f $ wire estimate
-Cw_n2 n2 VSS 0.2f $ wire estimate
 .ends kr_presc_nor_ffnor
 
 * Ratioed TSPC D flip-flop (D2). q takes d and qb its inverse on the rising clock edge.
@@ -50,11 +45,6 @@ XMN6 n2 c VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 * inverter to q
 XMP4 q qb VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives D1 input
 XMN7 q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2:1 for equal edges
-
-Cw_b b VSS 0.5f $ wire estimate
-Cw_c c VSS 0.5f $ wire estimate
-Cw_n1 n1 VSS 0.2f $ wire estimate
-Cw_n2 n2 VSS 0.2f $ wire estimate
 .ends kr_presc_nor_ffd
 
 * Timing for kr_counters (edges are ck rising edges at the pin):
@@ -62,8 +52,9 @@ Cw_n2 n2 VSS 0.2f $ wire estimate
 *   second edge after en rises. en must rise at least 100 ps before the first of those edges.
 * - sel4 is sampled by the edge that makes out fall, the second edge after the one that makes
 *   it rise. Hold sel4 steady from 100 ps before to 200 ps after that edge.
-* - ck to out rise at 1 GHz: 225 ps typical, 313 ps slow, 166 ps fast (nor bench,
-*   schematic, build/signoff/nor-CORNER, 2026-12-22).
+* - ck to out rise at 1 GHz on the extracted layout: 247 ps typical, 350 ps slow, 192 ps
+*   fast at 125 C (nor bench, build/signoff/kr_presc_nor.sim.nor-typical-25, -slow and -fast,
+*   2026-12-23).
 .subckt kr_presc_nor ck sel4 en out VDD VSS
 * clock gate: cki follows ck while en is high and parks high while en is low
 XMP1 ckb ck VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the 7 um clock gate
@@ -85,14 +76,4 @@ Xd3 qb2 sel4 cki enb en q3 VDD VSS kr_presc_nor_ffnor
 * output inverter
 XMP5 out qb2 VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ one TSPC clock input plus wire
 XMN5 out qb2 VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 2:1 for equal edges
-
-Cw_ckb ckb VSS 1f $ wire estimate
-Cw_cki cki VSS 3f $ wire estimate, runs to three flip-flops
-Cw_n1 n1 VSS 0.2f $ wire estimate
-Cw_enb enb VSS 2f $ wire estimate, runs to three flip-flops
-Cw_q1 q1 VSS 1f $ wire estimate
-Cw_q2 q2 VSS 1f $ wire estimate
-Cw_qb2 qb2 VSS 1f $ wire estimate
-Cw_q3 q3 VSS 1f $ wire estimate
-Cw_out out VSS 1f $ wire estimate
 .ends kr_presc_nor

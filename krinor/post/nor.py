@@ -14,12 +14,23 @@ START_EDGES = 2
 SKIPPED_PERIODS = 1
 CHECKED_PERIODS = 8
 SWING = 0.1
+CLOCK_SWING = 0.2
 CENTRE_MHZ = 1000
-FLOOR_MHZ = 100
-CEILING_MHZ = 4000
+FLOOR_MHZ = 1
+CEILING_MHZ = 8000
 NAMED_MHZ = (500, 750, 1000, 1250, 1500)
+COLUMNS = ("time", "v(vdd)", "v(ck)", "v(en)", "v(out)", "i(vnor)")
 
-RUN_NAME = re.compile(r"nor_(\d+)_([45])\.txt$")
+RUN_NAME = re.compile(r"nor_(\d+(?:\.\d+)?)_([45])\.txt$")
+
+
+def levels(columns):
+    """Supply voltage and the time en rises."""
+    supply = float(np.median(columns["v(vdd)"]))
+    if supply < 0.5:
+        raise wave.WaveError(f"supply reads {supply:.3f} V")
+    enable = wave.crossings(columns["time"], columns["v(en)"], supply / 2, "rise")
+    return supply, wave.require_edges(enable, 1, "en")[0]
 
 
 def check(columns, modulus):
@@ -29,12 +40,9 @@ def check(columns, modulus):
     supply power over the checked periods, both None unless ok.
     """
     t = columns["time"]
-    supply = float(np.median(columns["v(vdd)"]))
-    if supply < 0.5:
-        raise wave.WaveError(f"supply reads {supply:.3f} V")
+    supply, enable = levels(columns)
     level = supply / 2
     ck = wave.require_edges(wave.crossings(t, columns["v(ck)"], level, "rise"), 2, "ck")
-    enable = wave.require_edges(wave.crossings(t, columns["v(en)"], level, "rise"), 1, "en")[0]
     out = wave.crossings(t, columns["v(out)"], level, "rise")
 
     clocked = ck[ck > enable]
@@ -67,6 +75,24 @@ def check(columns, modulus):
     return True, "", delay, power
 
 
+def clock_swings(columns):
+    """Whether the bench's ck reaches 80 % and 20 % of the supply in every cycle after en.
+
+    Returns (ok, reason). A run that fails here says nothing about the counter.
+    """
+    t, v = columns["time"], columns["v(ck)"]
+    supply, enable = levels(columns)
+    rises = wave.crossings(t, v, supply / 2, "rise")
+    rises = rises[rises > enable]
+    if len(rises) < 2:
+        return False, f"{len(rises)} ck rises after en"
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = v[(t >= start) & (t < stop)]
+        if inside.max() < (1 - CLOCK_SWING) * supply or inside.min() > CLOCK_SWING * supply:
+            return False, f"ck from {inside.min():.3f} to {inside.max():.3f} V in the cycle from {start:.4g} s"
+    return True, ""
+
+
 def correct_range(passing):
     """Ends of the contiguous run of passing frequencies that holds the centre.
 
@@ -83,29 +109,38 @@ def correct_range(passing):
     while high < len(frequencies) - 1 and passing[frequencies[high + 1]]:
         high += 1
     if low == 0 and frequencies[low] != FLOOR_MHZ:
-        raise wave.WaveError(f"no run below {frequencies[low]} MHz, bottom of range not found")
+        raise wave.WaveError(f"no run below {frequencies[low]:g} MHz, bottom of range not found")
     if high == len(frequencies) - 1 and frequencies[high] != CEILING_MHZ:
-        raise wave.WaveError(f"no run above {frequencies[high]} MHz, top of range not found")
+        raise wave.WaveError(f"no run above {frequencies[high]:g} MHz, top of range not found")
     return frequencies[low], frequencies[high]
 
 
 def runs(folder):
-    """Files of the search by frequency, each with both moduli."""
+    """Files of the search by frequency in MHz, each with both moduli."""
     found = {}
     for path in sorted(Path(folder).glob("nor_*.txt")):
         match = RUN_NAME.search(path.name)
         if not match:
             raise wave.WaveError(f"{path.name}: not a run of the search")
-        found.setdefault(int(match.group(1)), {})[int(match.group(2))] = path
+        found.setdefault(float(match.group(1)), {})[int(match.group(2))] = path
     if not found:
         raise wave.WaveError(f"{folder}: no runs of the search")
     for frequency, moduli in found.items():
         if set(moduli) != {4, 5}:
-            raise wave.WaveError(f"{frequency} MHz: runs for moduli {sorted(moduli)} only")
+            raise wave.WaveError(f"{frequency:g} MHz: runs for moduli {sorted(moduli)} only")
     missing = [frequency for frequency in NAMED_MHZ if frequency not in found]
     if missing:
         raise wave.WaveError(f"no runs at {', '.join(map(str, missing))} MHz")
     return found
+
+
+def read(path):
+    """Columns of one run, with every signal that the checks use."""
+    columns = wave.read(path)
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise wave.WaveError(f"{Path(path).name}: no column {', '.join(missing)}")
+    return columns
 
 
 def main():
@@ -115,13 +150,18 @@ def main():
         return 2
     try:
         found = runs(folder)
-        passing, centre = {}, {}
+        passing, clock_failed, centre = {}, set(), {}
         for frequency in sorted(found):
             verdicts = []
             for modulus in (4, 5):
-                ok, reason, delay, power = check(wave.read(found[frequency][modulus]), modulus)
+                columns = read(found[frequency][modulus])
+                ok, reason = clock_swings(columns)
+                if ok:
+                    ok, reason, delay, power = check(columns, modulus)
+                else:
+                    clock_failed.add(frequency)
                 verdicts.append(ok)
-                print(f"# {frequency} MHz /{modulus}: {'ok' if ok else reason}", file=sys.stderr)
+                print(f"# {frequency:g} MHz /{modulus}: {'ok' if ok else reason}", file=sys.stderr)
                 if frequency == CENTRE_MHZ and ok:
                     centre[modulus] = (delay, power)
             passing[frequency] = all(verdicts)
@@ -130,10 +170,14 @@ def main():
         print(f"nor: {error}", file=sys.stderr)
         return 1
 
-    print(f"f_min_mhz = {f_min}")
-    print(f"f_min_at_floor = {int(f_min == FLOOR_MHZ)}")
-    print(f"f_max_mhz = {f_max}")
-    print(f"f_max_at_ceiling = {int(f_max == CEILING_MHZ)}")
+    below = [frequency for frequency in passing if frequency < f_min]
+    above = [frequency for frequency in passing if frequency > f_max]
+    print(f"f_min_mhz = {f_min:g}")
+    print(f"f_min_at_floor = {int(not below)}")
+    print(f"f_min_by_clock = {int(bool(below) and max(below) in clock_failed)}")
+    print(f"f_max_mhz = {f_max:g}")
+    print(f"f_max_at_ceiling = {int(not above)}")
+    print(f"f_max_by_clock = {int(bool(above) and min(above) in clock_failed)}")
     print(f"power_mw = {max(power for _, power in centre.values()) * 1e3:.4g}")
     print(f"delay_ps = {max(delay for delay, _ in centre.values()) * 1e12:.4g}")
     return 0

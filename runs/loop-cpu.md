@@ -1,6 +1,6 @@
 # Loop runs: CPU time and figures
 
-Every row is schematic (transistors with junction areas and wire estimates) and names its run folder. The machine ran other helpers' simulations beside every run below, six to nine single-threaded ngspice runs on eight cores for most of the time, so the times are upper figures.
+Every row is schematic (transistors with junction areas and wire estimates) and names its run folder, except those under "Extracted NOR counter", where `kr_presc_nor` is its extracted layout. The machine ran other helpers' simulations beside every run below, six to nine single-threaded ngspice runs on eight cores for most of the time, so the times are upper figures.
 
 ## Whole transistor loop, first landing (bench `loop` as it then stood, typical)
 
@@ -90,6 +90,16 @@ Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --samples
 | 2026-12-23 08:33 | typical, slow, fast | clean-clone `.ci/run` of commit 3d9a3db, run folders `build/signoff/krinor/spec/loop/CORNER`, all eight cores busy | 26.3 / 23.9 / 30.3 min | typical 0, 0, 4, 46.86 %, 2.93 mW, 9.03 %; slow 0, 0, 4, 48.20 %, 2.45 mW, 2.48 %; fast 0, 0, 4, 46.78 %, 3.63 mW, 3.07 % (count_errors, sign_errors, nor_periods, min_pulse_pct, power_mw, model_error_pct). Every row met at every corner; the fast run is 0.3 CPU minutes over the 30 planned |
 
 With a settled ring the model comparison holds at every corner (third attempt at slow and fast). The bench as committed took 23.5 to 29.9 CPU minutes a corner beside three to five other simulations, and 23.9 to 30.3 in CI with every core busy. The init run (2.6 to 3.7 minutes) and the phase probe (2.0 to 2.8) are the next places to cut at fast.
+
+### Extracted NOR counter
+
+Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`, run from a copy of the tree in `/work/snap/loopE` (not kept), with `kr_presc_nor` as the netlist that signoff extracts from `build/layout/kr_presc_nor.gds` (43 devices, 58 fF of wiring) and every other block as its schematic. Slow ran beside the `nor` bench runs, typical and fast side by side with three to five other simulations. CPU is the command's own count.
+
+| Date | Corner | CPU | Result |
+|---|---|---|---|
+| 2026-12-23 12:58 | slow | 18.7 min (loop deck 17.5) | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 48.25, power_mw 2.46, model_error_pct 5.16: every row met |
+| 2026-12-23 13:19 | typical | 24.1 min (loop deck 22.9) | 0, 0, 4, 46.90 %, 2.95 mW, 9.12 %: every row met |
+| 2026-12-23 13:19 | fast | 27.4 min (loop deck 26.1) | 0, 0, 4, 46.80 %, 3.65 mW, 9.06 %: every row met |
 
 ## Whole transistor loop (`make loop`)
 

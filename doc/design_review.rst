@@ -259,3 +259,19 @@ note in ``doc/notes/``.
      - ``kr_seq`` counts acquisitions that end without lock and fails calibration at the third, the count
        cleared at enable, on a DIV write and in lock.
      - ``logic`` bench cases ``cal_fail_gap`` and ``cal_retry_clear``.
+   * - U9
+     - The first drawing of the NOR counter ran every signal on Metal3 at minimum pitch. ``cki``, ``en``,
+       ``enb`` and ``q3`` run most of the 43 um row side by side, and ``cki`` extracted at 22.1 fF against
+       the 3 fF the schematic had estimated (``nor-layout-track-coupling.md``).
+     - Slows the counter that sets f_max
+     - ``q2``, ``q3``, ``qb2`` and ``ckb`` run on Metal4 and ``cki`` on Metal5, each over a track that Metal3
+       leaves free, which brings ``cki`` to 16.5 fF and the wiring to 58 fF.
+     - ``nor`` bench on the extracted counter in ``signoff/kr_presc_nor.toml`` and ``signoff/krinor.toml``,
+       and the ``loop`` bench at every corner.
+   * - U10
+     - Below 10 MHz the ``nor`` walk at times stopped with "Timestep too small" at the bench's clock cells,
+       which voids the whole run, and one trap run at 0.03 MHz took over 20 CPU minutes
+       (``nor-bench-time-step.md``).
+     - No ``nor`` figure
+     - Gear below 10 MHz and a floor of 1 MHz, which is under the counter's bottom at fast and 125 C.
+     - ``nor`` bench at every corner.

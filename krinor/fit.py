@@ -147,7 +147,9 @@ def ring_deck(title, header, netlist, cases, stop_s, output, step=MAX_STEP, extr
     for index, case in enumerate(cases):
         lines += ring_circuit(index, *case, loads=loads)
     saves = [f"v(ck{index})" for index in range(len(cases))] + list(extra)
-    lines += [".control", "set num_threads=1", "option klu", f"save {' '.join(saves)}",
+    # The 1 TOhm shunt of the block benches: without it the operating point with the extracted NOR
+    # counter found a singular matrix in kr_counters and failed (fit-operating-point.md).
+    lines += [".control", "set num_threads=1", "option klu rshunt=1e12", f"save {' '.join(saves)}",
               f"tran 5p {stop_s:.4g} 0 {step * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -198,7 +200,7 @@ def tdc_deck(title, header, netlist, period_s, first_s, last_s, count, output):
     lines += [f"Cw_{name} {name} 0 3f" for name in q]
     saves = ["v(ref)", "v(div)", *(f"v({name})" for name in q)]
     stop = 2e-9 + count * period_s
-    lines += ["", ".control", "set num_threads=1", "option klu", f"save {' '.join(saves)}",
+    lines += ["", ".control", "set num_threads=1", "option klu rshunt=1e12", f"save {' '.join(saves)}",
               f"tran 5p {stop:.6g} 0 {MAX_STEP * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -105,6 +105,7 @@ Two commands do the whole set-up on a fresh machine (each installs the Python pa
 |---|---|
 | `make loop` | runs the whole closed loop on transistors at the typical corner from reset (over an hour), outside CI |
 | `make test` | builds the logic and runs the project's tests (`python3 -m pytest -q tests`) |
+| `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds`; `make layout-plot` redraws `doc/plots/kr_presc_nor_layout.png` from it |
 
 `make signoff` runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
 does all of this from a clean clone.
@@ -114,7 +115,8 @@ row of `signoff/krinor.limits.toml` at the typical, slow and fast corners. Only 
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row
 not met yet and every part of the specification not built yet, each with its reason.
 
-Other tools come with the machine: ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Verilator, Yosys and the
+Other tools come with the machine: ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Verilator, Yosys, KLayout
+(its Python module draws the layout), Magic and Netgen (which `signoff` runs for extraction and LVS) and the
 IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the tree
@@ -122,11 +124,12 @@ IHP SG13G2 PDK under `$PDK_ROOT`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `kr_pll` |
+| `layout/` | the script that draws `kr_presc_nor` from the kit's device PCells (`make layout` writes `build/layout/kr_presc_nor.gds`) |
 | `rtl/` | the control logic `kr_ctrl` in SystemVerilog |
 | `benches/` | ngspice decks of the block benches, the loop's d_cosim bench tops and fitted ring and divider in `benches/loop/`, and the logic preload used by the bench tops |
 | `krinor/` | measurement scripts of the benches, the block fits, the loop command (`model`, `settle`, `loop`), the noise budget and the logic benches |
 | `model/` | real-number block models, the logic bench top, and the Verilator loop model in `model/top/` |
-| `tests/` | pytest tests of the measurements, the logic's Icarus testbenches, and test inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements, the logic's Icarus testbenches, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`krinor.toml` for the whole IP, `kr_presc_nor.toml` for the drawn NOR counter), the locked limits and the pending list |
 | `doc/` | design review, register map, notes on design failures, plots |
 | `runs/` | records of long runs, crossings and each bench's CPU time (`runs/ci-cpu.md`) |

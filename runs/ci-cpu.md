@@ -35,3 +35,5 @@ minutes of wall time: a minute of build and 418 tests, then the two configuratio
 3844 s on the spec items of `signoff/krinor.toml` and 61 s on the logic fault. Signoff ran the deck benches
 first and the command benches (settle, loop, model) after them, whatever their order in the configuration, so
 the loop runs started about 33 minutes in and ended the run.
+
+The clean-clone `.ci/run` of commit 36d656e (2026-12-23 15:53, empty HOME, `shared/` beside the clone), the first with the extracted NOR counter, ended with exit 1 after 76 minutes. `signoff/kr_presc_nor.toml` passed whole (drc, lvs, pex, `nor_drawn_high` at every corner, the layout fault caught by lvs; SIGNOFF PASS). In `signoff/krinor.toml` 20 of 33 spec items passed (4148 s on the spec items): every `nor`, `loop`, `dco`, `divider`, `fallback`, `glitch`, `logic` and `reset` row held, and the `settle` run at typical and the `model` runs at typical and fast gave no value, because a DCO fit and a divider fit found no operating point (`doc/notes/fit-operating-point.md`). The `nor` bench took about 3 CPU minutes a run over its 12 runs there, and the loop 28.3 / 23.2 / 31.3 minutes at typical / slow / fast. The fix to the fit decks has not yet been through CI.

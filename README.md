@@ -27,7 +27,7 @@ terminal count.
 
 Every figure in the first table is from the schematic (transistors with junction areas and estimated wire loads,
 no layout yet) or from the model, as its row says, taken from the run folders of `.ci/run` on a clean clone of
-commit 3d9a3db on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 67 minutes in all). The worst corner is given. The flow and the layout are not built yet, so their rows stand in `signoff/pending`.
+commit 3d9a3db on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 67 minutes in all). The worst corner is given. The flow is not built yet, so its rows stand in `signoff/pending`. The NOR counter has since been drawn and extracted (`layout/kr_presc_nor.py`), and every bench now simulates its extracted netlist. The NOR and loop rows below are still the schematic's figures, because no clean-clone CI run of the drawn counter has passed yet. The runs of the drawn counter are in `doc/notes/nor-design.md` and `runs/loop-cpu.md`.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ The slow corner's band overlap (17.5 % in the same run) is below the plan's 40 %
 noise (`doc/notes/bias-noise.md`), which a one-shot bypasses for about 250 ns after enable, so the sequencer waits
 32 cycles and a 16-cycle run-in before band search. Weak pull-ups hold the bottom plates of the band bits that are
 off, so the ring no longer creeps for microseconds after enable and band changes (`doc/notes/dco-band-plate-drift.md`).
-The NOR counter's range rows are meant for the extracted layout, which is not drawn yet. Corner crossings outside CI are in `runs/crossings.md` and `runs/crossings-dco.md`.
+The NOR counter's range rows are judged on its extracted layout. Corner crossings outside CI are in `runs/crossings.md` and `runs/crossings-dco.md`.
 
 ## Running it
 

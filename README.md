@@ -25,40 +25,49 @@ terminal count.
 
 ## Results
 
-Every figure in the first table is from the schematic (transistors with junction areas and estimated wire loads,
-no layout yet) or from the model, as its row says, taken from the run folders of `.ci/run` on a clean clone of
-commit 3d9a3db on 2026-12-23 (`build/signoff/krinor/spec/BENCH/CORNER`, 67 minutes in all). The worst corner is given. The flow is not built yet, so its rows stand in `signoff/pending`. The NOR counter has since been drawn and extracted (`layout/kr_presc_nor.py`), and every bench now simulates its extracted netlist. The NOR and loop rows below are still the schematic's figures, because no clean-clone CI run of the drawn counter has passed yet. The runs of the drawn counter are in `doc/notes/nor-design.md` and `runs/loop-cpu.md`.
+Every figure in the first table is taken from the run folders of `.ci/run` on a clean clone of commit 151aec1,
+started on 2026-12-23 at 23:14 with an empty HOME (`build/signoff/krinor/spec/BENCH/CORNER`, 68.5 minutes in all).
+Each row says whether it comes from the schematic (transistors with junction areas and estimated wire loads), the
+extracted layout or the model, and gives the worst corner. `kr_presc_nor` is simulated from its extracted layout
+in every bench and loop run that holds it, and every other block from its schematic. Signoff's own table labels the
+NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
+this configuration. The flow is not built yet, so its rows stand in `signoff/pending`.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
 | dco_low (lowest band, fine all on) | at most 750 MHz | 660 MHz | fast | schematic, `dco` bench |
 | dco_high (highest band, fine all off) | at least 1000 MHz | 1499 MHz | slow | schematic, `dco` bench |
-| dco_overlap | at least 10 % | 18.4 % | slow | schematic, `dco` bench |
-| dco_overlap_mismatch (6 samples) | at least 10 % | 34.4 % | typical sample 2 | schematic, `dco` bench |
-| nor_low (125 C) | at most 500 MHz | 100 MHz, the sweep's floor | every corner | schematic, `nor` bench |
-| nor_high (125 C) | at least 1250 MHz | 2650 MHz | slow | schematic, `nor` bench |
-| nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 100 / 2650 MHz | slow | schematic, `nor` bench |
-| nor_mismatch (6 samples) | at least 1250 MHz | 3475 MHz | typical sample 6 | schematic, `nor` bench |
-| nor_stretch (printed only) | at least 1500 MHz | 2650 MHz | slow | schematic, `nor` bench |
+| dco_overlap | at least 10 % | 16.65 % | slow | schematic, `dco` bench |
+| dco_overlap_mismatch (6 samples) | at least 10 % | 33.7 % | typical sample 2 | schematic, `dco` bench |
+| nor_low (125 C) | at most 500 MHz | 3 MHz (the walk's 1 MHz floor at slow and typical) | fast | extracted counter, `nor` bench |
+| nor_high (125 C) | at least 1250 MHz | 2375 MHz | slow | extracted counter, `nor` bench |
+| nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 1 MHz, the floor / 2375 MHz | every corner / slow | extracted counter, `nor` bench |
+| nor_mismatch (6 samples) | at least 1250 MHz | 3175 MHz | typical sample 2 | extracted counter, `nor` bench |
+| nor_stretch (printed only) | at least 1500 MHz | 2375 MHz | slow | extracted counter, `nor` bench |
 | fallback_high (125 C) | at least 1100 MHz | 2089 MHz | slow | schematic, `fallback` bench |
-| divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | every corner | schematic, `divider` bench |
+| divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | every corner | schematic counters with the extracted NOR counter, `divider` bench |
 | glitch_pulse | at least 40 % | 45.0 % | typical | schematic, `glitch` bench |
 | lock_time (cold start, N = 12 and 16) | at most 25 us | 15.9 us | slow | model, `model` bench |
-| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.51 MHz at the low end | fast | model, `model` bench |
-| peaking | at most 2 dB | 0.83 dB | slow | model, `model` bench |
+| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.41 MHz at the low end, 1.85 MHz at the high end | slow, fast | model, `model` bench |
+| peaking | at most 2 dB | 0.78 dB | slow | model, `model` bench |
 | jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 13.2 ps | typical | model, estimate from the schematic's device noise |
 | flag_drop | at most 4 periods | 2.17 periods | slow | model, `model` bench |
-| holdover (20 us) | at most 0.5 % | 0.023 % | fast | model, `model` bench |
+| holdover (20 us) | at most 0.5 % | 0.029 % | slow | model, `model` bench |
 | logic_bench | 0 failed checks | 0 of 57 cases | | model, `logic` bench |
 | logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
 | loop_lock_typical / loop_lock (settle) | at least 16 NOR cycles | 16 | every corner | behavioural ring and divider, TDC and output on transistors, `settle` bench |
 | loop_lock_drops (settle) | 0 | 0 | every corner | `settle` bench |
-| loop_hold_error (settle) | at most 150 ps | 27.5 ps | fast | `settle` bench |
-| loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | fast, every corner | every block on transistors, `loop` bench |
-| loop_model_agreement (loop) | at most 20 % | 9.0 % (2.5 % at slow, 3.1 % at fast) | typical | `loop` bench against the model |
-| power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.93 mW | typical | `loop` bench, analog supplies |
+| loop_hold_error (settle) | at most 150 ps | 29.4 ps | fast | `settle` bench |
+| loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | fast, every corner | every block on transistors, the NOR counter extracted, `loop` bench |
+| loop_model_agreement (loop) | at most 20 % | 9.1 % (5.2 % at slow, 9.1 % at fast) | typical | `loop` bench against the model |
+| power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.95 mW | typical | `loop` bench, analog supplies |
 
-The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.8 us, jitter 13.2, 10.3 and 9.9 ps at
+In the same run `signoff/kr_presc_nor.toml` signed off the drawn counter on its own (SIGNOFF PASS). The kit's KLayout
+deck found no DRC error, LVS matched 43 devices and 6 ports, and the extraction gave 57.95 fF of wiring. The area is
+667.13 um2. `nor_drawn_high` read 2450, 3350 and 4650 MHz at slow, typical and fast at 125 C, with the bench's kit
+cells extracted too, and the layout fault (`tests/faults/kr_presc_nor_cki_via.patch`) was caught by LVS.
+
+The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.9 us, jitter 13.2, 10.3 and 9.9 ps at
 typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets typed in from the block
 benches (`tests/cases/logic/`), plus the review's slow-corner cases, among them calibration on gapped bands,
 which must end in CAL_FAIL after three attempts (`doc/registers.md`), and the logic fault
@@ -71,26 +80,26 @@ acquisition, gain trim, lock, hand-over, NOR check and switch to 16 held NOR cyc
 The transistor run (`loop`) has every block as transistors and starts in lock from a loaded logic state with
 about 8 TDC steps of phase error, and goes through the switch to the NOR counter. The run's init simulation enables the bias and the ring together,
 as the sequencer does, and takes the ring's state 280 ns later, once the band plates and the bias have settled
-(`doc/notes/loop-start-ring-rise.md`). In CI it met every row at every corner, the model comparison at 2.5 %,
-9.0 % and 3.1 % at slow, typical and fast, in 23.9, 26.3 and 30.3 CPU minutes. The fast run is 0.3 minutes over
-the 30 planned on a machine with all eight cores busy. The settling runs took 18.5 to 25.5 CPU minutes.
-Every attempt is in `runs/loop-cpu.md`. `doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the
-settling run at typical of the same CI run. The dip near 0.7 us is the gain trim, which steps the fine code by
-7 codes each way with the lock flag still low.
+(`doc/notes/loop-start-ring-rise.md`). In CI it met every row at every corner, in 21.3, 26.3 and 29.0 CPU minutes at slow,
+typical and fast on a machine with all eight cores busy. The settling runs took 17.5 to 25.5 CPU minutes. Every attempt is in `runs/loop-cpu.md`.
+`doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the settling run at typical of the same CI
+run. The dip near 0.7 us is the gain trim, which steps the fine code by 7 codes each way with the lock flag still
+low.
 
 Other figures, against the plan's budgets:
 
 | Figure | typical | slow | fast | Source and run |
 |---|---|---|---|---|
 | DCO band used at 750 MHz / 1.0 GHz | 31 / 18 | 15 / 8 | 54 / 36 | schematic, `dco` bench, `build/coord/dco-CORNER`, 2026-12-23 |
-| DCO fine step near 1.0 GHz | 0.417 MHz | 0.420 MHz | 0.351 MHz | schematic, `dco` bench, same runs |
-| Ring, tap buffer and bias power near 1.0 GHz | 0.93 mW | 0.67 mW | 1.33 mW | schematic, `dco` bench, same runs |
+| DCO fine step near 1.0 GHz | 0.416 MHz | 0.419 MHz | 0.354 MHz | schematic, `dco` bench, clean-clone CI of 151aec1 |
+| Ring, tap buffer and bias power near 1.0 GHz | 0.93 mW | 0.67 mW | 1.33 mW | schematic, `dco` bench, clean-clone CI of 151aec1 |
 | Ring within one fine step of final after enable | 240 ns | 204 ns | 196 ns | schematic, `benches/dco_drift.sp` with the fine DAC at 0.2 um (`runs/ring-drift.md`) |
-| TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench |
-| NOR prescaler power, ck to out at 1 GHz | 0.21 mW, 225 ps | 0.16 mW, 313 ps | 0.30 mW, 166 ps | schematic, `nor` bench |
-| Jitter estimate by source (ring / bias / DAC / TDC) | 6.7 / 9.6 / 4.0 / 1.8 ps | 8.4 / 3.6 / 4.5 / 2.5 ps | 5.2 / 7.4 / 3.4 / 1.3 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`) |
+| TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench, 2026-12-22 (`doc/notes/tdc-offset.md`); CI does not run this bench, because no row reads it |
+| TDC step / offset, the model's fit | 22.1 / -0.2 ps | 31.1 / +3.5 ps | 16.8 / +6.7 ps | schematic, TDC fit of the `model` bench, clean-clone CI of 151aec1 |
+| NOR prescaler power, ck to out at 1 GHz | 0.23 mW, 253 ps | 0.17 mW, 358 ps | 0.32 mW, 184 ps | extracted counter, `nor` bench at each corner's own temperature, clean-clone CI of 151aec1 |
+| Jitter estimate by source (ring / bias / DAC / TDC) | 6.9 / 10.3 / 4.3 / 1.8 ps | 8.4 / 3.4 / 4.1 / 2.6 ps | 5.3 / 7.4 / 3.6 / 1.4 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`), `model` bench at N = 16, clean-clone CI of 151aec1 |
 
-The slow corner's band overlap (17.5 % in the same run) is below the plan's 40 %, although the locked row holds
+The slow corner's band overlap is below the plan's 40 %, although the locked row holds
 (`doc/notes/dco-slow-overlap.md`). The bias outputs pass through a 400 kHz low-pass against the core's flicker
 noise (`doc/notes/bias-noise.md`), which a one-shot bypasses for about 250 ns after enable, so the sequencer waits
 32 cycles and a 16-cycle run-in before band search. Weak pull-ups hold the bottom plates of the band bits that are

@@ -1,25 +1,30 @@
 # Bench CPU time at each corner
 
-CPU minutes of one ngspice run (fits and probes included for the command benches). The machine ran other
+CPU minutes of one ngspice run (fits and probes included for the command benches). The deck benches print no CPU
+count, so their figures are the wall time of each one-thread run, from its deck to its post-processing, with one run
+a core; for the command benches that measure agrees with their own count within 0.1 minute. The machine ran other
 simulations beside most of these runs, so they are upper figures. The budget is the sum over all runs divided by
 the 8 cores of CI.
 
 | Bench | typical | slow | fast | Other runs | Sum | Source |
 |---|---|---|---|---|---|---|
-| dco | 7.2 | 6.5 | 7.1 | 6 mismatch samples at typical, about 7 each | about 63 | `runs/crossings-dco.md`, 2026-12-22 |
-| nor | | | | 14 runs (3 corners, 125 C at each, 6 samples) | about 37 | first landing's CI |
-| fallback | | | | 3 corners and 125 C | about 12 | first landing's CI |
-| divider | | | | 3 runs | about 36 | first landing's CI |
-| glitch | 14.5 | 13.6 | 15.1 | | 43 | `signoff sim ... glitch`, 2026-12-23, `build/coord/glitch-CORNER`, wall minutes of one-thread runs |
+| dco | 7.7 | 8.2 | 7.8 | 6 mismatch samples at typical, 7.2 to 7.9 each | 70.0 | clean-clone `.ci/run` of 151aec1, 2026-12-23 |
+| nor | 3.4 | 3.2 | 3.9 | 125 C at each corner (3.4, 3.2, 4.1), 6 samples at typical (3.3 to 3.5 each) | 41.7 | the same run; slow runs twice, since its own temperature is 125 C |
+| fallback | | | | 125 C at each corner: 4.4, 3.8, 4.9 | 13.1 | the same run |
+| divider | 18.1 | 18.1 | 18.5 | | 54.7 | the same run |
+| glitch | 16.1 | 16.5 | 16.1 | | 48.7 | the same run |
 | tdc | 9.9 | 9.2 | 11.1 | | 30, not run in CI | `doc/notes/tdc-offset.md`, 2026-12-22; signoff runs no bench that no row reads, and no row reads `tdc` |
-| model | 14.5 | 14.3 | 15.1 | | 43.9 | clean-clone `.ci/run` of 3d9a3db, 2026-12-23 |
-| settle | 20.5 | 18.5 | 25.5 | | 64.5 | clean-clone `.ci/run` of 3d9a3db, 2026-12-23, fits included |
-| loop | 26.3 | 23.9 | 30.3 | | 80.5 | clean-clone `.ci/run` of 3d9a3db, 2026-12-23 (`runs/loop-cpu.md`) |
-| logic | 0.75 | | | no corners | 0.75 | `signoff sim ... logic`, 2026-12-22 |
-| reset | 0.02 | | | no corners | 0.02 | `signoff sim ... reset`, 2026-12-22 |
+| model | 13.6 | 13.7 | 14.2 | | 41.5 | clean-clone `.ci/run` of 151aec1, the command's own count |
+| settle | 19.8 | 17.5 | 25.5 | | 62.8 | the same run, fits included |
+| loop | 26.3 | 21.3 | 29.0 | | 76.6 | the same run, the command's own count (`runs/loop-cpu.md`) |
+| logic | 0.9 | | | no corners | 0.9 | the same run |
+| reset | under 0.1 | | | no corners | 0.02 | the same run |
+| nor, drawn counter alone (`signoff/kr_presc_nor.toml`) | | | | 125 C at each corner: 3.7, 3.4, 4.4 | 11.5 | the same run |
+| logic fault (`logic_band_shift_sign`) | 1.0 | | | | 1.0 | the same run |
 
-The sum is about 380 CPU minutes, about 48 minutes on 8 cores at best, against CI's aim of 30 and its limit of
-120. The transistor loop run is the largest share, 24 to 30 CPU minutes a corner.
+The sum is about 423 CPU minutes, about 53 minutes on 8 cores at best, against CI's aim of 30 and its limit of
+120. The transistor loop run is the largest share, 21 to 29 CPU minutes a corner, and the `divider` bench the
+next, 18 a corner.
 
 The clean-clone `.ci/run` of 2026-12-22 20:58 took 64 minutes of wall time: about a minute of build and 378 tests,
 then 62 minutes for the sign-off benches of `signoff/krinor.toml` on 8 cores. Its settle runs stopped at the
@@ -37,3 +42,12 @@ first and the command benches (settle, loop, model) after them, whatever their o
 the loop runs started about 33 minutes in and ended the run.
 
 The clean-clone `.ci/run` of commit 36d656e (2026-12-23 15:53, empty HOME, `shared/` beside the clone), the first with the extracted NOR counter, ended with exit 1 after 76 minutes. `signoff/kr_presc_nor.toml` passed whole (drc, lvs, pex, `nor_drawn_high` at every corner, the layout fault caught by lvs; SIGNOFF PASS). In `signoff/krinor.toml` 20 of 33 spec items passed (4148 s on the spec items): every `nor`, `loop`, `dco`, `divider`, `fallback`, `glitch`, `logic` and `reset` row held, and the `settle` run at typical and the `model` runs at typical and fast gave no value, because a DCO fit and a divider fit found no operating point (`doc/notes/fit-operating-point.md`). The `nor` bench took about 3 CPU minutes a run over its 12 runs there, and the loop 28.3 / 23.2 / 31.3 minutes at typical / slow / fast. The fix to the fit decks has not yet been through CI.
+
+The clean-clone `.ci/run` of commit 151aec1 (2026-12-23 23:14, empty HOME, `shared/` beside the clone, the
+environment reduced to PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, HOME, CI and LANG) ended with exit 0 after 68.5
+minutes of wall time and 422 CPU minutes. The Python first on PATH had no pytest or matplotlib, and `make deps`
+installed both with pip (pytest 9.2.0, matplotlib 3.11.2). Build and 431 tests took about 2 minutes.
+`signoff/kr_presc_nor.toml` passed whole (SIGNOFF PASS, 270 s on its spec item). `signoff/krinor.toml` ended
+SIGNOFF OPEN with 30 of 33 spec items met in 3696 s, the three flow rows open, and the logic fault caught in 57 s.
+The deck benches started 6 minutes in and the command benches between 22 minutes in (`settle` at typical) and 43
+(`model` at fast), and the fast loop run ended the run. The table above is from this run.

@@ -101,6 +101,7 @@ Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --out bui
 | 2026-12-23 13:19 | typical | 24.1 min (loop deck 22.9) | 0, 0, 4, 46.90 %, 2.95 mW, 9.12 %: every row met |
 | 2026-12-23 13:19 | fast | 27.4 min (loop deck 26.1) | 0, 0, 4, 46.80 %, 3.65 mW, 9.06 %: every row met |
 | 2026-12-23 15:53 | typical, slow, fast | clean-clone `.ci/run` of commit 36d656e, `build/signoff/krinor/spec/loop/CORNER`, all eight cores busy: 28.3 / 23.2 / 31.3 min | figures as in the three rows above, every loop row met at every corner. That CI run failed on the block fits of `settle` and `model` (`doc/notes/fit-operating-point.md`) |
+| 2026-12-23 23:14 | typical, slow, fast | clean-clone `.ci/run` of commit 151aec1, `build/signoff/krinor/spec/loop/CORNER`, all eight cores busy: 26.3 / 21.3 / 29.0 min | typical 0, 0, 4, 46.90 %, 2.95 mW, 9.12 %; slow 0, 0, 4, 48.25 %, 2.46 mW, 5.16 %; fast 0, 0, 4, 46.80 %, 3.65 mW, 9.05 %. Every loop row met at every corner, and the `settle` and `model` runs, with the fit decks' shunt, ran to their ends at every corner |
 
 ## Whole transistor loop (`make loop`)
 

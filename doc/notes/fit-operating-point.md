@@ -10,4 +10,4 @@ The fit decks, written by `krinor/fit.py`, had no shunt on their nodes, whereas 
 
 ## Fix
 
-The ring and TDC fit decks set `rshunt=1e12` with `klu`, as the block benches do. The failing deck of that CI run (`settle/typical/fit_dco_near96.cir`), run again by hand with only that option added, found its operating point by source stepping and ran to its end; without it, it failed as in CI (2026-12-23, in a scratch folder). The whole CI has not been run again with the fix.
+The ring and TDC fit decks set `rshunt=1e12` with `klu`, as the block benches do. The failing deck of that CI run (`settle/typical/fit_dco_near96.cir`), run again by hand with only that option added, found its operating point by source stepping and ran to its end; without it, it failed as in CI (2026-12-23, in a scratch folder). In the clean-clone `.ci/run` of commit 151aec1 (2026-12-23, started 23:14), which has the fix, every DCO and divider fit of the `settle` and `model` benches found its operating point at every corner, and all their rows were met.

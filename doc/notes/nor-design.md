@@ -101,7 +101,7 @@ On the extracted layout `ck` to `out` rise at 1 GHz is 350 ps at slow, 254 ps at
 | ck rise to `out` fall, extracted | 452.3 ps | 327.6 ps | 319.6 ps | 245.2 ps |
 | ck rise to `out` fall, schematic | 385.1 ps | 283.2 ps | 279.1 ps | 214.5 ps |
 
-These are from the 1000 MHz files of the 2026-12-23 runs (`build/signoff/kr_presc_nor.sim.nor-slow`, `-typical`, `-typical-25`, `-fast` and the same names with `-sch`). In the extracted runs the bench's kit cells are extracted as well, which makes the ck edges a few ps faster than in the schematic runs (176 / 140 ps at slow). Divide by 5 differs by under 3 ps. The fast corner at -40 C was not run on the extracted layout.
+These are from the 1000 MHz files of the 2026-12-23 runs (`build/signoff/kr_presc_nor.sim.nor-slow`, `-typical`, `-typical-25`, `-fast` and the same names with `-sch`). In the extracted runs the bench's kit cells are extracted as well, which makes the ck edges a few ps faster than in the schematic runs (176 / 140 ps at slow). Divide by 5 differs by under 3 ps. The fast corner at -40 C was not run in this bench on the block alone. In `signoff/krinor.toml`'s bench, with schematic kit cells beside the counter, it read 183.5 ps (Results below).
 
 The table below is from the first cut, the schematic with estimated wire loads at each corner's own temperature (2026-12-22):
 
@@ -162,7 +162,20 @@ The drawn counter's figures, from the runs of 2026-12-23 named above (`build/sig
 | fast (125 C) | extracted | 10, the floor | 4650 | 0.3061 | 191.7 | 3.5 min |
 | fast-sch (125 C) | schematic | 10, the floor | 4800 | 0.2814 | 164.0 | 3.1 min |
 
-These runs walked down only to 10 MHz, the floor of the deck at the time. In `signoff/krinor.toml` the bench's kit cells stay schematic, which slows the ck edges a little, and the same extracted counter's f_max at 125 C read 2375 MHz at slow, 3250 MHz at typical and 4500 MHz at fast (`build/signoff/krinor.sim.nor-CORNER`, 15:37).
+These runs walked down only to 10 MHz, the floor of the deck at the time. In the clean-clone `.ci/run` of commit 151aec1 (2026-12-23, started 23:14), `signoff/kr_presc_nor.toml` gave the same f_max, power and delay at 125 C to the digit, and `f_min_mhz` 3 MHz at fast (an end) and the walk's 1 MHz floor at slow and typical.
+
+In `signoff/krinor.toml` the bench's kit cells stay schematic, which slows the ck edges a little. The same extracted counter there, in the same CI run (`build/signoff/krinor/spec/nor/RUN`), gave:
+
+| Run | f_min_mhz | f_max_mhz | power_mw | delay_ps |
+|---|---|---|---|---|
+| typical (25 C) | 1, the floor | 3300 | 0.2313 | 253.4 |
+| typical, 125 C | 1, the floor | 3250 | 0.2291 | 260.5 |
+| slow (125 C) | 1, the floor | 2375 | 0.1745 | 358.0 |
+| fast (-40 C) | 1, the floor | 4625 | 0.3196 | 183.5 |
+| fast, 125 C | 3 | 4500 | 0.3069 | 196.7 |
+| 6 mismatch samples at typical | 1, the floor | 3175 to 3450 | 0.2267 to 0.2328 | 249.1 to 259.8 |
+
+The lowest f_max of the samples, 3175 MHz, is sample 2.
 
 The extracted counter meets `nor_drawn_high` (at least 1250 MHz at 125 C) at every corner, by 1200 MHz at slow. Its range is 7 % narrower at slow and 3 % at fast than the schematic's, and its power at 1 GHz is 9 to 15 % higher. The schematic here has no wire loads, so it is faster than the first cut below.
 
@@ -183,4 +196,4 @@ The first cut, schematic with estimated wire loads and the static prescaler park
 - f_min is an end of the range only at fast and 125 C. Elsewhere the bench prints its 1 MHz floor, because below it ngspice stalls at times (`nor-bench-time-step.md`).
 - f_max at slow rests on the `qb2` dip. On the extracted layout `qb2` carries 8.5 fF of wiring, and the range at slow fell from 2625 to 2450 MHz.
 - The hold race inside each flip-flop has no margin figure of its own. An input that rises soon after the edge pulls the ratioed node down and can cut the precharged node's discharge short. It is covered only in that the bench passes at every corner.
-- The fast corner at -40 C and the mismatch samples were not run on the extracted layout in this bench.
+- The fast corner at -40 C and the mismatch samples ran on the extracted layout only in `signoff/krinor.toml`'s bench, with schematic kit cells beside the counter (table above). The bench on the block alone runs only at 125 C.

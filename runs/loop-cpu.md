@@ -71,20 +71,20 @@ Every final run above took more than the 30 CPU minutes a corner that the projec
 
 ### Third attempt: a settled ring at the start
 
-Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --samples 0 --out build/loop-CORNER`, run from a copy of the tree in the folder named (the copy is not kept in the repository), three corners side by side with two to four other simulations on the machine. CPU is the command's own count of ngspice, iverilog and model CPU. The cause of the earlier misses is in `doc/notes/loop-start-ring-rise.md`.
+Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --samples 0 --out build/loop-CORNER`, run from a copy of the project's tree named in the row, loopA to loopD. Each copy is the tree at beb3973 with the row's changes. Those of loopA to loopC were never committed, and loopD holds the bench as committed in 3d9a3db. The rows ran three corners side by side with two to four other simulations on the machine. CPU is the command's own count of ngspice, iverilog and model CPU. The cause of the earlier misses is in `doc/notes/loop-start-ring-rise.md`.
 
 | Date | Corner | Settings | CPU | Result |
 |---|---|---|---|---|
-| 2026-12-23 06:03 | slow | `/work/snap/loopA`: init run of 100 ns with its snapshot at 100 ns, without the TDC; model ring scaled to the run's own frequency before the first update; no drift deck in the DCO fit; the NOR counter asked to run from the start | 33.7 min (fits 6.6, init 5.1, probe 2.6, loop deck 19.1) | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 48.22, power_mw 2.45, model_error_pct 3.55: every row met. Probe 1000.10 MHz and run 1000.09 MHz at fine 110 |
+| 2026-12-23 06:03 | slow | loopA: init run of 100 ns with its snapshot at 100 ns, without the TDC; model ring scaled to the run's own frequency before the first update; no drift deck in the DCO fit; the NOR counter asked to run from the start | 33.7 min (fits 6.6, init 5.1, probe 2.6, loop deck 19.1) | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 48.22, power_mw 2.45, model_error_pct 3.55: every row met. Probe 1000.10 MHz and run 1000.09 MHz at fine 110 |
 | 2026-12-23 06:22 | typical | the same | 36.2 min | 0, 0, 4, 46.88 %, 2.93 mW, model_error_pct 15.0: every row met. The ring slowed by 23 kHz a cycle during the run |
 | 2026-12-23 06:22 | fast | the same | 40.3 min | 0, 0, 4, 46.77 %, 3.63 mW, model_error_pct 45.3: the model comparison missed (third attempt at fast) |
-| 2026-12-23 06:53 | slow | `/work/snap/loopB`: as loopA with the counters also left out of the init run (162 ns), the fine step read in the init at two codes 32 apart instead of the DCO fit's near decks, 17 TDC delays, the divider's delays from the run, and the probe without the TDC | 25.0 min | 0, 0, 4, 48.22 %, 2.45 mW, model_error_pct 2.40: every row met. Fine step 0.442 MHz |
+| 2026-12-23 06:53 | slow | loopB: as loopA with the counters also left out of the init run (162 ns), the fine step read in the init at two codes 32 apart instead of the DCO fit's near decks, 17 TDC delays, the divider's delays from the run, and the probe without the TDC | 25.0 min | 0, 0, 4, 48.22 %, 2.45 mW, model_error_pct 2.40: every row met. Fine step 0.442 MHz |
 | 2026-12-23 06:53 | typical | the same | 29.6 min | 0, 0, 4, 46.87 %, 2.93 mW, model_error_pct 13.1: every row met |
 | 2026-12-23 06:53 | fast | the same | fits and init only | no figures: without the TDC the probe's operating point put div high, so the probe stopped at once. The probe keeps the whole netlist since |
-| 2026-12-23 07:23 | slow | `/work/snap/loopC`: as loopB with the bias and the ring enabled together in the init run (as the sequencer does), its snapshot at 300 ns, the probe on the whole netlist, and the load at the second divider edge | 27.5 min | 0, 0, 4, 48.21 %, 2.45 mW, model_error_pct 2.05: every row met. Switch seven cycles after the load |
+| 2026-12-23 07:23 | slow | loopC: as loopB with the bias and the ring enabled together in the init run (as the sequencer does), its snapshot at 300 ns, the probe on the whole netlist, and the load at the second divider edge | 27.5 min | 0, 0, 4, 48.21 %, 2.45 mW, model_error_pct 2.05: every row met. Switch seven cycles after the load |
 | 2026-12-23 07:23 | typical | the same | 31.0 min (fits 1.6, init 4.3, probe 2.6, loop deck 22.4) | 0, 0, 4, 46.86 %, 2.93 mW, model_error_pct 4.39: every row met. Fine step 0.396 MHz from the init run |
 | 2026-12-23 07:23 | fast | the same | 35.5 min (fits 1.9, init 5.3, probe 2.8, loop deck 25.3) | 0, 0, 4, 46.77 %, 3.63 mW, model_error_pct 2.69: every row met |
-| 2026-12-23 07:57 | slow | `/work/snap/loopD`, the bench as committed: as loopC with the snapshot at 280 ns, the load at the third divider edge, so that the NOR counter already agrees and the switch comes five cycles after the load, and the TDC fit at 13 delays over +-0.3 ns | 23.5 min | 0, 0, 4, 48.21 %, 2.45 mW, model_error_pct 2.48: every row met |
+| 2026-12-23 07:57 | slow | loopD, the bench as committed: as loopC with the snapshot at 280 ns, the load at the third divider edge, so that the NOR counter already agrees and the switch comes five cycles after the load, and the TDC fit at 13 delays over +-0.3 ns | 23.5 min | 0, 0, 4, 48.21 %, 2.45 mW, model_error_pct 2.48: every row met |
 | 2026-12-23 07:57 | typical | the same | 26.0 min (fits 1.4, init 3.1, probe 2.0, loop deck 19.4) | 0, 0, 4, 46.86 %, 2.93 mW, model_error_pct 9.03: every row met. The shorter TDC fit read a step of 22.85 ps against 21.83 ps from 17 delays over +-0.56 ns in loopC |
 | 2026-12-23 07:57 | fast | the same | 29.9 min | 0, 0, 4, 46.78 %, 3.63 mW, model_error_pct 3.07: every row met |
 | 2026-12-23 08:33 | typical, slow, fast | clean-clone `.ci/run` of commit 3d9a3db, run folders `build/signoff/krinor/spec/loop/CORNER`, all eight cores busy | 26.3 / 23.9 / 30.3 min | typical 0, 0, 4, 46.86 %, 2.93 mW, 9.03 %; slow 0, 0, 4, 48.20 %, 2.45 mW, 2.48 %; fast 0, 0, 4, 46.78 %, 3.63 mW, 3.07 % (count_errors, sign_errors, nor_periods, min_pulse_pct, power_mw, model_error_pct). Every row met at every corner; the fast run is 0.3 CPU minutes over the 30 planned |
@@ -93,7 +93,7 @@ With a settled ring the model comparison holds at every corner (third attempt at
 
 ### Extracted NOR counter
 
-Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`, run from a copy of the tree in `/work/snap/loopE` (not kept), with `kr_presc_nor` as the netlist that signoff extracts from `build/layout/kr_presc_nor.gds` (43 devices, 58 fF of wiring) and every other block as its schematic. Slow ran beside the `nor` bench runs, typical and fast side by side with three to five other simulations. CPU is the command's own count.
+Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --out build/signoff/loop-CORNER`, run from loopE, a copy of the project's tree at ccb4757 with the drawn counter's changes that 36d656e committed, with `kr_presc_nor` as the netlist that signoff extracts from `build/layout/kr_presc_nor.gds` (43 devices, 58 fF of wiring) and every other block as its schematic. Slow ran beside the `nor` bench runs, typical and fast side by side with three to five other simulations. CPU is the command's own count.
 
 | Date | Corner | CPU | Result |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Seen
 
-To save CPU, the transistor run's phase probe was tried on a copy of `kr_pll` without the TDC, with its two input inverters left on `ref` and `div`. At typical it found the first divider edge within 0.01 ps of the whole netlist's and took 70 s against 147 s (`build/work/coord/probecost`, schematic). At fast, in the run of 06:53 on 2026-12-23 (`/work/snap/loopB`, `runs/loop-cpu.md`), its operating point had `div` high at time zero, so the probe's stop condition fired at once. The bench failed on a probe with fewer than two samples.
+To save CPU, the transistor run's phase probe was tried on a copy of `kr_pll` without the TDC, with its two input inverters left on `ref` and `div`. At typical it found the first divider edge within 0.01 ps of the whole netlist's and took 70 s against 147 s (`build/work/coord/probecost`, schematic). At fast, in the run of 06:53 on 2026-12-23 (loopB, a copy of the tree at beb3973 with changes never committed, `runs/loop-cpu.md`), its operating point had `div` high at time zero, so the probe's stop condition fired at once. The bench failed on a probe with fewer than two samples.
 
 ## Cause
 

@@ -4,7 +4,7 @@
 
 At slow the transistor run (`build/coord/loop-slow`, schematic, 2026-12-23 03:42) and the model started from its state parted by 61.9 % of the starting phase error. Read cycle by cycle from the run's ck edges, the ring ran 1.07 MHz above the 1 GHz that the model was scaled to at the loaded fine code 107 in the first cycle, and 1.4 MHz above it ten cycles later at the same code. The phase probe, which set the model's scale, had read 1000.17 MHz at fine 107 from the eight ring periods before its first divider edge.
 
-With that mended (first fix below), the runs of 06:03 to 06:41 (`/work/snap/loopA`, schematic) read 3.6 % at slow, 15.0 % at typical and 45.3 % at fast. A straight line through the run's cycle frequencies against fine code and time showed the typical ring slowing by 23 kHz a reference cycle (2.5 kHz at slow), which the model's ring does not do. At fast the run then stood 3 to 4 TDC steps late for eight cycles while the model went on to zero.
+With that mended (first fix below), the runs of 06:03 to 06:41 (loopA, a copy of the tree at beb3973 with changes never committed, schematic) read 3.6 % at slow, 15.0 % at typical and 45.3 % at fast. A straight line through the run's cycle frequencies against fine code and time showed the typical ring slowing by 23 kHz a reference cycle (2.5 kHz at slow), which the model's ring does not do. At fast the run then stood 3 to 4 TDC steps late for eight cycles while the model went on to zero.
 
 ## Cause
 
@@ -18,4 +18,4 @@ In the product neither matters: the rise is over long before band search, which 
 
 The init run enables the bias and the ring together at 1 ns and takes its snapshot at 280 ns. It leaves out the prescalers, counters and TDC, which the counters held in reset make useless there and which made it five times dearer, and it reads the ring at two fine codes 32 apart, at the loop deck's own 40 ps step, for the code that holds 1 GHz and the fine step. The model's ring is scaled to the run's own frequency at the loaded codes, read from its ck edges before the first update, and the divider's delays are read from the run's waveforms.
 
-With both mended, the transistor runs of 07:57 (`/work/snap/loopD`, schematic, `runs/loop-cpu.md`) and the model started from their states part by 2.5 % at slow, 9.0 % at typical and 3.1 % at fast, against 20 % allowed. The same bench fits the TDC's step from 13 delays over +-0.3 ns to save CPU. At typical that read 22.85 ps against 21.83 ps from 17 delays over +-0.56 ns (loopC), and the model comparison rose from 4.4 % there to 9.0 %. Part of that rise may come from the shorter fit, which reads only the middle of the TDC's line, and part from the other changes between those runs (snapshot at 280 ns, load at the third divider edge). No run separated them.
+With both mended, the transistor runs of 07:57 (loopD, the bench as committed in 3d9a3db, schematic, `runs/loop-cpu.md`) and the model started from their states part by 2.5 % at slow, 9.0 % at typical and 3.1 % at fast, against 20 % allowed. The same bench fits the TDC's step from 13 delays over +-0.3 ns to save CPU. At typical that read 22.85 ps against 21.83 ps from 17 delays over +-0.56 ns (loopC), and the model comparison rose from 4.4 % there to 9.0 %. Part of that rise may come from the shorter fit, which reads only the middle of the TDC's line, and part from the other changes between those runs (snapshot at 280 ns, load at the third divider edge). No run separated them.

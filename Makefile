@@ -1,5 +1,6 @@
 # krinor builds, tests and sign-off runs
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= typical
@@ -9,11 +10,13 @@ LAYOUT := build/layout/kr_presc_nor.gds
 
 all: build
 
-# Python packages the scripts import
-deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	@$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
+# Python environment of the project's own, from the first python3 on the path
+deps: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	cp requirements.txt $@
 
 build: rtl layout
 
@@ -29,7 +32,7 @@ lint: $(RTL)
 # NOR counter drawn from the kit's PCells
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/kr_presc_nor.py
+$(LAYOUT): layout/kr_presc_nor.py | deps
 	$(PYTHON) layout/kr_presc_nor.py
 
 layout-plot: deps $(LAYOUT)
@@ -38,8 +41,9 @@ layout-plot: deps $(LAYOUT)
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# Bench commands call python3 by name, so the environment goes first on the path
+signoff: deps build
+	@for config in $(CONFIGS); do PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; done
 	@cat signoff/pending
 
 # Whole closed loop on transistors from reset at the typical corner, outside CI (over an hour)

@@ -108,25 +108,45 @@ The NOR counter's range rows are judged on its extracted layout. Corner crossing
 
 ## Running it
 
-Two commands do the whole set-up on a fresh machine (each installs the Python packages it needs):
+Two commands do the whole set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make loop` | runs the whole closed loop on transistors at the typical corner from reset (over an hour), outside CI |
-| `make test` | builds the logic and runs the project's tests (`python3 -m pytest -q tests`) |
-| `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds`; `make layout-plot` redraws `doc/plots/kr_presc_nor_layout.png` from it |
+| `make test` | builds the logic and runs the project's tests (`build/venv/bin/python3 -m pytest -q tests`) |
 
-`make signoff` runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
-does all of this from a clean clone.
+Either one first makes a virtual environment in `build/venv` from the first `python3` on the path and installs
+the packages pinned in `requirements.txt` (numpy, pytest, matplotlib and klayout) into it. Every target runs its
+Python there, so the machine's own Python needs none of them and no root is needed.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds` |
+| `make layout-plot` | redraws `doc/plots/kr_presc_nor_layout.png` from the drawn counter |
+| `make signoff` | runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+
+`.ci/run` does all of this from a clean clone.
+
+Signoff starts each bench command and post-processing script (`python3 -m krinor...`) with bash in the project's
+root and the caller's environment, so they run with whichever `python3` comes first on the path. `make signoff`
+and `.ci/run` put `build/venv/bin` first. By hand, do the same:
+
+```
+make deps
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/krinor.toml reset
+```
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of `signoff/krinor.limits.toml` at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row
 not met yet and every part of the specification not built yet, each with its reason.
 
-Other tools come with the machine: ngspice 45 with XSPICE `d_cosim`, Icarus Verilog, Verilator, Yosys, KLayout
-(its Python module draws the layout), Magic and Netgen (which `signoff` runs for extraction and LVS) and the
-IHP SG13G2 PDK under `$PDK_ROOT`.
+Other tools come with the machine: Python 3 with its `venv` module (`python3-venv` on Debian), ngspice 45 with
+XSPICE `d_cosim`, Icarus Verilog, Verilator, Yosys, KLayout (the layout script uses the `klayout` Python package
+of `build/venv`), Magic and Netgen (which `signoff` runs for extraction and LVS) and the IHP SG13G2 PDK under
+`$PDK_ROOT`.
 
 ## Layout of the tree
 

@@ -51,3 +51,20 @@ installed both with pip (pytest 9.2.0, matplotlib 3.11.2). Build and 431 tests t
 SIGNOFF OPEN with 30 of 33 spec items met in 3696 s, the three flow rows open, and the logic fault caught in 57 s.
 The deck benches started 6 minutes in and the command benches between 22 minutes in (`settle` at typical) and 43
 (`model` at fast), and the fast loop run ended the run. The table above is from this run.
+
+## Set-up on a clean clone
+
+The set-up was tried as a new user would on 2026-12-24 at 01:49, on a clean clone of commit 6845181 with an empty
+HOME and an environment of only PATH, PDK_ROOT, FLOW_HOME and LANG. PATH held the folder of the EDA tools ahead of
+the distribution's own folders. The tools' folder holds no `python3`, so the distribution's externally managed
+Python 3.13.5, which has numpy but no pytest or matplotlib, came first. In the same environment, `make deps` on
+commit 2a709f4 stopped with exit 2, because pip refused to install into that Python.
+
+| Command | Result | Wall time | CPU time |
+|---|---|---|---|
+| `make deps build test` | exit 0: `build/venv` made and the pinned packages installed, logic built and linted, layout drawn, 431 tests passed | 76 s | 81 s |
+| `signoff sim signoff/krinor.toml reset`, `build/venv/bin` first on PATH | `logic_reset` met, 0 unknown bits, at typical (`build/signoff/krinor.sim.reset/spec`) | 1.0 s | 1.6 s |
+| `signoff run signoff/kr_presc_nor.toml --only faults -j 1`, the same PATH | `kr_presc_nor_cki_via` caught by lvs; its build in signoff's copy of the tree ran with the Python of `build/venv` | 3.1 s | 3.5 s |
+
+Of the 76 s, about 10 s went to making the environment and installing the packages, and 64 s to the tests. The
+whole `.ci/run` was not run in this environment.

@@ -57,6 +57,11 @@ class ModelError(Exception):
     """A fit, build, run or record that cannot give a figure."""
 
 
+class LoopFailure(ModelError):
+    """A run that ended as it should, in which the loop did not do what the figure measures (it never locked,
+    or lost lock under test). The circuit misses that row, so the figure is left out and the bench goes on."""
+
+
 # DCO table
 
 def dco_table(fit):
@@ -260,7 +265,7 @@ def lock_time_us(enable_ns, lock_edges):
     """Time from the enable write to the lock flag's first rise."""
     rises = [at for at, level in lock_edges if level == 1 and at >= enable_ns]
     if not rises:
-        raise ModelError("the lock flag never rose")
+        raise LoopFailure("the lock flag never rose")
     return (rises[0] - enable_ns) / 1000.0
 
 
@@ -354,10 +359,10 @@ def flag_drop_periods(missing_ns, lock_edges, period_ns=T_REF_NS):
         raise ModelError("the record holds no missing reference edge")
     falls = [at for at, level in lock_edges if level == 0 and at >= missing_ns]
     if not falls:
-        raise ModelError("the lock flag did not fall after the reference stopped")
+        raise LoopFailure("the lock flag did not fall after the reference stopped")
     earlier = [at for at, level in lock_edges if at < missing_ns]
     if not earlier or lock_edges[len(earlier) - 1][1] != 1:
-        raise ModelError("the lock flag was not high when the reference stopped")
+        raise LoopFailure("the lock flag was not high when the reference stopped")
     return (falls[0] - missing_ns) / period_ns
 
 
@@ -406,12 +411,12 @@ def response_run(binary, folder, fits, n, mode):
                                         f"+nor={MODES[mode]}", f"+run_us={RUN_US}", f"+hold_us={HOLD_US}",
                                         f"+tones={tone_file.name}"])
     if "H" not in record.marks:
-        raise ModelError(f"N {n}, {mode}: the loop did not lock in its mode within {RUN_US:.0f} us")
+        raise LoopFailure(f"N {n}, {mode}: the loop did not lock in its mode within {RUN_US:.0f} us")
     if len(record.tones) != len(TONE_PERIODS):
         raise ModelError(f"N {n}, {mode}: {len(record.tones)} of {len(TONE_PERIODS)} tones ran")
     drops = lock_drops(record.lock_edges, record.marks["H"])
     if drops:
-        raise ModelError(f"N {n}, {mode}: the lock flag fell {drops} times under modulation")
+        raise LoopFailure(f"N {n}, {mode}: the lock flag fell {drops} times under modulation")
     frequencies, gains = [], []
     for (start, frequency, settle, _), (_, _, measure, _) in zip(record.tones, schedule):
         frequencies.append(frequency)
@@ -433,7 +438,7 @@ def loss_run(binary, folder, fits, n, mode):
                                                        f"+n={n}", f"+nor={MODES[mode]}", f"+run_us={RUN_US}",
                                                        f"+hold_us={HOLD_US}", f"+loss_us={LOSS_US}"])
     if "H" not in record.marks:
-        raise ModelError(f"N {n}, {mode}: the loop did not lock in its mode within {RUN_US:.0f} us")
+        raise LoopFailure(f"N {n}, {mode}: the loop did not lock in its mode within {RUN_US:.0f} us")
     periods = flag_drop_periods(record.missing, record.lock_edges)
     holdover = holdover_pct(record.ticks, record.missing, LOSS_US * 1000, n * F_REF)
     return periods, holdover
@@ -459,7 +464,8 @@ def fit_blocks(folder, header, netlist, vdd, say):
 
 def main(argv):
     """The model bench at one corner: prints lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct
-    and jitter_ps, and exits non-zero if any of them could not be measured."""
+    and jitter_ps. A figure that the loop fails to give (LoopFailure) is left out, so its row fails, and the
+    bench exits non-zero only if some figure could not be measured for any other reason."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
@@ -470,7 +476,7 @@ def main(argv):
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     folder.mkdir(parents=True, exist_ok=True)
     started_cpu, started_wall = cpu_seconds() + time.process_time(), time.monotonic()
-    failures = []
+    failures, missed = [], []
 
     def say(text):
         print(text, flush=True)
@@ -503,6 +509,9 @@ def main(argv):
             say(f"lock at N {n}: {times[n]:.2f} us from the enable write")
         worst = max(times, key=times.get)
         figure("lock_us", times[worst], f"model, {corner}, cold start with PRESET clear, worst at N {worst}")
+    except LoopFailure as error:
+        missed.append("lock_us")
+        say(f"lock_us not met: {error}")
     except ModelError as error:
         failures.append("lock_us")
         say(f"lock_us not measured: {error}")
@@ -529,6 +538,9 @@ def main(argv):
         say(f"bandwidth_max_mhz = {bandwidths[high]:.4g}")
         peak = max(results, key=lambda k: results[k][1])
         figure("peaking_db", results[peak][1], f"model, {corner}, worst at N {peak[0]}, {peak[1]}")
+    except LoopFailure as error:
+        missed += ["bandwidth_mhz", "peaking_db"]
+        say(f"bandwidth_mhz and peaking_db not met: {error}")
     except ModelError as error:
         failures += ["bandwidth_mhz", "peaking_db"]
         say(f"bandwidth_mhz and peaking_db not measured: {error}")
@@ -546,22 +558,32 @@ def main(argv):
         worst = max(holds, key=holds.get)
         figure("holdover_pct", holds[worst], f"model, {corner}, worst over {LOSS_US:.0f} us at N {worst[0]}, "
                f"{worst[1]}")
+    except LoopFailure as error:
+        missed += ["flag_drop_periods", "holdover_pct"]
+        say(f"flag_drop_periods and holdover_pct not met: {error}")
     except ModelError as error:
         failures += ["flag_drop_periods", "holdover_pct"]
         say(f"flag_drop_periods and holdover_pct not measured: {error}")
 
-    # noise budget
+    # noise budget, on the loop transfer measured above
     try:
+        if "bandwidth_mhz" in missed:
+            raise LoopFailure("the loop gave no closed-loop transfer to weight the noise with")
         jitters = noise_budget(folder, header, netlist, vdd, fits, rows, loops, say)
         worst = max(jitters, key=lambda k: jitters[k])
         figure("jitter_ps", jitters[worst], f"estimate from the schematic's device noise, {corner}, worse mode "
                f"{worst}")
+    except LoopFailure as error:
+        missed.append("jitter_ps")
+        say(f"jitter_ps not met: {error}")
     except ModelError as error:
         failures.append("jitter_ps")
         say(f"jitter_ps not measured: {error}")
 
     cpu = cpu_seconds() + time.process_time() - started_cpu
     say(f"model bench: {cpu / 60:.1f} CPU minutes, {(time.monotonic() - started_wall) / 60:.1f} minutes")
+    if missed:
+        say(f"model: not met, the loop failed them: {', '.join(missed)}")
     if failures:
         say(f"model: not measured: {', '.join(failures)}")
         return 1

@@ -144,12 +144,14 @@ def test_fit_loop_recovers_the_coefficients():
 def test_flag_drop_periods():
     edges = [(1000.0, 1), (5040.0, 0)]
     assert model.flag_drop_periods(5000.0, edges) == pytest.approx(2.5)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.LoopFailure):
         model.flag_drop_periods(5000.0, [(1000.0, 1)])
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.LoopFailure):
         model.flag_drop_periods(5000.0, [(1000.0, 1), (2000.0, 0), (6000.0, 0)])
-    with pytest.raises(model.ModelError):
+    # a record without the missing edge is the bench's fault, not the loop's
+    with pytest.raises(model.ModelError) as caught:
         model.flag_drop_periods(None, edges)
+    assert not isinstance(caught.value, model.LoopFailure)
 
 
 def ticks_of(frequency_at, start, stop):
@@ -188,8 +190,42 @@ def test_holdover_fails_on_a_short_or_stopped_record():
 
 def test_lock_time():
     assert model.lock_time_us(100.0, [(50.0, 0), (14100.0, 1), (15000.0, 0)]) == pytest.approx(14.0)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.LoopFailure):
         model.lock_time_us(100.0, [(50.0, 1)])
+
+
+# exit status of the bench
+
+def bench_without_runs(monkeypatch, tmp_path, failure):
+    """main() with typed fits and every model run raising failure; (exit status, printed text)."""
+    fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(model, "fit_blocks", lambda *args: fits)
+    monkeypatch.setattr(model, "build", lambda folder: tmp_path / "kr_model")
+
+    def fails(*args):
+        raise failure
+
+    for name in ("lock_run", "response_run", "loss_run", "noise_budget"):
+        monkeypatch.setattr(model, name, fails)
+    return model.main([])
+
+
+def test_bench_leaves_out_what_the_loop_fails(monkeypatch, tmp_path, capsys):
+    status = bench_without_runs(monkeypatch, tmp_path, model.LoopFailure("the lock flag never rose"))
+    text = capsys.readouterr().out
+    assert status == 0
+    assert not [line for line in text.splitlines() if model.FIGURE.match(line)]
+    assert "not met, the loop failed them: lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct, jitter_ps" in text
+
+
+def test_bench_fails_when_a_run_breaks(monkeypatch, tmp_path, capsys):
+    status = bench_without_runs(monkeypatch, tmp_path, model.ModelError("verilator failed"))
+    assert status == 1
+    assert "not measured: lock_us" in capsys.readouterr().out
 
 
 # records and runs
@@ -290,6 +326,16 @@ def test_model_locks_and_tracks_at_typical(binary):
     drops, holdover = model.loss_run(executable, folder, fits, 16, "nor")
     assert 0 < drops <= 4
     assert holdover < 0.5
+
+
+def test_model_fails_calibration_on_a_slow_tdc(binary):
+    # A TDC step three times the typical one reads a third of the loop gain, far below the trim's range.
+    folder, executable = binary
+    fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
+    fits["tdc"]["step_s"] *= 3
+    model.write_table(folder / "dco_table.txt", model.dco_table(fits["dco"]))
+    with pytest.raises(model.LoopFailure):
+        model.lock_run(executable, folder, fits, 16)
 
 
 def test_compare_with_its_own_run(tmp_path):

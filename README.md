@@ -73,6 +73,11 @@ benches (`tests/cases/logic/`), plus the review's slow-corner cases, among them 
 which must end in CAL_FAIL after three attempts (`doc/registers.md`), and the logic fault
 (`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check confirmed.
 
+Two circuit faults are planted as well (`runs/faults.md`). A TDC delay stage drawn at twice the minimum length
+nearly doubles the TDC step, so the gain trim refuses the loop gain and `lock_time` fails, and a static-counter NAND
+wired to `q2` in place of `q2b` divides by 3 for 5, so `fallback_high` fails. Both catches were shown with
+`signoff sim` on patched copies of the tree on 2026-12-24. They have not yet been through a CI run.
+
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as
 transistors, and `kr_ctrl` in d_cosim. It starts two fine codes and three TDC steps off lock and runs through

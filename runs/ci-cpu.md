@@ -21,10 +21,13 @@ the 8 cores of CI.
 | reset | under 0.1 | | | no corners | 0.02 | the same run |
 | nor, drawn counter alone (`signoff/kr_presc_nor.toml`) | | | | 125 C at each corner: 3.7, 3.4, 4.4 | 11.5 | the same run |
 | logic fault (`logic_band_shift_sign`) | 1.0 | | | | 1.0 | the same run |
+| TDC fault (`kr_tdc_stage_length`, `model` bench) | 9.1 | 9.1 | 9.7 | | 27.9 | `runs/faults.md`, 2026-12-24, the command's own count; the bench ends early because the loop never locks |
+| static counter fault (`kr_presc_static_nand_input`, `fallback` bench) | | | | 125 C at each corner: 0.4, 0.4, 0.4 | 1.2 | `runs/faults.md`, 2026-12-24; the search stops after its first run |
 
-The sum is about 423 CPU minutes, about 53 minutes on 8 cores at best, against CI's aim of 30 and its limit of
+Without the two circuit faults the sum is about 423 CPU minutes, about 53 minutes on 8 cores at best, against CI's aim of 30 and its limit of
 120. The transistor loop run is the largest share, 21 to 29 CPU minutes a corner, and the `divider` bench the
-next, 18 a corner.
+next, 18 a corner. The two circuit faults add about 29 CPU minutes, almost all of it the TDC fault's three
+model runs, which redo the block fits at every corner.
 
 The clean-clone `.ci/run` of 2026-12-22 20:58 took 64 minutes of wall time: about a minute of build and 378 tests,
 then 62 minutes for the sign-off benches of `signoff/krinor.toml` on 8 cores. Its settle runs stopped at the

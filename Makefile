@@ -5,7 +5,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= typical
 LAYOUT := build/layout/kr_presc_nor.gds
 
-.PHONY: all deps build rtl lint layout layout-plot test signoff loop dco-plot sweeps clean
+.PHONY: all deps build rtl lint layout layout-plot test signoff loop flow dco-plot sweeps clean
 
 all: build
 
@@ -45,6 +45,10 @@ signoff: build
 # Whole closed loop on transistors from reset at the typical corner, outside CI (over an hour)
 loop: deps build
 	$(PYTHON) -m krinor.loop whole
+
+# Logic through the stock OpenROAD flow to detailed routing, about 13 minutes on two cores
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

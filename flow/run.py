@@ -30,8 +30,13 @@ def route_violations(log):
     lines = [line.strip() for line in log.splitlines()]
     if ROUTED not in lines:
         raise FlowError("the detailed router did not complete")
-    counts = [int(match.group(1)) for line in lines[:lines.index(ROUTED)]
-              if (match := ITERATION.match(line))]
+    counts = []
+    for line in lines[:lines.index(ROUTED)]:
+        if line.startswith("[INFO DRT-0199]"):
+            match = ITERATION.match(line)
+            if not match:
+                raise FlowError(f"unread violation count {line!r}")
+            counts.append(int(match.group(1)))
     if not counts:
         raise FlowError("the detailed router reported no violation count")
     return counts[-1]

@@ -7,6 +7,8 @@ export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(sort $(wildcard $(FLOW_FOLDER)/../rtl/*.sv))
 export SDC_FILE = $(FLOW_FOLDER)/constraint.sdc
+# Yosys's own reader stops at the return statement of a function in
+# kr_search, so the design is read by slang.
 export SYNTH_HDL_FRONTEND = slang
 
 # The SDC sets its periods through variables, which the platform's
@@ -36,4 +38,4 @@ export FASTROUTE_TCL = $(FLOW_FOLDER)/fastroute.tcl
 # fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-export NUM_CORES ?= 2
+export NUM_CORES = 2

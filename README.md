@@ -31,7 +31,9 @@ Each row says whether it comes from the schematic (transistors with junction are
 extracted layout or the model, and gives the worst corner. `kr_presc_nor` is simulated from its extracted layout
 in every bench and loop run that holds it, and every other block from its schematic. Signoff's own table labels the
 NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
-this configuration. The flow is not built yet, so its rows stand in `signoff/pending`.
+this configuration. The logic goes through the stock OpenROAD flow with no routing violation and 0.165 ns of
+hold slack at fast, but its setup slack at slow is -3.317 ns, so `flow_setup` stands in `signoff/pending`
+(`runs/flow.md`, `doc/notes/flow-half-cycle-setup.md`).
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
@@ -114,6 +116,7 @@ Two commands do the whole set-up on a fresh machine (each installs the Python pa
 |---|---|
 | `make loop` | runs the whole closed loop on transistors at the typical corner from reset (over an hour), outside CI |
 | `make test` | builds the logic and runs the project's tests (`python3 -m pytest -q tests`) |
+| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast (about 15 minutes on two cores, work folder `build/flow`) |
 | `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds`; `make layout-plot` redraws `doc/plots/kr_presc_nor_layout.png` from it |
 
 `make signoff` runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. `.ci/run`
@@ -135,6 +138,7 @@ IHP SG13G2 PDK under `$PDK_ROOT`.
 | `spice/` | one hand-written subcircuit a block, and the top `kr_pll` |
 | `layout/` | the script that draws `kr_presc_nor` from the kit's device PCells (`make layout` writes `build/layout/kr_presc_nor.gds`) |
 | `rtl/` | the control logic `kr_ctrl` in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `kr_ctrl`, its corner timing script and `run.py`, which runs both |
 | `benches/` | ngspice decks of the block benches, the loop's d_cosim bench tops and fitted ring and divider in `benches/loop/`, and the logic preload used by the bench tops |
 | `krinor/` | measurement scripts of the benches, the block fits, the loop command (`model`, `settle`, `loop`), the noise budget and the logic benches |
 | `model/` | real-number block models, the logic bench top, and the Verilator loop model in `model/top/` |

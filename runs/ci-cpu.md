@@ -21,6 +21,7 @@ the 8 cores of CI.
 | reset | under 0.1 | | | no corners | 0.02 | the same run |
 | nor, drawn counter alone (`signoff/kr_presc_nor.toml`) | | | | 125 C at each corner: 3.7, 3.4, 4.4 | 11.5 | the same run |
 | logic fault (`logic_band_shift_sign`) | 1.0 | | | | 1.0 | the same run |
+| flow | 26.9 | | | no corners; two threads, 14.2 minutes of wall time | 26.9 | `signoff sim signoff/krinor.toml flow --corner typical`, 2026-12-24 (`runs/flow.md`), not yet in a CI run |
 
 The sum is about 423 CPU minutes, about 53 minutes on 8 cores at best, against CI's aim of 30 and its limit of
 120. The transistor loop run is the largest share, 21 to 29 CPU minutes a corner, and the `divider` bench the

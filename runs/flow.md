@@ -4,12 +4,13 @@
 
 ## Runs
 
-The run of record is `make flow` on commit 287bbc1, started 2026-12-24 at 02:22 UTC, run folder `build/flow`, with NUM_CORES = 2 on a machine that ran other helpers' simulations beside it. The bench run `signoff sim signoff/krinor.toml flow --corner typical` on the same files (2026-12-24, 02:50 UTC, run folder `build/signoff/krinor.sim.flow/spec/flow/typical`) gave the same figures to the last digit. Signoff judged `flow_routing` and `flow_hold` met and `flow_setup` missed there.
+The run of record is `make flow` on commit 287bbc1, started 2026-12-24 at 02:22 UTC, run folder `build/flow`, with NUM_CORES = 2 on a machine that ran other helpers' simulations beside it. The bench run `signoff sim signoff/krinor.toml flow --corner typical` on the same files (2026-12-24, 02:50 UTC, run folder `build/signoff/krinor.sim.flow/spec/flow/typical`) gave the same figures to the last digit, and so did `make flow` on commit 39d3c87, which changed no setting of the flow. Signoff judged `flow_routing` and `flow_hold` met and `flow_setup` missed there.
 
 | Run | Wall time | CPU time | route_violations | setup_slack_ns (slow) | hold_slack_ns (fast) |
 |---|---|---|---|---|---|
 | `make flow` | 14.5 min | 27.4 min | 0 | -3.317 | 0.165 |
 | `signoff sim ... flow` | 14.2 min | 26.9 min | 0 | -3.317 | 0.165 |
+| `make flow` on 39d3c87, 2026-12-24 03:03 UTC | 15.6 min | 29.4 min | 0 | -3.317 | 0.165 |
 
 Detailed routing takes two thirds of the time (9.7 min of wall time, 18.7 CPU minutes), global routing with its timing repair 2.2 min, and clock tree synthesis with its repair 1.1 min. The router started from 2495 violations and had none left after iteration 11. The antenna check after routing found no net or pin violation.
 

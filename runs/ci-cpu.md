@@ -23,6 +23,7 @@ the 8 cores of CI.
 | logic fault (`logic_band_shift_sign`) | 1.0 | | | | 1.0 | the same run |
 | TDC fault (`kr_tdc_stage_length`, `model` bench) | 9.1 | 9.1 | 9.7 | | 27.9 | `runs/faults.md`, 2026-12-24, the command's own count; the bench ends early because the loop never locks |
 | static counter fault (`kr_presc_static_nand_input`, `fallback` bench) | | | | 125 C at each corner: 0.4, 0.4, 0.4 | 1.2 | `runs/faults.md`, 2026-12-24; the search stops after its first run |
+| flow | 26.9 | | | no corners; two threads, 14.2 minutes of wall time | 26.9 | `signoff sim signoff/krinor.toml flow --corner typical`, 2026-12-24 (`runs/flow.md`), not yet in a CI run |
 
 Without the two circuit faults the sum is about 423 CPU minutes, about 53 minutes on 8 cores at best, against CI's aim of 30 and its limit of
 120. The transistor loop run is the largest share, 21 to 29 CPU minutes a corner, and the `divider` bench the

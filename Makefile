@@ -51,7 +51,7 @@ loop: deps build
 	$(PYTHON) -m krinor.loop whole
 
 # Logic through the stock OpenROAD flow to detailed routing, about 13 minutes on two cores
-flow:
+flow: deps
 	$(PYTHON) flow/run.py
 
 clean:

@@ -22,6 +22,7 @@ GROUPS = {
                 "cal_retry_clear", "div_writes_idle", "div_writes_locked", "div_write_lock", "nor_misdivide",
                 "phase_step_8", "drift_lock", "ref_loss", "nor_switch_edge"],
     "placement": ["t3_search_residual", "t3_preset_rail", "t4_bracket"],
+    "trim": ["trim_spread", "trim_spread_short_fine"],
 }
 OUTPUT_BITS = 34
 
@@ -167,9 +168,7 @@ def bench():
     for path in files:
         groups, values = read_parameters(path)
         defines = [f"-Pkr_logic_bench.{name}={value!r}" for name, value in values.items()]
-        plusargs = [] if set(groups) == set(GROUPS) else [f"+only={groups[0]}"]
-        if len(groups) != 1 and set(groups) != set(GROUPS):
-            raise LogicError(f"{path}: groups must be one group or all of them")
+        plusargs = [f"+{group}" for group in groups]
         text = simulate([*RTL, *MODELS, BENCH], folder / f"logic_{path.stem}.vvp", defines,
                         folder, "kr_logic_bench", plusargs)
         for name, passed, detail in parse_bench(text, expected_cases(groups)):

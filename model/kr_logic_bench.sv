@@ -160,6 +160,7 @@ module kr_logic_bench #(
     ref_on = 1'b1;
     nor_fault = 1'b0;
     tdc.offset = TDC_OFFSET;
+    tdc.step = TDC_STEP;
     dco.drift_ppm_per_us = 0.0;
     straight_bands();
     rst_n = 1'b0;
@@ -197,6 +198,8 @@ module kr_logic_bench #(
   bit          searched;
   int          lock_drops;
   int          cal_fail_cycles;
+  int          trim_readings;
+  int          trim_slope;
 
   assign outputs = {rdata, band, fine, m, s, sel_nor, run_nor, sel_ring, dco_en,
                     bias_en, div_rst, lock};
@@ -232,6 +235,8 @@ module kr_logic_bench #(
     if (ctrl.state_code == SEARCH) searched = 1'b1;
     if (lock_before && !lock) lock_drops++;
     if (ctrl.cal_fail) cal_fail_cycles++;
+    if (ctrl.state_code == TRIM && state_before != TRIM) trim_readings++;
+    if (ctrl.trim.done) trim_slope = ctrl.trim.slope;
   end
 
   always @(posedge use_nor) if (checking) begin
@@ -294,7 +299,8 @@ module kr_logic_bench #(
 
   // Calibration that cannot succeed: the failure flag, bypass, no lock.
   task automatic run_cal_fail(input string name, input int placed, input real below_mhz,
-                              input real step_mhz, input real fine_scale);
+                              input real step_mhz, input real fine_scale, input real tdc_scale,
+                              input int readings);
     logic [7:0] value;
     int ring_seen;
     int fail_state;
@@ -305,7 +311,10 @@ module kr_logic_bench #(
       dco.t0[b]   = dco.t0[b] + 64.0 * T_FINE * (1.0 - fine_scale);
       dco.t127[b] = dco.t0[b] + 127.0 * T_FINE * fine_scale;
     end
+    tdc.step = TDC_STEP * tdc_scale;
     write_reg(DIV, div_code(16));
+    trim_readings = 0;
+    trim_slope = 0;
     write_reg(CTRL, 8'h03);
     ring_seen = 0;
     repeat (2500) begin
@@ -316,13 +325,15 @@ module kr_logic_bench #(
     check(value[3] === 1'b1, $sformatf("CAL_FAIL not set, STATUS %02h, state %0d", value, ctrl.state_code));
     check(ring_seen == 0, "output left bypass or lock rose");
     check(ctrl.state_code == FAIL && !dco_en && !sel_ring, "not held in FAIL with the ring stopped");
+    check(readings < 0 || trim_readings == readings,
+          $sformatf("%0d trim readings, %0d expected", trim_readings, readings));
     fail_state = ctrl.state_code;
     write_reg(CTRL, 8'h00);
     cycles(20);
     read_reg(STATUS, value);
     check(value === 8'h00 && !bias_en, "disable after a failure");
-    end_case($sformatf("state=%0d band_fast=%0d band_slow=%0d trim_sum=%0d", fail_state,
-                       ctrl.search.fast_band, ctrl.search.slow_band, ctrl.trim.sum));
+    end_case($sformatf("state=%0d band_fast=%0d band_slow=%0d trim_readings=%0d trim_slope=%0d", fail_state,
+                       ctrl.search.fast_band, ctrl.search.slow_band, trim_readings, trim_slope));
   endtask
 
   // Gapped bands: every band's fine range scaled to 0.4 about fine 64, with
@@ -362,6 +373,8 @@ module kr_logic_bench #(
     gapped_bands(T_BAND, gap_ps, below);
 
     write_reg(DIV, div_code(16));
+    trim_readings = 0;
+    trim_slope = 0;
     write_reg(CTRL, 8'h03);
     cycle = 0;
     lock_seen = 0;
@@ -394,8 +407,8 @@ module kr_logic_bench #(
     cycles(20);
     read_reg(STATUS, value);
     check(value === 8'h00 && !bias_en, "disable after a failure");
-    end_case($sformatf("gap_ps=%0.2f bands=%0d,%0d cal_fail_cycle=%0d searches=%0d trim_sum=%0d",
-                       gap_ps, below, below + 1, fail_cycle, searches, ctrl.trim.sum));
+    end_case($sformatf("gap_ps=%0.2f bands=%0d,%0d cal_fail_cycle=%0d searches=%0d trim_readings=%0d trim_slope=%0d",
+                       gap_ps, below, below + 1, fail_cycle, searches, trim_readings, trim_slope));
   endtask
 
   // Failed attempts are counted only within one calibration. Two attempts
@@ -751,17 +764,101 @@ module kr_logic_bench #(
     end_case($sformatf("lock_us=%0.2f band=%0d fine=%0d", lock_us, band, fine));
   endtask
 
+  // Gain trim from spread start phases. Each start takes the preset codes of
+  // N two fine codes off, with the ring 0 to 770 ppm slow so that acquisition
+  // leaves the integral's fraction somewhere else each time, and moves the
+  // TDC's offset by k/8 of a step as the trim begins, so the eight starts of
+  // a row begin the ramp at phases spread over one step. fine_scale shortens
+  // the fine step about fine 64. Every start must calibrate and lock, with
+  // the trimmed gain (as the filter uses it, from the inverse) within
+  // TRIM_TOLERANCE of the set's own.
+  localparam real TRIM_TOLERANCE = 0.05;
+  localparam int  TRIM_PHASES = 8;
+  int trim_divides [2] = '{12, 16};
+
+  task automatic run_trim_spread(input string name, input real fine_scale);
+    real lock_us, t0, gain, gain_code, expected, deviation, worst, low, high, period, fine_step;
+    int starts, misses, readings, most_readings, preset_band, preset_fine;
+    logic [3:0] state_last;
+    begin_case(name);
+    worst = 0.0;
+    low = 10.0;
+    high = 0.0;
+    starts = 0;
+    misses = 0;
+    most_readings = 0;
+    foreach (trim_divides[index]) begin
+      int n;
+      n = trim_divides[index];
+      for (int k = 0; k < TRIM_PHASES; k++) begin
+        reset_all();
+        cal_fail_cycles = 0;
+        fine_step = T_FINE * fine_scale;
+        for (int b = 0; b < 64; b++) begin
+          dco.t0[b]   = (T_BASE + T_BAND * b + 64.0 * (T_FINE - fine_step)) * (1.0 + 110.0e-6 * k);
+          dco.t127[b] = dco.t0[b] + 127.0 * fine_step * (1.0 + 110.0e-6 * k);
+        end
+        preset_band = target_band(n);
+        period = T_REF / n;
+        preset_fine = $rtoi((period - T_BASE - T_BAND * preset_band - 64.0 * (T_FINE - fine_step)) / fine_step + 0.5) + 2;
+        write_reg(DIV, div_code(n));
+        write_reg(BAND, 8'(preset_band));
+        write_reg(FINE, 8'(preset_fine));
+        write_reg(TIMING, 8'h1b);
+        t0 = $realtime;
+        write_reg(CTRL, 8'h05);
+        readings = 0;
+        state_last = ctrl.state_code;
+        while (lock !== 1'b1 && !ctrl.cal_fail && $realtime - t0 < 3000 * T_REF) begin
+          @(posedge ref_clk);
+          #0.5;
+          if (ctrl.state_code == TRIM && state_last != TRIM) begin
+            readings++;
+            if (readings == 1) tdc.offset = TDC_OFFSET + TDC_STEP * k / TRIM_PHASES;
+          end
+          state_last = ctrl.state_code;
+        end
+        lock_us = ($realtime - t0) / 1000.0;
+        gain = ctrl.trim.inverse > 0 ? 256.0 / ctrl.trim.inverse : 0.0;
+        gain_code = ctrl.trim.gain / 64.0;
+        expected = n * fine_step / TDC_STEP / K_DESIGN;
+        deviation = gain / expected - 1.0;
+        starts++;
+        if (!(lock === 1'b1 && ctrl.trim.trimmed && cal_fail_cycles == 0 &&
+              deviation <= TRIM_TOLERANCE && deviation >= -TRIM_TOLERANCE))
+          misses++;
+        check(lock === 1'b1 && cal_fail_cycles == 0,
+              $sformatf("N=%0d phase %0d/%0d: no lock, state %0d, CAL_FAIL for %0d cycles",
+                        n, k, TRIM_PHASES, ctrl.state_code, cal_fail_cycles));
+        check(deviation <= TRIM_TOLERANCE && deviation >= -TRIM_TOLERANCE,
+              $sformatf("N=%0d phase %0d/%0d: trimmed gain %0.4f, expected %0.4f", n, k, TRIM_PHASES,
+                        gain, expected));
+        if (deviation > worst) worst = deviation;
+        if (-deviation > worst) worst = -deviation;
+        if (gain / expected < low) low = gain / expected;
+        if (gain / expected > high) high = gain / expected;
+        if (readings > most_readings) most_readings = readings;
+        $display("TRIM_START %s n=%0d phase=%0d/%0d ring_ppm=%0d gain=%0.4f gain_code=%0.4f expected=%0.4f ratio=%0.4f readings=%0d locked=%0d lock_us=%0.2f",
+                 name, n, k, TRIM_PHASES, 110 * k, gain, gain_code, expected, gain / expected, readings,
+                 lock === 1'b1, lock_us);
+      end
+    end
+    end_case($sformatf("starts=%0d misses=%0d ratio_low=%0.4f ratio_high=%0.4f worst_pct=%0.2f most_readings=%0d",
+                       starts, misses, low, high, 100.0 * worst, most_readings));
+  endtask
+
   initial begin
-    string only;
-    if (!$value$plusargs("only=%s", only)) only = "";
     rst_n = 1'b0;
 
-    if (only == "" || only == "general") begin
+    if ($test$plusargs("general")) begin
       for (int n = 12; n <= 16; n++) run_cold(n);
-      run_cal_fail("cal_fail_bands_slow", 0, 40.0, T_BAND * 1.0e3, 1.0);
-      run_cal_fail("cal_fail_bands_fast", 63, -40.0, 5.0, 1.0);
-      // The gain case puts the target on a band's fine 64, so that only the gain can fail.
-      run_cal_fail("cal_fail_gain", target_band(16), 0.0, T_BAND * 1.0e3, 0.4);
+      run_cal_fail("cal_fail_bands_slow", 0, 40.0, T_BAND * 1.0e3, 1.0, 1.0, -1);
+      run_cal_fail("cal_fail_bands_fast", 63, -40.0, 5.0, 1.0, 1.0, -1);
+      // The gain case puts the target on a band's fine 64, so that only the
+      // gain can fail. The fine step is scaled to 0.4 and the TDC step by
+      // the set's own gain, so the loop gain is 0.4 at every set, below the
+      // trim's range, and all three readings must fail.
+      run_cal_fail("cal_fail_gain", target_band(16), 0.0, T_BAND * 1.0e3, 0.4, expected_gain(16), 3);
       run_cal_fail_gap();
       run_cal_retry_clear();
       run_div_writes_idle();
@@ -773,9 +870,13 @@ module kr_logic_bench #(
       run_ref_loss();
       run_nor_switch_edge();
     end
-    if (only == "" || only == "placement") begin
+    if ($test$plusargs("placement")) begin
       run_t3();
       run_t4();
+    end
+    if ($test$plusargs("trim")) begin
+      run_trim_spread("trim_spread", 1.0);
+      run_trim_spread("trim_spread_short_fine", 0.9);
     end
     $display("CASES_RUN %0d", cases_run);
     $finish;

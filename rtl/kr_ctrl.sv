@@ -69,7 +69,7 @@ module kr_ctrl (
   logic        nor_eligible;
   logic [1:0]  nor_ok_sync, ring_ack_sync;
   logic        hold, lock_rst_n;
-  logic        lock_next, settled, centred;
+  logic        lock_next, settled, centred, steady;
 
   logic        closed, track, tracking, arm, counting, stepping;
   logic        filter_load, filter_run, filter_trim;
@@ -85,7 +85,7 @@ module kr_ctrl (
   logic [17:0] band_step;
 
   logic signed [4:0] trim_offset;
-  logic        trim_done, trim_fail, trimmed;
+  logic        trim_ramp, trim_done, trim_fail, trimmed;
   logic [7:0]  loop_gain;
   logic [9:0]  inverse_gain;
 
@@ -133,7 +133,7 @@ module kr_ctrl (
   assign stepping = closed && state_code != NOR_LEAVE && !hold;
 
   assign qualify = 10'd4 << lock_code;
-  assign centred = error >= -6'sd1 && error <= 6'sd1;
+  assign centred = error >= -6'sd1 && error <= 6'sd1 && steady;
 
   kr_lockdet lockdet (
     .clk(ref_clk), .rst_n(lock_rst_n), .run(counting), .arm, .error, .qualify,
@@ -148,18 +148,20 @@ module kr_ctrl (
 
   kr_trim trim (
     .clk(ref_clk), .rst_n, .run(state_code == TRIM), .clear(state_code == IDLE || state_code == BYPASS),
-    .error, .offset(trim_offset), .done(trim_done), .fail(trim_fail), .trimmed,
+    .error, .offset(trim_offset), .ramp(trim_ramp), .done(trim_done), .fail(trim_fail), .trimmed,
     .gain(loop_gain), .inverse(inverse_gain)
   );
 
   // Filter control. The preset codes are loaded while the loop is open, the
   // search codes during band search, and the search result as the counters
   // start. After a reference loss the restored integral is kept instead.
+  // Once the trim's ramp is over, the acquisition set holds the phase while
+  // the trim divides.
   assign filter_load = state_code == IDLE || state_code == BIAS || state_code == SEARCH ||
                        (state_code == START && !resume);
-  assign filter_trim = state_code == TRIM && !trim_done;
-  assign filter_run  = closed || (state_code == TRIM && trim_done);
-  assign track       = (tracking && after_step == '0) || state_code == TRIM;
+  assign filter_trim = state_code == TRIM && trim_ramp;
+  assign filter_run  = closed || (state_code == TRIM && !trim_ramp);
+  assign track       = tracking && after_step == '0;
 
   always_comb begin
     if (state_code == SEARCH)                  load_value = {search_fine, 10'd0};
@@ -190,7 +192,7 @@ module kr_ctrl (
   kr_filter filter (
     .clk(ref_clk), .rst_n, .load(filter_load), .load_value, .run(filter_run), .track,
     .trim(filter_trim), .trim_offset, .hold, .shift, .inverse_gain, .error,
-    .fine, .integral, .rail_up, .rail_down
+    .fine, .integral, .rail_up, .rail_down, .steady
   );
 
   // NOR window on the programmed N

@@ -22,7 +22,8 @@ module kr_filter (
   output logic [6:0]         fine,
   output logic [16:0]        integral,
   output logic               rail_up,
-  output logic               rail_down
+  output logic               rail_down,
+  output logic               steady
 );
 
   localparam int FRAC = 10;
@@ -61,8 +62,13 @@ module kr_filter (
   logic [6:0]         fine_trim;
   logic [6:0]         fine_load;
   logic signed [8:0]  trim_sum;
+  logic [FRAC-1:0]    dither, dither_next;
+  logic               carry;
   logic [16:0]        history [4];
   logic [4:0]         rail_count;
+  logic [4:0]         steady_count;
+  logic [16:0]        integral_mark;
+  logic signed [17:0] integral_moved;
   logic               top, bottom;
 
   // coefficient set, the tracking one trimmed and rounded
@@ -95,9 +101,14 @@ module kr_filter (
     else                      fine_next = fine_wide[6:0];
   end
 
-  // trim step around the frozen integral
+  // Trim step around the frozen integral. The integral's fraction is carried
+  // from cycle to cycle, so the held code averages to the integral. Rounded
+  // instead, it would leave up to half a code of frequency error, which over
+  // the trim's 60 cycles walks the phase by up to 11 steps at fast, N = 16.
+  assign {carry, dither_next} = {1'b0, dither} + {1'b0, integral[FRAC-1:0]};
+
   always_comb begin
-    trim_sum = $signed({2'b00, integral[16:FRAC]}) + 9'(integral[FRAC-1]) + 9'(trim_offset);
+    trim_sum = $signed({2'b00, integral[16:FRAC]}) + 9'(carry) + 9'(trim_offset);
     if (trim_sum < 0)        fine_trim = 7'd0;
     else if (trim_sum > 127) fine_trim = 7'd127;
     else                     fine_trim = trim_sum[6:0];
@@ -121,6 +132,12 @@ module kr_filter (
       integral <= integral_next[16:0];
       fine     <= fine_next;
     end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)    dither <= FRAC'(HALF);
+    else if (trim) dither <= dither_next;
+    else           dither <= FRAC'(HALF);
   end
 
   // Integral history. It stops while the reference is lost, so the value
@@ -151,5 +168,31 @@ module kr_filter (
 
   assign rail_up   = run && top && rail_count == RAIL_CYCLES;
   assign rail_down = run && bottom && rail_count == RAIL_CYCLES;
+
+  // Integral steady. Acquisition holds the phase in the lock window with
+  // its proportional path well before the integral has settled, and the
+  // trim freezes the integral for 60 cycles, so it waits until the integral
+  // has moved less than a quarter code over 32 cycles of run.
+  localparam logic signed [17:0] STEADY_MOVE = 18'sd256;
+
+  assign integral_moved = $signed({1'b0, integral}) - $signed({1'b0, integral_mark});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      steady_count  <= '0;
+      integral_mark <= {7'd64, 10'd0};
+      steady        <= 1'b0;
+    end else if (!run || hold || shift != 0) begin
+      steady_count  <= '0;
+      integral_mark <= integral;
+      steady        <= 1'b0;
+    end else begin
+      steady_count <= steady_count + 5'd1;
+      if (steady_count == '1) begin
+        integral_mark <= integral;
+        steady        <= integral_moved > -STEADY_MOVE && integral_moved < STEADY_MOVE;
+      end
+    end
+  end
 
 endmodule

@@ -81,11 +81,21 @@ module kr_seq (
   // cycles (100 us) of EN.
   localparam logic [1:0]  MISS_LIMIT  = 2'd3;
 
+  // The trim takes 74 cycles. A reading outside the accepted range, or one
+  // that never ends, goes back to acquisition for another reading, and the
+  // third such reading of an attempt fails calibration. One reading can land
+  // outside the range on a phase step or a drift burst, while a gain truly
+  // outside it reads outside every time.
+  localparam logic [10:0] TRIM_LIMIT  = 11'd96;
+  localparam logic [1:0]  READ_LIMIT  = 2'd3;
+
   logic [3:0]  state, state_next;
   logic [3:0]  leave_to, leave_next;
   logic [10:0] count, count_next;
   logic [6:0]  unlocked, unlocked_next;
   logic [1:0]  misses, misses_next;
+  logic [1:0]  rereads, rereads_next;
+  logic        reread;
   logic        missed;
   logic        seen, seen_next;
   logic        ring, ring_next;
@@ -116,6 +126,7 @@ module kr_seq (
     resume_next = resume;
     fail_next   = nor_fail;
     missed      = 1'b0;
+    reread      = 1'b0;
 
     unique case (state)
       IDLE: begin
@@ -156,9 +167,13 @@ module kr_seq (
       end
 
       TRIM: begin
-        if (!enable)        state_next = STOP;
-        else if (restart)   state_next = BYPASS;
-        else if (trim_done) state_next = trim_fail ? FAIL : QUALIFY;
+        if (!enable)                           state_next = STOP;
+        else if (restart)                      state_next = BYPASS;
+        else if (trim_done && !trim_fail)      state_next = QUALIFY;
+        else if (trim_done || count + 11'd1 >= TRIM_LIMIT) begin
+          state_next = rereads + 2'd1 >= READ_LIMIT ? FAIL : ACQUIRE;
+          reread     = 1'b1;
+        end
       end
 
       QUALIFY: begin
@@ -273,6 +288,11 @@ module kr_seq (
     else if (missed && misses != '1)       misses_next = misses + 2'd1;
     else                                   misses_next = misses;
 
+    // failed trim readings since the attempt started
+    if (state == IDLE || state == START) rereads_next = '0;
+    else if (reread)                     rereads_next = rereads + 2'd1;
+    else                                 rereads_next = rereads;
+
     // a fresh count in each state, and when the NOR window opens
     if (state_next != state || (state == NOR_CHECK && !seen && seen_next) ||
         (state == BYPASS && (ring_ack || sel_ring)) || (state == STOP && (ring_ack || sel_ring)))
@@ -290,6 +310,7 @@ module kr_seq (
       count    <= '0;
       unlocked <= '0;
       misses   <= '0;
+      rereads  <= '0;
       seen     <= 1'b0;
       ring     <= 1'b0;
       resume   <= 1'b0;
@@ -307,6 +328,7 @@ module kr_seq (
       count    <= count_next;
       unlocked <= give_up ? 7'd0 : unlocked_next;
       misses   <= misses_next;
+      rereads  <= rereads_next;
       seen     <= seen_next;
       ring     <= ring_next;
       resume   <= resume_next;

@@ -118,3 +118,49 @@ def test_acquisition_faster_than_tracking():
     _, acquisition = closed_loop(values["ALPHA_ACQ"], values["RHO_ACQ"], 1.0)
     _, tracking = closed_loop(values["ALPHA_TRACK"], values["RHO_TRACK"], 1.0)
     assert acquisition > 1.5 * tracking
+
+
+# the gain trim's accepted range against the acquisition set
+
+TRIM = ROOT / "rtl" / "kr_trim.sv"
+
+
+def trim_range():
+    text = TRIM.read_text()
+    ends = []
+    for name in ("GAIN_LOW_PERCENT", "GAIN_HIGH_PERCENT"):
+        match = re.search(name + r"\s*=\s*(\d+);", text)
+        assert match, f"{name} not found in {TRIM}"
+        ends.append(int(match.group(1)) / 100)
+    return tuple(ends)
+
+
+def phase_margin(alpha, rho, gain):
+    loop = open_loop(alpha, rho, gain)
+    crossing = np.argmin(np.abs(np.abs(loop) - 1))
+    return 180 + np.degrees(np.angle(loop[crossing]))
+
+
+def test_trim_range_reads():
+    low, high = trim_range()
+    assert 0 < low < 0.64 and 1.40 < high < 2.0
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_acquisition_settles_at_both_ends_of_the_trim_range(end):
+    values = coefficients()
+    gain = trim_range()[end]
+    radius = pole_radius(values["ALPHA_ACQ"], values["RHO_ACQ"], gain)
+    margin = phase_margin(values["ALPHA_ACQ"], values["RHO_ACQ"], gain)
+    print(f"acquisition at gain {gain}: pole radius {radius:.3f}, phase margin {margin:.1f} degrees")
+    assert radius < 0.96
+    assert margin > 50
+
+
+def test_phase_margin_known_answer():
+    # proportional only, K alpha = 0.5, two cycles of delay: |L| = 0.5 / (2 sin(w/2)) = 1 at
+    # w = 2 asin(1/4), where the phase is -2w - (90 degrees - w/2)
+    crossing = 2 * np.arcsin(0.25)
+    expected = 180 - np.degrees(2 * crossing) - (90 - np.degrees(crossing / 2))
+    assert phase_margin(0.5 / K_NOMINAL, 0.0, 1.0) == pytest.approx(expected, abs=0.2)
+    assert expected == pytest.approx(46.6, abs=0.1)

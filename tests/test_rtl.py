@@ -13,7 +13,7 @@ BENCH_DIR = ROOT / "tests" / "rtl"
 BENCHES = sorted(BENCH_DIR.glob("tb_*.sv"))
 SUPPORT = sorted(p for p in BENCH_DIR.glob("*.sv") if not p.name.startswith("tb_"))
 RESULT = re.compile(r"^RESULT (\w+) (PASS|FAIL) checks=(\d+) errors=(\d+)$")
-EXPECTED_BENCHES = {"tb_gain", "tb_loop", "tb_nor_check", "tb_preload", "tb_regs", "tb_reset"}
+EXPECTED_BENCHES = {"tb_gain", "tb_loop", "tb_nor_check", "tb_preload", "tb_regs", "tb_reset", "tb_trim"}
 
 
 def tool(name):

@@ -1,15 +1,15 @@
 `timescale 1ns / 1fs
-// Gain trim against the untrimmed loop gain. Inside 0.6 to 1.5 of the design
-// value the acquisition set locks, the trim reads the gain back within 12%
-// and the loop reaches NOR mode; outside it calibration fails and the output
-// stays on bypass.
+// Gain trim against the untrimmed loop gain. Near both ends of the accepted
+// 0.50 to 1.75 the acquisition set locks, the trim reads the gain back within
+// 5% and the loop reaches NOR mode. Outside the range every reading fails,
+// and calibration fails after the third with the output on bypass.
 module tb_gain;
 
   // Loop gain is N * T_FINE / (25 ps * 0.256); band and fine scale together.
-  kr_harness #(.T_FINE(0.000331), .T_BAND(0.025404)) low ();    // 0.62 at N = 12
-  kr_harness #(.T_FINE(0.000580), .T_BAND(0.044515)) high ();   // 1.45 at N = 16
-  kr_harness #(.T_FINE(0.000267), .T_BAND(0.020492)) under ();  // 0.50 at N = 12
-  kr_harness #(.T_FINE(0.000680), .T_BAND(0.052190)) over ();   // 1.70 at N = 16
+  kr_harness #(.T_FINE(0.000293), .T_BAND(0.022488)) low ();    // 0.55 at N = 12
+  kr_harness #(.T_FINE(0.000680), .T_BAND(0.052190)) high ();   // 1.70 at N = 16
+  kr_harness #(.T_FINE(0.000240), .T_BAND(0.018420)) under ();  // 0.45 at N = 12
+  kr_harness #(.T_FINE(0.000780), .T_BAND(0.059865)) over ();   // 1.95 at N = 16
 
   int errors;
   int checks;
@@ -46,7 +46,7 @@ module tb_gain;
       HARNESS.read_reg(3'd7, value); \
       gain = value / 64.0; \
       expected = DIVIDE * HARNESS.T_FINE / 0.025 / 0.256; \
-      HARNESS.check(gain > 0.88 * expected && gain < 1.12 * expected, \
+      HARNESS.check(gain > 0.95 * expected && gain < 1.05 * expected, \
                     $sformatf("%s N=%0d trimmed gain %0.3f, expected %0.3f", NAME, DIVIDE, gain, expected)); \
       $display("%s gain, N=%0d, fine preset %0d from lock: NOR mode after %0d cycles, worst |e| %0d, gain %0.3f of %0.3f", \
                NAME, DIVIDE, OFFSET, cycle, worst, gain, expected); \
@@ -55,17 +55,23 @@ module tb_gain;
   `define FAIL_LOOP(HARNESS, DIVIDE, NAME) \
     begin \
       logic [7:0] value; \
-      int ring; \
+      int ring, readings; \
+      bit trimming; \
       `START_LOOP(HARNESS, DIVIDE, 0) \
       ring = 0; \
+      readings = 0; \
+      trimming = 1'b0; \
       repeat (1000) begin \
         @(posedge HARNESS.ref_clk); \
         if (HARNESS.sel_ring || HARNESS.lock) ring++; \
+        if (HARNESS.ctrl.state_code == 4'd5 && !trimming) readings++; \
+        trimming = HARNESS.ctrl.state_code == 4'd5; \
       end \
       HARNESS.read_reg(3'd6, value); \
       HARNESS.check(value[3] === 1'b1 && ring == 0, \
                     $sformatf("%s N=%0d: STATUS %02h, %0d cycles on the ring or locked", NAME, DIVIDE, value, ring)); \
-      $display("%s gain, N=%0d: STATUS %02h", NAME, DIVIDE, value); \
+      HARNESS.check(readings == 3, $sformatf("%s N=%0d: %0d trim readings before the failure", NAME, DIVIDE, readings)); \
+      $display("%s gain, N=%0d: STATUS %02h after %0d trim readings", NAME, DIVIDE, value, readings); \
     end
 
   initial begin

@@ -70,8 +70,8 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 | 1 | BIAS | `bias_en`; 32 cycles, or SETTLE_CODE in PRESET mode |
 | 2 | SEARCH | Band search on `ps` (below), DCO running, counters released after 4 cycles |
 | 3 | START | Counters reset for 4 cycles and released on a reference edge, band and integral loaded from the search or the preset; the loop closes after 6 cycles |
-| 4 | ACQUIRE | Loop closed with the acquisition set until 16 consecutive cycles within ±3 TDC steps |
-| 5 | TRIM | Gain trim, 12 cycles |
+| 4 | ACQUIRE | Loop closed with the acquisition set until 16 consecutive cycles within ±3 TDC steps, then until the integral is steady and the error within ±1 step |
+| 5 | TRIM | Gain trim, 74 cycles. A failed reading goes back to ACQUIRE for another, and the third fails calibration |
 | 6 | QUALIFY | Tracking set scaled by the trim; lock qualification |
 | 7 | RING | `sel_ring` high, waiting for the mux's acknowledge |
 | 8 | FALLBACK | Locked on the ring with the static prescaler |
@@ -91,11 +91,17 @@ A 12-bit Gray counter clocked by `ps` is read in the reference domain through a 
 
 The search then keeps the highest fast band and the lowest slow band, which bracket the target. Whichever of the two was counted over 64 cycles only is counted again over 128, and the nearer of the two counts wins. For example with band 8 5.6 MHz below the target and band 7 40 MHz above, the trials are 32, 16, 8, 4, 6, 7, band 8 is recounted, and band 8 is kept. If every trial is slow, band 0 is counted too. If no pair brackets the target, calibration fails.
 
-One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, 2026-12-23, `build/coord/logic`) the lock flag rose 13.6 to 16.5 us after EN from a cold start, bias settle, band search and trim included.
+One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24) the lock flag rose 15.4 to 18.5 us after EN from a cold start, bias settle, band search and trim included.
 
 ### Gain trim
 
-Once acquisition has settled and the error reads within ±1 step, the integral is frozen, and the fine code is held 7 codes off it for 5 cycles one way and 5 cycles the other (away from the side the phase already leans to first). The TDC error is read at the start, at the turn and at the end, and the sum of the two ramps, 2·5·7·K steps, gives the loop gain K against its design value of 0.256 steps a code. A residual frequency error adds to one ramp and subtracts from the other, so it cancels. Sums of 11 to 27 (gain 0.61 to 1.51) are taken, the gain goes to CODE at READ_SEL = 4, and the tracking α and ρ are divided by it. Any other sum fails calibration. The lock flag stays low through the trim.
+The trim measures the loop gain K, the TDC steps that one fine code moves the divider edge in a reference cycle, against its design value of 0.256. It starts once acquisition has settled, the error reads within ±1 step and the integral is steady, which means it moved less than a quarter code over the last 32 cycles. The proportional path holds the phase in the lock window well before the integral has settled, and a frozen integral a code or two off would walk the phase out of the TDC's range during the trim.
+
+The integral is then frozen, and the fine code is held 2 codes above it for 15 cycles, 2 codes below it for 30 and above it again for 15, so the phase swings by 30·K steps each way and comes back. The first leg goes towards the side the phase leans to, because a leaning phase is usually drifting that way. The fraction of the integral is carried from cycle to cycle, so the held code averages to the integral and leaves no half-code frequency error. All 61 TDC readings of the triangle go into a least-squares slope against its known shape, with a constant phase and a constant frequency error as the other unknowns. The phase moves a non-integer number of steps a cycle, so the rounding of the readings averages out. At the design gain the slope is 2134, and it is accepted from 1067 to 3735, a gain of 0.50 to 1.75. That holds the untrimmed 0.64 to 1.40 over corners and N with about a quarter of margin each way, and the acquisition set keeps a phase margin of at least 53 degrees over it. At 1.40 the swing is 10.8 steps and at 1.75 it is 13.4, inside the TDC's ±16.
+
+The 11 cycles after the triangle divide the slope into the design value, one quotient bit a cycle, while the acquisition set holds the phase. The gain goes to CODE at READ_SEL = 4, and the tracking α and ρ are divided by it. A slope outside the range, or a reading at either end of the TDC, fails the reading, and the sequencer goes back to ACQUIRE for another. A trim still running after 96 cycles counts as a failed reading too. The third failed reading of an attempt fails calibration. The lock flag stays low through the trim.
+
+In the `logic` bench's `trim_spread` cases (model, `build/work/logic/after`, 2026-12-24) the trim read the gain within 2.8% of the parameter set's own at every start, at the slow and fast sets, N = 12 and 16, and within 3.2% with the fine step 10% shorter, always on the first reading (`doc/notes/logic-trim-resolution.md`).
 
 ### Lock detector
 
@@ -125,11 +131,11 @@ Calibration fails, and the sequencer goes to FAIL with CAL_FAIL set, in four cas
 |---|---|
 | No pair of search trials brackets the target (every band fast, or every band slow) | End of band search |
 | The fine step of the chosen band is under 4 counts | End of band search |
-| The trim sum lies outside 11 to 27 (gain outside 0.61 to 1.51) | End of the trim |
+| Three trim readings of one attempt outside 0.50 to 1.75, or at either end of the TDC | End of the third trim |
 | The third acquisition in a row ends without lock | BYPASS after the third time-out |
 
 The last case covers a ring whose bands are gapped, so that the target falls between two bands and no fine code reaches it. Band search then brackets the target, acquisition rails the fine code and the band steps back and forth without lock until the 1024-cycle limit. The sequencer counts these attempts, and the third one goes from BYPASS to FAIL instead of back to band search, so the ring has already been released from the spine when the DCO stops. The count is cleared in IDLE, by a new legal DIV pair and while the lock flag is high. A loop that loses lock in operation and searches again after 64 cycles is therefore never flagged, however often it happens, because each of those restarts follows a lock. In PRESET mode the same count applies to the restarts from the preset codes.
 
 In FAIL the DCO is off, `div_rst` is high, the output stays on bypass, the lock flag is low and `bias_en` stays high. CAL_FAIL reads 1 in STATUS, and writing 1 to it does nothing. Clearing EN goes through STOP to IDLE and clears it, and a new legal DIV pair while EN is set goes to BYPASS and starts a fresh calibration with the count at zero.
 
-In the `logic` bench (model, `signoff sim signoff/krinor.toml logic --out build/work/logic/logic`, 2026-12-23), case `cal_fail_gap` scales every band's fine range to 0.4 about fine 64 and puts 1.0 GHz halfway across the gap between two bands. CAL_FAIL rose 5377 reference cycles after EN at the typical set (gap 6.9 ps) and 5776 at the slow set (gap 19.3 ps), after three searches, with no lock flag. At the fast set the gap is only 0.17 ps, so acquisition settles on the rail and the trim fails first, after 1081 cycles. The bench allows 6400 cycles. Case `cal_retry_clear` fails two attempts, locks, loses lock and fails two more, then writes DIV, and CAL_FAIL never rises.
+In the `logic` bench (model, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24), case `cal_fail_gap` scales every band's fine range to 0.4 about fine 64 and puts 1.0 GHz halfway across the gap between two bands. CAL_FAIL rose 5377 reference cycles after EN at the typical set (gap 7.0 ps) and 5776 at the slow and fast sets (gaps 19.4 and 0.08 ps), after three searches, with no lock flag and no trim, because the integral never steadies while the band steps back and forth. The bench allows 6400 cycles. Case `cal_fail_gain` puts the target on a band's fine 64 with the loop gain at 0.40, and all three trim readings failed at every set (slopes 841 to 863). Case `cal_retry_clear` fails two attempts, locks, loses lock and fails two more, then writes DIV, and CAL_FAIL never rises.

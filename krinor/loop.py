@@ -25,22 +25,23 @@ FIT_JOBS = 1
 
 # Settling run
 # TIMING: the shortest settle, lock count and NOR window that the registers allow (8, 4 and 4 cycles).
-# kr_lockdet counts on to 16 good cycles, which the sequencer waits for before the gain trim, so the short
-# lock count only shortens the qualification after the trim.
+# kr_lockdet counts on to 16 good cycles, and the filter's integral must hold steady for 32 cycles, before the
+# gain trim starts, so the short lock count only shortens the qualification after the 74-cycle trim.
 LOCK_CODE, WINDOW_CODE = 0, 0
 # The fitted divider's edge reaches the TDC through a dac bridge and a kit buffer, about this much later
 DIV_PATH = 60e-12
 HOLD_CYCLES = 16
 # The run has no wall-time budget of its own. It ends HOLD_CYCLES after the NOR switch, or at this many
-# reference cycles, and signoff's bench minutes bound the command.
-SETTLE_MAX_CYCLES = 200
+# reference cycles, and signoff's bench minutes bound the command. The cap leaves about 100 cycles over the
+# longest run expected, fast with the 74-cycle trim.
+SETTLE_MAX_CYCLES = 320
 PRESET_OFFSET = 2
 START_STEPS = 3
 NOMINAL_TDC = {"step_s": 22e-12, "offset_s": 0.0, "taps": 32}
 
 # Whole transistor loop from reset, outside CI
 WHOLE_MINUTES = 240
-WHOLE_MAX_CYCLES = 400
+WHOLE_MAX_CYCLES = 480
 
 # Transistor run
 # No wall-time budget of its own: every run ends on its cycle count, and signoff's bench minutes bound the

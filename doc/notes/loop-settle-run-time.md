@@ -26,7 +26,7 @@ Timed copies of the typical deck in `build/work/settle/` (schematic, 2026-12-22/
 - The run ends when 16 whole NOR cycles are complete (`stop_held(16)` is 17 edges with `sel_nor` high), which is exactly what `nor_cycles` counts. `tests/test_loop.py` checks both that count and that one edge fewer fails.
 - `ck` reaches the multiplexer only while a hand-over runs and for two reference cycles after `ring_ack` answers. Nothing in the multiplexer or the spine reaches the loop, since they have their own supplies and the ring and divider are in the logic top, so the loop sees the same edges with or without them. The spine is therefore still after those two cycles, and the output's pulse widths come from the transistor run (`loop`).
 - The largest step stays at 40 ps, because a larger one moves the TDC's timing by about 9 ps.
-- The command has no wall-time budget of its own. The deck ends on its cycle count (at most 200 reference cycles), the fits on theirs, and signoff's bench `minutes` bound the whole.
+- The command has no wall-time budget of its own. The deck ends on its cycle count (at most 320 reference cycles since the trim takes 74 cycles, 200 before), the fits on theirs, and signoff's bench `minutes` bound the whole.
 
 With the old ring and bias the fixed deck ran in 921 CPU seconds (`build/work/settle/gate40`, typical, schematic, full machine): 84 reference cycles to 1.35 us, nor_cycles 16, lock_drops 0, hold_error_ps 39.3, switch_error_ps 34.1. The four cycles with the ring in the multiplexer cost 120 s of it.
 

@@ -133,6 +133,7 @@ module kr_ctrl (
   assign stepping = closed && state_code != NOR_LEAVE && !hold;
 
   assign qualify = 10'd4 << lock_code;
+  // phase centred and integral steady, for the gain trim
   assign centred = error >= -6'sd1 && error <= 6'sd1 && steady;
 
   kr_lockdet lockdet (

@@ -104,7 +104,7 @@ module kr_filter (
   // Trim step around the frozen integral. The integral's fraction is carried
   // from cycle to cycle, so the held code averages to the integral. Rounded
   // instead, it would leave up to half a code of frequency error, which over
-  // the trim's 60 cycles walks the phase by up to 11 steps at fast, N = 16.
+  // the trim's 60 cycles walks the phase by about 10 steps at fast, N = 16.
   assign {carry, dither_next} = {1'b0, dither} + {1'b0, integral[FRAC-1:0]};
 
   always_comb begin

@@ -154,7 +154,8 @@ module kr_seq (
         else if (count + 11'd1 >= CLOSE) state_next = ACQUIRE;
       end
 
-      // The trim starts from a settled loop with the phase centred.
+      // The trim starts from a settled loop with the phase centred and the
+      // integral steady.
       ACQUIRE: begin
         if (!enable)                         state_next = STOP;
         else if (restart)                    state_next = BYPASS;

@@ -31,9 +31,12 @@ set_input_delay -clock ref_clk -min 0.0 $ref_inputs
 # sequencer enables them, so the reset release never meets a div or ps edge.
 set_false_path -from [get_ports rst_n] -to [get_clocks {div ps}]
 
-# The TDC code settles soon after the ref and div edges and is taken on the
-# falling edge of ref.
-set_input_delay -clock ref_clk -max $io_budget [get_ports {q[*]}]
+# The TDC code is counted as it arrives and taken on the falling edge of ref.
+# Its last bit settled 1.6 ns after the div edge at slow in the loop bench's
+# TDC fit (clean-clone CI of 151aec1), and in lock div lies within the TDC's
+# 0.5 ns of ref, so the code is budgeted at 2.5 ns after ref.
+set tdc_budget 2.5
+set_input_delay -clock ref_clk -max $tdc_budget [get_ports {q[*]}]
 set_input_delay -clock ref_clk -min 0.0 [get_ports {q[*]}]
 
 # Prescaler agreement and ring acknowledge are asynchronous and enter

@@ -57,6 +57,7 @@ module kr_filter (
   logic signed [20:0] integral_sum;
   logic signed [20:0] integral_next;
   logic signed [20:0] output_sum;
+  logic signed [20:0] output_free, output_low, output_high;
   logic signed [20:0] fine_wide;
   logic [6:0]         fine_next;
   logic [6:0]         fine_trim;
@@ -92,9 +93,17 @@ module kr_filter (
     else                                  integral_next = integral_sum;
   end
 
-  // rounded output with clamp
+  // Rounded output with clamp. The error arrives half a period before the
+  // update, so the output sum is formed from the unclamped integral beside the
+  // integral's own clamp, and the clamp then only selects among three sums.
+  assign output_free = integral_sum - proportional + HALF;
+  assign output_low  = HALF - proportional;
+  assign output_high = INTEGRAL_MAX - proportional + HALF;
+
   always_comb begin
-    output_sum = integral_next - proportional + HALF;
+    if (integral_sum < 0)                 output_sum = output_low;
+    else if (integral_sum > INTEGRAL_MAX) output_sum = output_high;
+    else                                  output_sum = output_free;
     fine_wide  = output_sum >>> FRAC;
     if (fine_wide < 0)        fine_next = 7'd0;
     else if (fine_wide > 127) fine_next = 7'd127;

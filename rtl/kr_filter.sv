@@ -51,7 +51,9 @@ module kr_filter (
   localparam logic signed [20:0] HALF         = 21'sd512;
   localparam logic [4:0]         RAIL_CYCLES  = 5'd31;
 
-  logic signed [11:0] alpha, rho;
+  logic signed [11:0] alpha;
+  logic signed [6:0]  rho;
+  logic signed [12:0] coefficient_sum;
   logic signed [20:0] proportional;
   logic signed [20:0] step;
   logic signed [20:0] integral_sum;
@@ -72,17 +74,20 @@ module kr_filter (
   logic signed [17:0] integral_moved;
   logic               top, bottom;
 
-  // coefficient set, the tracking one trimmed and rounded
+  // Coefficient set, the tracking one trimmed and rounded. Rho is at most 32
+  // (24 for the largest inverse gain), so it is kept to 7 bits, which
+  // shortens its product on the half-cycle path.
   always_comb begin
     if (track) begin
       alpha = 12'((20'(ALPHA_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
-      rho   = 12'((20'(RHO_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
+      rho   = 7'((20'(RHO_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
     end else begin
       alpha = ALPHA_ACQ;
-      rho   = RHO_ACQ;
+      rho   = 7'(RHO_ACQ);
     end
-    proportional = 21'(error * alpha);
-    step         = 21'(error * rho);
+    coefficient_sum = 13'(alpha) + 13'(rho);
+    proportional    = 21'(error * alpha);
+    step            = 21'(error * rho);
   end
 
   // integral with clamp, band step shift included
@@ -94,9 +99,9 @@ module kr_filter (
   end
 
   // Rounded output with clamp. The error arrives half a period before the
-  // update, so the output sum is formed from the unclamped integral beside the
-  // integral's own clamp, and the clamp then only selects among three sums.
-  assign output_free = integral_sum - proportional + HALF;
+  // update, so the unclamped output is one product with alpha + rho, formed
+  // beside the integral's own clamp, which then only selects among three sums.
+  assign output_free = $signed({4'b0000, integral}) + 21'(shift) + HALF - 21'(error * coefficient_sum);
   assign output_low  = HALF - proportional;
   assign output_high = INTEGRAL_MAX - proportional + HALF;
 

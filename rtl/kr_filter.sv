@@ -66,7 +66,7 @@ module kr_filter (
   logic               carry;
   logic [16:0]        history [4];
   logic [4:0]         rail_count;
-  logic [4:0]         steady_count;
+  logic [3:0]         steady_count;
   logic [16:0]        integral_mark;
   logic signed [17:0] integral_moved;
   logic               top, bottom;
@@ -172,8 +172,8 @@ module kr_filter (
   // Integral steady. Acquisition holds the phase in the lock window with
   // its proportional path well before the integral has settled, and the
   // trim freezes the integral for 60 cycles, so it waits until the integral
-  // has moved less than a quarter code over 32 cycles of run.
-  localparam logic signed [17:0] STEADY_MOVE = 18'sd256;
+  // has moved less than an eighth of a code over 16 cycles of run.
+  localparam logic signed [17:0] STEADY_MOVE = 18'sd128;
 
   assign integral_moved = $signed({1'b0, integral}) - $signed({1'b0, integral_mark});
 
@@ -187,7 +187,7 @@ module kr_filter (
       integral_mark <= integral;
       steady        <= 1'b0;
     end else begin
-      steady_count <= steady_count + 5'd1;
+      steady_count <= steady_count + 4'd1;
       if (steady_count == '1) begin
         integral_mark <= integral;
         steady        <= integral_moved > -STEADY_MOVE && integral_moved < STEADY_MOVE;

@@ -60,6 +60,7 @@ module kr_trim (
 
   logic [6:0]         count;
   logic               down;
+  logic signed [9:0]  lean, lean_next;
   logic signed [6:0]  reading;
   logic signed [10:0] error_sum, error_sum_next;
   logic signed [17:0] shape_sum;
@@ -81,9 +82,11 @@ module kr_trim (
   assign ramp = run && count < 7'(RAMP);
   assign done = run && count == 7'(FINISH);
 
-  // Triangle of offsets. A phase that leans one way as the trim starts is
-  // usually drifting that way, and going that way first keeps the far peak,
-  // 45 cycles in, clear of the drift.
+  // Triangle of offsets. The integral is left a little off by acquisition,
+  // so once it is frozen the phase drifts the way the errors have leaned
+  // over the last 16 cycles or so, and going that way first keeps the far
+  // peak, 45 cycles in, clear of the drift.
+  assign lean_next = lean - (lean >>> 4) + 10'(error);
   assign falling = count >= 7'(LEG) && count < 7'(3 * LEG);
 
   always_comb begin
@@ -104,13 +107,15 @@ module kr_trim (
     if (!rst_n) begin
       count     <= '0;
       down      <= 1'b0;
+      lean      <= '0;
       error_sum <= '0;
       shape_sum <= '0;
       time_sum  <= '0;
       clipped   <= 1'b0;
     end else if (!run) begin
       count     <= '0;
-      down      <= error < 0;
+      lean      <= lean_next;
+      down      <= lean_next < 0;
       error_sum <= '0;
       shape_sum <= '0;
       time_sum  <= '0;

@@ -69,10 +69,11 @@ module tb_trim;
     first_down  = down_first;
     spoilt_at   = spoil;
     lean        = down_first ? -6'sd1 : 6'sd1;
+    // the errors lean the first leg's way for 40 cycles before the start
     clear = 1'b1;
     @(posedge clk);
     #1 clear = 1'b0;
-    @(posedge clk);
+    repeat (40) @(posedge clk);
     #1 run = 1'b1;
     #1;
     cycles = 0;

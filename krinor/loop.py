@@ -25,7 +25,7 @@ FIT_JOBS = 1
 
 # Settling run
 # TIMING: the shortest settle, lock count and NOR window that the registers allow (8, 4 and 4 cycles).
-# kr_lockdet counts on to 16 good cycles, and the filter's integral must hold steady for 32 cycles, before the
+# kr_lockdet counts on to 16 good cycles, and the filter's integral must hold steady for 16 cycles, before the
 # gain trim starts, so the short lock count only shortens the qualification after the 74-cycle trim.
 LOCK_CODE, WINDOW_CODE = 0, 0
 # The fitted divider's edge reaches the TDC through a dac bridge and a kit buffer, about this much later

@@ -91,17 +91,17 @@ A 12-bit Gray counter clocked by `ps` is read in the reference domain through a 
 
 The search then keeps the highest fast band and the lowest slow band, which bracket the target. Whichever of the two was counted over 64 cycles only is counted again over 128, and the nearer of the two counts wins. For example with band 8 5.6 MHz below the target and band 7 40 MHz above, the trials are 32, 16, 8, 4, 6, 7, band 8 is recounted, and band 8 is kept. If every trial is slow, band 0 is counted too. If no pair brackets the target, calibration fails.
 
-One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24) the lock flag rose 15.4 to 18.5 us after EN from a cold start, bias settle, band search and trim included.
+One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24) the lock flag rose 15.4 to 18.8 us after EN from a cold start, bias settle, band search and trim included.
 
 ### Gain trim
 
-The trim measures the loop gain K, the TDC steps that one fine code moves the divider edge in a reference cycle, against its design value of 0.256. It starts once acquisition has settled, the error reads within ±1 step and the integral is steady, which means it moved less than a quarter code over the last 32 cycles. The proportional path holds the phase in the lock window well before the integral has settled, and a frozen integral a code or two off would walk the phase out of the TDC's range during the trim.
+The trim measures the loop gain K, the TDC steps that one fine code moves the divider edge in a reference cycle, against its design value of 0.256. It starts once acquisition has settled, the error reads within ±1 step and the integral is steady, which means it moved less than an eighth of a code over the last 16 cycles. The proportional path holds the phase in the lock window well before the integral has settled, and a frozen integral a code or two off would walk the phase out of the TDC's range during the trim.
 
-The integral is then frozen, and the fine code is held 2 codes above it for 15 cycles, 2 codes below it for 30 and above it again for 15, so the phase swings by 30·K steps each way and comes back. The first leg goes towards the side the phase leans to, because a leaning phase is usually drifting that way. The fraction of the integral is carried from cycle to cycle, so the held code averages to the integral and leaves no half-code frequency error. All 61 TDC readings of the triangle go into a least-squares slope against its known shape, with a constant phase and a constant frequency error as the other unknowns. The phase moves a non-integer number of steps a cycle, so the rounding of the readings averages out. At the design gain the slope is 2134, and it is accepted from 1067 to 3735, a gain of 0.50 to 1.75. That holds the untrimmed 0.64 to 1.40 over corners and N with about a quarter of margin each way, and the acquisition set keeps a phase margin of at least 53 degrees over it. At 1.40 the swing is 10.8 steps and at 1.75 it is 13.4, inside the TDC's ±16.
+The integral is then frozen, and the fine code is held 2 codes above it for 15 cycles, 2 codes below it for 30 and above it again for 15, so the phase swings by 30·K steps each way and comes back. The first leg goes the way the errors have leaned over the last 16 cycles or so, because that is the way the phase drifts once the integral is frozen. The fraction of the integral is carried from cycle to cycle, so the held code averages to the integral and leaves no half-code frequency error. All 61 TDC readings of the triangle go into a least-squares slope against its known shape, with a constant phase and a constant frequency error as the other unknowns. The phase moves a non-integer number of steps a cycle, so the rounding of the readings averages out. At the design gain the slope is 2134, and it is accepted from 1067 to 3735, a gain of 0.50 to 1.75. That holds the untrimmed 0.64 to 1.40 over corners and N with about a quarter of margin each way, and the acquisition set keeps a phase margin of at least 53 degrees over it. At 1.40 the swing is 10.8 steps and at 1.75 it is 13.4, inside the TDC's ±16.
 
 The 11 cycles after the triangle divide the slope into the design value, one quotient bit a cycle, while the acquisition set holds the phase. The gain goes to CODE at READ_SEL = 4, and the tracking α and ρ are divided by it. A slope outside the range, or a reading at either end of the TDC, fails the reading, and the sequencer goes back to ACQUIRE for another. A trim still running after 96 cycles counts as a failed reading too. The third failed reading of an attempt fails calibration. The lock flag stays low through the trim.
 
-In the `logic` bench's `trim_spread` cases (model, `build/work/logic/after`, 2026-12-24) the trim read the gain within 2.8% of the parameter set's own at every start, at the slow and fast sets, N = 12 and 16, and within 3.2% with the fine step 10% shorter, always on the first reading (`doc/notes/logic-trim-resolution.md`).
+In the `logic` bench's `trim_spread` cases (model, `build/work/logic/after`, 2026-12-24) the trim read the gain within 2.5% of the parameter set's own at every start, at the slow and fast sets, N = 12 and 16, and within 1.9% with the fine step 10% shorter, always on the first reading (`doc/notes/logic-trim-resolution.md`).
 
 ### Lock detector
 

@@ -275,3 +275,167 @@ note in ``doc/notes/``.
      - No ``nor`` figure
      - Gear below 10 MHz and a floor of 1 MHz, which is under the counter's bottom at fast and 125 C.
      - ``nor`` bench at every corner.
+
+Third review, after the logic, model, corners and the drawn NOR counter
+-----------------------------------------------------------------------
+
+Three reviewers read the landed tree side by side, each for one kind of failure: the analog netlists and
+benches, the integrity of the verification, and the loop's dynamics and jitter budget. A fourth read the TDC,
+the counters, the output multiplexer, the spine buffer and the static prescaler. They worked by reading, by hand
+and cycle-level arithmetic and by short runs of the bias block and of a scratch copy of the logic bench. Rows
+whose test is a run still to come are marked so, and their parts stand in ``signoff/pending`` or in the issue
+list until those runs exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The gain trim read ``2*turn - start - end`` from three rounded TDC codes, so at slow, N = 12 (0.163
+       steps a code, an ideal sum of 11.4 to 11.9 against a floor of 11) it resolved the gain to one part in
+       11. From 24 acquisition paths a set, the slow set at N = 12 read 11 in 11 starts, and with its fine step
+       10 % shorter 11 of 24 starts failed calibration, because one reading outside the window went straight
+       to FAIL.
+     - Blocks ``lock_time`` under mismatch at slow, N = 12 and fast, N = 16
+     - The trim holds the fine code 2 codes off the frozen integral in a triangle of 15, 30 and 15 cycles and
+       takes the least-squares slope of all 61 readings, with a constant phase and a constant frequency error
+       as the other unknowns. It starts once the integral is steady, accepts 0.50 to 1.75 of the design gain,
+       and a reading outside that goes back to acquisition for another, up to three
+       (``logic-trim-resolution.md``).
+     - ``logic`` bench cases ``trim_spread`` and ``trim_spread_short_fine``: eight starts spread over a TDC step
+       at the slow and fast sets, N = 12 and 16, also with the fine step 10 % shorter, each calibrating on its
+       first reading with the gain read within a few percent of the set's own; ``cal_fail_gain`` fails three
+       readings before CAL_FAIL.
+   * - V2
+     - Before ``model.compare`` the ``loop`` bench scales the model's ring to the run's frequency, takes the
+       divider delays from the run's waveforms and fits the TDC offset to the run's own codes, so the judged
+       figure compares the transistors with a model fitted to them. The block fits that the model rows use put
+       the TDC offset 36 to 48 ps from what the loop read (CI of 151aec1).
+     - ``loop_model_agreement`` does not test the model behind the lock, bandwidth, peaking, jitter,
+       flag-drop and holdover rows
+     - The judged comparison uses the block fits of the ``model`` bench at that corner, with only the starting
+       state taken from the run; the TDC fit drives ``div`` as the counters do.
+     - Run still to come: ``loop.model_error_pct`` at every corner from the block fits, and a test that the
+       comparison reads no figure of the run but its start.
+   * - V3
+     - The ring pushes 13.0 to 15.7 MHz per 10 mV of its supply (``runs/crossings-dco.md``) while the trimmed
+       proportional path corrects about 0.16 MHz a TDC step. Stepping the ring by the measured pushing in a
+       scratch copy of the logic bench, 1.5 mV at the typical and fast sets and 2 mV at the slow set railed the
+       TDC, dropped the flag and sent the output back to bypass.
+     - Loses lock on supply noise that no row simulates
+     - The ring's bias decoupled to the ring's own supply, the pushing and a supply step in the model, the
+       tolerated supply noise in the datasheet, then at least 28 dB of supply rejection (W4).
+     - Run still to come: a model case with steps of 2 mV and 20 mV on the ring at every corner, and the
+       pushing from the ``dco`` bench in the datasheet.
+   * - V4
+     - The filter rounds the fine code with no dither, and a cycle-level model of its integer arithmetic settles
+       into a limit cycle of 6.5 to 8 ps at typical and about 11 ps at slow, while the budget takes
+       quantization as white (4.4 ps at typical). The bias low-pass corner (400 kHz) sits between the integral
+       zero and the crossover, and the beta multiplier's core devices make 88 % of the ring's frequency noise at
+       100 kHz.
+     - Risks ``jitter`` at typical and slow
+     - The budget adds a cycle-level run of the loop's arithmetic with its rounding, a first-order sigma-delta
+       on the fine code's fraction bits, and the bias corner well below the integral zero (W5).
+     - Run still to come: ``model.jitter_ps`` with the cycle-level term at every corner, and the bias settling
+       inside the sequencer's wait at every corner.
+   * - V5
+     - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
+       the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at
+       fast).
+     - Reliability of nine thin-oxide switches over the life of the part
+     - The off plates of bits 3 to 5 held inside the rails (W2).
+     - Run still to come: the ``dco`` bench prints the largest drain-to-gate and drain-to-source voltage on any
+       band switch at every corner.
+   * - V6
+     - ``make deps`` ran ``pip install`` into the first ``python3`` on the path, which an externally managed
+       distribution Python refuses, and ``make layout`` did not depend on it. The README said two commands
+       set up the project and listed three.
+     - A first command fails on a fresh machine
+     - ``make deps`` makes a virtual environment in ``build/venv`` from the first ``python3`` on the path and
+       installs the versions pinned in ``requirements.txt``. Every target runs its Python there, the layout is
+       drawn after it, and ``make signoff`` and ``.ci/run`` put ``build/venv/bin`` first on the path for the
+       bench commands. The README lists exactly two commands.
+     - ``make deps build test`` on a clean clone with an empty HOME and the distribution's Python first on
+       the path (``runs/ci-cpu.md``), and CI_SETUP_RUN
+   * - V7
+     - The sets in ``tests/cases/logic/`` came from schematic runs made before the NOR counter was drawn, and
+       the extracted counter's clock-to-output is 15 to 20 % longer.
+     - Stale inputs to ``logic_bench``
+     - The sets are typed in again from the clean-clone CI run of 151aec1, which each file's header names.
+     - ``logic`` bench with the three sets.
+   * - V8
+     - Figures disagreed across the README, some cited runs outside CI, and ``runs/loop-cpu.md`` named a
+       machine path for a copied tree.
+     - An integrator cannot tell which figure stands
+     - Every figure from one named clean-clone CI run, or labelled as a run outside CI; the loop records name
+       their tree copies by commit.
+     - The loop records were renamed (2a709f4). The README and datasheet from one CI run are still to come.
+   * - V9
+     - The TDC's keeper is meant to be off for the first 200 ps of each sample, but in a cut-down run at fast
+       ``keep`` is below mid-supply for only 105 ps and ``keepb`` never crosses it, so the flip-flops decide
+       against the keeper and the TDC remembers its last code (boundaries 1.1 to 1.4 steps wide,
+       ``doc/notes/tdc-hysteresis.md``).
+     - Widens the limit cycle of V4 and the offset gap of V2
+     - The keeper's disable taken from the offset chain ahead of ``ck``, both halves off at least 200 ps at
+       every corner, aiming under 0.3 step of hysteresis.
+     - Run still to come: the ``tdc`` bench sweeps up and down and prints the boundary width at every corner.
+   * - V10
+     - The ``tdc`` bench drives ``div`` through two kit buffers with an 8 ns pulse and sweeps only upwards,
+       while in the loop ``div`` comes from the counters' output stage with a two-period pulse and the phase
+       comes down from late. Drive and hysteresis explain 23 of the 29 ps offset gap at fast.
+     - The model's TDC offset is not the loop's
+     - The bench drives ``div`` through the counters' output stage and ``ref`` through the reference path,
+       sweeps both ways and prints both offsets.
+     - Run still to come: the ``tdc`` bench's two offsets beside the loop's at every corner.
+
+The fixes above were then worked through at the worst corner with short DC and transient runs of the ring and
+the bias, with ideal sources on the codes, so their figures are estimates. Five of the fixes as first proposed
+would have failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 28 24 20
+
+   * - #
+     - Fix as first proposed
+     - Failing case
+     - Corrected fix
+     - Test or run
+   * - W1
+     - A longer out-and-back trim ramp
+     - A period of 10 overflows the 4-bit count, so the turn is never read. Widened, 10 cycles at 7 codes swing
+       25 TDC steps at fast, N = 16, past the TDC's ±16, and a repeated ramp reads the same rounding.
+     - A least-squares slope over every cycle of the ramp, the swing within ±12 codes at fast, N = 16, and a
+       timeout.
+     - The trim cases of V1.
+   * - W2
+     - Resistors to mid-supply on every band bit
+     - Bit 0's 4.35 fF plate needs 180 to 370 kOhm, whose own capacitance in the kit's resistor (2.9 to 5.9 fF)
+       grows the steps at codes 7 to 8 until ``dco_overlap`` goes negative.
+     - Hold only bits 3 to 5, whose pull-ups lift the plate above VDD.
+     - Run still to come: ``dco`` bench at every corner with the switch stress printed.
+   * - W3
+     - The ring's inverter PMOS at twice the minimum length
+     - At slow, band 0, fine 0 the ring falls from 1495 to about 1003 MHz, and to 869 MHz with 100 mV of
+       regulator dropout, against ``dco_high`` of 1000 MHz.
+     - Keep the length unless the slow schematic holds 1250 MHz with any dropout, and take the flicker saving
+       from the bias.
+     - Run still to come: ``dco`` bench at slow with the ring's flicker share printed.
+   * - W4
+     - A regulated ring supply with rejection "to a few MHz"
+     - At fast, N = 12 the trimmed proportional path corrects only 0.091 MHz a TDC step, so a 3 MHz ring step
+       peaks at 28.6 steps, past the TDC's range.
+     - At least 28 dB from DC to a few MHz, so 20 mV moves the ring at most 1 MHz, judged at fast, N = 12.
+     - Run still to come: the supply-step model case of V3 at fast, N = 12.
+   * - W5
+     - A 2 MOhm bias filter for a 40 kHz corner
+     - At ff, 1.14 V, 125 C leakage drops 14.5 and 21.8 mV across the resistors, about 18 MHz of ring frequency
+       that settles with a 4 us tail through band search, and lock takes about 29 to 31 us against 25.
+     - The corner set by capacitance where leakage matters, the leakage on the filter nodes cut, and the wait
+       sized from that crossing.
+     - Run still to come: the bias settling inside the sequencer's wait at every corner, and ``lock_time``.

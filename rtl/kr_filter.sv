@@ -51,13 +51,11 @@ module kr_filter (
   localparam logic signed [20:0] HALF         = 21'sd512;
   localparam logic [4:0]         RAIL_CYCLES  = 5'd31;
 
-  logic signed [11:0] alpha;
-  logic signed [6:0]  rho;
-  logic signed [12:0] coefficient_sum;
+  logic signed [11:0] alpha, rho;
   logic signed [20:0] proportional;
   logic signed [20:0] step;
   logic signed [20:0] integral_sum;
-  logic signed [20:0] integral_next;
+  logic [16:0]        integral_next;
   logic signed [20:0] output_sum;
   logic signed [20:0] output_free, output_low, output_high;
   logic signed [20:0] fine_wide;
@@ -74,34 +72,31 @@ module kr_filter (
   logic signed [17:0] integral_moved;
   logic               top, bottom;
 
-  // Coefficient set, the tracking one trimmed and rounded. Rho is at most 32
-  // (24 for the largest inverse gain), so it is kept to 7 bits, which
-  // shortens its product on the half-cycle path.
+  // coefficient set, the tracking one trimmed and rounded
   always_comb begin
     if (track) begin
       alpha = 12'((20'(ALPHA_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
-      rho   = 7'((20'(RHO_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
+      rho   = 12'((20'(RHO_TRACK) * 20'(inverse_gain) + 20'd128) >> 8);
     end else begin
       alpha = ALPHA_ACQ;
-      rho   = 7'(RHO_ACQ);
+      rho   = RHO_ACQ;
     end
-    coefficient_sum = 13'(alpha) + 13'(rho);
-    proportional    = 21'(error * alpha);
-    step            = 21'(error * rho);
+    proportional = 21'(error * alpha);
+    step         = 21'(error * rho);
   end
 
   // integral with clamp, band step shift included
   always_comb begin
     integral_sum = $signed({4'b0000, integral}) - step + 21'(shift);
     if (integral_sum < 0)                 integral_next = '0;
-    else if (integral_sum > INTEGRAL_MAX) integral_next = INTEGRAL_MAX;
-    else                                  integral_next = integral_sum;
+    else if (integral_sum > INTEGRAL_MAX) integral_next = 17'(INTEGRAL_MAX);
+    else                                  integral_next = 17'(integral_sum);
   end
 
   // Rounded output with clamp. The error arrives half a period before the
-  // update, so the unclamped output is one product with alpha + rho, formed
-  // beside the integral's own clamp, which then only selects among three sums.
-  assign output_free = $signed({4'b0000, integral}) + 21'(shift) + HALF - 21'(error * coefficient_sum);
+  // update, so the output sum is formed from the unclamped integral beside the
+  // integral's own clamp, and the clamp then only selects among three sums.
+  assign output_free = integral_sum - proportional + HALF;
   assign output_low  = HALF - proportional;
   assign output_high = INTEGRAL_MAX - proportional + HALF;
 
@@ -143,7 +138,7 @@ module kr_filter (
     end else if (trim) begin
       fine     <= fine_trim;
     end else if (run) begin
-      integral <= integral_next[16:0];
+      integral <= integral_next;
       fine     <= fine_next;
     end
   end

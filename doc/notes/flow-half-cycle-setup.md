@@ -27,4 +27,15 @@ So even a filter with one merged product does not fit after the ones count. Lowe
 
 ## Fix
 
-Open. It takes a change to the logic and the loop, not to the flow. The code must still be taken on the falling edge, because in lock the TDC samples on the div edge that lines up with the rising edge of `ref_clk`. One way is to register `error` on the next rising edge (the ones count fits in the half period) and give the filter and the decisions a whole period after it. That raises the loop delay from 1.5 to 2.5 cycles, so the coefficient sets, the model and the loop runs must be redone. Until then `krinor:spec:flow_setup` stays in `signoff/pending`.
+The code must still be taken on the falling edge, because in lock the TDC samples on the div edge that lines up with the rising edge of `ref_clk`. Four forms were taken through `make flow` in copies of the tree on 2026-12-24, each with the gain trim of the logic bench's `trim` cases, and each timed at slow with the 5 % derate:
+
+| Form | Worst setup slack at slow | Cells, area | Flow run |
+|---|---|---|---|
+| The ones counted ahead of the falling-edge capture, so the capture holds the 6-bit error (the TDC code is budgeted at 2.5 ns after ref, its last bit having settled 1.6 ns after the div edge at slow in the loop bench's TDC fit of the CI run of 151aec1), and the filter's output sum formed beside the integral's clamp (commit e0c0d70) | -0.279 ns, 23 endpoints in `filter.fine` and `filter.integral` | 9950, 126,623 um2 | 16.4 min, 30.7 CPU min |
+| As above, with rho kept to 7 bits and the unclamped output as one product with alpha + rho (4a6d8cb) | -0.619 ns | 10455, 132,912 um2 | 19.4 min, 36.4 CPU min |
+| As the second, with the flow's setup margin at 0.6 ns in place of 0.1 | -0.515 ns | 10390, 131,275 um2 | 20.6 min, 39.0 CPU min |
+| As the second, with the radix-4 partial products of the next error taken on the falling edge beside it, so that the half-cycle path holds only their sum, and the margin at 0.6 ns | -1.009 ns, through a chain of 45 buffers that the flow's repair put between a partial product and the integral | 11177, 141,701 um2 | 24.2 min, 44.8 CPU min |
+
+Every form gave the same 61 verdicts and figures in the `logic` bench as the capture of the whole code, because each only moves logic across the falling edge. The first form is kept, since it gave the best slack with the least logic. The ones count no longer sits on the half-cycle path, and what is left is one product with the error, the sums and the clamps, about 0.3 ns too long at slow.
+
+`krinor:spec:flow_setup` stays in `signoff/pending` with the figure of the CI run. What is left to try is the partial-product form with the flow's buffering of that path examined, and, failing that, registering the error on the rising edge, which raises the loop delay from 1.5 to 2.5 cycles and takes new coefficient sets, model and loop runs.

@@ -68,10 +68,11 @@ deck found no DRC error, LVS matched 43 devices and 6 ports, and the extraction 
 cells extracted too, and the layout fault (`tests/faults/kr_presc_nor_cki_via.patch`) was caught by LVS.
 
 The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.9 us, jitter 13.2, 10.3 and 9.9 ps at
-typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets typed in from the block
-benches (`tests/cases/logic/`), plus the review's slow-corner cases, among them calibration on gapped bands,
-which must end in CAL_FAIL after three attempts (`doc/registers.md`), and the logic fault
-(`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check confirmed.
+typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets taken from the block
+benches of that run (`tests/cases/logic/`), plus the review's slow-corner cases and the gain trim from spread
+start phases at the slow and fast sets. Among them is calibration on gapped bands, which must end in CAL_FAIL
+after three attempts (`doc/registers.md`), and the logic fault (`tests/faults/logic_band_shift_sign.patch`)
+makes four of them fail, which CI's fault check confirmed.
 
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as

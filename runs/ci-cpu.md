@@ -51,3 +51,22 @@ installed both with pip (pytest 9.2.0, matplotlib 3.11.2). Build and 431 tests t
 SIGNOFF OPEN with 30 of 33 spec items met in 3696 s, the three flow rows open, and the logic fault caught in 57 s.
 The deck benches started 6 minutes in and the command benches between 22 minutes in (`settle` at typical) and 43
 (`model` at fast), and the fast loop run ended the run. The table above is from this run.
+
+## Gain trim rework (2026-12-24)
+
+Runs made for the new parameter sets of the logic bench and the least-squares gain trim, each alone on one
+thread beside other simulations on the machine. CPU is the user time of the whole `signoff sim` command.
+
+| Command | Run folder | Corner | CPU (min) | Figures |
+|---|---|---|---|---|
+| `signoff sim signoff/krinor.toml logic -j 1`, new parameter sets, old trim (f83af66) | `build/work/logic/before` | no corners | 1.1 | 0 failed cases of 57 |
+| the same with the `trim_spread` cases added, old trim | `build/work/logic/trim-before` | no corners | 0.9 | the four trim cases missed, 23 of their 64 starts (`doc/notes/logic-trim-resolution.md`) |
+| the same, new trim (94b5731) | `build/work/logic/after` | no corners | 1.1 | 0 failed cases of 61 |
+| `signoff sim signoff/krinor.toml settle --corner typical -j 1`, first form of the new trim (c3d9db5) | `build/work/settle/typical` | typical | 38.6 (deck 33.9, fits 4.6) | nor_cycles 16, lock_drops 0, hold_error_ps 30.9; first lock after 190 reference cycles |
+| the same, new trim (94b5731) | `build/work/settle/typical2` | typical | 43.9 (deck 38.2, fits 5.5) | nor_cycles 16, lock_drops 0, hold_error_ps 36.4; 113 cycles in acquisition, 74 in the trim, first lock after 206 cycles, NOR switch after 220 |
+| `signoff sim signoff/krinor.toml model --corner slow -j 1`, new trim (94b5731) | `build/work/model/slow2` | slow | 15.8 | lock 17.71 us, bandwidth 1.626 to 1.788 MHz, peaking 0.78 dB, jitter 10.39 ps, flag drop 2.17 periods, holdover 0.003 % |
+| `python3 -m krinor.logic bench` on a copy with `tests/faults/logic_band_shift_sign.patch` applied | a copy outside the tree | no corners | 1.4 | four cases missed (`drift_lock` at every set, `t3_preset_rail` at slow) |
+
+The settling run at typical took 19.8 CPU minutes in the clean-clone CI of 151aec1 and 43.9 with the new trim,
+because the trim takes 74 cycles in place of 12 and waits for a steady integral, about 120 more reference
+cycles at 7 to 10 CPU seconds each.

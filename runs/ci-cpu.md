@@ -64,6 +64,7 @@ thread beside other simulations on the machine. CPU is the user time of the whol
 | the same, new trim (94b5731) | `build/work/logic/after` | no corners | 1.1 | 0 failed cases of 61 |
 | `signoff sim signoff/krinor.toml settle --corner typical -j 1`, first form of the new trim (c3d9db5) | `build/work/settle/typical` | typical | 38.6 (deck 33.9, fits 4.6) | nor_cycles 16, lock_drops 0, hold_error_ps 30.9; first lock after 190 reference cycles |
 | the same, new trim (94b5731) | `build/work/settle/typical2` | typical | 43.9 (deck 38.2, fits 5.5) | nor_cycles 16, lock_drops 0, hold_error_ps 36.4; 113 cycles in acquisition, 74 in the trim, first lock after 206 cycles, NOR switch after 220 |
+| `signoff sim signoff/krinor.toml model --corner slow -j 1`, first form of the new trim (c3d9db5) | `build/work/model/slow` | slow | 13.4 | lock 17.97 us, bandwidth 1.658 to 1.793 MHz, peaking 0.75 dB, jitter 10.37 ps, flag drop 2.17 periods, holdover 0.003 % |
 | `signoff sim signoff/krinor.toml model --corner slow -j 1`, new trim (94b5731) | `build/work/model/slow2` | slow | 15.8 | lock 17.71 us, bandwidth 1.626 to 1.788 MHz, peaking 0.78 dB, jitter 10.39 ps, flag drop 2.17 periods, holdover 0.003 % |
 | `python3 -m krinor.logic bench` on a copy with `tests/faults/logic_band_shift_sign.patch` applied | a copy outside the tree | no corners | 1.4 | four cases missed (`drift_lock` at every set, `t3_preset_rail` at slow) |
 

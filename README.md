@@ -70,10 +70,11 @@ deck found no DRC error, LVS matched 43 devices and 6 ports, and the extraction 
 cells extracted too, and the layout fault (`tests/faults/kr_presc_nor_cki_via.patch`) was caught by LVS.
 
 The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.9 us, jitter 13.2, 10.3 and 9.9 ps at
-typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets typed in from the block
-benches (`tests/cases/logic/`), plus the review's slow-corner cases, among them calibration on gapped bands,
-which must end in CAL_FAIL after three attempts (`doc/registers.md`), and the logic fault
-(`tests/faults/logic_band_shift_sign.patch`) makes four of them fail, which CI's fault check confirmed.
+typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets taken from the block
+benches of that run (`tests/cases/logic/`), plus the review's slow-corner cases and the gain trim from spread
+start phases at the slow and fast sets. Among them is calibration on gapped bands, which must end in CAL_FAIL
+after three attempts (`doc/registers.md`), and the logic fault (`tests/faults/logic_band_shift_sign.patch`)
+makes four of them fail, which CI's fault check confirmed.
 
 Two circuit faults are planted as well (`runs/faults.md`). A TDC delay stage drawn at twice the minimum length
 nearly doubles the TDC step, so the gain trim refuses the loop gain and `lock_time` fails, and a static-counter NAND

@@ -72,6 +72,7 @@ commit 2a709f4 stopped with exit 2, because pip refused to install into that Pyt
 
 Of the 76 s, about 10 s went to making the environment and installing the packages, and 64 s to the tests. The
 whole `.ci/run` was not run in this environment.
+
 ## Gain trim rework (2026-12-24)
 
 Runs made for the new parameter sets of the logic bench and the least-squares gain trim, each alone on one

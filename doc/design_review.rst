@@ -361,7 +361,7 @@ list until those runs exist.
        drawn after it, and ``make signoff`` and ``.ci/run`` put ``build/venv/bin`` first on the path for the
        bench commands. The README lists exactly two commands.
      - ``make deps build test`` on a clean clone with an empty HOME and the distribution's Python first on
-       the path (``runs/ci-cpu.md``), and CI_SETUP_RUN
+       the path, and the clean-clone ``.ci/run`` of 2c44088 in the same environment (``runs/ci-cpu.md``).
    * - V7
      - The sets in ``tests/cases/logic/`` came from schematic runs made before the NOR counter was drawn, and
        the extracted counter's clock-to-output is 15 to 20 % longer.

@@ -92,3 +92,28 @@ thread beside other simulations on the machine. CPU is the user time of the whol
 The settling run at typical took 19.8 CPU minutes in the clean-clone CI of 151aec1 and 43.9 with the new trim,
 because the trim takes 74 cycles in place of 12 and waits for a steady integral, about 120 more reference
 cycles at 7 to 10 CPU seconds each.
+
+## Clean-clone CI of 2c44088 (2026-12-24)
+
+`.ci/run` was started at 04:51 on a clean clone of commit 2c44088 with `../shared` beside it, an empty HOME and an
+environment of only PATH (the EDA tools' folder ahead of the distribution's, so the externally managed Python 3.13.5
+came first), PDK_ROOT, FLOW_HOME, PYTHON_EXE, LANG and CI. `make deps` made `build/venv` from that Python and the
+build and tests passed. The kit's block benches ran as before. The settling run at typical was stopped by its
+45-minute limit at 3.23 us of simulated time, short of its last NOR cycles, so the run cannot pass: the 74-cycle
+gain trim had doubled that run's CPU time (43.9 CPU minutes alone, in the table above), and the limit had not been
+raised with it. Commit a3bd934 raises it to 90 minutes. It has not yet been through a CI run.
+
+Figures that the run had printed by 06:13, each from its run folder `build/signoff/krinor/spec/BENCH/CORNER`:
+
+| Bench | Corner | Figures | CPU |
+|---|---|---|---|
+| settle | slow | lock drops 0, hold error 25.2 ps, switch error 18.6 ps | |
+| settle | typical | stopped by the time limit | |
+| model | slow | jitter 10.39 ps | 17.0 min |
+| model | typical | jitter 13.15 ps | 16.9 min |
+| loop | slow | NOR periods 4, pulse 48.3 %, power 2.46 mW, model error 5.16 % | |
+| logic | no corners | 0 failures | |
+| reset | no corners | 0 unknown outputs | |
+
+The flow bench, the loop and model runs at fast, the faults and the verdict had not ended when this record was
+written.

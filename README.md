@@ -31,8 +31,9 @@ Each row says whether it comes from the schematic (transistors with junction are
 extracted layout or the model, and gives the worst corner. `kr_presc_nor` is simulated from its extracted layout
 in every bench and loop run that holds it, and every other block from its schematic. Signoff's own table labels the
 NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
-this configuration. The logic goes through the stock OpenROAD flow with no routing violation and 0.165 ns of
-hold slack at fast, but its setup slack at slow is -3.317 ns, so `flow_setup` stands in `signoff/pending`
+this configuration. The logic goes through the stock OpenROAD flow with no routing violation and positive hold
+slack at fast, but its setup slack at slow stayed negative in four recorded forms of the TDC capture and filter
+(best -0.279 ns, outside CI), so `flow_setup` stands in `signoff/pending`
 (`runs/flow.md`, `doc/notes/flow-half-cycle-setup.md`).
 
 | Row | Limit | Figure | Worst at | Source and run |

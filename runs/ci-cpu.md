@@ -103,7 +103,7 @@ build and tests passed. The kit's block benches ran as before. The settling run 
 gain trim had doubled that run's CPU time (43.9 CPU minutes alone, in the table above), and the limit had not been
 raised with it. Commit a3bd934 raises it to 90 minutes. It has not yet been through a CI run.
 
-Figures that the run had printed by 06:13, each from its run folder `build/signoff/krinor/spec/BENCH/CORNER`:
+Figures that the run had printed by 06:23, each from its run folder `build/signoff/krinor/spec/BENCH/CORNER`:
 
 | Bench | Corner | Figures | CPU |
 |---|---|---|---|
@@ -114,6 +114,8 @@ Figures that the run had printed by 06:13, each from its run folder `build/signo
 | loop | slow | NOR periods 4, pulse 48.3 %, power 2.46 mW, model error 5.16 % | |
 | logic | no corners | 0 failures | |
 | reset | no corners | 0 unknown outputs | |
+| flow | no corners | 0 route violations, setup at slow -0.477 ns, hold at fast +0.187 ns, 10022 cells, 127,859 um2 | 31.6 min on two threads, 18.1 min of wall time |
+| loop | typical | NOR periods 4, pulse 46.9 %, power 2.95 mW, model error 9.12 % | |
+| loop | fast | NOR periods 4, pulse 46.8 %, power 3.65 mW, model error 9.05 % | |
 
-The flow bench, the loop and model runs at fast, the faults and the verdict had not ended when this record was
-written.
+The faults and the verdict had not ended when this record was written.

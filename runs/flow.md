@@ -36,3 +36,5 @@ The setup misses are all on the half-cycle paths from the TDC capture on the fal
 | Die | 514.1 um by 514.1 um, 45 % of the core in cells after routing |
 
 The routed count includes the clock trees and the buffers of timing repair and hold repair. Both counts will move when the logic changes.
+
+In the clean-clone CI of 2c44088 (2026-12-24, run folder `build/signoff/krinor/spec/flow/typical`), with the gain trim of the logic bench's trim cases and the TDC capture of `doc/notes/flow-half-cycle-setup.md`, the `flow` bench gave 0 route violations, -0.477 ns of setup slack at slow, +0.187 ns of hold slack at fast, and 10022 cells in 127,859 um2 without fill, in 18.1 minutes and 31.6 CPU minutes.

@@ -33,7 +33,7 @@ in every bench and loop run that holds it, and every other block from its schema
 NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
 this configuration. The logic goes through the stock OpenROAD flow with no routing violation and positive hold
 slack at fast, but its setup slack at slow stayed negative in four recorded forms of the TDC capture and filter
-(best -0.279 ns, outside CI), so `flow_setup` stands in `signoff/pending`
+(best -0.279 ns outside CI, -0.477 ns in the clean-clone CI of 2c44088), so `flow_setup` stands in `signoff/pending`
 (`runs/flow.md`, `doc/notes/flow-half-cycle-setup.md`).
 
 | Row | Limit | Figure | Worst at | Source and run |

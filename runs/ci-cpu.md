@@ -109,6 +109,7 @@ Figures that the run had printed by 06:23, each from its run folder `build/signo
 |---|---|---|---|
 | settle | slow | lock drops 0, hold error 25.2 ps, switch error 18.6 ps | |
 | settle | typical | stopped by the time limit | |
+| settle | fast | stopped by the time limit | |
 | model | slow | jitter 10.39 ps | 17.0 min |
 | model | typical | jitter 13.15 ps | 16.9 min |
 | loop | slow | NOR periods 4, pulse 48.3 %, power 2.46 mW, model error 5.16 % | |
@@ -118,4 +119,4 @@ Figures that the run had printed by 06:23, each from its run folder `build/signo
 | loop | typical | NOR periods 4, pulse 46.9 %, power 2.95 mW, model error 9.12 % | |
 | loop | fast | NOR periods 4, pulse 46.8 %, power 3.65 mW, model error 9.05 % | |
 
-The faults and the verdict had not ended when this record was written.
+Signoff's spec check ended as ERROR after 5272 s with 28 of 33 items met: the four settling rows had no value at typical and fast, and `flow_setup` missed. The faults and the verdict had not ended when this record was written.

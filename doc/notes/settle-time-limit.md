@@ -3,7 +3,7 @@
 ## Seen
 
 In the clean-clone CI of commit 2c44088 (2026-12-24, run folder `build/signoff/krinor/spec/settle/typical`) the
-settling run at typical was stopped by signoff's 45-minute limit at 3.23 us of simulated time. The run ends by its
+settling runs at typical and fast were stopped by signoff's 45-minute limit, the typical one at 3.23 us of simulated time. The run ends by its
 cycle count after 16 held NOR cycles, which at typical fall at about 3.8 us. The slow run finished inside the limit.
 
 ## Cause

@@ -52,13 +52,14 @@ module kr_filter (
   localparam logic [4:0]         RAIL_CYCLES  = 5'd31;
 
   logic signed [11:0] alpha, rho;
+  logic signed [12:0] coefficient_sum;
   logic signed [20:0] proportional;
   logic signed [20:0] step;
+  logic signed [20:0] base;
   logic signed [20:0] integral_sum;
   logic [16:0]        integral_next;
-  logic signed [20:0] output_sum;
   logic signed [20:0] output_free, output_low, output_high;
-  logic signed [20:0] fine_wide;
+  logic [6:0]         fine_free, fine_low, fine_high;
   logic [6:0]         fine_next;
   logic [6:0]         fine_trim;
   logic [6:0]         fine_load;
@@ -81,33 +82,47 @@ module kr_filter (
       alpha = ALPHA_ACQ;
       rho   = RHO_ACQ;
     end
-    proportional = 21'(error * alpha);
-    step         = 21'(error * rho);
+    coefficient_sum = 13'(alpha) + 13'(rho);
+    proportional    = 21'(error * alpha);
+    step            = 21'(error * rho);
   end
 
-  // integral with clamp, band step shift included
+  // Integral and output sums. The error arrives only half a period before
+  // the update, so each sum is one product of the error added to a base that
+  // depends on registers alone and has the whole period. The unclamped output
+  // takes the integral step and the proportional term as one product with
+  // alpha + rho.
+  assign base         = $signed({4'b0000, integral}) + 21'(shift);
+  assign integral_sum = base - step;
+  assign output_free  = base + HALF - 21'(error * coefficient_sum);
+  assign output_low   = HALF - proportional;
+  assign output_high  = INTEGRAL_MAX + HALF - proportional;
+
+  // integral clamp
   always_comb begin
-    integral_sum = $signed({4'b0000, integral}) - step + 21'(shift);
     if (integral_sum < 0)                 integral_next = '0;
     else if (integral_sum > INTEGRAL_MAX) integral_next = 17'(INTEGRAL_MAX);
     else                                  integral_next = 17'(integral_sum);
   end
 
-  // Rounded output with clamp. The error arrives half a period before the
-  // update, so the output sum is formed from the unclamped integral beside the
-  // integral's own clamp, and the clamp then only selects among three sums.
-  assign output_free = integral_sum - proportional + HALF;
-  assign output_low  = HALF - proportional;
-  assign output_high = INTEGRAL_MAX - proportional + HALF;
+  // Rounded and clamped output. Each of the three sums is rounded and
+  // clamped beside the integral's clamp, which then only selects a code.
+  function automatic logic [6:0] code_of(input logic signed [20:0] sum);
+    logic signed [20:0] wide;
+    wide = sum >>> FRAC;
+    if (wide < 0)        return 7'd0;
+    else if (wide > 127) return 7'd127;
+    else                 return wide[6:0];
+  endfunction
+
+  assign fine_free = code_of(output_free);
+  assign fine_low  = code_of(output_low);
+  assign fine_high = code_of(output_high);
 
   always_comb begin
-    if (integral_sum < 0)                 output_sum = output_low;
-    else if (integral_sum > INTEGRAL_MAX) output_sum = output_high;
-    else                                  output_sum = output_free;
-    fine_wide  = output_sum >>> FRAC;
-    if (fine_wide < 0)        fine_next = 7'd0;
-    else if (fine_wide > 127) fine_next = 7'd127;
-    else                      fine_next = fine_wide[6:0];
+    if (integral_sum < 0)                 fine_next = fine_low;
+    else if (integral_sum > INTEGRAL_MAX) fine_next = fine_high;
+    else                                  fine_next = fine_free;
   end
 
   // Trim step around the frozen integral. The integral's fraction is carried

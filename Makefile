@@ -50,7 +50,7 @@ signoff: deps build
 loop: deps build
 	$(PYTHON) -m krinor.loop whole
 
-# Logic through the stock OpenROAD flow to detailed routing, about 13 minutes on two cores
+# Logic through the stock OpenROAD flow to detailed routing, about 20 minutes on two cores
 flow: deps
 	$(PYTHON) flow/run.py
 

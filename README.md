@@ -31,10 +31,10 @@ Each row says whether it comes from the schematic (transistors with junction are
 extracted layout or the model, and gives the worst corner. `kr_presc_nor` is simulated from its extracted layout
 in every bench and loop run that holds it, and every other block from its schematic. Signoff's own table labels the
 NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
-this configuration. The logic goes through the stock OpenROAD flow with no routing violation and positive hold
-slack at fast, but its setup slack at slow stayed negative in four recorded forms of the TDC capture and filter
-(best -0.279 ns outside CI, -0.477 ns in the clean-clone CI of 2c44088), so `flow_setup` stands in `signoff/pending`
-(`runs/flow.md`, `doc/notes/flow-half-cycle-setup.md`).
+this configuration. The logic goes through the stock OpenROAD flow with no routing violation, +0.395 ns of setup
+slack at slow and +0.177 ns of hold slack at fast in `make flow` on da32cbe, the first commit whose filter forms
+every sum on the half-cycle path as one product of the error (`runs/flow.md`, `doc/notes/flow-half-cycle-setup.md`).
+The clean-clone CI of 2c44088 had -0.477 ns of setup slack at slow.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds` |
 | `make layout-plot` | redraws `doc/plots/kr_presc_nor_layout.png` from the drawn counter |
-| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast (about 15 minutes on two cores, work folder `build/flow`) |
+| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast (about 20 minutes on two cores, work folder `build/flow`) |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` does all of this from a clean clone.

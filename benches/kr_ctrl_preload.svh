@@ -1,6 +1,15 @@
-// State load of kr_ctrl for benches that start in lock
-//
-// Call at a ref_clk edge with the kr_ctrl instance named ctrl in scope. The
+// State loads of kr_ctrl for benches, with the kr_ctrl instance named ctrl in scope
+
+// Gain trim result alone, for benches that start from preset codes with the
+// loop gain already known. Called while the sequencer is about to leave
+// ACQUIRE for TRIM, it sends it to QUALIFY instead.
+task automatic kr_ctrl_load_trim(input int gain_q6);
+  ctrl.trim.trimmed = 1'b1;
+  ctrl.trim.gain = 8'(gain_q6);
+  ctrl.trim.inverse = 10'((256 * 64 + gain_q6 / 2) / gain_q6);
+endtask
+
+// Lock. Call at a ref_clk edge. The
 // load happens 1 ps after the call, behind the flip-flop updates of that
 // edge, so the next rising edge runs from it. The logic is left enabled in
 // PRESET with the gain trimmed, locked with a full qualification count, the
@@ -36,10 +45,7 @@ task automatic kr_ctrl_preload_locked(input int band, input int fine, input int 
   for (int k = 0; k < 4; k++) ctrl.filter.history[k] = 17'(integral_q10);
   ctrl.filter.rail_count = '0;
 
-  // gain trim result
-  ctrl.trim.trimmed = 1'b1;
-  ctrl.trim.gain = 8'(gain_q6);
-  ctrl.trim.inverse = 10'((256 * 64 + gain_q6 / 2) / gain_q6);
+  kr_ctrl_load_trim(gain_q6);
 
   // lock detector
   ctrl.lockdet.good = 10'd32;

@@ -25,19 +25,18 @@ FIT_JOBS = 1
 
 # Settling run
 # TIMING: the shortest settle, lock count and NOR window that the registers allow (8, 4 and 4 cycles).
-# kr_lockdet counts on to 16 good cycles, and the filter's integral must hold steady for 16 cycles, before the
-# gain trim starts, so the short lock count only shortens the qualification after the 74-cycle trim.
+# The gain trim's result is loaded from the fits where the trim would start, so the run keeps acquisition's wait
+# for a centred phase and a steady integral and leaves out the 74-cycle trim.
 LOCK_CODE, WINDOW_CODE = 0, 0
 # The fitted divider's edge reaches the TDC through a dac bridge and a kit buffer, about this much later
 DIV_PATH = 60e-12
 HOLD_CYCLES = 16
 # The run has no wall-time budget of its own. It ends HOLD_CYCLES after the NOR switch, or at this many
-# reference cycles, and signoff's bench minutes bound the command. The cap leaves about 100 cycles over the
-# longest run expected, fast with the 74-cycle trim.
+# reference cycles, and signoff's bench minutes bound the command.
 SETTLE_MAX_CYCLES = 320
 PRESET_OFFSET = 2
+RING_SETTLED = 10
 START_STEPS = 3
-NOMINAL_TDC = {"step_s": 22e-12, "offset_s": 0.0, "taps": 32}
 
 # Whole transistor loop from reset, outside CI
 WHOLE_MINUTES = 240
@@ -573,32 +572,37 @@ def ring_table(dco):
 
 
 def settle(folder, header, netlist, vdd):
-    # The run takes the bias as settled and needs the TDC's figures only to place its start, so it fits
-    # the ring and the divider and takes the TDC's from its nominal line.
+    # The run takes the bias as settled. The TDC's fit places the start and, with the ring's fine step, gives
+    # the loop gain that is loaded in place of the trim's reading.
     fit.JOBS = FIT_JOBS
     dco = fit.dco(folder, header, netlist, vdd, math.inf, bias=False)
     divider = fit.divider(folder, header, netlist, vdd, math.inf, dco["band_for_1ghz"])
-    tdc = dict(NOMINAL_TDC)
+    tdc = fit.tdc(folder, header, netlist, vdd, math.inf, count=LOOP_TDC_DELAYS, reach=LOOP_TDC_REACH)
+    gain = gain_q6(dco, tdc)
     fits = {"dco": dco, "divider": divider, "tdc": tdc}
     (folder / "fits.json").write_text(json.dumps(fits, indent=1))
     (folder / "ring_table.txt").write_text(ring_table(dco))
-    # The run starts with the bias settled, as a preset voltage: the behavioural ring follows only its own
-    # drift from dco_en, so the shortest bias settle serves.
+    # The run starts with the bias and the ring settled, as preset voltages, so the shortest bias settle serves.
+    # The ring's drift from its enable is taken as run out (RING_SETTLED time constants before it), and the
+    # preset fine code is placed from the settled frequency.
     settle_code = 0
-
-    band, fine = dco["band_for_1ghz"], min(127, dco["fine_for_1ghz"] + PRESET_OFFSET)
+    ppm_per_code = 1e6 * dco["fine_step_hz"] / TARGET_HZ
+    settled_fine = dco["fine_for_1ghz"] + dco["drift_ppm"] / ppm_per_code
+    band, fine = dco["band_for_1ghz"], min(127, max(0, round(settled_fine) + PRESET_OFFSET))
     start_error = tdc["offset_s"] + START_STEPS * tdc["step_s"] - DIV_PATH
     parameters = {"BAND": band, "FINE": fine, "M": M, "S": S, "TIMING": settle_code << 6 | WINDOW_CODE << 3 | LOCK_CODE, "STOP_HELD": stop_held(HOLD_CYCLES),
-                  "START_ERROR_PS": f"{start_error * 1e12:.3f}", "CK_TO_DIV_PS": f"{divider['ck_to_div_s'] * 1e12:.3f}",
+                  "GAIN_Q6": gain, "START_ERROR_PS": f"{start_error * 1e12:.3f}", "CK_TO_DIV_PS": f"{divider['ck_to_div_s'] * 1e12:.3f}",
                   "CK_TO_PS_PS": f"{divider['ck_to_ps_s'] * 1e12:.3f}", "DRIFT_PPM": f"{dco['drift_ppm']:.3f}",
-                  "DRIFT_TAU_PS": f"{dco['drift_tau_us'] * 1e6:.1f}"}
+                  "DRIFT_TAU_PS": f"{dco['drift_tau_us'] * 1e6:.1f}",
+                  "ENABLED_BEFORE_PS": f"{RING_SETTLED * dco['drift_tau_us'] * 1e6:.1f}"}
     compile_top(folder, "kr_settle_top", parameters, "kr_settle.vvp")
     cpu = run_deck(folder, "settle", settle_deck(header, netlist, vdd, SETTLE_MAX_CYCLES * REFERENCE_PERIOD), math.inf)
     figures, detail = settle_measure(read_waves(folder / "settle.txt"), vdd)
     reversals = len(SHIM_TIME.findall((folder / "settle.log").read_text(errors="replace")))
-    summary = {"preset": {"band": band, "fine": fine, "start_error_s": start_error}, "figures": figures,
-               "first_lock_s": detail["first_lock"], "switch_s": detail["switch"], "settle_cpu_s": cpu,
-               "fit_cpu_s": dco["cpu_s"] + divider["cpu_s"], "shim_time_reversals": reversals}
+    summary = {"preset": {"band": band, "fine": fine, "gain_q6": gain, "start_error_s": start_error},
+               "figures": figures, "first_lock_s": detail["first_lock"], "switch_s": detail["switch"],
+               "settle_cpu_s": cpu, "fit_cpu_s": dco["cpu_s"] + divider["cpu_s"],
+               "shim_time_reversals": reversals}
     (folder / "settle.json").write_text(json.dumps(summary, indent=1))
     return figures
 

@@ -4,7 +4,8 @@
 module kr_ring_fit #(
     parameter string TABLE = "ring_table.txt",
     parameter real DRIFT_PPM = 0.0,
-    parameter real DRIFT_TAU_PS = 1.0e6
+    parameter real DRIFT_TAU_PS = 1.0e6,
+    parameter real ENABLED_BEFORE_PS = 0.0
 ) (
     input            en,
     input      [5:0] band,
@@ -38,11 +39,12 @@ module kr_ring_fit #(
 
     // The table holds the ring as it runs just after enable with a settled bias.
     // The frequency then moves by DRIFT_PPM with time constant DRIFT_TAU_PS, as
-    // the transistor ring does.
+    // the transistor ring does. A bench that starts the ring settled counts the
+    // drift from ENABLED_BEFORE_PS ahead of the enable.
     function automatic real period_now();
         real settled, drift;
         settled = period_low[band] + (period_high[band] - period_low[band]) * fine / 127.0;
-        drift = DRIFT_PPM * 1.0e-6 * (1.0 - $exp(-($realtime - enabled_at) / DRIFT_TAU_PS));
+        drift = DRIFT_PPM * 1.0e-6 * (1.0 - $exp(-($realtime - enabled_at + ENABLED_BEFORE_PS) / DRIFT_TAU_PS));
         return settled / (1.0 + drift);
     endfunction
 

@@ -12,11 +12,13 @@ module kr_settle_top #(
     parameter integer S = 0,
     parameter integer TIMING = 8'h18,
     parameter integer STOP_HELD = 20,
+    parameter integer GAIN_Q6 = 64,
     parameter real START_ERROR_PS = 60.0,
     parameter real CK_TO_DIV_PS = 160.0,
     parameter real CK_TO_PS_PS = 210.0,
     parameter real DRIFT_PPM = 0.0,
-    parameter real DRIFT_TAU_PS = 1.0e6
+    parameter real DRIFT_TAU_PS = 1.0e6,
+    parameter real ENABLED_BEFORE_PS = 0.0
 ) (
     input  [1:0]  analog_in,
     input  [31:0] q_in,
@@ -44,7 +46,7 @@ module kr_settle_top #(
         .band, .fine, .m, .s, .sel_nor, .run_nor, .sel_ring, .dco_en, .bias_en, .div_rst, .lock
     );
 
-    kr_ring_fit #(.DRIFT_PPM(DRIFT_PPM), .DRIFT_TAU_PS(DRIFT_TAU_PS)) ring (.en(dco_en), .band, .fine, .ck);
+    kr_ring_fit #(.DRIFT_PPM(DRIFT_PPM), .DRIFT_TAU_PS(DRIFT_TAU_PS), .ENABLED_BEFORE_PS(ENABLED_BEFORE_PS)) ring (.en(dco_en), .band, .fine, .ck);
 
     kr_divider_fit #(.CK_TO_DIV_PS(CK_TO_DIV_PS), .CK_TO_PS_PS(CK_TO_PS_PS)) divider (
         .ck, .rst(div_rst), .m, .s, .run_nor, .sel_nor, .div, .ps, .nor_ok
@@ -110,6 +112,20 @@ module kr_settle_top #(
         whole = $rtoi((last_edge - first_rise) / period);
         divider.first_count = whole + 1;
         ring.stretch_after_next_rise(last_edge - first_rise - whole * period);
+    end
+
+    // Gain trim result from this corner's fits, loaded half a cycle before
+    // the sequencer would start the trim, so that it goes from acquisition
+    // straight to the qualification. Calibration runs in the loop model and
+    // the logic bench.
+    `include "kr_ctrl_preload.svh"
+    reg trim_loaded = 1'b0;
+    always @(negedge ref_clk) begin
+        #1;
+        if (!trim_loaded && ctrl.seq.state == 4'd4 && ctrl.seq.state_next == 4'd5) begin
+            trim_loaded = 1'b1;
+            kr_ctrl_load_trim(GAIN_Q6);
+        end
     end
 
     // End of the run: STOP_HELD reference edges with the NOR prescaler selected

@@ -120,3 +120,22 @@ Figures that the run had printed by 06:23, each from its run folder `build/signo
 | loop | fast | NOR periods 4, pulse 46.8 %, power 3.65 mW, model error 9.05 % | |
 
 Signoff's spec check ended as ERROR after 5272 s with 28 of 33 items met: the four settling rows had no value at typical and fast, and `flow_setup` missed. The faults and the verdict had not ended when this record was written.
+
+## Settling run shortened (2026-12-24)
+
+Each run alone on one thread, `signoff sim signoff/krinor.toml settle --corner CORNER -j 1 --out RUN_FOLDER`, with
+the forms of `doc/notes/settle-time-limit.md`. CPU is the run's own figure in `settle.json` (deck, and DCO and
+divider fits; the TDC fit adds under a minute).
+
+| Form | Corner | Run folder | Deck CPU (min) | Fit CPU (min) | Figures |
+|---|---|---|---|---|---|
+| trim loaded at START | fast | `build/work/settle-fast-load` | stopped at 84 cycles | | no lock, error walked to +8 in QUALIFY |
+| trim loaded where it would start | slow | `build/work/settle-slow-load2` | 18.8 | 7.2 | 16 NOR cycles, 0 drops, hold error 6.8 ps |
+| the same | typical | `build/work/settle-typical-load2` | 28.1 | 7.2 | 16, 0, 3.4 ps |
+| the same | fast | `build/work/settle-fast-load2` | 33.3 | 7.1 | 16, 0, 18.2 ps |
+| and the ring started settled | slow | `build/work/settle-slow-settled` | 13.8 | 5.7 | 16, 0, 21.9 ps, first lock 0.79 us |
+| the same | typical | `build/work/settle-typical-settled` | 18.1 | 6.0 | 16, 0, 9.0 ps, first lock 1.04 us |
+| the same | fast | `build/work/settle-fast-settled` | 18.5 | 5.9 | 16, 0, 6.6 ps, first lock 1.04 us |
+
+The last form is the bench as committed. It takes about 20 to 25 CPU minutes a corner, against 44 at typical with
+the trim run in full.

@@ -84,16 +84,17 @@ wired to `q2` in place of `q2b` divides by 3 for 5, so `fallback_high` fails. Bo
 
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as
-transistors, and `kr_ctrl` in d_cosim. It starts two fine codes and three TDC steps off lock and runs through
-acquisition, gain trim, lock, hand-over, NOR check and switch to 16 held NOR cycles, ended by its cycle count.
+transistors, and `kr_ctrl` in d_cosim. It starts with the bias and the ring settled, two fine codes and three TDC
+steps off lock, and runs through acquisition, lock, hand-over, NOR check and switch to 16 held NOR cycles, ended by
+its cycle count. Where the sequencer would start the gain trim, the bench loads the trimmed gain from its own DCO and
+TDC fits, because calibration is run in the model and the logic bench (`doc/notes/settle-time-limit.md`).
 The transistor run (`loop`) has every block as transistors and starts in lock from a loaded logic state with
 about 8 TDC steps of phase error, and goes through the switch to the NOR counter. The run's init simulation enables the bias and the ring together,
 as the sequencer does, and takes the ring's state 280 ns later, once the band plates and the bias have settled
 (`doc/notes/loop-start-ring-rise.md`). In CI it met every row at every corner, in 21.3, 26.3 and 29.0 CPU minutes at slow,
-typical and fast on a machine with all eight cores busy. The settling runs took 17.5 to 25.5 CPU minutes. Every attempt is in `runs/loop-cpu.md`.
-`doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the settling run at typical of the same CI
-run. The dip near 0.7 us is the gain trim, which steps the fine code by 7 codes each way with the lock flag still
-low.
+typical and fast on a machine with all eight cores busy. In the clean-clone CI of bcdb20a the settling runs took 21.2 to 25.5 CPU minutes (`runs/ci-cpu.md`). Every attempt is in `runs/loop-cpu.md`.
+`doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the settling run at typical of the clean-clone CI
+run (bcdb20a), in which acquisition ends about 1 us after enable and the NOR switch comes at 1.27 us.
 
 Other figures, against the plan's budgets:
 

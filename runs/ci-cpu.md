@@ -139,3 +139,26 @@ divider fits; the TDC fit adds under a minute).
 
 The last form is the bench as committed. It takes about 20 to 25 CPU minutes a corner, against 44 at typical with
 the trim run in full.
+
+## Clean-clone CI of bcdb20a (2026-12-24)
+
+`.ci/run` was started at 10:42 on a clean clone of commit bcdb20a with `../shared` beside it, an empty HOME and the
+environment of the run of 2c44088. It ended with exit 0 after 113.2 minutes of wall time and 607 CPU minutes.
+`signoff/kr_presc_nor.toml` passed whole (SIGNOFF PASS). `signoff/krinor.toml` ended SIGNOFF PASS: 33 of 33 spec
+items in 4842 s, and the three faults caught in 1503 s (`logic_band_shift_sign` by `logic_bench`,
+`kr_tdc_stage_length` by `lock_time`, `kr_presc_static_nand_input` by `fallback_high`). The command benches started
+about 27 minutes in, behind the deck benches, and the fast loop run ended the spec stage at about 88 minutes. The
+fault stage ran the faulted model two corners at a time, so its fast run ended CI. The figures, from the run folders
+`build/signoff/krinor/spec/BENCH/CORNER`:
+
+| Bench | Corner | Figures | CPU (min) |
+|---|---|---|---|
+| settle | slow | 16 NOR cycles, 0 drops, hold error 21.9 ps | 15.0 deck, 7.2 fits |
+| settle | typical | 16, 0, 9.0 ps | 18.3 deck, 7.2 fits |
+| settle | fast | 16, 0, 6.6 ps | 17.5 deck, 6.0 fits |
+| model | slow / typical / fast | lock 17.71 / 15.58 / 17.45 us, bandwidth from 1.626 / 1.565 / 1.533 MHz, jitter 10.39 / 13.15 / 9.92 ps | about 16 a corner |
+| loop | slow / typical / fast | model error 5.16 / 9.12 / 9.05 %, power 2.46 / 2.95 / 3.65 mW | |
+| flow | no corners | 0 route violations, setup at slow +0.395 ns, hold at fast +0.177 ns, 10433 cells, 133,484 um2 | |
+
+At 113 minutes this CI is close to its 120-minute bound. The faulted model runs (about 16 CPU minutes a corner, of
+which the DCO, divider and TDC fits take about 10) are the first place to shorten.

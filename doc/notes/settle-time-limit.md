@@ -36,3 +36,10 @@ with a trimmed gain after RECOVER, with the ring warm and the integral held.
 In the third form the ring's drift from its enable counts from ten time constants before the enable, so the run
 starts from the ring's settled state as it does from the bias's, and the preset fine code is placed two codes from
 the settled code for 1 GHz. This is the state in which a cold start reaches acquisition after its band search.
+
+The loaded gain stands in for the trim's reading. It is computed from the run's own DCO and TDC fits at the
+corner, the same as the gain the logic bench's trim cases hold each parameter set to (read within 0.976 to
+1.024 of it, `doc/notes/logic-trim-resolution.md`). In the clean-clone CI of bcdb20a the run went through the
+states IDLE, BIAS, START, ACQUIRE, QUALIFY, RING, FALLBACK, NOR_CHECK and NOR_MODE at every corner, and never
+entered TRIM, so the load took effect at each corner (`trace.txt` of `build/signoff/krinor/spec/settle/CORNER`).
+The loaded gains were 60, 73 and 86 in Q2.6 at slow, typical and fast.

@@ -97,13 +97,17 @@ def code_bits(band, fine):
 
 # Ring with its loop loads
 
-def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=True):
+def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=True, buffers=True):
     """One kr_bias and kr_dco with the loads that ck drives in kr_pll: both prescalers, the counters and the
-    output multiplexer, with kr_pll's wire estimates. Codes reach the ring through kit buffers."""
+    output multiplexer, with kr_pll's wire estimates. Codes reach the ring through kit buffers, or with buffers
+    False straight from sources."""
     names = [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(6, -1, -1)]
     lines = [f"* ring {index}: band {band}, fine {fine}"]
     for name, bit in zip(names, code_bits(band, fine)):
-        lines.append(f"Xb{index}_{name} {name}_{index} {'hi' if bit else '0'} vdd 0 sg13g2_buf_1")
+        if buffers:
+            lines.append(f"Xb{index}_{name} {name}_{index} {'hi' if bit else '0'} vdd 0 sg13g2_buf_1")
+        else:
+            lines.append(f"V{index}_{name} {name}_{index} 0 {'{vdd}' if bit else '0'}")
     lines += [
         f"Vbias_en{index} bias_en_src{index} 0 PWL(0 0 {bias_on_ps}p 0 {bias_on_ps + 40}p {{vdd}})" if bias_on_ps
         else f"Vbias_en{index} bias_en_src{index} 0 {{vdd}}",
@@ -141,11 +145,11 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
     return lines
 
 
-def ring_deck(title, header, netlist, cases, stop_s, output, step=MAX_STEP, extra=(), loads=True):
+def ring_deck(title, header, netlist, cases, stop_s, output, step=MAX_STEP, extra=(), loads=True, buffers=True):
     """cases: (band, fine, bias_on_ps, ring_on_ps, release_ps) for each ring; writes v(ck<i>) and the nodes in extra."""
     lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", ""]
     for index, case in enumerate(cases):
-        lines += ring_circuit(index, *case, loads=loads)
+        lines += ring_circuit(index, *case, loads=loads, buffers=buffers)
     saves = [f"v(ck{index})" for index in range(len(cases))] + list(extra)
     # The 1 TOhm shunt of the block benches: without it the operating point with the extracted NOR
     # counter found a singular matrix in kr_counters and failed (fit-operating-point.md).
@@ -276,7 +280,12 @@ def edge_delays(clock_edges, output_edges):
 
 
 def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
-    """ck-to-div and ck-to-ps delays of kr_counters and the static prescaler, clocked by the ring with its loads."""
+    """ck-to-div and ck-to-ps delays of kr_counters and the static prescaler, clocked by the ring with its loads.
+
+    Every cell comes from the corner's $SIGNOFF_NETLIST, as in the loop deck, so under signoff the ring drives the
+    extracted kr_presc_nor beside the static prescaler and the counters. The counters run at N = 16 on the static
+    prescaler with run_nor low, which is the loop's divider before its hand-over; the NOR counter is a load here,
+    and its own ck-to-div delay is not fitted."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if band is None:
@@ -302,16 +311,21 @@ def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
 # DCO
 
 TABLE_BANDS = (0, 21, 42, 63)
+# long enough for eight edges after the first four at the slowest code at slow
+TABLE_STOP = {0: 20e-9, 21: 20e-9, 42: 40e-9, 63: 40e-9}
 # The ring's frequency converges with the time step: at typical, band 18, fine 64 it ran at 998.1, 1001.7
-# and 1002.7 MHz with a largest step of 40, 20 and 10 ps. The band table is taken at 40 ps with the ring
-# alone to save time, and scaled onto the runs near 1 GHz, which have the ck loads and a 10 ps step.
+# and 1002.7 MHz with a largest step of 40, 20 and 10 ps. The band table is taken at 40 ps to save time, and
+# scaled onto the runs near 1 GHz at a 10 ps step.
 NEAR_STEP = 10e-12
 NEAR_FINES = (32, 96)
-# The drift run has the ring and bias alone. The ck loads sit behind the tap buffer and left the drift
-# unchanged at typical (-446 against -452 ppm 30 ns after enable, 1 us runs at 40 ps), while they made the
-# run eight times slower. At 80 ps the windows scattered by 1000 ppm at fast.
-DRIFT_STOP = 1.0e-6
-BIAS_STOP = 1.5e-6
+# The ck loads sit behind the tap buffer. Without them the near runs read within 5 ppm of the loaded ones
+# at typical and ran ten times faster, so every ring run here has the ring and bias alone.
+# The drift and bias runs drive the codes from sources, not kit buffers, which cut their CPU by a quarter and
+# moved the drift from -757 to -825 ppm at typical (a sixth of a fine step). At 80 ps the windows scattered
+# by 1000 ppm at fast and 6000 ppm at typical, and the run was no faster, so the step stays at 40 ps.
+DRIFT_STOP = 0.8e-6
+BIAS_STOP = 0.7e-6
+BIAS_SKIP = 0.3e-6
 DRIFT_STEP = 40e-12
 DRIFT_WINDOW = 60e-9
 
@@ -393,7 +407,8 @@ def bias_settling(centres, ratio, tolerance, skip_s=0.4e-6):
     settled-bias value, the bias's time constant, and the share reached 1 us after enable.
 
     Where the run ends before that, the time comes from an exponential approach to 1 fitted to the last
-    windows after skip_s, extrapolated."""
+    windows after skip_s, extrapolated, and so does the share at 1 us when the run ends before 1 us. A run that
+    settles before its end gives its last window's share there."""
     centres, ratio = np.asarray(centres, float), np.asarray(ratio, float)
     share_at_1us = float(np.interp(1e-6, centres, ratio))
     try:
@@ -407,6 +422,8 @@ def bias_settling(centres, ratio, tolerance, skip_s=0.4e-6):
     if not slope < 0:
         raise FitError("the ring's frequency does not approach its settled-bias value")
     tau = -1 / slope
+    if centres[-1] < 1e-6:
+        share_at_1us = float(1 - np.exp(intercept + slope * 1e-6))
     return float(max(centres[-1], tau * (intercept - np.log(tolerance)))), float(tau), share_at_1us
 
 
@@ -416,22 +433,21 @@ def band_table(folder, header, netlist, vdd, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     level = vdd / 2
-    groups = [TABLE_BANDS[:2], TABLE_BANDS[2:]]
-    decks = []
-    for number, group in enumerate(groups):
-        cases = [(band, fine, 0, 1000, 1000000) for band in group for fine in (0, 127)]
-        deck = folder / f"fit_dco_table{number}.cir"
-        deck.write_text(ring_deck(f"DCO fit: band table, bands {group[0]} and {group[1]}", header, netlist, cases,
-                                  (20e-9, 40e-9)[number], deck.with_suffix(".txt").name, loads=False))
-        decks.append(deck)
-    cpu = run_all(decks, minutes)
+    # One ring a deck: four rings in one deck ran five times slower, each ring's edges setting the step of all.
+    decks = {}
+    for band in TABLE_BANDS:
+        for fine in (0, 127):
+            deck = folder / f"fit_dco_table_b{band}_f{fine}.cir"
+            deck.write_text(ring_deck(f"DCO fit: band table, band {band}, fine {fine}", header, netlist,
+                                      [(band, fine, 0, 1000, 1000000)], TABLE_STOP[band], deck.with_suffix(".txt").name,
+                                      loads=False))
+            decks[(band, fine)] = deck
+    cpu = run_all(decks.values(), minutes)
 
-    f_fine0, f_fine127 = [], []
-    for number, group in enumerate(groups):
-        waves = read_waves(folder / f"fit_dco_table{number}.txt")
-        for index, band in enumerate(group):
-            f_fine0.append(settled_frequency(rises(waves, f"v(ck{2 * index})", level)))
-            f_fine127.append(settled_frequency(rises(waves, f"v(ck{2 * index + 1})", level)))
+    frequency = {key: settled_frequency(rises(read_waves(deck.with_suffix(".txt")), "v(ck0)", level))
+                 for key, deck in decks.items()}
+    f_fine0 = [frequency[(band, 0)] for band in TABLE_BANDS]
+    f_fine127 = [frequency[(band, 127)] for band in TABLE_BANDS]
     check_table(TABLE_BANDS, f_fine0, f_fine127)
     return f_fine0, f_fine127, cpu
 
@@ -462,12 +478,12 @@ def dco(folder, header, netlist, vdd, minutes, bias=True):
         deck.write_text(ring_deck(f"DCO fit: frequency against time from enable, band {band}, fine 64, "
                                   f"bias {'on from the start' if not bias_on else 'enabled with the ring'}", header, netlist,
                                   [(band, 64, bias_on, 1000, 1000)], stop, deck.with_suffix(".txt").name,
-                                  step=DRIFT_STEP, loads=False))
+                                  step=DRIFT_STEP, loads=False, buffers=False))
         decks.append(deck)
     for fine in NEAR_FINES:
         deck = folder / f"fit_dco_near{fine}.cir"
         deck.write_text(ring_deck(f"DCO fit: band {band}, fine {fine}", header, netlist, [(band, fine, 0, 1000, 1000)],
-                                  30e-9, deck.with_suffix(".txt").name, step=NEAR_STEP))
+                                  30e-9, deck.with_suffix(".txt").name, step=NEAR_STEP, loads=False))
         decks.append(deck)
     cpu += run_all(decks, left())
     near = [settled_frequency(rises(read_waves(folder / f"fit_dco_near{fine}.txt"), "v(ck0)", level), skip=12)
@@ -485,7 +501,8 @@ def dco(folder, header, netlist, vdd, minutes, bias=True):
                                                          DRIFT_WINDOW)
         bias_centres = bias_centres - 1e-9
         ratio = bias_frequencies / (f_inf - amplitude * np.exp(-bias_centres / tau))
-        bias_settle, bias_tau, bias_share = bias_settling(bias_centres, ratio, result["fine_step_hz"] / TARGET_HZ / 2)
+        bias_settle, bias_tau, bias_share = bias_settling(bias_centres, ratio, result["fine_step_hz"] / TARGET_HZ / 2,
+                                                          BIAS_SKIP)
         result.update({"bias_settle_us": 1e6 * bias_settle, "bias_tau_us": 1e6 * bias_tau, "bias_share_at_1us": bias_share,
                        "bias_track": [[float(c), float(r)] for c, r in zip(bias_centres, ratio)]})
     result.update({

@@ -158,3 +158,20 @@ def test_code_bits_order_and_range():
     with pytest.raises(fit.FitError):
         fit.code_bits(64, 0)
 
+
+
+def test_bias_settling_extrapolates_a_short_run():
+    t = np.arange(0.06e-6, 0.7e-6, 0.06e-6)
+    ratio = 1 - 0.01 * np.exp(-t / 0.5e-6)
+    settle, tau, share = fit.bias_settling(t, ratio, 2e-4, skip_s=0.3e-6)
+    assert tau == pytest.approx(0.5e-6, rel=1e-6)
+    assert settle == pytest.approx(0.5e-6 * np.log(0.01 / 2e-4), rel=1e-6)
+    assert share == pytest.approx(1 - 0.01 * np.exp(-2), rel=1e-9)
+
+
+def test_bias_settling_refuses_a_ring_above_or_too_short():
+    t = np.arange(0.06e-6, 0.7e-6, 0.06e-6)
+    with pytest.raises(fit.FitError):
+        fit.bias_settling(t, 1 + 0.01 * np.exp(-t / 0.5e-6), 2e-4, skip_s=0.3e-6)
+    with pytest.raises(fit.FitError):
+        fit.bias_settling(t[:6], 1 - 0.01 * np.exp(-t[:6] / 0.5e-6), 2e-4, skip_s=0.3e-6)

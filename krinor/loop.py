@@ -607,16 +607,28 @@ def settle(folder, header, netlist, vdd):
     return figures
 
 
-def all_fits(folder, header, netlist, vdd, minutes):
-    """The ring's band table and the TDC's step at this corner, one ngspice at a time.
+def all_fits(folder, header, netlist, vdd, minutes, say=None):
+    """The model bench's block fits at this corner (`model.fit_blocks`), which the judged comparison runs on, and
+    the TDC's step for the run itself, one ngspice at a time.
 
-    The fine step near 1 GHz comes from the init run, the TDC's offset and the divider's delays from the run
-    itself, so the TDC fit needs only its step. 13 delays over +-0.3 ns serve for it, which keeps ten off the
-    rails at fast, where the line is shortest (16 TDC steps of 17 ps)."""
+    The run takes its band table from the DCO fit. Its fine step near 1 GHz comes from the init run, and the TDC's
+    offset and the divider's delays from the run itself, so its own TDC fit needs only the step. 13 delays over
+    +-0.3 ns serve for it, which keeps ten off the rails at fast, where the line is shortest (16 TDC steps of
+    17 ps)."""
+    from krinor import model
+
+    started = model.cpu_seconds()
+    try:
+        blocks = model.fit_blocks(folder, header, netlist, vdd, say or (lambda text: None))
+    except model.ModelError as error:
+        raise LoopError(str(error)) from None
+    blocks_cpu = model.cpu_seconds() - started
     fit.JOBS = FIT_JOBS
-    f_fine0, f_fine127, cpu = fit.band_table(folder, header, netlist, vdd, minutes)
+    dco = blocks["dco"]
+    table = {"f_fine0_hz": [f / dco["table_scale"] for f in dco["f_fine0_hz"]],
+             "f_fine127_hz": [f / dco["table_scale"] for f in dco["f_fine127_hz"]], "cpu_s": blocks_cpu}
     tdc = fit.tdc(folder, header, netlist, vdd, minutes, count=LOOP_TDC_DELAYS, reach=LOOP_TDC_REACH)
-    return {"table": {"f_fine0_hz": f_fine0, "f_fine127_hz": f_fine127, "cpu_s": cpu}, "tdc": tdc}
+    return {"table": table, "tdc": tdc, "blocks": blocks}
 
 
 def init_codes(table):
@@ -709,7 +721,8 @@ def gain_q6(dco, tdc):
 
 
 def transistor_loop(folder, header, netlist, vdd, corner, started):
-    fits = all_fits(folder, header, netlist, vdd, LOOP_MINUTES)
+    fits = all_fits(folder, header, netlist, vdd, LOOP_MINUTES, lambda text: print(text, file=sys.stderr))
+    blocks = fits.pop("blocks")
     tdc = fits["tdc"]
     band, first, second = init_codes(fits["table"])
     notes = {"fit_cpu_s": fits["table"]["cpu_s"], "init_codes": [first, second]}
@@ -776,12 +789,15 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
     # in build/work/loop), where the fit drives div from kit buffers and the loop from the counters. The model
     # takes the offset as this run's logic read it.
     errors = trace_at(read_trace(folder / "trace.txt"), measured["ref_edges_s"][1:], 4)
-    measured_fits = {**model_fits(fits, band, fine, f_run), "divider": divider,
-                     "tdc": loop_tdc(tdc, measured["div_offsets_s"][:-1], errors)}
-    state = run_state(corner, vdd, measured_fits, band, fine, gain, measured)
+    run_tdc = loop_tdc(tdc, measured["div_offsets_s"][:-1], errors)
+    state = own_state(corner, vdd, blocks, band, gain, measured)
+    refit = run_state(corner, vdd, {**model_fits(fits, band, fine, f_run), "divider": divider, "tdc": run_tdc},
+                      band, fine, gain, measured)
     start_error = state["start"]["phase_error_s"]
     (folder / "loop_state.json").write_text(json.dumps(state, indent=1))
-    notes.update({"run_cpu_s": cpu, "start_error_s": start_error, "figures": dict(figures)})
+    (folder / "loop_refit_state.json").write_text(json.dumps(refit, indent=1))
+    notes.update({"run_cpu_s": cpu, "start_error_s": start_error, "figures": dict(figures),
+                  "fits_beside_run": fits_beside_run(blocks, divider, run_tdc)})
     (folder / "loop_notes.json").write_text(json.dumps(notes, indent=1))
     if abs(start_error - error) > START_TOLERANCE_STEPS * tdc["step_s"]:
         raise LoopError(f"the run started {start_error * 1e12:.0f} ps from its reference edge, where the probe "
@@ -789,11 +805,18 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
 
     from krinor import model
     try:
-        figures["model_error_pct"] = float(model.compare(state))
+        figures["model_error_pct"] = float(model.compare(state, folder))
     except (model.ModelError, OSError) as failure:
         # The other figures still print, and the command fails on the missing one.
         print(f"loop: the model comparison failed: {failure}", file=sys.stderr)
         figures["model_error_pct"] = math.nan
+    # The comparison with the model fitted to this run is printed for the record only, and no row reads it.
+    try:
+        notes["model_refit_error_pct"] = float(model.compare(refit, folder, name="model_refit"))
+    except (model.ModelError, OSError) as failure:
+        print(f"loop: the re-fitted model comparison failed: {failure}", file=sys.stderr)
+        notes["model_refit_error_pct"] = math.nan
+    print(f"model_refit_error_pct = {notes['model_refit_error_pct']:.6g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     notes.update({"figures": dict(figures), "command_cpu_s": used.ru_utime + used.ru_stime})
     (folder / "loop_notes.json").write_text(json.dumps(notes, indent=1))
@@ -835,6 +858,33 @@ def loop_tdc(tdc, offsets, errors):
         raise LoopError("fewer than four cycles read the TDC off its rails")
     offset = float(np.mean(offsets[inside] - errors[inside] * tdc["step_s"]))
     return {**tdc, "offset_s": offset, "fit_offset_s": tdc["offset_s"]}
+
+
+def own_state(corner, vdd, fits, band, gain, measured):
+    """What the judged comparison starts from: the model bench's own fits, the run's loaded band and gain and its
+    first divider offset as the phase error, and the fine code and integral at which the model's own ring runs
+    nearest N f_ref in that band. Nothing else of the run reaches the model, and the run's later offsets are
+    only what the model is compared with."""
+    from krinor import model
+
+    try:
+        rows = model.dco_table(fits["dco"])
+    except (KeyError, TypeError, model.ModelError) as error:
+        raise LoopError(f"the DCO fit gives no table for the model: {error}") from None
+    if not measured.get("div_offsets_s"):
+        raise LoopError("the run gives no first divider offset to start the model from")
+    target = 1e9 / (N * model.F_REF)
+    fine = min(range(128), key=lambda code: abs(model.period_ns(rows, band, code) - target))
+    return run_state(corner, vdd, fits, band, fine, gain, measured)
+
+
+def fits_beside_run(blocks, divider, run_tdc):
+    """The model fits' TDC offset and divider delays beside those that the run gave."""
+    return {"tdc_offset_s": {"fit": blocks["tdc"]["offset_s"], "run": run_tdc["offset_s"]},
+            "ck_to_div_s": {"fit": blocks["divider"]["ck_to_div_s"], "run": divider["ck_to_div_s"]},
+            "ck_to_ps_s": {"fit": blocks["divider"]["ck_to_ps_s"], "run": divider["ck_to_ps_s"]},
+            "ck_to_div_nor_s": {"fit": blocks["divider"].get("ck_to_div_nor_s", math.nan),
+                                "run": divider["ck_to_div_nor_s"]}}
 
 
 def run_state(corner, vdd, fits, band, fine, gain, measured):

@@ -622,7 +622,7 @@ def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
 
 # Comparison with the transistor run
 
-def compare(state, folder=None):
+def compare(state, folder=None, name="model_compare"):
     """model_error_pct: the model started from the transistor run's state, the largest difference of the divider
     edge offset over the run's cycles, as a share of the starting phase error.
 
@@ -638,7 +638,7 @@ def compare(state, folder=None):
     if len(offsets) < 2 or abs(error_s) <= 0 or np.any(np.isnan(offsets)):
         raise ModelError("the loop state needs a phase error and a divider offset in every cycle")
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="kr_model_")).resolve()
-    folder = folder / "model_compare" if folder.name != "model_compare" else folder
+    folder = folder / name if folder.name != name else folder
     folder.mkdir(parents=True, exist_ok=True)
     write_table(folder / "dco_table.txt", dco_table(fits["dco"]))
     binary = build(folder, preload=True)

@@ -1,5 +1,7 @@
+import json
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -700,3 +702,66 @@ def test_init_dco_refuses_a_ring_that_does_not_slow_with_fine():
         loop.init_dco(TABLE, band, (60, 92), init_edges(0.99e9, 1.01e9))
     with pytest.raises(loop.fit.FitError):
         loop.init_dco(TABLE, band, (60, 92), init_edges(1.0e9, 1.0e9)[:50])
+
+
+OWN_FITS = json.loads((Path(__file__).parent / "cases/loop/own_fits.json").read_text())
+
+
+def model_inputs(monkeypatch, tmp_path, state):
+    """The plusargs and DCO table that the judged comparison hands the model."""
+    from krinor import model
+
+    seen = {}
+    offsets = np.asarray(state["div_offsets_s"])
+    record = model.Record()
+    record.refs = list(np.arange(len(offsets) + 4) * 16.0)
+    record.divs = [ref + offsets[0] * 1e9 for ref in record.refs]
+    record.start = (0.0, record.divs[0])
+
+    def run(binary, folder, name, args):
+        seen["args"] = list(args)
+        seen["table"] = (Path(folder) / "dco_table.txt").read_text()
+        return record
+
+    monkeypatch.setattr(model, "build", lambda folder, preload=True: "binary")
+    monkeypatch.setattr(model, "run", run)
+    model.compare(state, tmp_path)
+    return seen
+
+
+def test_judged_comparison_reads_nothing_of_the_run_but_its_start(monkeypatch, tmp_path):
+    from krinor import model
+
+    waves, refs, divs = transistor_run(START)
+    _, measured = loop.loop_measure(waves, trace_rows(refs, [70] * len(refs), 70.0), VDD, TDC)
+    state = loop.own_state("typical", VDD, OWN_FITS, 30, 64, measured)
+    before = model_inputs(monkeypatch, tmp_path, state)
+
+    # the model starts on its own lock code, not on the run's fine 70
+    rows = model.dco_table(OWN_FITS["dco"])
+    own = min(range(128), key=lambda code: abs(model.period_ns(rows, 30, code) - 1.0))
+    assert f"+start_fine={own}" in before["args"] and f"+start_integral={own * 1024}" in before["args"]
+    assert own != 70
+
+    # later offsets, fine codes, reference edges: the run's own, and none of them reaches the model
+    changed = {**measured, "div_offsets_s": [measured["div_offsets_s"][0]] + [x + 30e-12 for x in measured["div_offsets_s"][1:]],
+               "fine_codes": [code + 5 for code in measured["fine_codes"]],
+               "ref_edges_s": [edge + 1e-9 for edge in measured["ref_edges_s"]]}
+    after = model_inputs(monkeypatch, tmp_path, loop.own_state("typical", VDD, OWN_FITS, 30, 64, changed))
+    assert after == before
+
+    # the start does
+    later = {**measured, "div_offsets_s": [measured["div_offsets_s"][0] + 20e-12] + measured["div_offsets_s"][1:]}
+    for moved in (loop.own_state("typical", VDD, OWN_FITS, 30, 64, later),
+                  loop.own_state("typical", VDD, OWN_FITS, 31, 64, measured),
+                  loop.own_state("typical", VDD, OWN_FITS, 30, 70, measured)):
+        assert model_inputs(monkeypatch, tmp_path, moved)["args"] != before["args"]
+
+
+def test_judged_comparison_fails_on_a_missing_start():
+    waves, refs, divs = transistor_run(START)
+    _, measured = loop.loop_measure(waves, trace_rows(refs, [70] * len(refs), 70.0), VDD, TDC)
+    with pytest.raises(loop.LoopError):
+        loop.own_state("typical", VDD, {**OWN_FITS, "dco": {}}, 30, 64, measured)
+    with pytest.raises(loop.LoopError):
+        loop.own_state("typical", VDD, OWN_FITS, 30, 64, {**measured, "div_offsets_s": []})

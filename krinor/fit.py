@@ -108,16 +108,20 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
             lines.append(f"Xb{index}_{name} {name}_{index} {'hi' if bit else '0'} vdd 0 sg13g2_buf_1")
         else:
             lines.append(f"V{index}_{name} {name}_{index} 0 {'{vdd}' if bit else '0'}")
+    # the hi, lo and reset buffers serve the loads alone
+    counters = [
+        f"Vrst{index} rst_src{index} 0 PWL(0 {{vdd}} {release_ps}p {{vdd}} {release_ps + 40}p 0)",
+        f"Xb{index}_hi hib{index} hi vdd 0 sg13g2_buf_1",
+        f"Xb{index}_lo lob{index} 0 vdd 0 sg13g2_buf_1",
+    ] if loads else []
     lines += [
         f"Vbias_en{index} bias_en_src{index} 0 PWL(0 0 {bias_on_ps}p 0 {bias_on_ps + 40}p {{vdd}})" if bias_on_ps
         else f"Vbias_en{index} bias_en_src{index} 0 {{vdd}}",
         f"Vdco_en{index} dco_en_src{index} 0 PWL(0 0 {ring_on_ps}p 0 {ring_on_ps + 40}p {{vdd}})",
-        f"Vrst{index} rst_src{index} 0 PWL(0 {{vdd}} {release_ps}p {{vdd}} {release_ps + 40}p 0)",
-        f"Xb{index}_hi hib{index} hi vdd 0 sg13g2_buf_1",
-        f"Xb{index}_lo lob{index} 0 vdd 0 sg13g2_buf_1",
+        *counters,
         f"Xb{index}_bias_en bias_en_{index} bias_en_src{index} vdd 0 sg13g2_buf_1",
         f"Xb{index}_dco_en dco_en_{index} dco_en_src{index} vdd 0 sg13g2_buf_1",
-        f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1",
+        *([f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1"] if loads else []),
         f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} 0 kr_bias",
         f"Xdco{index} dco_en_{index} {' '.join(f'{name}_{index}' for name in names)} vbn{index} vbp{index} ck{index} "
         f"vdd_ring{index} 0 kr_dco",
@@ -319,12 +323,12 @@ TABLE_STOP = {0: 20e-9, 21: 20e-9, 42: 40e-9, 63: 40e-9}
 NEAR_STEP = 10e-12
 NEAR_FINES = (32, 96)
 # The ck loads sit behind the tap buffer. Without them the near runs read within 5 ppm of the loaded ones
-# at typical and ran ten times faster, so every ring run here has the ring and bias alone.
+# at typical and ran ten times faster, so the DCO runs have the ring and bias alone.
 # The drift and bias runs drive the codes from sources, not kit buffers, which cut their CPU by a quarter and
 # moved the drift from -757 to -825 ppm at typical (a sixth of a fine step). At 80 ps the windows scattered
-# by 1000 ppm at fast and 6000 ppm at typical, and the run was no faster, so the step stays at 40 ps.
-DRIFT_STOP = 0.8e-6
-BIAS_STOP = 0.7e-6
+# by 1000 ppm at fast and 1200 ppm at typical, and the run was no faster, so the step stays at 40 ps.
+DRIFT_STOP = 1.0e-6
+BIAS_STOP = 0.6e-6
 BIAS_SKIP = 0.3e-6
 DRIFT_STEP = 40e-12
 DRIFT_WINDOW = 60e-9

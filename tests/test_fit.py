@@ -175,3 +175,4 @@ def test_bias_settling_refuses_a_ring_above_or_too_short():
         fit.bias_settling(t, 1 + 0.01 * np.exp(-t / 0.5e-6), 2e-4, skip_s=0.3e-6)
     with pytest.raises(fit.FitError):
         fit.bias_settling(t[:6], 1 - 0.01 * np.exp(-t[:6] / 0.5e-6), 2e-4, skip_s=0.3e-6)
+

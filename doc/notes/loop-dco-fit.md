@@ -34,3 +34,31 @@ The transistor run does not rely on the fit's absolute frequency either. It meas
 | fast | 0.335 MHz | 0.323 MHz | 35, 91 | not taken with the present bias | not taken |
 
 The typical and slow rows come from the fits of the `settle` runs of 2026-12-22 20:01 (`build/signoff/settle-CORNER/spec/settle/CORNER/fits.json`), the typical bias settling from `python3 -m krinor.fit dco` at 19:21 (`build/work/loop/fit/typical`), all schematic with the filtered kr_bias. The fast row is from the same command at 19:04 with the earlier kr_bias, whose DC levels the filter does not change. A drift in ppm is the rise from the first edges to the settled value, so a negative figure is a ring that starts fast. The bias settling is far beyond the 1 us of the architecture since the 200 kOhm and 2 pF filter was added to kr_bias; band search must wait about 3.5 us at typical.
+
+## Shorter runs
+
+The DCO fit ran in every `model`, `settle` and faulted `model` run and took 7.1 CPU minutes of the model bench's 15.6
+at typical in the clean-clone CI of bcdb20a. We timed its six decks of that CI run one after the other, with
+`/usr/bin/time` on ngspice (copied to `build/work/dco-base`, typical, schematic with the extracted NOR counter,
+2026-12-24): band table 21.5 and 30.4 s, near decks 98.4 and 96.3 s, drift 89.9 s and bias 153.6 s, 490 s in all on
+a busy machine. Each change was then run on its own at typical, with the same header and netlist:
+
+| Change | Run folder | CPU | Effect on the figures |
+|---|---|---|---|
+| Near decks without the ck loads | `build/work/dco-exp` | 7.7 and 11.2 s | 1024.666 against 1024.661 MHz at fine 32, 5 ppm or 0.01 code |
+| Drift deck at an 80 ps step | `build/work/dco-exp` | 82.9 s | windows scattered by about 1200 ppm, the fit gave -5920 ppm and 21 us; not used |
+| Band table as eight decks of one ring | `build/work/dco-exp2` | 29.6 s for all eight | -754 ppm at band 0 fine 127, -231 to -193 ppm at band 21, within 76 ppm at bands 42 and 63 |
+| Drift deck with the codes from sources | `build/work/dco-exp2` | 66.4 s | -825 ppm and 0.606 us against -757 ppm and 0.580 us |
+| As above with reltol 3e-3 | `build/work/dco-exp3` | 61.2 s | -634 ppm and 0.875 us, windows scattered; not used |
+| Drift track cut at 0.8 us (from the 1 us run) | `build/work/dco-base` | | -716 ppm and 0.509 us |
+| Bias track cut at 0.7 or 0.6 us, extrapolated from 0.3 us | `build/work/dco-base` | | settling 1.018 or 0.989 us against 1.005 us |
+
+The step sets no limit on these runs, because the ring's own edges hold the step well below 40 ps. Device count
+and simulated time do. Four rings in one deck share every ring's edges, and the ck loads add two prescalers, the
+counters and the multiplexer, which is why those two changes gain the most.
+
+The first committed form (8e86231) ran the drift deck to 0.8 us and the bias deck to 0.7 us. At slow its drift fit
+went to -1268 ppm with a time constant of 2.97 us, against -535 ppm and 0.91 us in CI, because at slow the track
+falls almost in a straight line over the first microsecond and a shorter run leaves the time constant free. The
+drift deck is back at 1 us, and the bias deck, whose figure the model does not use, is cut to 0.6 us instead. The
+hi, lo and reset buffers, which only the loaded decks use, are left out of the others.

@@ -111,3 +111,33 @@ Each row is `signoff sim signoff/krinor.toml loop --corner CORNER -j 1 --out bui
 |---|---|---|---|
 | 2026-12-22 23:32 | filtered bias without its bypass, floating band plates, fine DAC at L = 0.2 um; band 18, fine 78 | 43 min, stopped by hand at 1.47 us of circuit time (copy in `build/work/coord/whole-1`) | no figures: from ACQUIRE at 1.22 us the TDC read +16 and -16 in turns of seven cycles, the ring about 7 % off frequency behind the unsettled bias (`doc/notes/loop-whole-preset-bias.md`). `make loop` exited 2 on the stop. |
 | 2026-12-23 02:10 | plate pull-ups, filter bypass, fine DAC at L = 0.21 um, settle-run constants of this revision (preset 2 codes off); band 18, fine 93 | 66 min of CPU in all (fits included), 71 min wall beside the clean-clone CI run; stopped by hand at 1.95 us of circuit time to free a core for CI | no figures, but the PRESET start now pulls in: ACQUIRE from 1.22 us, the TDC out of saturation by 1.39 us and the error down from +11 to +4 steps by 1.95 us, integral from 96.5 to 87.7 codes. `make loop` exited 2 on the stop. At this rate lock and the NOR switch would need about two more hours. |
+
+## Judged comparison on the model bench's own fits
+
+From ca4cfbb the `loop` bench runs the `model` bench's block fits (`fit_blocks`) before its init run, takes its band
+table from them, and judges `model_error_pct` on them (`doc/notes/loop-model-own-fits.md`). The re-fitted
+comparison prints as `model_refit_error_pct`.
+
+| Date | Corner | Command and run folder | CPU | Result |
+|---|---|---|---|---|
+| 2026-12-24 17:13 | typical | `signoff sim signoff/krinor.toml loop --corner typical -j 1 --out build/work/loop-typ`, ca4cfbb, `build/work/loop-typ/spec/loop/typical` | 39.8 min user and system (model fits 5.0, init, probe and loop deck 33.5, the loop's own TDC fit, iverilog and both model runs 1.3), 39.9 min wall beside three to five other simulations | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.89, power_mw 2.949, model_error_pct 22.84 (missed), model_refit_error_pct 9.12 |
+
+The bench took 26.3 CPU minutes at typical in the CI of 151aec1. In the run of 3d9a3db above, the last one with
+its split recorded, the fits took 1.4 of 26.0 minutes and the init, probe and loop decks 24.5. Here the fits took 5.0,
+so the bench may grow by 3.6 minutes for them, and it grew by 13.5. The decks are those of CI with other `.ic`
+values, the same band (18) and the same fine code (87), and took 33.5 minutes. Other simulations ran beside them on
+all eight cores, and they were not timed alone, so the rest of the growth is not explained here. The DCO fit, which
+this bench now runs, took 2.36 CPU minutes at typical on 166498d.
+
+The fits' TDC offset and divider delays beside those of the run. The typical row is the run above, with the fits of
+ca4cfbb, which are the same as those of 166498d for these figures. The slow and fast rows are the clean-clone CI of
+bcdb20a, the fits of its `model` bench beside its `loop` run (`build/signoff/krinor/spec/BENCH/CORNER` of that CI).
+
+| Corner | TDC offset, fit / run | ck to div (static), fit / run | ck to ps, fit / run | ck to div on the NOR counter, run |
+|---|---|---|---|---|
+| typical | -0.2 / -35.5 ps | 162.0 / 159.8 ps | 213.8 / 209.3 ps | 155.0 ps |
+| slow (CI) | +3.5 / -48.2 ps | 227.4 / 224.3 ps | 295.0 / 293.7 ps | 218.2 ps |
+| fast (CI) | +6.7 / -26.9 ps | 119.5 / 117.4 ps | 155.6 / 150.5 ps | 114.2 ps |
+
+The run's TDC offset is the one that puts the TDC fit's line through the codes its logic read (`loop_tdc`), and its
+delays are medians over its own edges (`run_divider`). The model takes the static delay for the NOR counter.

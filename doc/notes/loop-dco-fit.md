@@ -62,3 +62,36 @@ went to -1268 ppm with a time constant of 2.97 us, against -535 ppm and 0.91 us 
 falls almost in a straight line over the first microsecond and a shorter run leaves the time constant free. The
 drift deck is back at 1 us, and the bias deck, whose figure the model does not use, is cut to 0.6 us instead. The
 hi, lo and reset buffers, which only the loaded decks use, are left out of the others.
+
+The committed form (166498d) runs eight one-ring table decks (20 ns for bands 0 and 21, 40 ns for 42 and 63), the
+two near decks at 10 ps without the ck loads, the drift deck to 1 us and the bias deck to 0.6 us, these two with the
+codes from sources. The bias settling is extrapolated from the windows after 0.3 us where the run ends first. Each
+corner ran `krinor.fit.dco` with one ngspice at a time on the header and netlist of the CI run of bcdb20a
+(`build/work/fitb-CORNER/dco`, 2026-12-24, schematic with the extracted NOR counter). The CI columns are that run's
+`model` bench.
+
+| Corner | CPU, CI / now | Band, fine for 1 GHz | Fine step near 1 GHz | Drift, CI / now | Bias settling, CI / now |
+|---|---|---|---|---|---|
+| typical | 7.1 / 2.36 min | 18, 91 / 18, 91 | 0.41878 / 0.41881 MHz | -757 ppm, 0.580 us / -827 ppm, 0.651 us | 1.005 / 0.976 us |
+| slow | 7.1 / 2.13 min | 7, 108 / 7, 108 | 0.47752 / 0.47771 MHz | -535 ppm, 0.910 us / -544 ppm, 1.008 us | 0.283 / 0.283 us |
+| fast | 7.2 / 2.11 min | 36, 61 / 36, 61 | 0.35113 / 0.35109 MHz | -1695 ppm, 0.505 us / -1701 ppm, 0.404 us | 1.066 / 1.012 us |
+
+The model bench at typical ran on the first committed form (8e86231), which differs from the present one only in the
+drift and bias runs (`signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-typ`). Its
+DCO fit took 2.4 CPU minutes and the bench 11.2, against 7.1 and 15.6 in the CI of bcdb20a.
+
+| Row | CI of bcdb20a | 8e86231 |
+|---|---|---|
+| lock_us | 15.58 | 16.09 |
+| bandwidth_mhz (worst) | 1.565 | 1.643 |
+| peaking_db | 0.567 | 0.615 |
+| flag_drop_periods | 2.167 | 2.167 |
+| holdover_pct | 0.0286 | 0.0167 |
+| jitter_ps | 13.15 | 13.33 |
+
+These moves come from the drift fit, not from the table. The model run on the CI fits gives the CI figures exactly,
+and with only the drift of 8e86231 put in, lock at N 12 goes from 14.81 to 15.84 us, bandwidth at N 13 from 1.565
+to 1.595 MHz and holdover from 0.0286 to 0.0015 % (`build/work/attr.py`, `build/work/attr`). The model's figures move by
+this much for a small change of the drift alone. Which step of the sequence carries it was not traced. All stay well
+inside their limits. The model bench was not run again on 166498d, whose
+drift at typical (-827 ppm, 0.651 us) lies between the two.

@@ -60,11 +60,25 @@ with one fit changed (`build/work/replay.py`, folders `build/work/replay/NAME`).
 | Attempt | Change | typical |
 |---|---|---|
 | 1 | the judged comparison as built, on the fits of the bench's own `fit_blocks` | 22.84 % |
-| 2 | the divider fit runs the counters with `run_nor` high and `sel_nor` raised at 30 ns, and gives the NOR counter's delay (159.0 ps against the run's 155.0 ps, `build/work/fitb-typical/divider`) | 21.13 % |
+| 2 | the divider fit runs the counters with `run_nor` high and `sel_nor` raised at 30 ns and gives the NOR counter's delay as well (159.0 ps against the run's 155.0 ps at typical, `build/work/fitb-typical/divider`) | 21.13 % |
 
-The row stays unmet at typical after two attempts, with 21.1 % as its best figure. The slow and fast corners were not
+The second form of the divider fit read 227.2 ps static and 220.7 ps NOR at slow (`build/work/fitb-slow/divider`),
+but at fast its deck found no operating point ("Timestep too small", at `xb0_band5.net1`, `build/work/fitb-fast/divider`),
+the failure that `fit-operating-point.md` describes, now with `run_nor` high. It ran 97 to 119 s against 48 s, and it
+was not kept. The divider fit is the committed one, and the model takes the static delay for the NOR counter.
+
+The row stays unmet at typical after two attempts. Its best figure is 21.1 %, from a fit that is not committed, and the bench as committed gives 22.8 %. The slow and fast corners were not
 run with this bench. The replay of the CI runs above gives 8.5 % and 17.1 % there.
 
 With the TDC offset the run's logic read, the same run gives 12.5 %. The offset is the TDC fit's, which drives `div`
 from kit buffers where the loop drives it from the counters. We leave that fit alone here, because it is being
 rebuilt to drive `div` as the counters do and to sweep both ways. The figure must be taken again once it lands.
+
+## Runs
+
+| Command | Run folder | Corner | CPU | Figures |
+|---|---|---|---|---|
+| `signoff sim signoff/krinor.toml loop --corner typical -j 1 --out build/work/loop-typ` (ca4cfbb) | `build/work/loop-typ/spec/loop/typical` | typical | 39.8 min (model fits 5.0, init, probe and loop deck 33.5, the rest 1.3) | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.89, power_mw 2.949, model_error_pct 22.84 (missed), model_refit_error_pct 9.12 |
+| `python3 build/work/preview.py typical slow fast` on the CI states of bcdb20a | `build/work/preview/CORNER` | all three | under a minute each | judged 24.9, 8.5 and 17.1 %, re-fitted 9.12, 5.16 and 9.05 % |
+| `python3 build/work/replay.py NAME CHANGES` on the state of `loop-typ` | `build/work/replay/NAME` | typical | under a minute each | as in the tables above |
+| divider fit of the second form, by `krinor.fit.divider` on the CI header and netlist | `build/work/fitb-CORNER/divider` | typical, slow, fast | 118.8, 97.3 and 21.4 s | as above; failed at fast |

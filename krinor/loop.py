@@ -786,8 +786,8 @@ def transistor_loop(folder, header, netlist, vdd, corner, started):
                           measured["use_nor_s"], measured["ref_edges_s"][0])
     notes.update({"probe_hz": 1 / period, "run_hz": f_run, "divider": divider})
     # In the loop the TDC reads about 40 ps away from its fit's offset (typical and slow runs of 2026-12-22
-    # in build/work/loop), where the fit drives div from kit buffers and the loop from the counters. The model
-    # takes the offset as this run's logic read it.
+    # in build/work/loop), where the fit drives div from kit buffers and the loop from the counters. The re-fitted
+    # model takes the offset as this run's logic read it, and the judged one keeps its fit's.
     errors = trace_at(read_trace(folder / "trace.txt"), measured["ref_edges_s"][1:], 4)
     run_tdc = loop_tdc(tdc, measured["div_offsets_s"][:-1], errors)
     state = own_state(corner, vdd, blocks, band, gain, measured)

@@ -93,5 +93,7 @@ These moves come from the drift fit, not from the table. The model run on the CI
 and with only the drift of 8e86231 put in, lock at N 12 goes from 14.81 to 15.84 us, bandwidth at N 13 from 1.565
 to 1.595 MHz and holdover from 0.0286 to 0.0015 % (`build/work/attr.py`, `build/work/attr`). The model's figures move by
 this much for a small change of the drift alone. Which step of the sequence carries it was not traced. All stay well
-inside their limits. The model bench was not run again on 166498d, whose
-drift at typical (-827 ppm, 0.651 us) lies between the two.
+inside their limits. On 166498d the same command (`--out build/work/model-typ-c`) gave lock 16.09 us,
+bandwidth 1.645 MHz, peaking 0.599 dB, flag drop 2.167 periods, holdover 0.0167 % and jitter 13.23 ps. Its DCO fit
+took 2.49 CPU minutes there, against 2.36 alone a little earlier, its divider fit 1.1 against 0.8, and the bench
+12.2 minutes. The machine carried five to seven other simulations through both runs.

@@ -44,6 +44,7 @@ task automatic kr_ctrl_preload_locked(input int band, input int fine, input int 
   ctrl.filter.fine = 7'(fine);
   for (int k = 0; k < 4; k++) ctrl.filter.history[k] = 17'(integral_q10);
   ctrl.filter.rail_count = '0;
+  ctrl.filter.dither = 10'd512;
 
   kr_ctrl_load_trim(gain_q6);
 

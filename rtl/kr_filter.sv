@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 // Proportional-integral loop filter, updated on the rising edge of ref_clk.
 // The integral holds the fine code with ten fraction bits, and the output is
-// the rounded integral less the proportional term: fine = clamp(round(integral
-// - alpha*e)), integral -= rho*e. A positive error means the DCO is slow, and
-// a higher fine code lowers its frequency. The filter also keeps the integral
+// the integral less the proportional term: integral -= rho*e, fine =
+// clamp(integral - alpha*e), rounded, or in tracking truncated after adding
+// the fraction the last cycle dropped. A positive error means the DCO is slow,
+// and a higher fine code lowers its frequency. The filter also keeps the integral
 // of the last four cycles for a reference loss, and asks for a band step once
 // the integral has sat within 8 codes of one rail for 32 cycles.
 module kr_filter (
@@ -34,18 +35,21 @@ module kr_filter (
   // rising edge the open loop is L(z) = K (alpha + rho/(1 - 1/z)) z^-2/(1 - 1/z),
   // about 1.5 cycles of delay in all.
   //
-  // Tracking: crossover 1.2 MHz gives K*alpha = 2*pi*1.2e6*16e-9 = 0.121, so
-  // alpha = 0.471 (482/1024). The integral zero a decade below gives
-  // rho/alpha = 0.0121, rho = 0.0057 (6/1024). Both are scaled by the inverse
-  // of the loop gain that the trim measured (Q2.8, 256 untrimmed).
+  // Tracking: K*alpha = 0.15 (alpha = 600/1024), a crossover near 1.5 MHz and
+  // a closed-loop bandwidth of 2.3 MHz, wide enough that the ring and bias
+  // noise are held down well inside it. The integral zero is at rho/alpha =
+  // 0.02 (rho = 12/1024), about 0.2 MHz, for 0.9 dB of peaking. Both are scaled
+  // by the inverse of the loop gain that the trim measured (Q2.8, 256
+  // untrimmed). The fine code is dithered in tracking (DITHER_TRACK).
   //
   // Acquisition: crossover 2 MHz gives alpha = 0.785, taken as 3/4 (768/1024),
   // with the zero a factor five below, rho = 1/32 (32/1024). Phase margin stays
   // above 50 degrees for a loop gain error of 0.5 to 2.
-  localparam logic signed [11:0] ALPHA_TRACK = 12'sd482;
-  localparam logic signed [11:0] RHO_TRACK   = 12'sd6;
+  localparam logic signed [11:0] ALPHA_TRACK = 12'sd600;
+  localparam logic signed [11:0] RHO_TRACK   = 12'sd12;
   localparam logic signed [11:0] ALPHA_ACQ   = 12'sd768;
   localparam logic signed [11:0] RHO_ACQ     = 12'sd32;
+  localparam bit                 DITHER_TRACK = 1'b1;
 
   localparam logic signed [20:0] INTEGRAL_MAX = 21'sd131071;
   localparam logic signed [20:0] HALF         = 21'sd512;
@@ -56,6 +60,7 @@ module kr_filter (
   logic signed [20:0] proportional;
   logic signed [20:0] step;
   logic signed [20:0] base;
+  logic signed [20:0] carried;
   logic signed [20:0] integral_sum;
   logic [16:0]        integral_next;
   logic signed [20:0] output_free, output_low, output_high;
@@ -93,8 +98,9 @@ module kr_filter (
   // takes the integral step and the proportional term as one product with
   // alpha + rho.
   assign base         = $signed({4'b0000, integral}) + 21'(shift);
+  assign carried      = DITHER_TRACK && track ? base + $signed({11'b0, dither}) : base + HALF;
   assign integral_sum = base - step;
-  assign output_free  = base + HALF - 21'(error * coefficient_sum);
+  assign output_free  = carried - 21'(error * coefficient_sum);
   assign output_low   = HALF - proportional;
   assign output_high  = INTEGRAL_MAX + HALF - proportional;
 
@@ -158,10 +164,15 @@ module kr_filter (
     end
   end
 
+  // Tracking dither. The fraction that the rounding drops is carried into the
+  // next cycle's output, a first-order sigma-delta, so the fine code averages
+  // to the unrounded output. Rounded instead, the phase walks through the
+  // TDC's dead band and back in a limit cycle of about a TDC step.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)    dither <= FRAC'(HALF);
-    else if (trim) dither <= dither_next;
-    else           dither <= FRAC'(HALF);
+    if (!rst_n)                                           dither <= FRAC'(HALF);
+    else if (trim)                                        dither <= dither_next;
+    else if (DITHER_TRACK && track && run && !hold && !load) dither <= output_free[FRAC-1:0];
+    else                                                  dither <= FRAC'(HALF);
   end
 
   // Integral history. It stops while the reference is lost, so the value

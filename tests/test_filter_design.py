@@ -97,8 +97,17 @@ def test_tracking_crossover_and_zero():
     crossover = FREQ[np.argmin(np.abs(np.abs(loop) - 1))]
     zero = values["RHO_TRACK"] / values["ALPHA_TRACK"] / (2 * np.pi * T_REF)
     print(f"tracking crossover {crossover / 1e6:.2f} MHz, integral zero {zero / 1e3:.0f} kHz")
-    assert 1.0e6 <= crossover <= 1.4e6
-    assert 8 <= crossover / zero <= 12
+    assert 1.3e6 <= crossover <= 1.7e6
+    assert 6 <= crossover / zero <= 9
+
+
+@pytest.mark.parametrize("gain", [0.9, 1.0, 1.1])
+def test_tracking_after_trim_keeps_its_margins(gain):
+    # the trim reads the gain within a few percent, so the set must hold 1.3 to 3.5 MHz and 1.5 dB over +-10%
+    values = coefficients()
+    peak, bandwidth = closed_loop(values["ALPHA_TRACK"], values["RHO_TRACK"], gain)
+    assert peak < 1.5
+    assert 1.3e6 <= bandwidth <= 3.5e6
 
 
 @pytest.mark.parametrize("gain", np.linspace(0.5, 2.0, 16))

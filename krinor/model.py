@@ -569,10 +569,11 @@ def main(argv):
     try:
         if "bandwidth_mhz" in missed:
             raise LoopFailure("the loop gave no closed-loop transfer to weight the noise with")
-        jitters = noise_budget(folder, header, netlist, vdd, fits, rows, loops, say)
-        worst = max(jitters, key=lambda k: jitters[k])
-        figure("jitter_ps", jitters[worst], f"estimate from the schematic's device noise, {corner}, worse mode "
-               f"{worst}")
+        jitters, budgets = noise_budget(folder, header, netlist, vdd, fits, rows, loops, say)
+        worst = max(jitters, key=jitters.get)
+        figure("jitter_ps", jitters[worst], f"estimate, {corner}, worst at N {worst}: a cycle-level run of the "
+               f"filter's arithmetic and the TDC's rounding with device noise from the schematic; the frequency-domain "
+               f"budget, also an estimate, reads {max(budgets.values()):.2f} ps at N 16")
     except LoopFailure as error:
         missed.append("jitter_ps")
         say(f"jitter_ps not met: {error}")
@@ -590,17 +591,45 @@ def main(argv):
     return 0
 
 
+def centre_code(rows, band, n):
+    """The fractional fine code at which the band's period holds N f_ref, by bisection on the table's curve."""
+    target = 1e9 / (n * F_REF)
+    low, high = 0.0, 127.0
+    if not period_ns(rows, band, low) <= target <= period_ns(rows, band, high):
+        raise ModelError(f"band {band} does not hold {n * F_REF / 1e6:.1f} MHz")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if period_ns(rows, band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
-    """Jitter estimate of each mode at N = 16, with the loop coefficients fitted to the model's own transfer."""
+    """Jitter of the cycle-level run at each N of LOCK_DIVIDES, and the frequency-domain budget of each mode at
+    N = 16 beside it; (cycle-level ps by N, budget ps by mode).
+
+    The noise decks run once, at the ring's band for N = 16, and both the budget and the cycle-level runs take their
+    terms. The modes share every term, and differ only in the loop transfer fitted to each mode's response."""
     try:
-        from krinor import noise
+        from krinor import cycle, noise
     except ImportError as error:
         raise ModelError(f"the noise budget cannot be imported ({error})") from None
     n = 16
     band, fine, kdco = fine_step_hz(rows, n)
-    step = fits["tdc"]["step_s"]
+    step, offset = fits["tdc"]["step_s"], fits["tdc"]["offset_s"]
     k = n * kdco / (n * F_REF) ** 2 / step
-    jitters = {}
+    started = cpu_seconds()
+    try:
+        terms = noise.measure(Path(folder) / "noise", header, netlist, vdd, {"f_out_hz": n * F_REF, "band": band,
+                                                                             "fine": fine}, NOISE_MINUTES)
+    except Exception as error:
+        raise ModelError(f"noise decks: {error}") from None
+    say(f"noise decks at band {band}, fine {fine}: {(cpu_seconds() - started) / 60:.1f} CPU minutes")
+
+    # frequency-domain budget by source
+    budgets = {}
     for mode in MODES:
         if (n, mode) not in loops:
             raise ModelError(f"no measured loop transfer at N {n}, {mode}")
@@ -608,16 +637,42 @@ def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
         loop = {"n": n, "f_ref_hz": F_REF, "kdco_hz_per_code": kdco, "tdc_step_s": step, "alpha": k_alpha / k,
                 "rho": max(k_rho, 0.0) / k, "delay_cycles": 1.5, "f_out_hz": n * F_REF, "mode": mode,
                 "band": band, "fine": fine}
-        started = cpu_seconds()
         try:
-            result = noise.budget(Path(folder) / f"noise_{mode}", header, netlist, vdd, loop, NOISE_MINUTES)
+            result = noise.from_terms(terms, loop, Path(folder) / f"noise_{mode}")
         except Exception as error:
             raise ModelError(f"noise budget, {mode}: {error}") from None
-        jitters[mode] = float(result["jitter_ps"])
-        shares = ", ".join(f"{name} {value:.2f}" for name, value in result.get("sources", {}).items())
-        say(f"jitter estimate, N {n}, {mode}: {jitters[mode]:.2f} ps rms ({shares}; "
-            f"{(cpu_seconds() - started) / 60:.1f} CPU minutes)")
-    return jitters
+        budgets[mode] = float(result["jitter_ps"])
+        shares = ", ".join(f"{name} {value:.2f}" for name, value in result["sources"].items())
+        say(f"jitter budget, frequency domain, N {n}, {mode}: {budgets[mode]:.2f} ps rms ({shares})")
+
+    # cycle-level runs
+    try:
+        tracking = cycle.tracking_set()
+    except cycle.CycleError as error:
+        raise ModelError(f"cycle-level run: {error}") from None
+    width = float(fits["tdc"].get("width_steps", 0.0))
+    say(f"cycle-level runs: TDC boundary width {width:.2f} steps "
+        f"({'from the TDC fit' if 'width_steps' in fits['tdc'] else 'the TDC fit gives none'}), "
+        f"ring and bias terms of the N = 16 band at every N")
+    jitters = {}
+    for n in LOCK_DIVIDES:
+        started = time.process_time()
+        band, _, kdco = fine_step_hz(rows, n)
+        per_code = n * kdco / (n * F_REF) ** 2
+        loop = {"n": n, "f_ref_hz": F_REF, "seconds_per_code": per_code, "code_centre": centre_code(rows, band, n),
+                "tdc_step_s": step, "tdc_offset_s": offset, "tdc_width_steps": width,
+                "alpha": tracking["ALPHA_TRACK"], "rho": tracking["RHO_TRACK"],
+                "inverse": cycle.inverse_gain(per_code / step), "dithered": tracking["DITHER_TRACK"]}
+        try:
+            result = cycle.loop_jitter(terms, loop)
+        except cycle.CycleError as error:
+            raise ModelError(f"cycle-level run at N {n}: {error}") from None
+        (Path(folder) / f"cycle_n{n}.json").write_text(json.dumps({"loop": loop, **result}, indent=1) + "\n")
+        jitters[n] = result["jitter_ps"]
+        say(f"jitter, cycle-level, N {n}: {result['jitter_ps']:.2f} ps rms, {result['quiet_ps']:.2f} ps from the "
+            f"arithmetic alone (trimmed alpha {result['alpha']}, rho {result['rho']}, "
+            f"{'dithered' if loop['dithered'] else 'rounded'} fine code, {time.process_time() - started:.1f} CPU s)")
+    return jitters, budgets
 
 
 # Comparison with the transistor run

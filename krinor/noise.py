@@ -536,17 +536,19 @@ def choose_band(lead, folder, vdd, vbn, vbp, target_hz, deadline):
     return band, cpu
 
 
-def budget(folder, header, netlist, vdd, loop, minutes):
-    """Integrated jitter (ps rms, 10 kHz to 31.25 MHz) of the locked loop and each source's share.
+def measure(folder, header, netlist, vdd, loop, minutes):
+    """Device-noise terms of the loop's blocks at the corner, from ngspice decks of its own in folder.
 
-    Runs its own ngspice decks in folder through the corner's header and netlist. Every figure is an estimate from the
-    schematic's device noise: ngspice has no periodic noise analysis and its devices are silent in transient, so the
-    ring's noise comes from .noise at the cycle's bias points weighted by an impulse sensitivity from charge kicks.
-    loop may name a band and fine code for the ring (band, fine); otherwise the ring's band is searched here."""
+    Every figure is an estimate from the schematic's device noise: ngspice has no periodic noise analysis and its
+    devices are silent in transient, so the ring's noise comes from .noise at the cycle's bias points weighted by an
+    impulse sensitivity from charge kicks. loop gives the output frequency (f_out_hz) and may name a band and fine
+    code for the ring (band, fine); otherwise the ring's band is searched here. The terms hold for both divider
+    modes, because kr_counters retimes div on ck."""
     started = time.monotonic()
     deadline = started + minutes * 60
     folder, header, netlist = Path(folder), Path(header), Path(netlist)
-    check_loop(loop)
+    if not (isinstance(loop.get("f_out_hz"), (int, float)) and loop["f_out_hz"] > 0):
+        raise NoiseError("the loop gives no output frequency")
     for path in (header, netlist):
         if not path.is_file():
             raise NoiseError(f"{path} does not exist")
@@ -609,50 +611,110 @@ def budget(folder, header, netlist, vdd, loop, minutes):
     cpu["edges"] = run_ngspice(folder, "noise_edges", edge_deck(lead, vdd), deadline)
     edge_white, edge_flicker, edge_details = edge_terms(folder, vdd)
 
-    freq = band_grid()
-    bias_psd, _ = bias_frequency_psd(folder, freq, sensitivity_n, sensitivity_p)
-    terms = {"ring_white": ring_white, "ring_flicker": ring_flicker, "bias_frequency_psd": bias_psd,
+    grid = bias_grid()
+    bias_psd, _ = bias_frequency_psd(folder, grid, sensitivity_n, sensitivity_p)
+    terms = {"ring_white": ring_white, "ring_flicker": ring_flicker,
+             "bias_grid_hz": grid.tolist(), "bias_frequency_psd": bias_psd.tolist(),
              "divider_white": DIV_PATH_STAGES * edge_white, "divider_flicker": DIV_PATH_STAGES * edge_flicker,
-             "tdc_line_white": REF_PATH_STAGES * edge_white, "tdc_line_flicker": REF_PATH_STAGES * edge_flicker}
-    spectra = output_spectra(freq, loop, terms)
+             "tdc_line_white": REF_PATH_STAGES * edge_white, "tdc_line_flicker": REF_PATH_STAGES * edge_flicker,
+             "ring": {"band": band, "fine": fine, "f_hz": f_ring, "vbn_v": vbn, "vbp_v": vbp,
+                      "df_dvbn_hz_per_v": sensitivity_n, "df_dvbp_hz_per_v": sensitivity_p,
+                      "white_s2hz": ring_white, "flicker_s2": ring_flicker,
+                      "phase_noise_1mhz_dbc": float(phase_noise_dbc(ring_timing_psd(1e6, ring_white, ring_flicker), f_ring)),
+                      "kicks": [{"node": node + 1, "phase": phase, "isf_s_per_c": value}
+                                for node, phase, value in sensitivity]},
+             "edge": edge_details,
+             "cpu_s": {**cpu, "total": sum(cpu.values())}}
+    (folder / "noise_terms.json").write_text(json.dumps(terms, indent=1) + "\n")
+    return terms
+
+
+def bias_grid():
+    """Frequencies on which the bias term is kept, wider than the band for the cycle-level run."""
+    return np.logspace(2, 9, 281)
+
+
+def check_terms(terms):
+    need = ("ring_white", "ring_flicker", "bias_grid_hz", "bias_frequency_psd", "divider_white", "divider_flicker",
+            "tdc_line_white", "tdc_line_flicker")
+    missing = [key for key in need if key not in terms]
+    if missing:
+        raise NoiseError(f"the noise terms lack {', '.join(missing)}")
+    grid, psd = np.asarray(terms["bias_grid_hz"], float), np.asarray(terms["bias_frequency_psd"], float)
+    if grid.shape != psd.shape or len(grid) < 2 or np.any(np.diff(grid) <= 0) or np.any(grid <= 0):
+        raise NoiseError("the bias term's frequency grid is not a rising positive grid of its own length")
+    values = [terms[key] for key in need if not key.startswith("bias")]
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0) or not all(
+            isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in values):
+        raise NoiseError("a noise term is negative or not a number")
+
+
+def bias_psd_at(terms, freq):
+    """The bias term's frequency noise (Hz^2/Hz) at freq, interpolated in log-log and held at the grid's ends."""
+    grid, psd = np.asarray(terms["bias_grid_hz"], float), np.asarray(terms["bias_frequency_psd"], float)
+    floor = max(float(psd.max()), 1e-300) * 1e-30
+    return np.exp(np.interp(np.log(np.asarray(freq, float)), np.log(grid), np.log(np.maximum(psd, floor))))
+
+
+def from_terms(terms, loop, folder=None):
+    """Integrated jitter (ps rms, 10 kHz to 31.25 MHz) of the locked loop by source, from the measured terms.
+
+    The loop's linear transfer weights each source, and quantization is taken as white. Written to
+    folder/noise_budget.json when a folder is given."""
+    check_loop(loop)
+    check_terms(terms)
+    freq = band_grid()
+    spectra = output_spectra(freq, loop, {**terms, "bias_frequency_psd": bias_psd_at(terms, freq)})
     total, shares = combine(freq, spectra)
-    free_running = ring_timing_psd(freq, ring_white, ring_flicker)
+    ring = terms.get("ring", {})
+    free_running = ring_timing_psd(freq, terms["ring_white"], terms["ring_flicker"])
+    target = loop["f_out_hz"]
     result = {
         "jitter_ps": total,
         "sources": shares,
         "mode": loop.get("mode", "both"),
         "estimate": "from the schematic's device noise: .noise at the ring's bias points with an impulse sensitivity "
-                    "from charge kicks, quantization, edge noise and an assumed -150 dBc/Hz reference floor",
-        "ring": {"band": band, "fine": fine, "f_hz": f_ring, "vbn_v": vbn, "vbp_v": vbp,
-                 "df_dvbn_hz_per_v": sensitivity_n, "df_dvbp_hz_per_v": sensitivity_p,
-                 "white_s2hz": ring_white, "flicker_s2": ring_flicker,
-                 "phase_noise_1mhz_dbc": float(phase_noise_dbc(ring_timing_psd(1e6, ring_white, ring_flicker), f_ring)),
-                 "kicks": [{"node": node + 1, "phase": phase, "isf_s_per_c": value} for node, phase, value in sensitivity]},
-        "edge": edge_details,
+                    "from charge kicks, quantization taken as white, edge noise and an assumed -150 dBc/Hz reference "
+                    "floor",
+        "ring": ring,
+        "edge": terms.get("edge", {}),
         "loop": dict(loop),
         "spectrum": {"freq_hz": freq[::6].tolist(), "free_ring_dbc": phase_noise_dbc(free_running, target)[::6].tolist(),
                      **{name: phase_noise_dbc(psd, target)[::6].tolist() for name, psd in spectra.items()},
                      "total": phase_noise_dbc(sum(spectra.values()), target)[::6].tolist()},
-        "cpu_s": {**cpu, "total": sum(cpu.values())},
+        "cpu_s": terms.get("cpu_s", {}),
     }
-    (folder / "noise_budget.json").write_text(json.dumps(result, indent=1) + "\n")
+    if folder is not None:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "noise_budget.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def budget(folder, header, netlist, vdd, loop, minutes):
+    """Integrated jitter (ps rms, 10 kHz to 31.25 MHz) of the locked loop and each source's share, from decks run in
+    folder through the corner's header and netlist (see measure)."""
+    check_loop(loop)
+    return from_terms(measure(folder, header, netlist, vdd, loop, minutes), loop, folder)
 
 
 # Standalone run
 
-# Tracking coefficients of rtl/kr_filter.sv at the design gain K = 0.256 (0.4 MHz a code, 25 ps step, N = 16)
-ALPHA_TRACK = 482 / 1024
-RHO_TRACK = 6 / 1024
 K_DESIGN = 0.256
 
 
 def trimmed_loop(n, kdco_hz_per_code, tdc_step_s, f_ref_hz=62.5e6):
-    """The tracking loop after gain trim, which scales alpha and rho so that K alpha is the design's."""
+    """The tracking loop of rtl/kr_filter.sv after gain trim, which scales alpha and rho so that K alpha is the
+    design's."""
+    from krinor import cycle
+    try:
+        tracking = cycle.tracking_set()
+    except cycle.CycleError as error:
+        raise NoiseError(str(error)) from None
+    alpha, rho = tracking["ALPHA_TRACK"] / 1024, tracking["RHO_TRACK"] / 1024
     loop = {"n": n, "f_ref_hz": f_ref_hz, "kdco_hz_per_code": kdco_hz_per_code, "tdc_step_s": tdc_step_s,
-            "alpha": ALPHA_TRACK, "rho": RHO_TRACK, "delay_cycles": 1.5, "f_out_hz": n * f_ref_hz}
+            "alpha": alpha, "rho": rho, "delay_cycles": 1.5, "f_out_hz": n * f_ref_hz}
     scale = K_DESIGN / loop_k(loop)
-    return {**loop, "alpha": ALPHA_TRACK * scale, "rho": RHO_TRACK * scale}
+    return {**loop, "alpha": alpha * scale, "rho": rho * scale}
 
 
 def main(argv=None):
@@ -670,7 +732,11 @@ def main(argv=None):
     except KeyError as error:
         print(f"noise: {error} is not set", file=sys.stderr)
         return 1
-    loop = trimmed_loop(options.n, options.kdco_hz, options.tdc_step_s)
+    try:
+        loop = trimmed_loop(options.n, options.kdco_hz, options.tdc_step_s)
+    except NoiseError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
     if options.band is not None:
         loop.update(band=options.band, fine=options.fine)
     try:

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from krinor import noise
+from krinor import cycle, noise
 
 LOOP = {"n": 16, "f_ref_hz": 62.5e6, "kdco_hz_per_code": 0.4e6, "tdc_step_s": 25e-12, "alpha": 482 / 1024,
         "rho": 6 / 1024, "delay_cycles": 1.5, "f_out_hz": 1e9}
@@ -133,7 +133,8 @@ def test_closed_loop_bandwidth_matches_the_filter_design():
 
 def test_trimmed_loop_restores_the_design_gain():
     loop = noise.trimmed_loop(16, 0.3e6, 30e-12)
-    assert noise.loop_k(loop) * loop["alpha"] == pytest.approx(0.256 * 482 / 1024, rel=1e-9)
+    alpha = cycle.tracking_set()["ALPHA_TRACK"] / 1024
+    assert noise.loop_k(loop) * loop["alpha"] == pytest.approx(0.256 * alpha, rel=1e-9)
 
 
 def test_output_spectra_put_each_source_through_its_path():

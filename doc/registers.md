@@ -93,6 +93,19 @@ The search then keeps the highest fast band and the lowest slow band, which brac
 
 One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24) the lock flag rose 15.4 to 18.8 us after EN from a cold start, bias settle, band search and trim included.
 
+### Loop filter
+
+The filter runs on the rising edge of `ref_clk` with the error captured on the falling edge before it. The integral holds the fine code with ten fraction bits and moves by −ρ·e each cycle, and the fine code is the integral less α·e. A positive error means the divider edge is late, so the code goes down and the ring speeds up. Two coefficient sets are used:
+
+| Set | α | ρ | States | Loop gain K·α | Bandwidth, peaking (z-domain, N = 16) |
+|---|---|---|---|---|---|
+| Acquisition | 768/1024 | 32/1024 | ACQUIRE, the trim's 11 division cycles, 64 cycles after a band step | 0.19 at the design gain, untrimmed | 3.47 MHz, 1.39 dB |
+| Tracking | 600/1024 | 12/1024 | QUALIFY and every locked state | 0.15 after the trim | 2.27 MHz, 0.86 dB |
+
+The trim divides both tracking coefficients by the measured gain and rounds them to whole 1/1024 steps, so the tracking loop has the same K·α at every corner and N. Over a trim error of ±10 % the tracking set gives 1.99 to 2.57 MHz and at most 0.93 dB of peaking (`tests/test_filter_design.py`).
+
+In tracking the fine code is dithered. The filter adds the fraction that the previous cycle dropped to the output and truncates, so the code averages exactly to the unrounded output and its error moves to high offsets, where the ring's own integration takes most of it out. With plain rounding the phase walks through a TDC step and back in a limit cycle of 6 to 12 ps rms at N = 16 (`doc/notes/loop-tracking-set.md`). The carried fraction restarts at one half whenever the filter leaves tracking, loads or holds.
+
 ### Gain trim
 
 The trim measures the loop gain K, the TDC steps that one fine code moves the divider edge in a reference cycle, against its design value of 0.256. It starts once acquisition has settled, the error reads within ±1 step and the integral is steady, which means it moved less than an eighth of a code over the last 16 cycles. The proportional path holds the phase in the lock window well before the integral has settled, and a frozen integral a code or two off would walk the phase out of the TDC's range during the trim.

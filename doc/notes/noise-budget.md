@@ -1,6 +1,6 @@
 # Jitter budget from device noise
 
-The `model` bench takes its `jitter_ps` from `krinor/noise.py`. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from the schematic's device noise and simulated sensitivities. None of it is measured jitter, and no noiseless transient is read as random jitter.
+The `model` bench takes its `jitter_ps` from a cycle-level run of the locked loop (`krinor/cycle.py`), which takes its device noise from the decks of `krinor/noise.py`, and prints the frequency-domain budget by source beside it. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from the schematic's device noise and simulated sensitivities. None of it is measured jitter, and no noiseless transient is read as random jitter.
 
 ## How the estimate is made
 
@@ -18,9 +18,24 @@ The free-running timing PSD is then (W + F/f)/(2 pi f)^2, with W the cycle mean 
 
 **Reference.** The reference floor is assumed at -150 dBc/Hz at 62.5 MHz. It is not simulated.
 
-**Loop.** The open loop is L(z) = K (alpha + rho/(1 - 1/z)) z^-2 / (1 - 1/z), with K = N kdco / (f_out^2 step) and the tracking set after gain trim, which scales alpha and rho so that K alpha stays at the design's 0.121. Ring and bias noise see 1/(1 + L), the TDC, edges and reference see L/(1 + L), and the fine-code error sees (N kdco / f_out^2) / (1 - 1/z) / (1 + L). Each term is integrated from 10 kHz to 31.25 MHz and the terms are summed in power.
+**Cycle-level run.** The budget below takes the quantizers as white, which they are not near lock. The filter rounds the fine code, and the TDC rounds the phase, so with no noise at all the loop settles into a limit cycle that the budget cannot see. The cycle-level run therefore steps the loop one reference cycle at a time with the filter's integer arithmetic, bit for bit as `rtl/kr_filter.sv` in tracking (a pytest compares the two in Icarus over 8000 random errors at three trimmed gains), the tracking set scaled by the trim's rounded inverse gain, and the TDC as a rounding of the phase with its fitted step and offset. The fine code acts on the divider period that ends two edges after the error it came from. Device noise enters as seeded sequences shaped in the frequency domain from the terms above: the ring and bias as the free-running DCO's timing increments, and the divider path, TDC line and reference at the TDC's input. The run takes 4096 cycles to settle and 2^16 cycles (1.05 ms) to measure, so the lowest line is at 954 Hz. The output's timing error goes through a Hann-windowed periodogram, and the bins from 10 kHz to 31.25 MHz are summed. The run is repeated with no noise, which gives the arithmetic's own share. We run N = 12 and 16 and print the worse as `jitter_ps`.
+
+The TDC fit gives no boundary width yet, so the TDC is taken as memoryless (width 0). With a width the code keeps its last value until the phase passes a boundary by half the width, which `krinor/cycle.py` models when the fit gives `width_steps`. The ring and bias terms are taken at the N = 16 band and used at N = 12 too. A slower band has a lower frequency sensitivity and a lower frequency noise in about the same proportion, so the timing noise is kept.
+
+**Loop.** The open loop is L(z) = K (alpha + rho/(1 - 1/z)) z^-2 / (1 - 1/z), with K = N kdco / (f_out^2 step) and the tracking set after gain trim, which scales alpha and rho so that K alpha stays at the design's value (0.15 for the tracking set of 600/1024). In the `model` bench alpha and rho are instead fitted to the model's own measured transfer. Ring and bias noise see 1/(1 + L), the TDC, edges and reference see L/(1 + L), and the fine-code error sees (N kdco / f_out^2) / (1 - 1/z) / (1 + L). Each term is integrated from 10 kHz to 31.25 MHz and the terms are summed in power. The decks run once a corner and serve both modes, because the prescaler modes differ only in the fitted loop transfer.
 
 ## Results
+
+The `model` bench on commit 302df42 (run folders `build/work/model-CORNER-after`, tracking set 600/1024 and 12/1024 with the fine code dithered) gave these estimates, in ps rms from 10 kHz to 31.25 MHz. The budget's columns are its NOR-mode figures at N = 16, and the fallback mode differed by 0.01 ps at most.
+
+| Corner | Cycle-level, N = 12 | Cycle-level, N = 16 | Arithmetic alone, N = 12 / 16 | Budget | Ring | Bias | TDC | Fine code | Noise decks, CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 9.33 | 9.36 | 2.78 / 3.73 | 9.66 | 5.29 | 6.68 | 2.09 | 4.03 | 2.6 min |
+| slow | 10.69 | 10.67 | 4.16 / 4.20 | 8.77 | 6.88 | 2.48 | 2.94 | 3.82 | 2.4 min |
+
+`doc/plots/phase_noise_typical.png` (drawn by `krinor/plot_noise.py`) shows the typical run at N = 16: the cycle-level spectrum, the arithmetic alone and the budget by source. The earlier figures below were taken with the old tracking set (482/1024 and 6/1024, rounded) and describe that form only.
+
+### Old tracking set
 
 Runs of `python3 -m krinor.noise --n N --kdco-hz K --tdc-step-s T` on 2026-12-22, folders `build/work/noise/CORNER/rc_nN`. The netlist is the schematic netlist (`cells.spice`) that `signoff sim signoff/krinor.toml settle --corner fast` wrote, with `kr_bias` replaced by the current `spice/kr_bias.spice` (200 kOhm and 2 pF on each output). The fast header is that run's. The typical and slow headers were written in the same form from the limits file's corners. The fine step (0.385, 0.437 and 0.323 MHz a code) is the `dco` bench's and the TDC step (21.8, 30.8 and 15.7 ps) the `tdc` bench's, both on the schematic. At N = 12 we took 0.22 MHz a code, the 1 GHz step scaled by (750/1000)^2. The ring's band was searched by the budget itself.
 
@@ -31,7 +46,7 @@ Runs of `python3 -m krinor.noise --n N --kdco-hz K --tdc-step-s T` on 2026-12-22
 | slow, 16 | 10.5 | 8.41 | 3.57 | 2.52 | 4.54 | 0.17 | 0.32 | 0.18 | 168 s |
 | fast, 16 | 9.7 | 5.20 | 7.36 | 1.28 | 3.35 | 0.08 | 0.16 | 0.18 | 189 s |
 
-All figures are ps rms, 10 kHz to 31.25 MHz, against the specification's 15 ps. `doc/plots/phase_noise_typical.png` shows the typical N = 16 run by source. The same runs with the earlier `kr_bias`, which had no low-pass (folders `CORNER/nN`), gave 18.9, 19.2, 11.6 and 13.1 ps, with 17.2 ps of bias noise at typical (`doc/notes/bias-noise.md`).
+All figures are ps rms, 10 kHz to 31.25 MHz, against the specification's 15 ps. The same runs with the earlier `kr_bias`, which had no low-pass (folders `CORNER/nN`), gave 18.9, 19.2, 11.6 and 13.1 ps, with 17.2 ps of bias noise at typical (`doc/notes/bias-noise.md`).
 
 The bias is still the largest term at typical and fast. Below the filter's 400 kHz corner the beta-multiplier core still makes 87% of the `vbn` minus `vbp` noise at 100 kHz (XMC3, XMC4 and XMC1), and the two 200 kOhm resistors add 4%. A larger core would lower it further, since its flicker goes as 1/(W L).
 
@@ -50,5 +65,6 @@ The ring's flicker comes mostly from the minimum-length inverter PMOS of the thr
 - The flicker of each device is taken as one source modulated along the cycle. Its upconversion near the harmonics is left out.
 - The ring is run on fixed `vbn` and `vbp`, without the coupling of its edges into the bias filters.
 - The edge terms use one line stage for every gate on both paths. They are two orders below the ring, so a factor of a few there changes nothing.
-- Quantization is taken as white. Near lock the fine code and TDC code dither rather than spread, which this does not model.
+- The frequency-domain budget takes quantization as white. The cycle-level run does not, and its figure is the one the bench prints.
+- The cycle-level run reuses the N = 16 ring at N = 12, and takes the TDC as memoryless while its fit gives no boundary width (`doc/notes/tdc-hysteresis.md` measured 1.1 to 1.4 steps).
 - The reference floor is assumed.

@@ -102,9 +102,9 @@ The filter runs on the rising edge of `ref_clk` with the error captured on the f
 | Acquisition | 768/1024 | 32/1024 | ACQUIRE, the trim's 11 division cycles, 64 cycles after a band step | 0.19 at the design gain, untrimmed | 3.47 MHz, 1.39 dB |
 | Tracking | 600/1024 | 12/1024 | QUALIFY and every locked state | 0.15 after the trim | 2.27 MHz, 0.86 dB |
 
-The trim divides both tracking coefficients by the measured gain and rounds them to whole 1/1024 steps, so the tracking loop has the same K·α at every corner and N. Over a trim error of ±10 % the tracking set gives 1.99 to 2.57 MHz and at most 0.93 dB of peaking (`tests/test_filter_design.py`).
+The trim divides both tracking coefficients by the measured gain and rounds them to whole 1/1024 steps, so the tracking loop has the same K·α at every corner and N. Over a trim error of ±10 % the tracking set gives 1.99 to 2.57 MHz and at most 0.93 dB of peaking (`tests/test_filter_design.py`). The `model` bench on 302df42 measured 2.16 to 2.28 MHz and at most 0.83 dB at every corner, N = 12 to 16 and both modes (model, `build/work/model-CORNER-after`).
 
-In tracking the fine code is dithered. The filter adds the fraction that the previous cycle dropped to the output and truncates, so the code averages exactly to the unrounded output and its error moves to high offsets, where the ring's own integration takes most of it out. With plain rounding the phase walks through a TDC step and back in a limit cycle of 6 to 12 ps rms at N = 16 (`doc/notes/loop-tracking-set.md`). The carried fraction restarts at one half whenever the filter leaves tracking, loads or holds.
+In tracking the fine code is dithered. The filter adds the fraction that the previous cycle dropped to the output and truncates, so the code averages exactly to the unrounded output and its error moves to high offsets, where the ring's own integration takes most of it out. With plain rounding the phase walks through a TDC step and back in a limit cycle of 5 to 8.5 ps rms at N = 16 in the cycle-level run with no device noise (`doc/notes/loop-tracking-set.md`). The carried fraction restarts at one half whenever the filter leaves tracking, loads or holds.
 
 ### Gain trim
 

@@ -32,6 +32,7 @@ The `model` bench on commit 302df42 (run folders `build/work/model-CORNER-after`
 |---|---|---|---|---|---|---|---|---|---|
 | typical | 9.33 | 9.36 | 2.78 / 3.73 | 9.66 | 5.29 | 6.68 | 2.09 | 4.03 | 2.6 min |
 | slow | 10.69 | 10.67 | 4.16 / 4.20 | 8.77 | 6.88 | 2.48 | 2.94 | 3.82 | 2.4 min |
+| fast | 7.25 | 7.29 | 1.66 / 1.61 | 7.66 | 4.17 | 5.25 | 1.59 | 3.35 | 2.7 min |
 
 `doc/plots/phase_noise_typical.png` (drawn by `krinor/plot_noise.py`) shows the typical run at N = 16: the cycle-level spectrum, the arithmetic alone and the budget by source. The earlier figures below were taken with the old tracking set (482/1024 and 6/1024, rounded) and describe that form only.
 

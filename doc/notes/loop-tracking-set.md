@@ -53,9 +53,13 @@ At typical the budget by source at N = 16 is 5.29 ps from the ring, 6.68 from th
 | `signoff sim signoff/krinor.toml model --corner slow -j 1` on 302df42 | `build/work/model-slow-after` | slow | 12.8 min (768 s), of which 2.4 min in the noise decks and under 1 s in the cycle-level runs | every row met, jitter 10.69 ps |
 | `signoff sim signoff/krinor.toml model --corner typical -j 1` on 302df42 | `build/work/model-typical-after` | typical | 14.9 min (896 s), of which 2.6 min in the noise decks and 0.9 s in the cycle-level runs | every row met, jitter 9.36 ps |
 | `signoff sim signoff/krinor.toml model --corner fast -j 1` on 302df42 | `build/work/model-fast-after` | fast | 15.0 min (904 s), of which 2.7 min in the noise decks and 0.6 s in the cycle-level runs | every row met, jitter 7.29 ps |
+| `SIGNOFF_DIR=build/work/flow-1 python3 flow/run.py` on 9a630a5 (the RTL of 302df42) | `build/work/flow-1` | slow and fast libraries | 39.2 min on two cores, 21.2 min of wall time | 0 route violations, worst setup slack +0.396 ns at slow, worst hold slack +0.165 ns at fast, 10949 cells, 138,756 um2 |
 | `python3 -m krinor.cycle` over the sets of the table | `build/work/search` | the three above | 14 s | the table above |
+
+The dither adds a 10-bit register input and one adder on registers alone ahead of the output sum, so the half-cycle path from the TDC capture keeps one product of the error. Through the stock flow the worst setup slack at slow stayed at +0.396 ns (+0.395 ns before), and the logic grew by 516 cells and 3.9 %.
 
 ## Not done
 
 - The TDC is taken as memoryless in the cycle-level run. Its boundaries are 1.1 to 1.4 steps wide (`doc/notes/tdc-hysteresis.md`), which will widen what the TDC's rounding leaves, and the run takes `width_steps` from the TDC fit once the fit gives it.
+- The `settle` and `loop` benches were not run with the new set. Both start from the preload, which now also sets the carried fraction to one half.
 - A finer TDC would be the next lever on the slow corner, where the arithmetic alone still leaves about 4 ps.

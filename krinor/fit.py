@@ -526,11 +526,107 @@ def near_fit(bands, f_fine0, f_fine127, band, fines, near, target=TARGET_HZ):
             "table_scale": float(scale), "step_s": NEAR_STEP}
 
 
+# Supply pushing
+
+# The stepped ring reads its frequency in a window before the step and one after it. The held ring runs at
+# the stepped supply from the start, so vbp sits at the bias's own level, as it will once its filter has
+# relaxed after a step. The rings run without the loop's loads, which sit behind the tap buffer on their own
+# supplies: at typical, band 18, fine 91, the loaded deck read 17.023 MHz per 10 mV and the bare one
+# 17.018, at a tenth of the CPU time.
+PUSH_STEP_V = 0.01
+PUSH_AT = 24e-9
+PUSH_EDGE = 100e-12
+PUSH_STOP = 42e-9
+PUSH_BEFORE = (10e-9, 24e-9)
+PUSH_AFTER = (26e-9, 42e-9)
+# Share of the step's frequency change by which the two halves of the window after it may differ before
+# the response counts as lagging; the halves' own scatter at 10 ps is far below it.
+PUSH_LAG_SHARE = 0.05
+
+
+def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR_STEP, loads=False):
+    """Ring 0 with its supply stepped by vdd_step at PUSH_AT and ring 1 at vdd + vdd_step throughout, each
+    with its own kr_bias on the corner's supply, as kr_bias sits on vdd_bias in kr_pll."""
+    lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", ""]
+    for index in range(2):
+        circuit = ring_circuit(index, band, fine, 0, 1000, 1000, loads=loads)
+        bias = f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} 0 kr_bias"
+        ring = f"Vring{index} vdd_ring{index} 0 {{vdd}}"
+        if circuit.count(bias) != 1 or circuit.count(ring) != 1:
+            raise FitError("the ring circuit no longer has its bias and supply lines as the pushing deck expects")
+        if index == 0:
+            supply = (f"Vring0 vdd_ring0 0 PWL(0 {{vdd}} {PUSH_AT * 1e12:.0f}p {{vdd}} "
+                      f"{(PUSH_AT + PUSH_EDGE) * 1e12:.0f}p {{vdd+{vdd_step:.6g}}})")
+        else:
+            supply = f"Vring1 vdd_ring1 0 {{vdd+{vdd_step:.6g}}}"
+        circuit = [f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd 0 kr_bias" if line == bias
+                   else supply if line == ring else line for line in circuit]
+        lines += circuit
+    saves = ["v(ck0)", "v(ck1)", "v(vbp0)", "v(vbp1)"]
+    lines += [".control", "set num_threads=1", "option klu rshunt=1e12", f"save {' '.join(saves)}",
+              f"tran 5p {PUSH_STOP:.4g} 0 {step * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pushing_reading(stepped, held, vdd_step, before=PUSH_BEFORE, after=PUSH_AFTER):
+    """Pushing in Hz/V from the rising edges of the stepped and the held ring.
+
+    pushing_hz_per_v is the held ring against the stepped ring before its step, so the settled pushing, and
+    step_hz_per_v the stepped ring's own change across the step. lag_share compares the change in the
+    second half of the window after the step with that in the first."""
+    if not (np.isfinite(vdd_step) and vdd_step != 0):
+        raise FitError(f"supply step {vdd_step!r} V")
+    f_before = 1 / ring_periods(stepped, *before)
+    f_after = 1 / ring_periods(stepped, *after)
+    f_held = 1 / ring_periods(held, *before)
+    middle = (after[0] + after[1]) / 2
+    f_early = 1 / ring_periods(stepped, after[0], middle)
+    f_late = 1 / ring_periods(stepped, middle, after[1])
+    if abs(f_after - f_before) < 1e-5 * f_before:
+        raise FitError(f"the stepped ring's frequency moved by {abs(f_after / f_before - 1) * 1e6:.1f} ppm "
+                       f"across the step")
+    return {"pushing_hz_per_v": float((f_held - f_before) / vdd_step),
+            "step_hz_per_v": float((f_after - f_before) / vdd_step),
+            "lag_share": float((f_late - f_early) / (f_after - f_before)),
+            "f_hz": float(f_before), "vdd_step_v": float(vdd_step)}
+
+
+def pushing(folder, header, netlist, vdd, minutes, band=None, fine=64, vdd_step=PUSH_STEP_V):
+    """The ring's pushing by its own supply (vdd_dco) with the bias on the corner's supply, at the code for 1 GHz.
+
+    The model steps by pushing_hz_per_v. tau_ns is 0 when the stepped ring reaches that frequency within
+    the first half of the window after its step; a lag beyond that is refused, since the deck is too short
+    to fit its time constant."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if band is None:
+        band = 18
+    deck = folder / "fit_pushing.cir"
+    deck.write_text(pushing_deck(f"Pushing fit: band {band}, fine {fine}, ring supply stepped by "
+                                 f"{vdd_step * 1e3:g} mV, bias on the corner's supply", header, netlist, band,
+                                 fine, vdd_step, "fit_pushing.txt"))
+    cpu = run_ngspice(deck, minutes)
+    waves = read_waves(folder / "fit_pushing.txt")
+    level = vdd / 2
+    result = pushing_reading(rises(waves, "v(ck0)", level), rises(waves, "v(ck1)", level), vdd_step)
+    t = waves["time"]
+    vbp_before = float(np.mean(waves["v(vbp0)"][(t >= PUSH_BEFORE[0]) & (t < PUSH_BEFORE[1])]))
+    vbp_after = float(np.mean(waves["v(vbp0)"][(t >= PUSH_AFTER[0]) & (t < PUSH_AFTER[1])]))
+    vbp_held = float(np.mean(waves["v(vbp1)"][(t >= PUSH_BEFORE[0]) & (t < PUSH_BEFORE[1])]))
+    if abs(result["lag_share"]) > PUSH_LAG_SHARE:
+        raise FitError(f"the stepped ring's frequency still moved by {result['lag_share']:.1%} of its step "
+                       f"across the window after it")
+    result.update({"tau_ns": 0.0, "band": int(band), "fine": int(fine),
+                   "vbp_follow_share": (vbp_after - vbp_before) / vdd_step,
+                   "vbp_held_shift_v": vbp_held - vbp_before, "cpu_s": float(cpu)})
+    return result
+
 def main(argv=None):
-    """python3 -m krinor.fit dco|divider|tdc FOLDER: one fit through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    """python3 -m krinor.fit dco|divider|tdc|pushing FOLDER: one fit through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in ("dco", "divider", "tdc"):
-        print("usage: python3 -m krinor.fit dco|divider|tdc FOLDER", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in ("dco", "divider", "tdc", "pushing"):
+        print("usage: python3 -m krinor.fit dco|divider|tdc|pushing FOLDER", file=sys.stderr)
         return 2
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

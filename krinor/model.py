@@ -238,7 +238,7 @@ def read_record(path):
                 record.lock_edges.append((float(words[1]), int(words[2])))
             elif kind == "C" and len(words) == 4:
                 record.scenario = (words[1], int(words[2]), int(words[3]))
-            elif kind in ("E", "H", "L", "N") and len(words) >= 2:
+            elif kind in ("E", "H", "L", "N", "P") and len(words) >= 2:
                 record.marks[kind] = float(words[1])
             elif kind == "M" and len(words) == 5:
                 record.tones.append(tuple(float(word) for word in words[1:]))
@@ -444,6 +444,107 @@ def loss_run(binary, folder, fits, n, mode):
     return periods, holdover
 
 
+# Supply steps on the ring in lock
+
+SUPPLY_STEPS_MV = (2.0, 20.0)
+SUPPLY_DIRECTIONS = (1, -1)
+SUPPLY_US = 6.0
+SUPPLY_BEFORE_NS = 1000.0
+SUPPLY_DEVIATION_PCT = 0.5
+PUSHING_MINUTES = 2
+
+
+class SupplyStep:
+    """What one supply step did to the loop in lock."""
+
+    def __init__(self, n, step_mv, peak_steps, peak_ps, dropped, left_nor, deviation_pct):
+        self.n, self.step_mv = n, step_mv
+        self.peak_steps, self.peak_ps = peak_steps, peak_ps
+        self.dropped, self.left_nor, self.deviation_pct = dropped, left_nor, deviation_pct
+
+    @property
+    def held(self):
+        return (not self.dropped and not self.left_nor and math.isfinite(self.deviation_pct)
+                and self.deviation_pct <= SUPPLY_DEVIATION_PCT)
+
+    def line(self):
+        deviation = f"{self.deviation_pct:.3f} %" if math.isfinite(self.deviation_pct) else "not read"
+        return (f"supply step {self.step_mv:+g} mV at N {self.n}: peak phase error {self.peak_steps} TDC steps, "
+                f"{self.peak_ps:.1f} ps; flag {'dropped' if self.dropped else 'held'}; "
+                f"{'left NOR mode' if self.left_nor else 'stayed in NOR mode'}; largest output deviation {deviation}; "
+                f"{'held' if self.held else 'not held'}")
+
+
+def supply_step(record, n, step_mv, span_ns=SUPPLY_US * 1000, before_ns=SUPPLY_BEFORE_NS):
+    """Measures of a supply step run: the peak TDC reading and the peak divider edge shift from its mean over
+    before_ns ahead of the step, whether the flag fell or the output left NOR mode, and the largest deviation
+    of the ring from N f_ref in span_ns after the step."""
+    if "P" not in record.marks:
+        raise ModelError(f"N {n}: the record has no supply step")
+    at = record.marks["P"]
+    refs, codes = np.asarray(record.refs, float), np.asarray(record.codes, int)
+    if codes.ndim != 2 or codes.shape[0] != len(refs):
+        raise ModelError(f"N {n}: the record has no reference edges around the step")
+    after = (refs >= at) & (refs <= at + span_ns)
+    before = (refs >= at - before_ns) & (refs < at)
+    if np.sum(after) < span_ns / T_REF_NS / 2 or np.sum(before) < before_ns / T_REF_NS / 2:
+        raise ModelError(f"N {n}: the record covers less than {before_ns / 1000:g} us before the step or "
+                         f"{span_ns / 1000:g} us after it")
+    if not np.all(codes[before, 2] == 1) or not np.all(codes[before, 4] == 1):
+        raise LoopFailure(f"N {n}: the loop was not locked in NOR mode before the supply step")
+    offsets = edge_offsets(refs, record.divs)
+    base = offsets[before]
+    if np.any(np.isnan(base)):
+        raise ModelError(f"N {n}: a reference edge before the step has no divider edge")
+    shifts = offsets[after] - float(np.mean(base))
+    if np.all(np.isnan(shifts)):
+        raise ModelError(f"N {n}: no divider edge after the step")
+    peak_steps = int(np.max(np.abs(codes[after, 5])))
+    peak_ps = 1000.0 * float(np.nanmax(np.abs(shifts)))
+    dropped = lock_drops(record.lock_edges, at) > 0
+    left_nor = bool(np.any(codes[after, 4] == 0) or np.any(codes[after, 3] == 0))
+    try:
+        deviation = holdover_pct(record.ticks, at, span_ns, n * F_REF)
+    except ModelError:
+        # a ring stopped by a new band search; the step was not held anyway
+        if not (dropped or left_nor):
+            raise
+        deviation = float("nan")
+    return SupplyStep(n, step_mv, peak_steps, peak_ps, dropped, left_nor, deviation)
+
+
+def supply_step_held_mv(results, sizes=SUPPLY_STEPS_MV, divides=LOCK_DIVIDES, directions=SUPPLY_DIRECTIONS):
+    """The largest step size in mV held in every run at it and at every smaller size, the worst over N and
+    direction, or 0 when the smallest size was not held. results maps (N, signed step in mV) to held; a
+    missing, extra or garbled entry fails."""
+    expected = {(n, direction * size) for n in divides for size in sizes for direction in directions}
+    if set(results) != expected:
+        missing = sorted(expected - set(results))
+        extra = sorted(set(results) - expected)
+        raise ModelError(f"supply step runs missing {missing}, unexpected {extra}")
+    for key, value in results.items():
+        if not isinstance(value, (bool, np.bool_)):
+            raise ModelError(f"supply step run N {key[0]}, {key[1]:+g} mV gives {value!r}, not held or not")
+    held = 0.0
+    for size in sorted(sizes):
+        if not all(results[(n, direction * size)] for n in divides for direction in directions):
+            break
+        held = float(size)
+    return held
+
+
+def supply_run(binary, folder, fits, push, n, step_mv):
+    name = f"supply_n{n}_{'up' if step_mv > 0 else 'down'}{abs(step_mv):g}mv"
+    record = run(binary, folder, name, [*plusargs(fits), "+table=dco_table.txt", "+scenario=supply", f"+n={n}",
+                                        "+nor=1", f"+run_us={RUN_US}", f"+hold_us={HOLD_US}",
+                                        f"+supply_step_mv={step_mv:.6f}", f"+supply_us={SUPPLY_US}",
+                                        f"+pushing_hz_per_v={push['pushing_hz_per_v']:.1f}",
+                                        f"+supply_tau_ns={push['tau_ns']:.3f}"])
+    if "H" not in record.marks:
+        raise LoopFailure(f"N {n}: the loop did not lock in NOR mode within {RUN_US:.0f} us")
+    return supply_step(record, n, step_mv)
+
+
 def fit_blocks(folder, header, netlist, vdd, say):
     from krinor import fit
     # one simulation at a time, the bench's share of the machine
@@ -464,8 +565,9 @@ def fit_blocks(folder, header, netlist, vdd, say):
 
 def main(argv):
     """The model bench at one corner: prints lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct
-    and jitter_ps. A figure that the loop fails to give (LoopFailure) is left out, so its row fails, and the
-    bench exits non-zero only if some figure could not be measured for any other reason."""
+    and jitter_ps, and supply_step_held_mv, which no row reads. A figure that the loop fails to give (LoopFailure)
+    is left out, so its row fails, and the bench exits non-zero only if some figure could not be measured for any
+    other reason."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
@@ -580,6 +682,37 @@ def main(argv):
         failures.append("jitter_ps")
         say(f"jitter_ps not measured: {error}")
 
+    # steps on the ring's supply in lock, read by no row
+    try:
+        started = cpu_seconds()
+        push = pushing_fit(folder, header, netlist, vdd, fits)
+        say(f"pushing fit: {json.dumps(push)} ({(cpu_seconds() - started) / 60:.2f} CPU minutes)")
+        started = cpu_seconds()
+        held = {}
+        for n in LOCK_DIVIDES:
+            for size in SUPPLY_STEPS_MV:
+                for direction in SUPPLY_DIRECTIONS:
+                    step = supply_run(binary, folder, fits, push, n, direction * size)
+                    held[(n, direction * size)] = step.held
+                    say(step.line())
+        chosen = supply_step_held_mv(held)
+        response = "at once" if push["tau_ns"] == 0 else f"with a lag of {push['tau_ns']:.1f} ns"
+        say(f"supply_step_held_mv = {chosen:.4g}")
+        say(f"  supply_step_held_mv: model, {corner}, the largest of "
+            f"{' and '.join(f'{size:g}' for size in SUPPLY_STEPS_MV)} mV, up and down, held at N "
+            f"{' and '.join(str(n) for n in LOCK_DIVIDES)} with the flag high, NOR mode kept and the ring within "
+            f"{SUPPLY_DEVIATION_PCT:g} % for {SUPPLY_US:g} us; pushing {push['pushing_hz_per_v'] / 1e9:.3f} MHz/mV, "
+            f"{response}")
+        if chosen == 0:
+            say(f"  supply_step_held_mv: not even the {min(SUPPLY_STEPS_MV):g} mV step was held")
+        say(f"supply step runs: {(cpu_seconds() - started) / 60:.2f} CPU minutes")
+    except LoopFailure as error:
+        missed.append("supply_step_held_mv")
+        say(f"supply_step_held_mv not met: {error}")
+    except ModelError as error:
+        failures.append("supply_step_held_mv")
+        say(f"supply_step_held_mv not measured: {error}")
+
     cpu = cpu_seconds() + time.process_time() - started_cpu
     say(f"model bench: {cpu / 60:.1f} CPU minutes, {(time.monotonic() - started_wall) / 60:.1f} minutes")
     if missed:
@@ -588,6 +721,16 @@ def main(argv):
         say(f"model: not measured: {', '.join(failures)}")
         return 1
     return 0
+
+
+def pushing_fit(folder, header, netlist, vdd, fits):
+    """The ring's pushing by its own supply at this corner's codes for 1 GHz (fit.pushing)."""
+    from krinor import fit
+    try:
+        return fit.pushing(Path(folder) / "fit_pushing", header, netlist, vdd, PUSHING_MINUTES,
+                           band=fits["dco"]["band_for_1ghz"], fine=fits["dco"]["fine_for_1ghz"])
+    except fit.FitError as error:
+        raise ModelError(f"pushing fit: {error}") from None
 
 
 def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):

@@ -8,6 +8,8 @@
 // exp(-t_bias / tau)), with the linear rate in ppm/us held after DRIFT_US (0:
 // never) and the settle in ppm. t_bias counts from bias_on_at, which a bench
 // that sees the bias enable may set, and otherwise from the ring's enable.
+// A step on the ring's own supply adds pushing_hz_per_v times its size from
+// supply_step_at on, at once or through a first-order lag of supply_tau_ns.
 module kr_dco_model #(
   parameter real   T_BASE           = 0.700,   // ns, all capacitors off
   parameter real   T_BAND           = 0.0307,  // ns a band step, 60% of the fine range
@@ -33,10 +35,17 @@ module kr_dco_model #(
   real settle_tau_us = SETTLE_TAU_US;
   real bias_on_at = -1.0;
 
+  // supply step
+  real supply_step_v = 0.0;
+  real supply_step_at = -1.0;
+  real pushing_hz_per_v = 0.0;
+  real supply_tau_ns = 0.0;
+
   real    enabled_at = 0.0;
   real    next_edge = 0.0;
   real    period;
   real    frequency_hz;
+  real    shift_hz;
   longint edges = 0;
 
   // Rows are "band t0_ns t127_ns bow"; every band must be given.
@@ -78,6 +87,14 @@ module kr_dco_model #(
     return scale < 0.05 ? 0.05 : scale;
   endfunction
 
+  function automatic real supply_shift_hz(input real now);
+    real shift;
+    if (supply_step_at < 0.0 || now < supply_step_at) return 0.0;
+    shift = pushing_hz_per_v * supply_step_v;
+    if (supply_tau_ns > 0.0) shift = shift * (1.0 - $exp(-(now - supply_step_at) / supply_tau_ns));
+    return shift;
+  endfunction
+
   initial begin
     for (int b = 0; b < 64; b++) begin
       t0[b] = T_BASE + T_BAND * b;
@@ -103,6 +120,8 @@ module kr_dco_model #(
       next_edge = $realtime;
       while (en === 1'b1) begin
         period = period_ns(int'(band), int'(fine)) / drift(next_edge);
+        shift_hz = supply_shift_hz(next_edge);
+        if (shift_hz != 0.0) period = 1.0e9 / (1.0e9 / period + shift_hz);
         frequency_hz = 1.0e9 / period;
         next_edge = next_edge + period / 2.0;
         #(next_edge - $realtime);

@@ -209,7 +209,7 @@ def bench_without_runs(monkeypatch, tmp_path, failure):
     def fails(*args):
         raise failure
 
-    for name in ("lock_run", "response_run", "loss_run", "noise_budget"):
+    for name in ("lock_run", "response_run", "loss_run", "noise_budget", "pushing_fit", "supply_run"):
         monkeypatch.setattr(model, name, fails)
     return model.main([])
 
@@ -336,6 +336,18 @@ def test_model_fails_calibration_on_a_slow_tdc(binary):
     model.write_table(folder / "dco_table.txt", model.dco_table(fits["dco"]))
     with pytest.raises(model.LoopFailure):
         model.lock_run(executable, folder, fits, 16)
+
+
+def test_model_answers_a_supply_step(binary):
+    folder, executable = binary
+    fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
+    model.write_table(folder / "dco_table.txt", model.dco_table(fits["dco"]))
+    push = {"pushing_hz_per_v": 1.4e9, "tau_ns": 0.0}
+    small = model.supply_run(executable, folder, fits, push, 16, 0.2)
+    large = model.supply_run(executable, folder, fits, push, 16, -20.0)
+    assert small.held and small.peak_steps <= 10
+    assert not large.held
+    assert large.peak_ps > 2 * small.peak_ps
 
 
 def test_compare_with_its_own_run(tmp_path):

@@ -2,8 +2,9 @@
 // The real kr_ctrl closed around the real-number ring, divider, TDC and output
 // multiplexer, for Verilator. Plusargs give the block parameters and the run
 // (lock from a cold start, phase modulation of the reference in lock, a lost
-// reference, or a start from a loaded state), and every ref edge, div edge and
-// code goes to a record file that krinor/model.py measures.
+// reference, a step on the ring's supply in lock, or a start from a loaded
+// state), and every ref edge, div edge and code goes to a record file that
+// krinor/model.py measures.
 module kr_model_top;
 
   // run
@@ -17,6 +18,8 @@ module kr_model_top;
   real   run_us = 60.0;
   real   hold_us = 4.0;
   real   loss_us = 20.0;
+  real   supply_step_mv = 0.0;
+  real   supply_us = 6.0;
 
   // start state
   int    start_band = 0;
@@ -206,6 +209,22 @@ module kr_model_top;
     $fdisplay(record, "X %.6f %.6f", $realtime, ref_missing);
   endtask
 
+  // step on the ring's supply in lock, then a tick every reference period
+  task automatic step_supply();
+    real tick, stop;
+    @(posedge ref_clk);
+    dco.supply_step_v = supply_step_mv * 1.0e-3;
+    dco.supply_step_at = $realtime;
+    $fdisplay(record, "P %.6f supply %.3f mV", $realtime, supply_step_mv);
+    stop = $realtime + supply_us * 1000.0 + t_ref;
+    tick = $realtime;
+    while ($realtime < stop) begin
+      $fdisplay(record, "F %.6f %0d %.6f %0d %0d", $realtime, ck_edges, ck_last, lock, fine);
+      tick = tick + t_ref;
+      wait_until(tick);
+    end
+  endtask
+
   // logic loaded in lock, the first divider edge start_error_ns after its ref edge
   task automatic start_locked();
 `ifdef KR_PRELOAD
@@ -259,6 +278,8 @@ module kr_model_top;
     void'($value$plusargs("run_us=%f", run_us));
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("loss_us=%f", loss_us));
+    void'($value$plusargs("supply_step_mv=%f", supply_step_mv));
+    void'($value$plusargs("supply_us=%f", supply_us));
     void'($value$plusargs("start_band=%d", start_band));
     void'($value$plusargs("start_fine=%d", start_fine));
     void'($value$plusargs("start_integral=%d", start_integral_q10));
@@ -279,6 +300,8 @@ module kr_model_top;
     if ($value$plusargs("drift_us=%f", value)) dco.drift_us = value;
     if ($value$plusargs("settle_ppm=%f", value)) dco.settle_ppm = value;
     if ($value$plusargs("settle_tau_us=%f", value)) dco.settle_tau_us = value;
+    if ($value$plusargs("pushing_hz_per_v=%f", value)) dco.pushing_hz_per_v = value;
+    if ($value$plusargs("supply_tau_ns=%f", value)) dco.supply_tau_ns = value;
     if ($value$plusargs("nor_fault=%d", number)) nor_fault = number != 0;
     if (table_path != "") dco.load_table(table_path);
   end
@@ -297,6 +320,7 @@ module kr_model_top;
       settle_in_mode(ok);
       if (ok && scenario == "response") response();
       if (ok && scenario == "loss") lose_reference();
+      if (ok && scenario == "supply") step_supply();
       if (!ok) $fdisplay(record, "N %.6f no lock in mode", $realtime);
     end
 

@@ -447,6 +447,8 @@ def loss_run(binary, folder, fits, n, mode):
 # Supply steps on the ring in lock
 
 SUPPLY_STEPS_MV = (2.0, 20.0)
+# Smaller steps, run because 2 mV already throws the loop out at typical; they give the datasheet's figure.
+SUPPLY_SMALL_STEPS_MV = (0.5, 1.0)
 SUPPLY_DIRECTIONS = (1, -1)
 SUPPLY_US = 6.0
 SUPPLY_BEFORE_NS = 1000.0
@@ -470,15 +472,16 @@ class SupplyStep:
     def line(self):
         deviation = f"{self.deviation_pct:.3f} %" if math.isfinite(self.deviation_pct) else "not read"
         return (f"supply step {self.step_mv:+g} mV at N {self.n}: peak phase error {self.peak_steps} TDC steps, "
-                f"{self.peak_ps:.1f} ps; flag {'dropped' if self.dropped else 'held'}; "
+                f"{self.peak_ps:.1f} ps{' before the flag fell' if self.dropped else ''}; "
+                f"flag {'dropped' if self.dropped else 'held'}; "
                 f"{'left NOR mode' if self.left_nor else 'stayed in NOR mode'}; largest output deviation {deviation}; "
                 f"{'held' if self.held else 'not held'}")
 
 
 def supply_step(record, n, step_mv, span_ns=SUPPLY_US * 1000, before_ns=SUPPLY_BEFORE_NS):
     """Measures of a supply step run: the peak TDC reading and the peak divider edge shift from its mean over
-    before_ns ahead of the step, whether the flag fell or the output left NOR mode, and the largest deviation
-    of the ring from N f_ref in span_ns after the step."""
+    before_ns ahead of the step, up to the flag's fall if it fell, whether the flag fell or the output left NOR
+    mode, and the largest deviation of the ring from N f_ref in span_ns after the step."""
     if "P" not in record.marks:
         raise ModelError(f"N {n}: the record has no supply step")
     at = record.marks["P"]
@@ -496,12 +499,15 @@ def supply_step(record, n, step_mv, span_ns=SUPPLY_US * 1000, before_ns=SUPPLY_B
     base = offsets[before]
     if np.any(np.isnan(base)):
         raise ModelError(f"N {n}: a reference edge before the step has no divider edge")
-    shifts = offsets[after] - float(np.mean(base))
+    # after a fall the loop searches again, and its error says nothing more about the step
+    falls = [edge for edge, level in record.lock_edges if level == 0 and edge > at]
+    dropped = bool(falls)
+    until = after & (refs <= falls[0]) if falls else after
+    shifts = offsets[until] - float(np.mean(base))
     if np.all(np.isnan(shifts)):
         raise ModelError(f"N {n}: no divider edge after the step")
-    peak_steps = int(np.max(np.abs(codes[after, 5])))
+    peak_steps = int(np.max(np.abs(codes[until, 5])))
     peak_ps = 1000.0 * float(np.nanmax(np.abs(shifts)))
-    dropped = lock_drops(record.lock_edges, at) > 0
     left_nor = bool(np.any(codes[after, 4] == 0) or np.any(codes[after, 3] == 0))
     try:
         deviation = holdover_pct(record.ticks, at, span_ns, n * F_REF)
@@ -690,12 +696,14 @@ def main(argv):
         started = cpu_seconds()
         held = {}
         for n in LOCK_DIVIDES:
-            for size in SUPPLY_STEPS_MV:
+            for size in (*SUPPLY_SMALL_STEPS_MV, *SUPPLY_STEPS_MV):
                 for direction in SUPPLY_DIRECTIONS:
                     step = supply_run(binary, folder, fits, push, n, direction * size)
                     held[(n, direction * size)] = step.held
                     say(step.line())
-        chosen = supply_step_held_mv(held)
+        small = {key: value for key, value in held.items() if abs(key[1]) in SUPPLY_SMALL_STEPS_MV}
+        chosen = supply_step_held_mv({key: value for key, value in held.items() if key not in small})
+        chosen_small = supply_step_held_mv(small, sizes=SUPPLY_SMALL_STEPS_MV)
         response = "at once" if push["tau_ns"] == 0 else f"with a lag of {push['tau_ns']:.1f} ns"
         say(f"supply_step_held_mv = {chosen:.4g}")
         say(f"  supply_step_held_mv: model, {corner}, the largest of "
@@ -705,6 +713,10 @@ def main(argv):
             f"{response}")
         if chosen == 0:
             say(f"  supply_step_held_mv: not even the {min(SUPPLY_STEPS_MV):g} mV step was held")
+        say(f"supply_step_small_held_mv = {chosen_small:.4g}")
+        say(f"  supply_step_small_held_mv: the same for "
+            f"{' and '.join(f'{size:g}' for size in SUPPLY_SMALL_STEPS_MV)} mV"
+            f"{'; neither was held' if chosen_small == 0 else ''}")
         say(f"supply step runs: {(cpu_seconds() - started) / 60:.2f} CPU minutes")
     except LoopFailure as error:
         missed.append("supply_step_held_mv")

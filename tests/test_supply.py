@@ -149,6 +149,15 @@ def test_supply_step_held_takes_the_worst_run():
     assert model.supply_step_held_mv({key: True for key in HELD}) == 20.0
 
 
+def test_supply_step_held_over_other_sizes():
+    small = {(n, direction * size): not (n == 12 and size == 1.0 and direction < 0)
+             for n in (12, 16) for size in (0.5, 1.0) for direction in (1, -1)}
+    assert model.supply_step_held_mv(small, sizes=(0.5, 1.0)) == 0.5
+    assert model.supply_step_held_mv(dict(reversed(list(small.items()))), sizes=(1.0, 0.5)) == 0.5
+    with pytest.raises(model.ModelError):
+        model.supply_step_held_mv(small)
+
+
 def test_supply_step_held_is_zero_when_the_small_step_fails():
     assert model.supply_step_held_mv({key: False for key in HELD}) == 0.0
     # a large step held does not count past a smaller one that was not
@@ -219,8 +228,12 @@ def test_supply_step_of_a_known_error():
 def test_supply_step_not_held():
     error = lambda k: 0.5 * min(k, 40) / 40
     dropped = model.supply_step(step_record(error, lock_fall=20500.0), 16, 20.0)
-    assert dropped.peak_steps == 16 and dropped.peak_ps == pytest.approx(500.0, rel=0.01)
+    # read up to the fall, 31 reference periods after the step
+    assert dropped.peak_steps == 16 and dropped.peak_ps == pytest.approx(500.0 * 31 / 40, rel=0.01)
     assert dropped.dropped and not dropped.held
+    assert "ps before the flag fell; flag dropped" in dropped.line()
+    whole = model.supply_step(step_record(error, leave_nor_at=20500.0), 16, 20.0)
+    assert whole.peak_ps == pytest.approx(500.0, rel=0.01) and whole.left_nor
     left = model.supply_step(step_record(lambda k: 0.0, leave_nor_at=21000.0), 16, 20.0)
     assert left.left_nor and not left.dropped and not left.held
     wide = model.supply_step(step_record(lambda k: 0.0, frequency_after=lambda t: 1.006), 16, 20.0)
@@ -267,5 +280,7 @@ def test_bench_prints_zero_when_no_step_held(monkeypatch, tmp_path, capsys):
     text = capsys.readouterr().out
     assert "supply_step_held_mv = 0\n" in text
     assert "not even the 2 mV step was held" in text
-    assert "supply step +20 mV at N 16: peak phase error 16 TDC steps, 900.0 ps; flag dropped; left NOR mode" in text
+    assert "supply_step_small_held_mv = 0\n" in text
+    assert ("supply step +20 mV at N 16: peak phase error 16 TDC steps, 900.0 ps before the flag fell; flag dropped; "
+            "left NOR mode") in text
 

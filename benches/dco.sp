@@ -1,29 +1,35 @@
-krinor dco bench: band table at fine 0 and 127, supply pushing at 1 GHz
+krinor dco bench: band table at fine 0 and 127, power and ring supply pushing near 1 GHz
 
 .param vdd=1.2
 .param dvdd=0
-.param sweep=1 slot=5n warm=10n
+.param sweep=1 warm=10n slot0=3n gap=6n slot1=3n
 .param band=0 fine=0
 .func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
 
-* supplies: ring, tap buffer and bias on vdut, everything else on vlog
+* supplies: ring and tap buffer on vdut, bias on vbsup as in kr_pll, the rest on vlog
 Vdut vdut 0 {vdd+dvdd}
-Vlog vlog 0 {vdd+dvdd}
+Vbsup vbsup 0 {vdd}
+Vlog vlog 0 {vdd}
 
 * band and fine codes through kit buffers
-* In a sweep the three low band bits count through a group of eight bands, one
-* band a slot, and every fine bit rises after the first pass. Each code
-* source is a step source in series with a constant one.
+* In a sweep the three low band bits count through a group of eight bands
+* twice, once at fine 0 with slots of slot0 and once at fine 127 with slots of
+* slot1. The fine bits rise after the first pass and settle during gap, which
+* holds the group's first band. Each low band bit is a constant source in
+* series with one pulse train a pass.
 Vcb5 cb5 0 {bit(band, 5)}
 Vcb4 cb4 0 {bit(band, 4)}
 Vcb3 cb3 0 {bit(band, 3)}
-Vcs2 cs2 0 PULSE(0 {sweep*vdd} {warm+4*slot-20p} 40p 40p {4*slot-40p} {8*slot})
-Vcs1 cs1 0 PULSE(0 {sweep*vdd} {warm+2*slot-20p} 40p 40p {2*slot-40p} {4*slot})
-Vcs0 cs0 0 PULSE(0 {sweep*vdd} {warm+slot-20p} 40p 40p {slot-40p} {2*slot})
-Vcb2 cb2 cs2 {bit(band, 2)}
-Vcb1 cb1 cs1 {bit(band, 1)}
-Vcb0 cb0 cs0 {bit(band, 0)}
-Vcsf csf 0 PWL(0 0 {warm+8*slot-20p} 0 {warm+8*slot+20p} {sweep*vdd})
+Vcs2a cs2a 0 PULSE(0 {sweep*vdd} {warm+4*slot0-20p} 40p 40p {4*slot0-40p} {8*slot0} 1)
+Vcs1a cs1a 0 PULSE(0 {sweep*vdd} {warm+2*slot0-20p} 40p 40p {2*slot0-40p} {4*slot0} 2)
+Vcs0a cs0a 0 PULSE(0 {sweep*vdd} {warm+slot0-20p} 40p 40p {slot0-40p} {2*slot0} 4)
+Vcs2b cs2b cs2a PULSE(0 {sweep*vdd} {warm+8*slot0+gap+4*slot1-20p} 40p 40p {4*slot1-40p} {8*slot1} 1)
+Vcs1b cs1b cs1a PULSE(0 {sweep*vdd} {warm+8*slot0+gap+2*slot1-20p} 40p 40p {2*slot1-40p} {4*slot1} 2)
+Vcs0b cs0b cs0a PULSE(0 {sweep*vdd} {warm+8*slot0+gap+slot1-20p} 40p 40p {slot1-40p} {2*slot1} 4)
+Vcb2 cb2 cs2b {bit(band, 2)}
+Vcb1 cb1 cs1b {bit(band, 1)}
+Vcb0 cb0 cs0b {bit(band, 0)}
+Vcsf csf 0 PWL(0 0 {warm+8*slot0-20p} 0 {warm+8*slot0+20p} {sweep*vdd})
 Vcf6 cf6 csf {bit(fine, 6)}
 Vcf5 cf5 csf {bit(fine, 5)}
 Vcf4 cf4 csf {bit(fine, 4)}
@@ -51,7 +57,7 @@ Xbbias bias_en cbias vlog 0 sg13g2_buf_1
 Vcen cen 0 PULSE(0 {vdd} 0.2n 40p 40p 1 2)
 Xben dco_en cen vlog 0 sg13g2_buf_1
 
-Xbias bias_en vbn vbp vdut 0 kr_bias
+Xbias bias_en vbn vbp vbsup 0 kr_bias
 Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut 0 kr_dco
 
 * ck load: the output multiplexer on bypass and both prescalers running
@@ -84,96 +90,137 @@ Cw_ps ps 0 3f $ wire estimate
 
 .control
 option klu
-save v(ck) i(vdut) v(vdut)
+save v(ck) v(xdco.n1) v(xdco.n2) v(xdco.n3) i(vdut) v(vdut) i(vbsup) v(vbsup)
 echo band fine f_mhz p_mw > dco_sweep.txt
 
 * Values carried from run to run live in vectors of the constant plot, made
 * before the first run and changed only by index, because a plain let after a
 * run makes a new vector in that run's plot.
 let tfast = vector(1)
-let tslow = vector(1)
+let tslow0 = vector(1)
+let tslow1 = vector(1)
 let group = vector(1)
 let index = vector(1)
+let probe = vector(1)
 let band_at = vector(1)
 let f0tab = vector(64)
 let f127tab = vector(64)
+let period0 = vector(8)
+let period1 = vector(8)
+let readings = vector(3)
 
-* pilot: band 0 at fine 0, for the first group's time step and slot
+* pilot: band 0 at fine 0, for the first group's time step and slots
 alterparam sweep = 0
 reset
-tran 6p 10n
-meas tran ta when v(ck)=0.6 rise=4 > /dev/null
-meas tran tb when v(ck)=0.6 rise=8 > /dev/null
+tran 10p 8n
+meas tran ta when v(ck)=0.6 rise=3 > /dev/null
+meas tran tb when v(ck)=0.6 rise=7 > /dev/null
 let value = (tb - ta)/4
 let tfast[0] = value
-let value = 1.6*value
-let tslow[0] = value
+let value = 1.5*value
+let tslow0[0] = value
+let value = 1.6*tfast
+let tslow1[0] = value
 
-* Sweep, eight groups of eight bands. Each group runs from the parked ring:
-* a warm-up, then eighteen slots (bands 0 to 7 at fine 0, two slots for the fine
-* lines to settle, bands 2 to 7, 0 and 1 at fine 127). In each slot the first
-* 0.7 period is dropped and three whole periods are timed from the next crossing.
-* The warm-up is fifteen periods because band 0 reads up to 1.2 % fast for the
-* first ten periods after release. The next group's time step and slot follow
-* from this group's periods, because its bands are slower.
+* Sweep, eight groups of eight bands, each run from the parked ring.
+* Fifteen periods of warm-up come first, because the period still moves in the
+* first ten periods after release. A slot drops its first 0.7 period and times
+* two whole periods on each of the ring nodes n1, n2 and n3, and the frequency
+* is their mean. The ring nodes are read rather than ck, because the running
+* prescalers load the tap buffer by their state and move single ck edges by
+* up to 0.3 % of a period. The next group's time step and slots follow from
+* this group's periods, since its bands are slower.
 alterparam sweep = 1
 alterparam fine = 0
 let group[0] = 0
 while group lt 8
   let first = 8*group
-  alterparam band = $&first
-  let slotv = 4.3*tslow
   let warmv = 15*tfast
-  alterparam slot = $&slotv
+  let slot0v = 3.3*tslow0
+  let slot1v = 3.3*tslow1
+  let gapv = 2*slot1v
+  alterparam band = $&first
   alterparam warm = $&warmv
+  alterparam slot0 = $&slot0v
+  alterparam slot1 = $&slot1v
+  alterparam gap = $&gapv
   reset
   let tstep = tfast/50
-  let tstop = warmv + 18*slotv
+  let tstop = warmv + 8*slot0v + gapv + 8*slot1v
   tran $&tstep $&tstop
   let first = 8*group
-  let slotv = 4.3*tslow
   let warmv = 15*tfast
-  let settle = 0.7*tslow
+  let slot0v = 3.3*tslow0
+  let slot1v = 3.3*tslow1
+  let gapv = 2*slot1v
   let early = tfast/50
   let index[0] = 0
-  while index le 17
-    if (index ne 8) and (index ne 9)
-      let start = warmv + index*slotv + settle
-      let stop = warmv + (index + 1)*slotv
-      meas tran ta when v(ck)=0.6 cross=1 td=$&start > /dev/null
-      meas tran tb when v(ck)=0.6 cross=7 td=$&start > /dev/null
-      meas tran iavg avg i(vdut) from=$&ta to=$&tb > /dev/null
-      meas tran vsup avg v(vdut) from=$&ta to=$&tb > /dev/null
-      let code = first + index - 8*floor(index/8)
-      let fc = 127*(index gt 9)
-      * a crossing in the time step that holds start is read just before it
-      if (ta lt start - early) or (tb gt stop)
-        echo $&code $&fc slot_missed slot_missed >> dco_sweep.txt
+  while index le 15
+    let pass = floor(index/8)
+    let code = first + index - 8*pass
+    let fc = 127*pass
+    if pass eq 0
+      let start = warmv + index*slot0v
+      let stop = start + slot0v
+      let settle = 0.7*tslow0
+    else
+      let start = warmv + 8*slot0v + gapv + (index - 8)*slot1v
+      let stop = start + slot1v
+      let settle = 0.7*tslow1
+    end
+    let tbegin = start + settle
+    let missed = 0
+    let probe[0] = 0
+    foreach signal xdco.n1 xdco.n2 xdco.n3
+      * a failed meas keeps its last value, so each starts from one second
+      let c1 = 1
+      let c5 = 1
+      meas tran c1 when v($signal)=0.6 cross=1 td=$&tbegin > /dev/null
+      * A crossing in the time step that holds td is read just before td, and
+      * the count after it is then one short. The fifth crossing is therefore
+      * counted from a quarter of the fastest period after the first.
+      let tnext = c1 + tfast/4
+      meas tran c5 when v($signal)=0.6 cross=4 td=$&tnext > /dev/null
+      if (c1 lt tbegin - early) or (c5 gt stop)
+        let missed = 1
+      end
+      let readings[$&probe] = 2/(c5 - c1)
+      let value = probe + 1
+      let probe[0] = value
+    end
+    meas tran iavg avg i(vdut) from=$&c1 to=$&c5 > /dev/null
+    meas tran ibias avg i(vbsup) from=$&c1 to=$&c5 > /dev/null
+    meas tran vsup avg v(vdut) from=$&c1 to=$&c5 > /dev/null
+    meas tran vbias avg v(vbsup) from=$&c1 to=$&c5 > /dev/null
+    if missed
+      echo $&code $&fc slot_missed slot_missed >> dco_sweep.txt
+    else
+      let f = mean(readings)/1e6
+      let p = -(iavg*vsup + ibias*vbias)*1e3
+      echo $&code $&fc $&f $&p >> dco_sweep.txt
+      if fc eq 0
+        let f0tab[$&code] = f
       else
-        let f = 3/(tb - ta)/1e6
-        let p = -iavg*vsup*1e3
-        echo $&code $&fc $&f $&p >> dco_sweep.txt
-        if fc eq 0
-          let f0tab[$&code] = f
-        else
-          let f127tab[$&code] = f
-        end
+        let f127tab[$&code] = f
       end
-      let period = (tb - ta)/3
-      if index eq 7
-        let tfast[0] = period
-      end
-      if index eq 10
-        let slow_first = period
-      end
-      if index eq 15
-        let value = 1.05*period*(period/slow_first)^2
-        let tslow[0] = value
-      end
+    end
+    let period = 1/mean(readings)
+    let slot_index = index - 8*pass
+    if pass eq 0
+      let period0[$&slot_index] = period
+    else
+      let period1[$&slot_index] = period
     end
     let value = index + 1
     let index[0] = value
   end
+
+  * next group: the slowest code of each pass grown by this group's spread
+  let tfast[0] = period0[7]
+  let value = 1.08*period0[7]*(period0[7]/period0[0])^(8/7)
+  let tslow0[0] = value
+  let value = 1.08*period1[7]*(period1[7]/period1[0])^(8/7)
+  let tslow1[0] = value
   let value = group + 1
   let group[0] = value
 end
@@ -195,29 +242,52 @@ end
 let best = band_at + 0
 let fbest = middle[$&best]
 
-* Power and supply pushing at mid-scale fine in that band, at the nominal
-* supply and 10 mV either side
+* fine code nearest 1 GHz on a line between the band's two ends
+let fine_near = floor(127*(f0tab[$&best] - 1000)/(f0tab[$&best] - f127tab[$&best]) + 0.5)
+let fine_near = fine_near*(fine_near gt 0)
+let fine_near = fine_near - (fine_near - 127)*(fine_near gt 127)
+
+* Power at mid-scale fine in that band, ring, tap buffer and bias
 let tmid = 1e-6/fbest
 set tmidv = "$&tmid"
 set bestv = "$&best"
-echo band fine dvdd_mv f_mhz p_mw > dco_mid.txt
+set finev = "$&fine_near"
+echo band fine f_mhz p_mw > dco_mid.txt
 alterparam sweep = 0
 alterparam band = $bestv
 alterparam fine = 64
-foreach dv 0 0.01 -0.01
+alterparam dvdd = 0
+reset
+let tstep = $tmidv/50
+let tstop = 0.3e-9 + 17*$tmidv
+tran $&tstep $&tstop
+meas tran ta when v(ck)=0.6 rise=5 > /dev/null
+meas tran tb when v(ck)=0.6 rise=13 > /dev/null
+meas tran iavg avg i(vdut) from=$&ta to=$&tb > /dev/null
+meas tran ibias avg i(vbsup) from=$&ta to=$&tb > /dev/null
+meas tran vsup avg v(vdut) from=$&ta to=$&tb > /dev/null
+meas tran vbias avg v(vbsup) from=$&ta to=$&tb > /dev/null
+let f = 8/(tb-ta)/1e6
+let p = -(iavg*vsup + ibias*vbias)*1e3
+echo $bestv 64 $&f $&p >> dco_mid.txt
+
+* Ring supply pushing at the fine code nearest 1 GHz. Only vdut moves and the
+* bias stays on its own supply at the corner's voltage. Each step is its own
+* run from the operating point, because a step within a run couples into vbp
+* through the starving gates and the bias filter takes microseconds to recover.
+echo band fine dvdd_dco_mv f_mhz > dco_push.txt
+alterparam fine = $finev
+foreach dv 0.01 -0.01
   alterparam dvdd = $dv
   reset
   let tstep = $tmidv/50
-  let tstop = 0.3e-9 + 17*$tmidv
+  let tstop = 0.3e-9 + 19*$tmidv
   tran $&tstep $&tstop
-  meas tran ta when v(ck)=0.6 rise=5 > /dev/null
-  meas tran tb when v(ck)=0.6 rise=13 > /dev/null
-  meas tran iavg avg i(vdut) from=$&ta to=$&tb > /dev/null
-  meas tran vsup avg v(vdut) from=$&ta to=$&tb > /dev/null
+  meas tran ta when v(ck)=0.6 rise=9 > /dev/null
+  meas tran tb when v(ck)=0.6 rise=17 > /dev/null
   let f = 8/(tb-ta)/1e6
-  let p = -iavg*vsup*1e3
   let dmv = $dv*1000
-  echo $bestv 64 $&dmv $&f $&p >> dco_mid.txt
+  echo $bestv $finev $&dmv $&f >> dco_push.txt
 end
 .endc
 

@@ -18,12 +18,24 @@ def write_sweep(folder, f0, f127, power=0.9):
     (folder / "dco_sweep.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_mid(folder, band, centre=1000.0, pushing=15.0, power=0.8):
-    lines = ["band fine dvdd_mv f_mhz p_mw",
-             f"{band} 64 0 {centre} {power}",
-             f"{band} 64 10 {centre + pushing} {power}",
-             f"{band} 64 -10 {centre - pushing} {power}"]
+def write_mid(folder, band, centre=1000.0, power=0.8):
+    lines = ["band fine f_mhz p_mw", f"{band} 64 {centre} {power}"]
     (folder / "dco_mid.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_push(folder, band, fine, centre=1000.0, pushing=6.0, steps=(10, -10)):
+    lines = ["band fine dvdd_dco_mv f_mhz"]
+    for step in steps:
+        lines.append(f"{band} {fine} {step} {centre + pushing * step / 10}")
+    (folder / "dco_push.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_run(folder, f0, f127, pushing=6.0):
+    write_sweep(folder, f0, f127)
+    band = dco.choose_band(f0, f127, 1000)[0]
+    write_mid(folder, band, power=0.8)
+    write_push(folder, band, dco.fine_code_at(f0[band], f127[band], 1000), pushing=pushing)
+    return band
 
 
 def test_overlap_of_even_ladder():
@@ -79,13 +91,16 @@ def test_figures_of_a_synthetic_run(tmp_path, capsys):
     write_sweep(tmp_path, f0, f127)
     band = dco.choose_band(f0, f127, 1000)[0]
     assert f0[band] >= 1000 >= f127[band]
-    write_mid(tmp_path, band, pushing=15.0, power=0.8)
+    write_mid(tmp_path, band, centre=1003.0, power=0.8)
+    write_push(tmp_path, band, dco.fine_code_at(f0[band], f127[band], 1000), centre=1000.2, pushing=6.0)
     results = dco.figures(tmp_path)
     assert results["f_max_mhz"] == pytest.approx(2000.0)
     assert results["f_min_mhz"] == pytest.approx(2000.0 - 63 * 20.0 - 50.0)
     assert results["overlap_min_pct"] == pytest.approx(60.0)
     assert results["fine_step_mhz"] == pytest.approx(50.0 / 127)
-    assert results["push_mhz_per_10mv"] == pytest.approx(15.0)
+    assert results["f_mid_1000_mhz"] == pytest.approx(1003.0)
+    assert results["push_mhz_per_10mv"] == pytest.approx(6.0)
+    assert results["push_f_mhz"] == pytest.approx(1000.2)
     assert results["power_mw"] == pytest.approx(0.8)
     assert results["band_750"] > results["band_1000"]
     table = (tmp_path / "dco_table.csv").read_text().splitlines()
@@ -93,12 +108,48 @@ def test_figures_of_a_synthetic_run(tmp_path, capsys):
     assert len(table) == dco.BANDS + 1
 
 
-def test_pushing_sign(tmp_path):
+@pytest.mark.parametrize("pushing", [7.5, -2.5])
+@pytest.mark.parametrize("steps", [(10, -10), (-10, 10)])
+def test_ring_pushing_known_answer(tmp_path, pushing, steps):
     f0, f127 = ladder()
-    write_sweep(tmp_path, f0, f127)
-    band = dco.choose_band(f0, f127, 1000)[0]
-    write_mid(tmp_path, band, pushing=-4.0)
-    assert dco.figures(tmp_path)["push_mhz_per_10mv"] == pytest.approx(-4.0)
+    band = write_run(tmp_path, f0, f127)
+    write_push(tmp_path, band, dco.fine_code_at(f0[band], f127[band], 1000), centre=990.0,
+               pushing=pushing, steps=steps)
+    results = dco.figures(tmp_path)
+    assert results["push_mhz_per_10mv"] == pytest.approx(pushing)
+    assert results["push_f_mhz"] == pytest.approx(990.0)
+    assert results["push_fine"] == dco.fine_code_at(f0[band], f127[band], 1000)
+
+
+def test_fine_code_at_known_answers():
+    assert dco.fine_code_at(1030.0, 970.0, 1000) == 64
+    assert dco.fine_code_at(1030.0, 970.0, 1030) == 0
+    assert dco.fine_code_at(1030.0, 970.0, 970) == 127
+    assert dco.fine_code_at(1030.0, 970.0, 1050) == 0
+    assert dco.fine_code_at(1030.0, 970.0, 900) == 127
+    assert dco.fine_code_at(1127.0, 1000.0, 1100) == 27
+
+
+@pytest.mark.parametrize("change", ["garbled", "one step", "step twice", "other fine", "wider step", "missing"])
+def test_bad_ring_supply_runs_fail(tmp_path, change):
+    f0, f127 = ladder()
+    band = write_run(tmp_path, f0, f127)
+    fine = dco.fine_code_at(f0[band], f127[band], 1000)
+    path = tmp_path / "dco_push.txt"
+    if change == "garbled":
+        path.write_text(path.read_text().replace(" 10 ", " 10 x ", 1))
+    elif change == "one step":
+        write_push(tmp_path, band, fine, steps=(10,))
+    elif change == "step twice":
+        write_push(tmp_path, band, fine, steps=(10, 10, -10))
+    elif change == "other fine":
+        write_push(tmp_path, band, fine + 1)
+    elif change == "wider step":
+        write_push(tmp_path, band, fine, steps=(20, -20))
+    else:
+        path.unlink()
+    with pytest.raises(dco.TableError):
+        dco.figures(tmp_path)
 
 
 def test_missing_sweep_fails(tmp_path):
@@ -126,10 +177,19 @@ def test_missing_band_fails(tmp_path):
 
 def test_mid_run_at_another_band_fails(tmp_path):
     f0, f127 = ladder()
-    write_sweep(tmp_path, f0, f127)
-    band = dco.choose_band(f0, f127, 1000)[0]
+    band = write_run(tmp_path, f0, f127)
     write_mid(tmp_path, band + 1)
     with pytest.raises(dco.TableError, match="mid-scale"):
+        dco.figures(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["band fine f_mhz p_mw\n", "band fine f_mhz p_mw\n{band} 64 1000 0.8\n{band} 64 1001 0.8\n",
+                                  "band fine f_mhz p_mw\n{band} 64 1000 nan\n", "band fine dvdd_mv f_mhz p_mw\n{band} 64 0 1000 0.8\n"])
+def test_bad_mid_run_fails(tmp_path, text):
+    f0, f127 = ladder()
+    band = write_run(tmp_path, f0, f127)
+    (tmp_path / "dco_mid.txt").write_text(text.format(band=band))
+    with pytest.raises(dco.TableError):
         dco.figures(tmp_path)
 
 
@@ -140,13 +200,12 @@ def test_main_exits_nonzero_without_files(tmp_path, monkeypatch):
 
 def test_main_prints_each_figure_once(tmp_path, monkeypatch, capsys):
     f0, f127 = ladder()
-    write_sweep(tmp_path, f0, f127)
-    write_mid(tmp_path, dco.choose_band(f0, f127, 1000)[0])
+    write_run(tmp_path, f0, f127)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dco.main() == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_750", "band_1000",
-                 "fine_step_mhz", "power_mw"):
+                 "fine_step_mhz", "power_mw", "push_mhz_per_10mv", "push_fine"):
         assert names.count(name) == 1
 
 

@@ -99,20 +99,41 @@ def choose_band(f0, f127, target):
 
 
 def mid_results(rows, band):
-    """Frequency and power at mid-scale fine, and the supply pushing in MHz per 10 mV."""
+    """Frequency and power at mid-scale fine in the band for 1 GHz."""
+    if len(rows) != 1:
+        raise TableError(f"{len(rows)} mid-scale runs, one expected")
+    row_band, fine, f_mhz, p_mw = rows[0]
+    if row_band != band or fine != FINE_MID:
+        raise TableError(f"mid-scale run at band {row_band:g}, fine {fine:g}, not band {band}, fine {FINE_MID}")
+    if f_mhz <= 0 or p_mw <= 0:
+        raise TableError(f"mid-scale run reads {f_mhz:g} MHz and {p_mw:g} mW")
+    return f_mhz, p_mw
+
+
+def fine_code_at(f0, f127, target):
+    """Fine code nearest target on a straight line between the band's two ends, within 0 to 127."""
+    code = int(np.floor(FINE_FULL * (f0 - target) / (f0 - f127) + 0.5))
+    return min(max(code, 0), FINE_FULL)
+
+
+def ring_pushing(rows, band, fine):
+    """Pushing of the ring's own supply with the bias held, and the mean frequency of the two runs.
+
+    The pushing is (f at +10 mV - f at -10 mV) / 2 in MHz per 10 mV, so it is positive
+    when the ring speeds up as vdd_dco rises.
+    """
     by_step = {}
-    for row_band, fine, step_mv, f_mhz, p_mw in rows:
-        if row_band != band or fine != FINE_MID:
-            raise TableError(f"mid-scale run at band {row_band:g}, fine {fine:g}, not band {band}, fine {FINE_MID}")
+    for row_band, row_fine, step_mv, f_mhz in rows:
+        if row_band != band or row_fine != fine:
+            raise TableError(f"ring supply run at band {row_band:g}, fine {row_fine:g}, not band {band}, fine {fine}")
         if step_mv in by_step:
-            raise TableError(f"supply step {step_mv:g} mV measured twice")
+            raise TableError(f"ring supply step {step_mv:g} mV measured twice")
         if f_mhz <= 0:
-            raise TableError(f"mid-scale frequency {f_mhz:g} MHz")
-        by_step[step_mv] = (f_mhz, p_mw)
-    if sorted(by_step) != [-10.0, 0.0, 10.0]:
-        raise TableError(f"supply steps {sorted(by_step)} mV, not -10, 0 and 10")
-    pushing = (by_step[10.0][0] - by_step[-10.0][0]) / 2
-    return by_step[0.0][0], by_step[0.0][1], pushing
+            raise TableError(f"ring supply run frequency {f_mhz:g} MHz")
+        by_step[step_mv] = f_mhz
+    if sorted(by_step) != [-10.0, 10.0]:
+        raise TableError(f"ring supply steps {sorted(by_step)} mV, not -10 and 10")
+    return (by_step[10.0] - by_step[-10.0]) / 2, (by_step[10.0] + by_step[-10.0]) / 2
 
 
 def write_table(path, f0, f127, power):
@@ -135,8 +156,10 @@ def figures(folder):
             print(f"note: no band holds {target} MHz, band {band} is the nearest", file=sys.stderr)
         chosen[target] = band
     band_1000 = chosen[1000]
-    f_mid, p_mid, pushing = mid_results(
-        read_rows(folder / "dco_mid.txt", ("band", "fine", "dvdd_mv", "f_mhz", "p_mw")), band_1000)
+    f_mid, p_mid = mid_results(read_rows(folder / "dco_mid.txt", ("band", "fine", "f_mhz", "p_mw")), band_1000)
+    fine_1000 = fine_code_at(f0[band_1000], f127[band_1000], 1000)
+    pushing, f_push = ring_pushing(
+        read_rows(folder / "dco_push.txt", ("band", "fine", "dvdd_dco_mv", "f_mhz")), band_1000, fine_1000)
 
     write_table(folder / "dco_table.csv", f0, f127, power)
     worst = int(np.argmin(overlap))
@@ -151,6 +174,8 @@ def figures(folder):
         "fine_step_mhz": span[band_1000] / FINE_FULL,
         "f_mid_1000_mhz": f_mid,
         "power_mw": p_mid,
+        "push_fine": fine_1000,
+        "push_f_mhz": f_push,
         "push_mhz_per_10mv": pushing,
     }
 

@@ -273,8 +273,9 @@ echo $bestv 64 $&f $&p >> dco_mid.txt
 
 * Ring supply pushing at the fine code nearest 1 GHz. Only vdut moves and the
 * bias stays on its own supply at the corner's voltage. Each step is its own
-* run from the operating point, because a step within a run couples into vbp
-* through the starving gates and the bias filter takes microseconds to recover.
+* run from the operating point. By estimate, a step inside a run would reach
+* vbp through the starving PMOS gates, and the 2 pF filter would hold the error
+* for microseconds.
 echo band fine dvdd_dco_mv f_mhz > dco_push.txt
 alterparam fine = $finev
 foreach dv 0.01 -0.01

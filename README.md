@@ -103,11 +103,14 @@ Other figures, against the plan's budgets:
 | DCO band used at 750 MHz / 1.0 GHz | 31 / 18 | 15 / 8 | 54 / 36 | schematic, `dco` bench, `build/coord/dco-CORNER`, 2026-12-23 |
 | DCO fine step near 1.0 GHz | 0.416 MHz | 0.419 MHz | 0.354 MHz | schematic, `dco` bench, clean-clone CI of 151aec1 |
 | Ring, tap buffer and bias power near 1.0 GHz | 0.93 mW | 0.67 mW | 1.33 mW | schematic, `dco` bench, clean-clone CI of 151aec1 |
+| Ring supply pushing near 1.0 GHz, `vdd_dco` alone with the bias held | 16.97 MHz per 10 mV | 16.34 MHz per 10 mV | 15.40 MHz per 10 mV | schematic, `dco` bench, `build/work/new2-CORNER` at 621db86 (typical) and 43c7d2a (`doc/notes/dco-ring-supply-pushing.md`) |
 | Ring within one fine step of final after enable | 240 ns | 204 ns | 196 ns | schematic, `benches/dco_drift.sp` with the fine DAC at 0.2 um (`runs/ring-drift.md`) |
 | TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench, 2026-12-22 (`doc/notes/tdc-offset.md`); CI does not run this bench, because no row reads it |
 | TDC step / offset, the model's fit | 22.1 / -0.2 ps | 31.1 / +3.5 ps | 16.8 / +6.7 ps | schematic, TDC fit of the `model` bench, clean-clone CI of 151aec1 |
 | NOR prescaler power, ck to out at 1 GHz | 0.23 mW, 253 ps | 0.17 mW, 358 ps | 0.32 mW, 184 ps | extracted counter, `nor` bench at each corner's own temperature, clean-clone CI of 151aec1 |
 | Jitter estimate by source (ring / bias / DAC / TDC) | 6.9 / 10.3 / 4.3 / 1.8 ps | 8.4 / 3.4 / 4.1 / 2.6 ps | 5.3 / 7.4 / 3.6 / 1.4 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`), `model` bench at N = 16, clean-clone CI of 151aec1 |
+
+The four `dco` rows of the first table are from the form of the `dco` bench before 621db86, which timed `ck` and read some codes wrong by up to 0.15 %. The present form gives 36.19, 20.22 and 49.72 % as the least overlap at typical, slow and fast, and the same range ends within 0.1 % (`doc/notes/dco-bench-time.md`, schematic, `build/work/new2-CORNER`). CI has not yet run it.
 
 The slow corner's band overlap is below the plan's 40 %, although the locked row holds
 (`doc/notes/dco-slow-overlap.md`). The bias outputs pass through a 400 kHz low-pass against the core's flicker

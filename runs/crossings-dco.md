@@ -1,6 +1,6 @@
 # DCO, bias and output path: bench time and crossings
 
-Every figure here is from the schematic (transistors with junction areas and estimated wire loads). The runs of 2026-12-22 were made one bench at one corner at a time on a shared machine with a load average of about 8, so CPU times are upper figures.
+Every figure here is from the schematic (transistors with junction areas and estimated wire loads). Every run here used the form of the `dco` bench before 621db86, which timed `ck`, and its `push_mhz_per_10mv` moved the bias and the logic with the ring's supply (`doc/notes/dco-bench-time.md`, `doc/notes/dco-ring-supply-pushing.md`). The runs of 2026-12-22 were made one bench at one corner at a time on a shared machine with a load average of about 8, so CPU times are upper figures.
 
 ## The dco bench
 

@@ -95,6 +95,6 @@ A run takes 72 % to 86 % of the old CPU time, about 6 CPU minutes against CI's 7
 | `ngspice -b probe-node.sp`, band 56 at fine 0, each node over two and three periods from six start times | `build/work/probe` | typical | 0.3 min | ring nodes 494.91 to 495.01 MHz, `ck` 494.79 to 495.25 MHz |
 | `ngspice -b probe-g7.sp`, group 7 of the first new form alone | `build/work/probe` | typical | 1.1 min | `ck` read band 56 at 493.31 MHz with its first crossing before `td`, the ring nodes 494.96 to 494.97 MHz |
 | `ngspice -b probe-drift.sp`, band 0 at fine 127 for 136 periods | `build/work/probe` | typical | 1.4 min | 1900.6 MHz over periods 4 to 8, 1905.9 MHz from period 100 on |
-| `ngspice -b probe-b40.sp`, band 40 at fine 0 alone | `build/work/probe` | slow | 0.3 min | 466.8 MHz, against 425.2 to 425.7 MHz in both decks; not understood, so not used as a reference |
+| `ngspice -b probe-b40.sp`, band 40 at fine 0 alone | `build/work/probe` | slow | 0.3 min | 466.8 MHz, against 425.2 to 425.7 MHz in both decks. The copy ran at 1.2 V (its operating point shows `vdut` at 1.2 V, where the signoff runs show 1.14 V), so it is no reference, and band 40 at slow has no reference run |
 
 The probe decks are the assembled decks of these runs with their control blocks replaced, and they are not in the tree.

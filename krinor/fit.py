@@ -184,30 +184,80 @@ def frequency_track(rise_times, window):
 
 # TDC line
 
-def tdc_deck(title, header, netlist, period_s, first_s, last_s, count, output):
-    """kr_tdc with ref and div from kit buffers, div swept from first_s to last_s after ref over count cycles."""
-    slip = (last_s - first_s) / (count - 1)
+# ref through the loop's reference buffers, with the output multiplexer's ref gates and the wire of kr_pll
+TDC_REF = ["Xrb1 ref_mid ref_src vdd 0 sg13g2_buf_2", "Xrb2 ref ref_mid vdd 0 sg13g2_buf_4", "Cw_ref ref 0 5f",
+           "XMRFN_P rfn ref vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1",
+           "XMRFN_N rfn ref 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1",
+           "XMRFP_P nc_rfp rfn vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1",
+           "XMRFP_N nc_rfp rfn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+           "XMGR_PA grn ref vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1",
+           "XMGR_NA grn ref gr_x 0 sg13_lv_nmos w=0.8u l=0.13u ng=1",
+           "XMGR_NB gr_x vdd 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1",
+           "Cw_rfn rfn 0 1f", "Cw_grn grn 0 1f"]
+
+# div from a copy of the counters' retiming output: the divider bench's ck buffer, the flip-flop's
+# pull-down stack and its loads on t1b, and the 2u/1u output stage
+TDC_DIV = ["Xck ck_div div_src vdd 0 sg13g2_inv_4", "Cw_ck ck_div 0 10f",
+           "XMP4 t1b ck_div vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+           "XMN4 t1b ck_div n2 0 sg13_lv_nmos w=0.6u l=0.13u ng=1",
+           "XMN5 n2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1",
+           "XMP5 nc_t1 t1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+           "XMN6 nc_t1 t1b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1",
+           "Xtick nc_tick t1b vdd 0 sg13g2_buf_2", "Cw_t1b t1b 0 0.5f",
+           "XMPD div t1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+           "XMND div t1b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1", "Cw_div div 0 5f"]
+
+# div high for two periods of a 1 GHz ck, and the source edges of the divider bench's ck
+DIV_HIGH_S = 2e-9
+CK_RISE_S, CK_FALL_S = 375e-12, 500e-12
+# Delay of the div copy's path beyond the ref path at typical, taken off the source times so that
+# a delay of zero lands near the middle of the sweep. The fit reads the delays at the pins.
+DIV_PATH_S = 245e-12
+TDC_START_S = 2e-9
+# A short period keeps the run short. q is read after div has fallen, while the keepers hold it.
+TDC_PERIOD_S = 5e-9
+TDC_READ_S = 3e-9
+
+
+def tdc_sweep(reach_low, reach_high, count):
+    """Delays of div after ref, one a cycle: up from -reach_low to +reach_high in count cycles and down again
+    over the same points set half a spacing apart, as the loop's phase comes down from late."""
+    up = np.linspace(-reach_low, reach_high, count)
+    spacing = up[1] - up[0]
+    down = np.linspace(reach_high - spacing / 2, -reach_low + spacing / 2, count - 1)
+    return np.concatenate([up, down])
+
+
+def tdc_deck(title, header, netlist, period_s, delays, output):
+    """kr_tdc driven as in the loop, div set delays[k] after ref in cycle k."""
+    delays = np.asarray(delays, float)
+    if len(delays) < 2 or np.any(np.abs(delays) > period_s / 4):
+        raise FitError("the TDC sweep needs at least two delays within a quarter period")
     q = [f"q{k}" for k in range(TAPS - 1, -1, -1)]
+    points = ["0 {vdd}"]
+    for cycle, delay in enumerate(delays):
+        start = TDC_START_S + cycle * period_s + delay - DIV_PATH_S
+        points += [f"{start:.6g} {{vdd}}", f"{start + CK_RISE_S:.6g} 0", f"{start + DIV_HIGH_S:.6g} 0",
+                   f"{start + DIV_HIGH_S + CK_FALL_S:.6g} {{vdd}}"]
     lines = [title, includes(header, netlist), "",
              "Vdd vdd 0 {vdd}", "Vtdc vdd_tdc 0 {vdd}",
-             f"Vref ref_src 0 PULSE(0 {{vdd}} 2n 40p 40p {period_s / 2 - 40e-12:.6g} {period_s:.6g})",
-             f"Vdiv div_src 0 PULSE(0 {{vdd}} {2e-9 + first_s:.6g} 40p 40p {period_s / 2 - 40e-12:.6g} {period_s + slip:.6g})",
-             "Xrb1 ref_mid ref_src vdd 0 sg13g2_buf_2", "Xrb2 ref ref_mid vdd 0 sg13g2_buf_2",
-             "Xdb1 div_mid div_src vdd 0 sg13g2_buf_2", "Xdb2 div div_mid vdd 0 sg13g2_buf_2",
-             "Cw_ref ref 0 5f", "Cw_div div 0 5f",
+             f"Vref ref_src 0 PULSE(0 {{vdd}} {TDC_START_S:.6g} 50p 50p {period_s / 2 - 50e-12:.6g} {period_s:.6g})",
+             f"Vdiv div_src 0 PWL({' '.join(points)})",
+             *TDC_REF, *TDC_DIV,
              f"Xtdc ref div {' '.join(q)} vdd_tdc 0 kr_tdc"]
     lines += [f"Xld_{name} nc_{name} {name} vdd 0 sg13g2_inv_1" for name in q]
     lines += [f"Cw_{name} {name} 0 3f" for name in q]
     saves = ["v(ref)", "v(div)", *(f"v({name})" for name in q)]
-    stop = 2e-9 + count * period_s
+    stop = TDC_START_S + len(delays) * period_s
     lines += ["", ".control", "set num_threads=1", "option klu rshunt=1e12", f"save {' '.join(saves)}",
               f"tran 5p {stop:.6g} 0 {MAX_STEP * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def tdc_codes(waves, level):
-    """(div minus ref, ones in q) for every div edge that has a reference edge within half a period before it."""
+def tdc_codes(waves, level, read_s=1.5e-9):
+    """(div minus ref, ones in q) for every div edge with a reference edge within a quarter period, in time
+    order, q read read_s after the div edge."""
     ref_edges, div_edges = rises(waves, "v(ref)", level), rises(waves, "v(div)", level)
     if len(ref_edges) < 2 or len(div_edges) < 2:
         raise FitError("the TDC run has fewer than two reference or divider edges")
@@ -219,7 +269,7 @@ def tdc_codes(waves, level):
     delays, codes = [], []
     for edge in div_edges:
         nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
-        read = edge + period / 4
+        read = edge + read_s
         if abs(edge - nearest) > period / 4 or read > t[-1]:
             continue
         ones = sum(int(np.interp(read, t, waves[f"v(q{k})"]) > level) for k in range(TAPS))
@@ -251,18 +301,59 @@ def tdc_line(delays, codes):
     return float(step), float(offset)
 
 
-def tdc(folder, header, netlist, vdd, minutes, count=33, reach=0.56e-9):
-    """TDC step and offset at this corner, from one run of kr_tdc with div swept across ref from -reach to
-    +reach in count cycles."""
+def sweep_directions(delays):
+    """+1 for a reading reached from an earlier delay, -1 from a later one; the first takes the second's."""
+    delays = np.asarray(delays, float)
+    if len(delays) < 2:
+        raise FitError("a sweep needs two readings")
+    moves = np.sign(np.diff(delays))
+    if np.any(moves == 0):
+        raise FitError("two readings in a row have the same delay")
+    return np.concatenate([moves[:1], moves]).astype(int)
+
+
+def tdc_hysteresis(delays, codes):
+    """Step, the offsets going up and going down, and the boundary width in steps, from one sweep up and down.
+
+    Both directions share one slope, and each has its own intercept. Coming down, every boundary sits lower
+    when the TDC remembers its last code, so offset_up - offset_down is the width of a boundary."""
+    delays, codes = np.asarray(delays, float), np.asarray(codes, float)
+    if delays.shape != codes.shape:
+        raise FitError("the TDC readings have unequal delays and codes")
+    direction = sweep_directions(delays)
+    inside = (codes > 0) & (codes < TAPS)
+    for sign, name in ((1, "up"), (-1, "down")):
+        count = int(np.sum(inside & (direction == sign)))
+        if count < 6:
+            raise FitError(f"only {count} TDC readings going {name} lie off the rails")
+    up = (direction[inside] > 0).astype(float)
+    design = np.column_stack([delays[inside], up, 1.0 - up])
+    (slope, intercept_up, intercept_down), *_ = np.linalg.lstsq(design, codes[inside], rcond=None)
+    if not slope > 0:
+        raise FitError("the TDC code does not rise with the divider's delay")
+    residual = codes[inside] - design @ np.array([slope, intercept_up, intercept_down])
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if rms > 1.5:
+        raise FitError(f"the TDC code departs from two straight lines by {rms:.2f} codes rms")
+    step = 1.0 / slope
+    offset_up = (TAPS / 2 - intercept_up) / slope
+    offset_down = (TAPS / 2 - intercept_down) / slope
+    return {"step_s": float(step), "offset_s": float((offset_up + offset_down) / 2), "offset_up_s": float(offset_up),
+            "offset_down_s": float(offset_down), "width_steps": float((offset_up - offset_down) / step)}
+
+
+def tdc(folder, header, netlist, vdd, minutes, count=21, reach=(0.26e-9, 0.27e-9)):
+    """TDC step, offsets and boundary width at this corner, from one run of kr_tdc with div swept from
+    -reach[0] to +reach[1] after ref in count cycles and back in count - 1; a single reach is used both ways."""
+    reach = (reach, reach) if np.isscalar(reach) else tuple(reach)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "fit_tdc.cir"
-    deck.write_text(tdc_deck("TDC fit: div swept across ref, one delay a cycle", header, netlist,
-                             6e-9, -reach, reach, count, "fit_tdc.txt"))
+    deck.write_text(tdc_deck("TDC fit: div swept up and down across ref, one delay a cycle", header, netlist,
+                             TDC_PERIOD_S, tdc_sweep(reach[0], reach[1], count), "fit_tdc.txt"))
     run_ngspice(deck, minutes)
-    delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2)
-    step, offset = tdc_line(delays, codes)
-    return {"step_s": step, "offset_s": offset, "taps": TAPS}
+    delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2, TDC_READ_S)
+    return {**tdc_hysteresis(delays, codes), "taps": TAPS}
 
 
 # Divider delays

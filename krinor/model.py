@@ -162,6 +162,11 @@ def plusargs(fits, drift=True):
     args = [f"+tdc_step_ns={tdc['step_s'] * 1e9:.6f}", f"+tdc_offset_ns={tdc['offset_s'] * 1e9:.6f}",
             f"+ck_to_div_ns={divider['ck_to_div_s'] * 1e9:.6f}", f"+ck_to_ps_ns={divider['ck_to_ps_s'] * 1e9:.6f}",
             f"+nor_min_hz={NOR_RANGE_HZ[0]:.1f}", f"+nor_max_hz={NOR_RANGE_HZ[1]:.1f}"]
+    if "width_steps" in tdc:
+        width = float(tdc["width_steps"])
+        if not (math.isfinite(width) and width >= 0):
+            raise ModelError(f"the TDC fit's boundary width ({width:.3g} steps) is not a width")
+        args.append(f"+tdc_width_steps={width:.6f}")
     if "ck_to_div_nor_s" in divider:
         args.append(f"+ck_to_div_nor_ns={divider['ck_to_div_nor_s'] * 1e9:.6f}")
     if drift:
@@ -488,6 +493,13 @@ def main(argv):
     try:
         fits = fit_blocks(folder, header, netlist, vdd, say)
         (folder / "fits.json").write_text(json.dumps(fits, indent=1) + "\n")
+        tdc = fits["tdc"]
+        say(f"tdc fit: step {tdc['step_s'] * 1e12:.2f} ps, offset {tdc['offset_s'] * 1e12:+.2f} ps (up "
+            f"{tdc['offset_up_s'] * 1e12:+.2f}, down {tdc['offset_down_s'] * 1e12:+.2f}), boundary width "
+            f"{tdc['width_steps']:.3f} steps")
+        figure("tdc_offset_up_ps", tdc["offset_up_s"] * 1e12, f"schematic, {corner}, TDC fit swept upwards")
+        figure("tdc_offset_down_ps", tdc["offset_down_s"] * 1e12, f"schematic, {corner}, TDC fit swept downwards")
+        figure("tdc_width_steps", tdc["width_steps"], f"schematic, {corner}, TDC boundary width from both sweeps")
         rows = dco_table(fits["dco"])
         write_table(folder / "dco_table.txt", rows)
         settle, tau = settle_drift(fits["dco"])

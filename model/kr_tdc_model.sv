@@ -4,11 +4,14 @@
 // late, so q[k] = ref(t_div + (15.5 - k) STEP - OFFSET). A div edge OFFSET after
 // ref reads 16 ones, a later one more, and the code saturates at 0 and 32 ones.
 // Within a line's length after a ref fall the taps read the falling edge, as the
-// transistor line does.
+// transistor line does. A tap whose ref edge lies within WIDTH / 2 steps of its
+// sampling instant keeps its last value, so a code moves only once the phase has
+// passed a boundary by half the fitted width in the direction of travel.
 module kr_tdc_model #(
   parameter real STEP   = 0.025,  // ns
   parameter real T_REF  = 16.0,   // ns
   parameter real OFFSET = 0.0,    // ns, ref-to-div delay that reads 16 ones
+  parameter real WIDTH  = 0.0,    // steps, boundary width from the up and down sweeps
   parameter real CK_TO_Q = 0.05   // ns, sampling flip-flop
 ) (
   input  logic        ref_clk,
@@ -21,6 +24,8 @@ module kr_tdc_model #(
 
   real  step = STEP;
   real  offset = OFFSET;
+  real  width = WIDTH;
+  real  value;
   real  edge_time [HISTORY];
   logic edge_level [HISTORY];
   real  sampled_at;
@@ -28,6 +33,7 @@ module kr_tdc_model #(
 
   initial begin
     q = 32'h0000_ffff;
+    if ($value$plusargs("tdc_width_steps=%f", value)) width = value;
     for (int k = 0; k < HISTORY; k++) begin
       edge_time[k] = -1.0e9;
       edge_level[k] = 1'b0;
@@ -53,10 +59,16 @@ module kr_tdc_model #(
     return 1'b0;
   endfunction
 
-  function automatic logic [31:0] taps_at(input real when);
-    logic [31:0] value;
-    for (int k = 0; k < TAPS; k++) value[k] = ref_at(when - (k + 0.5) * step);
-    return value;
+  function automatic logic [31:0] taps_at(input real when, input logic [31:0] last);
+    logic [31:0] taps;
+    real at, half;
+    half = 0.5 * width * step;
+    for (int k = 0; k < TAPS; k++) begin
+      at = when - (k + 0.5) * step;
+      if (ref_at(at - half) == ref_at(at + half)) taps[k] = ref_at(at);
+      else taps[k] = last[k];
+    end
+    return taps;
   endfunction
 
   // The taps are read when the delayed div edge reaches the flip-flops.
@@ -65,7 +77,7 @@ module kr_tdc_model #(
     assert (sampled_at >= $realtime)
       else $error("kr_tdc_model: offset %f ns beyond the line", offset);
     if (sampled_at > $realtime) #(sampled_at - $realtime);
-    #(CK_TO_Q) q = taps_at(sampled_at);
+    #(CK_TO_Q) q = taps_at(sampled_at, q);
     ones = $countones(q);
   end
 

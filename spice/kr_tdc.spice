@@ -19,15 +19,17 @@ XMP4 x b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u p
 XMN4 x ck x1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast output stage
 XMN5 x1 b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast output stage
 * output inverters and keeper
-* The keeper from q is off for the first 200 ps of each sample, so that it does not bias
-* the decision, and then regenerates a flip-flop caught near its threshold. x floats
-* while ck is low, and the keeper holds it.
+* Both keeper halves are off from before ck rises until at least 200 ps after, so that
+* the decision has no memory of the last sample, and the keeper then regenerates a
+* flip-flop caught near its threshold. x floats while ck is low, and the keeper holds it.
 XMN6 q x VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives a logic input
 XMP6 q x VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ drives a logic input
-XMN7 x q k1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ regenerates x
-XMN8 k1 keep VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as MN7
-XMP7 x q k2 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as MN7, 1.5 ratio
-XMP8 k2 keepb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as MP7
+* The clocked devices sit next to x. With them off, x sees the same load whatever q
+* holds, so the old state cannot slow the new one.
+XMN7 x keep k1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ regenerates x
+XMN8 k1 q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as MN7
+XMP7 x keepb k2 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as MN7, 1.5 ratio
+XMP8 k2 q VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as MP7
 Cw_a a VSS 0.3f $ wire estimate
 Cw_a1 a1 VSS 0.3f $ wire estimate
 Cw_b b VSS 0.3f $ wire estimate
@@ -57,6 +59,11 @@ XMP out in VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u
 XMN out in VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ drives 32 flip-flop clocks
 XMP out in VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u $ 1.5 ratio
 .ends kr_tdc_invd
+
+.subckt kr_tdc_invk in out VDD VSS
+XMN out in VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 32 keeper gates and 20 fF
+XMP out in VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u $ 1.5 ratio
+.ends kr_tdc_invk
 
 .subckt kr_tdc_load in VDD VSS
 XMP n in VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as the flip-flop input
@@ -302,34 +309,44 @@ Cw_o3 o3 VSS 1.5f $ wire estimate
 Xo4 o3 o4 VDD VSS kr_tdc_stage
 Xo4_ld o4 VDD VSS kr_tdc_load
 Cw_o4 o4 VSS 1.5f $ wire estimate
-Xo_dly0 o4 VDD VSS kr_tdc_load $ six of these centre the line, keeper included
+Xo_dly0 o4 VDD VSS kr_tdc_load $ four of these centre the line for the counters' drive
 Xo_dly1 o4 VDD VSS kr_tdc_load $ as Xo_dly0
 Xo_dly2 o4 VDD VSS kr_tdc_load $ as Xo_dly0
 Xo_dly3 o4 VDD VSS kr_tdc_load $ as Xo_dly0
-Xo_dly4 o4 VDD VSS kr_tdc_load $ as Xo_dly0
-Xo_dly5 o4 VDD VSS kr_tdc_load $ as Xo_dly0
 Xck1 o4 ckn VDD VSS kr_tdc_invc
 Xck2 ckn ck VDD VSS kr_tdc_invd
 Cw_ckn ckn VSS 1.0f $ wire estimate
 Cw_ck ck VSS 20f $ wire estimate, runs past 32 flip-flops
 
-* keeper enable, low for 7 stage delays after ck rises
+* keeper disable
+* Both keeper halves go off about 300 ps before ck rises, from a buffer on the div pin,
+* and come back on five loaded line stages after ck rises, so that the window tracks the
+* line over the corners and ends at least 200 ps after the flip-flops decide.
+Xks0 div ks0 VDD VSS kr_tdc_inva
+Cw_ks0 ks0 VSS 1f $ wire estimate
+Xks1 ks0 ks1 VDD VSS kr_tdc_invb
+Cw_ks1 ks1 VSS 1f $ wire estimate
 Xkd1 ck kd1 VDD VSS kr_tdc_stage
-Cw_kd1 kd1 VSS 1f $ wire estimate
+Xkd1_ld kd1 VDD VSS kr_tdc_load
+Cw_kd1 kd1 VSS 1.5f $ wire estimate
 Xkd2 kd1 kd2 VDD VSS kr_tdc_stage
-Cw_kd2 kd2 VSS 1f $ wire estimate
+Xkd2_ld kd2 VDD VSS kr_tdc_load
+Cw_kd2 kd2 VSS 1.5f $ wire estimate
 Xkd3 kd2 kd3 VDD VSS kr_tdc_stage
-Cw_kd3 kd3 VSS 1f $ wire estimate
+Xkd3_ld kd3 VDD VSS kr_tdc_load
+Cw_kd3 kd3 VSS 1.5f $ wire estimate
 Xkd4 kd3 kd4 VDD VSS kr_tdc_stage
-Cw_kd4 kd4 VSS 1f $ wire estimate
+Xkd4_ld kd4 VDD VSS kr_tdc_load
+Cw_kd4 kd4 VSS 1.5f $ wire estimate
 Xkd5 kd4 kd5 VDD VSS kr_tdc_stage
-Cw_kd5 kd5 VSS 1f $ wire estimate
-Xkd6 kd5 kd6 VDD VSS kr_tdc_stage
-Cw_kd6 kd6 VSS 1f $ wire estimate
-Xkd7 kd6 kd7 VDD VSS kr_tdc_stage
-Cw_kd7 kd7 VSS 1f $ wire estimate
-Xkn keep ck kd7 VDD VSS sg13g2_nand2_2
-Xki keepb keep VDD VSS sg13g2_inv_2
+Xkd5_ld kd5 VDD VSS kr_tdc_load
+Cw_kd5 kd5 VSS 1.5f $ wire estimate
+Xkn kn ks1 kd5 VDD VSS sg13g2_nand2_2
+Cw_kn kn VSS 1f $ wire estimate
+Xkm kn km VDD VSS kr_tdc_invb
+Cw_km km VSS 1f $ wire estimate
+Xkk km keep VDD VSS kr_tdc_invk
+Xkb kn keepb VDD VSS kr_tdc_invk
 Cw_keep keep VSS 20f $ wire estimate, runs past 32 flip-flops
 Cw_keepb keepb VSS 20f $ wire estimate, runs past 32 flip-flops
 

@@ -158,3 +158,76 @@ def test_code_bits_order_and_range():
     with pytest.raises(fit.FitError):
         fit.code_bits(64, 0)
 
+
+
+def quantiser_with_memory(delays, step, offset, width):
+    """Codes of an ideal TDC whose boundaries move half a width along the travel, in the order given."""
+    codes, last = [], None
+    for k, delay in enumerate(delays):
+        rising = k == 0 or delay > delays[k - 1]
+        shift = width * step / 2 * (1 if rising else -1)
+        fresh = int(np.clip(np.floor((delay - offset - shift) / step + 0.5) + 16, 0, 32))
+        if last is None:
+            last = fresh
+        elif rising:
+            last = max(last, fresh)
+        else:
+            last = min(last, fresh)
+        codes.append(last)
+    return np.array(codes, float)
+
+
+def test_tdc_sweep_goes_up_then_down_between_the_points():
+    delays = fit.tdc_sweep(0.2e-9, 0.3e-9, 11)
+    assert len(delays) == 21 and delays[0] == pytest.approx(-0.2e-9) and delays[10] == pytest.approx(0.3e-9)
+    assert np.all(np.diff(delays[:11]) > 0) and np.all(np.diff(delays[10:]) < 0)
+    assert delays[11] == pytest.approx(0.3e-9 - 0.025e-9) and delays[-1] == pytest.approx(-0.2e-9 + 0.025e-9)
+
+
+def test_tdc_hysteresis_on_an_ideal_quantiser_with_memory():
+    delays = fit.tdc_sweep(0.26e-9, 0.27e-9, 21)
+    for width in (0.0, 0.4, 1.2):
+        found = fit.tdc_hysteresis(delays, quantiser_with_memory(delays, 22e-12, 5e-12, width))
+        assert found["step_s"] == pytest.approx(22e-12, rel=0.04)
+        assert found["width_steps"] == pytest.approx(width, abs=0.12)
+        assert found["offset_s"] == pytest.approx(5e-12, abs=2e-12)
+        assert found["offset_up_s"] - found["offset_down_s"] == pytest.approx(width * 22e-12, abs=3e-12)
+
+
+def test_tdc_hysteresis_knows_up_from_down():
+    # the same readings in the opposite order: the boundaries now sit lower going up, a negative width
+    delays = fit.tdc_sweep(0.26e-9, 0.27e-9, 21)
+    codes = quantiser_with_memory(delays, 22e-12, 5e-12, 0.8)
+    found = fit.tdc_hysteresis(delays[::-1], codes[::-1])
+    assert found["width_steps"] == pytest.approx(-0.8, abs=0.12)
+    assert found["offset_up_s"] < found["offset_down_s"]
+
+
+def test_tdc_hysteresis_fails_on_one_way_swapped_or_garbled_input():
+    delays = fit.tdc_sweep(0.26e-9, 0.27e-9, 21)
+    codes = quantiser_with_memory(delays, 22e-12, 0.0, 0.3)
+    with pytest.raises(fit.FitError):
+        fit.tdc_hysteresis(delays[:21], codes[:21])
+    with pytest.raises(fit.FitError):
+        fit.tdc_hysteresis(delays, 32 - codes)
+    with pytest.raises(fit.FitError):
+        fit.tdc_hysteresis(delays, codes[:-1])
+    with pytest.raises(fit.FitError):
+        fit.tdc_hysteresis(delays, np.random.default_rng(2).integers(1, 31, len(delays)))
+    with pytest.raises(fit.FitError):
+        fit.tdc_hysteresis([1e-12, 1e-12, 2e-12], [15, 16, 17])
+
+
+def test_tdc_deck_drives_div_as_the_counters_do():
+    deck = fit.tdc_deck("t", "h.spice", "n.spice", 5e-9, [-100e-12, 100e-12, 0.0], "out.txt")
+    assert "XMPD div t1b vdd vdd sg13_lv_pmos w=2u" in deck and "XMND div t1b 0 0 sg13_lv_nmos w=1u" in deck
+    assert "Xrb2 ref ref_mid vdd 0 sg13g2_buf_4" in deck and "XMGR_NA grn ref" in deck
+    pwl = deck.split("Vdiv div_src 0 PWL(")[1].split(")")[0].split()
+    times = [float(value) for value in pwl[0::2]]
+    starts = times[1::4]
+    # one two-period pulse a cycle, each one delay later than the reference edge
+    assert [round((start - fit.TDC_START_S - k * 5e-9 + fit.DIV_PATH_S) * 1e12, 3) for k, start in enumerate(starts)] \
+        == [-100.0, 100.0, 0.0]
+    assert times[3] - times[1] == pytest.approx(fit.DIV_HIGH_S)
+    with pytest.raises(fit.FitError):
+        fit.tdc_deck("t", "h.spice", "n.spice", 5e-9, [0.0, 2e-9], "out.txt")

@@ -26,7 +26,8 @@ def typed_fits(case):
                     "fine_step_hz": case["fine_step_hz"], "band_for_1ghz": case["band_1ghz"], "fine_for_1ghz": 64,
                     "drift_ppm": case["drift_ppm"], "drift_tau_us": case["drift_tau_us"]},
             "divider": {"ck_to_div_s": case["ck_to_div_s"], "ck_to_ps_s": case["ck_to_ps_s"]},
-            "tdc": {"step_s": case["tdc_step_s"], "offset_s": case["tdc_offset_s"], "taps": 32}}
+            "tdc": {"step_s": case["tdc_step_s"], "offset_s": case["tdc_offset_s"], "offset_up_s": case["tdc_offset_s"],
+                    "offset_down_s": case["tdc_offset_s"], "width_steps": 0.0, "taps": 32}}
 
 
 def filtered_edges(frequency, cycles, pole, amplitude=0.1, late=0.3):
@@ -218,7 +219,7 @@ def test_bench_leaves_out_what_the_loop_fails(monkeypatch, tmp_path, capsys):
     status = bench_without_runs(monkeypatch, tmp_path, model.LoopFailure("the lock flag never rose"))
     text = capsys.readouterr().out
     assert status == 0
-    assert not [line for line in text.splitlines() if model.FIGURE.match(line)]
+    assert not [line for line in text.splitlines() if model.FIGURE.match(line) and not line.startswith("tdc_")]
     assert "not met, the loop failed them: lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct, jitter_ps" in text
 
 

@@ -1,4 +1,4 @@
-TDC transfer: div swept across ref, one offset a cycle
+TDC transfer: div swept up and down across ref, one offset a cycle
 
 .param vdd=1.2
 
@@ -8,17 +8,44 @@ Vdd vdd 0 {vdd}
 Vtdc vdd_tdc 0 {vdd}
 
 * Clocks
-* Both are 62.5 MHz square waves with 40 ps edges. div runs 12 ps a cycle slower,
-* so its offset from ref steps from -600 ps to +600 ps over 101 cycles.
-Vref ref_src 0 PULSE(0 {vdd} 2n 40p 40p 7.96n 16n)
-Vdiv div_src 0 PULSE(0 {vdd} 1.4n 40p 40p 7.96n 16.012n)
+* ref is a 62.5 MHz square wave with 50 ps edges. div rises once a ref cycle and
+* stays high for two periods of a 1 GHz ck, as the counters make it. Over the first
+* 101 cycles it comes 12 ps later each cycle, from -600 ps to +600 ps, and over the
+* next 50 it comes back down from +294 ps to -294 ps, as the loop's phase does from
+* late. div_path, the div path's delay beyond the ref path at typical, is taken off the
+* source times.
+.param div_path=245p
+Vref ref_src 0 PULSE(0 {vdd} 2n 50p 50p 7.95n 16n)
+Vdiv_up div_mid 0 PULSE({vdd} 0 {1.4n-div_path} 375p 500p 1.625n 16.012n 101)
+Vdiv_down div_src div_mid PULSE(0 {-vdd} {1618n+294p-div_path} 375p 500p 1.625n 15.988n 50)
 
-* ref as from the reference input buffer, div as from the retiming flip-flop
+* ref as from the reference buffers, loaded by the output multiplexer's ref gates
 Xrb1 ref_mid ref_src vdd 0 sg13g2_buf_2
-Xrb2 ref ref_mid vdd 0 sg13g2_buf_2
-Xdb1 div_mid div_src vdd 0 sg13g2_buf_2
-Xdb2 div div_mid vdd 0 sg13g2_buf_2
+Xrb2 ref ref_mid vdd 0 sg13g2_buf_4
 Cw_ref ref 0 5f $ wire estimate
+XMRFN_P rfn ref vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
+XMRFN_N rfn ref 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRFP_P nc_rfp rfn vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
+XMRFP_N nc_rfp rfn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMGR_PA grn ref vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMGR_NA grn ref gr_x 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMGR_NB gr_x vdd 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1
+Cw_rfn rfn 0 1f $ wire estimate
+Cw_grn grn 0 1f $ wire estimate
+
+* div as from the counters' retiming flip-flop and output stage
+* The source edges and the inv_4 give the ck edges of the divider bench.
+Xck ck_div div_src vdd 0 sg13g2_inv_4
+Cw_ck ck_div 0 10f $ wire estimate
+XMP4 t1b ck_div vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMN4 t1b ck_div n2 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN5 n2 vdd 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP5 nc_t1 t1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMN6 nc_t1 t1b 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xtick nc_tick t1b vdd 0 sg13g2_buf_2
+Cw_t1b t1b 0 0.5f $ wire estimate
+XMPD div t1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMND div t1b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 Cw_div div 0 5f $ wire estimate
 
 Xtdc ref div q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd_tdc 0 kr_tdc
@@ -98,7 +125,7 @@ Cw_q31 q31 0 3f $ wire estimate
 * A 1 TOhm shunt on every node. At ss and -40 C the off devices leak so little that the
 * matrix has tiny pivots, and each LU factorisation then takes about 40 times as long.
 .option rshunt=1e12
-.tran 0.32n 1.613u
+.tran 0.32n 2.43u
 
 .control
 set wr_singlescale

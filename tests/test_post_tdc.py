@@ -176,9 +176,17 @@ def test_a_sweep_that_misses_an_end_of_the_line_fails():
 
 # whole script
 
+def up_and_down(width_steps=0.0, step=25.0, zero=0.0):
+    """Offsets of a sweep up and back down in ps, and the ones of a line whose boundaries move half a width
+    along the travel."""
+    up, down = np.arange(-450, 451, 37.0), np.arange(365, -370, -31.0)
+    shift = width_steps * step / 2
+    ones = np.concatenate([ideal_errors(up - shift, step, zero), ideal_errors(down + shift, step, zero)]) + 16
+    return np.concatenate([up, down]), ones
+
+
 def test_the_script_prints_each_figure_once_and_writes_the_table(tmp_path, monkeypatch, capsys):
-    offsets = np.arange(-400, 401, 50.0)
-    ones = ideal_errors(offsets, step=25, zero=0) + 16
+    offsets, ones = up_and_down()
     write_run(tmp_path / "tdc.txt", bench_run(offsets * 1e-12, ones, resolution=10e-12))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert tdc.main() == 0
@@ -186,14 +194,35 @@ def test_the_script_prints_each_figure_once_and_writes_the_table(tmp_path, monke
     figures = dict(line.split(" = ") for line in lines)
     assert len(figures) == len(lines)
     assert float(figures["step_ps"]) == pytest.approx(25, abs=1.5)
+    assert float(figures["offset_ps"]) == pytest.approx(0, abs=2)
+    assert float(figures["width_steps"]) == pytest.approx(0, abs=0.1)
     assert float(figures["power_uw"]) == pytest.approx(60, rel=0.02)
     assert figures["monotonic"] == "1"
     assert figures["hold_fail_cycles"] == "0"
     assert float(figures["settle_max_ns"]) == pytest.approx(0.3, abs=0.05)
     table = (tmp_path / "tdc_table.csv").read_text().splitlines()
-    assert table[0] == "offset_ps,code"
+    assert table[0] == "offset_ps,code,direction"
     assert len(table) == len(offsets) + 1
-    assert table[-1].endswith(",16")
+    assert table[25] == "438.00,16,up" and table[26] == "365.00,15,down"
+
+
+def test_the_script_reads_the_width_and_both_offsets(tmp_path, monkeypatch, capsys):
+    offsets, ones = up_and_down(width_steps=0.8, step=25.0, zero=6.0)
+    write_run(tmp_path / "tdc.txt", bench_run(offsets * 1e-12, ones, resolution=10e-12))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tdc.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["width_steps"]) == pytest.approx(0.8, abs=0.15)
+    assert float(figures["offset_up_ps"]) == pytest.approx(16, abs=3)
+    assert float(figures["offset_down_ps"]) == pytest.approx(-4, abs=3)
+    assert float(figures["offset_ps"]) == pytest.approx(6, abs=2)
+
+
+def test_the_script_fails_on_a_sweep_one_way(tmp_path, monkeypatch):
+    offsets = np.arange(-400, 401, 50.0)
+    write_run(tmp_path / "tdc.txt", bench_run(offsets * 1e-12, ideal_errors(offsets, 25, 0) + 16, resolution=10e-12))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tdc.main() == 1
 
 
 def test_the_script_fails_on_a_missing_file(tmp_path, monkeypatch):

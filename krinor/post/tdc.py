@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from krinor import wave
+from krinor import fit, wave
 
 BITS = 32
 MIDDLE = 16
@@ -112,6 +112,22 @@ def transfer(offsets, errors):
     return step, zero, span, float(np.max(np.abs(dnl))), monotonic
 
 
+def sweep_directions(offsets):
+    """+1 for each cycle of the upward sweep and -1 for each of the downward one, in the run's order."""
+    try:
+        return fit.sweep_directions(offsets)
+    except fit.FitError as error:
+        raise wave.WaveError(str(error)) from None
+
+
+def hysteresis(offsets, errors):
+    """Offsets up and down, their mean and the boundary width in steps, from both sweeps (offsets in ps)."""
+    try:
+        return fit.tdc_hysteresis(np.asarray(offsets, float) * 1e-12, np.asarray(errors) + MIDDLE)
+    except fit.FitError as error:
+        raise wave.WaveError(str(error)) from None
+
+
 def supply_power(columns):
     """Mean TDC supply power over the whole ref cycles of the run."""
     t = columns["time"]
@@ -133,20 +149,26 @@ def main():
         rows = read_cycles(columns)
         offsets = np.array([row[0] for row in rows]) * 1e12
         errors = np.array([row[1] for row in rows])
-        order = np.argsort(offsets)
-        step, zero, span, dnl, monotonic = transfer(offsets[order], errors[order])
+        directions = sweep_directions(offsets)
+        up = directions > 0
+        order = np.argsort(offsets[up])
+        step, _, span, dnl, monotonic = transfer(offsets[up][order], errors[up][order])
+        both = hysteresis(offsets, errors)
         power = supply_power(columns)
     except wave.WaveError as error:
         print(f"tdc: {error}", file=sys.stderr)
         return 1
 
     with open(folder / "tdc_table.csv", "w") as table:
-        table.write("offset_ps,code\n")
-        for offset, error in zip(offsets[order], errors[order]):
-            table.write(f"{offset:.2f},{error}\n")
+        table.write("offset_ps,code,direction\n")
+        for offset, error, direction in zip(offsets, errors, directions):
+            table.write(f"{offset:.2f},{error},{'up' if direction > 0 else 'down'}\n")
 
     print(f"step_ps = {step:.2f}")
-    print(f"offset_ps = {zero:.2f}")
+    print(f"offset_ps = {both['offset_s'] * 1e12:.2f}")
+    print(f"offset_up_ps = {both['offset_up_s'] * 1e12:.2f}")
+    print(f"offset_down_ps = {both['offset_down_s'] * 1e12:.2f}")
+    print(f"width_steps = {both['width_steps']:.3f}")
     print(f"range_ps = {span:.1f}")
     print(f"dnl_max_lsb = {dnl:.3f}")
     print(f"monotonic = {int(monotonic)}")

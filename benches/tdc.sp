@@ -11,13 +11,13 @@ Vtdc vdd_tdc 0 {vdd}
 * ref is a 62.5 MHz square wave with 50 ps edges. div rises once a ref cycle and
 * stays high for two periods of a 1 GHz ck, as the counters make it. Over the first
 * 101 cycles it comes 12 ps later each cycle, from -600 ps to +600 ps, and over the
-* next 50 it comes back down from +294 ps to -294 ps, as the loop's phase does from
-* late. div_path, the div path's delay beyond the ref path at typical, is taken off the
-* source times.
+* next 50 it comes back down from +288 ps to -300 ps over the same offsets, as the
+* loop's phase does from late. div_path, the div path's delay beyond the ref path at
+* typical, is taken off the source times.
 .param div_path=245p
 Vref ref_src 0 PULSE(0 {vdd} 2n 50p 50p 7.95n 16n)
 Vdiv_up div_mid 0 PULSE({vdd} 0 {1.4n-div_path} 375p 500p 1.625n 16.012n 101)
-Vdiv_down div_src div_mid PULSE(0 {-vdd} {1618n+294p-div_path} 375p 500p 1.625n 15.988n 50)
+Vdiv_down div_src div_mid PULSE(0 {-vdd} {1618n+288p-div_path} 375p 500p 1.625n 15.988n 50)
 
 * ref as from the reference buffers, loaded by the output multiplexer's ref gates
 Xrb1 ref_mid ref_src vdd 0 sg13g2_buf_2

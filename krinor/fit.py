@@ -220,12 +220,11 @@ TDC_READ_S = 3e-9
 
 
 def tdc_sweep(reach_low, reach_high, count):
-    """Delays of div after ref, one a cycle: up from -reach_low to +reach_high in count cycles and down again
-    over the same points set half a spacing apart, as the loop's phase comes down from late."""
+    """Delays of div after ref, one a cycle: up from -reach_low to +reach_high in count cycles and back down
+    over the same points, as the loop's phase comes down from late. Both directions read the same codes, so
+    the line's DNL drops out of the difference between them."""
     up = np.linspace(-reach_low, reach_high, count)
-    spacing = up[1] - up[0]
-    down = np.linspace(reach_high - spacing / 2, -reach_low + spacing / 2, count - 1)
-    return np.concatenate([up, down])
+    return np.concatenate([up, up[-2::-1]])
 
 
 def tdc_deck(title, header, netlist, period_s, delays, output):
@@ -344,7 +343,7 @@ def tdc_hysteresis(delays, codes):
 
 def tdc(folder, header, netlist, vdd, minutes, count=21, reach=(0.26e-9, 0.27e-9)):
     """TDC step, offsets and boundary width at this corner, from one run of kr_tdc with div swept from
-    -reach[0] to +reach[1] after ref in count cycles and back in count - 1; a single reach is used both ways."""
+    -reach[0] to +reach[1] after ref in count cycles and back in count - 1; a single reach serves both ends."""
     reach = (reach, reach) if np.isscalar(reach) else tuple(reach)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -177,11 +177,12 @@ def quantiser_with_memory(delays, step, offset, width):
     return np.array(codes, float)
 
 
-def test_tdc_sweep_goes_up_then_down_between_the_points():
+def test_tdc_sweep_goes_up_then_down_over_the_same_points():
     delays = fit.tdc_sweep(0.2e-9, 0.3e-9, 11)
     assert len(delays) == 21 and delays[0] == pytest.approx(-0.2e-9) and delays[10] == pytest.approx(0.3e-9)
     assert np.all(np.diff(delays[:11]) > 0) and np.all(np.diff(delays[10:]) < 0)
-    assert delays[11] == pytest.approx(0.3e-9 - 0.025e-9) and delays[-1] == pytest.approx(-0.2e-9 + 0.025e-9)
+    assert delays[11] == pytest.approx(0.25e-9) and delays[-1] == pytest.approx(-0.2e-9)
+    assert np.allclose(delays[11:], delays[9::-1])
 
 
 def test_tdc_hysteresis_on_an_ideal_quantiser_with_memory():

@@ -20,8 +20,8 @@ XMN4 x ck x1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u p
 XMN5 x1 b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast output stage
 * output inverters and keeper
 * Both keeper halves are off from before ck rises until at least 200 ps after, so that
-* the decision has no memory of the last sample, and the keeper then regenerates a
-* flip-flop caught near its threshold. x floats while ck is low, and the keeper holds it.
+* the keeper does not bias the decision, and the keeper then regenerates a flip-flop
+* caught near its threshold. x floats while ck is low, and the keeper holds it.
 XMN6 q x VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives a logic input
 XMP6 q x VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ drives a logic input
 * The clocked devices sit next to x. With them off, x sees the same load whatever q
@@ -319,7 +319,7 @@ Cw_ckn ckn VSS 1.0f $ wire estimate
 Cw_ck ck VSS 20f $ wire estimate, runs past 32 flip-flops
 
 * keeper disable
-* Both keeper halves go off about 300 ps before ck rises, from a buffer on the div pin,
+* Both keeper halves go off 100 to 250 ps before ck rises, from a buffer on the div pin,
 * and come back on five loaded line stages after ck rises, so that the window tracks the
 * line over the corners and ends at least 200 ps after the flip-flops decide.
 Xks0 div ks0 VDD VSS kr_tdc_inva

@@ -104,8 +104,8 @@ Other figures, against the plan's budgets:
 | DCO fine step near 1.0 GHz | 0.416 MHz | 0.419 MHz | 0.354 MHz | schematic, `dco` bench, clean-clone CI of 151aec1 |
 | Ring, tap buffer and bias power near 1.0 GHz | 0.93 mW | 0.67 mW | 1.33 mW | schematic, `dco` bench, clean-clone CI of 151aec1 |
 | Ring within one fine step of final after enable | 240 ns | 204 ns | 196 ns | schematic, `benches/dco_drift.sp` with the fine DAC at 0.2 um (`runs/ring-drift.md`) |
-| TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench, 2026-12-22 (`doc/notes/tdc-offset.md`); CI does not run this bench, because no row reads it |
-| TDC step / offset, the model's fit | 22.1 / -0.2 ps | 31.1 / +3.5 ps | 16.8 / +6.7 ps | schematic, TDC fit of the `model` bench, clean-clone CI of 151aec1 |
+| TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench, 2026-12-22 (`doc/notes/tdc-offset.md`), the TDC and bench before fa28fd5; CI does not run this bench, because no row reads it |
+| TDC step / offset, the model's fit | 22.1 / -0.2 ps | 31.1 / +3.5 ps | 16.8 / +6.7 ps | schematic, TDC fit of the `model` bench, clean-clone CI of 151aec1, the TDC and fit before fa28fd5 |
 | NOR prescaler power, ck to out at 1 GHz | 0.23 mW, 253 ps | 0.17 mW, 358 ps | 0.32 mW, 184 ps | extracted counter, `nor` bench at each corner's own temperature, clean-clone CI of 151aec1 |
 | Jitter estimate by source (ring / bias / DAC / TDC) | 6.9 / 10.3 / 4.3 / 1.8 ps | 8.4 / 3.4 / 4.1 / 2.6 ps | 5.3 / 7.4 / 3.6 / 1.4 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`), `model` bench at N = 16, clean-clone CI of 151aec1 |
 

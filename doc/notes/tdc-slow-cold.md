@@ -41,3 +41,5 @@ Every run is monotonic with no bubble cycle. Against the runs before the shunt o
 At slow_cold the step is 29.97 ps, inside the 35 ps budget and slightly below the slow corner's, so at 1.14 V the ss line is a little faster cold than hot. No change to `kr_tdc` is needed for the step. The loop gain follows it. With the DCO's fine step of 0.4221 MHz at this crossing, measured on the ring as it stood on 2026-12-22 (`runs/crossings-dco.md`), the untrimmed gain is 12 × 0.4221 ps / 29.97 ps / 0.256 = 0.66 of the design value at N = 12, the same as at slow then and inside the trim's 0.6 to 1.5. The ring has changed twice since, and its fine step at this crossing has not been taken again. At slow the change of 00:34 brought the gain at N = 12 down to 0.59, which is a matter for the fine DAC and the trim rather than the TDC (`runs/crossings.md`).
 
 The hysteresis that made the plateau is larger at slow_cold than at the sign-off corners, and the loop model does not include it. `tdc-hysteresis.md` has its figures at each corner.
+
+The figures in this note are of the TDC and bench before fa28fd5 (keeper disabled from `ck`, div from kit buffers, an upward sweep only). The slow_cold crossing has not been run with the present form.

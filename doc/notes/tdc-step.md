@@ -13,3 +13,5 @@ The step of a plain line is one gate delay, and in SG13G2 at 1.2 V even an unloa
 We interleave lines that start half a stage apart. Each line has 16 stages of 0.6u/0.9u inverters (about 44 ps a stage at typical), and the taps of the late line fall midway between those of the early one, so the step is about 20 ps. The half-stage lag comes from extra dummy flip-flop inputs on the launch node of the late line, which scale with the line over the corners because they are the same gates that load every tap.
 
 With four lines (true and complement, each pair half a stage apart, see the aperture note) the `tdc` bench on the schematic gives a step of 21.76 ps at typical, 30.91 ps at slow and 15.66 ps at fast (`signoff sim -j 1 signoff/krinor.toml tdc --corner CORNER --samples 0 --out build/work/blocks/r2/tdc-CORNER-rshunt`, 2026-12-22 and 23, after the offset fix in `tdc-offset.md`). At the slow-and-cold crossing it is 29.97 ps (`tdc-slow-cold.md`).
+
+The figures in this note are of the TDC before fa28fd5, with the keeper disabled from `ck` and the bench's div from kit buffers. `tdc-offset.md` has the steps of the present form.

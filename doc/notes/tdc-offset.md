@@ -40,7 +40,7 @@ The fit and the bench drove `div` through two kit `buf_2` with an 8 ns pulse and
 
 ## Fix
 
-The fit (`krinor/fit.py`, `tdc`) and the `tdc` bench now drive `div` through a copy of the retiming output of `kr_counters`: the divider bench's ck buffer (an `inv_4` from 375 ps and 500 ps source edges), the flip-flop's pull-down stack with its loads on `t1b`, and the 2u/1u output stage with 5 fF of wire. `ref` comes through the loop's `buf_2` and `buf_4` with the output multiplexer's ref gates and 5 fF. The fit sweeps `div` up from -260 ps to +270 ps in 21 cycles of 5 ns and back down over the same delays in 20. Both directions share one slope in the straight-line fit and each has its own intercept. The fit returns `step_s`, `offset_up_s`, `offset_down_s`, their mean `offset_s` and the boundary width `width_steps`, which is `(offset_up_s - offset_down_s) / step_s`. The bench adds 50 cycles from +288 ps down to -300 ps, on the offsets of its 101 upward cycles.
+The fit (`krinor/fit.py`, `tdc`) and the `tdc` bench now drive `div` through a copy of the retiming output of `kr_counters`: the divider bench's ck buffer (an `inv_4` from 375 ps and 500 ps source edges), the flip-flop's pull-down stack with its loads on `t1b`, and the 2u/1u output stage with 5 fF of wire. `ref` comes through the loop's `buf_2` and `buf_4` with the output multiplexer's ref gates and 5 fF. The fit sweeps `div` up from -260 ps to +270 ps in 21 cycles of 5 ns and back down over the same delays in 20. Both directions share one slope in the straight-line fit and each has its own intercept. The fit returns `step_s`, `offset_up_s`, `offset_down_s`, their mean `offset_s` and the boundary width `width_steps`, which is `(offset_up_s - offset_down_s) / step_s`. The bench adds 50 cycles from +288 ps down to -300 ps, on the offsets of its 101 upward cycles, and prints `offset_up_ps`, `offset_down_ps` and `width_steps` beside its other figures. It has not yet been run at any corner in this form.
 
 The first form of the fit (fa28fd5) placed each downward point half a spacing between two upward ones. Up and down then read different codes of the line, whose DNL reaches half a step, and two fits of the fast corner that differed only by one offset load gave widths of 0.23 and 0.74 steps. With both directions on the same delays the DNL is common to both and drops out of the width.
 
@@ -89,3 +89,4 @@ The peaking rose by about 0.3 dB, because the model's TDC now holds its code ove
 | `python3 -m krinor.fit tdc` at fa28fd5 | `build/work/fit-tdc/CORNER-r4` | slow, fast | 188, 199 s | 31.75, 16.83 ps; -1.57 (+8.55, -11.69), +10.83 (+17.08, +4.59) ps; widths 0.637, 0.742 |
 | `signoff sim -j 1 signoff/krinor.toml model --corner typical` at eb76862 | `build/work/model-typical-after2` | typical | 17.7 min (1068 s) | TDC fit 22.68 ps, -4.16 (+0.90, -9.23) ps, 0.447, 3.2 min; model rows in the table above |
 | `python3 -m krinor.fit tdc` at eb76862 | `build/work/fit-tdc/CORNER-r5` | slow, fast | 159, 189 s | 31.84, 16.90 ps; -3.61 (+8.47, -15.69), +9.15 (+17.09, +1.21) ps; widths 0.759, 0.940 |
+| `signoff sim -j 1 signoff/krinor.toml model --corner typical` on a copy of eb76862 with `tests/faults/kr_tdc_stage_length.patch` applied | `build/work/fault/tree/build/work/fault-typical` | typical | 10.8 min | TDC fit 44.61 ps, +234.76 ps, 0.235; the lock flag never rose, the bench printed no `lock_us`, and signoff gave `lock_time` no value and exited 1 |

@@ -29,25 +29,26 @@ Xack nc_ack ack vdd 0 sg13g2_inv_1
 * Codes and controls from the logic
 * All times are in ck periods, so that both runs keep the same schedule. Each
 * code changes in the middle of a divider period, so that the next period takes
-* the new N. The first div edge after reset follows ck edge 35 and opens a period
-* of N = 16. The post script checks the periods from ck edge 51 against this
+* the new N. The first div edge after reset follows ck edge 23 and opens a period
+* of N = 16. The post script checks the periods from ck edge 39 against this
 * table, its SCHEDULE, with the ck edges that open the first period and close the
 * last of each segment.
-*   static   12 from 51 to 87, 13 to 113, 14 to 141, 15 to 171, 16 to 203
-*   NOR      12 from 203 to 227, 13 to 253, 14 to 281, 15 to 311, 16 to 343
-*   static   12 from 343 to 355, 13 to 368, 15 to 383, 14 to 397
-* run_nor rises in the second period at N = 12, sel_nor in the period that opens
-* at ck edge 156, and both fall in the period that opens at ck edge 296, each in
-* mid-period.
-Vrst rst_src 0 PWL(0 {vdd} {20.5*tck} {vdd} {20.5*tck+50p} 0)
-Vm2 m2_src 0 PWL(0 {vdd} {43*tck} {vdd} {43*tck+50p} 0 {163.5*tck} 0 {163.5*tck+50p} {vdd} {195*tck} {vdd} {195*tck+50p} 0 {303.5*tck} 0 {303.5*tck+50p} {vdd} {335*tck} {vdd} {335*tck+50p} 0)
-Vm1 m1_src 0 PWL(0 0 {43*tck} 0 {43*tck+50p} {vdd} {163.5*tck} {vdd} {163.5*tck+50p} 0 {195*tck} 0 {195*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0 {335*tck} 0 {335*tck+50p} {vdd})
-Vm0 m0_src 0 PWL(0 0 {43*tck} 0 {43*tck+50p} {vdd} {163.5*tck} {vdd} {163.5*tck+50p} 0 {195*tck} 0 {195*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0 {335*tck} 0 {335*tck+50p} {vdd})
+*   static   12 from 39 to 63, 13 to 76, 14 to 90, 15 to 105, 16 to 137
+*   NOR      12 from 137 to 149, 13 to 162, 14 to 176, 15 to 191, 16 to 223
+*   static   12 from 223 to 235, 13 to 248, 15 to 263, 14 to 277
+* Each N is held for one period, and for two around each switch and at the
+* first N = 12. run_nor rises in the first period at N = 12, sel_nor in the
+* period that opens at ck edge 90, and both fall in the period that opens at ck
+* edge 176, each in mid-period.
+Vrst rst_src 0 PWL(0 {vdd} {8.5*tck} {vdd} {8.5*tck+50p} 0)
+Vm2 m2_src 0 PWL(0 {vdd} {31*tck} {vdd} {31*tck+50p} 0 {97.5*tck} 0 {97.5*tck+50p} {vdd} {129*tck} {vdd} {129*tck+50p} 0 {183.5*tck} 0 {183.5*tck+50p} {vdd} {215*tck} {vdd} {215*tck+50p} 0)
+Vm1 m1_src 0 PWL(0 0 {31*tck} 0 {31*tck+50p} {vdd} {97.5*tck} {vdd} {97.5*tck+50p} 0 {129*tck} 0 {129*tck+50p} {vdd} {183.5*tck} {vdd} {183.5*tck+50p} 0 {215*tck} 0 {215*tck+50p} {vdd})
+Vm0 m0_src 0 PWL(0 0 {31*tck} 0 {31*tck+50p} {vdd} {97.5*tck} {vdd} {97.5*tck+50p} 0 {129*tck} 0 {129*tck+50p} {vdd} {183.5*tck} {vdd} {183.5*tck+50p} 0 {215*tck} 0 {215*tck+50p} {vdd})
 Vs2 s2_src 0 PWL(0 0)
-Vs1 s1_src 0 PWL(0 0 {106.5*tck} 0 {106.5*tck+50p} {vdd} {163.5*tck} {vdd} {163.5*tck+50p} 0 {246.5*tck} 0 {246.5*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0 {361.5*tck} 0 {361.5*tck+50p} {vdd})
-Vs0 s0_src 0 PWL(0 0 {81*tck} 0 {81*tck+50p} {vdd} {106.5*tck} {vdd} {106.5*tck+50p} 0 {134*tck} 0 {134*tck+50p} {vdd} {163.5*tck} {vdd} {163.5*tck+50p} 0 {221*tck} 0 {221*tck+50p} {vdd} {246.5*tck} {vdd} {246.5*tck+50p} 0 {274*tck} 0 {274*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0 {349*tck} 0 {349*tck+50p} {vdd} {375.5*tck} {vdd} {375.5*tck+50p} 0)
-Vsel sel_src 0 PWL(0 0 {163.5*tck} 0 {163.5*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0)
-Vrun run_src 0 PWL(0 0 {69*tck} 0 {69*tck+50p} {vdd} {303.5*tck} {vdd} {303.5*tck+50p} 0)
+Vs1 s1_src 0 PWL(0 0 {69.5*tck} 0 {69.5*tck+50p} {vdd} {97.5*tck} {vdd} {97.5*tck+50p} 0 {155.5*tck} 0 {155.5*tck+50p} {vdd} {183.5*tck} {vdd} {183.5*tck+50p} 0 {241.5*tck} 0 {241.5*tck+50p} {vdd})
+Vs0 s0_src 0 PWL(0 0 {57*tck} 0 {57*tck+50p} {vdd} {69.5*tck} {vdd} {69.5*tck+50p} 0 {83*tck} 0 {83*tck+50p} {vdd} {97.5*tck} {vdd} {97.5*tck+50p} 0 {143*tck} 0 {143*tck+50p} {vdd} {155.5*tck} {vdd} {155.5*tck+50p} 0 {169*tck} 0 {169*tck+50p} {vdd} {183.5*tck} {vdd} {183.5*tck+50p} 0 {229*tck} 0 {229*tck+50p} {vdd} {255.5*tck} {vdd} {255.5*tck+50p} 0)
+Vsel sel_src 0 PWL(0 0 {97.5*tck} 0 {97.5*tck+50p} {vdd} {183.5*tck} {vdd} {183.5*tck+50p} 0)
+Vrun run_src 0 PWL(0 0 {45*tck} 0 {45*tck+50p} {vdd} {183.5*tck} {vdd} {183.5*tck+50p} 0)
 Xbrst rst rst_src vdd 0 sg13g2_buf_1
 Xbrun run_nor run_src vdd 0 sg13g2_buf_1
 Xbsel sel_nor sel_src vdd 0 sg13g2_buf_1
@@ -83,8 +84,15 @@ Xok nc_ok nor_ok vdd 0 sg13g2_inv_1
 * at most 1.3 pA, which moves a 1 fF node by 1.3 mV in a 1 ns ck period.
 .option rshunt=1e12
 
+* Solver and time step
+* KLU solves the same matrix as the default solver in about three quarters of
+* the time. The corners of the ck source are breakpoints, which keep the steps
+* short at every ck edge, so we let the steps grow to 50 ps between them. Against
+* 20 ps this reads the path delays up to 10 ps later (doc/notes/counters-bench-time.md).
+.option klu
+
 .save time v(ck) v(pn) v(ps) v(div) v(rst) v(m2) v(m1) v(m0) v(s2) v(s1) v(s0) v(en_static) v(xcnt.use_nor) v(xcnt.dr) v(vdd) v(vdd_cnt) i(vcnt) v(nor_ok) v(en_nor)
-.tran 20p 400n
+.tran 50p 280n
 
 .control
 set wr_singlescale
@@ -93,7 +101,7 @@ run
 wrdata divider_1000.txt v(ck) v(pn) v(ps) v(div) v(rst) v(m2) v(m1) v(m0) v(s2) v(s1) v(s0) v(en_static) v(xcnt.use_nor) v(xcnt.dr) v(vdd) v(vdd_cnt) i(vcnt) v(nor_ok) v(en_nor)
 alterparam fck=750e6
 reset
-tran 26.7p 533n
+tran 50p 373.4n
 wrdata divider_750.txt v(ck) v(pn) v(ps) v(div) v(rst) v(m2) v(m1) v(m0) v(s2) v(s1) v(s0) v(en_static) v(xcnt.use_nor) v(xcnt.dr) v(vdd) v(vdd_cnt) i(vcnt) v(nor_ok) v(en_nor)
 .endc
 

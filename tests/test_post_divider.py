@@ -75,7 +75,7 @@ def synthetic_run(schedule=SMALL, first=10, rst_fall=5.25, nor=(50, 200), static
 
 def bench_run(**changes):
     """An ideal divider on the bench's own schedule."""
-    settings = dict(schedule=divider.SCHEDULE, first=35, rst_fall=20.5, nor=(200, 340), static_off=(210, 340))
+    settings = dict(schedule=divider.SCHEDULE, first=23, rst_fall=8.5, nor=(120, 206), static_off=(130, 206))
     settings.update(changes)
     return synthetic_run(**settings)
 
@@ -145,10 +145,17 @@ def test_schedule_lists_every_period():
         divider.scheduled_periods(((12, 10, 34), (13, 35, 61)))
 
 
-def test_bench_schedule_has_25_periods():
+def test_bench_schedule_has_17_periods():
     openings, ratios = divider.scheduled_periods(divider.SCHEDULE)
-    assert len(ratios) == 25
-    assert openings[0] == 51 and openings[-1] + ratios[-1] == 397
+    assert len(ratios) == 17
+    assert openings[0] == 39 and openings[-1] + ratios[-1] == 277
+
+
+def test_bench_schedule_has_every_ratio_before_during_and_after_nor():
+    ratios = [n for n, _, _ in divider.SCHEDULE]
+    assert ratios[:5] == [12, 13, 14, 15, 16]
+    assert ratios[5:10] == [12, 13, 14, 15, 16]
+    assert sorted(ratios[10:]) == [12, 13, 14, 15]
 
 
 def test_ratio_errors_counts_wrong_and_missing_periods():
@@ -273,7 +280,7 @@ def test_post_prints_each_figure_once(tmp_path, bench_tables):
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
     assert values["ratio_errors"] == 0
-    assert values["cycles_checked"] == 50
+    assert values["cycles_checked"] == 34
     assert values["delay_static_ps"] == pytest.approx(300, abs=10)
     assert values["delay_nor_ps"] == pytest.approx(400, abs=10)
     assert values["ck_to_div_ps"] == pytest.approx(150, abs=10)
@@ -294,7 +301,7 @@ def test_post_reports_the_slower_run(tmp_path, bench_tables, slow_first):
 
 @pytest.fixture(scope="module")
 def stopped():
-    return bench_run(openings=[35, 51, 63, 75])
+    return bench_run(openings=[23, 39, 51, 63])
 
 
 def test_post_counts_a_divider_that_stops(tmp_path, bench_tables, stopped):
@@ -302,14 +309,14 @@ def test_post_counts_a_divider_that_stops(tmp_path, bench_tables, stopped):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
-    assert values["ratio_errors"] == 23
-    assert values["cycles_checked"] == 50
+    assert values["ratio_errors"] == 15
+    assert values["cycles_checked"] == 34
 
 
 def test_post_does_not_pass_a_divider_that_stops_at_1000_mhz(tmp_path, bench_tables, stopped):
     write_runs(tmp_path, [stopped, bench_tables["good"]])
     done = run_post(tmp_path)
-    assert done.returncode != 0 or figures(done.stdout)["ratio_errors"] == 23
+    assert done.returncode != 0 or figures(done.stdout)["ratio_errors"] == 15
 
 
 def test_missing_file_fails(tmp_path):

@@ -21,22 +21,22 @@ GUARD_AFTER = 1e-9
 
 # Periods checked in each run, as the deck sets them: N, then the ck rising edges
 # (counted from the first, at one ck period) that open the segment's first period
-# and close its last. The first period after reset (ck edges 35 to 51) is left out.
+# and close its last. The first period after reset (ck edges 23 to 39) is left out.
 SCHEDULE = (
-    (12, 51, 87),
-    (13, 87, 113),
-    (14, 113, 141),
-    (15, 141, 171),
-    (16, 171, 203),
-    (12, 203, 227),
-    (13, 227, 253),
-    (14, 253, 281),
-    (15, 281, 311),
-    (16, 311, 343),
-    (12, 343, 355),
-    (13, 355, 368),
-    (15, 368, 383),
-    (14, 383, 397),
+    (12, 39, 63),
+    (13, 63, 76),
+    (14, 76, 90),
+    (15, 90, 105),
+    (16, 105, 137),
+    (12, 137, 149),
+    (13, 149, 162),
+    (14, 162, 176),
+    (15, 176, 191),
+    (16, 191, 223),
+    (12, 223, 235),
+    (13, 235, 248),
+    (15, 248, 263),
+    (14, 263, 277),
 )
 
 

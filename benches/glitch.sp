@@ -15,25 +15,27 @@ Vlog vlog 0 {vdd}
 *   5         rst_n released after power-up
 *   24        sel_ring rises: bypass to ring
 *   110, 140  band steps up by one, then jumps down by four
-*   157-221   reference lost, four cycles, ring selected
-*   232       sel_ring falls: ring to bypass
-*   269-333   reference lost, four cycles, bypass selected
-*   344       sel_ring rises again
-*   384-400   rst_n pulse, with sel_ring low at 385 and the ring stopped at 388
+*   157-189   reference lost, two cycles, ring selected
+*   200       sel_ring falls: ring to bypass
+*   237-269   reference lost, two cycles, bypass selected
+*   280       sel_ring rises again
+*   320-336   rst_n pulse, with sel_ring low at 321 and the ring stopped at 324
+* A loss of two cycles already skips both falling edges that each two-stage
+* synchroniser in the multiplexer needs, so we keep the losses that short.
 
 * reference, gated low during the losses while it is low
 Vref_src ref_src 0 PULSE(0 {vdd} 3n 40p 40p 8n 16n)
-Vref_ok ref_ok_src 0 PWL(0 {vdd} 157n {vdd} 157.04n 0 221n 0 221.04n {vdd} 269n {vdd} 269.04n 0 333n 0 333.04n {vdd})
+Vref_ok ref_ok_src 0 PWL(0 {vdd} 157n {vdd} 157.04n 0 189n 0 189.04n {vdd} 237n {vdd} 237.04n 0 269n 0 269.04n {vdd})
 Xbuf_ref_ok ref_ok ref_ok_src vlog 0 sg13g2_buf_1
 Xgate_ref ref_gated ref_src ref_ok vlog 0 sg13g2_and2_1
 Xbuf_ref ref ref_gated vlog 0 sg13g2_buf_2
 
 * logic outputs through kit buffers
-Vsel sel_src 0 PWL(0 0 24n 0 24.04n {vdd} 232n {vdd} 232.04n 0 344n 0 344.04n {vdd} 385n {vdd} 385.04n 0)
+Vsel sel_src 0 PWL(0 0 24n 0 24.04n {vdd} 200n {vdd} 200.04n 0 280n 0 280.04n {vdd} 321n {vdd} 321.04n 0)
 Xbuf_sel sel_ring sel_src vlog 0 sg13g2_buf_1
-Vrst rst_src 0 PWL(0 0 5n 0 5.04n {vdd} 384n {vdd} 384.04n 0 400n 0 400.04n {vdd})
+Vrst rst_src 0 PWL(0 0 5n 0 5.04n {vdd} 320n {vdd} 320.04n 0 336n 0 336.04n {vdd})
 Xbuf_rst rst_n rst_src vlog 0 sg13g2_buf_1
-Vdco_en dco_en_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 388n {vdd} 388.04n 0)
+Vdco_en dco_en_src 0 PWL(0 0 0.2n 0 0.24n {vdd} 324n {vdd} 324.04n 0)
 Xbuf_dco_en dco_en dco_en_src vlog 0 sg13g2_buf_1
 Vbias_en bias_en_src 0 {vdd}
 Xbuf_bias_en bias_en bias_en_src vlog 0 sg13g2_buf_1
@@ -103,6 +105,14 @@ Xload_ack load_ack ack vlog 0 sg13g2_buf_1
 * the dynamic nodes of the counters, held in reset, leak too little to be defined.
 .option rshunt=1e12
 
+* Solver and operating point
+* Gmin stepping fails on this netlist and source stepping finds the operating
+* point, so we skip gmin stepping. KLU solves the same matrix as the default
+* solver in about three quarters of the time.
+.option klu gminsteps=0
+
+.save time v(ck) v(ref) v(sel_ring) v(rst_n) v(spine) v(vdd_path) i(vpath) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(mux_out) v(ack) v(dco_en) v(pn) v(ps)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -147,7 +157,7 @@ echo glitch: band $&pick, ring near $&f_pick_mhz MHz at fine 64
 
 alterparam band = $&pick
 reset
-tran 20p 440n
+tran 20p 376n
 wrdata glitch.txt v(ck) v(ref) v(sel_ring) v(rst_n) v(spine) v(vdd_path) i(vpath) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(mux_out) v(ack) v(dco_en) v(pn) v(ps)
 .endc
 

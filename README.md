@@ -65,6 +65,8 @@ The clean-clone CI of 2c44088 had -0.477 ns of setup slack at slow.
 | loop_model_agreement (loop) | at most 20 % | 9.1 % (5.2 % at slow, 9.1 % at fast) | typical | `loop` bench against the model |
 | power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.95 mW | typical | `loop` bench, analog supplies |
 
+The `divider` and `glitch` rows above are from the old form of those benches. Both were shortened after that run (`doc/notes/counters-bench-time.md`, `doc/notes/outmux-glitch-bench-time.md`) and have not yet been through CI.
+
 In the same run `signoff/kr_presc_nor.toml` signed off the drawn counter on its own (SIGNOFF PASS). The kit's KLayout
 deck found no DRC error, LVS matched 43 devices and 6 ports, and the extraction gave 57.95 fF of wiring. The area is
 667.13 um2. `nor_drawn_high` read 2450, 3350 and 4650 MHz at slow, typical and fast at 125 C, with the bench's kit

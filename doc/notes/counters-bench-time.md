@@ -38,7 +38,14 @@ A ck source without breakpoints (the same trapezoid with its corners rounded, as
 | ck_to_div_step_ps | -3.5 | -3.7 |
 | power_mw | 0.232 | 0.2339 |
 
-Both columns are from the schematic counters with the extracted NOR counter at typical. The path delays and the ck-to-div delay read 4 to 10 ps later. These runs change the schedule and the step together, but the 60 ns windows below show the same shift from the step alone, and it errs on the side of a longer path. The 6 minutes aimed at are not reached. A 20 ps step with the shorter schedule and KLU would keep the old figures and should take about 12 CPU minutes on this machine, which was not run.
+Both columns are from the schematic counters with the extracted NOR counter at typical. The path delays and the ck-to-div delay read 4 to 10 ps later. These runs change the schedule and the step together, but the 60 ns windows below show the same shift from the step alone, and it errs on the side of a longer path. At the other corners the new deck gave these figures (schematic counters with the extracted NOR counter, commit 0ccb349).
+
+| Corner | ratio_errors | cycles_checked | delay_static_ps | delay_nor_ps | ck_to_div_ps | ck_to_div_step_ps | power_mw | CPU |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0 | 34 | 432.6 | 584.6 | 229.8 | -4.9 | 0.2052 | 497 s |
+| fast | 0 | 34 | 253.0 | 315.3 | 130.4 | -2.0 | 0.2686 | 587 s |
+
+The old deck was not run at slow or fast with the extracted NOR counter, so the shift at those corners is not known. The last slow figure on record, 504 ps on the NOR path (`counters-nor-path-delay.md`), had the counter as a schematic. The 584.6 ps is 15 ps inside the 0.6 ns allowed for that path at slow, and about 10 ps of it may be the coarser step. The 6 minutes aimed at are not reached. A 20 ps step with the shorter schedule and KLU would keep the old figures and should take about 12 CPU minutes on this machine, which was not run.
 
 ### Runs
 
@@ -55,3 +62,5 @@ Each run was alone on one thread, with the other clones' simulations on the mach
 | KLU, no step limit, `trtol=1`, rounded ck source | `build/work/exp-div` (F) | typical | 90 s | within 0.5 ps of A |
 | KLU, 20 ps, rounded ck source | `build/work/exp-div` (G) | typical | 74 s | `xcnt.dr` +2.3 ps |
 | `signoff sim signoff/krinor.toml divider --corner typical -j 1`, new deck | `build/work/div-new-typical` | typical | 569 s | as "After" above |
+| the same | `build/work/div-new-slow` | slow | 497 s | as in the corner table |
+| the same | `build/work/div-new-fast` | fast | 587 s | as in the corner table |

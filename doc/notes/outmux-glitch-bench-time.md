@@ -28,6 +28,8 @@ The 20 ps step was kept. The spine pulse widths are read to a few picoseconds ag
 
 Both columns are from the schematic at typical, with no clock fault in either run. The narrowest pulse is still the ring pulse at the band jump near 140 ns. The first bypass-to-ring switch took 21.64 ns in both runs. The second took 21.30 ns before and 21.84 ns after, because the ring meets the later `sel_ring` edge at a different phase, and `switch_ns` is the longer of the two. The bench took 12.2 CPU minutes instead of 19.5, so the 6 minutes aimed at are not reached. The band search still costs six operating points and six 14 ns runs.
 
+At slow the new deck picked band 7 at 1018.55 MHz, as the old one did, and gave `min_pulse_pct` 47.06, `duty_pct_min` 48.63, `duty_pct_max` 48.90, `switch_ns` 22.39 and `power_mw` 1.359 in 10.7 CPU minutes (schematic, commit 02bc814). The old deck was not run at slow with the present blocks, and the new one was not run at fast.
+
 ## Runs
 
 Each run was alone on one thread beside the other clones' simulations. CPU is user plus system time of the whole command.
@@ -36,3 +38,4 @@ Each run was alone on one thread beside the other clones' simulations. CPU is us
 |---|---|---|---|---|
 | `signoff sim signoff/krinor.toml glitch --corner typical -j 1` (38880dc) | `build/work/glitch-ref-typical` | typical | 1172 s | as "Before" above |
 | the same, new deck | `build/work/glitch-new-typical` | typical | 734 s | as "After" above |
+| the same | `build/work/glitch-new-slow` | slow | 639 s | 47.06, 48.63, 48.90, 22.39, 1.359 |

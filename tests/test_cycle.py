@@ -275,6 +275,11 @@ def test_bench_prints_the_worse_n(monkeypatch, tmp_path, capsys, figures):
     open_loop = (0.12 + 0.0015 / (1 - 1 / z)) * z ** -2 / (1 - 1 / z)
     monkeypatch.setattr(model, "response_run", lambda *args: (2.0, 0.5, tones, open_loop / (1 + open_loop)))
     monkeypatch.setattr(model, "noise_budget", lambda *args: (figures, {"nor": 10.0, "fallback": 10.1}))
+
+    def no_supply_steps(*args):
+        raise model.LoopFailure("no supply steps in this case")
+
+    monkeypatch.setattr(model, "pushing_fit", no_supply_steps)
     assert model.main([]) == 0
     text = capsys.readouterr().out
     assert "jitter_ps = 11.25" in text

@@ -320,8 +320,11 @@ list until those runs exist.
        flag-drop and holdover rows
      - The judged comparison uses the block fits of the ``model`` bench at that corner, with only the starting
        state taken from the run; the TDC fit drives ``div`` as the counters do.
-     - Run still to come: ``loop.model_error_pct`` at every corner from the block fits, and a test that the
-       comparison reads no figure of the run but its start.
+     - ``loop.model_error_pct`` from the ``model`` bench's own fits (``fit_blocks``), the model started in lock
+       on its own ring from the run's band, gain and first divider offset; the re-fitted comparison prints
+       beside it as ``model_refit_error_pct``, which no row reads. ``tests/test_loop.py`` shows that the
+       model's inputs change with the run's start and with nothing else of the run. At typical the judged
+       figure read 22.8 % (``doc/notes/loop-model-own-fits.md``, two attempts), mostly from the TDC offset.
    * - V3
      - The ring pushes 13.0 to 15.7 MHz per 10 mV of its supply (``runs/crossings-dco.md``) while the trimmed
        proportional path corrects about 0.16 MHz a TDC step. Stepping the ring by the measured pushing in a
@@ -330,8 +333,10 @@ list until those runs exist.
      - Loses lock on supply noise that no row simulates
      - The ring's bias decoupled to the ring's own supply, the pushing and a supply step in the model, the
        tolerated supply noise in the datasheet, then at least 28 dB of supply rejection (W4).
-     - Run still to come: a model case with steps of 2 mV and 20 mV on the ring at every corner, and the
-       pushing from the ``dco`` bench in the datasheet.
+     - The ``model`` bench fits the ring's pushing of its own supply and steps it by 0.5, 1, 2 and 20 mV in
+       lock at N = 12 and 16, printing ``supply_step_held_mv`` (``doc/notes/loop-supply-step.md``): 2 mV is
+       lost at every corner. The ``dco`` bench prints ``push_mhz_per_10mv`` for ``vdd_dco`` alone
+       (``doc/notes/dco-ring-supply-pushing.md``). The circuit fix (W4) and the datasheet are still to come.
    * - V4
      - The filter rounds the fine code with no dither, and a cycle-level model of its integer arithmetic settles
        into a limit cycle of 6.5 to 8 ps at typical and about 11 ps at slow, while the budget takes
@@ -341,8 +346,10 @@ list until those runs exist.
      - Risks ``jitter`` at typical and slow
      - The budget adds a cycle-level run of the loop's arithmetic with its rounding, a first-order sigma-delta
        on the fine code's fraction bits, and the bias corner well below the integral zero (W5).
-     - Run still to come: ``model.jitter_ps`` with the cycle-level term at every corner, and the bias settling
-       inside the sequencer's wait at every corner.
+     - ``model.jitter_ps`` is a cycle-level run of the filter's exact arithmetic (``krinor/cycle.py``, matched
+       to the RTL in Icarus by ``tests/test_cycle.py``) with the TDC's rounding and hysteresis and seeded
+       device noise, at N = 12 and 16. The tracking set is now 600/1024 and 12/1024 with the fine code
+       dithered in tracking (``doc/notes/loop-tracking-set.md``). The bias corner (W5) is still to come.
    * - V5
      - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
        the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at
@@ -383,7 +390,10 @@ list until those runs exist.
      - Widens the limit cycle of V4 and the offset gap of V2
      - The keeper's disable taken from the offset chain ahead of ``ck``, both halves off at least 200 ps at
        every corner, aiming under 0.3 step of hysteresis.
-     - Run still to come: the ``tdc`` bench sweeps up and down and prints the boundary width at every corner.
+     - The keeper's disable now starts from the ``div`` pin ahead of ``ck`` and holds both halves off past the
+       decision at every corner. The ``model`` bench's TDC fit sweeps up and down and prints
+       ``tdc_width_steps``: 0.45, 0.76 and 0.94 steps at typical, slow and fast, so the 0.3-step aim is not
+       met and the remaining cause is open (``doc/notes/tdc-hysteresis.md``). The loop model takes the width.
    * - V10
      - The ``tdc`` bench drives ``div`` through two kit buffers with an 8 ns pulse and sweeps only upwards,
        while in the loop ``div`` comes from the counters' output stage with a two-period pulse and the phase
@@ -391,7 +401,10 @@ list until those runs exist.
      - The model's TDC offset is not the loop's
      - The bench drives ``div`` through the counters' output stage and ``ref`` through the reference path,
        sweeps both ways and prints both offsets.
-     - Run still to come: the ``tdc`` bench's two offsets beside the loop's at every corner.
+     - The ``model`` bench's TDC fit and the ``tdc`` bench drive ``div`` through a copy of the counters'
+       output stage and ``ref`` with the multiplexer's load, sweep both ways over the same delays and print
+       both offsets (``doc/notes/tdc-offset.md``). The fits beside the loop's own offsets are in
+       ``runs/loop-cpu.md``. The ``tdc`` bench itself has not been run in this form.
 
 The fixes above were then worked through at the worst corner with short DC and transient runs of the ring and
 the bias, with ideal sources on the codes, so their figures are estimates. Five of the fixes as first proposed
@@ -431,7 +444,7 @@ would have failed.
      - At fast, N = 12 the trimmed proportional path corrects only 0.091 MHz a TDC step, so a 3 MHz ring step
        peaks at 28.6 steps, past the TDC's range.
      - At least 28 dB from DC to a few MHz, so 20 mV moves the ring at most 1 MHz, judged at fast, N = 12.
-     - Run still to come: the supply-step model case of V3 at fast, N = 12.
+     - The supply-step model case of V3 runs at fast, N = 12 and 16; the rejection itself is still to come.
    * - W5
      - A 2 MOhm bias filter for a 40 kHz corner
      - At ff, 1.14 V, 125 C leakage drops 14.5 and 21.8 mV across the resistors, about 18 MHz of ring frequency

@@ -162,3 +162,23 @@ fault stage ran the faulted model two corners at a time, so its fast run ended C
 
 At 113 minutes this CI is close to its 120-minute bound. The faulted model runs (about 16 CPU minutes a corner, of
 which the DCO, divider and TDC fits take about 10) are the first place to shorten.
+
+## Shorter benches and the model's new parts (2026-12-24, evening)
+
+CPU (user and system) of single runs, each on one thread with five or six other simulations beside it, so the
+figures sit above what an idle machine gives. Before is 38880dc; the run folders are in each bench's note.
+
+| Bench | Corner | Before (CPU min) | After (CPU min) | Commit | Note |
+|---|---|---|---|---|---|
+| dco | typical / slow / fast | 10.2 / 9.2 / 10.2 | 7.7 / 7.9 / 7.4 | 621db86, 43c7d2a | `doc/notes/dco-bench-time.md`; pushing of `vdd_dco` alone added |
+| divider | typical / slow / fast | 23.6 / - / - | 9.5 / 8.3 / 9.8 | 0ccb349 | `doc/notes/counters-bench-time.md` |
+| glitch | typical / slow | 19.5 / - | 12.2 / 10.7 | 02bc814 | `doc/notes/outmux-glitch-bench-time.md` |
+| DCO fit alone | typical / slow / fast | 7.1 (CI) | 2.4 / 2.1 / 2.1 | 166498d | `doc/notes/loop-dco-fit.md` |
+| TDC fit alone, both sweeps | typical / slow / fast | 2.8 (one sweep) | 3.2 / 2.6 / 3.1 | eb76862 | `doc/notes/tdc-offset.md` |
+| loop | typical | 26.3 (CI of 151aec1) | 39.8 | ca4cfbb | the model bench's fits added, about 5 minutes of it |
+
+The merged tree (the commit after 5854581) ran the `model` bench at each corner alone beside one `settle` and one
+`loop` run (`build/work/m-CORNER`): 10.6, 10.6 and 11.3 CPU minutes at typical, slow and fast, by the bench's own
+count, against 15.6 to 17.0 in the CI of bcdb20a. That count holds the block fits, the noise decks run once for
+both modes, the cycle-level jitter runs (under a second), the pushing fit and 16 supply-step runs (about half a
+minute together).

@@ -141,3 +141,17 @@ bcdb20a, the fits of its `model` bench beside its `loop` run (`build/signoff/kri
 
 The run's TDC offset is the one that puts the TDC fit's line through the codes its logic read (`loop_tdc`), and its
 delays are medians over its own edges (`run_divider`). The model takes the static delay for the NOR counter.
+
+On the merged tree of dced7b2 (the keeper's disable from the `div` pin, the TDC fit driven as the counters drive
+it and swept both ways, the wider tracking set with the dithered fine code), `signoff sim signoff/krinor.toml loop
+--corner typical -j 1 --out build/work/l-typical` ran beside three `model` runs and one `settle` run: 40.8 CPU
+minutes by the command's own count (fits 6.2, the init, probe and loop decks 31.7), `model_error_pct` 12.37 %
+(met) and `model_refit_error_pct` 5.26 %. The fits beside the run:
+
+| Corner | TDC offset, fit / run | ck to div (static), fit / run | ck to ps, fit / run | ck to div on the NOR counter, run |
+|---|---|---|---|---|
+| typical | -4.2 / -12.3 ps | 162.0 / 164.9 ps | 213.8 / 209.3 ps | 160.1 ps |
+
+The gap between the fit's TDC offset and the one the loop's logic read fell from 35.3 ps (1.6 steps) to 8.1 ps
+(0.36 step) with the keeper's fix and the fit's new drive. The clean-clone CI of dced7b2 has the slow and fast
+corners.

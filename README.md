@@ -25,23 +25,23 @@ terminal count.
 
 ## Results
 
-Every figure in the first table is taken from the run folders of `.ci/run` on a clean clone of commit 151aec1,
-started on 2026-12-23 at 23:14 with an empty HOME (`build/signoff/krinor/spec/BENCH/CORNER`, 68.5 minutes in all).
+Every figure in the first table is taken from the run folders of `.ci/run` on a clean clone of commit dced7b2,
+started on 2026-12-24 at 19:45 with an empty HOME (`build/signoff/krinor/spec/BENCH/CORNER`; `runs/ci-cpu.md`
+has its time: exit 0 after 85.9 minutes, both configurations SIGNOFF PASS, the three faults caught).
 Each row says whether it comes from the schematic (transistors with junction areas and estimated wire loads), the
 extracted layout or the model, and gives the worst corner. `kr_presc_nor` is simulated from its extracted layout
 in every bench and loop run that holds it, and every other block from its schematic. Signoff's own table labels the
 NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
-this configuration. The logic goes through the stock OpenROAD flow with no routing violation, +0.395 ns of setup
-slack at slow and +0.177 ns of hold slack at fast in `make flow` on da32cbe, the first commit whose filter forms
-every sum on the half-cycle path as one product of the error (`runs/flow.md`, `doc/notes/flow-half-cycle-setup.md`).
-The clean-clone CI of 2c44088 had -0.477 ns of setup slack at slow.
+this configuration. The logic goes through the stock OpenROAD flow in the same run with no routing violation,
++0.396 ns of setup slack at slow and +0.165 ns of hold slack at fast (`runs/flow.md`,
+`doc/notes/flow-half-cycle-setup.md`).
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
 | dco_low (lowest band, fine all on) | at most 750 MHz | 660 MHz | fast | schematic, `dco` bench |
 | dco_high (highest band, fine all off) | at least 1000 MHz | 1499 MHz | slow | schematic, `dco` bench |
-| dco_overlap | at least 10 % | 16.65 % | slow | schematic, `dco` bench |
-| dco_overlap_mismatch (6 samples) | at least 10 % | 33.7 % | typical sample 2 | schematic, `dco` bench |
+| dco_overlap | at least 10 % | 20.22 % | slow | schematic, `dco` bench |
+| dco_overlap_mismatch (6 samples) | at least 10 % | 35.0 % | typical sample 2 | schematic, `dco` bench |
 | nor_low (125 C) | at most 500 MHz | 3 MHz (the walk's 1 MHz floor at slow and typical) | fast | extracted counter, `nor` bench |
 | nor_high (125 C) | at least 1250 MHz | 2375 MHz | slow | extracted counter, `nor` bench |
 | nor_operating / nor_operating_high | at most 750 / at least 1000 MHz | 1 MHz, the floor / 2375 MHz | every corner / slow | extracted counter, `nor` bench |
@@ -50,30 +50,32 @@ The clean-clone CI of 2c44088 had -0.477 ns of setup slack at slow.
 | fallback_high (125 C) | at least 1100 MHz | 2089 MHz | slow | schematic, `fallback` bench |
 | divider_ratios (N = 12 to 16, both modes, both switches) | 0 cycles | 0 | every corner | schematic counters with the extracted NOR counter, `divider` bench |
 | glitch_pulse | at least 40 % | 45.0 % | typical | schematic, `glitch` bench |
-| lock_time (cold start, N = 12 and 16) | at most 25 us | 15.9 us | slow | model, `model` bench |
-| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 1.41 MHz at the low end, 1.85 MHz at the high end | slow, fast | model, `model` bench |
-| peaking | at most 2 dB | 0.78 dB | slow | model, `model` bench |
-| jitter (10 kHz to 31.25 MHz) | at most 15 ps rms | 13.2 ps | typical | model, estimate from the schematic's device noise |
-| flag_drop | at most 4 periods | 2.17 periods | slow | model, `model` bench |
-| holdover (20 us) | at most 0.5 % | 0.029 % | slow | model, `model` bench |
-| logic_bench | 0 failed checks | 0 of 57 cases | | model, `logic` bench |
+| lock_time (cold start, N = 12 and 16) | at most 25 us | 17.97 us | slow | model, `model` bench |
+| bandwidth (N = 12 to 16, both modes) | 1.0 to 4.0 MHz | 2.30 MHz at the low end, 2.57 MHz at the high end | typical, slow | model, `model` bench |
+| peaking | at most 2 dB | 1.43 dB | fast | model, `model` bench |
+| jitter (10 kHz to 31.25 MHz, N = 12 and 16) | at most 15 ps rms | 14.85 ps | slow | model, cycle-level estimate with the schematic's device noise |
+| flag_drop | at most 4 periods | 2.17 periods | typical | model, `model` bench |
+| holdover (20 us) | at most 0.5 % | 0.035 % | slow | model, `model` bench |
+| logic_bench | 0 failed checks | 0 | | model, `logic` bench |
 | logic_reset | 0 unknown bits | 0 | | Icarus, `reset` bench |
 | loop_lock_typical / loop_lock (settle) | at least 16 NOR cycles | 16 | every corner | behavioural ring and divider, TDC and output on transistors, `settle` bench |
 | loop_lock_drops (settle) | 0 | 0 | every corner | `settle` bench |
-| loop_hold_error (settle) | at most 150 ps | 29.4 ps | fast | `settle` bench |
+| loop_hold_error (settle) | at most 150 ps | 15.2 ps | fast | `settle` bench |
 | loop_pulse, loop_count, loop_sign, loop_nor_periods (loop) | at least 40 %, 0, 0, at least 4 | 46.8 %, 0, 0, 4 | fast, every corner | every block on transistors, the NOR counter extracted, `loop` bench |
-| loop_model_agreement (loop) | at most 20 % | 9.1 % (5.2 % at slow, 9.1 % at fast) | typical | `loop` bench against the model |
-| power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.95 mW | typical | `loop` bench, analog supplies |
+| loop_model_agreement (loop) | at most 20 % | 14.1 % (12.4 % at typical, 10.6 % at fast) | slow | `loop` bench against the model built from the `model` bench's own block fits |
+| power (loop, NOR mode, 1.0 GHz) | at most 18 mW | 2.96 mW | typical | `loop` bench, analog supplies |
 
-The `divider` and `glitch` rows above are from the old form of those benches. Both were shortened after that run (`doc/notes/counters-bench-time.md`, `doc/notes/outmux-glitch-bench-time.md`) and have not yet been through CI.
+The `dco`, `divider` and `glitch` benches ran in their shortened forms (`doc/notes/dco-bench-time.md`, `doc/notes/counters-bench-time.md`, `doc/notes/outmux-glitch-bench-time.md`).
 
 In the same run `signoff/kr_presc_nor.toml` signed off the drawn counter on its own (SIGNOFF PASS). The kit's KLayout
 deck found no DRC error, LVS matched 43 devices and 6 ports, and the extraction gave 57.95 fF of wiring. The area is
 667.13 um2. `nor_drawn_high` read 2450, 3350 and 4650 MHz at slow, typical and fast at 125 C, with the bench's kit
 cells extracted too, and the layout fault (`tests/faults/kr_presc_nor_cki_via.patch`) was caught by LVS.
 
-The model rows ran at every corner in that run (lock 14.0, 15.9 and 15.9 us, jitter 13.2, 10.3 and 9.9 ps at
-typical, slow and fast). The logic bench runs 18 cases at each of three parameter sets taken from the block
+The model rows ran at every corner in that run (lock 16.86, 17.97 and 17.71 us, jitter 10.63, 14.85 and 10.04 ps
+at typical, slow and fast). The jitter is a cycle-level run of the filter's exact arithmetic with the TDC's
+rounding and boundary width and seeded device noise (`krinor/cycle.py`, `doc/notes/loop-tracking-set.md`), and
+the tracking set is 600/1024 and 12/1024 with the fine code dithered. The logic bench runs 18 cases at each of three parameter sets taken from the block
 benches of that run (`tests/cases/logic/`), plus the review's slow-corner cases and the gain trim from spread
 start phases at the slow and fast sets. Among them is calibration on gapped bands, which must end in CAL_FAIL
 after three attempts (`doc/registers.md`), and the logic fault (`tests/faults/logic_band_shift_sign.patch`)
@@ -82,7 +84,8 @@ makes four of them fail, which CI's fault check confirmed.
 Two circuit faults are planted as well (`runs/faults.md`). A TDC delay stage drawn at twice the minimum length
 nearly doubles the TDC step, so the gain trim refuses the loop gain and `lock_time` fails, and a static-counter NAND
 wired to `q2` in place of `q2b` divides by 3 for 5, so `fallback_high` fails. Both catches were shown with
-`signoff sim` on patched copies of the tree on 2026-12-24. They have not yet been through a CI run.
+`signoff sim` on patched copies of the tree on 2026-12-24, and CI's fault check caught both in the run of dced7b2
+(the TDC fault at typical and slow; at fast the loop still locked under it).
 
 The closed loop is verified in two runs at every corner. The settling run (`settle`) has a behavioural ring and
 divider fitted by its own short simulations at the corner, the TDC, output multiplexer and spine buffer as
@@ -93,8 +96,9 @@ TDC fits, because calibration is run in the model and the logic bench (`doc/note
 The transistor run (`loop`) has every block as transistors and starts in lock from a loaded logic state with
 about 8 TDC steps of phase error, and goes through the switch to the NOR counter. The run's init simulation enables the bias and the ring together,
 as the sequencer does, and takes the ring's state 280 ns later, once the band plates and the bias have settled
-(`doc/notes/loop-start-ring-rise.md`). In CI it met every row at every corner, in 21.3, 26.3 and 29.0 CPU minutes at slow,
-typical and fast on a machine with all eight cores busy. In the clean-clone CI of bcdb20a the settling runs took 21.2 to 25.5 CPU minutes (`runs/ci-cpu.md`). Every attempt is in `runs/loop-cpu.md`.
+(`doc/notes/loop-start-ring-rise.md`). In the clean-clone CI of dced7b2 it met every row at every corner, in 29.9, 34.6 and 38.5 CPU minutes at slow,
+typical and fast on a machine with all eight cores busy, the `model` bench's block fits included, and the
+settling runs took 16.6 to 23.1 CPU minutes with their fits (`runs/ci-cpu.md`). Every attempt is in `runs/loop-cpu.md`.
 `doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the settling run at typical of the clean-clone CI
 run (bcdb20a), in which acquisition ends about 1 us after enable and the NOR switch comes at 1.27 us.
 
@@ -108,9 +112,10 @@ Other figures, against the plan's budgets:
 | Ring supply pushing near 1.0 GHz, `vdd_dco` alone with the bias held | 16.97 MHz per 10 mV | 16.34 MHz per 10 mV | 15.40 MHz per 10 mV | schematic, `dco` bench, `build/work/new2-CORNER` at 621db86 (typical) and 43c7d2a (`doc/notes/dco-ring-supply-pushing.md`) |
 | Ring within one fine step of final after enable | 240 ns | 204 ns | 196 ns | schematic, `benches/dco_drift.sp` with the fine DAC at 0.2 um (`runs/ring-drift.md`) |
 | TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench, 2026-12-22 (`doc/notes/tdc-offset.md`), the TDC and bench before fa28fd5; CI does not run this bench, because no row reads it |
-| TDC step / offset, the model's fit | 22.1 / -0.2 ps | 31.1 / +3.5 ps | 16.8 / +6.7 ps | schematic, TDC fit of the `model` bench, clean-clone CI of 151aec1, the TDC and fit before fa28fd5 |
+| TDC step / offset up and down / boundary width, the model's fit | 22.68 / +0.90, -9.23 ps / 0.45 step | 31.84 / +8.47, -15.69 ps / 0.76 step | 16.90 / +17.09, +1.21 ps / 0.94 step | schematic, TDC fit of the `model` bench (the counters' drive, swept both ways), clean-clone CI of dced7b2 |
+| Supply step on `vdd_dco` held in lock, N = 12 and 16 (of 0.5, 1, 2 and 20 mV) | 1 mV | 1 mV | 0.5 mV | model with the fitted pushing, `model` bench, clean-clone CI of dced7b2 (`doc/notes/loop-supply-step.md`) |
 | NOR prescaler power, ck to out at 1 GHz | 0.23 mW, 253 ps | 0.17 mW, 358 ps | 0.32 mW, 184 ps | extracted counter, `nor` bench at each corner's own temperature, clean-clone CI of 151aec1 |
-| Jitter estimate by source (ring / bias / DAC / TDC) | 6.9 / 10.3 / 4.3 / 1.8 ps | 8.4 / 3.4 / 4.1 / 2.6 ps | 5.3 / 7.4 / 3.6 / 1.4 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`), `model` bench at N = 16, clean-clone CI of 151aec1 |
+| Jitter estimate by source (ring / bias / DAC / TDC) | 6.9 / 10.3 / 4.3 / 1.8 ps | 8.4 / 3.4 / 4.1 / 2.6 ps | 5.3 / 7.4 / 3.6 / 1.4 ps | device noise, `krinor.noise` (`doc/notes/noise-budget.md`), `model` bench at N = 16, clean-clone CI of 151aec1, with the tracking set before 5a51b28 |
 
 The four `dco` rows of the first table are from the form of the `dco` bench before 621db86, which timed `ck` and read some codes wrong by up to 0.15 %. The present form gives 36.19, 20.22 and 49.72 % as the least overlap at typical, slow and fast, and the same range ends within 0.1 % (`doc/notes/dco-bench-time.md`, schematic, `build/work/new2-CORNER`). CI has not yet run it.
 

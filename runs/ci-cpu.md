@@ -182,3 +182,21 @@ The merged tree (the commit after 5854581) ran the `model` bench at each corner 
 count, against 15.6 to 17.0 in the CI of bcdb20a. That count holds the block fits, the noise decks run once for
 both modes, the cycle-level jitter runs (under a second), the pushing fit and 16 supply-step runs (about half a
 minute together).
+
+## Clean-clone CI of dced7b2 (2026-12-24)
+
+`.ci/run` was started at 19:45 on a clean clone of commit dced7b2 with `../shared` beside it, an empty HOME and the
+environment of the run of bcdb20a. `signoff/kr_presc_nor.toml` ran beside `signoff/krinor.toml` on three cores.
+The deck benches started 2 minutes in, the settling runs 20 minutes in and the loop runs between 28 and 31 minutes
+in, and the spec stage of `signoff/krinor.toml` ended 70 minutes in (33 of 33 items, 4079 s). The three faults
+then ran from 20:55 (954 s, all three caught: `logic_band_shift_sign` by `logic_bench`, `kr_tdc_stage_length` by
+`lock_time`, which the loop missed at typical and slow while it locked at fast, and `kr_presc_static_nand_input` by
+`fallback_high`). The run ended with exit 0 after 85.9 minutes of wall time, both configurations SIGNOFF PASS, 540
+tests passed in 105 s, and `signoff/pending` held only the `datasheet` key.
+
+| Bench | typical | slow | fast | Source |
+|---|---|---|---|---|
+| model | 9.7 | 9.0 | 9.4 | the command's own count, fits, noise decks, cycle-level runs and supply steps included |
+| settle | 23.1 | 16.6 | 19.9 | `settle.json`, deck and fits |
+| loop | 34.6 | 29.9 | 38.5 | the command's own count, the `model` bench's fits included |
+| TDC fault (`kr_tdc_stage_length`, `model` bench) | 6.3 | 6.1 | 1.6 minutes of wall time | the wall time of each run folder; the bench ends early because the loop never locks |

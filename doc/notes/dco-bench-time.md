@@ -52,7 +52,7 @@ The bias now has its own supply (`vbsup`), as in `kr_pll`, so the mid-scale and 
 
 ### Before and after
 
-Both forms are schematic runs with `signoff sim signoff/krinor.toml dco --corner CORNER --samples 0 -j 1 --out RUN`. The old deck is 38880dc, run at typical in this tree before the change (`build/work/ref-typical`) and at slow and fast in an unchanged copy of 38880dc (`build/work/oldtree`, folders `build/work/oldtree/build/work/ref-CORNER`). The new deck is 621db86 at typical and 43c7d2a, which changes one comment, at slow and fast (`build/work/new2-CORNER`). CPU is user plus system time of the whole `signoff sim` from `/usr/bin/time -v`, on a machine with a load average of 5 to 6. The old typical run's post-processing was taken with the post script of 38880dc, because the script in the tree had already changed.
+Both forms are schematic runs with `signoff sim signoff/krinor.toml dco --corner CORNER --samples 0 -j 1 --out RUN`. The old deck is 38880dc, run at typical in this tree before the change (`build/work/ref-typical`) and at slow and fast in an unchanged copy of 38880dc (`build/work/oldtree`, folders `build/work/oldtree/build/work/ref-CORNER`). The new deck is 621db86 at typical and 43c7d2a, which changes one comment, at slow and fast (`build/work/new2-CORNER`). CPU is user plus system time of the whole `signoff sim` from GNU `time -v`, on a machine with a load average of 5 to 6. The old typical run's post-processing was taken with the post script of 38880dc, because the script in the tree had already changed.
 
 | Figure | typical, old | typical, new | slow, old | slow, new | fast, old | fast, new |
 |---|---|---|---|---|---|---|

@@ -39,7 +39,7 @@ The typical and slow rows come from the fits of the `settle` runs of 2026-12-22 
 
 The DCO fit ran in every `model`, `settle` and faulted `model` run and took 7.1 CPU minutes of the model bench's 15.6
 at typical in the clean-clone CI of bcdb20a. We timed its six decks of that CI run one after the other, with
-`/usr/bin/time` on ngspice (copied to `build/work/dco-base`, typical, schematic with the extracted NOR counter,
+GNU `time` on ngspice (copied to `build/work/dco-base`, typical, schematic with the extracted NOR counter,
 2026-12-24): band table 21.5 and 30.4 s, near decks 98.4 and 96.3 s, drift 89.9 s and bias 153.6 s, 490 s in all on
 a busy machine. Each change was then run on its own at typical, with the same header and netlist:
 

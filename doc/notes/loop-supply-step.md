@@ -113,12 +113,12 @@ The circuit is not changed here. The fix lies in the ring's supply rejection: `v
 
 | Command | Run folder | Corner | CPU | Figures |
 |---|---|---|---|---|
-| `signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-before-typical` at 38880dc | `build/work/model-before-typical/spec/model/typical` | typical | 18.0 min (`/usr/bin/time`, user+sys), 17.9 min by the bench's own count | lock_us 15.58, bandwidth_mhz 1.565, peaking_db 0.5673, flag_drop_periods 2.167, holdover_pct 0.02855, jitter_ps 13.15 |
+| `signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-before-typical` at 38880dc | `build/work/model-before-typical/spec/model/typical` | typical | 18.0 min (GNU `time`, user+sys), 17.9 min by the bench's own count | lock_us 15.58, bandwidth_mhz 1.565, peaking_db 0.5673, flag_drop_periods 2.167, holdover_pct 0.02855, jitter_ps 13.15 |
 | `python3 build/work/try_push.py` (scratch script calling `fit.pushing` with loads, before the bare rings) | `build/work/push-try1` | typical | first attempt failed at once (no `.spiceinit` with the kit's OSDI models outside signoff); then 4.1 min | 17.023 / 16.893 MHz per 10 mV, lag 1.0 %, `vbp` follow 13.7 % |
 | scratch deck, bare rings, 40 ps | `build/work/push-try2` | typical | 0.19 min | 16.83 / 16.67 MHz per 10 mV, 995 MHz (the step's speed error) |
 | scratch deck, bare rings, 10 ps | `build/work/push-try3` | typical | 0.37 min | 17.018 / 16.888 MHz per 10 mV |
 | scratch deck, bare rings, 20 ps | `build/work/push-try4` | typical | 0.24 min | 16.98 / 16.86 MHz per 10 mV |
-| `signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-supply-typical` at 9ef051d | `build/work/model-supply-typical/spec/model/typical` | typical | 15.7 min (`/usr/bin/time`), 15.6 min by the bench's count; pushing fit 0.36, step runs 0.01 | the six rows as before, unchanged; supply_step_held_mv 0 |
-| `signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-supply-typical2` at d58ab67 | `build/work/model-supply-typical2/spec/model/typical` | typical | 17.3 min (`/usr/bin/time`), 17.3 min by the bench's count; pushing fit 0.58 (the same deck as in the first typical run, which took 0.36), step runs 0.02 | the six rows as before, unchanged; supply_step_held_mv 0, supply_step_small_held_mv 0.5 |
-| `signoff sim signoff/krinor.toml model --corner fast -j 1 --out build/work/model-supply-fast` at d58ab67 | `build/work/model-supply-fast/spec/model/fast` | fast | 17.6 min (`/usr/bin/time`), 17.6 min by the bench's count; pushing fit 0.41, step runs 0.02 | lock_us 17.45, bandwidth_mhz 1.533, peaking_db 0.597, flag_drop_periods 2.168, holdover_pct 0.003838, jitter_ps 9.924; supply_step_held_mv 0, supply_step_small_held_mv 0.5 |
-| `signoff sim signoff/krinor.toml model --corner slow -j 1 --out build/work/model-supply-slow` at d58ab67 | `build/work/model-supply-slow/spec/model/slow` | slow | 17.8 min (`/usr/bin/time`), 17.8 min by the bench's count; pushing fit 0.40, step runs 0.02 | lock_us 17.71, bandwidth_mhz 1.626, peaking_db 0.7834, flag_drop_periods 2.168, holdover_pct 0.002994, jitter_ps 10.39; supply_step_held_mv 0, supply_step_small_held_mv 1 |
+| `signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-supply-typical` at 9ef051d | `build/work/model-supply-typical/spec/model/typical` | typical | 15.7 min (GNU `time`), 15.6 min by the bench's count; pushing fit 0.36, step runs 0.01 | the six rows as before, unchanged; supply_step_held_mv 0 |
+| `signoff sim signoff/krinor.toml model --corner typical -j 1 --out build/work/model-supply-typical2` at d58ab67 | `build/work/model-supply-typical2/spec/model/typical` | typical | 17.3 min (GNU `time`), 17.3 min by the bench's count; pushing fit 0.58 (the same deck as in the first typical run, which took 0.36), step runs 0.02 | the six rows as before, unchanged; supply_step_held_mv 0, supply_step_small_held_mv 0.5 |
+| `signoff sim signoff/krinor.toml model --corner fast -j 1 --out build/work/model-supply-fast` at d58ab67 | `build/work/model-supply-fast/spec/model/fast` | fast | 17.6 min (GNU `time`), 17.6 min by the bench's count; pushing fit 0.41, step runs 0.02 | lock_us 17.45, bandwidth_mhz 1.533, peaking_db 0.597, flag_drop_periods 2.168, holdover_pct 0.003838, jitter_ps 9.924; supply_step_held_mv 0, supply_step_small_held_mv 0.5 |
+| `signoff sim signoff/krinor.toml model --corner slow -j 1 --out build/work/model-supply-slow` at d58ab67 | `build/work/model-supply-slow/spec/model/slow` | slow | 17.8 min (GNU `time`), 17.8 min by the bench's count; pushing fit 0.40, step runs 0.02 | lock_us 17.71, bandwidth_mhz 1.626, peaking_db 0.7834, flag_drop_periods 2.168, holdover_pct 0.002994, jitter_ps 10.39; supply_step_held_mv 0, supply_step_small_held_mv 1 |

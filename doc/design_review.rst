@@ -323,8 +323,10 @@ list until those runs exist.
      - ``loop.model_error_pct`` from the ``model`` bench's own fits (``fit_blocks``), the model started in lock
        on its own ring from the run's band, gain and first divider offset; the re-fitted comparison prints
        beside it as ``model_refit_error_pct``, which no row reads. ``tests/test_loop.py`` shows that the
-       model's inputs change with the run's start and with nothing else of the run. At typical the judged
-       figure read 22.8 % (``doc/notes/loop-model-own-fits.md``, two attempts), mostly from the TDC offset.
+       model's inputs change with the run's start and with nothing else of the run. With the old TDC fit the
+       judged figure read 22.8 % at typical (``doc/notes/loop-model-own-fits.md``); with the keeper's fix and
+       the fit driven as the loop drives it, the clean-clone CI of dced7b2 read 12.4, 14.1 and 10.6 % at
+       typical, slow and fast (met).
    * - V3
      - The ring pushes 13.0 to 15.7 MHz per 10 mV of its supply (``runs/crossings-dco.md``) while the trimmed
        proportional path corrects about 0.16 MHz a TDC step. Stepping the ring by the measured pushing in a
@@ -349,7 +351,9 @@ list until those runs exist.
      - ``model.jitter_ps`` is a cycle-level run of the filter's exact arithmetic (``krinor/cycle.py``, matched
        to the RTL in Icarus by ``tests/test_cycle.py``) with the TDC's rounding and hysteresis and seeded
        device noise, at N = 12 and 16. The tracking set is now 600/1024 and 12/1024 with the fine code
-       dithered in tracking (``doc/notes/loop-tracking-set.md``). The bias corner (W5) is still to come.
+       dithered in tracking (``doc/notes/loop-tracking-set.md``): 10.63, 14.85 and 10.04 ps at typical, slow
+       and fast in the clean-clone CI of dced7b2, so the margin at slow is thin. The bias corner (W5) is still
+       to come.
    * - V5
      - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
        the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at

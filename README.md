@@ -107,9 +107,9 @@ Other figures, against the plan's budgets:
 | Figure | typical | slow | fast | Source and run |
 |---|---|---|---|---|
 | DCO band used at 750 MHz / 1.0 GHz | 31 / 18 | 15 / 8 | 54 / 36 | schematic, `dco` bench, `build/coord/dco-CORNER`, 2026-12-23 |
-| DCO fine step near 1.0 GHz | 0.416 MHz | 0.419 MHz | 0.354 MHz | schematic, `dco` bench, clean-clone CI of 151aec1 |
+| DCO fine step near 1.0 GHz | 0.416 MHz | 0.429 MHz | 0.353 MHz | schematic, `dco` bench, clean-clone CI of dced7b2 |
 | Ring, tap buffer and bias power near 1.0 GHz | 0.93 mW | 0.67 mW | 1.33 mW | schematic, `dco` bench, clean-clone CI of 151aec1 |
-| Ring supply pushing near 1.0 GHz, `vdd_dco` alone with the bias held | 16.97 MHz per 10 mV | 16.34 MHz per 10 mV | 15.40 MHz per 10 mV | schematic, `dco` bench, `build/work/new2-CORNER` at 621db86 (typical) and 43c7d2a (`doc/notes/dco-ring-supply-pushing.md`) |
+| Ring supply pushing near 1.0 GHz, `vdd_dco` alone with the bias held | 16.97 MHz per 10 mV | 16.34 MHz per 10 mV | 15.40 MHz per 10 mV | schematic, `dco` bench, clean-clone CI of dced7b2 (`doc/notes/dco-ring-supply-pushing.md`) |
 | Ring within one fine step of final after enable | 240 ns | 204 ns | 196 ns | schematic, `benches/dco_drift.sp` with the fine DAC at 0.2 um (`runs/ring-drift.md`) |
 | TDC step / offset at zero phase | 21.8 / -2.0 ps | 30.9 / +3.2 ps | 15.7 / +0.7 ps | schematic, `tdc` bench, 2026-12-22 (`doc/notes/tdc-offset.md`), the TDC and bench before fa28fd5; CI does not run this bench, because no row reads it |
 | TDC step / offset up and down / boundary width, the model's fit | 22.68 / +0.90, -9.23 ps / 0.45 step | 31.84 / +8.47, -15.69 ps / 0.76 step | 16.90 / +17.09, +1.21 ps / 0.94 step | schematic, TDC fit of the `model` bench (the counters' drive, swept both ways), clean-clone CI of dced7b2 |

@@ -91,7 +91,7 @@ A 12-bit Gray counter clocked by `ps` is read in the reference domain through a 
 
 The search then keeps the highest fast band and the lowest slow band, which bracket the target. Whichever of the two was counted over 64 cycles only is counted again over 128, and the nearer of the two counts wins. For example with band 8 5.6 MHz below the target and band 7 40 MHz above, the trials are 32, 16, 8, 4, 6, 7, band 8 is recounted, and band 8 is kept. If every trial is slow, band 0 is counted too. If no pair brackets the target, calibration fails.
 
-One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24) the lock flag rose 15.4 to 18.8 us after EN from a cold start, bias settle, band search and trim included.
+One more count of the chosen band, at fine 127 if it is fast or fine 0 if it is slow, gives the fine step in counts. The integral preset is the fine code at which the target falls on that line, and the band step in fine codes is the difference of the two bracketing counts divided by the same step. A fine step under 4 counts fails calibration. Each count waits 4 cycles after the codes change. In the `logic` bench (model, the three parameter sets of `tests/cases/logic/`, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24, outside CI) the lock flag rose 15.4 to 18.8 us after EN from a cold start, bias settle, band search and trim included.
 
 ### Loop filter
 
@@ -102,7 +102,7 @@ The filter runs on the rising edge of `ref_clk` with the error captured on the f
 | Acquisition | 768/1024 | 32/1024 | ACQUIRE, the trim's 11 division cycles, 64 cycles after a band step | 0.19 at the design gain, untrimmed | 3.47 MHz, 1.39 dB |
 | Tracking | 600/1024 | 12/1024 | QUALIFY and every locked state | 0.15 after the trim | 2.27 MHz, 0.86 dB |
 
-The trim divides both tracking coefficients by the measured gain and rounds them to whole 1/1024 steps, so the tracking loop has the same K·α at every corner and N. Over a trim error of ±10 % the tracking set gives 1.99 to 2.57 MHz and at most 0.93 dB of peaking (`tests/test_filter_design.py`). The `model` bench on 302df42 measured 2.16 to 2.28 MHz and at most 0.83 dB at every corner, N = 12 to 16 and both modes (model, `build/work/model-CORNER-after`).
+The trim divides both tracking coefficients by the measured gain and rounds them to whole 1/1024 steps, so the tracking loop has the same K·α at every corner and N. Over a trim error of ±10 % the tracking set gives 1.99 to 2.57 MHz and at most 0.93 dB of peaking (`tests/test_filter_design.py`). The bandwidth and peaking that the `model` bench measures at every corner, N and mode are in `doc/datasheet.md`.
 
 In tracking the fine code is dithered. The filter adds the fraction that the previous cycle dropped to the output and truncates, so the code averages exactly to the unrounded output and its error moves to high offsets, where the ring's own integration takes most of it out. With plain rounding the phase walks through a TDC step and back in a limit cycle of 5 to 8.5 ps rms at N = 16 in the cycle-level run with no device noise (`doc/notes/loop-tracking-set.md`). The carried fraction restarts at one half whenever the filter leaves tracking, loads or holds.
 
@@ -114,7 +114,7 @@ The integral is then frozen, and the fine code is held 2 codes above it for 15 c
 
 The 11 cycles after the triangle divide the slope into the design value, one quotient bit a cycle, while the acquisition set holds the phase. The gain goes to CODE at READ_SEL = 4, and the tracking α and ρ are divided by it. A slope outside the range, or a reading at either end of the TDC, fails the reading, and the sequencer goes back to ACQUIRE for another. A trim still running after 96 cycles counts as a failed reading too. The third failed reading of an attempt fails calibration. The lock flag stays low through the trim.
 
-In the `logic` bench's `trim_spread` cases (model, `build/work/logic/after`, 2026-12-24) the trim read the gain within 2.5% of the parameter set's own at every start, at the slow and fast sets, N = 12 and 16, and within 1.9% with the fine step 10% shorter, always on the first reading (`doc/notes/logic-trim-resolution.md`).
+In the `logic` bench's `trim_spread` cases (model, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24, outside CI) the trim read the gain within 2.5% of the parameter set's own at every start, at the slow and fast sets, N = 12 and 16, and within 1.9% with the fine step 10% shorter, always on the first reading (`doc/notes/logic-trim-resolution.md`).
 
 ### Lock detector
 
@@ -134,7 +134,7 @@ In ACQUIRE and every locked state, an integral that stays within 8 codes of a ra
 | Acquisition or qualification not done within 1024 cycles | BYPASS and restart, or FAIL after the third such attempt (see Calibration failure) |
 | NOR check window ends on a cycle that loses lock | No switch; back to FALLBACK |
 
-The reference-loss detector runs on the falling edge of `div`. A two-bit Gray count of reference edges is sampled there through two flip-flops, and while the loop is locked a divider period without a reference edge sets the lost flag. The flag reaches the reference domain asynchronously, because `ref_clk` may have stopped, and from there it drops `lock` at once, freezes `fine` and restores the integral saved four cycles before the loss. In the `logic` bench (model, 2026-12-22) the flag dropped 2.1 reference periods after the missing edge at every parameter set. When the reference returns, the reference domain clears the flag after four cycles, the sequencer goes through RECOVER and START (counters restarted on a reference edge) and reacquires from the held integral, without band search and without a new trim. The output stays on the ring throughout, and REF_LOST is set.
+The reference-loss detector runs on the falling edge of `div`. A two-bit Gray count of reference edges is sampled there through two flip-flops, and while the loop is locked a divider period without a reference edge sets the lost flag. The flag reaches the reference domain asynchronously, because `ref_clk` may have stopped, and from there it drops `lock` at once, freezes `fine` and restores the integral saved four cycles before the loss. The `model` bench measures the flag drop at every corner, N and mode (`doc/datasheet.md`). When the reference returns, the reference domain clears the flag after four cycles, the sequencer goes through RECOVER and START (counters restarted on a reference edge) and reacquires from the held integral, without band search and without a new trim. The output stays on the ring throughout, and REF_LOST is set.
 
 ### Calibration failure
 
@@ -151,4 +151,4 @@ The last case covers a ring whose bands are gapped, so that the target falls bet
 
 In FAIL the DCO is off, `div_rst` is high, the output stays on bypass, the lock flag is low and `bias_en` stays high. CAL_FAIL reads 1 in STATUS, and writing 1 to it does nothing. Clearing EN goes through STOP to IDLE and clears it, and a new legal DIV pair while EN is set goes to BYPASS and starts a fresh calibration with the count at zero.
 
-In the `logic` bench (model, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24), case `cal_fail_gap` scales every band's fine range to 0.4 about fine 64 and puts 1.0 GHz halfway across the gap between two bands. CAL_FAIL rose 5377 reference cycles after EN at the typical set (gap 7.0 ps) and 5776 at the slow and fast sets (gaps 19.4 and 0.08 ps), after three searches, with no lock flag and no trim, because the integral never steadies while the band steps back and forth. The bench allows 6400 cycles. Case `cal_fail_gain` puts the target on a band's fine 64 with the loop gain at 0.40, and all three trim readings failed at every set (slopes 841 to 863). Case `cal_retry_clear` fails two attempts, locks, loses lock and fails two more, then writes DIV, and CAL_FAIL never rises.
+In the `logic` bench (model, `signoff sim signoff/krinor.toml logic --out build/work/logic/after`, 2026-12-24, outside CI), case `cal_fail_gap` scales every band's fine range to 0.4 about fine 64 and puts 1.0 GHz halfway across the gap between two bands. CAL_FAIL rose 5377 reference cycles after EN at the typical set (gap 7.0 ps) and 5776 at the slow and fast sets (gaps 19.4 and 0.08 ps), after three searches, with no lock flag and no trim, because the integral never steadies while the band steps back and forth. The bench allows 6400 cycles. Case `cal_fail_gain` puts the target on a band's fine 64 with the loop gain at 0.40, and all three trim readings failed at every set (slopes 841 to 863). Case `cal_retry_clear` fails two attempts, locks, loses lock and fails two more, then writes DIV, and CAL_FAIL never rises.

@@ -1,0 +1,1 @@
+| kr_dco | 812 um2 | estimate |

@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= typical
 LAYOUT := build/layout/kr_presc_nor.gds
 
-.PHONY: all deps build rtl lint layout layout-plot test signoff loop flow dco-plot sweeps clean
+.PHONY: all deps build rtl lint layout layout-plot area test signoff loop flow dco-plot sweeps clean
 
 all: build
 
@@ -37,6 +37,11 @@ $(LAYOUT): layout/kr_presc_nor.py | deps
 
 layout-plot: deps $(LAYOUT)
 	$(PYTHON) -m krinor.plot_layout
+
+# Area of every block, drawn or estimated from its devices; the logic's row comes from make flow's report
+FLOW_REPORT := build/flow/timing_slow.rpt
+area: deps $(LAYOUT)
+	$(PYTHON) -m krinor.area --out build/area.md $(if $(wildcard $(FLOW_REPORT)),--logic $(FLOW_REPORT))
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

@@ -3,10 +3,10 @@
 import argparse
 import contextlib
 import importlib.util
-import io
 import os
 import re
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,6 +29,8 @@ ELECTRICAL = {
     "res": {"trise", "tc1", "tc2"},
 }
 GEOMETRY = {"mos": {"w", "l", "ng", "m"}, "mim": {"w", "l", "m"}, "res": {"w", "l", "b", "ps", "m"}}
+
+PSUTIL_WARNING = "Warning: Python package 'psutil' not found!"
 
 # Elements that are estimates of wiring, not devices
 WIRE_PREFIX = "cw_"
@@ -181,6 +183,29 @@ def kit_root():
     return Path(root)
 
 
+@contextlib.contextmanager
+def quiet_kit():
+    """Keeps the PCell library's own warning about psutil out of the printed table.
+
+    KLayout's logger writes to file descriptor 1 below Python, so the descriptor itself is caught, and any
+    other line the kit prints goes on to stderr.
+    """
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with tempfile.TemporaryFile() as caught:
+        os.dup2(caught.fileno(), 1)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
+            caught.seek(0)
+            for line in caught.read().decode(errors="replace").splitlines():
+                if line.strip() and line.strip() != PSUTIL_WARNING:
+                    print(line, file=sys.stderr)
+
+
 class Kit:
     """Footprints of kit devices, drawn with the kit's own PCells, and kit cell sizes."""
 
@@ -188,8 +213,7 @@ class Kit:
         root = kit_root()
         pcells = root / PCELLS
         sys.path += [str(pcells), str(pcells / "pycell4klayout-api/source/python")]
-        # The PCell library prints warnings to stdout on import, which would end up in the table
-        with contextlib.redirect_stdout(io.StringIO()):
+        with quiet_kit():
             import klayout.db as db
             import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
             from sg13g2_pycell_lib.ihp import utility_functions
@@ -204,7 +228,7 @@ class Kit:
         """Bounding box (width, height) in um of one PCell."""
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.boxes:
-            with contextlib.redirect_stdout(io.StringIO()):
+            with quiet_kit():
                 cell = self.layout.create_cell(pcell, "SG13_dev", {k: f"{v:.6g}u" if k != "ng" and k != "b"
                                                                     else str(v) for k, v in params.items()})
             if cell is None:

@@ -212,7 +212,9 @@ class Kit:
     def __init__(self, lef=None):
         root = kit_root()
         pcells = root / PCELLS
-        sys.path += [str(pcells), str(pcells / "pycell4klayout-api/source/python")]
+        for folder in (pcells, pcells / "pycell4klayout-api/source/python"):
+            if str(folder) not in sys.path:
+                sys.path.append(str(folder))
         with quiet_kit():
             import klayout.db as db
             import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev

@@ -592,7 +592,7 @@ def report(result):
             f"{dense_factor:.2f}, so the routing factor above would overstate them {factor / dense_factor:.1f} "
             "times. The NOR counter is one row of narrow devices beside a channel of nine tracks, and a dense "
             "layout needs little more than its footprints. The last column repeats every estimate at the cells' "
-            "factor, so the two columns bound the area a layout of each block can take.")
+            "factor, so the two columns give the sparse and the dense end for each block.")
 
     lines += ["", "## Capacitors and resistors", ""]
     lines.append("Values are the kit's nominal ones, from its PCell formulas (area and perimeter capacitance, sheet "

@@ -230,9 +230,9 @@ class Kit:
         """Bounding box (width, height) in um of one PCell."""
         key = (pcell, tuple(sorted(params.items())))
         if key not in self.boxes:
+            text = {key: str(amount) if key in ("ng", "b") else f"{amount:.6g}u" for key, amount in params.items()}
             with quiet_kit():
-                cell = self.layout.create_cell(pcell, "SG13_dev", {k: f"{v:.6g}u" if k != "ng" and k != "b"
-                                                                    else str(v) for k, v in params.items()})
+                cell = self.layout.create_cell(pcell, "SG13_dev", text)
             if cell is None:
                 raise AreaError(f"PCell {pcell} not found in SG13_dev")
             bbox = cell.bbox()
@@ -428,6 +428,7 @@ class Row:
     source: str
     estimate: float = 0.0
     dense: float | None = None
+    dense_estimate: float | None = None
 
 
 def estimate(item, factor, density):
@@ -501,7 +502,9 @@ def build(top, paths, config, config_mk, logic_report=None, lef=None, stdcell_sp
         guess = estimate(item, factor, density)
         dense = estimate(item, dense_factor, density) if dense_factor else None
         if name in drawn:
-            rows.append(Row(name, item, drawn[name], f"drawn layout ({layouts[name]})", guess, dense))
+            row = Row(name, item, drawn[name], f"drawn layout ({layouts[name]})", guess, drawn[name] if dense else None)
+            row.dense_estimate = dense
+            rows.append(row)
         elif name == top:
             rows.append(Row(name, item, guess, f"estimate, devices of {top} itself", guess, dense))
         else:
@@ -577,12 +580,12 @@ def report(result):
         "(CORE_UTILIZATION in flow/config.mk). The routing factor is calibrated on the drawn blocks, so their "
         "estimate equals their drawn area by construction:")
     lines.append("")
-    lines.append("| Drawn block | MOS footprint (um2) | Estimate (um2) | Drawn (um2) |")
-    lines.append("|---|---|---|---|")
+    lines.append("| Drawn block | MOS footprint (um2) | Estimate (um2) | At cell density (um2) | Drawn (um2) |")
+    lines.append("|---|---|---|---|---|")
     for row in rows:
         if row.block in result["drawn"]:
             lines.append(f"| {row.block} | {number(row.tally.mos_um2, 2)} | {number(row.estimate, 2)} "
-                         f"| {number(row.area, 2)} |")
+                         f"| {dense(row.dense_estimate or 0)} | {number(row.area, 2)} |")
     if result["cells"]:
         devices, lef = result["cells"]
         lines.append("")
@@ -592,7 +595,8 @@ def report(result):
             f"{dense_factor:.2f}, so the routing factor above would overstate them {factor / dense_factor:.1f} "
             "times. The NOR counter is one row of narrow devices beside a channel of nine tracks, and a dense "
             "layout needs little more than its footprints. The last column repeats every estimate at the cells' "
-            "factor, so the two columns give the sparse and the dense end for each block.")
+            "factor, so the two columns give the sparse and the dense end for each block. A drawn block takes its "
+            "drawn area in both.")
 
     lines += ["", "## Capacitors and resistors", ""]
     lines.append("Values are the kit's nominal ones, from its PCell formulas (area and perimeter capacitance, sheet "

@@ -193,6 +193,14 @@ def test_drawn_area_and_whole_estimate(kit, tmp_path):
     assert rows["mid"].estimate == pytest.approx(100.0)
     assert rows["passives"].area == pytest.approx(MIM_10X5 + RHIGH_05X10)
     assert rows["top"].area == pytest.approx(BUF_1 / 0.5)
+
+    # The kit's buf_1 holds NMOS of 0.55 and 0.74 um and PMOS of 0.84 and 1.12 um
+    buffer = nmos(0.55, 0.13) + nmos(0.74, 0.13) + pmos(0.84, 0.13) + pmos(1.12, 0.13)
+    assert result["cells"] == (pytest.approx(buffer), pytest.approx(BUF_1))
+    assert result["dense_factor"] == pytest.approx(BUF_1 / buffer)
+    assert rows["mid"].dense == pytest.approx(100.0)
+    assert rows["mid"].dense_estimate == pytest.approx(footprint * BUF_1 / buffer)
+    assert rows["passives"].dense == pytest.approx(MIM_10X5 + RHIGH_05X10)
     assert result["logic"] == (102422.88, 7981)
     text = area.report(result)
     assert "| mid | 4 |" in text

@@ -6,7 +6,7 @@ RTL := $(wildcard rtl/*.sv)
 CORNER ?= typical
 LAYOUT := build/layout/kr_presc_nor.gds
 
-.PHONY: all deps build rtl lint layout layout-plot area test signoff loop flow dco-plot sweeps clean
+.PHONY: all deps build rtl lint layout layout-plot area datasheet test signoff loop flow dco-plot sweeps clean
 
 all: build
 
@@ -42,6 +42,18 @@ layout-plot: deps $(LAYOUT)
 FLOW_REPORT := build/flow/timing_slow.rpt
 area: deps $(LAYOUT)
 	$(PYTHON) -m krinor.area --out build/area.md $(if $(wildcard $(FLOW_REPORT)),--logic $(FLOW_REPORT))
+
+# Datasheet from the run folders of a whole sign-off run (CI's), with its area and plots
+SPEC ?= build/signoff/krinor/spec
+NOR_RUN ?= build/signoff/kr_presc_nor
+RUN ?= the sign-off run in build/signoff of commit $(shell git rev-parse --short HEAD)
+
+datasheet: deps $(LAYOUT)
+	@mkdir -p build/datasheet
+	$(PYTHON) -m krinor.area --section --logic $(FLOW_REPORT) --out build/datasheet/area.md
+	$(PYTHON) -m krinor.datasheet doc/datasheet.md.in --spec $(SPEC) --spec kr_presc_nor=$(NOR_RUN)/spec \
+		--report $(NOR_RUN)/report.json --limits signoff/krinor.limits.toml --limits signoff/kr_presc_nor.limits.toml \
+		--text area=build/datasheet/area.md --run "$(RUN)" --out doc/datasheet.md
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

@@ -625,12 +625,17 @@ def main():
     parser.add_argument("--flow-config", type=Path, default=ROOT / "flow" / "config.mk")
     parser.add_argument("--logic", type=Path, help="the flow's slow-corner timing report")
     parser.add_argument("--out", type=Path)
+    parser.add_argument("--section", action="store_true",
+                        help="leave out the title and put the headings a level down, for the datasheet")
     args = parser.parse_args()
     try:
         text = report(build(args.top.lower(), args.netlist, args.config, args.flow_config, args.logic))
     except AreaError as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
+    if args.section:
+        text = "\n".join(f"#{line}" if line.startswith("## ") else line
+                         for line in text.splitlines()[1:]).lstrip("\n") + "\n"
     print(text, end="")
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)

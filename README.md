@@ -58,41 +58,6 @@ Runs outside CI are recorded with their commands: corner crossings in `runs/cros
 `runs/crossings-dco.md`, the ring's drift after enable in `runs/ring-drift.md`, and the flow's attempts in
 `runs/flow.md`. The `tdc` bench is configured but no row reads it, so CI does not run it.
 
-## Area
-
-The drawn NOR counter measures 42.88 um by 15.56 um, 667.13 um2. The other blocks are not drawn yet, so
-`make area` (`krinor/area.py`) estimates them from their schematics. Every MOS device, MIM capacitor and resistor
-is drawn with the kit's PCell at its netlist size, and its bounding box is its footprint (for a MIM the plate with
-the kit's Metal5 enclosure, for a resistor its body with the contact heads). Kit cells take their LEF size and are
-placed at the logic flow's 40 % density. The MOS footprints are scaled by a routing factor, which we calibrate on
-the drawn counter, where it comes to 9.99. The counter is a sparse layout, one row of narrow devices beside nine
-tracks, while the kit's own cells need only 1.07 times their transistors' footprints. The table gives every block
-at both factors. We expect a block drawn in the counter's style to come near the first column where its devices
-are narrow, and well below it where they are wide multi-finger devices (ring, bias and spine buffer). None of
-these blocks has been drawn to check that.
-
-| Block | Area at the counter's factor (um2) | Area at the kit cells' factor (um2) | Source |
-|---|---|---|---|
-| kr_bias | 5,601.8 | 4,334.6 | schematic estimate, 3,873.6 um2 of it in five MIM capacitors |
-| kr_dco | 5,171.2 | 1,242.4 | schematic estimate |
-| kr_presc_nor | 667.1 | 667.1 | drawn layout |
-| kr_presc_static | 1,262.4 | 135.6 | schematic estimate |
-| kr_counters | 4,182.9 | 1,967.6 | schematic estimate, 59 kit cells |
-| kr_tdc | 9,180.3 | 1,010.5 | schematic estimate |
-| kr_outmux | 1,606.8 | 172.6 | schematic estimate |
-| kr_spinebuf | 1,820.5 | 195.6 | schematic estimate |
-| code buffers in kr_pll | 471.7 | 471.7 | 26 kit cells |
-| analog total | 29,964.8 | 10,197.9 | |
-
-The figures are from `make area` on commit 03f8879 (2026-12-25), with no flow report present, so the logic's row
-is left out. With `build/flow/timing_slow.rpt` from `make flow` in place, `make area` adds the routed logic's cell
-area and a total.
-
-The band bank holds three banks of six MIM capacitors, 274.8 fF a bank and 824.3 fF in all at the kit's nominal
-values. The bias holds 5.37 pF of MIM and 915.7 kOhm of resistors. Each of its two output filters is a 200.2 kOhm
-`rhigh` into a 1.951 pF MIM capacitor, behind a 489.4 fF MIM capacitor on the diode node, and the one-shot has
-510.3 kOhm into a further 489.4 fF.
-
 ## Running it
 
 Two commands do the whole set-up on a fresh machine:

@@ -1,4 +1,4 @@
-"""kr_ctrl through the stock OpenROAD flow to detailed routing, timed at the slow and fast corners."""
+"""kr_ctrl through the stock OpenROAD flow to detailed routing, timed and its power reported at three library corners."""
 import os
 import re
 import resource
@@ -12,13 +12,22 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "kr_ctrl"
-LIBRARIES = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
-SECTIONS = ("design", "setup", "hold", "checks")
+LIBRARIES = {"typical": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+             "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+SECTIONS = ("design", "setup", "hold", "checks", "power")
 
 SECTION = re.compile(r"^== (\w+)$")
 ITERATION = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 ROUTED = "[INFO DRT-0198] Complete detail routing."
 NUMBER = r"(-?\d+(?:\.\d+)?)"
+
+# report_power prints watts in engineering notation
+WATTS = r"(-?\d\.\d+e[+-]\d+)"
+SHARE = r"-?\d+\.\d%"
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_HEADER = ("Group Internal Switching Leakage Total", "Power Power Power Power (Watts)")
+POWER_ROW = re.compile(rf"(\w+)\s+{WATTS}\s+{WATTS}\s+{WATTS}\s+{WATTS}\s+{SHARE}")
+POWER_SHARES = re.compile(rf"{SHARE}\s+{SHARE}\s+{SHARE}")
 
 
 class FlowError(Exception):
@@ -68,8 +77,33 @@ def worst_slack(lines, kind):
     return float(match.group(1))
 
 
+def read_power(lines, corner):
+    """Total, internal, switching and leakage power in watts from report_power."""
+    header = [" ".join(line.split()) for line in lines[:2]]
+    if tuple(header) != POWER_HEADER:
+        raise FlowError(f"power header at {corner} not read from {lines[:2]!r}")
+    rows = {}
+    for line in lines[2:]:
+        if set(line) == {"-"} or POWER_SHARES.fullmatch(line):
+            continue
+        match = POWER_ROW.fullmatch(line)
+        if not match or match.group(1) not in POWER_GROUPS + ("Total",):
+            raise FlowError(f"unread power line at {corner}: {line!r}")
+        if match.group(1) in rows:
+            raise FlowError(f"power row {match.group(1)} appears twice at {corner}")
+        rows[match.group(1)] = [float(value) for value in match.group(2, 3, 4, 5)]
+    if "Total" not in rows:
+        raise FlowError(f"power report at {corner} lacks its total")
+    internal, switching, leakage, total = rows["Total"]
+    if total <= 0 or leakage <= 0:
+        raise FlowError(f"power at {corner}: a total of {total} W with {leakage} W of leakage")
+    if abs(internal + switching + leakage - total) > 1e-3 * abs(total):
+        raise FlowError(f"power at {corner}: the parts do not add up to the total {total}")
+    return {"total": total, "internal": internal, "switching": switching, "leakage": leakage}
+
+
 def read_timing(text, corner):
-    """Cell count, cell area and worst slacks from one corner's report."""
+    """Cell count, cell area, worst slacks and power from one corner's report."""
     parts = split_sections(text)
     missing = [name for name in SECTIONS if name not in parts]
     if missing:
@@ -87,16 +121,31 @@ def read_timing(text, corner):
     if parts["checks"]:
         raise FlowError(f"check_setup at {corner}: " + "; ".join(parts["checks"]))
     return {"cells": int(design["cells"]), "cell_area_um2": float(design["cell_area_um2"]),
-            "setup": worst_slack(parts["setup"], "max"), "hold": worst_slack(parts["hold"], "min")}
+            "setup": worst_slack(parts["setup"], "max"), "hold": worst_slack(parts["hold"], "min"),
+            "power": read_power(parts["power"], corner)}
 
 
-def figures(route_log, slow_report, fast_report):
-    slow = read_timing(slow_report, "slow")
-    fast = read_timing(fast_report, "fast")
-    if (slow["cells"], slow["cell_area_um2"]) != (fast["cells"], fast["cell_area_um2"]):
-        raise FlowError("the two corners read different designs")
-    return {"route_violations": route_violations(route_log), "setup_slack_ns": slow["setup"],
-            "hold_slack_ns": fast["hold"], "cell_area_um2": slow["cell_area_um2"], "cells": slow["cells"]}
+def rounded(value):
+    return float(f"{value:.5g}")
+
+
+def figures(route_log, typical_report, slow_report, fast_report):
+    corners = {"typical": read_timing(typical_report, "typical"), "slow": read_timing(slow_report, "slow"),
+               "fast": read_timing(fast_report, "fast")}
+    slow, fast = corners["slow"], corners["fast"]
+    if len({(corner["cells"], corner["cell_area_um2"]) for corner in corners.values()}) != 1:
+        raise FlowError("the corners read different designs")
+    values = {"route_violations": route_violations(route_log), "setup_slack_ns": slow["setup"],
+              "hold_slack_ns": fast["hold"], "cell_area_um2": slow["cell_area_um2"], "cells": slow["cells"]}
+
+    # power in mW, leakage in uW
+    for name, corner in corners.items():
+        power = corner["power"]
+        values[f"logic_power_{name}_mw"] = rounded(power["total"] * 1e3)
+        values[f"logic_internal_{name}_mw"] = rounded(power["internal"] * 1e3)
+        values[f"logic_switching_{name}_mw"] = rounded(power["switching"] * 1e3)
+        values[f"logic_leakage_{name}_uw"] = rounded(power["leakage"] * 1e6)
+    return values
 
 
 def run(command, log, env=None):
@@ -131,7 +180,7 @@ def flow(folder):
         run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(FLOW / "sta.tcl")],
             folder / f"sta_{corner}.log", env)
         reports[corner] = report.read_text()
-    return figures(route_log, reports["slow"], reports["fast"])
+    return figures(route_log, reports["typical"], reports["slow"], reports["fast"])
 
 
 def main():

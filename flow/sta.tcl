@@ -57,27 +57,20 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -d
 section hold_paths
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3 >> $::env(FLOW_REPORT)
 
-# Power in lock, NOR mode. The static prescaler stops in NOR mode, so ps is
-# no longer a clock and its counter holds still. ref_clk and div run at the
-# reference rate from the SDC.
-set ref_period [get_property [get_clocks ref_clk] period]
-set ps_outputs [all_registers -clock ps -output_pins]
-if {[llength $ps_outputs] == 0} {
-  error "no register is clocked by ps"
-}
-delete_clock [get_clocks ps]
+# Power in lock, NOR mode. ref_clk and div run at the reference rate from the
+# SDC. The static prescaler stops in NOR mode, so ps is given a period of 1 ms,
+# which leaves its tree still. Deleting the clock instead crashes report_power
+# under a global activity (signal 11).
+create_clock -name ps -period 1.0e6 [get_ports ps]
 
 # In lock the integral and its four-cycle history, the dither, the fine code,
 # the captured error and a few counters change, about 40 register bits a
-# reference cycle out of some 640 flip-flops. Every register output and TDC
-# code bit is therefore given 0.1 transitions a reference cycle, and OpenSTA
-# propagates the logic between them. Register writes, reset and the status
-# inputs stay quiet.
-set lock_density [expr {0.1 / $ref_period}]
-set_power_activity -input_ports {q[*]} -density $lock_density
-set_power_activity -input_ports {ps rst_n nor_ok ring_ack wr_en addr[*] wdata[*]} -density 0.0
-set_power_activity -pins [all_registers -output_pins] -density $lock_density
-set_power_activity -pins $ps_outputs -density 0.0
+# reference cycle out of some 640 flip-flops. Every net outside the clock trees
+# is therefore given 0.1 transitions a reference cycle. OpenSTA's own
+# propagation from the registers is not used, because its independent inputs
+# put tens of transitions a cycle on the deepest XOR gates of the filter.
+set ref_period [get_property [get_clocks ref_clk] period]
+set_power_activity -global -density [expr {0.1 / $ref_period}]
 
 section power
 report_power -digits 4 >> $::env(FLOW_REPORT)

@@ -34,7 +34,9 @@ in every bench and loop run that holds it, and every other block from its schema
 NOR rows "schematic", because the kit cells that drive and load the counter in the `nor` bench are not extracted in
 this configuration. The logic goes through the stock OpenROAD flow in the same run with no routing violation,
 +0.396 ns of setup slack at slow and +0.165 ns of hold slack at fast (`runs/flow.md`,
-`doc/notes/flow-half-cycle-setup.md`).
+`doc/notes/flow-half-cycle-setup.md`). A later run of the `flow` bench on 91a594b gave the same slacks and the
+logic's own power on `vdd_dig` in lock, from the routed layout: 5.46 mW at the typical library, 4.34 mW at slow and
+6.83 mW at fast, with every net outside the clock trees at 0.1 transitions a reference cycle.
 
 | Row | Limit | Figure | Worst at | Source and run |
 |---|---|---|---|---|
@@ -145,7 +147,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds` |
 | `make layout-plot` | redraws `doc/plots/kr_presc_nor_layout.png` from the drawn counter |
-| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast (about 20 minutes on two cores, work folder `build/flow`) |
+| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast, with its power in lock at typical, slow and fast (about 20 minutes on two cores, work folder `build/flow`) |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` does all of this from a clean clone.

@@ -1,4 +1,4 @@
-# Routed kr_ctrl timed at one library corner with a 5% derate
+# Routed kr_ctrl timed at one library corner with a 5% derate, and its power in lock
 
 foreach name {FLOW_LIB FLOW_ODB FLOW_SDC FLOW_RCX_RULES FLOW_SPEF FLOW_REPORT FLOW_CORNER} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -56,3 +56,21 @@ section setup_paths
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3 >> $::env(FLOW_REPORT)
 section hold_paths
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3 >> $::env(FLOW_REPORT)
+
+# Power in lock, NOR mode. ref_clk and div run at the reference rate from the
+# SDC. The static prescaler stops in NOR mode, so ps is given a period of 1 ms,
+# which leaves its tree still. Deleting the clock instead crashes report_power
+# under a global activity (signal 11).
+create_clock -name ps -period 1.0e6 [get_ports ps]
+
+# In lock the integral and its four-cycle history, the dither, the fine code,
+# the captured error and a few counters change, about 40 register bits a
+# reference cycle out of some 640 flip-flops. Every net outside the clock trees
+# is therefore given 0.1 transitions a reference cycle. OpenSTA's own
+# propagation from the registers is not used, because its independent inputs
+# put tens of transitions a cycle on the deepest XOR gates of the filter.
+set ref_period [get_property [get_clocks ref_clk] period]
+set_power_activity -global -density [expr {0.1 / $ref_period}]
+
+section power
+report_power -digits 4 >> $::env(FLOW_REPORT)

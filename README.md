@@ -78,7 +78,7 @@ Other targets:
 | `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds` |
 | `make layout-plot` | redraws `doc/plots/kr_presc_nor_layout.png` from the drawn counter |
 | `make area` | writes the area of every block, drawn or estimated from its devices, to `build/area.md` |
-| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast (about 20 minutes on two cores, work folder `build/flow`) |
+| `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast, with its power in lock at typical, slow and fast (about 20 minutes on two cores, work folder `build/flow`) |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` does all of this from a clean clone.

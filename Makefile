@@ -50,7 +50,8 @@ RUN ?= the sign-off run in build/signoff of commit $(shell git rev-parse --short
 
 datasheet: deps $(LAYOUT)
 	@mkdir -p build/datasheet
-	$(PYTHON) -m krinor.area --section --logic $(FLOW_REPORT) --out build/datasheet/area.md
+	$(PYTHON) -m krinor.area --section --logic $(firstword $(wildcard $(SPEC)/flow/*/timing_slow.rpt) \
+		$(SPEC)/flow/timing_slow.rpt) --out build/datasheet/area.md
 	$(PYTHON) -m krinor.datasheet doc/datasheet.md.in --spec $(SPEC) --spec kr_presc_nor=$(NOR_RUN)/spec \
 		--report $(NOR_RUN)/report.json --limits signoff/krinor.limits.toml --limits signoff/kr_presc_nor.limits.toml \
 		--text area=build/datasheet/area.md --run "$(RUN)" --out doc/datasheet.md

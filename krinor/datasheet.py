@@ -12,6 +12,7 @@ Placeholders in the template:
     {{area:BLOCK|.0f}}             a block's area from the area table
     {{report:NAME|.2f}}            a figure of a configuration's report.json (kr_presc_nor.area_um2)
     {{text:NAME}}                  the text of a file given as --text NAME=PATH
+    {{sum:A+B|.2f}}                the sum of figures, each written as above without its braces (max:X+Y@typical)
 
 Every placeholder must resolve, or nothing is written.
 """
@@ -201,6 +202,15 @@ class Context:
             if name not in self.areas:
                 raise DatasheetError(f"{name}: no such block in the area table")
             return self.areas[name]
+        if kind == "sum":
+            total = 0.0
+            for part in name.split("+"):
+                inner, colon, rest = part.strip().partition(":")
+                value = self.resolve(inner, rest) if colon else self.resolve("figure", inner)
+                if isinstance(value, str):
+                    raise DatasheetError(f"sum:{name}: {part} is not a number")
+                total += value
+            return total
         if kind == "report":
             if name not in self.reports:
                 raise DatasheetError(f"{name}: no report gives this figure")

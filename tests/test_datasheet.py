@@ -33,6 +33,7 @@ def test_filled_sheet(tmp_path):
     assert "Area 812 um2." in text
     assert "Drawn 667.13 um2, drawn counter alone 2450 MHz." in text
     assert "| kr_dco | 812 um2 | estimate |" in text
+    assert "Sum 692.43." in text
 
 
 def test_worst_of_a_window_is_the_end_nearest():
@@ -61,7 +62,8 @@ def test_limit_text():
 @pytest.mark.parametrize("placeholder", ["{{model.lock_us@nowhere}}", "{{max:model.nothing}}", "{{max:dco.f_max_mhz}}",
                                          "{{worst:glitch_pulse}}", "{{limit:no_row}}", "{{area:kr_bias}}",
                                          "{{model.lock_us}}", "{{odd:model.lock_us}}", "{{model.lock_us@slow|.2q}}",
-                                         "{{report:kr_dco.area_um2}}", "{{text:nothing}}", "{{kr_presc_nor_nor.f_max_mhz@typical}}"])
+                                         "{{report:kr_dco.area_um2}}", "{{text:nothing}}", "{{kr_presc_nor_nor.f_max_mhz@typical}}",
+                                         "{{sum:model.jitter_ps@typical+at:lock_time}}", "{{sum:model.nothing@slow}}"])
 def test_unresolved_placeholder_fails_and_writes_nothing(tmp_path, placeholder):
     template = tmp_path / "template.md"
     template.write_text(f"A figure: {placeholder}\n")

@@ -14,3 +14,4 @@ at least {{min:model.jitter_ps|.2f}} ps ({{argmin:model.jitter_ps}}). NOR ck to 
 Area {{area:kr_dco|.0f}} um2.
 Drawn {{report:kr_presc_nor.area_um2|.2f}} um2, drawn counter alone {{kr_presc_nor_nor.f_max_mhz@slow_temp_125|.0f}} MHz.
 {{text:area_rows}}
+Sum {{sum:model.jitter_ps@typical+max:model.jitter_ps+report:kr_presc_nor.area_um2|.2f}}.

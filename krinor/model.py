@@ -216,7 +216,7 @@ class Record:
     def __init__(self):
         self.scenario = None
         self.refs, self.codes, self.divs = [], [], []
-        self.lock_edges, self.marks, self.tones, self.ticks = [], {}, [], []
+        self.lock_edges, self.states, self.marks, self.tones, self.ticks = [], [], {}, [], []
         self.missing = None
         self.start = None
 
@@ -241,6 +241,8 @@ def read_record(path):
                 record.divs.append(float(words[1]))
             elif kind == "K" and len(words) == 3:
                 record.lock_edges.append((float(words[1]), int(words[2])))
+            elif kind == "T" and len(words) == 3:
+                record.states.append((float(words[1]), int(words[2])))
             elif kind == "C" and len(words) == 4:
                 record.scenario = (words[1], int(words[2]), int(words[3]))
             elif kind in ("E", "H", "L", "N", "P") and len(words) >= 2:

@@ -231,7 +231,7 @@ def test_bench_fails_when_a_run_breaks(monkeypatch, tmp_path, capsys):
 
 # records and runs
 
-GOOD = "C lock 16 1\nE 105.0 enable\nR 120.0 32 64 0 0 0 0 3\nD 121.0\nK 500.0 1\nZ 600.0 end\n"
+GOOD = "C lock 16 1\nE 105.0 enable\nT 118.0 1\nR 120.0 32 64 0 0 0 0 3\nD 121.0\nK 500.0 1\nZ 600.0 end\n"
 
 
 def test_read_record(tmp_path):
@@ -241,11 +241,12 @@ def test_read_record(tmp_path):
     assert record.scenario == ("lock", 16, 1)
     assert record.marks["E"] == 105.0 and record.refs == [120.0] and record.divs == [121.0]
     assert record.lock_edges == [(500.0, 1)]
+    assert record.states == [(118.0, 1)]
 
 
 @pytest.mark.parametrize("text", ["", GOOD.replace("Z 600.0 end\n", ""), GOOD.replace("C lock 16 1\n", ""),
                                   GOOD.replace("D 121.0", "D 12x.0"), GOOD.replace("R 120.0 32 64 0 0 0 0 3", "R 120.0 32"),
-                                  GOOD + "Q 1.0\n"])
+                                  GOOD + "Q 1.0\n", GOOD.replace("T 118.0 1", "T 118.0")])
 def test_read_record_fails_on_garbled_input(tmp_path, text):
     path = tmp_path / "bad.txt"
     path.write_text(text)

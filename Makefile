@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= typical
 LAYOUT := build/layout/kr_presc_nor.gds
+PLOTS := doc/plots
 
-.PHONY: all deps build rtl lint layout layout-plot test signoff loop flow dco-plot sweeps clean
+.PHONY: all deps build rtl lint layout plots test signoff loop flow sweeps clean
 
 all: build
 
@@ -35,8 +36,17 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/kr_presc_nor.py | deps
 	$(PYTHON) layout/kr_presc_nor.py
 
-layout-plot: deps $(LAYOUT)
-	$(PYTHON) -m krinor.plot_layout
+# Datasheet plots from the run folders of one sign-off run, for example
+# make plots SPEC=build/signoff/krinor/spec RUN="CI of 1a2b3c4"
+plots: deps
+	@test -d "$(SPEC)" || { echo "make plots: SPEC=$(SPEC) is not a spec folder of a signoff run" >&2; exit 1; }
+	@test -n "$(RUN)" || { echo 'make plots: RUN="label" names the run in every title' >&2; exit 1; }
+	@failed=; \
+	for script in plot_dco plot_loop plot_start plot_noise; do \
+	  $(PYTHON) -m krinor.$$script "$(SPEC)" --run "$(RUN)" --out $(PLOTS) || failed="$$failed $$script"; \
+	done; \
+	$(PYTHON) -m krinor.plot_layout $(LAYOUT) --run "$(RUN)" --out $(PLOTS) || failed="$$failed plot_layout"; \
+	if [ -n "$$failed" ]; then echo "make plots: no plot from$$failed" >&2; exit 1; fi
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests

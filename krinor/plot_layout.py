@@ -1,19 +1,14 @@
-"""Generates doc/plots/kr_presc_nor_layout.png from the drawn NOR counter in build/layout/kr_presc_nor.gds."""
+"""Generates kr_presc_nor_layout.png from the drawn NOR counter (build/layout/kr_presc_nor.gds, from make layout)."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
-import matplotlib
+import matplotlib.pyplot as plt
+from matplotlib.collections import PolyCollection
+from matplotlib.patches import Patch
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.collections import PolyCollection  # noqa: E402
-from matplotlib.patches import Patch  # noqa: E402
+from krinor.plots import PlotError, parser, run, save
 
-GDS = Path("build/layout/kr_presc_nor.gds")
-PNG = Path("doc/plots/kr_presc_nor_layout.png")
 TOP = "kr_presc_nor"
 
 # Drawn layers of sg13g2.map, bottom to top: name, (layer, datatype), face colour, opacity
@@ -58,17 +53,25 @@ def labels(layout, cell):
     return found
 
 
-def draw(gds, png):
+def draw(argv):
+    options = parser(__doc__, "the drawn counter's GDS, build/layout/kr_presc_nor.gds").parse_args(argv)
+    if not options.source.is_file():
+        raise PlotError(f"{options.source}: no such file (make layout writes it)")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(options.source))
+    except RuntimeError as error:
+        raise PlotError(f"{options.source}: not a readable layout ({error})") from None
     cell = layout.cell(TOP)
     if cell is None:
-        raise SystemExit(f"{gds}: no cell {TOP}")
+        raise PlotError(f"{options.source}: no cell {TOP}")
     box = cell.dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise PlotError(f"{options.source}: cell {TOP} is empty")
 
     width = 9.0
     height = max(2.5, width * box.height() / box.width() + 1.0)
-    figure, axes = plt.subplots(figsize=(width, height))
+    figure, axes = plt.subplots(figsize=(width, height), dpi=110)
     legend = []
     for name, layer, colour, alpha in LAYERS:
         shapes = polygons(layout, cell, layer)
@@ -77,6 +80,8 @@ def draw(gds, png):
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour,
                                            linewidths=0.3, alpha=alpha))
         legend.append(Patch(facecolor=colour, edgecolor=colour, alpha=alpha, label=name))
+    if not legend:
+        raise PlotError(f"{options.source}: cell {TOP} has no shapes on the drawn layers")
 
     for text, x, y in labels(layout, cell):
         axes.annotate(text, (x, y), fontsize=8, ha="center", va="center", weight="bold",
@@ -88,25 +93,15 @@ def draw(gds, png):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{TOP}, {box.width():.1f} um x {box.height():.1f} um")
+    axes.set_title(f"{TOP}, drawn layout, {box.width():.2f} um x {box.height():.2f} um "
+                   f"({box.width() * box.height():.1f} um2); {options.run}", fontsize=9)
     axes.legend(handles=legend, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=8, frameon=False)
     figure.tight_layout()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=110, bbox_inches="tight", pad_inches=0.1)
-    plt.close(figure)
+    save(figure, options.out, "kr_presc_nor_layout.png", "plot_layout", [f"{TOP}.gds"])
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, default=GDS)
-    parser.add_argument("--png", type=Path, default=PNG)
-    args = parser.parse_args()
-    if not args.gds.is_file():
-        print(f"plot_layout: {args.gds} not found (make layout writes it)", file=sys.stderr)
-        return 1
-    draw(args.gds, args.png)
-    print(f"wrote {args.png} ({args.png.stat().st_size // 1024} kB)")
-    return 0
+def main(argv=None):
+    return run("plot_layout", draw, argv)
 
 
 if __name__ == "__main__":

@@ -144,7 +144,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make layout` | draws the NOR counter into `build/layout/kr_presc_nor.gds` |
-| `make layout-plot` | redraws `doc/plots/kr_presc_nor_layout.png` from the drawn counter |
+| `make plots SPEC=build/signoff/krinor/spec RUN="CI of 1a2b3c4"` | redraws the five plots in `doc/plots/` from the run folders of one sign-off run, with `RUN` in every title (see Plots) |
 | `make flow` | takes `kr_ctrl` through the stock OpenROAD flow to detailed routing and times it at slow and fast (about 20 minutes on two cores, work folder `build/flow`) |
 | `make signoff` | runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
@@ -158,6 +158,26 @@ and `.ci/run` put `build/venv/bin` first. By hand, do the same:
 make deps
 PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/krinor.toml reset
 ```
+
+## Plots
+
+Each plot in `doc/plots/` is drawn by its own script from the run folders of one sign-off run, and its title
+names the corner, the run and whether it comes from the schematic, the drawn layout or the model. `SPEC` is the
+`spec` folder that `signoff run signoff/krinor.toml` leaves (`build/signoff/krinor/spec`), or that
+`signoff sim signoff/krinor.toml BENCH` leaves (`build/signoff/krinor.sim.BENCH/spec`). A missing or garbled input
+makes `make plots` exit non-zero with the script and the file named, after it has drawn the plots whose inputs are
+there.
+
+| Plot | Script | Reads |
+|---|---|---|
+| `dco_tuning.png` | `krinor/plot_dco.py` | `dco/CORNER/dco_table.csv`, the nominal run at each of typical, slow and fast that is present (at least one) |
+| `lock_transient.png` | `krinor/plot_loop.py` | `settle/typical/settle.txt` |
+| `cold_start.png` | `krinor/plot_start.py` | `model/typical/lock_n12.txt`, `lock_n16.txt` and `dco_table.txt` |
+| `phase_noise.png` | `krinor/plot_noise.py` | `model/typical/noise_nor/noise_budget.json` and `model/typical/cycle_n16.json` |
+| `kr_presc_nor_layout.png` | `krinor/plot_layout.py` | `build/layout/kr_presc_nor.gds`, which `make layout` writes |
+
+The cold start plot needs the sequencer state lines (`T`) of the model's records, which the model writes from
+363545a on, so the model folders of older runs cannot give it.
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of `signoff/krinor.limits.toml` at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is

@@ -38,7 +38,7 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-23 00:46 | typical | signoff, `--out build/signoff/settle-typical`; the settings of `gate40`, the ring and bias of the 00:34 landing with the fine DAC before 01:11; band 18, preset fine 100 (fit 98) | 20.8 min (deck 15.5, fits 5.3), 23.3 min wall, full machine | nor_cycles 16, lock_drops 0, hold_error_ps 15.9, switch_error_ps 15.9; first lock 1.026 us, NOR switch 1.250 us, 94 reference cycles |
 | 2026-12-23 00:53 | slow | as above, `--out build/signoff/settle-slow`; band 7, preset fine 119 (fit 117) | 18.0 min (deck 12.8, fits 5.2), 20.3 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 22.3, switch_error_ps 22.1; first lock 0.834 us, NOR switch 1.058 us, 84 reference cycles |
 | 2026-12-23 00:55 | fast | as above, `--out build/signoff/settle-fast`; band 36, preset fine 68 (fit 66); the fitted ring drifts by -1749 ppm with a 0.43 us time constant, so the lock code falls from 66 to 60 during the run | 26.9 min (deck 21.0, fits 5.9), 29.3 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 41.6, switch_error_ps 41.6; first lock 1.634 us, NOR switch 1.858 us, 134 reference cycles, 57 of them in acquisition and 19 in qualification while the error followed the drift at 2 to 5 steps |
-| 2026-12-23 01:20 | typical | as above on the fine DAC of 01:20 to 01:32 (L = 0.215 um), `--out build/signoff/settle-typical-2`; band 18, preset fine 90 (fit 88) | 18.0 min (deck 13.1, fits 4.9), 19.5 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 74.9, switch_error_ps 72.1; first lock 0.930 us, NOR switch 1.154 us, 90 reference cycles. After the gain trim the offset stayed near +65 ps (error code 2 to 3) with fine on 86 while the tracking integral crept down, and came to +40 ps only at the end. Plot in `doc/plots/lock_transient.png` |
+| 2026-12-23 01:20 | typical | as above on the fine DAC of 01:20 to 01:32 (L = 0.215 um), `--out build/signoff/settle-typical-2`; band 18, preset fine 90 (fit 88) | 18.0 min (deck 13.1, fits 4.9), 19.5 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 74.9, switch_error_ps 72.1; first lock 0.930 us, NOR switch 1.154 us, 90 reference cycles. After the gain trim the offset stayed near +65 ps (error code 2 to 3) with fine on 86 while the tracking integral crept down, and came to +40 ps only at the end. An early form of `doc/plots/lock_transient.png` was drawn from this run |
 | 2026-12-23 01:20 | slow | as above, L = 0.215 um, `--out build/signoff/settle-slow-2`; band 7, preset fine 106 (fit 104) | 17.1 min (deck 12.0, fits 5.1), 18.6 min wall | nor_cycles 16, lock_drops 0, hold_error_ps 13.5, switch_error_ps 13.5; first lock 0.850 us, NOR switch 1.074 us, 85 reference cycles |
 | 2026-12-23 01:27 | fast | as above, L = 0.215 um, `--out build/signoff/settle-fast-2` | 28.7 min, 29.9 min wall | no figures: the deck reached its cap of 160 reference cycles (2.56 us) locked and in NOR mode, 12 whole cycles after the switch, so the command failed. Acquisition and qualification waited longer than on the previous DAC for the ring's drift. The cap is now 200 cycles, not yet run |
 | 2026-12-23 02:02 | fast | the final fine DAC (L = 0.21 um) and the 200-cycle cap, `signoff sim -j 1 signoff/krinor.toml settle --corner fast --out build/coord/settle-fast`; band 36, preset fine 63 | 23.0 min (deck 18.1, fits 4.9) | nor_cycles 16, lock_drops 0, hold_error_ps 27.5, switch_error_ps 27.5; first lock 1.570 us, NOR switch 1.794 us |

@@ -41,7 +41,7 @@ The `model` bench ran once a corner on commit 302df42 (`signoff sim signoff/krin
 | slow | 2.190 to 2.279 MHz | 0.83 dB | 17.71 us | 2.17 periods | 0.0030 % | 10.69 (4.16) / 10.67 (4.20) ps | 8.77 ps |
 | fast | 2.169 to 2.282 MHz | 0.81 dB | 17.45 us | 2.17 periods | 0.023 % | 7.25 (1.66) / 7.29 (1.61) ps | 7.66 ps |
 
-At typical the budget by source at N = 16 is 5.29 ps from the ring, 6.68 from the bias, 2.09 from the TDC and 4.03 from the fine code. The same bench on 38880dc at typical gave 1.649 to 1.699 MHz, 0.62 dB and a budget of 12.39 ps, with 6.57 ps from the ring and 9.36 from the bias. `doc/plots/phase_noise_typical.png` shows the typical run at N = 16.
+At typical the budget by source at N = 16 is 5.29 ps from the ring, 6.68 from the bias, 2.09 from the TDC and 4.03 from the fine code. The same bench on 38880dc at typical gave 1.649 to 1.699 MHz, 0.62 dB and a budget of 12.39 ps, with 6.57 ps from the ring and 9.36 from the bias. `doc/plots/phase_noise.png` shows a later typical run at N = 16.
 
 ## Runs
 

@@ -34,7 +34,7 @@ The `model` bench on commit 302df42 (run folders `build/work/model-CORNER-after`
 | slow | 10.69 | 10.67 | 4.16 / 4.20 | 8.77 | 6.88 | 2.48 | 2.94 | 3.82 | 2.4 min |
 | fast | 7.25 | 7.29 | 1.66 / 1.61 | 7.66 | 4.17 | 5.25 | 1.59 | 3.35 | 2.7 min |
 
-`doc/plots/phase_noise_typical.png` (drawn by `krinor/plot_noise.py`) shows the typical run at N = 16: the cycle-level spectrum, the arithmetic alone and the budget by source. The earlier figures below were taken with the old tracking set (482/1024 and 6/1024, rounded) and describe that form only.
+`doc/plots/phase_noise.png` (drawn by `krinor/plot_noise.py` through `make plots`) shows a typical model run at N = 16 in NOR mode, the budget by source beside the cycle-level spectrum, and its title names the run. The earlier figures below were taken with the old tracking set (482/1024 and 6/1024, rounded) and describe that form only.
 
 ### Old tracking set
 

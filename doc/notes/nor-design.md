@@ -72,7 +72,7 @@ Wiring capacitance of the extracted layout, as the sum of every capacitor on the
 
 All the wiring together is 57.95 fF (`kr_presc_nor.wiring_fF`). `cki` carries the most because its Metal5 trunk runs the length of the row and eleven Metal2 drops hang from it, nine to the twelve clocked gates (a PMOS and an NMOS share a drop in three places) and two to the gate's drivers.
 
-`doc/plots/kr_presc_nor_layout.png` shows the drawing (NWell, Activ, GatPoly and Metal1 to Metal5, with the port labels), drawn by `python3 -m krinor.plot_layout` from `build/layout/kr_presc_nor.gds` of 12:58 on 2026-12-23.
+`doc/plots/kr_presc_nor_layout.png` shows the drawing (NWell, Activ, GatPoly and Metal1 to Metal5, with the port labels), drawn by `krinor/plot_layout.py` through `make plots` from `build/layout/kr_presc_nor.gds`.
 
 ## Park and start
 

@@ -99,8 +99,9 @@ as the sequencer does, and takes the ring's state 280 ns later, once the band pl
 (`doc/notes/loop-start-ring-rise.md`). In the clean-clone CI of dced7b2 it met every row at every corner, in 29.9, 34.6 and 38.5 CPU minutes at slow,
 typical and fast on a machine with all eight cores busy, the `model` bench's block fits included, and the
 settling runs took 16.6 to 23.1 CPU minutes with their fits (`runs/ci-cpu.md`). Every attempt is in `runs/loop-cpu.md`.
-`doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from the settling run at typical of the clean-clone CI
-run (bcdb20a), in which acquisition ends about 1 us after enable and the NOR switch comes at 1.27 us.
+`doc/plots/lock_transient.png` is drawn by `krinor/plot_loop.py` from a settling run at typical (`signoff sim` at
+363545a, 21.6 CPU minutes with its fits), in which the lock flag first rises 1.30 us into the run and the NOR switch
+comes at 1.52 us, with 16 held NOR cycles and 3.0 ps of hold error.
 
 Other figures, against the plan's budgets:
 

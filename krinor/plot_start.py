@@ -86,13 +86,15 @@ def draw(argv):
                                                  gridspec_kw={"height_ratios": [1.6, 1.2, 1.4]})
     for n, start in starts.items():
         colour = COLOURS[n]
+        # N = 12 drawn wider, so that it shows beside N = 16 while both search the same bands
+        width = 1.6 if n == 12 else 0.8
         locked = "never locked" if start["lock_us"] is None else f"lock at {start['lock_us']:.2f} us"
-        top.step(start["time"], start["frequency"], where="post", color=colour, linewidth=0.8,
+        top.step(start["time"], start["frequency"], where="post", color=colour, linewidth=width,
                  label=f"N = {n}, {locked}")
         top.axhline(n * model.F_REF / 1e6, color=colour, linewidth=0.6, linestyle=":")
-        middle.step(start["time"], start["fine"], where="post", color=colour, linewidth=0.8)
-        middle.step(start["time"], start["band"], where="post", color=colour, linewidth=0.8, linestyle="--")
-        bottom.step(start["state_time"], start["state"], where="post", color=colour, linewidth=0.9)
+        middle.step(start["time"], start["fine"], where="post", color=colour, linewidth=width)
+        middle.step(start["time"], start["band"], where="post", color=colour, linewidth=width, linestyle="--")
+        bottom.step(start["state_time"], start["state"], where="post", color=colour, linewidth=width)
         if start["lock_us"] is not None:
             for axes in (top, middle, bottom):
                 axes.axvline(start["lock_us"], color=colour, linewidth=0.5, linestyle="--")

@@ -180,6 +180,12 @@ there.
 The cold start plot needs the sequencer state lines (`T`) of the model's records, which the model writes from
 363545a on, so the model folders of older runs cannot give it.
 
+The plots in the tree are drawn from `signoff sim` runs at typical alone, and slow and fast are not in the tuning
+plot. The `dco` bench ran at 9cef8ee with `--samples 0` (6.3 CPU minutes, 36.19 % least overlap, band 18 for
+1.0 GHz), the `settle` bench at 363545a (21.6 CPU minutes) and the `model` bench at b042b61 (9.6 CPU minutes, lock
+in 16.86 us, 10.63 ps of jitter, the same figures as the clean-clone CI of dced7b2 at typical). The layout plot is
+of `make layout` at 9cef8ee.
+
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`). It judges every
 row of `signoff/krinor.limits.toml` at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row

@@ -3,8 +3,8 @@
 // multiplexer, for Verilator. Plusargs give the block parameters and the run
 // (lock from a cold start, phase modulation of the reference in lock, a lost
 // reference, a step on the ring's supply in lock, or a start from a loaded
-// state), and every ref edge, div edge and code goes to a record file that
-// krinor/model.py measures.
+// state), and every ref edge, div edge, code and sequencer state goes to a
+// record file that krinor/model.py measures.
 module kr_model_top;
 
   // run
@@ -119,6 +119,13 @@ module kr_model_top;
 
   always @(lock) if (record != 0)
     $fdisplay(record, "K %.6f %0d", $realtime, lock);
+
+  // sequencer states, and the band search's steps, whose first ends its run-in
+  always @(ctrl.state_code) if (record != 0)
+    $fdisplay(record, "Q %.6f %0d", $realtime, ctrl.state_code);
+
+  always @(ctrl.search.phase) if (record != 0 && ctrl.state_code == 4'd2)
+    $fdisplay(record, "B %.6f %0d", $realtime, ctrl.search.phase);
 
   // register access
   task automatic write_reg(input logic [2:0] address, input logic [7:0] data);

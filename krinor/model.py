@@ -49,6 +49,9 @@ VERILATOR_MINUTES = 10
 RUN_MINUTES = 5
 FIT_MINUTES = {"dco": 10, "divider": 4, "tdc": 5}
 NOISE_MINUTES = 10
+# Sources of the frequency-domain noise budget (krinor.noise.output_spectra): the ring's devices, the bias, the
+# TDC's quantization, the fine DAC's quantization, the divider path's edge, the TDC line's edge and the reference.
+BUDGET_SOURCES = ("ring", "bias", "tdc", "dac", "divider", "tdc_line", "reference")
 
 FIGURE = re.compile(r"^\w+ = -?\d")
 
@@ -217,6 +220,7 @@ class Record:
         self.scenario = None
         self.refs, self.codes, self.divs = [], [], []
         self.lock_edges, self.marks, self.tones, self.ticks = [], {}, [], []
+        self.states, self.search_steps = [], []
         self.missing = None
         self.start = None
 
@@ -241,6 +245,10 @@ def read_record(path):
                 record.divs.append(float(words[1]))
             elif kind == "K" and len(words) == 3:
                 record.lock_edges.append((float(words[1]), int(words[2])))
+            elif kind == "Q" and len(words) == 3:
+                record.states.append((float(words[1]), int(words[2])))
+            elif kind == "B" and len(words) == 3:
+                record.search_steps.append((float(words[1]), int(words[2])))
             elif kind == "C" and len(words) == 4:
                 record.scenario = (words[1], int(words[2]), int(words[3]))
             elif kind in ("E", "H", "L", "N", "P") and len(words) >= 2:
@@ -272,6 +280,76 @@ def lock_time_us(enable_ns, lock_edges):
     if not rises:
         raise LoopFailure("the lock flag never rose")
     return (rises[0] - enable_ns) / 1000.0
+
+
+# Sequencer states of rtl/kr_seq.sv by code, and the phases of a cold start that they make up. The band
+# search's run-in (its first step, RUN_IN) is part of the bias settle, and BYPASS only comes with a restart.
+STATES = ("IDLE", "BIAS", "SEARCH", "START", "ACQUIRE", "TRIM", "QUALIFY", "RING", "FALLBACK", "NOR_CHECK",
+          "NOR_MODE", "NOR_LEAVE", "BYPASS", "RECOVER", "FAIL", "STOP")
+PHASES = {"bias": ("IDLE", "BIAS"), "search": ("SEARCH",), "acquisition": ("START", "ACQUIRE"), "trim": ("TRIM",),
+          "qualify": ("QUALIFY",), "handover": ("RING", "FALLBACK", "NOR_CHECK", "NOR_LEAVE"), "retry": ("BYPASS",)}
+PHASE_NOTES = {"bias": "from the enable write through BIAS and the band search's run-in",
+               "search": "SEARCH after its run-in", "acquisition": "START and ACQUIRE", "trim": "TRIM",
+               "qualify": "QUALIFY, which ends a cycle after the lock flag rises",
+               "handover": "RING, FALLBACK and NOR_CHECK, up to NOR_MODE", "retry": "BYPASS, in restarts"}
+SEARCH_RUN_IN = 0
+# states that a cold start enters, in this order, the last one being the mode
+START_PATH = {"nor": ("BIAS", "SEARCH", "START", "ACQUIRE", "TRIM", "QUALIFY", "RING", "FALLBACK", "NOR_CHECK",
+                      "NOR_MODE"),
+              "fallback": ("BIAS", "SEARCH", "START", "ACQUIRE", "TRIM", "QUALIFY", "RING", "FALLBACK")}
+NOR_STATES = ("NOR_CHECK", "NOR_MODE", "NOR_LEAVE")
+
+
+def lock_phases(enable_ns, states, search_steps, mode):
+    """Time in us from the enable write to the mode's state, by phase, and the states in the order entered.
+
+    states are the sequencer's (time, code) marks and search_steps the band search's (time, step) marks. In
+    each visit to SEARCH the run-in lasts to its first step after RUN_IN. Marks out of time order, a state of
+    START_PATH[mode] missing or first entered out of order, a search with no end of run-in, or a NOR state in
+    fallback mode fail."""
+    if mode not in START_PATH:
+        raise ModelError(f"no cold start in mode {mode!r}")
+    path = START_PATH[mode]
+    for marks in (states, search_steps):
+        times = [at for at, _ in marks]
+        if any(later < earlier for earlier, later in zip(times, times[1:])):
+            raise ModelError("the record's state marks are out of time order")
+    if any(not 0 <= code < len(STATES) for _, code in states):
+        raise ModelError(f"the record holds a state code outside 0 to {len(STATES) - 1}")
+
+    before = [code for at, code in states if at <= enable_ns]
+    entries = [(enable_ns, STATES[before[-1] if before else 0])]
+    entries += [(at, STATES[code]) for at, code in states if at > enable_ns]
+    names = [name for _, name in entries]
+    if mode == "fallback" and any(name in NOR_STATES for name in names):
+        raise ModelError("the sequencer ran the NOR check with NOR_ALLOW clear")
+    if path[-1] not in names:
+        raise ModelError(f"the record has no {path[-1]} mark")
+    end = names.index(path[-1])
+    entries, names = entries[:end + 1], names[:end + 1]
+    firsts = []
+    for state in path:
+        if state not in names:
+            raise ModelError(f"the record has no {state} mark before {path[-1]}")
+        firsts.append(names.index(state))
+    if firsts != sorted(firsts):
+        raise ModelError(f"the states came in the order {', '.join(names)}")
+    group = {state: phase for phase, members in PHASES.items() for state in members}
+    strays = sorted({name for name in names[:-1] if name not in group})
+    if strays:
+        raise ModelError(f"the sequencer went through {', '.join(strays)} before {path[-1]}")
+
+    spent = {phase: 0.0 for phase in PHASES}
+    for (at, name), (until, _) in zip(entries, entries[1:]):
+        if name == "SEARCH":
+            steps = [step_at for step_at, step in search_steps if at < step_at <= until and step != SEARCH_RUN_IN]
+            if not steps:
+                raise ModelError(f"the band search at {at:.1f} ns has no end of its run-in")
+            spent["bias"] += steps[0] - at
+            spent["search"] += until - steps[0]
+        else:
+            spent[group[name]] += until - at
+    return {phase: value / 1000.0 for phase, value in spent.items()}, names
 
 
 def edge_offsets(refs, divs, reach=T_REF_NS / 2):
@@ -430,12 +508,24 @@ def response_run(binary, folder, fits, n, mode):
     return bandwidth / 1e6, peaking, frequencies, gains
 
 
-def lock_run(binary, folder, fits, n):
-    record = run(binary, folder, f"lock_n{n}", [*plusargs(fits), "+table=dco_table.txt", "+scenario=lock", f"+n={n}",
-                                                "+nor=1", f"+run_us={RUN_US}", f"+hold_us={HOLD_US}"])
+def lock_run(binary, folder, fits, n, mode="nor"):
+    name = f"lock_n{n}" if mode == "nor" else f"lock_n{n}_{mode}"
+    record = run(binary, folder, name, [*plusargs(fits), "+table=dco_table.txt", "+scenario=lock", f"+n={n}",
+                                        f"+nor={MODES[mode]}", f"+run_us={RUN_US}", f"+hold_us={HOLD_US}"])
     if "E" not in record.marks:
-        raise ModelError(f"N {n}: the record has no enable write")
+        raise ModelError(f"N {n}, {mode}: the record has no enable write")
     return lock_time_us(record.marks["E"], record.lock_edges), record
+
+
+def start_phases(record, mode):
+    """lock_phases of a cold start's record, once the loop has reached its mode. In fallback mode the divider
+    must stay on the static counter throughout."""
+    n = record.scenario[1]
+    if "H" not in record.marks:
+        raise LoopFailure(f"N {n}, {mode}: the loop did not reach its mode within {RUN_US:.0f} us")
+    if mode == "fallback" and any(codes[4] for codes in record.codes):
+        raise ModelError(f"N {n}: the divider took the NOR counter with NOR_ALLOW clear")
+    return lock_phases(record.marks["E"], record.states, record.search_steps, mode)
 
 
 def loss_run(binary, folder, fits, n, mode):
@@ -576,7 +666,8 @@ def fit_blocks(folder, header, netlist, vdd, say):
 
 def main(argv):
     """The model bench at one corner: prints lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct
-    and jitter_ps, and supply_step_held_mv, which no row reads. A figure that the loop fails to give (LoopFailure)
+    and jitter_ps, and beside them figures that no row reads: the lock time of each N and mode, the time of each
+    phase of the cold start in NOR mode, the noise budget's split by source and supply_step_held_mv. A figure that the loop fails to give (LoopFailure)
     is left out, so its row fails, and the bench exits non-zero only if some figure could not be measured for any
     other reason."""
     try:
@@ -621,20 +712,48 @@ def main(argv):
         say(f"model: {error}")
         return 1
 
-    # lock from a cold start
+    # lock from a cold start in both modes
+    records = {}
     try:
         times = {}
         for n in LOCK_DIVIDES:
-            times[n], _ = lock_run(binary, folder, fits, n)
-            say(f"lock at N {n}: {times[n]:.2f} us from the enable write")
+            for mode in MODES:
+                times[(n, mode)], records[(n, mode)] = lock_run(binary, folder, fits, n, mode)
+                say(f"lock at N {n}, {mode}: {times[(n, mode)]:.2f} us from the enable write")
+        for (n, mode), value in times.items():
+            figure(f"lock_{mode}_n{n}_us", value, f"model, {corner}, cold start with PRESET clear, "
+                   f"{'NOR_ALLOW set' if mode == 'nor' else 'NOR_ALLOW clear, the static counter throughout'}")
         worst = max(times, key=times.get)
-        figure("lock_us", times[worst], f"model, {corner}, cold start with PRESET clear, worst at N {worst}")
+        figure("lock_us", times[worst], f"model, {corner}, cold start with PRESET clear, worst of N "
+               f"{' and '.join(str(n) for n in LOCK_DIVIDES)} in both modes, at N {worst[0]}, {worst[1]}")
     except LoopFailure as error:
         missed.append("lock_us")
         say(f"lock_us not met: {error}")
     except ModelError as error:
         failures.append("lock_us")
         say(f"lock_us not measured: {error}")
+
+    # where the cold start spends its time
+    try:
+        if "lock_us" in failures:
+            raise ModelError("no cold start record to read")
+        if "lock_us" in missed:
+            raise LoopFailure("a cold start did not lock")
+        for (n, mode), record in records.items():
+            spent, names = start_phases(record, mode)
+            say(f"lock phases at N {n}, {mode}: states {' > '.join(names)}; "
+                f"{', '.join(f'{phase} {value:.3f}' for phase, value in spent.items())} us, "
+                f"{sum(spent.values()):.3f} us to {names[-1]}")
+            if mode == "nor":
+                for phase, value in spent.items():
+                    figure(f"lock_phase_{phase}_n{n}_us", value, f"model, {corner}, cold start in NOR mode, "
+                           f"{PHASE_NOTES[phase]}")
+    except LoopFailure as error:
+        missed.append("lock_phase")
+        say(f"lock phases not met: {error}")
+    except ModelError as error:
+        failures.append("lock_phase")
+        say(f"lock phases not measured: {error}")
 
     # closed-loop phase transfer
     loops = {}
@@ -693,7 +812,15 @@ def main(argv):
         worst = max(jitters, key=jitters.get)
         figure("jitter_ps", jitters[worst], f"estimate, {corner}, worst at N {worst}: a cycle-level run of the "
                f"filter's arithmetic and the TDC's rounding with device noise from the schematic; the frequency-domain "
-               f"budget, also an estimate, reads {max(budgets.values()):.2f} ps at N 16")
+               f"budget, also an estimate, reads "
+               f"{max(budgets[(16, mode)]['jitter_ps'] for mode in MODES):.2f} ps at N 16")
+        for n in LOCK_DIVIDES:
+            mode, shares = budget_split(budgets, n)
+            for source, value in shares.items():
+                say(f"jitter_{source}_n{n}_ps = {value:.4g}")
+            say(f"  jitter_SOURCE_n{n}_ps: estimate, {corner}, the frequency-domain budget's split at N {n} in "
+                f"{mode} mode, the mode with the larger budget ({budgets[(n, mode)]['jitter_ps']:.2f} ps, the root "
+                f"sum of squares of the sources), not the cycle-level run that jitter_ps judges")
     except LoopFailure as error:
         missed.append("jitter_ps")
         say(f"jitter_ps not met: {error}")
@@ -775,10 +902,11 @@ def pushing_fit(folder, header, netlist, vdd, fits):
 
 def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
     """Jitter of the cycle-level run at each N of LOCK_DIVIDES, and the frequency-domain budget of each mode at
-    N = 16 beside it; (cycle-level ps by N, budget ps by mode).
+    each of them beside it; (cycle-level ps by N, budget by (N, mode) as noise.from_terms gives it).
 
     The noise decks run once, at the ring's band for N = 16, and both the budget and the cycle-level runs take their
-    terms. The modes share every term, and differ only in the loop transfer fitted to each mode's response."""
+    terms at every N. The modes share every term, and differ only in the loop transfer fitted to each mode's
+    response."""
     try:
         from krinor import cycle, noise
     except ImportError as error:
@@ -786,7 +914,6 @@ def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
     n = 16
     band, fine, kdco = fine_step_hz(rows, n)
     step, offset = fits["tdc"]["step_s"], fits["tdc"]["offset_s"]
-    k = n * kdco / (n * F_REF) ** 2 / step
     started = cpu_seconds()
     try:
         terms = noise.measure(Path(folder) / "noise", header, netlist, vdd, {"f_out_hz": n * F_REF, "band": band,
@@ -795,22 +922,26 @@ def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
         raise ModelError(f"noise decks: {error}") from None
     say(f"noise decks at band {band}, fine {fine}: {(cpu_seconds() - started) / 60:.1f} CPU minutes")
 
-    # frequency-domain budget by source
+    # frequency-domain budget by source, N = 16 in noise_MODE and the others in noise_nN_MODE
     budgets = {}
-    for mode in MODES:
-        if (n, mode) not in loops:
-            raise ModelError(f"no measured loop transfer at N {n}, {mode}")
-        k_alpha, k_rho = loops[(n, mode)]
-        loop = {"n": n, "f_ref_hz": F_REF, "kdco_hz_per_code": kdco, "tdc_step_s": step, "alpha": k_alpha / k,
-                "rho": max(k_rho, 0.0) / k, "delay_cycles": 1.5, "f_out_hz": n * F_REF, "mode": mode,
-                "band": band, "fine": fine}
-        try:
-            result = noise.from_terms(terms, loop, Path(folder) / f"noise_{mode}")
-        except Exception as error:
-            raise ModelError(f"noise budget, {mode}: {error}") from None
-        budgets[mode] = float(result["jitter_ps"])
-        shares = ", ".join(f"{name} {value:.2f}" for name, value in result["sources"].items())
-        say(f"jitter budget, frequency domain, N {n}, {mode}: {budgets[mode]:.2f} ps rms ({shares})")
+    for n in LOCK_DIVIDES:
+        band, fine, kdco = fine_step_hz(rows, n)
+        k = n * kdco / (n * F_REF) ** 2 / step
+        for mode in MODES:
+            if (n, mode) not in loops:
+                raise ModelError(f"no measured loop transfer at N {n}, {mode}")
+            k_alpha, k_rho = loops[(n, mode)]
+            loop = {"n": n, "f_ref_hz": F_REF, "kdco_hz_per_code": kdco, "tdc_step_s": step, "alpha": k_alpha / k,
+                    "rho": max(k_rho, 0.0) / k, "delay_cycles": 1.5, "f_out_hz": n * F_REF, "mode": mode,
+                    "band": band, "fine": fine}
+            try:
+                result = noise.from_terms(terms, loop, Path(folder) / (f"noise_{mode}" if n == 16 else
+                                                                       f"noise_n{n}_{mode}"))
+            except Exception as error:
+                raise ModelError(f"noise budget, N {n}, {mode}: {error}") from None
+            budgets[(n, mode)] = result
+            shares = ", ".join(f"{name} {value:.2f}" for name, value in result["sources"].items())
+            say(f"jitter budget, frequency domain, N {n}, {mode}: {result['jitter_ps']:.2f} ps rms ({shares})")
 
     # cycle-level runs
     try:
@@ -840,6 +971,25 @@ def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
             f"arithmetic alone (trimmed alpha {result['alpha']}, rho {result['rho']}, "
             f"{'dithered' if loop['dithered'] else 'rounded'} fine code, {time.process_time() - started:.1f} CPU s)")
     return jitters, budgets
+
+
+def budget_split(budgets, n, sources=BUDGET_SOURCES):
+    """(mode, ps rms by source) of the frequency-domain budget at N in the mode whose total is larger. Every
+    source must be there, finite and not negative."""
+    modes = [mode for mode in MODES if (n, mode) in budgets]
+    if len(modes) != len(MODES):
+        raise ModelError(f"no noise budget at N {n} in {', '.join(sorted(set(MODES) - set(modes)))}")
+    split = {}
+    for mode in modes:
+        given = budgets[(n, mode)].get("sources", {})
+        if set(given) != set(sources):
+            raise ModelError(f"the noise budget at N {n}, {mode} gives sources {sorted(given)}, not {list(sources)}")
+        split[mode] = {source: float(given[source]) for source in sources}
+        total = float(budgets[(n, mode)].get("jitter_ps", math.nan))
+        if not all(math.isfinite(value) and value >= 0 for value in [total, *split[mode].values()]):
+            raise ModelError(f"the noise budget at N {n}, {mode} gives {total} ps, {split[mode]}")
+    mode = max(modes, key=lambda name: budgets[(n, name)]["jitter_ps"])
+    return mode, split[mode]
 
 
 # Comparison with the transistor run

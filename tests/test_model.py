@@ -1,6 +1,7 @@
 """Measurements of the loop model bench, on signals with known answers, and one short run of the model."""
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -195,10 +196,120 @@ def test_lock_time():
         model.lock_time_us(100.0, [(50.0, 1)])
 
 
+# phases of a cold start
+
+PHASE_RECORD = (CASES / "lock_phases.txt").read_text()
+
+
+def phase_record(tmp_path, text=PHASE_RECORD):
+    path = tmp_path / "phases.txt"
+    path.write_text(text)
+    return model.read_record(path)
+
+
+def test_lock_phases_of_a_known_record(tmp_path):
+    spent, names = model.start_phases(phase_record(tmp_path), "nor")
+    expected = {"bias": 0.796, "search": 9.104, "acquisition": 1.0, "trim": 1.2, "qualify": 0.516, "handover": 1.084,
+                "retry": 0.0}
+    assert list(spent) == list(expected)
+    for phase, value in expected.items():
+        assert spent[phase] == pytest.approx(value, abs=1e-9), phase
+    assert sum(spent.values()) == pytest.approx(13.7)
+    assert names == ["IDLE", "BIAS", "SEARCH", "START", "ACQUIRE", "TRIM", "QUALIFY", "RING", "FALLBACK", "NOR_CHECK",
+                     "NOR_MODE"]
+
+
+def test_lock_phases_of_a_restart():
+    # acquisition times out once: BYPASS, a second search with its own run-in, then lock
+    states = [(120.0, 1), (640.0, 2), (5000.0, 3), (5100.0, 4), (6000.0, 12), (6100.0, 2), (9000.0, 3),
+              (9100.0, 4), (9500.0, 5), (10700.0, 6), (11200.0, 7), (11250.0, 8)]
+    steps = [(896.0, 1), (6356.0, 1)]
+    spent, names = model.lock_phases(100.0, states, steps, "fallback")
+    assert spent["bias"] == pytest.approx((896 - 100 + 256) / 1000)
+    assert spent["search"] == pytest.approx((5000 - 896 + 9000 - 6356) / 1000)
+    assert spent["acquisition"] == pytest.approx((100 + 900 + 100 + 400) / 1000)
+    assert spent["retry"] == pytest.approx(0.1)
+    assert spent["handover"] == pytest.approx(0.05)
+    assert names.count("SEARCH") == 2 and names[-1] == "FALLBACK"
+
+
+def drop(text, line):
+    assert line + "\n" in text
+    return text.replace(line + "\n", "")
+
+
+@pytest.mark.parametrize("text", [
+    drop(PHASE_RECORD, "Q 11000.0 5"),
+    drop(PHASE_RECORD, "Q 13800.0 10"),
+    drop(drop(drop(PHASE_RECORD, "B 896.0 1"), "B 960.0 2"), "B 2000.0 1"),
+    PHASE_RECORD.replace("Q 10100.0 4", "Q 10100.0 5").replace("Q 11000.0 5", "Q 11000.0 4"),
+    PHASE_RECORD.replace("Q 12716.0 7\nQ 12764.0 8", "Q 12764.0 8\nQ 12716.0 7"),
+    PHASE_RECORD.replace("Q 12200.0 6", "Q 12200.0 14"),
+    PHASE_RECORD.replace("Q 12200.0 6", "Q 12200.0 16"),
+])
+def test_lock_phases_fail_on_a_missing_or_misplaced_mark(tmp_path, text):
+    with pytest.raises(model.ModelError) as caught:
+        model.start_phases(phase_record(tmp_path, text), "nor")
+    assert not isinstance(caught.value, model.LoopFailure)
+
+
+def test_lock_phases_need_the_mode(tmp_path):
+    with pytest.raises(model.LoopFailure):
+        model.start_phases(phase_record(tmp_path, drop(PHASE_RECORD, "H 13820.0 in mode")), "nor")
+
+
+def test_fallback_mode_keeps_the_static_counter(tmp_path):
+    # the made-up record runs the NOR check and selects the NOR counter, which NOR_ALLOW clear forbids
+    with pytest.raises(model.ModelError):
+        model.start_phases(phase_record(tmp_path), "fallback")
+    static = drop(drop(PHASE_RECORD, "Q 12780.0 9"), "Q 13800.0 10").replace("R 13816.0 20 70 1 1 1 0 0",
+                                                                             "R 13816.0 20 70 1 1 0 0 0")
+    spent, names = model.start_phases(phase_record(tmp_path, static), "fallback")
+    assert names[-1] == "FALLBACK" and spent["handover"] == pytest.approx(0.048)
+    assert sum(spent.values()) == pytest.approx(12.664)
+    with pytest.raises(model.ModelError):
+        model.start_phases(phase_record(tmp_path, static.replace("R 12792.0 20 70 1 1 0 1 0",
+                                                                 "R 12792.0 20 70 1 1 1 1 0")), "fallback")
+
+
+def test_states_match_the_sequencer():
+    text = (ROOT / "rtl" / "kr_seq.sv").read_text()
+    codes = {name: int(code) for name, code in
+             re.findall(r"localparam logic \[3:0\]\s+(\w+)\s*=\s*4'd(\d+);", text)}
+    assert codes == {name: code for code, name in enumerate(model.STATES)}
+
+
+# noise budget by source
+
+def budget(total, ring):
+    sources = {source: 0.5 for source in model.BUDGET_SOURCES}
+    return {"jitter_ps": total, "sources": {**sources, "ring": ring}}
+
+
+def test_budget_split_takes_the_larger_mode_in_both_orders():
+    budgets = {(16, "nor"): budget(9.0, 6.0), (16, "fallback"): budget(8.0, 5.0)}
+    assert model.budget_split(budgets, 16) == ("nor", {**budget(0, 6.0)["sources"]})
+    budgets = {(16, "nor"): budget(8.0, 5.0), (16, "fallback"): budget(9.0, 6.0)}
+    mode, shares = model.budget_split(budgets, 16)
+    assert mode == "fallback" and shares["ring"] == 6.0
+
+
+@pytest.mark.parametrize("budgets", [
+    {(16, "nor"): budget(9.0, 6.0)},
+    {(16, "nor"): budget(9.0, 6.0), (16, "fallback"): {"jitter_ps": 1.0, "sources": {"ring": 1.0}}},
+    {(16, "nor"): budget(9.0, float("nan")), (16, "fallback"): budget(1.0, 0.5)},
+    {(16, "nor"): {"jitter_ps": 9.0, "sources": {**budget(0, 1)["sources"], "extra": 1.0}},
+     (16, "fallback"): budget(1.0, 0.5)},
+])
+def test_budget_split_fails_on_a_missing_or_garbled_budget(budgets):
+    with pytest.raises(model.ModelError):
+        model.budget_split(budgets, 16)
+
+
 # exit status of the bench
 
-def bench_without_runs(monkeypatch, tmp_path, failure):
-    """main() with typed fits and every model run raising failure; (exit status, printed text)."""
+def bench_without_runs(monkeypatch, tmp_path, failure, keep=()):
+    """main() with typed fits and every model run but those kept raising failure; its exit status."""
     fits = typed_fits(json.loads((CASES / "typical.json").read_text()))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
@@ -211,7 +322,8 @@ def bench_without_runs(monkeypatch, tmp_path, failure):
         raise failure
 
     for name in ("lock_run", "response_run", "loss_run", "noise_budget", "pushing_fit", "supply_run"):
-        monkeypatch.setattr(model, name, fails)
+        if name not in keep:
+            monkeypatch.setattr(model, name, fails)
     return model.main([])
 
 
@@ -220,13 +332,45 @@ def test_bench_leaves_out_what_the_loop_fails(monkeypatch, tmp_path, capsys):
     text = capsys.readouterr().out
     assert status == 0
     assert not [line for line in text.splitlines() if model.FIGURE.match(line) and not line.startswith("tdc_")]
-    assert "not met, the loop failed them: lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct, jitter_ps" in text
+    assert ("not met, the loop failed them: lock_us, lock_phase, bandwidth_mhz, peaking_db, flag_drop_periods, "
+            "holdover_pct, jitter_ps" in text)
 
 
 def test_bench_fails_when_a_run_breaks(monkeypatch, tmp_path, capsys):
     status = bench_without_runs(monkeypatch, tmp_path, model.ModelError("verilator failed"))
     assert status == 1
     assert "not measured: lock_us" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("slowest", [(12, "fallback"), (16, "nor")])
+def test_bench_prints_the_phases_modes_and_sources(monkeypatch, tmp_path, capsys, slowest):
+    nor = model.read_record(CASES / "lock_phases.txt")
+    static = tmp_path / "static.txt"
+    static.write_text(PHASE_RECORD.replace("Q 12780.0 9\n", "").replace("Q 13800.0 10\n", "")
+                      .replace("R 13816.0 20 70 1 1 1 0 0", "R 13816.0 20 70 1 1 0 0 0"))
+    static = model.read_record(static)
+
+    def lock_run(binary, folder, fits, n, mode="nor"):
+        return (14.0 if (n, mode) == slowest else 12.0 + n / 100), nor if mode == "nor" else static
+
+    budgets = {(n, mode): budget(8.0 + n / 10 + (mode == "nor"), n / 2 + (mode == "nor"))
+               for n in model.LOCK_DIVIDES for mode in model.MODES}
+    monkeypatch.setattr(model, "lock_run", lock_run)
+    monkeypatch.setattr(model, "response_run", lambda *args: (2.3, 1.0, [1e6], [0.9]))
+    monkeypatch.setattr(model, "fit_loop", lambda *args: (0.15, 0.003))
+    monkeypatch.setattr(model, "noise_budget", lambda *args: ({12: 10.0, 16: 11.0}, budgets))
+    bench_without_runs(monkeypatch, tmp_path, model.LoopFailure("not run"), keep=("lock_run", "response_run",
+                                                                                  "noise_budget"))
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if model.FIGURE.match(line))
+    assert float(lines["lock_us"]) == 14.0
+    assert float(lines[f"lock_{slowest[1]}_n{slowest[0]}_us"]) == 14.0
+    assert {key for key in lines if key.startswith("lock_") and key.endswith("_us") and "phase" not in key} == {
+        "lock_us", "lock_nor_n12_us", "lock_fallback_n12_us", "lock_nor_n16_us", "lock_fallback_n16_us"}
+    assert float(lines["lock_phase_bias_n16_us"]) == pytest.approx(0.796)
+    assert float(lines["lock_phase_handover_n12_us"]) == pytest.approx(1.084)
+    assert float(lines["jitter_ps"]) == 11.0
+    assert float(lines["jitter_ring_n12_ps"]) == 7.0 and float(lines["jitter_ring_n16_ps"]) == 9.0
+    assert float(lines["jitter_tdc_line_n16_ps"]) == 0.5
 
 
 # records and runs

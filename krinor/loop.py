@@ -72,6 +72,8 @@ INIT_FINE_APART = 32
 INIT_WINDOWS = ((240e-9, 280e-9), (296e-9, 331e-9))
 
 SUPPLIES = ("bias", "dco", "tdc", "nor", "static", "cnt", "mux", "spine")
+# relative, for the supplies' powers against their total; wrdata rounds far finer
+POWER_TOLERANCE = 1e-4
 Q = [f"q{k}" for k in range(31, -1, -1)]
 SHIM_TIME = fit.SHIM_TIME
 
@@ -181,6 +183,22 @@ def average_power(t, power, start, stop):
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.concatenate([[np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]])
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))
+
+
+def supply_power(t, waves, start, stop, supplies=SUPPLIES):
+    """Mean power in mW over [start, stop] of all analog supplies together and of each one. The supplies must
+    add up to the total within POWER_TOLERANCE."""
+    names = ["power", *(f"power_{name}" for name in supplies)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise LoopError(f"the waveforms lack {', '.join(missing)}")
+    total = 1e3 * average_power(t, waves["power"], start, stop)
+    each = {name: 1e3 * average_power(t, waves[f"power_{name}"], start, stop) for name in supplies}
+    if not all(math.isfinite(value) for value in [total, *each.values()]):
+        raise LoopError("a supply's power is not finite")
+    if abs(sum(each.values()) - total) > POWER_TOLERANCE * max(abs(total), 1e-3):
+        raise LoopError(f"the supplies add up to {sum(each.values()):.6g} mW, where their total is {total:.6g} mW")
+    return total, each
 
 
 def counts_per_cycle(ref_edges, edges):
@@ -524,8 +542,9 @@ def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0,
     saves = ["v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)", "v(lock)",
              "v(sel_nor)", "v(sel_ring)", "v(done)", *(f"v{name}#branch" for name in SUPPLIES)]
     written = ["v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)", "v(lock)",
-               "v(sel_nor)", "v(sel_ring)", "v(done)", "power"]
-    lines += control(saves, written, f"{mode}.txt", "done", vdd, tstop, derived=[f"let power = -{vdd}*({power})"])
+               "v(sel_nor)", "v(sel_ring)", "v(done)", "power", *(f"power_{name}" for name in SUPPLIES)]
+    derived = [f"let power = -{vdd}*({power})", *(f"let power_{name} = -{vdd}*v{name}#branch" for name in SUPPLIES)]
+    lines += control(saves, written, f"{mode}.txt", "done", vdd, tstop, derived=derived)
     return "\n".join(lines)
 
 
@@ -896,8 +915,8 @@ def run_state(corner, vdd, fits, band, fine, gain, measured):
 
 
 def loop_measure(waves, trace, vdd, tdc):
-    """count_errors, sign_errors, nor_periods, min_pulse_pct and power_mw of a transistor run, and the state
-    that the model comparison starts from."""
+    """count_errors, sign_errors, nor_periods, min_pulse_pct, power_mw and each supply's power_NAME_mw of a
+    transistor run, and the state that the model comparison starts from."""
     need = ["time", "v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)",
             "v(sel_nor)", "power"]
     missing = [name for name in need if name not in waves]
@@ -934,13 +953,15 @@ def loop_measure(waves, trace, vdd, tdc):
     power_start = ref_edges[ref_edges > use_nor]
     if len(power_start) < 3:
         raise LoopError("fewer than two whole reference cycles in NOR mode")
+    power, supplies = supply_power(t, waves, power_start[0], power_start[-1])
     figures = {
         "count_errors": count_errors(ck_edges, div_edges, [prescaler[prescaler >= cycles[0]] for prescaler in prescalers],
                                      N, (4, 5) if S else (4,)),
         "sign_errors": sign_errors(errors[:-1], fine_after, integral_after),
         "nor_periods": nor_periods(ck_edges, div_edges, use_nor),
         "min_pulse_pct": min_pulse_pct(t, waves["v(clk_out)"], level, switch - 2 * REFERENCE_PERIOD, t[-1]),
-        "power_mw": 1e3 * average_power(t, waves["power"], power_start[0], power_start[-1]),
+        "power_mw": power,
+        **{f"power_{name}_mw": value for name, value in supplies.items()},
     }
     state = {"ref_edges_s": [float(x) for x in cycles], "div_offsets_s": [float(x) for x in cycle_offsets],
              "fine_codes": [int(x) for x in fine_during], "switch_s": float(switch), "use_nor_s": float(use_nor)}

@@ -456,9 +456,20 @@ def transistor_run(offsets, narrow_at=None):
         "v(ps)": edges_wave(t, ck[::4] + 0.15e-9, 2e-9), "v(xpll.pn)": edges_wave(t, ck[1::4] + 0.15e-9, 2e-9),
         "v(xpll.xcnt.use_nor)": np.where(t > divs[6] + 0.3e-9, VDD, 0.0),
         "v(sel_nor)": np.where(t > refs[5] + 0.1e-9, VDD, 0.0),
-        "v(clk_out)": out, "power": np.full_like(t, 3e-3),
+        "v(clk_out)": out, **supply_waves(t),
     }
     return waves, refs, divs
+
+
+# mean power of each supply in mW; the ring's supply swings by 1 mW at 1 GHz about its mean
+SUPPLY_MW = {"bias": 0.1, "dco": 0.9, "tdc": 0.3, "nor": 0.25, "static": 0.05, "cnt": 0.2, "mux": 0.15, "spine": 1.05}
+
+
+def supply_waves(t):
+    waves = {f"power_{name}": np.full_like(t, value * 1e-3) for name, value in SUPPLY_MW.items()}
+    waves["power_dco"] = waves["power_dco"] + 1e-3 * np.sin(2 * np.pi * 1e9 * t)
+    waves["power"] = sum(waves.values())
+    return waves
 
 
 def trace_rows(refs, fines, integral):
@@ -478,9 +489,45 @@ def test_loop_measure_of_a_known_run():
     assert figures["sign_errors"] == 1
     assert figures["nor_periods"] == 4
     assert figures["min_pulse_pct"] == pytest.approx(45.0, abs=0.5)
-    assert figures["power_mw"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(3.0, abs=1e-4)
+    for name, value in SUPPLY_MW.items():
+        assert figures[f"power_{name}_mw"] == pytest.approx(value, abs=2e-4), name
     assert np.allclose(measured["div_offsets_s"], START, atol=3e-12)
     assert measured["fine_codes"] == fines
+
+
+def test_supply_power_over_a_window():
+    t = np.linspace(0, 100e-9, 100001)
+    waves = supply_waves(t)
+    waves["power_nor"] = np.where(t < 50e-9, 0.0, 0.5e-3)
+    waves["power"] = sum(value for name, value in waves.items() if name != "power")
+    total, each = loop.supply_power(t, waves, 40e-9, 90e-9)
+    assert each["nor"] == pytest.approx(0.4, rel=1e-3)
+    assert each["dco"] == pytest.approx(0.9, abs=1e-6)
+    assert total == pytest.approx(sum(each.values()), rel=1e-9)
+    assert list(each) == list(loop.SUPPLIES)
+
+
+@pytest.mark.parametrize("change", ["drop", "total", "swap"])
+def test_supply_power_fails_on_a_missing_supply_or_a_wrong_sum(change):
+    t = np.linspace(0, 100e-9, 1001)
+    waves = supply_waves(t)
+    if change == "drop":
+        del waves["power_mux"]
+    elif change == "total":
+        waves["power"] = waves["power"] - waves["power_bias"]
+    else:
+        # a supply read with the wrong sign
+        waves["power_tdc"] = -waves["power_tdc"]
+    with pytest.raises(loop.LoopError):
+        loop.supply_power(t, waves, 10e-9, 90e-9)
+
+
+def test_loop_deck_writes_each_supply():
+    deck = loop.loop_deck("h.spice", "n.spice", 1.2, "x.vvp", set(), 1e-6, "loop", pll=("p.spice", "kr_pll_loop"))
+    for name in loop.SUPPLIES:
+        assert f"let power_{name} = -1.2*v{name}#branch" in deck
+        assert f" power_{name}" in deck.split("wrdata loop.txt")[1].splitlines()[0]
 
 
 def test_loop_measure_counts_prescaler_periods_from_the_load_edge():

@@ -85,6 +85,24 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 
 The bias outputs pass a low-pass filter (200 kOhm and 2 pF), which is bypassed for about 250 ns after `bias_en` rises. In the schematic drift runs of `runs/ring-drift.md` the ring is within one fine step of its settled frequency 240 ns after enable at worst, so BIAS lasts 32 cycles (512 ns), about twice that. After it the ring still drifts by up to about 130 ppm/us, so band search lets it run for 16 cycles before its first count.
 
+### Cold start time
+
+The sequencer's states mark the phases of a cold start. The `model` bench records every state change of the model run and prints the time of each phase from the enable write as `lock_phase_PHASE_nN_us`, for N = 12 and 16 in NOR mode. At typical (model, `signoff sim signoff/krinor.toml model --corner typical` on commit 9d60871, 2026-12-25, `build/signoff/krinor.sim.model/spec/model/typical`) a cold start with PRESET clear went as follows, in us:
+
+| Phase | States | N = 12 | N = 16 |
+|---|---|---|---|
+| bias | from the enable write through IDLE and BIAS, and the band search's 16-cycle run-in | 0.799 | 0.799 |
+| search | SEARCH after the run-in | 11.696 | 11.696 |
+| acquisition | START and ACQUIRE | 2.672 | 1.136 |
+| trim | TRIM | 1.184 | 1.184 |
+| qualify | QUALIFY | 0.528 | 0.528 |
+| handover | RING, FALLBACK and NOR_CHECK, up to NOR_MODE | 1.152 | 1.152 |
+| retry | BYPASS, only in a restart | 0 | 0 |
+
+The lock flag rose one cycle before QUALIFY ended, 16.86 us after the enable write at N = 12 and 15.33 us at N = 16, and the NOR counter took over at 18.03 and 16.50 us. Band search takes most of the time. Its counts run over fixed numbers of reference cycles, and at both N it took the same 731 cycles.
+
+With NOR_ALLOW clear the sequencer stays in FALLBACK on the static prescaler, and the divider never takes the NOR counter. Nothing before lock depends on the bit, so in the same run the lock flag rose at the same time in both modes. The bench prints the two as `lock_nor_nN_us` and `lock_fallback_nN_us`, and `lock_us` is the worst of the four.
+
 ### Band search
 
 A 12-bit Gray counter clocked by `ps` is read in the reference domain through a two-flop synchroniser. With the counters running, `ps` carries M pulses a divider period, so at the target frequency a window of 64 reference cycles reads 64M. The search is binary on `band` with `fine` at 64: trials at 32, then ±16, ±8, ±4 counted over 64 cycles, then ±2 and ±1 counted over 128 cycles. A count at or above the target means the band is fast, and the next trial takes a higher band (more capacitance).

@@ -34,6 +34,15 @@ The `model` bench on commit 302df42 (run folders `build/work/model-CORNER-after`
 | slow | 10.69 | 10.67 | 4.16 / 4.20 | 8.77 | 6.88 | 2.48 | 2.94 | 3.82 | 2.4 min |
 | fast | 7.25 | 7.29 | 1.66 / 1.61 | 7.66 | 4.17 | 5.25 | 1.59 | 3.35 | 2.7 min |
 
+The bench also prints the budget's split at N = 12 and 16 as `jitter_SOURCE_nN_ps`, each in the mode whose budget is larger, with the ring and bias terms of the N = 16 band at both N. At typical (model, `signoff sim signoff/krinor.toml model --corner typical` on commit 9d60871, 2026-12-25, beside a cycle-level 10.52 and 10.63 ps) it read, in ps rms:
+
+| N | Mode | Budget | ring | bias | tdc | dac | divider | tdc_line | reference |
+|---|---|---|---|---|---|---|---|---|---|
+| 12 | NOR | 10.18 | 5.087 | 8.028 | 2.206 | 2.881 | 0.1314 | 0.2562 | 0.2145 |
+| 16 | fallback | 9.39 | 5.216 | 6.297 | 2.165 | 4.069 | 0.1301 | 0.2537 | 0.2105 |
+
+The bias term is larger at N = 12, because the same frequency noise is a larger timing noise at 750 MHz, and the fine code's term is smaller, because one code moves the divider edge less there (4.8 against 6.7 ps a cycle, from the run's DCO fit).
+
 `doc/plots/phase_noise_typical.png` (drawn by `krinor/plot_noise.py`) shows the typical run at N = 16: the cycle-level spectrum, the arithmetic alone and the budget by source. The earlier figures below were taken with the old tracking set (482/1024 and 6/1024, rounded) and describe that form only.
 
 ### Old tracking set

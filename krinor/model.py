@@ -667,9 +667,9 @@ def fit_blocks(folder, header, netlist, vdd, say):
 def main(argv):
     """The model bench at one corner: prints lock_us, bandwidth_mhz, peaking_db, flag_drop_periods, holdover_pct
     and jitter_ps, and beside them figures that no row reads: the lock time of each N and mode, the time of each
-    phase of the cold start in NOR mode, the noise budget's split by source and supply_step_held_mv. A figure that the loop fails to give (LoopFailure)
-    is left out, so its row fails, and the bench exits non-zero only if some figure could not be measured for any
-    other reason."""
+    phase of the cold start in NOR mode, the noise budget's split by source and supply_step_held_mv. A figure that
+    the loop fails to give (LoopFailure) is left out, so its row fails, and the bench exits non-zero only if some
+    figure could not be measured for any other reason."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()

@@ -107,9 +107,9 @@ def test_start_reads_codes_states_frequency_and_lock():
     assert later["lock_us"] == pytest.approx(0.090)
 
 
-@pytest.mark.parametrize("old, new", [("C lock 12 1", "C lock 16 1"), ("T 110.000000 2\n", ""),
-                                      ("T 150.000000 4", "T 150.000000 x"), ("Z 200.000000 end\n", ""),
-                                      ("T 175.000000 6", "T 175.000000 16")])
+@pytest.mark.parametrize("old, new", [("C lock 12 1", "C lock 16 1"), ("Q 110.000000 2\n", ""),
+                                      ("Q 150.000000 4", "Q 150.000000 x"), ("Z 200.000000 end\n", ""),
+                                      ("Q 175.000000 6", "Q 175.000000 16")])
 def test_start_fails_on_garbled_input(tmp_path, old, new):
     spec = copy_spec(tmp_path)
     path = spec / "model" / "typical" / "lock_n12.txt"
@@ -122,7 +122,7 @@ def test_start_fails_on_garbled_input(tmp_path, old, new):
 def test_start_record_without_state_lines_fails(tmp_path):
     path = tmp_path / "lock_n12.txt"
     lines = (SPEC / "model" / "typical" / "lock_n12.txt").read_text().splitlines()
-    path.write_text("\n".join(line for line in lines if not line.startswith("T ")) + "\n")
+    path.write_text("\n".join(line for line in lines if not line.startswith("Q ")) + "\n")
     rows = plot_start.read_table(SPEC / "model" / "typical" / "dco_table.txt")
     with pytest.raises(PlotError):
         plot_start.read_start(path, 12, rows)

@@ -120,8 +120,12 @@ module kr_model_top;
   always @(lock) if (record != 0)
     $fdisplay(record, "K %.6f %0d", $realtime, lock);
 
+  // sequencer states, and the band search's steps, whose first ends its run-in
   always @(ctrl.state_code) if (record != 0)
-    $fdisplay(record, "T %.6f %0d", $realtime, ctrl.state_code);
+    $fdisplay(record, "Q %.6f %0d", $realtime, ctrl.state_code);
+
+  always @(ctrl.search.phase) if (record != 0 && ctrl.state_code == 4'd2)
+    $fdisplay(record, "B %.6f %0d", $realtime, ctrl.search.phase);
 
   // register access
   task automatic write_reg(input logic [2:0] address, input logic [7:0] data);

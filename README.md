@@ -110,8 +110,8 @@ there.
 | `phase_noise.png` | `krinor/plot_noise.py` | `model/typical/noise_nor/noise_budget.json` and `model/typical/cycle_n16.json` |
 | `kr_presc_nor_layout.png` | `krinor/plot_layout.py` | `build/layout/kr_presc_nor.gds`, which `make layout` writes |
 
-The cold start plot needs the sequencer state lines (`T`) of the model's records, which the model writes from
-363545a on, so the model folders of older runs cannot give it.
+The cold start plot needs the sequencer state lines (`Q`) that the model writes into its records, so the model
+folders of runs older than these lines cannot give it.
 
 The plots in the tree are drawn by `make datasheet` from the run folders of the run that `doc/datasheet.md` names.
 

@@ -26,9 +26,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 PLACEHOLDER = re.compile(r"\{\{([^{}]+)\}\}")
-LOGS = ("command.log", "run.log")
+LOGS = ("command.log", "run.log", "post.log")
 
 
 class DatasheetError(Exception):

@@ -508,6 +508,14 @@ def response_run(binary, folder, fits, n, mode):
     return bandwidth / 1e6, peaking, frequencies, gains
 
 
+def mode_range(values, mode):
+    """Least and greatest of figures keyed by (N, mode), over every N of one mode."""
+    own = [value for (_, each), value in values.items() if each == mode]
+    if not own:
+        raise ModelError(f"no figure in mode {mode}")
+    return min(own), max(own)
+
+
 def lock_run(binary, folder, fits, n, mode="nor"):
     name = f"lock_n{n}" if mode == "nor" else f"lock_n{n}_{mode}"
     record = run(binary, folder, name, [*plusargs(fits), "+table=dco_table.txt", "+scenario=lock", f"+n={n}",
@@ -696,6 +704,7 @@ def main(argv):
         say(f"tdc fit: step {tdc['step_s'] * 1e12:.2f} ps, offset {tdc['offset_s'] * 1e12:+.2f} ps (up "
             f"{tdc['offset_up_s'] * 1e12:+.2f}, down {tdc['offset_down_s'] * 1e12:+.2f}), boundary width "
             f"{tdc['width_steps']:.3f} steps")
+        figure("tdc_step_ps", tdc["step_s"] * 1e12, f"schematic, {corner}, TDC fit")
         figure("tdc_offset_up_ps", tdc["offset_up_s"] * 1e12, f"schematic, {corner}, TDC fit swept upwards")
         figure("tdc_offset_down_ps", tdc["offset_down_s"] * 1e12, f"schematic, {corner}, TDC fit swept downwards")
         figure("tdc_width_steps", tdc["width_steps"], f"schematic, {corner}, TDC boundary width from both sweeps")
@@ -777,6 +786,11 @@ def main(argv):
         say(f"bandwidth_max_mhz = {bandwidths[high]:.4g}")
         peak = max(results, key=lambda k: results[k][1])
         figure("peaking_db", results[peak][1], f"model, {corner}, worst at N {peak[0]}, {peak[1]}")
+        for mode in MODES:
+            least, most = mode_range(bandwidths, mode)
+            say(f"bandwidth_{mode}_min_mhz = {least:.4g}")
+            say(f"bandwidth_{mode}_max_mhz = {most:.4g}")
+            say(f"peaking_{mode}_db = {mode_range({k: v[1] for k, v in results.items()}, mode)[1]:.4g}")
     except LoopFailure as error:
         missed += ["bandwidth_mhz", "peaking_db"]
         say(f"bandwidth_mhz and peaking_db not met: {error}")
@@ -797,6 +811,9 @@ def main(argv):
         worst = max(holds, key=holds.get)
         figure("holdover_pct", holds[worst], f"model, {corner}, worst over {LOSS_US:.0f} us at N {worst[0]}, "
                f"{worst[1]}")
+        for mode in MODES:
+            say(f"flag_drop_{mode}_periods = {mode_range(drops, mode)[1]:.4g}")
+            say(f"holdover_{mode}_pct = {mode_range(holds, mode)[1]:.4g}")
     except LoopFailure as error:
         missed += ["flag_drop_periods", "holdover_pct"]
         say(f"flag_drop_periods and holdover_pct not met: {error}")

@@ -513,3 +513,14 @@ def test_compare_with_its_own_run(tmp_path):
     assert model.compare({**state, "div_offsets_s": shifted}, tmp_path) == pytest.approx(15.0, abs=0.01)
     with pytest.raises(model.ModelError):
         model.compare({**state, "start": {**state["start"], "phase_error_s": 0.0}}, tmp_path)
+
+
+def test_mode_range_in_both_orders():
+    values = {(12, "nor"): 2.1, (16, "nor"): 2.6, (12, "fallback"): 1.9, (16, "fallback"): 3.0}
+    assert model.mode_range(values, "nor") == (2.1, 2.6)
+    assert model.mode_range(values, "fallback") == (1.9, 3.0)
+    swapped = {(12, "nor"): 2.6, (16, "nor"): 2.1, (12, "fallback"): 3.0, (16, "fallback"): 1.9}
+    assert model.mode_range(swapped, "nor") == (2.1, 2.6)
+    assert model.mode_range(swapped, "fallback") == (1.9, 3.0)
+    with pytest.raises(model.ModelError):
+        model.mode_range(values, "nokit")

@@ -269,12 +269,17 @@ def test_bench_prints_the_worse_n(monkeypatch, tmp_path, capsys, figures):
     monkeypatch.setattr(model, "fit_blocks", lambda *args: fits)
     monkeypatch.setattr(model, "build", lambda folder: tmp_path / "kr_model")
     monkeypatch.setattr(model, "lock_run", lambda *args: (12.0, None))
+    monkeypatch.setattr(model, "start_phases", lambda record, mode: ({phase: 0.5 for phase in model.PHASES},
+                                                                     ["IDLE", "BIAS", "NOR_MODE"]))
     monkeypatch.setattr(model, "loss_run", lambda *args: (2.0, 0.01))
     tones = np.geomspace(1e5, 2e7, 30)
     z = np.exp(2j * math.pi * tones / RATE)
     open_loop = (0.12 + 0.0015 / (1 - 1 / z)) * z ** -2 / (1 - 1 / z)
     monkeypatch.setattr(model, "response_run", lambda *args: (2.0, 0.5, tones, open_loop / (1 + open_loop)))
-    monkeypatch.setattr(model, "noise_budget", lambda *args: (figures, {"nor": 10.0, "fallback": 10.1}))
+    shares = {source: 1.0 for source in model.BUDGET_SOURCES}
+    budgets = {(n, mode): {"jitter_ps": 10.0 + (mode == "fallback") / 10, "sources": shares}
+               for n in model.LOCK_DIVIDES for mode in model.MODES}
+    monkeypatch.setattr(model, "noise_budget", lambda *args: (figures, budgets))
 
     def no_supply_steps(*args):
         raise model.LoopFailure("no supply steps in this case")

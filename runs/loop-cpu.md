@@ -121,6 +121,7 @@ comparison prints as `model_refit_error_pct`.
 | Date | Corner | Command and run folder | CPU | Result |
 |---|---|---|---|---|
 | 2026-12-24 17:13 | typical | `signoff sim signoff/krinor.toml loop --corner typical -j 1 --out build/work/loop-typ`, ca4cfbb, `build/work/loop-typ/spec/loop/typical` | 39.8 min user and system (model fits 5.0, init, probe and loop deck 33.5, the loop's own TDC fit, iverilog and both model runs 1.3), 39.9 min wall beside three to five other simulations | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.89, power_mw 2.949, model_error_pct 22.84 (missed), model_refit_error_pct 9.12 |
+| 2026-12-25 03:22 | typical | `signoff sim signoff/krinor.toml loop --corner typical`, f5bee59 (each supply's power printed), `build/signoff/krinor.sim.loop/spec/loop/typical` | 34.9 min user and system by GNU `time` (model fits 5.0, init, probe and loop decks 27.8, the command's own count 34.8), 34.9 min wall at a load average of about 2 to 3.5 | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.86, power_mw 2.957, model_error_pct 12.37, model_refit_error_pct 5.26. By supply in mW: power_spine_mw 1.386, power_dco_mw 0.737, power_nor_mw 0.237, power_cnt_mw 0.228, power_bias_mw 0.175, power_tdc_mw 0.113, power_mux_mw 0.081, power_static_mw 0.000006 (the static prescaler stands still in NOR mode); they add up to 2.957 |
 
 The bench took 26.3 CPU minutes at typical in the CI of 151aec1. In the run of 3d9a3db above, the last one with
 its split recorded, the fits took 1.4 of 26.0 minutes and the init, probe and loop decks 24.5. Here the fits took 5.0,

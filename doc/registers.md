@@ -87,21 +87,7 @@ The bias outputs pass a low-pass filter (200 kOhm and 2 pF), which is bypassed f
 
 ### Cold start time
 
-The sequencer's states mark the phases of a cold start. The `model` bench records every state change of the model run and prints the time of each phase from the enable write as `lock_phase_PHASE_nN_us`, for N = 12 and 16 in NOR mode. At typical (model, `signoff sim signoff/krinor.toml model --corner typical` on commit 9d60871, 2026-12-25, `build/signoff/krinor.sim.model/spec/model/typical`) a cold start with PRESET clear went as follows, in us:
-
-| Phase | States | N = 12 | N = 16 |
-|---|---|---|---|
-| bias | from the enable write through IDLE and BIAS, and the band search's 16-cycle run-in | 0.799 | 0.799 |
-| search | SEARCH after the run-in | 11.696 | 11.696 |
-| acquisition | START and ACQUIRE | 2.672 | 1.136 |
-| trim | TRIM | 1.184 | 1.184 |
-| qualify | QUALIFY | 0.528 | 0.528 |
-| handover | RING, FALLBACK and NOR_CHECK, up to NOR_MODE | 1.152 | 1.152 |
-| retry | BYPASS, only in a restart | 0 | 0 |
-
-The lock flag rose one cycle before QUALIFY ended, 16.86 us after the enable write at N = 12 and 15.33 us at N = 16, and the NOR counter took over at 18.03 and 16.50 us. Band search takes most of the time. Its counts run over fixed numbers of reference cycles, and at both N it took the same 731 cycles.
-
-With NOR_ALLOW clear the sequencer stays in FALLBACK on the static prescaler, and the divider never takes the NOR counter. Nothing before lock depends on the bit, so in the same run the lock flag rose at the same time in both modes. The bench prints the two as `lock_nor_nN_us` and `lock_fallback_nN_us`, and `lock_us` is the worst of the four.
+The sequencer's states mark the phases of a cold start. The `model` bench records every state change of the model run and prints the time of each phase from the enable write as `lock_phase_PHASE_nN_us`, for N = 12 and 16 in NOR mode: bias (IDLE, BIAS and the band search's 16-cycle run-in), search (SEARCH after the run-in), acquisition (START and ACQUIRE), trim, qualify, handover (RING, FALLBACK and NOR_CHECK, up to NOR_MODE) and retry (BYPASS, only in a restart). The lock flag rises one cycle before QUALIFY ends. Band search takes most of the time, because its counts run over fixed numbers of reference cycles. `doc/datasheet.md` gives the times at every corner.
 
 ### Band search
 

@@ -617,6 +617,14 @@ def report(result):
     return "\n".join(lines) + "\n"
 
 
+def as_section(text):
+    """The report without its title and with its headings a level down, to sit under a heading of its own."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise AreaError("the report has no title line")
+    return "\n".join(f"#{line}" if line.startswith("## ") else line for line in lines[1:]).lstrip("\n") + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--top", default="kr_pll")
@@ -634,8 +642,7 @@ def main():
         print(f"area: {error}", file=sys.stderr)
         return 1
     if args.section:
-        text = "\n".join(f"#{line}" if line.startswith("## ") else line
-                         for line in text.splitlines()[1:]).lstrip("\n") + "\n"
+        text = as_section(text)
     print(text, end="")
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -227,3 +227,10 @@ def test_project_netlist(kit):
     assert (parts["kr_bias"].mim, parts["kr_bias"].res) == (5, 4)
     assert parts["kr_presc_nor"].mos == 43
     assert parts["kr_pll"].cells == 26
+
+
+def test_report_as_a_section():
+    text = "# Area of kr_pll\n\n| a |\n\n## Method\n\nWords.\n"
+    assert area.as_section(text) == "| a |\n\n### Method\n\nWords.\n"
+    with pytest.raises(area.AreaError):
+        area.as_section("| a |\n")

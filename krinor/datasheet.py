@@ -5,7 +5,8 @@ Placeholders in the template:
     {{run}}                        the run's label
     {{limit:ROW}}                  the row's limit from the limits file ("at most 25 us")
     {{worst:ROW|.2f}}              the row's worst figure over every place it was judged
-    {{at:ROW}}                     where that worst figure was judged (corner, temperature or sample)
+    {{at:ROW}}                     where that worst figure was judged (corner, temperature or sample), or
+                                   "every run" where every run gave it
     {{BENCH.NAME@WHERE|.2f}}       a figure printed by a bench in the run folder WHERE (typical, slow_temp_125)
     {{max:BENCH.NAME|.2f}}         the largest of that figure over every run folder of the bench (min: likewise)
     {{argmax:BENCH.NAME}}          the run folder that gave it (argmin: likewise)
@@ -122,6 +123,8 @@ def worst(spec, values):
     else:
         key = lambda where: -values[where]
     where = min(sorted(values), key=key)
+    if len(values) > 1 and all(value == values[where] for value in values.values()):
+        return values[where], "every run"
     return values[where], where
 
 

@@ -111,3 +111,10 @@ def test_report_without_figures_fails(tmp_path):
     path.write_text("{")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_report(path)
+
+
+def test_worst_shared_by_every_run():
+    spec = {"name": "loop_count", "max": 0}
+    assert datasheet.worst(spec, {"typical": 0.0, "slow": 0.0, "fast": 0.0}) == (0.0, "every run")
+    assert datasheet.worst(spec, {"typical": 0.0, "slow": 1.0, "fast": 0.0}) == (1.0, "slow")
+    assert datasheet.worst(spec, {"typical": 0.0}) == (0.0, "typical")

@@ -200,3 +200,40 @@ tests passed in 105 s, and `signoff/pending` held only the `datasheet` key.
 | settle | 23.1 | 16.6 | 19.9 | `settle.json`, deck and fits |
 | loop | 34.6 | 29.9 | 38.5 | the command's own count, the `model` bench's fits included |
 | TDC fault (`kr_tdc_stage_length`, `model` bench) | 6.3 | 6.1 | 1.6 minutes of wall time | the wall time of each run folder; the bench ends early because the loop never locks |
+
+## Clean-clone CI of 7b392d1 (2026-12-25)
+
+`.ci/run` was started at 04:12 on a clean clone of commit 7b392d1 with `../shared` beside it, an empty HOME and the
+environment of the run of bcdb20a (the distribution's externally managed Python first on PATH). Build and 680
+tests took about 4 minutes. `signoff/kr_presc_nor.toml` ran beside `signoff/krinor.toml` on three cores and
+passed whole (SIGNOFF PASS, 455 s on its spec items). The spec stage of `signoff/krinor.toml` ended about 71
+minutes in (33 of 33 items, 4190 s), and the three faults then ran for 1128 s, all three caught
+(`logic_band_shift_sign` by `logic_bench`, `kr_tdc_stage_length` by `lock_time`, which the loop missed at typical
+and slow while it locked at fast, and `kr_presc_static_nand_input` by `fallback_high`). `make datasheet` then wrote
+`doc/datasheet.md` and the five plots from the run folders. The run ended with exit 0 after 90.6 minutes of wall
+time and 470 CPU minutes (GNU `time`), both configurations SIGNOFF PASS, and `signoff/pending` held no row.
+
+CPU minutes of each run in that CI. Command benches give their own count; deck benches give the wall time of their
+run folder (from its first file to its last), one run a core, on a full machine.
+
+| Bench | typical | slow | fast | Other runs | Sum |
+|---|---|---|---|---|---|
+| dco | 9.1 | 9.0 | 8.9 | 6 mismatch samples at typical, 7.0 to 9.2 each | 79.1 |
+| nor | 3.5 | 3.3 | 4.2 | 125 C at each corner (3.4, 3.3, 4.4), 6 samples at typical (3.6 to 4.8 each) | 48.8 |
+| fallback | | | | 125 C at each corner: 5.6, 4.9, 5.7 | 16.2 |
+| divider | 8.5 | 7.9 | 9.4 | | 25.8 |
+| glitch | 11.6 | 11.2 | 12.2 | | 35.0 |
+| model | 9.5 | 9.1 | 9.4 | | 28.0 |
+| settle | 21.0 | 16.4 | 19.6 | deck and fits, `settle.json` | 57.0 |
+| loop | 35.9 | 31.1 | 41.0 | the `model` bench's fits included | 108.0 |
+| flow | 19.6 wall | | | no corners, two threads | about 35 |
+| logic, reset | 1.5 | | | no corners | 1.5 |
+| nor, drawn counter alone | | | | 125 C at each corner: 5.6, 5.7, 7.5 | 18.8 |
+| TDC fault (`model` bench) | 7.3 | 7.5 | 11.4 | the loop locks at fast, so that run goes on to the whole bench | 26.2 |
+| static counter fault (`fallback` bench) | | | | 125 C at each corner: 0.4, 0.4, 0.5 | 1.3 |
+| logic fault | 1.5 | | | | 1.5 |
+
+The sum is about 482 CPU minutes, about 60 minutes on 8 cores at best, against CI's aim of 30 and its limit of 120.
+The loop run is the largest share, then the `dco` bench's nine runs and the settling runs. The `model` bench now
+runs the cold start in both modes and the noise budget at N = 12 too, and its CPU stayed within 0.5 minute of the
+run of dced7b2.

@@ -43,7 +43,7 @@ Each signoff row is `signoff sim signoff/krinor.toml settle --corner CORNER --ou
 | 2026-12-23 01:27 | fast | as above, L = 0.215 um, `--out build/signoff/settle-fast-2` | 28.7 min, 29.9 min wall | no figures: the deck reached its cap of 160 reference cycles (2.56 us) locked and in NOR mode, 12 whole cycles after the switch, so the command failed. Acquisition and qualification waited longer than on the previous DAC for the ring's drift. The cap is now 200 cycles, not yet run |
 | 2026-12-23 02:02 | fast | the final fine DAC (L = 0.21 um) and the 200-cycle cap, `signoff sim -j 1 signoff/krinor.toml settle --corner fast --out build/coord/settle-fast`; band 36, preset fine 63 | 23.0 min (deck 18.1, fits 4.9) | nor_cycles 16, lock_drops 0, hold_error_ps 27.5, switch_error_ps 27.5; first lock 1.570 us, NOR switch 1.794 us |
 | 2026-12-23 02:39 | typical, slow, fast | clean-clone `.ci/run` of commit f9deb91, final circuits, run folders `build/signoff/krinor/spec/settle/CORNER` | deck 15.4 / 12.8 / 22.5 min, fits 5.5 / 5.1 / 5.5 min | typical 16, 0, 18.2 ps, 18.2 ps; slow 16, 0, 7.5 ps, 7.3 ps; fast 16, 0, 27.5 ps, 27.5 ps (nor_cycles, lock_drops, hold_error_ps, switch_error_ps). Every settle row met at every corner |
-| 2026-12-25 03:04 | typical | `signoff sim signoff/krinor.toml settle --corner typical` at 363545a, run folder `build/signoff/krinor.sim.settle/spec/settle/typical`, drawn in `doc/plots/lock_transient.png`; band 18, preset fine 91 | 21.6 min user and system for the whole command (deck 17.8), 21.6 min wall, GNU `time` | nor_cycles 16, lock_drops 0, hold_error_ps 3.0, switch_error_ps 3.0; first lock 1.298 us, NOR switch 1.522 us |
+| 2026-12-25 03:04 | typical | `signoff sim signoff/krinor.toml settle --corner typical` at 363545a, run folder `build/signoff/krinor.sim.settle/spec/settle/typical`, drawn in a form of `doc/plots/lock_transient.png` since redrawn from the clean-clone CI of 7b392d1; band 18, preset fine 91 | 21.6 min user and system for the whole command (deck 17.8), 21.6 min wall, GNU `time` | nor_cycles 16, lock_drops 0, hold_error_ps 3.0, switch_error_ps 3.0; first lock 1.298 us, NOR switch 1.522 us |
 
 ## Transistor run (bench `loop`), this revision
 

@@ -322,7 +322,8 @@ response in full.
 
 Only the NOR counter is drawn. Its sign-off gives 667.13 um2 from the extracted
 layout. The logic's area is the stock OpenROAD flow's routed cell area (138756 um2 in
-10949 cells, `flow` bench). Every other block is an estimate made by `make area`
+10949 cells, `flow` bench). Its placed core is larger, because the flow places the cells at the
+40% density of `flow/config.mk`, and the totals below count the cell area alone. Every other block is an estimate made by `make area`
 (`krinor/area.py`) from its schematic devices, as the method below says, and is given at two routing factors
 because no estimated block has been drawn to check it.
 

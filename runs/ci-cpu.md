@@ -237,3 +237,14 @@ The sum is about 482 CPU minutes, about 60 minutes on 8 cores at best, against C
 The loop run is the largest share, then the `dco` bench's nine runs and the settling runs. The `model` bench now
 runs the cold start in both modes and the noise budget at N = 12 too, and its CPU stayed within 0.5 minute of the
 run of dced7b2.
+
+## Clean-clone CI of df6104a (2026-12-25)
+
+`.ci/run` was started at 05:50 on a clean clone of commit df6104a, the tree after the datasheet's generator and
+template changes, in the environment of the run of 7b392d1. It ended with exit 0 after 82.6 minutes of wall time
+and 478 CPU minutes (GNU `time`). Build and 681 tests passed. `signoff/krinor.toml` gave SIGNOFF PASS with 33 of
+33 spec items in 4038 s and the three faults caught in 807 s. `signoff/kr_presc_nor.toml` gave SIGNOFF PASS with
+its spec items in 427 s and the layout fault caught. `make datasheet` wrote the datasheet and the five plots, and
+every figure in them equals that of the run of 7b392d1. `doc/datasheet.md` and `doc/plots/` are drawn from this
+run. By the commands' own counts the model runs took 10.4 / 10.7 / 10.6 CPU minutes at typical / slow / fast, the
+settling runs 23.6 / 19.0 / 21.9 and the loop runs 36.2 / 31.0 / 37.4. The faulted model took 5.4 / 5.2 / 8.1.

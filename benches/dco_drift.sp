@@ -45,7 +45,7 @@ Vcen cen 0 PWL(0 0 1n 0 1.04n {vdd})
 Xbbias bias_en cen vlog 0 sg13g2_buf_1
 Xben dco_en cen vlog 0 sg13g2_buf_1
 
-Xbias bias_en vbn vbp vdut 0 kr_bias
+Xbias bias_en vbn vbp vdut vdut 0 kr_bias
 Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut 0 kr_dco
 
 * ck load as in the dco bench

@@ -122,7 +122,7 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
         f"Xb{index}_bias_en bias_en_{index} bias_en_src{index} vdd 0 sg13g2_buf_1",
         f"Xb{index}_dco_en dco_en_{index} dco_en_src{index} vdd 0 sg13g2_buf_1",
         *([f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1"] if loads else []),
-        f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} 0 kr_bias",
+        f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_ring{index} 0 kr_bias",
         f"Xdco{index} dco_en_{index} {' '.join(f'{name}_{index}' for name in names)} vbn{index} vbp{index} ck{index} "
         f"vdd_ring{index} 0 kr_dco",
         f"Vring{index} vdd_ring{index} 0 {{vdd}}",
@@ -657,11 +657,11 @@ PUSH_LAG_SHARE = 0.05
 
 def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR_STEP, loads=False):
     """Ring 0 with its supply stepped by vdd_step at PUSH_AT and ring 1 at vdd + vdd_step throughout, each
-    with its own kr_bias on the corner's supply, as kr_bias sits on vdd_bias in kr_pll."""
+    with its own kr_bias on the corner's supply and its vbp branch on the ring's, as in kr_pll."""
     lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", ""]
     for index in range(2):
         circuit = ring_circuit(index, band, fine, 0, 1000, 1000, loads=loads)
-        bias = f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} 0 kr_bias"
+        bias = f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_ring{index} 0 kr_bias"
         ring = f"Vring{index} vdd_ring{index} 0 {{vdd}}"
         if circuit.count(bias) != 1 or circuit.count(ring) != 1:
             raise FitError("the ring circuit no longer has its bias and supply lines as the pushing deck expects")
@@ -670,7 +670,7 @@ def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR
                       f"{(PUSH_AT + PUSH_EDGE) * 1e12:.0f}p {{vdd+{vdd_step:.6g}}})")
         else:
             supply = f"Vring1 vdd_ring1 0 {{vdd+{vdd_step:.6g}}}"
-        circuit = [f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd 0 kr_bias" if line == bias
+        circuit = [f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd 0 kr_bias" if line == bias
                    else supply if line == ring else line for line in circuit]
         lines += circuit
     saves = ["v(ck0)", "v(ck1)", "v(vbp0)", "v(vbp1)"]

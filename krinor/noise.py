@@ -331,7 +331,7 @@ def bias_deck(lead, vdd):
         *lead,
         f"Vdd vdd 0 DC {vdd} AC 1",
         "Vlo lo 0 0",
-        "Xbias vdd vbn vbp vdd 0 kr_bias",
+        "Xbias vdd vbn vbp vdd vdd 0 kr_bias",
         "* the ring parked, for the load of its starving gates",
         "Xdco lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vbp ck vdd 0 kr_dco",
         "Cck ck 0 10f",

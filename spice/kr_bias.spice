@@ -1,5 +1,8 @@
 * krinor bias: beta multiplier with start-up, starving bias for the DCO
-.subckt kr_bias en vbn vbp VDD VSS
+* The core and the vbn branch sit on VDD (vdd_bias). The vbp diode, its filter
+* and their switches sit on vring, the ring's own supply, so that vbp follows
+* that supply and the starving PMOS keep their gate drive when it moves.
+.subckt kr_bias en vbn vbp vring VDD VSS
 
 * enable
 XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
@@ -40,12 +43,12 @@ Cw_vbn_core vbn_core VSS 1f $ wire estimate
 
 * vbp output
 XMOP_N vbp_core nb VSS VSS sg13_lv_nmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u $ 3x core: 60 uA for a fast output
-XMOP_D vbp_core vbp_core VDD VDD sg13_lv_pmos w=4.5u l=1u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u $ vbp near VDD-0.9 V
-XMOP_OFF vbp_core en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
-XCP vbp_core VDD cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the ring's kick
+XMOP_D vbp_core vbp_core vring vring sg13_lv_pmos w=4.5u l=1u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u $ vbp near vring-0.9 V
+XMOP_OFF vbp_core en vring vring sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
+XCP vbp_core vring cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the ring's kick
 XRP vbp_core vbp VSS rhigh w=0.5u l=67.6u $ 200 kOhm, no DC current, so no drop and no flicker
-XCPF vbp VDD cap_cmim w=36u l=36u $ 2 pF: with XRP a 400 kHz corner, well below the loop bandwidth
-XMOFF_G vbp en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ charges the filter to VDD while disabled
+XCPF vbp vring cap_cmim w=36u l=36u $ 2 pF: with XRP a 400 kHz corner, well below the loop bandwidth
+XMOFF_G vbp en vring vring sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ charges the filter to vring while disabled
 XMBY_P vbp_core kick vbp VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bypass: NMOS, since vbp sits too near VSS for a PMOS to pass; small for little charge injection
 Cw_vbp_core vbp_core VSS 1f $ wire estimate
 

@@ -32,7 +32,7 @@ Xb_div_rst div_rst_b div_rst vdd_dig vss sg13g2_buf_1
 Xb_sel_ring sel_ring_b sel_ring vdd_dig vss sg13g2_buf_1
 
 * Bias and oscillator
-Xbias bias_en_b vbn vbp vdd_bias vss kr_bias
+Xbias bias_en_b vbn vbp vdd_dco vdd_bias vss kr_bias
 Xdco dco_en_b band5_b band4_b band3_b band2_b band1_b band0_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b vbn vbp ck vdd_dco vss kr_dco
 
 * Prescalers and counters

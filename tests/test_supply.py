@@ -74,8 +74,8 @@ def test_pushing_deck_steps_the_ring_alone():
     deck = fit.pushing_deck("Pushing fit", "header.spice", "cells.spice", 18, 74, 0.01, "out.txt")
     lines = deck.splitlines()
     assert lines[0] == "Pushing fit"
-    assert "Xbias0 bias_en_0 vbn0 vbp0 vdd 0 kr_bias" in lines
-    assert "Xbias1 bias_en_1 vbn1 vbp1 vdd 0 kr_bias" in lines
+    assert "Xbias0 bias_en_0 vbn0 vbp0 vdd_ring0 vdd 0 kr_bias" in lines
+    assert "Xbias1 bias_en_1 vbn1 vbp1 vdd_ring1 vdd 0 kr_bias" in lines
     assert "Vring0 vdd_ring0 0 PWL(0 {vdd} 24000p {vdd} 24100p {vdd+0.01})" in lines
     assert "Vring1 vdd_ring1 0 {vdd+0.01}" in lines
     assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_ring0 0 kr_dco") for line in lines)

@@ -67,7 +67,7 @@ Xbuf_fine0 fine0 fine_lo vlog 0 sg13g2_buf_1
 
 * ring
 Xbias bias_en vbn vbp vdd_ring vdd_ring 0 kr_bias
-Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_ring 0 kr_dco
+Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_ring vdd_ring 0 kr_dco
 
 * ck load: both prescalers running and the counters held in reset with M = 4, S = 0
 * The counters hold en_nor low in reset, so the NOR prescaler has its own enable.

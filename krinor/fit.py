@@ -124,7 +124,7 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
         *([f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1"] if loads else []),
         f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_ring{index} 0 kr_bias",
         f"Xdco{index} dco_en_{index} {' '.join(f'{name}_{index}' for name in names)} vbn{index} vbp{index} ck{index} "
-        f"vdd_ring{index} 0 kr_dco",
+        f"vdd_ring{index} vdd_ring{index} 0 kr_dco",
         f"Vring{index} vdd_ring{index} 0 {{vdd}}",
         f"Cw_ck{index} ck{index} 0 10f",
         f"Cw_vbn{index} vbn{index} 0 3f",

@@ -333,7 +333,7 @@ def bias_deck(lead, vdd):
         "Vlo lo 0 0",
         "Xbias vdd vbn vbp vdd vdd 0 kr_bias",
         "* the ring parked, for the load of its starving gates",
-        "Xdco lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vbp ck vdd 0 kr_dco",
+        "Xdco lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vbp ck vdd vdd 0 kr_dco",
         "Cck ck 0 10f",
         "Einv vbp_neg 0 vbp 0 -1",
         ".control",
@@ -351,7 +351,7 @@ def bias_deck(lead, vdd):
 def ring_instance(tag, band, fine, vbn, vbp, supply="vdd"):
     codes, names = code_lines(tag, band, fine, supply)
     return codes + [f"Vbn{tag} vbn{tag} 0 {vbn:.6g}", f"Vbp{tag} vbp{tag} 0 {vbp:.6g}",
-                    f"Xdco{tag} en {' '.join(names)} vbn{tag} vbp{tag} ck{tag} {supply} 0 n1_{tag} n2_{tag} n3_{tag} kr_dco_noise",
+                    f"Xdco{tag} en {' '.join(names)} vbn{tag} vbp{tag} ck{tag} {supply} {supply} 0 n1_{tag} n2_{tag} n3_{tag} kr_dco_noise",
                     f"Cck{tag} ck{tag} 0 30f"]
 
 
@@ -402,7 +402,7 @@ def ring_noise_deck(lead, vdd, band, fine, vbn, vbp, points):
     codes, names = code_lines("r", band, fine, "vdd")
     lines = ["krinor noise: ring device noise at the cycle's bias points", *lead, f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}",
              "Vlo lo 0 0", *codes, f"Vbn vbn 0 {vbn:.6g}", f"Vbp vbp 0 {vbp:.6g}",
-             f"Xdco hi {' '.join(names)} vbn vbp ck vdd 0 n1 n2 n3 kr_dco_noise", "Cck ck 0 30f",
+             f"Xdco hi {' '.join(names)} vbn vbp ck vdd vdd 0 n1 n2 n3 kr_dco_noise", "Cck ck 0 30f",
              "Vh1 n1 0 0.6 AC 1", "Vh2 n2 0 0.6 AC 1", "Vh3 n3 0 0.6 AC 1",
              "Hi1 i1 0 Vh1 1", "Hi2 i2 0 Vh2 1", "Hi3 i3 0 Vh3 1",
              ".control", "set num_threads=1", "set filetype=ascii"]

@@ -1,5 +1,7 @@
 * krinor DCO: three-stage current-starved ring, MIM band bank, MOS fine DAC
-.subckt kr_dco en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck VDD VSS
+* The ring and the tap buffer's first stage sit on VDD, the ring's own supply. The
+* buffer's output stage sits on vtap, the supply of the blocks that ck drives.
+.subckt kr_dco en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vtap VDD VSS
 
 * enable
 XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
@@ -137,7 +139,7 @@ XMFD6 VSS fine6 VSS VSS sg13_lv_nmos w=16.128u l=2u ng=1 ad=5.4835p as=5.4835p p
 XMT1N t1 n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small, loads n3
 XMT1P t1 n3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ small, loads n3
 XMT2N ck t1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ drives both prescalers and the output multiplexer
-XMT2P ck t1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ drives both prescalers and the output multiplexer
+XMT2P ck t1 vtap vtap sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ drives both prescalers and the output multiplexer
 Cw_t1 t1 VSS 1f $ wire estimate
 Cw_ck ck VSS 8f $ wire estimate, route to the prescalers and multiplexer
 .ends kr_dco

@@ -33,7 +33,7 @@ Xb_sel_ring sel_ring_b sel_ring vdd_dig vss sg13g2_buf_1
 
 * Bias and oscillator
 Xbias bias_en_b vbn vbp vdd_dco vdd_bias vss kr_bias
-Xdco dco_en_b band5_b band4_b band3_b band2_b band1_b band0_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b vbn vbp ck vdd_dco vss kr_dco
+Xdco dco_en_b band5_b band4_b band3_b band2_b band1_b band0_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b vbn vbp ck vdd_dco vdd_dco vss kr_dco
 
 * Prescalers and counters
 Xnor ck sel4 en_nor pn vdd_nor vss kr_presc_nor

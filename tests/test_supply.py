@@ -78,7 +78,7 @@ def test_pushing_deck_steps_the_ring_alone():
     assert "Xbias1 bias_en_1 vbn1 vbp1 vdd_ring1 vdd 0 kr_bias" in lines
     assert "Vring0 vdd_ring0 0 PWL(0 {vdd} 24000p {vdd} 24100p {vdd+0.01})" in lines
     assert "Vring1 vdd_ring1 0 {vdd+0.01}" in lines
-    assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_ring0 0 kr_dco") for line in lines)
+    assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_ring0 vdd_ring0 0 kr_dco") for line in lines)
     loaded = fit.pushing_deck("Pushing fit", "header.spice", "cells.spice", 18, 74, 0.01, "out.txt", loads=True)
     assert not any("vdd_ring" in line for line in loaded.splitlines() if line.startswith(("Xnor", "Xcnt", "Xmux")))
 

@@ -315,6 +315,31 @@ def corner_loops(folder):
     return loops, terms
 
 
+# Sources left out, to split the cycle-level figure
+
+WITHOUT = ("bias", "ring_flicker", "ring_white", "width")
+
+
+def without(terms, loops, names):
+    """Copies of the noise terms and loops with each named source taken out: the bias term scaled to 1e-12 of
+    itself, a ring term set to 0, or the TDC boundary width set to 0."""
+    import copy
+    unknown = sorted(set(names) - set(WITHOUT))
+    if unknown:
+        raise CycleError(f"no source {', '.join(unknown)} to leave out; known: {', '.join(WITHOUT)}")
+    terms = copy.deepcopy(terms)
+    loops = {n: dict(values) for n, values in loops.items()}
+    if "bias" in names:
+        terms["bias_frequency_psd"] = [1e-12 * value for value in terms["bias_frequency_psd"]]
+    for name in ("ring_flicker", "ring_white"):
+        if name in names:
+            terms[name] = 0.0
+    if "width" in names:
+        for values in loops.values():
+            values["tdc_width_steps"] = 0.0
+    return terms, loops
+
+
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(description="Cycle-level jitter of tracking sets, on the fits and noise terms "
@@ -323,9 +348,15 @@ def main(argv=None):
     parser.add_argument("--set", action="append", required=True, metavar="ALPHA,RHO,DITHER",
                         help="tracking constants and 0 or 1 for the dither, for example 482,6,0")
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--without", action="append", default=[], choices=WITHOUT,
+                        help="leave this source out of every run")
     options = parser.parse_args(argv)
     try:
-        corners = {str(folder): corner_loops(folder) for folder in options.folders}
+        corners = {}
+        for folder in options.folders:
+            loops, terms = corner_loops(folder)
+            terms, loops = without(terms, loops, options.without)
+            corners[str(folder)] = (loops, terms)
         for text in options.set:
             alpha, rho, dither = (int(word) for word in text.split(","))
             responses = [analytic_response(alpha, rho, gain) for gain in (0.9, 1.0, 1.1)]

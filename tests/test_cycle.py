@@ -289,3 +289,30 @@ def test_bench_prints_the_worse_n(monkeypatch, tmp_path, capsys, figures):
     text = capsys.readouterr().out
     assert "jitter_ps = 11.25" in text
     assert "worst at N " + str(max(figures, key=figures.get)) in text
+
+
+# sources left out
+
+def test_without_takes_out_only_the_named_source():
+    loops = {12: loop(), 16: loop()}
+    base = terms()
+    quiet_bias, same = cycle.without(base, loops, ["bias"])
+    assert same == loops
+    assert np.allclose(np.asarray(quiet_bias["bias_frequency_psd"]), 1e-12 * np.asarray(base["bias_frequency_psd"]))
+    assert quiet_bias["ring_flicker"] == base["ring_flicker"] > 0
+    flat, narrow = cycle.without(base, {**loops, 12: {**loop(), "tdc_width_steps": 0.7}}, ["ring_flicker", "width"])
+    assert flat["ring_flicker"] == 0.0 and flat["ring_white"] == base["ring_white"] > 0
+    assert all(values["tdc_width_steps"] == 0.0 for values in narrow.values())
+    assert base["ring_flicker"] > 0
+
+
+def test_without_lowers_the_jitter():
+    full = cycle.loop_jitter(terms(), loop(dithered=True), cycles=1 << 14)
+    quiet_terms, _ = cycle.without(terms(), {16: loop()}, ["ring_white", "ring_flicker", "bias"])
+    quiet = cycle.loop_jitter(quiet_terms, loop(dithered=True), cycles=1 << 14)
+    assert quiet["jitter_ps"] < 0.7 * full["jitter_ps"]
+
+
+def test_without_refuses_an_unknown_source():
+    with pytest.raises(cycle.CycleError):
+        cycle.without(terms(), {16: loop()}, ["spine"])

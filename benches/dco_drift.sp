@@ -10,9 +10,11 @@ Vlog vlog 0 {vdd}
 .func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
 
 * band and fine codes through kit buffers
-* every band bit flips at 1.201 us and back at 1.401 us, so that every bit
-* turns off once after a band change
-.param tflip=1.201u tback=1.401u
+* every band bit flips at 1.601 us and back at 1.801 us, so that every bit
+* turns off once after a band change; the first 1.6 us hold the bias bypass
+* pulse and the settling after it
+.param tflip=1.601u tback=1.801u tstop=2.001u
+.csparam tstop={tstop}
 Vcb5 cb5 0 PWL(0 {bit(band, 5)} {tflip} {bit(band, 5)} {tflip+40p} {vdd-bit(band, 5)} {tback} {vdd-bit(band, 5)} {tback+40p} {bit(band, 5)})
 Vcb4 cb4 0 PWL(0 {bit(band, 4)} {tflip} {bit(band, 4)} {tflip+40p} {vdd-bit(band, 4)} {tback} {vdd-bit(band, 4)} {tback+40p} {bit(band, 4)})
 Vcb3 cb3 0 PWL(0 {bit(band, 3)} {tflip} {bit(band, 3)} {tflip+40p} {vdd-bit(band, 3)} {tback} {vdd-bit(band, 3)} {tback+40p} {bit(band, 3)})
@@ -77,7 +79,6 @@ set wr_singlescale
 set wr_vecnames
 option klu
 save v(ck) v(vbn) v(vbp) i(vdut) v(xbias.kick) v(xdco.bb1_5) v(xdco.bb1_0)
-let tstop = 1.601e-6
 tran 20p $&tstop
 wrdata drift_wave.txt v(ck) v(vbn) v(vbp) i(vdut) v(xbias.kick) v(xdco.bb1_5) v(xdco.bb1_0)
 let points = length(time)

@@ -1,6 +1,50 @@
 # Ring drift after enable
 
-The ring was run at fixed codes from the moment that the bias and the ring are enabled together, as the sequencer does. The deck is `benches/dco_drift.sp`: schematic `kr_dco` and `kr_bias` with the `dco` bench's ck load (both prescalers running, the output multiplexer on bypass, an inv_4 and an inv_2 for the counters' ck input, wire estimates), codes through kit buffers, trapezoidal rule with a 20 ps step (50 steps a cycle at 1 GHz). `bias_en` and `dco_en` rise together at 1 ns. The fine code is 64 and the band is the one the `dco` bench gave for 1.0 GHz at that corner before the plate pull-ups (18, 7 and 36). Every band bit flips at 1.201 us and flips back at 1.401 us, and the run ends at 1.601 us.
+The ring was run at fixed codes from the moment that the bias and the ring are enabled together, as the sequencer does. The deck is `benches/dco_drift.sp`: schematic `kr_dco` and `kr_bias` with the `dco` bench's ck load (both prescalers running, the output multiplexer on bypass, an inv_4 and an inv_2 for the counters' ck input, wire estimates), codes through kit buffers, trapezoidal rule with a 20 ps step (50 steps a cycle at 1 GHz). `bias_en` and `dco_en` rise together at 1 ns. The fine code is 64 and the band is the one the `dco` bench gave for 1.0 GHz at that corner before the plate pull-ups (18, 7 and 36). Every band bit flips at 1.601 us and flips back at 1.801 us, and the run ends at 2.001 us. Before the 30 kHz bias filter the deck flipped the bits at 1.201 us and 1.401 us and ended at 1.601 us, and the runs of the sections after the first were made that way.
+
+## With the 30 kHz bias filter
+
+These runs have `kr_bias` with 26.6 pF on each filter resistor, the transmission-gate bypass of 0.95 to 1.25 us and the 120 uA diode branches (`doc/notes/bias-filter-settling.md`), and `kr_dco` as it stood on the branch (ring's tap buffer output on `vtap`, plate pull-ups on bits 3 to 5). The deck is `benches/dco_drift.sp` with its band flips moved to 1.601 us and 1.801 us and its end to 2.001 us, so that the settled value (1.501 to 1.601 us) comes after the bypass pulse at every corner. Everything else is as below. The runs were made on 2026-12-25 with a scratch configuration outside the tree (`build/work/bias/bias.toml`). It lists the leaf cells as schematics, the three corners of the locked limits with the band as a corner parameter (18, 7 and 36, as below), and one bench `drift` with this deck. From the project's root:
+
+    signoff sim build/work/bias/bias.toml drift --corner CORNER
+    SIGNOFF_DIR=RUN SIGNOFF_VDD=VDD python3 -m krinor.post.dco steps FINE_STEP_MHZ 1601 1801
+
+The diode devices' drain and source perimeters were corrected after these runs (`XMON_D`, `XMOP_D`), which moves no operating point by more than 0.01 mV. The CPU column is GNU `time` of the whole `signoff sim` call, user plus system, on a machine that other simulations shared.
+
+| Corner | Band, fine | Fine step | CPU | Run folder |
+|---|---|---|---|---|
+| typical (tt, 1.20 V, 25 C) | 18, 64 | 0.3607 MHz | 13.9 min | `build/work/bias/drift-typical` |
+| slow (ss, 1.14 V, 125 C, wcs) | 7, 64 | 0.3873 MHz | 12.2 min | `build/work/bias/drift-slow` |
+| fast (ff, 1.26 V, -40 C, bcs) | 36, 64 | 0.3267 MHz | 14.3 min | `build/work/bias/drift-fast` |
+
+| From enable (ns) | typical (MHz) | ppm | slow (MHz) | ppm | fast (MHz) | ppm |
+|---|---|---|---|---|---|---|
+| 128 | 293.095 | -709574 | 314.435 | -691920 | 659.309 | -337839 |
+| 256 | 895.865 | -112293 | 914.570 | -103913 | 964.416 | -31413 |
+| 330 | 965.994 | -42802 | 983.631 | -36248 | 985.894 | -9842 |
+| 500 | 1003.371 | -5765 | 1017.332 | -3228 | 994.816 | -881 |
+| 700 | 1008.515 | -668 | 1020.418 | -205 | 995.553 | -141 |
+| 1000 | 1009.123 | -65 | 1020.612 | -15 | 995.714 | 20 |
+| 1100 | 1009.161 | -28 | 1020.619 | -8 | 995.667 | -27 |
+| settled, 1.501 to 1.601 us | 1009.2 | 0 | 1020.6 | 0 | 995.7 | 0 |
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| first ck edge after enable | 100 ns | 99 ns | 73 ns |
+| ring within one fine step after enable | 772 ns | 656 ns | 596 ns |
+| bypass pulse (`kick` above VDD/2 after enable) | 1184 ns | 1251 ns | 949 ns |
+| within one fine step after every bit flips | 16 ns (575.7 MHz) | 4 ns (326.0 MHz) | 28 ns (1181 MHz) |
+| within one fine step after they flip back | 48 ns | 84 ns | 12 ns |
+| settled value after flipping back, against before | -80 ppm | -63 ppm | -39 ppm |
+| drift, line through the windows from 1.3 to 1.6 us | -13 ppm/us | -39 ppm/us | +90 ppm/us |
+| `vbn` within 0.1 % | 784 ns | 688 ns | 576 ns |
+| `vbp` within 0.1 % | 608 ns | 624 ns | 432 ns |
+
+The post's own drift rate, a line from 600 ns, reads 980, 347 and 155 ppm/us here, because the ring is still coming up through the bypass at 600 ns. The rate from 1.3 us, after the pulse, was read from the same windows with a scratch script. The ring is within one fine step of its settled frequency 0.6 to 0.8 us after enable, so the sequencer's bias settle of 96 cycles (1.54 us) is about twice the slowest. The leakage drop that builds up after the pulse with the filter's 5.3 us time constant lies beyond these runs. Its size at each corner, from `benches/bias_leak.sp`, is in `doc/notes/bias-filter-settling.md`, and it moves the ring by under one fine step at the three corners.
+
+### Bias on from the start
+
+The loop bench's init run now starts with the bias on at its operating point and enables the ring alone. The same deck was run once that way at typical, with `bias_en` tied high, the band flips moved to 0.601 us and 0.801 us and the end to 1.001 us (scratch copy `build/work/bias/drift_biasop.sp`, bench `driftop` of the same configuration, 7.6 CPU minutes, folder `build/work/bias/driftop-typical`). The ring's first edge came 0.6 ns after its enable. Against the 1009.19 MHz that the joint enable settles to, its 16 ns windows read 1009.03 MHz at 50 ns, 1009.08 MHz at 280 ns and 1009.11 MHz at 520 ns (-0.45, -0.31 and -0.22 fine steps), and `vbn` and `vbp` stayed at 0.9037 V and 0.3128 V within 0.1 mV throughout.
 
 ## With the plate pull-ups and the filter bypass
 

@@ -33,3 +33,31 @@ Figures from `benches/dco_drift.sp` with the fixed `kr_bias` and `kr_dco` as lan
 | fast | 201 ns | 208 ns | 144 ns | 0.8335 V | 0.3840 V | 196 ns |
 
 The bias now settles within 0.25 us of `en` at the three corners, inside the plan's 1 us. The final levels are those of the earlier runs to 0.1 mV.
+
+## With the 30 kHz filter
+
+The filter's corner has since moved below the loop's integral zero, to take the bias's flicker out of the band where the loop cannot suppress it (`bias-noise.md`). Each output keeps its 200 kOhm resistor and now has four 6.6 pF MIM capacitors, 26.6 pF and a 30 kHz corner, a time constant of 5.3 us. The resistor was not raised instead, because the ring's gate leakage flows through it and a larger resistor scales that drop and its slow tail (`bias-filter-leakage.md`).
+
+The bypass had to grow with the capacitors. Each is now a transmission gate of two 4 um devices, closed while `en` is low and for 0.95 to 1.25 us after it rises. While disabled the diode node's own off switch empties the `vbn` filter (and fills the `vbp` one to `vring`) through it, so no discharge switch sits on a filter node any more. The diode branches carry 120 uA, twice as much as before, so that they charge 26.6 pF within the pulse (`bias-bypass-charge.md`). The one-shot's delay node is 1.02 MOhm and 1.2 pF, and the kick is the inverted delay, so it is high from the moment `en` falls. A new enable within a few microseconds of a disable gets a shorter pulse.
+
+These figures come from `benches/dco_drift.sp` with the bias enabled together with the ring (schematic, 2026-12-25, `runs/ring-drift.md`). The band bits now flip at 1.601 us, so the settled value is the mean from 1.501 to 1.601 us, after the pulse at every corner.
+
+| Corner | Pulse | Ring within one fine step | vbn within 0.1 % | vbp within 0.1 % | vbn | vbp |
+|---|---|---|---|---|---|---|
+| typical | 1184 ns | 772 ns | 784 ns | 608 ns | 0.9038 V | 0.3128 V |
+| slow | 1251 ns | 656 ns | 688 ns | 624 ns | 0.9914 V | 0.1710 V |
+| fast | 949 ns | 596 ns | 576 ns | 432 ns | 0.8336 V | 0.3841 V |
+
+The levels are those of the 2 pF filter to 0.2 mV. Opening the bypass moves the ring by a tenth of a fine step at most, within the scatter of the windows, and from 1.3 to 1.6 us the ring drifts by -13, -39 and +90 ppm/us at typical, slow and fast, about the scatter of the windows. The sequencer's bias settle is 96 cycles (1.54 us), about twice the slowest settle, and ends after the pulse at every corner.
+
+What these runs cannot show is the leakage drop, which builds up over the 5.3 us after the pulse. `benches/bias_leak.sp` gives it from the operating point with the parked ring as load (schematic, 2026-12-25). The frequency column uses the ring's sensitivities of `noise-budget.md` and is an estimate.
+
+| Corner | Drop on vbn | Drop on vbp | Ring moves by | Fine steps |
+|---|---|---|---|---|
+| typical (tt, 1.20 V, 25 C) | 0.19 mV | 0.18 mV | -0.14 MHz | 0.39 |
+| slow (ss, 1.14 V, 125 C) | 0.12 mV | 0.19 mV | -0.08 MHz | 0.20 |
+| fast (ff, 1.26 V, -40 C) | 0.26 mV | 0.32 mV | -0.28 MHz | 0.87 |
+| ff, 1.14 V, 125 C | 1.26 mV | 0.81 mV | about -0.9 MHz | about 2.8 |
+| ss, 1.26 V, 125 C | 0.20 mV | 0.22 mV | about -0.1 MHz | about 0.25 |
+
+At the three sign-off corners the whole drop is under one fine step, so the ring stays within a step of its final frequency from the end of the bias settle on. At ff, 1.14 V, 125 C the ring comes within a step of its final value about 5.5 us after the pulse, during band search and acquisition, which the fine range absorbs. The two hot corners use the sensitivities of the fast and slow corners.

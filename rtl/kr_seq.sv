@@ -58,13 +58,14 @@ module kr_seq (
   localparam logic [3:0] FAIL      = 4'd14;
   localparam logic [3:0] STOP      = 4'd15;
 
-  // The bias filter is bypassed for about 250 ns after enable, and the ring
-  // is within one fine step of its settled frequency 240 ns after enable at
-  // worst (schematic drift runs of runs/ring-drift.md), so the full settle of
-  // 32 cycles is about twice that. The counters reset for four cycles after
-  // the ring starts, and the loop closes two cycles after they are released,
-  // once the TDC holds a code from a real div edge.
-  localparam logic [10:0] BIAS_FULL   = 11'd32;
+  // The bias filter is bypassed for 0.95 to 1.25 us after enable, and the
+  // ring is within one fine step of its settled frequency 772 ns after enable
+  // at worst (schematic drift runs of runs/ring-drift.md), so the full settle
+  // of 96 cycles is about twice that and ends after the bypass at every
+  // corner. The counters reset for four cycles after the ring starts, and the
+  // loop closes two cycles after they are released, once the TDC holds a code
+  // from a real div edge.
+  localparam logic [10:0] BIAS_FULL   = 11'd96;
   localparam logic [10:0] RELEASE     = 11'd4;
   localparam logic [10:0] CLOSE       = 11'd6;
   localparam logic [10:0] NOR_START   = 11'd16;

@@ -26,7 +26,7 @@ The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` hig
 | BAND, FINE | Loaded into `band`, `fine` and the integral while the loop is open, and again at each restart in PRESET mode. |
 | LOCK_CODE | Lock qualification count, 2^(LOCK_CODE+2) cycles (4 to 512, reset 32). |
 | WINDOW_CODE | NOR check window, 2^(WINDOW_CODE+2) cycles (4 to 512, reset 64). |
-| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 32 cycles. |
+| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 96 cycles. Only 64 cycles covers the bias's own settling (below), so a shorter settle starts acquisition with the ring still several fine steps slow. |
 | READ_SEL | Selects the CODE readback. |
 
 A testbench that wants a quick start writes TIMING = 0x1B (settle 8, window 32, lock count 32) or 0x00 (settle 8, window 4, lock count 4).
@@ -67,7 +67,7 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 | Code | State | What happens |
 |---|---|---|
 | 0 | IDLE | Everything off, `div_rst` high |
-| 1 | BIAS | `bias_en`; 32 cycles, or SETTLE_CODE in PRESET mode |
+| 1 | BIAS | `bias_en`; 96 cycles, or SETTLE_CODE in PRESET mode |
 | 2 | SEARCH | Band search on `ps` (below), DCO running, counters released after 4 cycles |
 | 3 | START | Counters reset for 4 cycles and released on a reference edge, band and integral loaded from the search or the preset; the loop closes after 6 cycles |
 | 4 | ACQUIRE | Loop closed with the acquisition set until 16 consecutive cycles within ±3 TDC steps, then until the integral is steady and the error within ±1 step |
@@ -83,7 +83,7 @@ After EN the sequencer settles the bias, searches the band, acquires, trims the 
 | 14 | FAIL | Calibration failed: DCO off, output on bypass, counters in reset, CAL_FAIL set, until EN is cleared or a new DIV pair is written |
 | 15 | STOP | Disable: `sel_ring` low, DCO kept running until the acknowledge has been low for 4 cycles |
 
-The bias outputs pass a low-pass filter (200 kOhm and 2 pF), which is bypassed for about 250 ns after `bias_en` rises. In the schematic drift runs of `runs/ring-drift.md` the ring is within one fine step of its settled frequency 240 ns after enable at worst, so BIAS lasts 32 cycles (512 ns), about twice that. After it the ring still drifts by up to about 130 ppm/us, so band search lets it run for 16 cycles before its first count.
+The bias outputs pass a low-pass filter (200 kOhm and 26.6 pF, a 30 kHz corner), which is bypassed while `bias_en` is low and for 0.95 to 1.25 us after it rises. In the schematic drift runs of `runs/ring-drift.md` the ring is within one fine step of its settled frequency 772 ns after enable at worst, so BIAS lasts 96 cycles (1.54 us), about twice that, and ends after the bypass has opened at every corner. After it the ring still drifts by up to about 130 ppm/us, so band search lets it run for 16 cycles before its first count.
 
 ### Cold start time
 

@@ -57,13 +57,14 @@ RELEASE = 1e-9
 REFERENCE_START = 2e-9
 # A start further than this from the plan means the probe no longer describes the run.
 START_TOLERANCE_STEPS = 3
-# The init run enables the bias and the ring together, as the sequencer does, and takes its snapshot at 280 ns,
-# once the ring has settled. From its enable the ring comes up to speed over about 60 ns while the weak pull-ups
-# recharge the off band plates (doc/notes/loop-start-ring-rise.md), and the bias settles behind its filter's
-# bypass, which ends near 250 ns. At typical the ring then stays within 60 kHz from 280 to 720 ns. A bias held
-# at its operating point while the ring starts drifts for microseconds instead (-780 ppm over 0.7 us at typical,
-# build/work/coord/biasinit). The init reads the frequency over the 40 ns before the snapshot, then moves the
-# fine code by INIT_FINE_APART and reads it again for the fine step. Only the part from INIT_SAVED on is kept.
+# The init run starts with the bias enabled and settled at its operating point and enables the ring at 1 ns,
+# then takes its snapshot at 280 ns. From its enable the ring comes up to speed over about 60 ns while the weak
+# pull-ups recharge the off band plates (doc/notes/loop-start-ring-rise.md). The sequencer enables the bias and
+# the ring together, but the bias then needs its 1 us bypass pulse, which would take the init run past a
+# microsecond. Behind the 30 kHz filter the ring's start hardly moves the bias: at typical the ring stayed within
+# 0.45 fine steps of the frequency it settles to after a joint enable, from 50 ns to 0.5 us (`runs/ring-drift.md`).
+# The init reads the frequency over the 40 ns before the snapshot, then moves the fine code by INIT_FINE_APART and
+# reads it again for the fine step. Only the part from INIT_SAVED on is kept.
 INIT_STOP = 332e-9
 INIT_SAVED = 238e-9
 INIT_SNAPSHOT = 280e-9
@@ -441,10 +442,10 @@ LOOP_OUT = ["rst_n", "bias_en", "dco_en", *(f"band{k}" for k in range(5, -1, -1)
 def operating_levels(band, fine, ring_running):
     """Logic outputs that are high at the operating point of the transistor run: the codes, the enables and the
     ring selected, with the counters held in reset. The probe and the run ask for the NOR counter from the
-    start, as the loaded state does. The init run starts with the bias and the ring off."""
-    high = {"rst_n", "sel_ring", "div_rst", "m2"}
+    start, as the loaded state does. The init run starts with the bias on and the ring off."""
+    high = {"rst_n", "sel_ring", "div_rst", "m2", "bias_en"}
     if ring_running:
-        high |= {"bias_en", "dco_en", "run_nor"}
+        high |= {"dco_en", "run_nor"}
     high |= {f"band{k}" for k in range(6) if (band >> k) & 1}
     high |= {f"fine{k}" for k in range(7) if (fine >> k) & 1}
     return high

@@ -50,8 +50,8 @@ module kr_loop_top #(
 
     // Until the load the outputs hold the levels of the operating point, with
     // the codes at lock, the ring selected, the NOR counter asked to run and
-    // the counters in reset until RELEASE_PS. The init run enables the bias and the ring together at
-    // RING_ON_PS, as the sequencer does, and moves the fine code to FINE_LATER
+    // the counters in reset until RELEASE_PS. The init run starts with the bias
+    // on, enables the ring at RING_ON_PS and moves the fine code to FINE_LATER
     // at LATER_PS for the fine step.
     reg loaded = 1'b0;
     reg later = 1'b0;
@@ -74,7 +74,7 @@ module kr_loop_top #(
         #(LATER_PS) later = (INIT != 0);
     end
 
-    wire [27:0] held = {1'b1, INIT ? ring_on : 1'b1, INIT ? ring_on : 1'b1, 6'(BAND), later ? 7'(FINE_LATER) : 7'(FINE),
+    wire [27:0] held = {1'b1, 1'b1, INIT ? ring_on : 1'b1, 6'(BAND), later ? 7'(FINE_LATER) : 7'(FINE),
                         3'd4, 3'd0, 1'b0, INIT == 0, !released, 1'b1, 1'b0, 1'b0};
     wire [27:0] live = {1'b1, bias_en, dco_en, band, fine, m, s, sel_nor, run_nor, div_rst || !released, sel_ring,
                         lock, done};

@@ -38,9 +38,9 @@ through acquisition, lock, hand-over, NOR check and switch to 16 held NOR cycles
 the sequencer would start the gain trim, the bench loads the trimmed gain from its own DCO and TDC fits, because
 calibration is run in the model and the logic bench (`doc/notes/settle-time-limit.md`). The transistor run
 (`loop`) has every block as transistors, starts in lock from a loaded logic state with about 8 TDC steps of phase
-error, and goes through the switch to the NOR counter. Its init simulation enables the bias and the ring
-together, as the sequencer does, and takes the ring's state 280 ns later, once the band plates and the bias
-have settled (`doc/notes/loop-start-ring-rise.md`). Every attempt of the loop runs is in `runs/loop-cpu.md`.
+error, and goes through the switch to the NOR counter. Its init simulation starts with the bias settled at its
+operating point, enables the ring and takes the ring's state 280 ns later, once the band plates have settled
+(`doc/notes/loop-start-ring-rise.md`). Every attempt of the loop runs is in `runs/loop-cpu.md`.
 
 The model rows come from a Verilator model of the real logic around real-number block models, whose parameters
 the `model` bench fits from its own short simulations of the blocks at the same corner. The jitter row is a

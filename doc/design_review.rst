@@ -352,8 +352,9 @@ list until those runs exist.
        to the RTL in Icarus by ``tests/test_cycle.py``) with the TDC's rounding and hysteresis and seeded
        device noise, at N = 12 and 16. The tracking set is now 600/1024 and 12/1024 with the fine code
        dithered in tracking (``doc/notes/loop-tracking-set.md``): 10.63, 14.85 and 10.04 ps at typical, slow
-       and fast in the clean-clone CI of dced7b2, so the margin at slow is thin. The bias corner (W5) is still
-       to come.
+       and fast in the clean-clone CI of dced7b2, so the margin at slow is thin. With the bias corner at 30 kHz
+       (W5) the model read ``jitter_bias_n12_ps`` 1.33 ps at typical against 8.03 ps before, and ``jitter_ps``
+       9.10 and 14.71 ps at typical and slow (2026-12-25, ``runs/ci-cpu.md``).
    * - V5
      - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
        the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at
@@ -458,7 +459,10 @@ would have failed.
        that settles with a 4 us tail through band search, and lock takes about 29 to 31 us against 25.
      - The corner set by capacitance where leakage matters, the leakage on the filter nodes cut, and the wait
        sized from that crossing.
-     - Run still to come: the bias settling inside the sequencer's wait at every corner, and ``lock_time``.
+     - ``benches/dco_drift.sp`` at every corner puts the ring within one fine step 596 to 772 ns after enable,
+       inside the bias settle of 96 cycles, and ``benches/bias_leak.sp`` gives the drops at five corners
+       (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model was 17.38 and 18.73 us
+       at typical and slow; the fast model run and the ``loop`` bench are still to come.
 
 
 Fourth review, after the flow, the faults, the trim and the model's own fits

@@ -248,3 +248,19 @@ its spec items in 427 s and the layout fault caught. `make datasheet` wrote the 
 every figure in them equals that of the run of 7b392d1. `doc/datasheet.md` and `doc/plots/` are drawn from this
 run. By the commands' own counts the model runs took 10.4 / 10.7 / 10.6 CPU minutes at typical / slow / fast, the
 settling runs 23.6 / 19.0 / 21.9 and the loop runs 36.2 / 31.0 / 37.4. The faulted model took 5.4 / 5.2 / 8.1.
+
+## Bias filter at 30 kHz (2026-12-25)
+
+Runs made for the 30 kHz bias filter and the bias settle of 96 cycles, each alone on one thread beside other
+simulations on the machine. CPU is the user plus system time of the whole `signoff sim` command from GNU `time`,
+and for the model runs also the command's own count. The drift runs are in `runs/ring-drift.md`.
+
+| Command | Run folder | Corner | CPU (min) | Figures |
+|---|---|---|---|---|
+| `signoff sim signoff/krinor.toml model --corner slow` | `build/work/bias/model-slow` | slow | 9.7 (own count 9.6) | lock 18.73 us (bias phase 1.82 us), bandwidth 2.338 MHz, peaking 1.33 dB, jitter 14.71 ps, flag drop 2.17 periods, holdover 0.013 %; `jitter_bias_n12_ps` 0.44, `jitter_bias_n16_ps` 0.33 |
+| `signoff sim signoff/krinor.toml model --corner typical` | `build/work/bias/model-typical` | typical | 10.1 (own count 10.0) | lock 17.38 us (bias phase 1.82 us), bandwidth 2.287 MHz, peaking 1.11 dB, jitter 9.10 ps, flag drop 2.17 periods, holdover 0.033 %; `jitter_bias_n12_ps` 1.33, `jitter_bias_n16_ps` 1.06 |
+| `signoff sim signoff/krinor.toml logic` | `build/signoff/krinor.sim.logic` | no corners | 2.0 | 0 failed cases of 61; cold starts locked 16.4 to 19.8 us after EN |
+| `signoff sim build/work/bias/bias.toml leak --corner CORNER`, five corners | `build/signoff/bias.sim.leak` | typical, slow, fast, two hot corners | under 0.1 each | drops in `doc/notes/bias-filter-settling.md` |
+
+The fast corner's model run was not made. The loop bench, whose init run now starts with the bias settled
+(`doc/notes/loop-start-ring-rise.md`), was not run.

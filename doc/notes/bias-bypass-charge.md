@@ -10,4 +10,4 @@ Through the bypass the filter charges from the diode node, so its time constant 
 
 ## Fix
 
-The output branches now carry 120 uA (`XMON_P` and `XMOP_N` at six times the core, the diodes twice as wide, so `vbn` and `vbp` keep their levels to 0.1 mV), and each half of the bypass is 4 um wide. In the same transient the ring came within one fine step of its settled frequency 729 ns after enable at typical, 538 ns at fast and 646 ns at slow, while the pulse lasts 1.18, 0.95 and 1.25 us. The bias costs 0.14 mW more at typical. The `dco_drift` runs with the ring running are in `bias-filter-settling.md`.
+The output branches now carry 120 uA (`XMON_P` and `XMOP_N` at six times the core, the diodes twice as wide, so `vbn` and `vbp` keep their levels to 0.1 mV), and each half of the bypass is 4 um wide. In the same transient the ring came within one fine step of its settled frequency 729 ns after enable at typical, 538 ns at fast and 646 ns at slow, while the pulse lasts 1.18, 0.95 and 1.25 us. The bias draws 253 uA at typical against 146 uA before, 0.13 mW more (`benches/bias_leak.sp`, ring parked). The `dco_drift` runs with the ring running are in `bias-filter-settling.md`.

@@ -43,6 +43,8 @@ The bench also prints the budget's split at N = 12 and 16 as `jitter_SOURCE_nN_p
 
 The bias term is larger at N = 12, because the same frequency noise is a larger timing noise at 750 MHz, and the fine code's term is smaller, because one code moves the divider edge less there (4.8 against 6.7 ps a cycle, from the run's DCO fit).
 
+With the bias filter's corner moved from 400 kHz to 30 kHz (`bias-noise.md`) the same bench at typical read `jitter_bias_n12_ps` = 1.332 and `jitter_bias_n16_ps` = 1.057, a budget of 6.39 ps at N = 12, and a cycle-level `jitter_ps` of 9.10 ps (model, `signoff sim signoff/krinor.toml model --corner typical`, 2026-12-25).
+
 `doc/plots/phase_noise.png` (drawn by `krinor/plot_noise.py` through `make plots`) shows a typical model run at N = 16 in NOR mode, the budget by source beside the cycle-level spectrum, and its title names the run. The earlier figures below were taken with the old tracking set (482/1024 and 6/1024, rounded) and describe that form only.
 
 ### Old tracking set

@@ -461,8 +461,8 @@ would have failed.
        sized from that crossing.
      - ``benches/dco_drift.sp`` at every corner puts the ring within one fine step 596 to 772 ns after enable,
        inside the bias settle of 96 cycles, and ``benches/bias_leak.sp`` gives the drops at five corners
-       (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model was 17.38 and 18.73 us
-       at typical and slow; the fast model run and the ``loop`` bench are still to come.
+       (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model was 17.38, 18.73 and
+       18.48 us at typical, slow and fast; the ``loop`` bench with the new bias is still to come.
 
 
 Fourth review, after the flow, the faults, the trim and the model's own fits

@@ -59,11 +59,12 @@ XMBY_PP vbp_core kick_b vbp vring sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.3
 Cw_vbp_core vbp_core VSS 1f $ wire estimate
 
 * filter bypass one-shot
-* The bypass switches are closed while disabled and for about 1 us after en
-* rises, so the diode branches charge the filters directly. Open, each sits
-* between two nodes at the same level, which leaves only its junctions
-* leaking into the filter node. No other switch touches the filter nodes,
-* because whatever leaks there settles with the filter's 5.3 us time constant.
+* The bypass switches close again 0.6 to 0.85 us after en falls and stay closed
+* until about 1 us after it rises, so the diode branches charge the filters
+* directly. Open, each sits between two nodes at the same level, which leaves
+* only its junctions leaking into the filter node. No other switch touches
+* the filter nodes, because whatever leaks there settles with the filter's
+* 5.3 us time constant.
 XRD enb dly VSS rhigh w=0.5u l=345u $ 1.02 MOhm, with XCD about 1 us to the inverter's low threshold
 XCD dly VSS cap_cmim w=28u l=28u $ 1.2 pF
 XMDI_N dlyx dly VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long L: the slow ramp draws only a few uA through the inverter

@@ -259,8 +259,9 @@ and for the model runs also the command's own count. The drift runs are in `runs
 |---|---|---|---|---|
 | `signoff sim signoff/krinor.toml model --corner slow` | `build/work/bias/model-slow` | slow | 9.7 (own count 9.6) | lock 18.73 us (bias phase 1.82 us), bandwidth 2.338 MHz, peaking 1.33 dB, jitter 14.71 ps, flag drop 2.17 periods, holdover 0.013 %; `jitter_bias_n12_ps` 0.44, `jitter_bias_n16_ps` 0.33 |
 | `signoff sim signoff/krinor.toml model --corner typical` | `build/work/bias/model-typical` | typical | 10.1 (own count 10.0) | lock 17.38 us (bias phase 1.82 us), bandwidth 2.287 MHz, peaking 1.11 dB, jitter 9.10 ps, flag drop 2.17 periods, holdover 0.033 %; `jitter_bias_n12_ps` 1.33, `jitter_bias_n16_ps` 1.06 |
+| `signoff sim signoff/krinor.toml model --corner fast` | `build/work/bias/model-fast` | fast | 12.0 (own count 11.9) | lock 18.48 us (bias phase 1.82 us), bandwidth 2.357 MHz, peaking 1.46 dB, jitter 8.78 ps, flag drop 2.17 periods, holdover 0.017 %; `jitter_bias_n12_ps` 0.98, `jitter_bias_n16_ps` 0.78 |
 | `signoff sim signoff/krinor.toml logic` | `build/signoff/krinor.sim.logic` | no corners | 2.0 | 0 failed cases of 61; cold starts locked 16.4 to 19.8 us after EN |
 | `signoff sim build/work/bias/bias.toml leak --corner CORNER`, five corners | `build/signoff/bias.sim.leak` | typical, slow, fast, two hot corners | under 0.1 each | drops in `doc/notes/bias-filter-settling.md` |
 
-The fast corner's model run was not made. The loop bench, whose init run now starts with the bias settled
+The loop bench, whose init run now starts with the bias settled
 (`doc/notes/loop-start-ring-rise.md`), was not run.

@@ -4,7 +4,7 @@ The ring was run at fixed codes from the moment that the bias and the ring are e
 
 ## With the 30 kHz bias filter
 
-These runs have `kr_bias` with 26.6 pF on each filter resistor, the transmission-gate bypass of 0.95 to 1.25 us and the 120 uA diode branches (`doc/notes/bias-filter-settling.md`), and `kr_dco` as it stood on the branch (ring's tap buffer output on `vtap`, plate pull-ups on bits 3 to 5). The deck is `benches/dco_drift.sp` with its band flips moved to 1.601 us and 1.801 us and its end to 2.001 us, so that the settled value (1.501 to 1.601 us) comes after the bypass pulse at every corner. Everything else is as below. The runs were made on 2026-12-25 with a scratch configuration outside the tree (`build/work/bias/bias.toml`). It lists the leaf cells as schematics, the three corners of the locked limits with the band as a corner parameter (18, 7 and 36, as below), and one bench `drift` with this deck. From the project's root:
+These runs have `kr_bias` with 26.6 pF on each filter resistor, the transmission-gate bypass of 0.95 to 1.25 us and the 120 uA diode branches (`doc/notes/bias-filter-settling.md`), and `kr_dco` as committed in 4824fa3 (the tap buffer's output stage on `vtap`, plate pull-ups on bits 3 to 5). The deck is `benches/dco_drift.sp` with its band flips moved to 1.601 us and 1.801 us and its end to 2.001 us, so that the settled value (1.501 to 1.601 us) comes after the bypass pulse at every corner. Everything else is as below. The runs were made on 2026-12-25 with a scratch configuration outside the tree (`build/work/bias/bias.toml`). It lists the leaf cells as schematics, the three corners of the locked limits with the band as a corner parameter (18, 7 and 36, as below), and one bench `drift` with this deck. From the project's root:
 
     signoff sim build/work/bias/bias.toml drift --corner CORNER
     SIGNOFF_DIR=RUN SIGNOFF_VDD=VDD python3 -m krinor.post.dco steps FINE_STEP_MHZ 1601 1801

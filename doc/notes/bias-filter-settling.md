@@ -38,7 +38,7 @@ The bias now settles within 0.25 us of `en` at the three corners, inside the pla
 
 The filter's corner has since moved below the loop's integral zero, to take the bias's flicker out of the band where the loop cannot suppress it (`bias-noise.md`). Each output keeps its 200 kOhm resistor and now has four 6.6 pF MIM capacitors, 26.6 pF and a 30 kHz corner, a time constant of 5.3 us. The resistor was not raised instead, because the ring's gate leakage flows through it and a larger resistor scales that drop and its slow tail (`bias-filter-leakage.md`).
 
-The bypass had to grow with the capacitors. Each is now a transmission gate of two 4 um devices, closed while `en` is low and for 0.95 to 1.25 us after it rises. While disabled the diode node's own off switch empties the `vbn` filter (and fills the `vbp` one to `vring`) through it, so no discharge switch sits on a filter node any more. The diode branches carry 120 uA, twice as much as before, so that they charge 26.6 pF within the pulse (`bias-bypass-charge.md`). The one-shot's delay node is 1.02 MOhm and 1.2 pF, and the kick is the inverted delay, so it is high from the moment `en` falls. A new enable within a few microseconds of a disable gets a shorter pulse.
+The bypass had to grow with the capacitors. Each is now a transmission gate of two 4 um devices, closed while `en` is low and for 0.95 to 1.25 us after it rises. While disabled the diode node's own off switch empties the `vbn` filter (and fills the `vbp` one to `vring`) through it, so no discharge switch sits on a filter node any more. The diode branches carry 120 uA, twice as much as before, so that they charge 26.6 pF within the pulse (`bias-bypass-charge.md`). The one-shot's delay node is 1.02 MOhm and 1.2 pF, and the kick is the delay node's level through two inverters, so the bypass also closes once that node has recharged past the inverter's threshold after `en` falls, 0.57 to 0.84 us later (transient of `kr_bias` with the parked ring, scratch deck, 2026-12-25). The filters are then empty, or full to `vring`, within about half a microsecond. A new enable within a few microseconds of a disable gets a shorter pulse.
 
 These figures come from `benches/dco_drift.sp` with the bias enabled together with the ring (schematic, 2026-12-25, `runs/ring-drift.md`). The band bits now flip at 1.601 us, so the settled value is the mean from 1.501 to 1.601 us, after the pulse at every corner.
 
@@ -60,4 +60,4 @@ What these runs cannot show is the leakage drop, which builds up over the 5.3 us
 | ff, 1.14 V, 125 C | 1.26 mV | 0.81 mV | about -0.9 MHz | about 2.8 |
 | ss, 1.26 V, 125 C | 0.20 mV | 0.22 mV | about -0.1 MHz | about 0.25 |
 
-At the three sign-off corners the whole drop is under one fine step, so the ring stays within a step of its final frequency from the end of the bias settle on. At ff, 1.14 V, 125 C the ring comes within a step of its final value about 5.5 us after the pulse, during band search and acquisition, which the fine range absorbs. The two hot corners use the sensitivities of the fast and slow corners.
+At the three sign-off corners the whole drop is under one fine step, so the ring stays within a step of its final frequency from the end of the bias settle on. At ff, 1.14 V, 125 C the ring comes within a step of its final value about 5.5 us after the pulse, during band search and acquisition, which the fine range absorbs. The two hot corners take the resistor and capacitor spread of their process (bcs with ff, wcs with ss) and the ring's sensitivities of the fast and slow corners. The drops were read with a scratch configuration outside the tree that adds these two corners (`signoff sim build/work/bias/bias.toml leak --corner CORNER`, `runs/ci-cpu.md`).

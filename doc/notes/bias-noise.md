@@ -25,6 +25,6 @@ The bias deck of `krinor/noise.py`, run on its own through a typical header in a
 | 400 kHz filter | 142.9 uV rms | 159.5 uV rms | 222.9 nV/rtHz | 253.0 nV/rtHz | 8.03 ps (`model` bench on 9d60871, `noise-budget.md`) |
 | 30 kHz filter | 68.3 uV rms | 79.2 uV rms | 59.0 nV/rtHz | 67.5 nV/rtHz | 1.33 ps (`model` bench above) |
 
-The standalone deck with the ring sensitivities and loop of `noise-budget.md` gives 8.99 and 1.66 ps for the same bias term, so the ratio agrees. The `model` bench at typical read the budget at N = 12 as 6.39 ps (ring 5.09, bias 1.33, tdc 2.20, dac 2.87 ps) and its cycle-level `jitter_ps` as 9.10 ps. At slow (`--corner slow`, `build/work/bias/model-slow`, 9.6 CPU minutes) the bias term is 0.44 ps at N = 12 and 0.33 ps at N = 16, and `jitter_ps` is 14.71 ps, set there by the TDC and the arithmetic. All of these are estimates from the schematic's device noise.
+The standalone deck with the ring sensitivities and loop of `noise-budget.md` gives 8.99 and 1.66 ps for the same bias term, so the ratio agrees. The `model` bench at typical read the budget at N = 12 as 6.39 ps (ring 5.09, bias 1.33, tdc 2.20, dac 2.87 ps) and its cycle-level `jitter_ps` as 9.10 ps. At slow (`--corner slow`, `build/work/bias/model-slow`, 9.6 CPU minutes) the bias term is 0.44 ps at N = 12 and 0.33 ps at N = 16, and `jitter_ps` is 14.71 ps, set there by the TDC and the arithmetic. At fast (`build/work/bias/model-fast`, 11.9 CPU minutes) they are 0.98 and 0.78 ps, and `jitter_ps` is 8.78 ps. All of these are estimates from the schematic's device noise.
 
 The core is still where the bias noise comes from. Doubling the W and L of its four devices halves the bias term again (1.66 to 0.83 ps in the standalone deck), but it moves `vbn` by +28 mV at typical and +60 mV at fast and `vbp` by +53 mV, which would need new output diodes and a new band table. Summed in power with the rest of the budget it would take about 0.2 ps off, so the core was kept.

@@ -32,7 +32,7 @@ XMOFF_P nr en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 
 * vbn output
 XMON_P vbn_core nr VDD VDD sg13_lv_pmos w=24u l=1u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u $ 6x core: 120 uA, so the diode charges the filter within the bypass pulse
-XMON_D vbn_core vbn_core VSS VSS sg13_lv_nmos w=1.8u l=1.2u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u $ narrow and long: vbn near 0.9 V for light starving
+XMON_D vbn_core vbn_core VSS VSS sg13_lv_nmos w=1.8u l=1.2u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u $ narrow and long for its 120 uA: vbn near 0.9 V for light starving
 XMON_OFF vbn_core enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ switch, and through the bypass it empties the filter while disabled
 XCN vbn_core VSS cap_cmim w=18u l=18u $ 0.5 pF, holds the diode node against the ring's kick
 XRN vbn_core vbn VSS rhigh w=0.5u l=67.6u $ 200 kOhm: the ring's gate leakage drops 0.1 to 0.3 mV across it
@@ -66,7 +66,7 @@ Cw_vbp_core vbp_core VSS 1f $ wire estimate
 * the filter nodes, because whatever leaks there settles with the filter's
 * 5.3 us time constant.
 XRD enb dly VSS rhigh w=0.5u l=345u $ 1.02 MOhm, with XCD about 1 us to the inverter's low threshold
-XCD dly VSS cap_cmim w=28u l=28u $ 1.2 pF
+XCD dly VSS cap_cmim w=28u l=28u $ 1.2 pF, sets the pulse with XRD
 XMDI_N dlyx dly VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long L: the slow ramp draws only a few uA through the inverter
 XMDI_P dlyx dly VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L: the slow ramp draws only a few uA through the inverter
 XMK_N kick dlyx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only

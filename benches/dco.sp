@@ -91,7 +91,14 @@ Cw_ps ps 0 3f $ wire estimate
 .control
 option klu
 save v(ck) v(xdco.n1) v(xdco.n2) v(xdco.n3) i(vdut) v(vdut) i(vbsup) v(vbsup)
+* band plates and code lines, only for the device stress
+save v(xdco.bb1_0) v(xdco.bb1_1) v(xdco.bb1_2) v(xdco.bb1_3) v(xdco.bb1_4) v(xdco.bb1_5)
+save v(xdco.bb2_0) v(xdco.bb2_1) v(xdco.bb2_2) v(xdco.bb2_3) v(xdco.bb2_4) v(xdco.bb2_5)
+save v(xdco.bb3_0) v(xdco.bb3_1) v(xdco.bb3_2) v(xdco.bb3_3) v(xdco.bb3_4) v(xdco.bb3_5)
+save v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+save v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)
 echo band fine f_mhz p_mw > dco_sweep.txt
+echo group span device vdg_low vdg_high vsg_low vsg_high vds_low vds_high > dco_stress.txt
 
 * Values carried from run to run live in vectors of the constant plot, made
 * before the first run and changed only by index, because a plain let after a
@@ -154,6 +161,7 @@ while group lt 8
   let slot1v = 3.3*tslow1
   let gapv = 2*slot1v
   let early = tfast/50
+  let settled = 0*time
   let index[0] = 0
   while index le 15
     let pass = floor(index/8)
@@ -169,6 +177,8 @@ while group lt 8
       let settle = 0.7*tslow1
     end
     let tbegin = start + settle
+    let tend = stop - 20e-12
+    let settled = settled + (time ge tbegin)*(time le tend)
     let missed = 0
     let probe[0] = 0
     foreach signal xdco.n1 xdco.n2 xdco.n3
@@ -213,6 +223,53 @@ while group lt 8
     end
     let value = index + 1
     let index[0] = value
+  end
+
+  * Device stress: the extremes of drain, source and gate against each other
+  * on every band switch, plate PMOS, fine-DAC device and fine-line capacitor.
+  * Span cycle takes the settled part of every slot, so it is the stress that
+  * repeats every cycle at each code. Span run takes the group's whole run,
+  * with the start from the parked ring and every code change.
+  let whole = 0
+  foreach span cycle run
+    let keep = settled + whole*(1 - settled)
+    let whole = 1
+    foreach ring 1 2 3
+      foreach bit 0 1 2 3 4 5
+        let vdg = v(xdco.bb{$ring}_{$bit}) - v(band{$bit})
+        let vsg = -v(band{$bit})
+        let vds = v(xdco.bb{$ring}_{$bit})
+        let dg_low = vecmin(vdg*keep + 10*(1 - keep))
+        let dg_high = vecmax(vdg*keep - 10*(1 - keep))
+        let sg_low = vecmin(vsg*keep + 10*(1 - keep))
+        let sg_high = vecmax(vsg*keep - 10*(1 - keep))
+        let ds_low = vecmin(vds*keep + 10*(1 - keep))
+        let ds_high = vecmax(vds*keep - 10*(1 - keep))
+        echo $&group $span xmb{$ring}_{$bit} $&dg_low $&dg_high $&sg_low $&sg_high $&ds_low $&ds_high >> dco_stress.txt
+      end
+      foreach bit 3 4 5
+        let vdg = v(xdco.bb{$ring}_{$bit}) - v(band{$bit})
+        let vsg = v(xdco.n{$ring}) - v(band{$bit})
+        let vds = v(xdco.bb{$ring}_{$bit}) - v(xdco.n{$ring})
+        let dg_low = vecmin(vdg*keep + 10*(1 - keep))
+        let dg_high = vecmax(vdg*keep - 10*(1 - keep))
+        let sg_low = vecmin(vsg*keep + 10*(1 - keep))
+        let sg_high = vecmax(vsg*keep - 10*(1 - keep))
+        let ds_low = vecmin(vds*keep + 10*(1 - keep))
+        let ds_high = vecmax(vds*keep - 10*(1 - keep))
+        echo $&group $span xmbp{$ring}_{$bit} $&dg_low $&dg_high $&sg_low $&sg_high $&ds_low $&ds_high >> dco_stress.txt
+      end
+    end
+    foreach bit 0 1 2 3 4 5 6
+      let vdg = v(xdco.n1) - v(fine{$bit})
+      let dg_low = vecmin(vdg*keep + 10*(1 - keep))
+      let dg_high = vecmax(vdg*keep - 10*(1 - keep))
+      echo $&group $span xmf{$bit} $&dg_low $&dg_high $&dg_low $&dg_high 0 0 >> dco_stress.txt
+      let vdg = -v(fine{$bit})
+      let dg_low = vecmin(vdg*keep + 10*(1 - keep))
+      let dg_high = vecmax(vdg*keep - 10*(1 - keep))
+      echo $&group $span xmfd{$bit} $&dg_low $&dg_high $&dg_low $&dg_high 0 0 >> dco_stress.txt
+    end
   end
 
   * next group: the slowest code of each pass grown by this group's spread

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -30,8 +33,24 @@ def write_push(folder, band, fine, centre=1000.0, pushing=6.0, steps=(10, -10)):
     (folder / "dco_push.txt").write_text("\n".join(lines) + "\n")
 
 
+def write_stress(folder, worst=None, base=0.5):
+    """A stress file with every device at +-base on each pair, except worst: {(group, span, device): (column, value)}."""
+    worst = worst or {}
+    lines = [" ".join(dco.STRESS_COLUMNS)]
+    for group in range(dco.GROUPS):
+        for span in dco.SPANS:
+            for device, *_ in dco.stress_devices():
+                values = [-base, base] * 3
+                if (group, span, device) in worst:
+                    column, value = worst[(group, span, device)]
+                    values[dco.STRESS_COLUMNS.index(column) - 3] = value
+                lines.append(f"{group} {span} {device} " + " ".join(f"{value:g}" for value in values))
+    (folder / "dco_stress.txt").write_text("\n".join(lines) + "\n")
+
+
 def write_run(folder, f0, f127, pushing=6.0):
     write_sweep(folder, f0, f127)
+    write_stress(folder)
     band = dco.choose_band(f0, f127, 1000)[0]
     write_mid(folder, band, power=0.8)
     write_push(folder, band, dco.fine_code_at(f0[band], f127[band], 1000), pushing=pushing)
@@ -93,6 +112,7 @@ def test_figures_of_a_synthetic_run(tmp_path, capsys):
     assert f0[band] >= 1000 >= f127[band]
     write_mid(tmp_path, band, centre=1003.0, power=0.8)
     write_push(tmp_path, band, dco.fine_code_at(f0[band], f127[band], 1000), centre=1000.2, pushing=6.0)
+    write_stress(tmp_path)
     results = dco.figures(tmp_path)
     assert results["f_max_mhz"] == pytest.approx(2000.0)
     assert results["f_min_mhz"] == pytest.approx(2000.0 - 63 * 20.0 - 50.0)
@@ -205,8 +225,125 @@ def test_main_prints_each_figure_once(tmp_path, monkeypatch, capsys):
     assert dco.main() == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "band_750", "band_1000",
-                 "fine_step_mhz", "power_mw", "push_mhz_per_10mv", "push_fine"):
+                 "fine_step_mhz", "power_mw", "push_mhz_per_10mv", "push_fine", "switch_stress_v",
+                 "switch_stress_run_v"):
         assert names.count(name) == 1
+
+
+# Device stress
+
+def kr_dco_devices():
+    """(device, drain, gate, source) of the band switches, plate PMOS and fine devices in spice/kr_dco.spice."""
+    netlist = Path(__file__).resolve().parent.parent / "spice" / "kr_dco.spice"
+    devices = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"XM(B|BP)\d_\d|XMFD?\d", words[0]):
+            devices.append((words[0].lower(), *words[1:4]))
+    return devices
+
+
+def test_stress_covers_every_band_and_fine_device_with_its_terminals():
+    assert sorted(dco.stress_devices()) == sorted(kr_dco_devices())
+    assert len(dco.stress_devices()) == 41
+
+
+def read_worst(folder, span="cycle"):
+    return dco.switch_stress(dco.read_stress(folder / "dco_stress.txt"), span)
+
+
+def test_stress_known_answer(tmp_path):
+    write_stress(tmp_path, {(2, "cycle", "xmb1_3"): ("vdg_high", 1.234)})
+    stress, device, between, group = read_worst(tmp_path)
+    assert stress == pytest.approx(1.234)
+    assert (device, between, group) == ("xmb1_3", "drain to gate", 2)
+
+
+def test_stress_takes_the_low_extreme_by_its_magnitude(tmp_path):
+    write_stress(tmp_path, {(5, "cycle", "xmb2_0"): ("vdg_low", -1.31), (1, "cycle", "xmf3"): ("vdg_high", 1.2)})
+    stress, device, between, group = read_worst(tmp_path)
+    assert stress == pytest.approx(1.31)
+    assert (device, group) == ("xmb2_0", 5)
+
+
+@pytest.mark.parametrize("order", [(1.1, 1.3), (1.3, 1.1)])
+def test_stress_picks_the_worst_in_either_order(tmp_path, order):
+    first, second = order
+    write_stress(tmp_path, {(0, "cycle", "xmbp1_5"): ("vds_high", first), (7, "cycle", "xmbp3_3"): ("vsg_low", -second)})
+    stress, device, between, group = read_worst(tmp_path)
+    assert stress == pytest.approx(1.3)
+    if first > second:
+        assert (device, between, group) == ("xmbp1_5", "drain to source", 0)
+    else:
+        assert (device, between, group) == ("xmbp3_3", "source to gate", 7)
+
+
+def test_stress_keeps_the_spans_apart(tmp_path):
+    write_stress(tmp_path, {(3, "run", "xmb1_0"): ("vdg_low", -1.4), (4, "cycle", "xmb2_5"): ("vdg_high", 1.1)})
+    assert read_worst(tmp_path, "cycle")[:2] == (pytest.approx(1.1), "xmb2_5")
+    assert read_worst(tmp_path, "run")[:2] == (pytest.approx(1.4), "xmb1_0")
+
+
+def test_stress_table_names_each_device_worst(tmp_path):
+    write_stress(tmp_path, {(3, "cycle", "xmf6"): ("vdg_high", 1.25), (4, "cycle", "xmf6"): ("vdg_low", -0.9)})
+    dco.write_stress_table(tmp_path / "dco_stress.csv", dco.read_stress(tmp_path / "dco_stress.txt"))
+    lines = (tmp_path / "dco_stress.csv").read_text().splitlines()
+    assert lines[0] == "device,span,stress_v,between,group"
+    assert len(lines) == 1 + 41 * 2
+    assert "xmf6,cycle,1.2500,drain to gate,3" in lines
+    assert "xmf6,run,0.5000,drain to gate,0" in lines
+
+
+def test_figures_print_the_stress(tmp_path, monkeypatch, capsys):
+    f0, f127 = ladder()
+    write_run(tmp_path, f0, f127)
+    write_stress(tmp_path, {(6, "cycle", "xmb3_4"): ("vdg_high", 1.62), (1, "run", "xmb3_4"): ("vdg_high", 1.71)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dco.main() == 0
+    captured = capsys.readouterr()
+    assert "switch_stress_v = 1.62" in captured.out.splitlines()
+    assert "switch_stress_run_v = 1.71" in captured.out.splitlines()
+    assert "1.620 V drain to gate on xmb3_4 in the run of bands 48 to 55" in captured.err
+    assert "1.710 V drain to gate on xmb3_4 in the run of bands 8 to 15" in captured.err
+
+
+def test_missing_stress_fails(tmp_path):
+    f0, f127 = ladder()
+    write_run(tmp_path, f0, f127)
+    (tmp_path / "dco_stress.txt").unlink()
+    with pytest.raises(dco.TableError, match="no such file"):
+        dco.figures(tmp_path)
+
+
+@pytest.mark.parametrize("change", ["garbled", "nan", "short", "header", "missing", "twice", "unknown", "group",
+                                    "span", "reversed"])
+def test_bad_stress_fails(tmp_path, change):
+    write_stress(tmp_path)
+    path = tmp_path / "dco_stress.txt"
+    lines = path.read_text().splitlines()
+    if change == "garbled":
+        lines[5] = lines[5].replace("0.5", "O.5", 1)
+    elif change == "nan":
+        lines[5] = lines[5].replace("0.5", "nan", 1)
+    elif change == "short":
+        lines[5] = lines[5].rsplit(" ", 1)[0]
+    elif change == "header":
+        lines[0] = lines[0].replace("vdg_low", "vgd_low")
+    elif change == "missing":
+        del lines[7]
+    elif change == "twice":
+        lines.append(lines[7])
+    elif change == "unknown":
+        lines[5] = lines[5].replace("xm", "xq", 1)
+    elif change == "group":
+        lines[5] = "8" + lines[5][1:]
+    elif change == "span":
+        lines[5] = lines[5].replace("cycle", "slot", 1)
+    elif change == "reversed":
+        lines[5] = lines[5].replace("-0.5 0.5", "0.5 -0.5", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(dco.TableError):
+        dco.read_stress(path)
 
 
 # Ring drift after enable

@@ -1,4 +1,4 @@
-"""Figures of the dco bench (range, band overlap, band choice, fine step, power, supply pushing) and of the ring drift deck."""
+"""Figures of the dco bench (range, band overlap, band choice, fine step, power, supply pushing, device stress) and of the ring drift deck."""
 
 import os
 import sys
@@ -136,6 +136,93 @@ def ring_pushing(rows, band, fine):
     return (by_step[10.0] - by_step[-10.0]) / 2, (by_step[10.0] + by_step[-10.0]) / 2
 
 
+# Voltage across the band bank and fine DAC
+
+GROUPS = 8
+SPANS = ("cycle", "run")
+STRESS_COLUMNS = ("group", "span", "device", "vdg_low", "vdg_high", "vsg_low", "vsg_high", "vds_low", "vds_high")
+STRESS_PAIRS = (("drain to gate", 0), ("source to gate", 2), ("drain to source", 4))
+
+
+def stress_devices():
+    """(device, drain, gate, source) of every device the stress covers, with the node names of kr_dco."""
+    devices = []
+    for ring in (1, 2, 3):
+        for bit in range(6):
+            devices.append((f"xmb{ring}_{bit}", f"bb{ring}_{bit}", f"band{bit}", "VSS"))
+        for bit in (3, 4, 5):
+            devices.append((f"xmbp{ring}_{bit}", f"bb{ring}_{bit}", f"band{bit}", f"n{ring}"))
+    for bit in range(7):
+        devices.append((f"xmf{bit}", "n1", f"fine{bit}", "n1"))
+        devices.append((f"xmfd{bit}", "VSS", f"fine{bit}", "VSS"))
+    return devices
+
+
+def read_stress(path):
+    """Rows (group, span, device, six signed extremes) of the stress file, every device once a group and span."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != list(STRESS_COLUMNS):
+        raise TableError(f"{path}: header is not {' '.join(STRESS_COLUMNS)}")
+    names = {device for device, *_ in stress_devices()}
+    seen = set()
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(STRESS_COLUMNS):
+            raise TableError(f"{path}:{number}: {len(words)} fields, {len(STRESS_COLUMNS)} expected")
+        try:
+            group = int(words[0])
+            values = [float(word) for word in words[3:]]
+        except ValueError:
+            raise TableError(f"{path}:{number}: unparsed line {' '.join(words)!r}") from None
+        span, device = words[1], words[2]
+        if not 0 <= group < GROUPS or span not in SPANS or device not in names:
+            raise TableError(f"{path}:{number}: unknown group {group}, span {span} or device {device}")
+        if not all(np.isfinite(values)):
+            raise TableError(f"{path}:{number}: a value is not a number")
+        if any(low > high for low, high in zip(values[0::2], values[1::2])):
+            raise TableError(f"{path}:{number}: a low extreme above its high one")
+        if (group, span, device) in seen:
+            raise TableError(f"{path}:{number}: group {group}, {span}, {device} measured twice")
+        seen.add((group, span, device))
+        rows.append((group, span, device, values))
+    missing = len(names) * GROUPS * len(SPANS) - len(seen)
+    if missing:
+        raise TableError(f"{path}: {missing} of {len(names) * GROUPS * len(SPANS)} device rows missing")
+    return rows
+
+
+def switch_stress(rows, span):
+    """Largest voltage between two terminals of any device in one span, and where: (volts, device, between, group).
+
+    The extremes are signed, so each terminal pair counts with the larger magnitude of its
+    low and its high extreme.
+    """
+    worst = None
+    for group, row_span, device, values in rows:
+        if row_span != span:
+            continue
+        for between, index in STRESS_PAIRS:
+            magnitude = max(-values[index], values[index + 1])
+            if worst is None or magnitude > worst[0]:
+                worst = (magnitude, device, between, group)
+    if worst is None:
+        raise TableError(f"no device stress rows of span {span}")
+    return worst
+
+
+def write_stress_table(path, rows):
+    """Each device's largest terminal voltage over every group, in each span."""
+    with open(path, "w") as table:
+        table.write("device,span,stress_v,between,group\n")
+        for device, *_ in stress_devices():
+            for span in SPANS:
+                magnitude, _, between, group = switch_stress([row for row in rows if row[2] == device], span)
+                table.write(f"{device},{span},{magnitude:.4f},{between},{group}\n")
+
+
 def write_table(path, f0, f127, power):
     with open(path, "w") as table:
         table.write("band,f_fine0_mhz,f_fine127_mhz,p_fine0_mw\n")
@@ -161,7 +248,17 @@ def figures(folder):
     pushing, f_push = ring_pushing(
         read_rows(folder / "dco_push.txt", ("band", "fine", "dvdd_dco_mv", "f_mhz")), band_1000, fine_1000)
 
+    stress_rows = read_stress(folder / "dco_stress.txt")
+    stress = {}
+    for stress_span, name, words in (("cycle", "switch_stress_v", "every cycle at a settled code of the band sweep"),
+                                     ("run", "switch_stress_run_v", "anywhere in the band sweep, code changes included")):
+        stress[name], device, between, group = switch_stress(stress_rows, stress_span)
+        print(f"# {name}: largest voltage between two terminals of a band switch, plate PMOS, fine-DAC device or"
+              f" fine-line capacitor, {words}: {stress[name]:.3f} V {between} on {device} in the run of bands"
+              f" {8 * group} to {8 * group + 7}", file=sys.stderr)
+
     write_table(folder / "dco_table.csv", f0, f127, power)
+    write_stress_table(folder / "dco_stress.csv", stress_rows)
     worst = int(np.argmin(overlap))
     return {
         "f_min_mhz": f127[BANDS - 1],
@@ -177,6 +274,8 @@ def figures(folder):
         "push_fine": fine_1000,
         "push_f_mhz": f_push,
         "push_mhz_per_10mv": pushing,
+        "switch_stress_v": stress["switch_stress_v"],
+        "switch_stress_run_v": stress["switch_stress_run_v"],
     }
 
 

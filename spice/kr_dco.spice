@@ -47,9 +47,10 @@ XMEN3 n3 enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.2
 * microseconds and the ring creeps. Tied to VDD, it rides 0.4 V above VDD and
 * overstresses the off switch. Tied to the node, it is set while the node is
 * high and then follows the node, so it stays inside the node's own swing.
-* Bits 0 to 2 have none, because a tie weak enough for their small plates
-* adds more gate capacitance than the plate has, and their switches hold only
-* 7 of the 63 junction units.
+* A conducting tie puts its gate on the node, so the ties are weighted with
+* their bits to keep the band steps binary. Bits 0 to 2 have none, because a
+* tie weak enough for their small plates adds more gate capacitance than the
+* plate has, and their switches hold only 7 of the 63 junction units.
 XCB1_0 n1 bb1_0 cap_cmim w=1.650u l=1.650u
 XMB1_0 bb1_0 band0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_0 bb1_0 VSS 0.2f $ wire estimate, grows with the bit
@@ -62,15 +63,15 @@ Cw_bb1_2 bb1_2 VSS 0.8f $ wire estimate, grows with the bit
 XCB1_3 n1 bb1_3 cap_cmim w=4.762u l=4.762u
 XMB1_3 bb1_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_3 bb1_3 VSS 1.6f $ wire estimate, grows with the bit
-XMBP1_3 bb1_3 band3 n1 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP1_3 bb1_3 band3 n1 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one unit: minimum width, 0.5 um long for little gate
 XCB1_4 n1 bb1_4 cap_cmim w=6.757u l=6.757u
 XMB1_4 bb1_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_4 bb1_4 VSS 3.2f $ wire estimate, grows with the bit
-XMBP1_4 bb1_4 band4 n1 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP1_4 bb1_4 band4 n1 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ two units, weighted with the bit
 XCB1_5 n1 bb1_5 cap_cmim w=9.578u l=9.578u
 XMB1_5 bb1_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb1_5 bb1_5 VSS 6.4f $ wire estimate, grows with the bit
-XMBP1_5 bb1_5 band5 n1 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP1_5 bb1_5 band5 n1 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ four units, weighted with the bit
 
 * band bank on n2, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
 XCB2_0 n2 bb2_0 cap_cmim w=1.650u l=1.650u
@@ -85,15 +86,15 @@ Cw_bb2_2 bb2_2 VSS 0.8f $ wire estimate, grows with the bit
 XCB2_3 n2 bb2_3 cap_cmim w=4.762u l=4.762u
 XMB2_3 bb2_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb2_3 bb2_3 VSS 1.6f $ wire estimate, grows with the bit
-XMBP2_3 bb2_3 band3 n2 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP2_3 bb2_3 band3 n2 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one unit: minimum width, 0.5 um long for little gate
 XCB2_4 n2 bb2_4 cap_cmim w=6.757u l=6.757u
 XMB2_4 bb2_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb2_4 bb2_4 VSS 3.2f $ wire estimate, grows with the bit
-XMBP2_4 bb2_4 band4 n2 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP2_4 bb2_4 band4 n2 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ two units, weighted with the bit
 XCB2_5 n2 bb2_5 cap_cmim w=9.578u l=9.578u
 XMB2_5 bb2_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb2_5 bb2_5 VSS 6.4f $ wire estimate, grows with the bit
-XMBP2_5 bb2_5 band5 n2 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP2_5 bb2_5 band5 n2 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ four units, weighted with the bit
 
 * band bank on n3, bit b is 2^b x 4.35 fF (area and edge), step sized from the slow corner fine range
 XCB3_0 n3 bb3_0 cap_cmim w=1.650u l=1.650u
@@ -108,15 +109,15 @@ Cw_bb3_2 bb3_2 VSS 0.8f $ wire estimate, grows with the bit
 XCB3_3 n3 bb3_3 cap_cmim w=4.762u l=4.762u
 XMB3_3 bb3_3 band3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb3_3 bb3_3 VSS 1.6f $ wire estimate, grows with the bit
-XMBP3_3 bb3_3 band3 n3 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP3_3 bb3_3 band3 n3 VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ one unit: minimum width, 0.5 um long for little gate
 XCB3_4 n3 bb3_4 cap_cmim w=6.757u l=6.757u
 XMB3_4 bb3_4 band4 VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=32 ad=0.912p as=0.957p pd=16.96u ps=17.86u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb3_4 bb3_4 VSS 3.2f $ wire estimate, grows with the bit
-XMBP3_4 bb3_4 band4 n3 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP3_4 bb3_4 band4 n3 VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ two units, weighted with the bit
 XCB3_5 n3 bb3_5 cap_cmim w=9.578u l=9.578u
 XMB3_5 bb3_5 band5 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=64 ad=1.824p as=1.869p pd=33.92u ps=34.82u $ 0.3u a unit in two fingers with the drain inside, so every bit has the same junction a unit
 Cw_bb3_5 bb3_5 VSS 6.4f $ wire estimate, grows with the bit
-XMBP3_5 bb3_5 band5 n3 VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long and narrow: little gate on the plate, far above its reactance while on
+XMBP3_5 bb3_5 band5 n3 VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ four units, weighted with the bit
 
 * fine DAC on n1, a gate-switched NMOS capacitor a bit
 XMF0 n1 fine0 n1 VSS sg13_lv_nmos w=0.15u l=0.21u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit, L sets the fine range (0.21 um centres the untrimmed loop gain in the trim's window)

@@ -359,9 +359,13 @@ list until those runs exist.
        the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at
        fast).
      - Reliability of nine thin-oxide switches over the life of the part
-     - The off plates of bits 3 to 5 held inside the rails (W2).
-     - Run still to come: the ``dco`` bench prints the largest drain-to-gate and drain-to-source voltage on any
-       band switch at every corner.
+     - The off plates of bits 3 to 5 held inside the rails (W2): each plate's PMOS now ties it to its own ring
+       node instead of VDD, weighted with the bit (``doc/notes/dco-band-switch-stress.md``).
+     - The ``dco`` bench prints ``switch_stress_v``, the largest voltage between two terminals of any band
+       switch, plate tie or fine-DAC device every cycle, and ``switch_stress_run_v`` over the whole sweep. The
+       off switches of bits 3 to 5 now see 1.183, 1.129 and 1.236 V at typical, slow and fast. The figure
+       itself reads 1.265 and 1.327 V at typical and fast, from the on switches, whose plates dip below
+       ground through their on-resistance, and at fast from the fine lines (not met, ``runs/dco-plate-tie.md``).
    * - V6
      - ``make deps`` ran ``pip install`` into the first ``python3`` on the path, which an externally managed
        distribution Python refuses, and ``make layout`` did not depend on it. The README said two commands
@@ -438,7 +442,9 @@ would have failed.
      - Bit 0's 4.35 fF plate needs 180 to 370 kOhm, whose own capacitance in the kit's resistor (2.9 to 5.9 fF)
        grows the steps at codes 7 to 8 until ``dco_overlap`` goes negative.
      - Hold only bits 3 to 5, whose pull-ups lift the plate above VDD.
-     - Run still to come: ``dco`` bench at every corner with the switch stress printed.
+     - Bits 3 to 5 are tied to their own ring nodes; a resistor in place of each tie slowed band 0 by 15 % at
+       fast in a probe. The ``dco`` bench at every corner with the stress printed is in
+       ``runs/dco-plate-tie.md``.
    * - W3
      - The ring's inverter PMOS at twice the minimum length
      - At slow, band 0, fine 0 the ring falls from 1495 to about 1003 MHz, and to 869 MHz with 100 mV of

@@ -14,18 +14,20 @@ Each band change starts the process again on every bit that turns off, so after 
 
 ## Fix
 
-While bits 3 to 5 are off, a weak PMOS (0.15 um by 1 um, gate on the band bit, source at VDD) holds each of their bottom plates near VDD. The plate still follows its ring node through the MIM capacitor, but its mean is now set by a real conductance, so it settles within a few tens of nanoseconds (bit 5's plate mean rises with a time constant of about 17 ns after the bit turns off at typical, which puts the PMOS near 110 kOhm), and the switch's junction stays reverse-biased over the whole swing. The top of the swing reaches about VDD + 0.4 V and forward-biases the PMOS drain a little, which only pulls the mean to about 1.09 V at typical (bit 5, read from `v(xdco.bb1_5)`).
+While bits 3 to 5 are off, a weak PMOS ties each of their bottom plates to its own ring node, with its gate on the band bit. The tie conducts while the node is high, so the plate's level is set by a real conductance within a few nanoseconds, and the plate then follows the node through the MIM capacitor, inside the node's own swing. At typical in band 18 the plate of bit 5 on n1 swings from 0.105 to 1.160 V with a mean of 0.632 V (`v(xdco.bb1_5)` in the drift run below), so the switch's junction stays reverse-biased over the whole swing. The ties are weighted with their bits (0.15, 0.3 and 0.6 um wide) and 0.5 um long (`dco-plate-tie-carry.md`).
 
-Bits 0 to 2 have no pull-up. Their plates are small (4.35 to 17.4 fF), and a PMOS long enough to stay far above their reactance at 1 GHz has more gate capacitance than the plate itself. A first attempt with such devices failed on the band table (`dco-plate-pullup-gate.md`). Their switches hold 7 of the 63 junction units, so the creep they leave is a small share of the old one.
+The first form of this fix pulled the plates to VDD through a PMOS of 0.15 by 1 um. It settled the plates as well, but the top of each plate's swing rode about 0.4 V above VDD and put 1.6 V across the off switch (`dco-band-switch-stress.md`). A pulled-up plate also had less junction load than a tied one, so the band table now lies 0.6 to 7.4 % lower where any of bits 3 to 5 is off, most at band 0, and about 0.3 % lower where all three are on (`runs/dco-plate-tie.md`).
 
-Each pulled-up bit has a lower off-state load than before, because its switch junction sits at about 1 V of reverse bias instead of near 0 V. The band table therefore moved up by up to 1.4% where bits 3 to 5 are off, and the step at each code where bit 3 turns on grew. The band for 1 GHz moved from 18 to 19 at typical and from 7 to 8 at slow, and the slow corner's smallest overlap fell from 17.41% to 10.95% (band 39), against the specification's 10%. From the typical table we estimate that shrinking the MIM of bits 3 to 5 by about 1.4% would give the margin back. It has not been tried.
+Bits 0 to 2 have no tie. Their plates are small (4.35 to 17.4 fF), and a PMOS long enough to stay far above their reactance at 1 GHz has more gate capacitance than the plate itself. A first attempt with such devices failed on the band table (`dco-plate-pullup-gate.md`). Their switches hold 7 of the 63 junction units, so the creep they leave is a small share of the old one.
 
-Figures from `benches/dco_drift.sp` (enable at 1 ns, band flipped in every bit at 1.201 us and back at 1.401 us, fine 64) and the `dco` bench, on the schematic, 2026-12-22/23. The tolerance is one fine step at each corner, taken from the `dco` bench run of the same circuits. Run folders are under `build/work/dco/`, and `runs/ring-drift.md` has the commands. The runs have the fine DAC of that time (0.2 um units), not the 0.215 um units that `spice/kr_dco.spice` has had since 01:11.
+The drift deck (`benches/dco_drift.sp`, enable at 1 ns, band flipped in every bit at 1.201 us and back at 1.401 us, fine 64) was run on the ties at typical, band 18, at commit f78d029 (`runs/dco-plate-tie.md`). The tolerance is one fine step near 1 GHz from the `dco` bench of the same commit, 0.4195 MHz. The pull-up rows are the runs of 2026-12-22/23 on the circuits of that time (`runs/ring-drift.md`), with a tolerance of 0.3607 MHz. With that tolerance the tie run reads 236 ns after enable and the same figures otherwise.
 
-| Corner, band | Ring within one fine step of settled, after enable | After the band flips | After it flips back | Back against before | Drift left, 0.6 to 1.2 us |
+| Circuit, corner, band | Ring within one fine step of settled, after enable | After the band flips | After it flips back | Back against before | Drift left, 0.6 to 1.2 us |
 |---|---|---|---|---|---|
-| typical, 18 | 240 ns | 16 ns | 44 ns | -79 ppm | +111 ppm/us |
-| slow, 7 | 204 ns | 4 ns | 80 ns | -61 ppm | -61 ppm/us |
-| fast, 36 | 196 ns | 28 ns | 12 ns | -19 ppm | +134 ppm/us |
+| ties, typical, 18 | 232 ns | 4 ns | 8 ns | -83 ppm | +91 ppm/us |
+| pull-ups, typical, 18, fine DAC of 0.2 um units | 240 ns | 16 ns | 44 ns | -79 ppm | +111 ppm/us |
+| pull-ups, typical, 18, fine DAC of 01:11 (0.215 um units) | 236 ns | 12 ns | 44 ns | -84 ppm | +89 ppm/us |
+| pull-ups, slow, 7, fine DAC of 0.2 um units | 204 ns | 4 ns | 80 ns | -61 ppm | -61 ppm/us |
+| pull-ups, fast, 36, fine DAC of 0.2 um units | 196 ns | 28 ns | 12 ns | -19 ppm | +134 ppm/us |
 
-The ring is within one fine step within about 0.25 us of enable at the three corners, and within one fine step at most 80 ns after a band change. The drift that remains is under half a fine step a microsecond. At typical and fast, where bits 0 and 2 (typical) or 0 and 1 (fast) float, it rises as before. At slow, with bits 0 to 2 on, it is slightly negative and is likely the tail of the bias filter.
+With the ties the ring settles after enable as it did with the pull-ups, and faster after a band change, likely because the shorter ties set a plate that has just turned off within a few cycles. The drift that remains is under a quarter of a fine step a microsecond at typical. It comes from bits 0 to 2, which have no tie, and at slow, where those bits are on, from the tail of the bias filter. The ties were not run in the drift deck at slow or fast.

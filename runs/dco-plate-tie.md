@@ -42,36 +42,38 @@ The runs, in order:
 | `dco-fast` | the same | fast | 6.9 min | figures above |
 | `oldtree/build/work/plates/base-dco-fast` | pull-ups in the copy | fast | 7.2 min | figures above |
 | `oldtree/build/work/plates/base-dco-typical` | the same | typical | 7.2 min | figures above |
+| `drift-typical` | f78d029 | typical | 11.3 min | drift deck, below |
+| `oldtree/build/work/plates/base-drift-typical` | pull-ups in the copy | typical | 12.6 min | drift deck, below |
 
 ## Drift after enable and after band changes
 
-The drift deck of `runs/ring-drift.md` (`benches/dco_drift.sp`, band 18, fine 64, enable at 1 ns, every band bit flipped at 1.201 us and back at 1.401 us) was run at typical at f78d029 with a scratch configuration, `build/work/plates/drift.toml` (not in the tree). It lists the cells of the `dco` bench, the typical corner with `band = 18` as a parameter, and one bench `drift` with the deck. From the tree's root:
+The drift deck of `runs/ring-drift.md` (`benches/dco_drift.sp`, band 18, fine 64, enable at 1 ns, every band bit flipped at 1.201 us and back at 1.401 us) was run at typical at f78d029, and on the pull-ups, with a scratch configuration, `build/work/plates/drift.toml` (not in the tree). It lists the cells of the `dco` bench, the typical corner with `band = 18` as a parameter, and one bench `drift` with the deck. From the tree's root:
 
     signoff sim build/work/plates/drift.toml drift --corner typical -j 1 --out build/work/plates/runs/drift-typical
     SIGNOFF_DIR=build/work/plates/runs/drift-typical/spec/drift/typical SIGNOFF_VDD=1.2 python3 -m krinor.post.dco steps 0.4195 1201 1401
 
-The run took 11.3 CPU minutes. The tolerance is the typical `fine_step_mhz` above. With the 0.3607 MHz of the older runs the figures are the same except 236 ns after enable.
+The run took 11.3 CPU minutes. The same deck and configuration were run from the root of the copy with the pull-ups (`build/work/plates/oldtree`, run folder `build/work/plates/oldtree/build/work/plates/base-drift-typical`, 12.6 CPU minutes). The tolerance of both is the typical `fine_step_mhz` of the ties above. With the 0.3607 MHz of the older runs the tie run's figures are the same except 236 ns after enable.
 
-| Figure | ties, typical, band 18 |
-|---|---|
-| first ck edge after enable | 55 ns |
-| settled frequency, 1.101 to 1.201 us | 976.4 MHz |
-| ring within one fine step after enable | 232 ns |
-| within one fine step after every bit flips | 4 ns (569.0 MHz) |
-| within one fine step after they flip back | 8 ns |
-| settled value after flipping back, against before | -83 ppm |
-| drift left, line through the windows from 0.6 to 1.2 us | +91 ppm/us |
-| `vbn` within 0.1 % | 240 ns |
-| `vbp` within 0.1 % | 192 ns |
-
-| From enable (ns) | MHz | ppm from settled |
+| Figure | ties, typical, band 18 | pull-ups, typical, band 18 |
 |---|---|---|
-| 128 | 950.192 | -26796 |
-| 256 | 976.249 | -108 |
-| 330 | 976.257 | -99 |
-| 500 | 976.289 | -66 |
-| 700 | 976.336 | -18 |
-| 1000 | 976.362 | 8 |
-| 1100 | 976.361 | 7 |
+| first ck edge after enable | 55 ns | 56 ns |
+| settled frequency, 1.101 to 1.201 us | 976.4 MHz | 1009.3 MHz |
+| ring within one fine step after enable | 232 ns | 232 ns |
+| within one fine step after every bit flips | 4 ns (569.0 MHz) | 12 ns (575.8 MHz) |
+| within one fine step after they flip back | 8 ns | 48 ns |
+| settled value after flipping back, against before | -83 ppm | -84 ppm |
+| drift left, line through the windows from 0.6 to 1.2 us | +91 ppm/us | +83 ppm/us |
+| `vbn` within 0.1 % | 240 ns | 240 ns |
+| `vbp` within 0.1 % | 192 ns | 192 ns |
 
-The plate of bit 5 on n1 (off in band 18) swings from 0.105 to 1.160 V with a mean of 0.632 V from 0.2 to 1.2 us. When bit 5 turns off again at 1.401 us its plate is pushed once to -0.439 V and is back inside 0.105 to 1.160 V by 1.45 us. The pull-up runs of `runs/ring-drift.md` gave 240 ns (236 ns with the later fine DAC), 16 (12) ns and 44 ns, -79 (-84) ppm and +111 (+89) ppm/us for the same figures.
+| From enable (ns) | ties (MHz) | ppm from settled | pull-ups (MHz) | ppm from settled |
+|---|---|---|---|---|
+| 128 | 950.192 | -26796 | 982.494 | -26567 |
+| 256 | 976.249 | -108 | 1009.213 | -93 |
+| 330 | 976.257 | -99 | 1009.227 | -80 |
+| 500 | 976.289 | -66 | 1009.245 | -61 |
+| 700 | 976.336 | -18 | 1009.287 | -21 |
+| 1000 | 976.362 | 8 | 1009.292 | -15 |
+| 1100 | 976.361 | 7 | 1009.316 | 8 |
+
+The plate of bit 5 on n1 (off in band 18) swings from 0.105 to 1.160 V with a mean of 0.632 V from 0.2 to 1.2 us. When bit 5 turns off again at 1.401 us its plate is pushed once to -0.439 V and is back inside 0.105 to 1.160 V by 1.45 us. With the pull-ups that plate swings from 0.572 to 1.618 V with a mean of 1.094 V. The pull-up runs of `runs/ring-drift.md`, on the circuits of 2026-12-22/23, gave 240 ns (236 ns with the later fine DAC), 16 (12) ns and 44 ns, -79 (-84) ppm and +111 (+89) ppm/us for the same figures.

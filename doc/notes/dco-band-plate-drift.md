@@ -20,14 +20,15 @@ The first form of this fix pulled the plates to VDD through a PMOS of 0.15 by 1 
 
 Bits 0 to 2 have no tie. Their plates are small (4.35 to 17.4 fF), and a PMOS long enough to stay far above their reactance at 1 GHz has more gate capacitance than the plate itself. A first attempt with such devices failed on the band table (`dco-plate-pullup-gate.md`). Their switches hold 7 of the 63 junction units, so the creep they leave is a small share of the old one.
 
-The drift deck (`benches/dco_drift.sp`, enable at 1 ns, band flipped in every bit at 1.201 us and back at 1.401 us, fine 64) was run on the ties at typical, band 18, at commit f78d029 (`runs/dco-plate-tie.md`). The tolerance is one fine step near 1 GHz from the `dco` bench of the same commit, 0.4195 MHz. The pull-up rows are the runs of 2026-12-22/23 on the circuits of that time (`runs/ring-drift.md`), with a tolerance of 0.3607 MHz. With that tolerance the tie run reads 236 ns after enable and the same figures otherwise.
+The drift deck (`benches/dco_drift.sp`, enable at 1 ns, band flipped in every bit at 1.201 us and back at 1.401 us, fine 64) was run on the ties at typical, band 18, at commit f78d029 (`runs/dco-plate-tie.md`). The tolerance is one fine step near 1 GHz from the `dco` bench of the same commit, 0.4195 MHz. The first pull-up row is the same deck and tolerance on the pull-ups in a copy of the same tree. The other pull-up rows are the runs of 2026-12-22/23 on the circuits of that time (`runs/ring-drift.md`), with a tolerance of 0.3607 MHz. With that tolerance the tie run reads 236 ns after enable and the same figures otherwise.
 
 | Circuit, corner, band | Ring within one fine step of settled, after enable | After the band flips | After it flips back | Back against before | Drift left, 0.6 to 1.2 us |
 |---|---|---|---|---|---|
 | ties, typical, 18 | 232 ns | 4 ns | 8 ns | -83 ppm | +91 ppm/us |
+| pull-ups, typical, 18, the same tree | 232 ns | 12 ns | 48 ns | -84 ppm | +83 ppm/us |
 | pull-ups, typical, 18, fine DAC of 0.2 um units | 240 ns | 16 ns | 44 ns | -79 ppm | +111 ppm/us |
 | pull-ups, typical, 18, fine DAC of 01:11 (0.215 um units) | 236 ns | 12 ns | 44 ns | -84 ppm | +89 ppm/us |
 | pull-ups, slow, 7, fine DAC of 0.2 um units | 204 ns | 4 ns | 80 ns | -61 ppm | -61 ppm/us |
 | pull-ups, fast, 36, fine DAC of 0.2 um units | 196 ns | 28 ns | 12 ns | -19 ppm | +134 ppm/us |
 
-With the ties the ring settles after enable as it did with the pull-ups, and faster after a band change, likely because the shorter ties set a plate that has just turned off within a few cycles. The drift that remains is under a quarter of a fine step a microsecond at typical. It comes from bits 0 to 2, which have no tie, and at slow, where those bits are on, from the tail of the bias filter. The ties were not run in the drift deck at slow or fast.
+With the ties the ring settles after enable as it did with the pull-ups, and its drift rate differs by less than the 20 ppm/us that single windows scatter by. It settles faster after a band change, likely because the shorter ties set a plate that has just turned off within a few cycles. The drift that remains is under a quarter of a fine step a microsecond at typical. It comes from bits 0 to 2, which have no tie, and at slow, where those bits are on, from the tail of the bias filter. The ties were not run in the drift deck at slow or fast.

@@ -39,6 +39,6 @@ The off switches of bits 3 to 5 now stay within 1.26 V at every corner.
 - An on switch holds its plate at 0 V only through its on-resistance. On each falling edge of the node the MIM pulls the plate below ground by up to about 65 mV at fast, while the gate sits at VDD. Every bit's switch has the same on-resistance against its capacitor, so every on switch sees this, most of all at the fastest bands (bands 0 to 7, up to 2.65 GHz at fast). The tie of an on bit sees the same from its gate to the node (1.266 V at fast).
 - The fine code lines follow n1 a little through the fine-DAC gates, so a line at VDD rises to 1.286 V at fast (`dco-fine-line-bounce.md`).
 
-Over the whole run the largest figure comes from bits 0 to 2, whose plates float while off. A plate that turns off while its node is high is pushed below ground on the next falling edge, and when its bit turns on again its gate rises before the switch has pulled the plate back to 0 V. That lasts tens of picoseconds at each band change.
+Over the whole run the largest figure comes from bits 0 to 2, whose plates float while off. A plate that turns off while its node is high is pushed below ground on the next falling edge, and when its bit turns on again its gate rises before the switch has pulled the plate back to 0 V.
 
 Meeting 1.26 V at fast every cycle would need switches with less on-resistance against their capacitors, which adds junction to the off state, and stiffer fine lines. Neither has been tried.

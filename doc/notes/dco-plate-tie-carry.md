@@ -2,7 +2,7 @@
 
 ## Seen
 
-The first form of the plate ties (`dco-band-switch-stress.md`) gave band bits 3 to 5 the same PMOS as the old pull-ups, 0.15 um by 1 um, with its source moved from VDD to the plate's ring node. The `dco` bench then read an overlap of 10.13 % at band 31 at slow, against 20.22 % with the pull-ups, and 31.07 % at band 31 at typical, against 36.19 %. The limit of 10 % still held, by 0.13 points. The other carries moved the other way. At slow the overlap at the carries into bit 3 (bands 7, 23, 39 and 55) rose by about 20 points, at those into bit 4 (15 and 47) by about 4 points, and at the carry into bit 5 (31) it fell by 16.6 points. The runs are schematic `dco` bench runs at commit 405cbdd (`runs/dco-plate-tie.md`).
+The first form of the plate ties (`dco-band-switch-stress.md`) gave band bits 3 to 5 the same PMOS as the old pull-ups, 0.15 um by 1 um, with its source moved from VDD to the plate's ring node. The `dco` bench then read a smallest overlap of 10.13 % at slow (band 31), against 20.22 % with the pull-ups (band 15), and 31.07 % at typical (band 31), against 36.19 % (band 55). The limit of 10 % still held, by 0.13 points. The other carries moved the other way. At slow the overlap at the carries into bit 3 (bands 7, 23, 39 and 55) rose by about 20 points, at those into bit 4 (15 and 47) by about 4 points, and at the carry into bit 5 (31) it fell by 16.6 points, from 26.7 %. The runs are schematic `dco` bench runs at commit 405cbdd (`runs/dco-plate-tie.md`).
 
 ## Cause
 

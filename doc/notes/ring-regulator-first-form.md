@@ -33,3 +33,9 @@ integral zero), compares the two at a common mode the amplifier has room for, so
 strong inversion, and keeps `vbn`'s noise away from the ring's supply. Until then the ring runs straight
 from `vdd_dco`, its `vbp` branch follows that supply, and a 2 mV step on `vdd_dco` still loses lock
 (`supply_step_held_mv`, `loop-supply-step.md`).
+
+The regulated supply also serves the band switches' rating (`dco-band-switch-stress.md`). With the first
+form in place and the band and fine code buffers moved onto `vdd_ring`, so that no switch or fine gate
+rises above the ring's own supply, the `dco` bench at fast read `switch_stress_v` 0.933 V (1.024 V with
+code changes) against 1.327 V on `vdd_dco` today (schematic, 2026-12-25, 0.88 V ring supply; the second
+form's 1.15 V at fast will read higher). Both changes go into the loop together.

@@ -343,8 +343,11 @@ module kr_model_top;
   logic [5:0] band_before;
   logic [6:0] fine_before;
 
+  // The band steps once the integral has sat in its rail zone for 32 cycles. The output code can stand
+  // several codes inside the zone then, by the proportional term of a large phase error, so the zone is
+  // read on the integral, 16 codes deep.
   always @(posedge ref_clk) begin
-    if (fine <= 7'd15 || fine >= 7'd112) rail_cycles <= rail_cycles + 1;
+    if (ctrl.integral[16:10] <= 7'd15 || ctrl.integral[16:10] >= 7'd112) rail_cycles <= rail_cycles + 1;
     else rail_cycles <= 0;
     band_before <= band;
     fine_before <= fine;
@@ -361,8 +364,8 @@ module kr_model_top;
     end
     if (band_check && band != band_before && (lock || sel_ring)) begin
       assert ((band == band_before + 6'd1 || band + 6'd1 == band_before) && rail_cycles >= 32)
-        else $error("kr_model_top: band %0d to %0d in lock, fine %0d for %0d cycles near a rail",
-                    band_before, band, fine_before, rail_cycles);
+        else $error("kr_model_top: band %0d to %0d in lock, fine %0d, integral %0d for %0d cycles near a rail",
+                    band_before, band, fine_before, ctrl.integral[16:10], rail_cycles);
     end
   end
 

@@ -264,4 +264,4 @@ and for the model runs also the command's own count. The drift runs are in `runs
 | `signoff sim build/work/bias/bias.toml leak --corner CORNER`, five corners | `build/signoff/bias.sim.leak` | typical, slow, fast, two hot corners | under 0.1 each | drops in `doc/notes/bias-filter-settling.md` |
 
 The loop bench, whose init run now starts with the bias settled
-(`doc/notes/loop-start-ring-rise.md`), was not run.
+(`doc/notes/loop-start-ring-rise.md`), was run at typical only to its probe (`runs/loop-cpu.md`).

@@ -123,6 +123,7 @@ comparison prints as `model_refit_error_pct`.
 |---|---|---|---|---|
 | 2026-12-24 17:13 | typical | `signoff sim signoff/krinor.toml loop --corner typical -j 1 --out build/work/loop-typ`, ca4cfbb, `build/work/loop-typ/spec/loop/typical` | 39.8 min user and system (model fits 5.0, init, probe and loop deck 33.5, the loop's own TDC fit, iverilog and both model runs 1.3), 39.9 min wall beside three to five other simulations | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.89, power_mw 2.949, model_error_pct 22.84 (missed), model_refit_error_pct 9.12 |
 | 2026-12-25 03:22 | typical | `signoff sim signoff/krinor.toml loop --corner typical`, f5bee59 (each supply's power printed), `build/signoff/krinor.sim.loop/spec/loop/typical` | 34.9 min user and system by GNU `time` (model fits 5.0, init, probe and loop decks 27.8, the command's own count 34.8), 34.9 min wall at a load average of about 2 to 3.5 | count_errors 0, sign_errors 0, nor_periods 4, min_pulse_pct 46.86, power_mw 2.957, model_error_pct 12.37, model_refit_error_pct 5.26. By supply in mW: power_spine_mw 1.386, power_dco_mw 0.737, power_nor_mw 0.237, power_cnt_mw 0.228, power_bias_mw 0.175, power_tdc_mw 0.113, power_mux_mw 0.081, power_static_mw 0.000006 (the static prescaler stands still in NOR mode); they add up to 2.957 |
+| 2026-12-25 10:21 | typical | `signoff sim signoff/krinor.toml loop --corner typical`, f19bafa (30 kHz bias filter, init run starting with the bias settled), `build/signoff/krinor.sim.loop/spec/loop/typical` | about 15 min wall to the start of the loop deck, where it was stopped; no CPU count | no figures. At the init's snapshot (280 ns) `vbn` was 0.9037 V and `vbp` 0.3128 V, their settled levels, with the bypass open. The ring read 1005.21 MHz from 240 to 280 ns at the init's first code and 992.47 MHz 32 codes on (0.398 MHz a code), and the probe read 1000.02 MHz at the chosen code |
 
 The bench took 26.3 CPU minutes at typical in the CI of 151aec1. In the run of 3d9a3db above, the last one with
 its split recorded, the fits took 1.4 of 26.0 minutes and the init, probe and loop decks 24.5. Here the fits took 5.0,

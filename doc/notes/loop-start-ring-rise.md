@@ -20,4 +20,4 @@ The init run enables the bias and the ring together at 1 ns and takes its snapsh
 
 With both mended, the transistor runs of 07:57 (loopD, the bench as committed in 3d9a3db, schematic, `runs/loop-cpu.md`) and the model started from their states part by 2.5 % at slow, 9.0 % at typical and 3.1 % at fast, against 20 % allowed. The same bench fits the TDC's step from 13 delays over +-0.3 ns to save CPU. At typical that read 22.85 ps against 21.83 ps from 17 delays over +-0.56 ns (loopC), and the model comparison rose from 4.4 % there to 9.0 %. Part of that rise may come from the shorter fit, which reads only the middle of the TDC's line, and part from the other changes between those runs (snapshot at 280 ns, load at the third divider edge). No run separated them.
 
-Since the bias filter's corner moved to 30 kHz (`bias-filter-settling.md`), the bias needs a bypass pulse of about 1 us after its enable, and an init run that enabled it with the ring would have to run past that. The init run therefore starts with the bias on and settled at its operating point and enables the ring alone at 1 ns. Behind 26.6 pF the ring's start no longer pulls the bias: in `benches/dco_drift.sp` started that way (typical, schematic, 2026-12-25, `runs/ring-drift.md`) `vbn` and `vbp` stayed within 0.1 mV, and the ring was within 0.45 fine steps of the frequency it settles to after a joint enable from 50 ns to 0.5 us, rising by 35 kHz from 280 to 520 ns. The loop bench has not been run with this start yet.
+Since the bias filter's corner moved to 30 kHz (`bias-filter-settling.md`), the bias needs a bypass pulse of about 1 us after its enable, and an init run that enabled it with the ring would have to run past that. The init run therefore starts with the bias on and settled at its operating point and enables the ring alone at 1 ns. Behind 26.6 pF the ring's start no longer pulls the bias: in `benches/dco_drift.sp` started that way (typical, schematic, 2026-12-25, `runs/ring-drift.md`) `vbn` and `vbp` stayed within 0.1 mV, and the ring was within 0.45 fine steps of the frequency it settles to after a joint enable from 50 ns to 0.5 us, rising by 35 kHz from 280 to 520 ns. At typical the loop bench's init run with this start left `vbn` and `vbp` at their settled levels at the snapshot and its probe read the ring at 1000.02 MHz (`runs/loop-cpu.md`). The whole bench has not been run with it yet.

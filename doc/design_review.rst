@@ -338,7 +338,11 @@ list until those runs exist.
      - The ``model`` bench fits the ring's pushing of its own supply and steps it by 0.5, 1, 2 and 20 mV in
        lock at N = 12 and 16, printing ``supply_step_held_mv`` (``doc/notes/loop-supply-step.md``): 2 mV is
        lost at every corner. The ``dco`` bench prints ``push_mhz_per_10mv`` for ``vdd_dco`` alone
-       (``doc/notes/dco-ring-supply-pushing.md``). The circuit fix (W4) and the datasheet are still to come.
+       (``doc/notes/dco-ring-supply-pushing.md``). The ``vbp`` diode and filter of ``kr_bias`` now sit on the
+       ring's own supply (``vring``), which took the pushing from 16.97 / 16.34 / 15.40 to CI_PUSH MHz per
+       10 mV at typical / slow / fast (CI_RUN). That is still far from the 28 dB of W4, and 2 mV is still lost
+       at every corner. The regulator's first form failed in the loop (``doc/notes/ring-regulator-first-form.md``),
+       so the rejection itself is not built yet (not met).
    * - V4
      - The filter rounds the fine code with no dither, and a cycle-level model of its integer arithmetic settles
        into a limit cycle of 6.5 to 8 ps at typical and about 11 ps at slow, while the budget takes

@@ -265,3 +265,23 @@ and for the model runs also the command's own count. The drift runs are in `runs
 
 The loop bench, whose init run now starts with the bias settled
 (`doc/notes/loop-start-ring-rise.md`), was run at typical only to its probe (`runs/loop-cpu.md`).
+
+## Clean-clone CI of 8cffe4d (2026-12-25, stopped)
+
+`.ci/run` was started at 10:27 on a clean clone of commit 8cffe4d (the 30 kHz bias filter, the band plate ties
+and the `vbp` branch on the ring's supply), in the environment of the run of df6104a. Build and 703 tests
+passed. The `model` bench at slow exited 1, because its +20 mV supply-step run at N = 16 stopped on the model's
+own band-step monitor (`doc/notes/model-band-step-monitor.md`), so the model rows at slow could not pass and
+the run could not end green. It was stopped at 11:36, 69 minutes in, while the loop runs were still going, and
+its fault stage never ran. What it had read by then:
+
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| `dco`: range, overlap, fine step near 1 GHz | 439.3 to 1944 MHz, 44.03 %, 0.419 MHz | 293.5 to 1401 MHz, 27.04 %, 0.476 MHz | 657 to 2649 MHz, 56.11 %, 0.352 MHz |
+| `dco`: pushing of `vdd_dco`, MHz per 10 mV | 12.22 | 14.83 | 10.10 |
+| `dco`: `switch_stress_v`, `switch_stress_run_v` | 1.265, 1.361 V | 1.209, 1.288 V | 1.327, 1.427 V |
+| `model`: lock, jitter, `supply_step_held_mv` | 18.40 us, 9.07 ps, 0 | 16.61 us, 14.73 ps, not measured | 18.14 us, 8.81 ps, 0 |
+| `settle`: NOR cycles, drops, hold error | 16, 0, 13.6 ps | not ended | 16, 0, 15.2 ps |
+
+The deck benches took 14.7 to 15.6 minutes of wall time a `dco` run, 11 to 13 a `divider` run and 15 to 17 a
+`glitch` run on the full machine, and the model runs 12.5 / 11.6 / 11.6 CPU minutes by their own count.

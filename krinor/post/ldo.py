@@ -1,0 +1,218 @@
+"""Figures of the ldo bench: kr_ldo's start-up, supply rejection, dropout and output noise with the ring as its load."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from krinor import wave
+
+# the deck's timing: enable, the two tones on vdd_dco, and the ramp from 1.26 V down
+ENABLE_S = 20e-9
+TONES_S = (1.0e-6, 2.0e-6)
+TONE_HZ = (1e6, 3e6)
+TONE_V = 5e-3
+RAMP_S = (2.2e-6, 3.2e-6)
+RAMP_V = (1.26, 0.85)
+
+# start-up: vreg within STARTUP_TOLERANCE_V of its mean over the last SETTLED_S before the tones,
+# judged on WINDOW_S means so that the ring's own ripple does not count
+STARTUP_TOLERANCE_V = 1e-3
+SETTLED_S = 200e-9
+WINDOW_S = 10e-9
+
+# rejection at DC is the slope of vreg on vdd_dco over the upper part of the ramp; regulation is lost
+# where vreg falls DROPOUT_V below that line
+REGULATED_V = (1.16, 1.26)
+BIN_V = 2.5e-3
+DROPOUT_V = 5e-3
+LEVEL_AT_V = 1.14
+
+NOISE_BAND_HZ = (1e4, 31.25e6)
+COLUMNS = ("time", "v(vin)", "v(vreg)", "i(vmeter)")
+
+
+class LdoError(Exception):
+    """A run that cannot give the figure asked for."""
+
+
+def window_means(t, v, start, stop, width=WINDOW_S):
+    """(window centres, means) of consecutive windows of width from start to stop."""
+    starts = np.arange(start, stop - width / 2, width)
+    if len(starts) < 2:
+        raise LdoError(f"fewer than two {width * 1e9:g} ns windows from {start * 1e9:.0f} ns")
+    means = []
+    for first in starts:
+        inside = (t >= first) & (t < first + width)
+        if not np.any(inside):
+            raise LdoError(f"no sample in the window from {first * 1e9:.1f} ns")
+        means.append(float(np.mean(v[inside])))
+    return starts + width / 2, np.array(means)
+
+
+def startup(t, vreg, enable=ENABLE_S, settled_by=TONES_S[0], tolerance=STARTUP_TOLERANCE_V):
+    """Time from enable until every window mean of vreg stays within tolerance of its settled level;
+    (time, settled level)."""
+    centres, means = window_means(t, vreg, enable, settled_by)
+    settled = float(np.mean(means[centres > settled_by - SETTLED_S]))
+    outside = np.nonzero(np.abs(means - settled) > tolerance)[0]
+    if len(outside) == 0:
+        raise LdoError("vreg was already at its level at enable, so the run shows no start-up")
+    if centres[outside[-1]] > settled_by - SETTLED_S:
+        raise LdoError(f"vreg not within {tolerance * 1e3:g} mV of its level by {settled_by * 1e6:g} us")
+    return float(centres[outside[-1]] + WINDOW_S / 2 - enable), settled
+
+
+def tone_amplitudes(t, v, start, stop, frequencies=TONE_HZ):
+    """Amplitude of each tone in v over [start, stop], by least squares with an offset and a slope."""
+    inside = (t >= start) & (t <= stop)
+    if np.sum(inside) < 10 * (2 * len(frequencies) + 2):
+        raise LdoError(f"too few samples between {start * 1e6:g} and {stop * 1e6:g} us")
+    time, value = t[inside], v[inside]
+    centred = time - start
+    columns = [np.ones_like(time), centred]
+    for frequency in frequencies:
+        columns += [np.sin(2 * np.pi * frequency * centred), np.cos(2 * np.pi * frequency * centred)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), value, rcond=None)
+    return [float(np.hypot(solution[2 + 2 * k], solution[3 + 2 * k])) for k in range(len(frequencies))]
+
+
+def rejection(t, vin, vreg, start=TONES_S[0], stop=TONES_S[1]):
+    """Rejection in dB at each tone: the tone on vdd_dco over the tone on vreg."""
+    applied = tone_amplitudes(t, vin, start, stop)
+    for frequency, amplitude in zip(TONE_HZ, applied):
+        if abs(amplitude / TONE_V - 1) > 0.05:
+            raise LdoError(f"vdd_dco carries {amplitude * 1e3:.3f} mV at {frequency / 1e6:g} MHz, "
+                           f"not the {TONE_V * 1e3:g} mV tone")
+    seen = tone_amplitudes(t, vreg, start, stop)
+    if min(seen) <= 0:
+        raise LdoError("vreg carries no tone at all")
+    return [20 * np.log10(a / b) for a, b in zip(applied, seen)]
+
+
+def ramp_curve(t, vin, vreg, start=RAMP_S[0], stop=RAMP_S[1], width=BIN_V):
+    """vreg averaged in bins of vdd_dco along the ramp; (vin centres, vreg means), vin falling."""
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise LdoError(f"no samples on the ramp from {start * 1e6:g} us")
+    vin, vreg = vin[inside], vreg[inside]
+    if not vin[0] - vin[-1] > 0.3:
+        raise LdoError(f"vdd_dco moves from {vin[0]:.3f} to {vin[-1]:.3f} V on the ramp, not down by 0.3 V or more")
+    edges = np.arange(vin.max(), vin.min() - width, -width)
+    centres, means = [], []
+    for high, low in zip(edges[:-1], edges[1:]):
+        chosen = (vin <= high) & (vin > low)
+        if np.any(chosen):
+            centres.append((high + low) / 2)
+            means.append(float(np.mean(vreg[chosen])))
+    return np.array(centres), np.array(means)
+
+
+def dc_figures(centres, means, regulated=REGULATED_V, drop=DROPOUT_V, level_at=LEVEL_AT_V):
+    """Rejection at DC (dB), vreg at level_at, and the dropout: the highest vdd_dco at which vreg lies drop
+    below the line fitted over the regulated span, and vdd_dco - vreg there."""
+    span = (centres >= regulated[0]) & (centres <= regulated[1])
+    if np.sum(span) < 5:
+        raise LdoError(f"the ramp does not cover {regulated[0]} to {regulated[1]} V")
+    slope, offset = np.polyfit(centres[span], means[span], 1)
+    if slope == 0:
+        raise LdoError("vreg does not move with vdd_dco at all")
+    near = np.abs(centres - level_at) <= BIN_V
+    if not np.any(near):
+        raise LdoError(f"the ramp does not pass {level_at} V")
+    below = np.nonzero((centres < regulated[0]) & (means < slope * centres + offset - drop))[0]
+    if len(below) == 0:
+        raise LdoError(f"vreg never leaves regulation down to {centres.min():.3f} V")
+    first = below[0]
+    return {"rejection_dc_db": float(-20 * np.log10(abs(slope))),
+            "vreg_v": float(np.mean(means[near])),
+            "dropout_vin_v": float(centres[first]),
+            "dropout_mv": float(1e3 * (centres[first] - means[first]))}
+
+
+def noise_uv(frequency, density, band=NOISE_BAND_HZ):
+    """rms of the density (V/sqrt(Hz)) over band in uV, interpolated on a log grid."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0) or frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise LdoError(f"the noise run does not cover {band[0]:g} to {band[1]:g} Hz on a rising grid")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise LdoError("the noise density holds a negative or non-finite value")
+    grid = np.logspace(np.log10(band[0]), np.log10(band[1]), 2000)
+    psd = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-30) ** 2)))
+    return float(1e6 * np.sqrt(np.trapezoid(psd, grid)))
+
+
+def read_noise(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LdoError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) < 4 or rows[0] != ["frequency", "onoise_spectrum"]:
+        raise LdoError(f"{path}: not a noise spectrum with frequency and onoise_spectrum")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError as error:
+        raise LdoError(f"{path}: unparsed line ({error})") from None
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise LdoError(f"{path}: rows of other than two columns")
+    return table[:, 0], table[:, 1]
+
+
+def figures(folder):
+    folder = Path(folder)
+    columns = wave.read(folder / "ldo_tran.txt")
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise LdoError(f"ldo_tran.txt has no column {', '.join(missing)}")
+    t, vin, vreg = columns["time"], columns["v(vin)"], columns["v(vreg)"]
+    if t[-1] < RAMP_S[1] * 0.999:
+        raise LdoError(f"the run ends at {t[-1] * 1e6:.2f} us, before the ramp's end")
+
+    results = {}
+    results["startup_ns"], level = startup(t, vreg)
+    results["startup_ns"] *= 1e9
+    tones = (t >= TONES_S[0]) & (t <= TONES_S[1])
+    results["ring_ma"] = float(1e3 * np.mean(columns["i(vmeter)"][tones]))
+    if not results["ring_ma"] > 0:
+        raise LdoError(f"the ring draws {results['ring_ma']:.3f} mA from vreg")
+    results["rejection_1mhz_db"], results["rejection_3mhz_db"] = rejection(t, vin, vreg)
+    results.update(dc_figures(*ramp_curve(t, vin, vreg)))
+    results["dropout_margin_mv"] = 1e3 * (LEVEL_AT_V - results["dropout_vin_v"])
+    results["vreg_settled_v"] = level
+    results["noise_uv"] = noise_uv(*read_noise(folder / "ldo_noise.txt"))
+    return results
+
+
+EXPLAINED = {
+    "vreg_v": f"vreg with vdd_dco at {LEVEL_AT_V} V on the ramp",
+    "dropout_mv": f"vdd_dco - vreg where vreg falls {DROPOUT_V * 1e3:g} mV below its regulated line",
+    "dropout_margin_mv": f"{LEVEL_AT_V} V above the vdd_dco at which regulation is lost",
+    "rejection_dc_db": f"slope of vreg on vdd_dco over {REGULATED_V[0]} to {REGULATED_V[1]} V",
+    "rejection_1mhz_db": f"a {TONE_V * 1e3:g} mV tone at 1 MHz on vdd_dco against what reaches vreg",
+    "rejection_3mhz_db": "the same at 3 MHz",
+    "noise_uv": "vreg's noise from 10 kHz to 31.25 MHz, the ring parked and a resistor drawing its current",
+    "startup_ns": f"from enable until vreg stays within {STARTUP_TOLERANCE_V * 1e3:g} mV of its level",
+    "ring_ma": "the ring's mean current at band 0, fine 0, its largest load",
+}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ldo: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        results = figures(folder)
+    except (LdoError, wave.WaveError) as error:
+        print(f"ldo: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+        if name in EXPLAINED:
+            print(f"  {name}: {EXPLAINED[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,7 +6,8 @@ krinor dco bench: band table at fine 0 and 127, power and ring supply pushing ne
 .param band=0 fine=0
 .func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
 
-* supplies: ring and tap buffer on vdut, bias on vbsup as in kr_pll, the rest on vlog
+* supplies: the regulator and the tap buffer's output stage on vdut, the bias core on vbsup
+* as in kr_pll, the rest on vlog
 Vdut vdut 0 {vdd+dvdd}
 Vbsup vbsup 0 {vdd}
 Vlog vlog 0 {vdd}
@@ -57,8 +58,9 @@ Xbbias bias_en cbias vlog 0 sg13g2_buf_1
 Vcen cen 0 PULSE(0 {vdd} 0.2n 40p 40p 1 2)
 Xben dco_en cen vlog 0 sg13g2_buf_1
 
-Xbias bias_en vbn vbp vdut vbsup 0 kr_bias
-Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut vdut 0 kr_dco
+Xbias bias_en vbn vbp vring vbsup 0 kr_bias
+Xldo bias_en vbn vring vdut 0 kr_ldo
+Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut vring 0 kr_dco
 
 * ck load: the output multiplexer on bypass and both prescalers running
 * The counters' ck input (14.4 fF) is stood in for by an inv_4 and an inv_2,
@@ -271,11 +273,10 @@ let f = 8/(tb-ta)/1e6
 let p = -(iavg*vsup + ibias*vbias)*1e3
 echo $bestv 64 $&f $&p >> dco_mid.txt
 
-* Ring supply pushing at the fine code nearest 1 GHz. Only vdut moves and the
-* bias stays on its own supply at the corner's voltage. Each step is its own
-* run from the operating point. By estimate, a step inside a run would reach
-* vbp through the starving PMOS gates, and the 2 pF filter would hold the error
-* for microseconds.
+* Pushing of vdd_dco at the fine code nearest 1 GHz, through the regulator.
+* Only vdut moves and the bias core stays on its own supply at the corner's
+* voltage. Each step is its own run from the operating point, so the figure
+* is the regulator's rejection at DC times the ring's own pushing.
 echo band fine dvdd_dco_mv f_mhz > dco_push.txt
 alterparam fine = $finev
 foreach dv 0.01 -0.01

@@ -4,7 +4,8 @@ krinor ring drift bench: frequency after bias and ring are enabled together, and
 * band near 1 GHz at this corner, from the corner parameters of the run
 .param band=18 fine=64
 
-* supplies: ring, tap buffer and bias on vdut, everything else on vlog
+* supplies: regulator, tap buffer and bias on vdut, the ring on the regulated vring,
+* everything else on vlog
 Vdut vdut 0 {vdd}
 Vlog vlog 0 {vdd}
 .func bit(code, k) {vdd*(floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1)))}
@@ -40,13 +41,14 @@ Xbf2 fine2 cf2 vlog 0 sg13g2_buf_1
 Xbf1 fine1 cf1 vlog 0 sg13g2_buf_1
 Xbf0 fine0 cf0 vlog 0 sg13g2_buf_1
 
-* bias and ring enabled on the same edge at 1 ns
+* bias, regulator and ring enabled on the same edge at 1 ns
 Vcen cen 0 PWL(0 0 1n 0 1.04n {vdd})
 Xbbias bias_en cen vlog 0 sg13g2_buf_1
 Xben dco_en cen vlog 0 sg13g2_buf_1
 
-Xbias bias_en vbn vbp vdut vdut 0 kr_bias
-Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut vdut 0 kr_dco
+Xbias bias_en vbn vbp vring vdut 0 kr_bias
+Xldo bias_en vbn vring vdut 0 kr_ldo
+Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut vring 0 kr_dco
 
 * ck load as in the dco bench
 Vhold_hi hold_hi 0 {vdd}

@@ -8,7 +8,7 @@ krinor glitch bench: output multiplexer and spine buffer through switches, band 
 
 * supplies: output path alone on vpath, so that its power can be read
 Vpath vdd_path 0 {vdd}
-Vring vdd_ring 0 {vdd}
+Vdco vdd_dco 0 {vdd}
 Vlog vlog 0 {vdd}
 
 * event times (ns), with ref rising at 3 + 16k and falling at 11 + 16k
@@ -65,9 +65,10 @@ Xbuf_fine2 fine2 fine_lo vlog 0 sg13g2_buf_1
 Xbuf_fine1 fine1 fine_lo vlog 0 sg13g2_buf_1
 Xbuf_fine0 fine0 fine_lo vlog 0 sg13g2_buf_1
 
-* ring
-Xbias bias_en vbn vbp vdd_ring vdd_ring 0 kr_bias
-Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_ring vdd_ring 0 kr_dco
+* ring on its regulated supply
+Xbias bias_en vbn vbp vdd_ring vdd_dco 0 kr_bias
+Xldo bias_en vbn vdd_ring vdd_dco 0 kr_ldo
+Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_dco vdd_ring 0 kr_dco
 
 * ck load: both prescalers running and the counters held in reset with M = 4, S = 0
 * The counters hold en_nor low in reset, so the NOR prescaler has its own enable.

@@ -681,9 +681,9 @@ def run_divider(ck_edges, div_edges, ps_edges, use_nor, first_cycle):
     return {name: float(np.median(values)) for name, values in delays.items()}
 
 
-def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xmux.", "xpll.xspine."),
-                  nets=("xpll.vbn", "xpll.vbp", "xpll.mux_out", "ck", "clk_out", "ring_ack")):
-    """Node voltages of the ring, bias and output at time_s of the init run, for .ic lines."""
+def init_snapshot(path, time_s, prefixes=("xpll.xdco.", "xpll.xbias.", "xpll.xldo.", "xpll.xmux.", "xpll.xspine."),
+                  nets=("xpll.vbn", "xpll.vbp", "xpll.vdd_ring", "xpll.mux_out", "ck", "clk_out", "ring_ack")):
+    """Node voltages of the ring, bias, ring supply and output at time_s of the init run, for .ic lines."""
     # ngspice writes every vector of the plot, with a second time column before the branch currents, so
     # each name's first column is taken.
     path = Path(path)

@@ -1,4 +1,4 @@
-* kr_pll: the eight analog blocks of krinor and the code buffers from the logic
+* kr_pll: the nine analog blocks of krinor and the code buffers from the logic
 
 .subckt kr_pll ref rst_n bias_en dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 m2 m1 m0 s2 s1 s0 sel_nor run_nor div_rst sel_ring ck div ps q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 nor_ok ring_ack clk_out vdd_dig vdd_bias vdd_dco vdd_tdc vdd_nor vdd_static vdd_cnt vdd_mux vdd_spine vss
 
@@ -31,9 +31,12 @@ Xb_run_nor run_nor_b run_nor vdd_dig vss sg13g2_buf_1
 Xb_div_rst div_rst_b div_rst vdd_dig vss sg13g2_buf_1
 Xb_sel_ring sel_ring_b sel_ring vdd_dig vss sg13g2_buf_1
 
-* Bias and oscillator
-Xbias bias_en_b vbn vbp vdd_dco vdd_bias vss kr_bias
-Xdco dco_en_b band5_b band4_b band3_b band2_b band1_b band0_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b vbn vbp ck vdd_dco vdd_dco vss kr_dco
+* Bias, ring supply and oscillator
+* The ring and its vbp branch run from vdd_ring, which kr_ldo regulates from vdd_dco. The tap buffer's
+* output stage stays on vdd_dco, so ck keeps its full swing into the prescalers.
+Xbias bias_en_b vbn vbp vdd_ring vdd_bias vss kr_bias
+Xldo bias_en_b vbn vdd_ring vdd_dco vss kr_ldo
+Xdco dco_en_b band5_b band4_b band3_b band2_b band1_b band0_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b vbn vbp ck vdd_dco vdd_ring vss kr_dco
 
 * Prescalers and counters
 Xnor ck sel4 en_nor pn vdd_nor vss kr_presc_nor

@@ -221,9 +221,10 @@ def test_missing_layout_fails(kit, tmp_path):
 def test_project_netlist(kit):
     netlist = area.read_netlist(sorted((ROOT / "spice").glob("*.spice")))
     parts = dict(area.blocks("kr_pll", netlist, kit))
-    assert set(parts) == {"kr_bias", "kr_dco", "kr_presc_nor", "kr_presc_static", "kr_counters", "kr_tdc",
+    assert set(parts) == {"kr_bias", "kr_ldo", "kr_dco", "kr_presc_nor", "kr_presc_static", "kr_counters", "kr_tdc",
                           "kr_outmux", "kr_spinebuf", "kr_pll"}
     assert (parts["kr_dco"].mim, parts["kr_dco"].res) == (18, 0)
+    assert (parts["kr_ldo"].mos, parts["kr_ldo"].mim, parts["kr_ldo"].res) == (28, 0, 0)
     assert (parts["kr_bias"].mim, parts["kr_bias"].res) == (5, 4)
     assert parts["kr_presc_nor"].mos == 43
     assert parts["kr_pll"].cells == 26

@@ -70,15 +70,18 @@ def test_pushing_reading_fails_on_missing_edges():
         fit.pushing_reading(held, held, 0.01)
 
 
-def test_pushing_deck_steps_the_ring_alone():
+def test_pushing_deck_steps_vdd_dco_through_the_regulator():
     deck = fit.pushing_deck("Pushing fit", "header.spice", "cells.spice", 18, 74, 0.01, "out.txt")
     lines = deck.splitlines()
     assert lines[0] == "Pushing fit"
     assert "Xbias0 bias_en_0 vbn0 vbp0 vdd_ring0 vdd 0 kr_bias" in lines
     assert "Xbias1 bias_en_1 vbn1 vbp1 vdd_ring1 vdd 0 kr_bias" in lines
-    assert "Vring0 vdd_ring0 0 PWL(0 {vdd} 24000p {vdd} 24100p {vdd+0.01})" in lines
-    assert "Vring1 vdd_ring1 0 {vdd+0.01}" in lines
-    assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_ring0 vdd_ring0 0 kr_dco") for line in lines)
+    assert "Xldo0 bias_en_0 vbn0 vdd_ring0 vdd_dco0 0 kr_ldo" in lines
+    assert "Vdco0 vdd_dco0 0 PWL(0 {vdd} 24000p {vdd} 24100p {vdd+0.01})" in lines
+    assert "Vdco1 vdd_dco1 0 {vdd+0.01}" in lines
+    assert not any(line.startswith("Vring") for line in lines)
+    # the ring on the regulated supply, its tap buffer's output stage on vdd_dco
+    assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_dco0 vdd_ring0 0 kr_dco") for line in lines)
     loaded = fit.pushing_deck("Pushing fit", "header.spice", "cells.spice", 18, 74, 0.01, "out.txt", loads=True)
     assert not any("vdd_ring" in line for line in loaded.splitlines() if line.startswith(("Xnor", "Xcnt", "Xmux")))
 

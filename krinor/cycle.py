@@ -234,7 +234,7 @@ def log_bins(freq, psd, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, count=120):
 def sources_from_terms(terms, f_ref_hz):
     """The DCO's free-running timing PSD and the TDC input's timing PSD (s^2/Hz) of the budget's measured terms.
 
-    The ring and bias terms are those of the ring at its measured band and frequency, and we take the same timing
+    The ring, bias and regulator terms are those of the ring at its measured band and frequency, and we take the same timing
     noise at every N: a band that runs slower has a frequency sensitivity and a frequency noise lower in the same
     proportion. The divider path, the TDC line and the reference floor add at the TDC's input."""
     from krinor import noise
@@ -250,7 +250,8 @@ def sources_from_terms(terms, f_ref_hz):
 
     def dco(freq):
         return (noise.ring_timing_psd(freq, terms["ring_white"], terms["ring_flicker"])
-                + noise.frequency_noise_timing_psd(freq, noise.bias_psd_at(terms, freq), f_out_hz))
+                + noise.frequency_noise_timing_psd(freq, noise.bias_psd_at(terms, freq), f_out_hz)
+                + noise.frequency_noise_timing_psd(freq, noise.bias_psd_at(terms, freq, "ldo_frequency_psd"), f_out_hz))
 
     def tdc(freq):
         white = noise.white_sample_psd(terms["divider_white"] + terms["tdc_line_white"], f_ref_hz)

@@ -50,8 +50,9 @@ RUN_MINUTES = 5
 FIT_MINUTES = {"dco": 10, "divider": 4, "tdc": 5}
 NOISE_MINUTES = 10
 # Sources of the frequency-domain noise budget (krinor.noise.output_spectra): the ring's devices, the bias, the
-# TDC's quantization, the fine DAC's quantization, the divider path's edge, the TDC line's edge and the reference.
-BUDGET_SOURCES = ("ring", "bias", "tdc", "dac", "divider", "tdc_line", "reference")
+# ring's regulator, the TDC's quantization, the fine DAC's quantization, the divider path's edge, the TDC line's
+# edge and the reference.
+BUDGET_SOURCES = ("ring", "bias", "ldo", "tdc", "dac", "divider", "tdc_line", "reference")
 
 FIGURE = re.compile(r"^\w+ = -?\d")
 

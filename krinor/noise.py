@@ -191,7 +191,8 @@ def check_loop(loop):
 def output_spectra(freq, loop, terms):
     """Each source's timing PSD at the output (s^2/Hz), from the loop and the measured terms.
 
-    terms: ring_white, ring_flicker (ring coefficients), bias_frequency_psd (Hz^2/Hz on freq), edge_white
+    terms: ring_white, ring_flicker (ring coefficients), bias_frequency_psd and ldo_frequency_psd (Hz^2/Hz on
+    freq), edge_white
     (variance per edge, s^2) and edge_flicker (s^2 with S = k/f) for the divider path and the TDC line."""
     check_loop(loop)
     path = transfers(freq, loop)
@@ -200,6 +201,7 @@ def output_spectra(freq, loop, terms):
     return {
         "ring": ring_timing_psd(freq, terms["ring_white"], terms["ring_flicker"]) * path["high"],
         "bias": frequency_noise_timing_psd(freq, terms["bias_frequency_psd"], f_out) * path["high"],
+        "ldo": frequency_noise_timing_psd(freq, terms["ldo_frequency_psd"], f_out) * path["high"],
         "tdc": white_sample_psd(quantization_variance(loop["tdc_step_s"]), f_ref) * path["low"] * np.ones_like(freq),
         "dac": white_sample_psd(quantization_variance(1.0), f_ref) * path["dac"],
         "divider": (white_sample_psd(terms["divider_white"], f_ref) + terms["divider_flicker"] / freq) * path["low"],
@@ -317,30 +319,33 @@ def code_lines(tag, band, fine, supply):
     return lines, names
 
 
-def supply_lines(vdd):
-    return [f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
+def supply_lines(vdd, vreg):
+    """The corner's supply and the ring's regulated one as noiseless sources, and the ring's enable."""
+    return [f"Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6g}", f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
             f"Ven en_src 0 PWL(0 0 0.2n 0 0.24n {vdd})", "Xben en en_src vdd 0 sg13g2_buf_1"]
 
 
 # Decks
 
 def bias_deck(lead, vdd):
-    """Operating point of kr_bias and the noise of vbn, vbp and their sum and difference, with the ring's gates as load."""
+    """Operating point of kr_bias and kr_ldo, and the noise of vbn, vbp and their sum and difference, with the ring's
+    gates as load. vbp's branch sits on the regulated supply, as in kr_pll."""
     lines = [
-        "krinor noise: kr_bias operating point and output noise",
+        "krinor noise: kr_bias and kr_ldo operating point and bias output noise",
         *lead,
         f"Vdd vdd 0 DC {vdd} AC 1",
         "Vlo lo 0 0",
-        "Xbias vdd vbn vbp vdd vdd 0 kr_bias",
+        "Xbias vdd vbn vbp vreg vdd 0 kr_bias",
+        "Xldo vdd vbn vreg vdd 0 kr_ldo",
         "* the ring parked, for the load of its starving gates",
-        "Xdco lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vbp ck vdd vdd 0 kr_dco",
+        "Xdco lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vbp ck vdd vreg 0 kr_dco",
         "Cck ck 0 10f",
         "Einv vbp_neg 0 vbp 0 -1",
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
         "op",
-        "print v(vbn) v(vbp) > bias_op.txt",
+        "print v(vbn) v(vbp) v(vreg) > bias_op.txt",
     ]
     for name, output in (("vbn", "v(vbn)"), ("vbp", "v(vbp)"), ("sum", "v(vbn,vbp_neg)"), ("difference", "v(vbn,vbp)")):
         lines += [f"noise {output} Vdd dec 5 1e3 1e9 0", "setplot noise1", f"write bias_{name}.raw onoise_spectrum",
@@ -348,19 +353,32 @@ def bias_deck(lead, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def ring_instance(tag, band, fine, vbn, vbp, supply="vdd"):
-    codes, names = code_lines(tag, band, fine, supply)
+def ring_instance(tag, band, fine, vbn, vbp, ring="vreg"):
+    """One ring on fixed bias sources, its codes and tap buffer on vdd and its stages on the supply ring."""
+    codes, names = code_lines(tag, band, fine, "vdd")
     return codes + [f"Vbn{tag} vbn{tag} 0 {vbn:.6g}", f"Vbp{tag} vbp{tag} 0 {vbp:.6g}",
-                    f"Xdco{tag} en {' '.join(names)} vbn{tag} vbp{tag} ck{tag} {supply} {supply} 0 n1_{tag} n2_{tag} n3_{tag} kr_dco_noise",
+                    f"Xdco{tag} en {' '.join(names)} vbn{tag} vbp{tag} ck{tag} vdd {ring} 0 n1_{tag} n2_{tag} n3_{tag} kr_dco_noise",
                     f"Cck{tag} ck{tag} 0 30f"]
 
 
-def rings_deck(lead, vdd, cases, stop_s, title):
-    """Rings at (band, fine, vbn, vbp), each on its own fixed bias; writes the rising edges' waveform of n1."""
-    lines = [title, *lead, *supply_lines(vdd)]
-    for index, (band, fine, vbn, vbp) in enumerate(cases):
-        lines += ring_instance(index, band, fine, vbn, vbp)
-    saves = " ".join(f"v(n1_{index})" for index in range(len(cases)))
+def regulated_ring(tag, band, fine, vbn, vbp):
+    """One ring on its own kr_ldo, whose reference is the ring's vbn source, so that a step on vbn reaches the
+    ring through the regulated supply too."""
+    return ring_instance(tag, band, fine, vbn, vbp, ring=f"vreg{tag}") + [f"Xldo{tag} vdd vbn{tag} vreg{tag} vdd 0 kr_ldo"]
+
+
+def rings_deck(lead, vdd, vreg, cases, stop_s, title):
+    """Rings at (band, fine, vbn, vbp, supply), each on its own fixed bias; writes the rising edges' waveform of n1.
+
+    supply is a level for a ring on a source of its own, or None for a ring on its own kr_ldo."""
+    lines = [title, *lead, *supply_lines(vdd, vreg)]
+    for index, (band, fine, vbn, vbp, supply) in enumerate(cases):
+        if supply is None:
+            lines += regulated_ring(index, band, fine, vbn, vbp)
+        else:
+            lines += ring_instance(index, band, fine, vbn, vbp, ring=f"vs{index}") + [f"Vs{index} vs{index} 0 {supply:.6g}"]
+    saves = " ".join([f"v(n1_{index})" for index in range(len(cases))]
+                     + [f"i(vs{index})" for index, case in enumerate(cases) if case[4] is not None])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saves}",
               f"tran 1p {stop_s:.4g} 0 {MAX_STEP * 1e12:.0f}p", f"wrdata rings.txt {saves}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -376,9 +394,9 @@ def kick_times(start, period, count=PHASES):
     return kicks
 
 
-def kick_deck(lead, vdd, band, fine, vbn, vbp, kicks, stop_s):
+def kick_deck(lead, vdd, vreg, band, fine, vbn, vbp, kicks, stop_s):
     """One ring run twice with the same kick sources, at zero and at full charge, so both runs share breakpoints."""
-    lines = ["krinor noise: ring impulse sensitivity from charge kicks", *lead, ".param kick=0", *supply_lines(vdd),
+    lines = ["krinor noise: ring impulse sensitivity from charge kicks", *lead, ".param kick=0", *supply_lines(vdd, vreg),
              *ring_instance("r", band, fine, vbn, vbp)]
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     for node in range(3):
@@ -394,21 +412,32 @@ def kick_deck(lead, vdd, band, fine, vbn, vbp, kicks, stop_s):
     return "\n".join(lines)
 
 
-def ring_noise_deck(lead, vdd, band, fine, vbn, vbp, points):
+def ring_noise_deck(lead, vdd, vreg, band, fine, vbn, vbp, points):
     """Short-circuit noise current into each stage node with all three held at a bias point of the cycle.
 
     points: (node, v1, v2, v3). The ring's codes come from kit buffers and its bias from fixed sources, so the bias
     block's own noise stays out of this term."""
     codes, names = code_lines("r", band, fine, "vdd")
-    lines = ["krinor noise: ring device noise at the cycle's bias points", *lead, f"Vdd vdd 0 {vdd}", f"Vhi hi 0 {vdd}",
-             "Vlo lo 0 0", *codes, f"Vbn vbn 0 {vbn:.6g}", f"Vbp vbp 0 {vbp:.6g}",
-             f"Xdco hi {' '.join(names)} vbn vbp ck vdd vdd 0 n1 n2 n3 kr_dco_noise", "Cck ck 0 30f",
+    lines = ["krinor noise: ring device noise at the cycle's bias points", *lead, f"Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6g}",
+             f"Vhi hi 0 {vdd}", "Vlo lo 0 0", *codes, f"Vbn vbn 0 {vbn:.6g}", f"Vbp vbp 0 {vbp:.6g}",
+             f"Xdco hi {' '.join(names)} vbn vbp ck vdd vreg 0 n1 n2 n3 kr_dco_noise", "Cck ck 0 30f",
              "Vh1 n1 0 0.6 AC 1", "Vh2 n2 0 0.6 AC 1", "Vh3 n3 0 0.6 AC 1",
              "Hi1 i1 0 Vh1 1", "Hi2 i2 0 Vh2 1", "Hi3 i3 0 Vh3 1",
              ".control", "set num_threads=1", "set filetype=ascii"]
     for index, (node, *levels) in enumerate(points):
         lines += [f"alter Vh{k + 1} dc={level:.6g}" for k, level in enumerate(levels)]
         lines += [f"noise v(i{node + 1}) Vh{node + 1} dec 2 1e3 1e9 1", "setplot noise1", f"write ring_noise_{index}.raw", "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def ldo_deck(lead, vdd, vbn, load_ohm):
+    """Output noise of kr_ldo alone, on a noiseless vbn, with a resistor drawing the ring's mean current."""
+    if not (math.isfinite(load_ohm) and load_ohm > 0):
+        raise NoiseError(f"the ring's load {load_ohm!r} Ohm is not a positive resistance")
+    lines = ["krinor noise: kr_ldo output noise at the ring's current", *lead, f"Vdd vdd 0 DC {vdd} AC 1",
+             f"Vbn vbn 0 {vbn:.6g}", "Xldo vdd vbn vreg vdd 0 kr_ldo", f"Rring vreg 0 {load_ohm:.6g}",
+             ".control", "set num_threads=1", "set filetype=ascii", "op", "print v(vreg) > ldo_op.txt",
+             "noise v(vreg) Vdd dec 5 1e3 1e9 0", "setplot noise1", "write ldo_noise.raw onoise_spectrum", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -510,6 +539,32 @@ def edge_terms(folder, vdd):
     return white, flicker, details
 
 
+def ring_supply_current(table, indices, start):
+    """Mean current that the rings on sources draw after start, the mean over those rings (A)."""
+    time = np.asarray(table["time"], float)
+    after = time > start
+    if np.sum(after) < 2:
+        raise NoiseError(f"no samples after {start * 1e9:.0f} ns")
+    currents = []
+    for index in indices:
+        name = f"i(vs{index})"
+        if name not in table:
+            raise NoiseError(f"the rings' run has no {name}")
+        currents.append(-float(np.mean(np.asarray(table[name], float)[after])))
+    current = float(np.mean(currents))
+    if not current > 0:
+        raise NoiseError(f"the rings draw {current!r} A from their supply")
+    return current
+
+
+def ldo_frequency_psd(folder, freq, pushing):
+    """Frequency noise (Hz^2/Hz) of the ring from the regulator's output noise times the ring's pushing by its own
+    supply."""
+    raw = read_raw(Path(folder) / "ldo_noise.raw")
+    density = np.exp(np.interp(np.log(freq), np.log(raw["frequency"]), np.log(np.maximum(raw["onoise_spectrum"], 1e-30) ** 2)))
+    return pushing ** 2 * density
+
+
 def bias_frequency_psd(folder, freq, sensitivity_n, sensitivity_p):
     """Frequency noise (Hz^2/Hz) of the ring from the bias outputs' noise and their correlation."""
     spectra = {}
@@ -523,12 +578,12 @@ def bias_frequency_psd(folder, freq, sensitivity_n, sensitivity_p):
 
 # The budget
 
-def choose_band(lead, folder, vdd, vbn, vbp, target_hz, deadline):
+def choose_band(lead, folder, vdd, vreg, vbn, vbp, target_hz, deadline):
     """Band at mid fine nearest the target, from rings at five bands; the CPU seconds it took."""
     bands = [0, 16, 32, 48, 63]
-    cpu = run_ngspice(folder, "noise_bands", rings_deck(lead, vdd, [(band, 64, vbn, vbp) for band in bands], 24e-9,
-                                                          "krinor noise: ring frequency across the bands"), deadline)
-    frequencies = ring_frequencies(read_table(folder / "rings.txt"), vdd, len(bands), 4e-9)
+    cpu = run_ngspice(folder, "noise_bands", rings_deck(lead, vdd, vreg, [(band, 64, vbn, vbp, vreg) for band in bands],
+                                                          24e-9, "krinor noise: ring frequency across the bands"), deadline)
+    frequencies = ring_frequencies(read_table(folder / "rings.txt"), vreg, len(bands), 4e-9)
     periods = 1 / np.array(frequencies)
     if not np.all(np.diff(periods) > 0):
         raise NoiseError(f"the ring's period does not rise with band: {np.round(np.array(frequencies) / 1e6)} MHz")
@@ -558,39 +613,51 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     lead = includes(header, netlist, netlist_text) + ['.include "kr_dco_noise.spice"']
     cpu = {}
 
-    # bias point and bias noise
+    # bias and regulator point, bias noise
     cpu["bias"] = run_ngspice(folder, "noise_bias", bias_deck(lead, vdd), deadline)
-    vbn, vbp = printed(folder / "bias_op.txt", ["v(vbn)", "v(vbp)"])
+    vbn, vbp, vreg = printed(folder / "bias_op.txt", ["v(vbn)", "v(vbp)", "v(vreg)"])
 
     # band, frequency and bias sensitivity
+    # Rings 0 to 4 each sit on a kr_ldo of their own, so a step on vbn reaches them through the regulator's
+    # reference too. Rings 5 and 6 sit on sources a step above and below the regulated level, with vbp moved
+    # by the same step, because vbp's diode and filter follow the ring's supply; they give the ring's pushing by
+    # its own supply, which turns the regulator's output noise into frequency noise.
     target = loop["f_out_hz"]
     if "band" in loop:
         band, fine = int(loop["band"]), int(loop.get("fine", 64))
     else:
-        band, cpu["bands"] = choose_band(lead, folder, vdd, vbn, vbp, target, deadline)
+        band, cpu["bands"] = choose_band(lead, folder, vdd, vreg, vbn, vbp, target, deadline)
         fine = 64
-    cases = [(band, fine, vbn, vbp), (band, fine, vbn + BIAS_STEP, vbp), (band, fine, vbn - BIAS_STEP, vbp),
-             (band, fine, vbn, vbp + BIAS_STEP), (band, fine, vbn, vbp - BIAS_STEP)]
-    cpu["sensitivity"] = run_ngspice(folder, "noise_sensitivity", rings_deck(lead, vdd, cases, 14e-9,
-                                     "krinor noise: ring frequency against vbn and vbp"), deadline)
-    frequencies = ring_frequencies(read_table(folder / "rings.txt"), vdd, len(cases), 5e-9)
+    cases = [(band, fine, vbn, vbp, None), (band, fine, vbn + BIAS_STEP, vbp, None), (band, fine, vbn - BIAS_STEP, vbp, None),
+             (band, fine, vbn, vbp + BIAS_STEP, None), (band, fine, vbn, vbp - BIAS_STEP, None),
+             (band, fine, vbn, vbp + BIAS_STEP, vreg + BIAS_STEP), (band, fine, vbn, vbp - BIAS_STEP, vreg - BIAS_STEP)]
+    cpu["sensitivity"] = run_ngspice(folder, "noise_sensitivity", rings_deck(lead, vdd, vreg, cases, 14e-9,
+                                     "krinor noise: ring frequency against vbn, vbp and its own supply"), deadline)
+    table = read_table(folder / "rings.txt")
+    frequencies = ring_frequencies(table, vreg, len(cases), 5e-9)
     f_ring = frequencies[0]
     sensitivity_n = (frequencies[1] - frequencies[2]) / (2 * BIAS_STEP)
     sensitivity_p = (frequencies[3] - frequencies[4]) / (2 * BIAS_STEP)
+    pushing = (frequencies[5] - frequencies[6]) / (2 * BIAS_STEP)
+    ring_current = ring_supply_current(table, [5, 6], 5e-9)
+
+    # the regulator's own noise, with a resistor drawing the ring's current
+    cpu["ldo"] = run_ngspice(folder, "noise_ldo", ldo_deck(lead, vdd, vbn, vreg / ring_current), deadline)
 
     # impulse sensitivity
     period = 1 / f_ring
     start = SETTLE_CYCLES * period
     kicks = kick_times(start, period)
     stop = start + (len(kicks) * KICK_SPACING + 2) * period
-    cpu["kicks"] = run_ngspice(folder, "noise_kicks", kick_deck(lead, vdd, band, fine, vbn, vbp, kicks, stop), deadline)
+    cpu["kicks"] = run_ngspice(folder, "noise_kicks", kick_deck(lead, vdd, vreg, band, fine, vbn, vbp, kicks, stop), deadline)
     reference = read_table(folder / "kick_reference.txt")
-    sensitivity = kick_sensitivity(reference, read_table(folder / "kick_charged.txt"), kicks, vdd, period)
+    sensitivity = kick_sensitivity(reference, read_table(folder / "kick_charged.txt"), kicks, vreg, period)
     levels = levels_at(reference, [at for _, at in kicks])
     points = [(node, *(float(levels[k][index]) for k in range(3))) for index, (node, _) in enumerate(kicks)]
 
     # device noise at the cycle's bias points
-    cpu["ring_noise"] = run_ngspice(folder, "noise_ring", ring_noise_deck(lead, vdd, band, fine, vbn, vbp, points), deadline)
+    cpu["ring_noise"] = run_ngspice(folder, "noise_ring", ring_noise_deck(lead, vdd, vreg, band, fine, vbn, vbp, points),
+                                    deadline)
     nodes = []
     for node in range(3):
         rows = [index for index, (kicked, _) in enumerate(kicks) if kicked == node]
@@ -613,12 +680,14 @@ def measure(folder, header, netlist, vdd, loop, minutes):
 
     grid = bias_grid()
     bias_psd, _ = bias_frequency_psd(folder, grid, sensitivity_n, sensitivity_p)
+    ldo_psd = ldo_frequency_psd(folder, grid, pushing)
     terms = {"ring_white": ring_white, "ring_flicker": ring_flicker,
-             "bias_grid_hz": grid.tolist(), "bias_frequency_psd": bias_psd.tolist(),
+             "bias_grid_hz": grid.tolist(), "bias_frequency_psd": bias_psd.tolist(), "ldo_frequency_psd": ldo_psd.tolist(),
              "divider_white": DIV_PATH_STAGES * edge_white, "divider_flicker": DIV_PATH_STAGES * edge_flicker,
              "tdc_line_white": REF_PATH_STAGES * edge_white, "tdc_line_flicker": REF_PATH_STAGES * edge_flicker,
-             "ring": {"band": band, "fine": fine, "f_hz": f_ring, "vbn_v": vbn, "vbp_v": vbp,
+             "ring": {"band": band, "fine": fine, "f_hz": f_ring, "vbn_v": vbn, "vbp_v": vbp, "vreg_v": vreg,
                       "df_dvbn_hz_per_v": sensitivity_n, "df_dvbp_hz_per_v": sensitivity_p,
+                      "df_dvreg_hz_per_v": pushing, "supply_current_a": ring_current,
                       "white_s2hz": ring_white, "flicker_s2": ring_flicker,
                       "phase_noise_1mhz_dbc": float(phase_noise_dbc(ring_timing_psd(1e6, ring_white, ring_flicker), f_ring)),
                       "kicks": [{"node": node + 1, "phase": phase, "isf_s_per_c": value}
@@ -635,23 +704,25 @@ def bias_grid():
 
 
 def check_terms(terms):
-    need = ("ring_white", "ring_flicker", "bias_grid_hz", "bias_frequency_psd", "divider_white", "divider_flicker",
-            "tdc_line_white", "tdc_line_flicker")
+    need = ("ring_white", "ring_flicker", "bias_grid_hz", "bias_frequency_psd", "ldo_frequency_psd", "divider_white",
+            "divider_flicker", "tdc_line_white", "tdc_line_flicker")
     missing = [key for key in need if key not in terms]
     if missing:
         raise NoiseError(f"the noise terms lack {', '.join(missing)}")
     grid, psd = np.asarray(terms["bias_grid_hz"], float), np.asarray(terms["bias_frequency_psd"], float)
-    if grid.shape != psd.shape or len(grid) < 2 or np.any(np.diff(grid) <= 0) or np.any(grid <= 0):
-        raise NoiseError("the bias term's frequency grid is not a rising positive grid of its own length")
-    values = [terms[key] for key in need if not key.startswith("bias")]
-    if not np.all(np.isfinite(psd)) or np.any(psd < 0) or not all(
+    ldo = np.asarray(terms["ldo_frequency_psd"], float)
+    if grid.shape != psd.shape or grid.shape != ldo.shape or len(grid) < 2 or np.any(np.diff(grid) <= 0) or np.any(grid <= 0):
+        raise NoiseError("the bias and ldo terms' frequency grid is not a rising positive grid of their own length")
+    values = [terms[key] for key in need if not key.startswith("bias") and not key.startswith("ldo")]
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0) or not np.all(np.isfinite(ldo)) or np.any(ldo < 0) or not all(
             isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in values):
         raise NoiseError("a noise term is negative or not a number")
 
 
-def bias_psd_at(terms, freq):
-    """The bias term's frequency noise (Hz^2/Hz) at freq, interpolated in log-log and held at the grid's ends."""
-    grid, psd = np.asarray(terms["bias_grid_hz"], float), np.asarray(terms["bias_frequency_psd"], float)
+def bias_psd_at(terms, freq, key="bias_frequency_psd"):
+    """The bias term's frequency noise (Hz^2/Hz) at freq, interpolated in log-log and held at the grid's ends; with
+    key ldo_frequency_psd the regulator's term on the same grid."""
+    grid, psd = np.asarray(terms["bias_grid_hz"], float), np.asarray(terms[key], float)
     floor = max(float(psd.max()), 1e-300) * 1e-30
     return np.exp(np.interp(np.log(np.asarray(freq, float)), np.log(grid), np.log(np.maximum(psd, floor))))
 
@@ -664,7 +735,8 @@ def from_terms(terms, loop, folder=None):
     check_loop(loop)
     check_terms(terms)
     freq = band_grid()
-    spectra = output_spectra(freq, loop, {**terms, "bias_frequency_psd": bias_psd_at(terms, freq)})
+    spectra = output_spectra(freq, loop, {**terms, "bias_frequency_psd": bias_psd_at(terms, freq),
+                                          "ldo_frequency_psd": bias_psd_at(terms, freq, "ldo_frequency_psd")})
     total, shares = combine(freq, spectra)
     ring = terms.get("ring", {})
     free_running = ring_timing_psd(freq, terms["ring_white"], terms["ring_flicker"])

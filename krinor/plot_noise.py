@@ -11,7 +11,7 @@ from krinor import noise
 from krinor.plots import PlotError, bench_folder, corner_name, parser, run, save
 
 CORNER = "typical"
-SOURCES = {"ring": "ring", "bias": "bias", "dac": "fine DAC", "tdc": "TDC"}
+SOURCES = {"ring": "ring", "bias": "bias", "ldo": "ring supply regulator", "dac": "fine DAC", "tdc": "TDC"}
 # Divider, TDC line and reference, drawn summed
 OTHERS = ("divider", "tdc_line", "reference")
 

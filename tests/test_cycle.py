@@ -226,28 +226,30 @@ def test_a_run_with_a_missing_or_garbled_input_fails():
 
 def terms(**changes):
     values = {"ring_white": 1e-16, "ring_flicker": 1e-9, "bias_grid_hz": [1e2, 1e9], "bias_frequency_psd": [1e2, 1e2],
-              "divider_white": 1e-27, "divider_flicker": 0.0, "tdc_line_white": 4e-27, "tdc_line_flicker": 0.0, "ring": {"f_hz": 1e9}}
+              "ldo_frequency_psd": [3e2, 3e2], "divider_white": 1e-27, "divider_flicker": 0.0, "tdc_line_white": 4e-27, "tdc_line_flicker": 0.0, "ring": {"f_hz": 1e9}}
     values.update(changes)
     return values
 
 
-def test_sources_from_terms_sum_ring_and_bias():
+def test_sources_from_terms_sum_ring_bias_and_regulator():
     sources = cycle.sources_from_terms(terms(), RATE)
     freq = np.array([1e5, 1e6])
-    expected = (1e-16 + 1e-9 / freq) / (2 * math.pi * freq) ** 2 + 1e2 / (1e9 * 2 * math.pi * freq) ** 2
+    expected = (1e-16 + 1e-9 / freq) / (2 * math.pi * freq) ** 2 + (1e2 + 3e2) / (1e9 * 2 * math.pi * freq) ** 2
     assert sources["dco"](freq) == pytest.approx(expected, rel=1e-6)
     assert sources["tdc"](freq)[0] == pytest.approx(2 * 5e-27 / RATE + noise.timing_psd_from_dbc(-150, RATE), rel=1e-6)
 
 
 @pytest.mark.parametrize("broken", [{"ring_white": -1.0}, {"bias_grid_hz": [1e9, 1e2]}, {"divider_white": float("nan")},
-                                    {"bias_frequency_psd": [1.0]}, {"ring": {}}, {"ring": {"f_hz": -1.0}}])
+                                    {"bias_frequency_psd": [1.0]}, {"ldo_frequency_psd": [1.0]},
+                                    {"ldo_frequency_psd": [1.0, -1.0]}, {"ring": {}}, {"ring": {"f_hz": -1.0}}])
 def test_garbled_terms_fail(broken):
     with pytest.raises(cycle.CycleError):
         cycle.sources_from_terms(terms(**broken), RATE)
-    missing = terms()
-    del missing["tdc_line_white"]
-    with pytest.raises(cycle.CycleError):
-        cycle.sources_from_terms(missing, RATE)
+    for key in ("tdc_line_white", "ldo_frequency_psd"):
+        missing = terms()
+        del missing[key]
+        with pytest.raises(cycle.CycleError):
+            cycle.sources_from_terms(missing, RATE)
 
 
 def test_loop_jitter_gives_both_figures():

@@ -139,11 +139,12 @@ def test_trimmed_loop_restores_the_design_gain():
 
 def test_output_spectra_put_each_source_through_its_path():
     freq = noise.band_grid(points=200)
-    terms = {"ring_white": 0.0, "ring_flicker": 0.0, "bias_frequency_psd": np.zeros_like(freq), "divider_white": 0.0,
-             "divider_flicker": 0.0, "tdc_line_white": 0.0, "tdc_line_flicker": 0.0}
+    terms = {"ring_white": 0.0, "ring_flicker": 0.0, "bias_frequency_psd": np.zeros_like(freq),
+             "ldo_frequency_psd": np.zeros_like(freq), "divider_white": 0.0, "divider_flicker": 0.0, "tdc_line_white": 0.0,
+             "tdc_line_flicker": 0.0}
     spectra = noise.output_spectra(freq, LOOP, terms)
     total, shares = noise.combine(freq, spectra)
-    assert shares["ring"] == 0.0 and shares["bias"] == 0.0
+    assert shares["ring"] == 0.0 and shares["bias"] == 0.0 and shares["ldo"] == 0.0
     assert total == pytest.approx(math.sqrt(sum(value ** 2 for value in shares.values())))
     # the TDC's white quantization sees the low-pass path only
     path = noise.transfers(freq, LOOP)["low"]
@@ -261,3 +262,48 @@ def test_probe_ring_needs_the_stage_nodes():
         noise.probe_ring(text.replace("n3", "n4"))
     with pytest.raises(noise.NoiseError):
         noise.probe_ring(".subckt other a b\n.ends\n")
+
+
+# the ring's regulator
+
+def test_regulator_term_takes_the_bias_path_and_scales_with_its_psd():
+    freq = noise.band_grid(points=200)
+    terms = {"ring_white": 0.0, "ring_flicker": 0.0, "bias_frequency_psd": np.full_like(freq, 1e2),
+             "ldo_frequency_psd": np.full_like(freq, 4e2), "divider_white": 0.0, "divider_flicker": 0.0,
+             "tdc_line_white": 0.0, "tdc_line_flicker": 0.0}
+    _, shares = noise.combine(freq, noise.output_spectra(freq, LOOP, terms))
+    # four times the frequency noise through the same path: twice the jitter
+    assert shares["ldo"] == pytest.approx(2 * shares["bias"], rel=1e-9) and shares["bias"] > 0
+
+
+def test_regulator_frequency_noise_is_pushing_squared_times_its_density(tmp_path):
+    frequency = np.array([1e3, 1e6, 1e9])
+    density = np.array([100e-9, 10e-9, 1e-9])
+    names = ["frequency", "onoise_spectrum"]
+    rows = "\n".join(f"\t{index}\t{f:.6e}\t{d:.6e}" for index, (f, d) in enumerate(zip(frequency, density)))
+    text = (f"Title: t\nDate: d\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 2\n"
+            f"No. Points: 3\nVariables:\n\t0\t{names[0]}\tfrequency\n\t1\t{names[1]}\tvoltage\nValues:\n{rows}\n")
+    (tmp_path / "ldo_noise.raw").write_text(text)
+    psd = noise.ldo_frequency_psd(tmp_path, np.array([1e6]), 2e9)
+    # 10 nV/sqrt(Hz) at 2 MHz/mV: 20 Hz/sqrt(Hz), 400 Hz^2/Hz, not 20 or 800
+    assert psd[0] == pytest.approx(400.0, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.ldo_frequency_psd(tmp_path / "none", np.array([1e6]), 2e9)
+
+
+def test_ring_supply_current_reads_the_sources_sign_and_refuses_a_missing_one():
+    time = np.linspace(0, 10e-9, 101)
+    table = {"time": time, "i(vs5)": np.where(time > 5e-9, -0.4e-3, 0.0), "i(vs6)": np.where(time > 5e-9, -0.6e-3, 0.0)}
+    assert noise.ring_supply_current(table, [5, 6], 5e-9) == pytest.approx(0.5e-3, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_supply_current({**table, "i(vs5)": -table["i(vs5)"], "i(vs6)": -table["i(vs6)"]}, [5, 6], 5e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_supply_current({"time": time, "i(vs5)": table["i(vs5)"]}, [5, 6], 5e-9)
+
+
+def test_regulator_deck_needs_a_positive_load():
+    deck = noise.ldo_deck(["* lead"], 1.2, 0.9, 2000.0)
+    assert "Xldo vdd vbn vreg vdd 0 kr_ldo" in deck and "Rring vreg 0 2000" in deck
+    for load in (0.0, -1.0, float("nan")):
+        with pytest.raises(noise.NoiseError):
+            noise.ldo_deck(["* lead"], 1.2, 0.9, load)

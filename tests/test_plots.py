@@ -149,6 +149,7 @@ def test_budget_reads_sources_and_sums_the_others():
     assert budget["spectra"]["others"] == pytest.approx([-130 + 10 * math.log10(3)] * 3)
     assert budget["shares"]["others"] == pytest.approx(1.3)
     assert budget["shares"]["bias"] == 2.0 and budget["total_ps"] == 5.0
+    assert budget["spectra"]["ldo"] == pytest.approx([-105.0, -115.0, -135.0]) and budget["shares"]["ldo"] == 0.8
 
 
 def test_cycle_spectrum_is_in_dbc_at_the_carrier():

@@ -44,6 +44,8 @@ meas tran iring avg i(vmeter) from=1u to=2u
 meas tran vring avg v(vreg) from=1u to=2u
 let rvalue = vring/iring
 alter rstand = $&rvalue
+* the save list above would leave the noise run empty, and KLU breaks .noise
+delete all
 option sparse
 op
 print v(vreg) > ldo_op.txt

@@ -112,6 +112,17 @@ def test_a_regulator_that_never_drops_out_fails(tmp_path):
         ldo.figures(folder_with(tmp_path, columns))
 
 
+def test_an_output_that_rises_off_its_line_counts_as_out_of_regulation(tmp_path):
+    columns = run()
+    later = columns["time"] > ldo.TONES_S[1]
+    vin = columns["v(vin)"][later]
+    # 0.1 V per V upwards below 1.10 V, 5 mV off the line at 1.05 V, before the headroom runs out at 1.06 V
+    columns["v(vreg)"][later] = LEVEL + SLOPE * (vin - 1.2) + np.where(vin < 1.10, 0.1 * (1.10 - vin), 0.0)
+    results = ldo.figures(folder_with(tmp_path, columns))
+    assert results["dropout_vin_v"] == pytest.approx(1.0485, abs=3e-3)
+    assert results["dropout_margin_mv"] == pytest.approx(1e3 * (1.14 - 1.0485), abs=3)
+
+
 def test_a_start_that_never_settles_fails(tmp_path):
     with pytest.raises(ldo.LdoError):
         ldo.figures(folder_with(tmp_path, run(tau=1e-6)))

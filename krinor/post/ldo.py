@@ -110,8 +110,11 @@ def ramp_curve(t, vin, vreg, start=RAMP_S[0], stop=RAMP_S[1], width=BIN_V):
 
 
 def dc_figures(centres, means, regulated=REGULATED_V, drop=DROPOUT_V, level_at=LEVEL_AT_V):
-    """Rejection at DC (dB), vreg at level_at, and the dropout: the highest vdd_dco at which vreg lies drop
-    below the line fitted over the regulated span, and vdd_dco - vreg there."""
+    """Rejection at DC (dB), vreg at level_at, and the dropout: the highest vdd_dco at which vreg lies more than
+    drop off the line fitted over the regulated span, and vdd_dco - vreg there.
+
+    vreg can leave the line upwards too: near the bottom of the supply the amplifier runs out of headroom before
+    the pass device does, and its offset moves."""
     span = (centres >= regulated[0]) & (centres <= regulated[1])
     if np.sum(span) < 5:
         raise LdoError(f"the ramp does not cover {regulated[0]} to {regulated[1]} V")
@@ -121,7 +124,7 @@ def dc_figures(centres, means, regulated=REGULATED_V, drop=DROPOUT_V, level_at=L
     near = np.abs(centres - level_at) <= BIN_V
     if not np.any(near):
         raise LdoError(f"the ramp does not pass {level_at} V")
-    below = np.nonzero((centres < regulated[0]) & (means < slope * centres + offset - drop))[0]
+    below = np.nonzero((centres < regulated[0]) & (np.abs(means - slope * centres - offset) > drop))[0]
     if len(below) == 0:
         raise LdoError(f"vreg never leaves regulation down to {centres.min():.3f} V")
     first = below[0]
@@ -186,7 +189,7 @@ def figures(folder):
 
 EXPLAINED = {
     "vreg_v": f"vreg with vdd_dco at {LEVEL_AT_V} V on the ramp",
-    "dropout_mv": f"vdd_dco - vreg where vreg falls {DROPOUT_V * 1e3:g} mV below its regulated line",
+    "dropout_mv": f"vdd_dco - vreg where vreg leaves its regulated line by {DROPOUT_V * 1e3:g} mV",
     "dropout_margin_mv": f"{LEVEL_AT_V} V above the vdd_dco at which regulation is lost",
     "rejection_dc_db": f"slope of vreg on vdd_dco over {REGULATED_V[0]} to {REGULATED_V[1]} V",
     "rejection_1mhz_db": f"a {TONE_V * 1e3:g} mV tone at 1 MHz on vdd_dco against what reaches vreg",

@@ -646,14 +646,16 @@ def near_fit(bands, f_fine0, f_fine127, band, fines, near, target=TARGET_HZ):
 # relaxed after a step. The rings run without the loop's loads, which sit behind the tap buffer on their own
 # supplies: at typical, band 18, fine 91, the loaded deck read 17.023 MHz per 10 mV and the bare one
 # 17.018, at a tenth of the CPU time.
+# The first window starts at 40 ns because the regulator takes about 25 ns to recover from the ring's start
+# at 1 ns; at fast the rings drifted by 3 MHz between 10 and 24 ns, ten times the regulated step.
 PUSH_STEP_V = 0.01
-PUSH_AT = 24e-9
+PUSH_AT = 60e-9
 PUSH_EDGE = 100e-12
-PUSH_STOP = 42e-9
-PUSH_BEFORE = (10e-9, 24e-9)
-PUSH_AFTER = (26e-9, 42e-9)
-# Share of the step's frequency change by which the two halves of the window after it may differ before
-# the response counts as lagging; the halves' own scatter at 10 ps is far below it.
+PUSH_STOP = 96e-9
+PUSH_BEFORE = (40e-9, 60e-9)
+PUSH_AFTER = (62e-9, 96e-9)
+# Share of the step's frequency change by which the second half of the window after it may still rise over
+# the first before the response counts as lagging; the halves' own scatter at 10 ps is far below it.
 PUSH_LAG_SHARE = 0.05
 
 
@@ -686,9 +688,10 @@ def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR
 def pushing_reading(stepped, held, vdd_step, before=PUSH_BEFORE, after=PUSH_AFTER):
     """Pushing in Hz/V from the rising edges of the stepped and the held ring.
 
-    pushing_hz_per_v is the held ring against the stepped ring before its step, so the settled pushing, and
-    step_hz_per_v the stepped ring's own change across the step. lag_share compares the change in the
-    second half of the window after the step with that in the first."""
+    held_hz_per_v is the held ring against the stepped ring before its step, so the settled pushing, and
+    step_hz_per_v the stepped ring's own change across the step. pushing_hz_per_v, which the model takes, is
+    the larger of the two, because through the regulator the step overshoots and settles back. lag_share
+    compares the change in the second half of the window after the step with that in the first."""
     if not (np.isfinite(vdd_step) and vdd_step != 0):
         raise FitError(f"supply step {vdd_step!r} V")
     f_before = 1 / ring_periods(stepped, *before)
@@ -700,8 +703,9 @@ def pushing_reading(stepped, held, vdd_step, before=PUSH_BEFORE, after=PUSH_AFTE
     if abs(f_after - f_before) < 1e-5 * f_before:
         raise FitError(f"the stepped ring's frequency moved by {abs(f_after / f_before - 1) * 1e6:.1f} ppm "
                        f"across the step")
-    return {"pushing_hz_per_v": float((f_held - f_before) / vdd_step),
-            "step_hz_per_v": float((f_after - f_before) / vdd_step),
+    held, stepped = float((f_held - f_before) / vdd_step), float((f_after - f_before) / vdd_step)
+    return {"pushing_hz_per_v": held if abs(held) >= abs(stepped) else stepped,
+            "held_hz_per_v": held, "step_hz_per_v": stepped,
             "lag_share": float((f_late - f_early) / (f_after - f_before)),
             "f_hz": float(f_before), "vdd_step_v": float(vdd_step)}
 
@@ -709,9 +713,9 @@ def pushing_reading(stepped, held, vdd_step, before=PUSH_BEFORE, after=PUSH_AFTE
 def pushing(folder, header, netlist, vdd, minutes, band=None, fine=64, vdd_step=PUSH_STEP_V):
     """The ring's pushing by its own supply (vdd_dco) with the bias on the corner's supply, at the code for 1 GHz.
 
-    The model steps by pushing_hz_per_v. tau_ns is 0 when the stepped ring reaches that frequency within
-    the first half of the window after its step; a lag beyond that is refused, since the deck is too short
-    to fit its time constant."""
+    The model steps by pushing_hz_per_v. tau_ns is 0 when the stepped ring reaches its frequency within
+    the first half of the window after its step, or overshoots and settles back; a response still rising
+    beyond that is refused, since the deck is too short to fit its time constant."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if band is None:
@@ -728,7 +732,7 @@ def pushing(folder, header, netlist, vdd, minutes, band=None, fine=64, vdd_step=
     vbp_before = float(np.mean(waves["v(vbp0)"][(t >= PUSH_BEFORE[0]) & (t < PUSH_BEFORE[1])]))
     vbp_after = float(np.mean(waves["v(vbp0)"][(t >= PUSH_AFTER[0]) & (t < PUSH_AFTER[1])]))
     vbp_held = float(np.mean(waves["v(vbp1)"][(t >= PUSH_BEFORE[0]) & (t < PUSH_BEFORE[1])]))
-    if abs(result["lag_share"]) > PUSH_LAG_SHARE:
+    if result["lag_share"] > PUSH_LAG_SHARE:
         raise FitError(f"the stepped ring's frequency still moved by {result['lag_share']:.1%} of its step "
                        f"across the window after it")
     result.update({"tau_ns": 0.0, "band": int(band), "fine": int(fine),

@@ -60,10 +60,23 @@ def test_pushing_reading_sees_a_lag():
     assert result["lag_share"] > 2 * fit.PUSH_LAG_SHARE
 
 
+def test_pushing_reading_takes_the_larger_of_an_overshoot_and_the_settled_step():
+    # through the regulator: 20 MHz at once, settling back to 13.5 MHz with a 10 ns time constant
+    overshoot = lambda t: 1.0e9 + 13.5e6 + 6.5e6 * math.exp(-(t - fit.PUSH_AT) / 10e-9) if t >= fit.PUSH_AT else 1.0e9
+    held = edge_train(lambda t: 1.0135e9, fit.PUSH_STOP)
+    result = fit.pushing_reading(edge_train(overshoot, fit.PUSH_STOP), held, 0.01)
+    assert result["lag_share"] < 0
+    assert result["held_hz_per_v"] == pytest.approx(1.35e9, rel=1e-3)
+    assert result["pushing_hz_per_v"] == result["step_hz_per_v"] > 1.40e9
+    # the same with a smaller overshoot than the held ring's figure keeps the held one
+    result = fit.pushing_reading(edge_train(overshoot, fit.PUSH_STOP), edge_train(lambda t: 1.03e9, fit.PUSH_STOP), 0.01)
+    assert result["pushing_hz_per_v"] == result["held_hz_per_v"] == pytest.approx(3.0e9, rel=1e-3)
+
+
 def test_pushing_reading_fails_on_missing_edges():
     held = edge_train(lambda t: 1.0e9, fit.PUSH_STOP)
     with pytest.raises(fit.FitError):
-        fit.pushing_reading(held[held < 20e-9], held, 0.01)
+        fit.pushing_reading(held[held < fit.PUSH_AT - 4e-9], held, 0.01)
     with pytest.raises(fit.FitError):
         fit.pushing_reading(held, held, 0.0)
     with pytest.raises(fit.FitError):
@@ -77,7 +90,7 @@ def test_pushing_deck_steps_vdd_dco_through_the_regulator():
     assert "Xbias0 bias_en_0 vbn0 vbp0 vdd_ring0 vdd 0 kr_bias" in lines
     assert "Xbias1 bias_en_1 vbn1 vbp1 vdd_ring1 vdd 0 kr_bias" in lines
     assert "Xldo0 bias_en_0 vbn0 vdd_ring0 vdd_dco0 0 kr_ldo" in lines
-    assert "Vdco0 vdd_dco0 0 PWL(0 {vdd} 24000p {vdd} 24100p {vdd+0.01})" in lines
+    assert "Vdco0 vdd_dco0 0 PWL(0 {vdd} 60000p {vdd} 60100p {vdd+0.01})" in lines
     assert "Vdco1 vdd_dco1 0 {vdd+0.01}" in lines
     assert not any(line.startswith("Vring") for line in lines)
     # the ring on the regulated supply, its tap buffer's output stage on vdd_dco

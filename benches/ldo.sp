@@ -13,7 +13,9 @@ Vbsup vbsup 0 {vdd}
 Vlog vlog 0 {vdd}
 
 * bias and regulator on bias_en at ton, the ring released with them
-Ven en_src 0 DC {vdd} PWL(0 0 {ton} 0 {ton+40p} {vdd})
+* A DC value on a PWL source would set the transient's operating point too, so
+* Ven has none and the noise run below sets its DC value by alter.
+Ven en_src 0 PWL(0 0 {ton} 0 {ton+40p} {vdd})
 Xben en en_src vlog 0 sg13g2_buf_1
 Vdco dco_en_src 0 DC 0 PWL(0 0 {ton} 0 {ton+40p} {vdd})
 Xbdco dco_en dco_en_src vlog 0 sg13g2_buf_1
@@ -35,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option klu
-save v(vin) v(vreg) v(vbn) i(vmeter)
+save v(vin) v(vreg) v(vbn) i(vmeter) v(vlog)
 tran 10p 3.2u 0 20p
 wrdata ldo_tran.txt v(vin) v(vreg) v(vbn) i(vmeter)
 
@@ -44,6 +46,8 @@ meas tran iring avg i(vmeter) from=1u to=2u
 meas tran vring avg v(vreg) from=1u to=2u
 let rvalue = vring/iring
 alter rstand = $&rvalue
+meas tran vlogic avg v(vlog) from=1u to=2u
+alter ven dc = $&vlogic
 * the save list above would leave the noise run empty, and KLU breaks .noise
 delete all
 option sparse

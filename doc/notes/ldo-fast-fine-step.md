@@ -1,0 +1,13 @@
+# Regulated ring at fast: the fine step doubles and the gain trim fails
+
+## Seen
+
+The first `model` run at fast with the ring on `kr_ldo` (`runs/ldo.md`) never locked. The DCO fit put 1 GHz in band 10 at fine 73, with a fine step of 0.79 MHz near 1 GHz (0.81 MHz in the ring model), where the unregulated ring had band 36 and 0.353 MHz. At N = 12 the sequencer left the band search at 12.6 us, tried the gain trim three times and went to FAIL at 17.9 us. No lock, bandwidth, flag-drop, holdover, jitter or supply-step figure could be read.
+
+## Cause
+
+The regulator holds the ring at 6 % above `vbn`, and `vbn` is lowest at fast, so the ring runs at 0.889 V there instead of 1.26 V. At that level 1 GHz needs little band capacitance, and the fine DAC's fixed capacitors are a larger share of the stage's load, so one fine code moves the ring by more than twice as much. The trim accepts 50 % to 175 % of the design gain (`rtl/kr_trim.sv`), and the unregulated ring already reached about 140 % at fast.
+
+## Fix
+
+Not made yet. The level at typical and fast must come up towards the slow corner's 1.06 V, so that 1 GHz falls near its old bands at every corner: a reference that does not follow `vbn` down at fast (for example a band-gap or a mix of `vbn` with a low-current NMOS threshold, which moves the other way), or a fine DAC scaled with the band. The slow corner's level is bound by the 1.14 V input and by `dco_high`, so the spread of the level over the corners has to shrink rather than move.

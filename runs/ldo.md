@@ -1,0 +1,38 @@
+# Ring supply regulator: runs and CPU time
+
+Every figure here is from the schematic (transistors, junction areas from the first version with them, wire estimates). The machine ran two or three other single-threaded ngspice runs beside every run below. CPU is user time of GNU `time` or ngspice's own count where the bench gives it.
+
+## Scratch decks while designing
+
+The scratch decks are small Python drivers in `build/work/` (not in the tree) that write ngspice decks through the corner headers of the first `ldo` bench run: the regulator with `kr_bias`, the ring parked, a 2.5 kOhm load standing in for the ring's current, and `vdd_dco` at the corner's voltage unless said otherwise. Each took under 20 s of CPU.
+
+| Deck | What it reads | Result |
+|---|---|---|
+| `ldo_ac.py CORNER 2.5k [VIN]` | operating point, `ac dec 10 1e3 1e9` on `vdd_dco`, rejection at 1 kHz, 1, 3 and 30 MHz and its least value | the tries of `doc/notes/ldo-reference-level.md`, `ldo-amplifier-headroom.md`, `ldo-loop-compensation.md` and `ldo-noise-headroom.md`; the final figures in `doc/notes/ldo-design.md` |
+| `ldo_tr.py CORNER` | a 200 uA load step at 100 ns and a +20 mV step of `vdd_dco` at 400 ns | damping of the loop; settles in two half cycles at typical and fast |
+| `ldo_noise.py CORNER 2.5k` | `.noise` of `vdd_ring` with `vbn` from a noiseless source, device by device | 11 / 17 / 9 nV per root hertz at 3 MHz (typical / slow / fast); the PMOS loads lead |
+| `ring_sup.py slow 0 0 ...` | the ring alone at band 0, fine 0 on a fixed supply, `vbp` on it | slow: 1494 MHz at 1.14 V, 1318 at 1.06 V, 1250 at 1.03 V; 0.34 to 0.44 mA |
+| `push_try.py push_fast 6 1.26` | `fit.pushing` at fast, band 6, fine 64 | 55 s CPU; held 27.2 MHz per V, stepped 43.6 MHz per V at 1155 MHz, tau 0 |
+
+## The ldo bench
+
+`signoff sim signoff/krinor.toml ldo --corner CORNER`, run folder `build/signoff/krinor.sim.ldo/spec/ldo/CORNER`.
+
+| Try (2026-12-25) | Corner | Deck | CPU | Result |
+|---|---|---|---|---|
+| 1 | typical | first form, ramp to 1.0 V, noise after a KLU transient | about 4 min | no figures: `Noise simulation is not (yet) supported with 'option KLU'`; from its waveforms, 34.3 dB at 1 MHz and 34.0 dB at 3 MHz, ring 0.31 mA |
+| 2, from 09:03 | typical | ramp to 0.85 V, 6.3 us | stopped at 9.5 min | no figures, stopped to shorten the deck |
+| 3, from 09:14 | typical | tones over 1 us, ramp over 1 us, 3.2 us | 5.6 min (338.6 s) | no figures: the save list left the noise run empty. From its waveforms (post functions by hand): 33.9 dB at 1 MHz, 33.9 dB at 3 MHz, 34.1 dB at DC, `vdd_ring` 0.963 V at 1.14 V, regulation lost at 1.039 V of input (dropout 72.5 mV), ring 0.31 mA. Its enable source had a DC value, so the operating point had the bias and the regulator on and its 250 ns start-up is not a cold start |
+
+## The loop model at fast
+
+`signoff sim signoff/krinor.toml model --corner fast -j 1 --out build/work/model-ldo-fast`, run folder `build/work/model-ldo-fast/spec/model/fast`, from 09:22, with the ring on `kr_ldo` in every fit deck. GNU `time`: 483.8 s user, 4.5 s system, 488 s wall; the bench's own count 8.1 CPU minutes (DCO fit 2.8, divider fit 1.1, TDC fit 2.9, pushing fit 0.95).
+
+| Figure | Value |
+|---|---|
+| Band and fine code for 1 GHz | 10, 73 (the unregulated ring: 36) |
+| Fine step near 1 GHz | 0.792 MHz (0.806 MHz in the ring model; unregulated 0.353 MHz) |
+| Ring at bias enable | 1602 ppm above its settled frequency, tau 0.40 us, bias settle 1.06 us |
+| TDC | step 16.90 ps, boundary width 0.940 steps |
+| Pushing of `vdd_dco` through the regulator, band 10, fine 73, 1000 MHz | held 23.3 MHz per V, stepped 37.1 MHz per V (0.23 and 0.37 MHz per 10 mV, against 15.4 unregulated); `vbp` follows 4.7 % of the step |
+| `lock_us`, bandwidth, peaking, flag drop, holdover, `jitter_ps`, `supply_step_held_mv` | not measured: at N = 12 the gain trim failed three times and the sequencer went to FAIL at 17.9 us (`doc/notes/ldo-fast-fine-step.md`) |

@@ -18,6 +18,8 @@ At every corner the stepped ring reached its new frequency within the first half
 
 The rings run without the loop's loads, which sit behind the tap buffer on their own supplies. One loaded deck at typical (both prescalers, the counters and the multiplexer on each ring, same codes and step) read 17.023 MHz per 10 mV against 17.018 without them, and took 244 CPU seconds against 22 (`build/work/push-try1` and `build/work/push-try3`, scratch decks through the header and netlist of `build/work/model-before-typical`, schematic, commit 38880dc with the fit added).
 
+Since `kr_ldo`, each ring of the deck sits on a regulator of its own and the step is on `vdd_dco`. The windows moved to 40 to 60 ns and 62 to 96 ns, with the step at 60 ns, and `pushing_hz_per_v` is the larger of the held and the stepped figure (`ldo-design.md`). The figures below are from before the regulator.
+
 ## Model
 
 `kr_dco_model` adds `pushing_hz_per_v` times the step to its frequency from the step's time on, in every band. The pushing is taken at 1 GHz, so at N = 12 (750 MHz) the model steps the ring by the same number of hertz. If the ring's pushing scales with its frequency, N = 12 is stepped about a third too hard. That was not measured.

@@ -1,7 +1,7 @@
 * krinor ring supply regulator: vdd_ring from vdd_dco, a little above vbn
 * The pass device is the output of a PMOS current mirror whose diode sits on VDD, so its gate follows VDD and a
 * step on VDD meets a current source. The amplifier sets the level from vbn, with a wider vbn input for an offset
-* of about 6 % of vbn, and the large output capacitor makes the output pole dominant.
+* of about 4 % of vbn, and the large output capacitor makes the output pole dominant.
 .subckt kr_ldo en vbn vreg VDD VSS
 
 * enable
@@ -16,7 +16,7 @@ XMBN bt bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.
 
 * error amplifier
 XMT tail bt VSS VSS sg13_lv_nmos w=12u l=1u ng=3 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 1.5x XMBN, about 180 uA
-XM1 o vbn tail VSS sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 2x XM2: sets vreg about 55 mV above vbn at typical
+XM1 o vbn tail VSS sg13_lv_nmos w=15u l=0.5u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u $ 1.5x XM2: sets vreg about 40 mV above vbn at typical
 XM2 a vreg tail VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ feedback input, vreg straight to the gate, no divider noise
 XM3 a a VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u $ very wide: vbn sits 0.15 V under VDD at slow, so the loads get little Vsg
 XM4 o a VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u $ matches XM3

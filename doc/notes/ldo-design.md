@@ -12,15 +12,15 @@ The ring used to run straight from `vdd_dco` and pushed 15.4 to 17.0 MHz per 10 
 
 ## How it works
 
-The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` sits on `vdd_dco`. Its gate therefore follows `vdd_dco`, and a step there meets a current source, not a switch. The error amplifier is a five-transistor stage with `vbn` on one input and `vdd_ring` straight on the other. Its `vbn` input is twice as wide, which puts `vdd_ring` about 6 % above `vbn` with no resistive divider and so no divider noise. A PMOS diode holds the amplifier's output low-ohmic, and the loop's gain comes from the current ratios behind it (10, 4 and 4). The 400 pF output capacitor, eight NMOS capacitors of 1000 um by 4 um, sets the dominant pole near 30 MHz and takes the ring's cycle current.
+The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` sits on `vdd_dco`. Its gate therefore follows `vdd_dco`, and a step there meets a current source, not a switch. The error amplifier is a five-transistor stage with `vbn` on one input and `vdd_ring` straight on the other. Its `vbn` input is 1.5 times as wide, which puts `vdd_ring` about 4 % above `vbn` with no resistive divider and so no divider noise. A PMOS diode holds the amplifier's output low-ohmic, and the loop's gain comes from the current ratios behind it (10, 4 and 4). The 400 pF output capacitor, eight NMOS capacitors of 1000 um by 4 um, sets the dominant pole near 30 MHz and takes the ring's cycle current.
 
 The level follows `vbn`, which an NMOS diode sets at a large overdrive, so it is highest at slow. We use that: slow needs the speed, and typical and fast can run lower.
 
 | Corner | `vbn` | `vdd_ring` | Headroom at 1.14 V |
 |---|---|---|---|
-| typical | 0.904 V | 0.963 V | 177 mV |
-| slow | 0.991 V | 1.060 V | 80 mV |
-| fast | 0.833 V | 0.889 V | 251 mV |
+| typical | 0.904 V | 0.953 V | 187 mV |
+| slow | 0.991 V | 1.046 V | 94 mV |
+| fast | 0.833 V | 0.879 V | 261 mV |
 
 The ring draws 0.3 to 0.9 mA from `vdd_ring`, less than first thought, and the regulator adds about 0.45 mA of its own. At slow the pass device runs near the edge of saturation, in weak inversion, and the amplifier's loads share the 0.15 V between `vbn` and the supply, so slow is where the margin is smallest.
 
@@ -30,13 +30,14 @@ From scratch AC and transient decks of the schematic (the regulator with `kr_bia
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Rejection at 1 kHz | 36.1 dB | 32.5 dB | 40.3 dB |
-| Rejection at 1 MHz | 33.2 dB | 36.2 dB | 35.9 dB |
-| Rejection at 3 MHz | 32.9 dB | 35.6 dB | 35.4 dB |
-| Least rejection, 1 kHz to 1 GHz | 31.3 dB at 32 MHz | 29.3 dB at 32 MHz | 30.9 dB at 50 MHz |
-| Rejection at 3 MHz with `vdd_dco` at 1.12 V | | 25.6 dB | |
-| Output noise, 3 MHz | 11 nV per root hertz | 17 | 9 |
-| Output noise, 10 kHz to 31.25 MHz | 58 uV | 69 uV | 46 uV |
+| Rejection at 1 kHz | 37.9 dB | 33.2 dB | 42.0 dB |
+| Rejection at 1 MHz | 35.0 dB | 36.1 dB | 37.6 dB |
+| Rejection at 3 MHz | 34.7 dB | 35.8 dB | 37.1 dB |
+| Least rejection, 1 kHz to 1 GHz | 31.8 dB at 32 MHz | 30.1 dB at 25 MHz | 31.1 dB at 50 MHz |
+| Rejection at 1 kHz and 3 MHz, `vdd_dco` at 1.10 V | | 18.0 and 17.6 dB | |
+| Output noise, 1 MHz | 14.7 nV per root hertz | 20.9 | 11.6 |
+| Output noise, 3 MHz | 11.5 nV per root hertz | 16.8 | 8.9 |
+| Output noise, 10 kHz to 31.25 MHz | 59 uV | 72 uV | 48 uV |
 | After a 200 uA load step | settles in two half cycles | no overshoot | two half cycles |
 
 The `ldo` bench runs the regulator with the running ring as its load, at band 0 and fine 0, where the ring draws the most. At typical (`runs/ldo.md`) it read 33.9 dB at 1 MHz, 33.9 dB at 3 MHz and 34.1 dB at DC over 1.16 to 1.26 V, and `vdd_ring` stayed within 5 mV of its line down to 1.039 V of input, 101 mV under 1.14 V. That run's start-up figure, 250 ns, was taken from a deck whose enable source carried a DC value, so the bias and the regulator started on and were off for only the first 20 ns. The deck now starts them cold and its start-up time has not been read yet.

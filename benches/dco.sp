@@ -276,17 +276,19 @@ echo $bestv 64 $&f $&p >> dco_mid.txt
 * Pushing of vdd_dco at the fine code nearest 1 GHz, through the regulator.
 * Only vdut moves and the bias core stays on its own supply at the corner's
 * voltage. Each step is its own run from the operating point, so the figure
-* is the regulator's rejection at DC times the ring's own pushing.
+* is the regulator's rejection at DC times the ring's own pushing. The rises
+* are timed after the 45th, because the regulator takes some 30 ns to recover
+* from the ring's start and its recovery depends on its headroom.
 echo band fine dvdd_dco_mv f_mhz > dco_push.txt
 alterparam fine = $finev
 foreach dv 0.01 -0.01
   alterparam dvdd = $dv
   reset
   let tstep = $tmidv/50
-  let tstop = 0.3e-9 + 19*$tmidv
+  let tstop = 0.3e-9 + 55*$tmidv
   tran $&tstep $&tstop
-  meas tran ta when v(ck)=0.6 rise=9 > /dev/null
-  meas tran tb when v(ck)=0.6 rise=17 > /dev/null
+  meas tran ta when v(ck)=0.6 rise=45 > /dev/null
+  meas tran tb when v(ck)=0.6 rise=53 > /dev/null
   let f = 8/(tb-ta)/1e6
   let dmv = $dv*1000
   echo $bestv $finev $&dmv $&f >> dco_push.txt

@@ -407,8 +407,9 @@ def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
 # DCO
 
 TABLE_BANDS = (0, 21, 42, 63)
-# long enough for eight edges after the first four at the slowest code at slow
-TABLE_STOP = {0: 20e-9, 21: 20e-9, 42: 40e-9, 63: 40e-9}
+# long enough for eight edges after the first four at the slowest code at slow; the ring on the regulator
+# gave 10 edges in 20 ns at band 21 and in 40 ns at band 63 there
+TABLE_STOP = {0: 20e-9, 21: 30e-9, 42: 40e-9, 63: 50e-9}
 # The ring's frequency converges with the time step: at typical, band 18, fine 64 it ran at 998.1, 1001.7
 # and 1002.7 MHz with a largest step of 40, 20 and 10 ps. The band table is taken at 40 ps to save time, and
 # scaled onto the runs near 1 GHz at a 10 ps step.

@@ -26,7 +26,7 @@ The scratch decks are small Python drivers in `build/work/` (not in the tree) th
 
 ## The loop model at fast
 
-`signoff sim signoff/krinor.toml model --corner fast -j 1 --out build/work/model-ldo-fast`, run folder `build/work/model-ldo-fast/spec/model/fast`, from 09:22, with the ring on `kr_ldo` in every fit deck. GNU `time`: 483.8 s user, 4.5 s system, 488 s wall; the bench's own count 8.1 CPU minutes (DCO fit 2.8, divider fit 1.1, TDC fit 2.9, pushing fit 0.95).
+`signoff sim signoff/krinor.toml model --corner fast -j 1 --out build/work/model-ldo-fast`, run folder `build/work/model-ldo-fast/spec/model/fast`, from 09:22 at 079df44's circuits (`vdd_ring` 6 % above `vbn`), with the ring on `kr_ldo` in every fit deck. GNU `time`: 483.8 s user, 4.5 s system, 488 s wall; the bench's own count 8.1 CPU minutes (DCO fit 2.8, divider fit 1.1, TDC fit 2.9, pushing fit 0.95).
 
 | Figure | Value |
 |---|---|
@@ -36,3 +36,14 @@ The scratch decks are small Python drivers in `build/work/` (not in the tree) th
 | TDC | step 16.90 ps, boundary width 0.940 steps |
 | Pushing of `vdd_dco` through the regulator, band 10, fine 73, 1000 MHz | held 23.3 MHz per V, stepped 37.1 MHz per V (0.23 and 0.37 MHz per 10 mV, against 15.4 unregulated); `vbp` follows 4.7 % of the step |
 | `lock_us`, bandwidth, peaking, flag drop, holdover, `jitter_ps`, `supply_step_held_mv` | not measured: at N = 12 the gain trim failed three times and the sequencer went to FAIL at 17.9 us (`doc/notes/ldo-fast-fine-step.md`) |
+
+## The dco bench at slow
+
+`signoff sim signoff/krinor.toml dco --corner slow --samples 0 -j 1 --out build/work/dco-ldo-slow`, run folder `build/work/dco-ldo-slow/spec/dco/slow`. A first start without `--samples 0` began the six mismatch samples and was stopped at once.
+
+| Start | Circuits | CPU (GNU `time`, user) | f_min_mhz | f_max_mhz | overlap_min_pct | band_1000 | fine_step_mhz | power_mw | push_mhz_per_10mv |
+|---|---|---|---|---|---|---|---|---|---|
+| 09:31 | `vdd_ring` 6 % above `vbn` (079df44) | 450.5 s | 261.4 | 1355 | 31.61 (band 55) | 5 | 0.5602 | 0.5708 | -3.1 |
+| 09:40 | `vdd_ring` 4 % above `vbn` (b1c3763) | 491.4 s | 255.0 | 1320 | 32.23 (band 55) | 4 | 0.6025 | 0.559 | -2.735 |
+
+Both pushing figures were timed at rises 9 to 17 of `ck` after the ring's start, inside the regulator's recovery from that start, and its recovery depends on its headroom, so they do not give its rejection at DC. The bench now times rises 45 to 53 (89c47e8), which was not run. The unregulated ring at slow read 294.7 MHz, 1499 MHz, 20.22 %, band 8, 0.429 MHz and +16.34 MHz per 10 mV (datasheet of the CI of df6104a).

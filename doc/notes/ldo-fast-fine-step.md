@@ -6,7 +6,7 @@ The first `model` run at fast with the ring on `kr_ldo` (`runs/ldo.md`) never lo
 
 ## Cause
 
-The regulator holds the ring at 6 % above `vbn`, and `vbn` is lowest at fast, so the ring runs at 0.889 V there instead of 1.26 V. At that level 1 GHz needs little band capacitance, and the fine DAC's fixed capacitors are a larger share of the stage's load, so one fine code moves the ring by more than twice as much. The trim accepts 50 % to 175 % of the design gain (`rtl/kr_trim.sv`), and the unregulated ring already reached about 140 % at fast.
+The regulator held the ring at 6 % above `vbn` in that run, and `vbn` is lowest at fast, so the ring ran at 0.889 V there instead of 1.26 V (0.879 V since the level moved to 4 %, `ldo-slow-headroom.md`). At that level 1 GHz needs little band capacitance, and the fine DAC's fixed capacitors are a larger share of the stage's load, so one fine code moves the ring by more than twice as much. The trim accepts 50 % to 175 % of the design gain (`rtl/kr_trim.sv`), and the unregulated ring already reached about 140 % at fast.
 
 ## Fix
 

@@ -56,8 +56,9 @@ static-counter NAND wired to the wrong phase, which `fallback_high` catches; a s
 step, which the logic bench catches; and a missing via in the drawn NOR counter, which LVS catches.
 
 Runs outside CI are recorded with their commands: corner crossings in `runs/crossings.md` and
-`runs/crossings-dco.md`, the ring's drift after enable in `runs/ring-drift.md`, and the flow's attempts in
-`runs/flow.md`. The `tdc` bench is configured but no row reads it, so CI does not run it.
+`runs/crossings-dco.md`, the ring's drift after enable in `runs/ring-drift.md`, the ring's regulator in `runs/ldo.md`,
+and the flow's attempts in `runs/flow.md`. The `tdc` and `ldo` benches are configured but no row reads them, so CI
+does not run them.
 
 ## Running it
 

@@ -47,3 +47,20 @@ The scratch decks are small Python drivers in `build/work/` (not in the tree) th
 | 09:40 | `vdd_ring` 4 % above `vbn` (b1c3763) | 491.4 s | 255.0 | 1320 | 32.23 (band 55) | 4 | 0.6025 | 0.559 | -2.735 |
 
 Both pushing figures were timed at rises 9 to 17 of `ck` after the ring's start, inside the regulator's recovery from that start, and its recovery depends on its headroom, so they do not give its rejection at DC. The bench now times rises 45 to 53 (89c47e8), which was not run. The unregulated ring at slow read 294.7 MHz, 1499 MHz, 20.22 %, band 8, 0.429 MHz and +16.34 MHz per 10 mV (datasheet of the CI of df6104a).
+
+## The loop model at slow
+
+`signoff sim signoff/krinor.toml model --corner slow -j 1 --out build/work/model-ldo-slow`, run folder `build/work/model-ldo-slow/spec/model/slow`, at b1c3763's circuits (`vdd_ring` 4 % above `vbn`). The first start at 09:49 stopped in the DCO fit: the band table at band 21 ran 20 ns and gave 7 edges after the first four, so the table runs were lengthened (30 ns at band 21, 50 ns at band 63). The second, from 09:51: GNU `time` 721.6 s user, 6.0 s system, 728 s wall; the bench's own count 12.1 CPU minutes.
+
+| Figure | Value | Row |
+|---|---|---|
+| Band and fine code for 1 GHz, fine step | 4, 93, 0.587 MHz (0.594 in the ring model; unregulated 8 and 0.429 MHz) | |
+| Ring at bias enable | 2906 ppm above its settled frequency, tau 0.65 us, bias settle 1.01 us | |
+| `lock_us` (N = 12 / 16) | 17.45 / 18.99 us | at most 25 us, met |
+| `bandwidth_mhz`, `peaking_db` | 2.336 to 2.465 MHz, 1.344 dB | met |
+| `flag_drop_periods`, `holdover_pct` | 2.168, 0.0143 % | met |
+| `jitter_ps` (cycle-level, worst N = 12) | 17.02 ps | at most 15 ps, not met |
+| Budget at N = 12 / 16, frequency domain | 15.50 / 13.66 ps: ring 7.18 / 7.24, bias 9.62 / 7.32, regulator 8.12 / 6.13, TDC 3.07 / 3.05, fine DAC 4.52 / 5.80 | |
+| `supply_step_held_mv` | not measured: the pushing fit refused a response still moving by 101 % of its step | |
+
+In the pushing deck at slow the regulator was still recovering from the ring's start at 60 ns, when the step comes: `vdd_ring` of the unstepped ring fell from 1051.75 to 1050.38 mV between 30 and 58 ns and the stepped ring's frequency was still falling at 96 ns (`doc/notes/ldo-pushing-fit-slow.md`).

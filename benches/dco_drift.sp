@@ -47,7 +47,7 @@ Xbbias bias_en cen vlog 0 sg13g2_buf_1
 Xben dco_en cen vlog 0 sg13g2_buf_1
 
 Xbias bias_en vbn vbp vring vdut 0 kr_bias
-Xldo bias_en vbn vring vdut 0 kr_ldo
+Xldo bias_en vbn vring vdut vdut 0 kr_ldo
 Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdut vring 0 kr_dco
 
 * ck load as in the dco bench

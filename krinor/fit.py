@@ -124,7 +124,7 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
         f"Xb{index}_dco_en dco_en_{index} dco_en_src{index} vdd 0 sg13g2_buf_1",
         *([f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1"] if loads else []),
         f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_dco{index} 0 kr_bias",
-        f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd_dco{index} 0 kr_ldo",
+        f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd_dco{index} vdd_dco{index} 0 kr_ldo",
         f"Xdco{index} dco_en_{index} {' '.join(f'{name}_{index}' for name in names)} vbn{index} vbp{index} ck{index} "
         f"vdd_dco{index} vdd_ring{index} 0 kr_dco",
         f"Vdco{index} vdd_dco{index} 0 {{vdd}}",
@@ -662,22 +662,25 @@ PUSH_LAG_SHARE = 0.05
 
 def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR_STEP, loads=False):
     """Ring 0 with its vdd_dco stepped by vdd_step at PUSH_AT and ring 1 at vdd + vdd_step throughout, each
-    through its own kr_ldo, with its own kr_bias core on the corner's supply and its vbp branch on the
-    regulated ring supply, as in kr_pll."""
+    through its own kr_ldo, with its own kr_bias core and the regulator's reference divider on the corner's
+    supply and its vbp branch on the regulated ring supply, as in kr_pll."""
     lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", ""]
     for index in range(2):
         circuit = ring_circuit(index, band, fine, 0, 1000, 1000, loads=loads)
         bias = f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_dco{index} 0 kr_bias"
+        ldo = f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd_dco{index} vdd_dco{index} 0 kr_ldo"
         ring = f"Vdco{index} vdd_dco{index} 0 {{vdd}}"
-        if circuit.count(bias) != 1 or circuit.count(ring) != 1:
-            raise FitError("the ring circuit no longer has its bias and supply lines as the pushing deck expects")
+        if circuit.count(bias) != 1 or circuit.count(ldo) != 1 or circuit.count(ring) != 1:
+            raise FitError("the ring circuit no longer has its bias, regulator and supply lines as the pushing deck expects")
         if index == 0:
             supply = (f"Vdco0 vdd_dco0 0 PWL(0 {{vdd}} {PUSH_AT * 1e12:.0f}p {{vdd}} "
                       f"{(PUSH_AT + PUSH_EDGE) * 1e12:.0f}p {{vdd+{vdd_step:.6g}}})")
         else:
             supply = f"Vdco1 vdd_dco1 0 {{vdd+{vdd_step:.6g}}}"
-        circuit = [f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd 0 kr_bias" if line == bias
-                   else supply if line == ring else line for line in circuit]
+        moved = {bias: f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd 0 kr_bias",
+                 ldo: f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd vdd_dco{index} 0 kr_ldo",
+                 ring: supply}
+        circuit = [moved.get(line, line) for line in circuit]
         lines += circuit
     saves = ["v(ck0)", "v(ck1)", "v(vbp0)", "v(vbp1)", "v(vdd_ring0)", "v(vdd_ring1)"]
     lines += [".control", "set num_threads=1", "option klu rshunt=1e12", f"save {' '.join(saves)}",

@@ -336,7 +336,7 @@ def bias_deck(lead, vdd):
         f"Vdd vdd 0 DC {vdd} AC 1",
         "Vlo lo 0 0",
         "Xbias vdd vbn vbp vreg vdd 0 kr_bias",
-        "Xldo vdd vbn vreg vdd 0 kr_ldo",
+        "Xldo vdd vbn vreg vdd vdd 0 kr_ldo",
         "* the ring parked, for the load of its starving gates",
         "Xdco lo lo lo lo lo lo lo lo lo lo lo lo lo lo vbn vbp ck vdd vreg 0 kr_dco",
         "Cck ck 0 10f",
@@ -362,9 +362,9 @@ def ring_instance(tag, band, fine, vbn, vbp, ring="vreg"):
 
 
 def regulated_ring(tag, band, fine, vbn, vbp):
-    """One ring on its own kr_ldo, whose reference is the ring's vbn source, so that a step on vbn reaches the
-    ring through the regulated supply too."""
-    return ring_instance(tag, band, fine, vbn, vbp, ring=f"vreg{tag}") + [f"Xldo{tag} vdd vbn{tag} vreg{tag} vdd 0 kr_ldo"]
+    """One ring on its own kr_ldo, whose tail bias is the ring's vbn source, so that a step on vbn reaches the
+    ring through the regulator too, and whose reference divider sits on the noiseless supply."""
+    return ring_instance(tag, band, fine, vbn, vbp, ring=f"vreg{tag}") + [f"Xldo{tag} vdd vbn{tag} vreg{tag} vdd vdd 0 kr_ldo"]
 
 
 def rings_deck(lead, vdd, vreg, cases, stop_s, title):
@@ -431,11 +431,12 @@ def ring_noise_deck(lead, vdd, vreg, band, fine, vbn, vbp, points):
 
 
 def ldo_deck(lead, vdd, vbn, load_ohm):
-    """Output noise of kr_ldo alone, on a noiseless vbn, with a resistor drawing the ring's mean current."""
+    """Output noise of kr_ldo alone, on a noiseless vbn and supply, with a resistor drawing the ring's mean current.
+    The noise of the reference and feedback dividers is the regulator's own."""
     if not (math.isfinite(load_ohm) and load_ohm > 0):
         raise NoiseError(f"the ring's load {load_ohm!r} Ohm is not a positive resistance")
     lines = ["krinor noise: kr_ldo output noise at the ring's current", *lead, f"Vdd vdd 0 DC {vdd} AC 1",
-             f"Vbn vbn 0 {vbn:.6g}", "Xldo vdd vbn vreg vdd 0 kr_ldo", f"Rring vreg 0 {load_ohm:.6g}",
+             f"Vbn vbn 0 {vbn:.6g}", "Xldo vdd vbn vreg vdd vdd 0 kr_ldo", f"Rring vreg 0 {load_ohm:.6g}",
              ".control", "set num_threads=1", "set filetype=ascii", "op", "print v(vreg) > ldo_op.txt",
              "noise v(vreg) Vdd dec 5 1e3 1e9 0", "setplot noise1", "write ldo_noise.raw onoise_spectrum", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -619,7 +620,7 @@ def measure(folder, header, netlist, vdd, loop, minutes):
 
     # band, frequency and bias sensitivity
     # Rings 0 to 4 each sit on a kr_ldo of their own, so a step on vbn reaches them through the regulator's
-    # reference too. Rings 5 and 6 sit on sources a step above and below the regulated level, with vbp moved
+    # tail bias too. Rings 5 and 6 sit on sources a step above and below the regulated level, with vbp moved
     # by the same step, because vbp's diode and filter follow the ring's supply; they give the ring's pushing by
     # its own supply, which turns the regulator's output noise into frequency noise.
     target = loop["f_out_hz"]

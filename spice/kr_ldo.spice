@@ -1,33 +1,48 @@
-* krinor ring supply regulator: vdd_ring from vdd_dco, a little above vbn
+* krinor ring supply regulator: vdd_ring from vdd_dco at a fixed share of vdd_bias
 * The pass device is the output of a PMOS current mirror whose diode sits on VDD, so its gate follows VDD and a
-* step on VDD meets a current source. The amplifier sets the level from vbn, with a wider vbn input for an offset
-* of about 4 % of vbn, and the large output capacitor makes the output pole dominant.
-.subckt kr_ldo en vbn vreg VDD VSS
+* step on VDD meets a current source. The amplifier compares a filtered divider of vdd_bias with a divider of
+* vreg of the same resistor type, so the level is a ratio of resistors times vdd_bias at every corner.
+.subckt kr_ldo en vbn vreg vdd_bias VDD VSS
 
 * enable
 XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
 XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic only
 
+* reference, 0.585 of vdd_bias
+* The divider stays on while the regulator is disabled, so the filter is settled at bias_en once vdd_bias has
+* been up for about 0.1 ms.
+XRR1 vdd_bias ref VSS rhigh w=0.5u l=561u $ 1.66 MOhm, rhigh as the feedback divider, so the level is a ratio
+XRR2 ref VSS VSS rhigh w=0.5u l=792u $ 2.34 MOhm: 0.585 with XRR1, 0.97 MOhm seen from ref
+XCR ref VSS cap_cmim w=100u l=100u $ 15 pF: with 0.97 MOhm an 11 kHz corner, well below the loop's integral zero
+
+* feedback divider, 0.65 of vreg
+* Each resistor has a capacitor across it in the same ratio, so the divider holds its ratio at every frequency
+* and its own noise is filtered above 17 kHz. The level is 0.915 of vdd_bias with the amplifier's offset.
+XRF1 vreg fb VSS rhigh w=0.5u l=237u $ 0.70 MOhm, 0.8 uA from vreg
+XRF2 fb VSS VSS rhigh w=0.5u l=440u $ 1.30 MOhm: 0.65 with XRF1, a common mode of 0.68 to 0.75 V
+XCF1 vreg fb cap_cmim w=93.1u l=93.1u $ 13 pF: XRF1 times XCF1 equals XRF2 times XCF2
+XCF2 fb VSS cap_cmim w=68.3u l=68.3u $ 7 pF
+
 * bias chain from vbn
 XMR br vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ copy of the vbn diode in kr_bias, so about 60 uA
 XMBP br br VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ wide: low Vsg leaves XMR in saturation at slow
 XMBT bt br VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 2x XMBP
-XMBN bt bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ long L: tail mirror accuracy
+XMBN bt bt VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ wide: low Vdsat, so the tail stays in saturation under a 0.68 V common mode at slow
 
 * error amplifier
-XMT tail bt VSS VSS sg13_lv_nmos w=12u l=1u ng=3 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 1.5x XMBN, about 180 uA
-XM1 o vbn tail VSS sg13_lv_nmos w=15u l=0.5u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u $ 1.5x XM2: sets vreg about 40 mV above vbn at typical
-XM2 a vreg tail VSS sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ feedback input, vreg straight to the gate, no divider noise
-XM3 a a VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u $ very wide: vbn sits 0.15 V under VDD at slow, so the loads get little Vsg
-XM4 o a VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u $ matches XM3
+XMT tail bt VSS VSS sg13_lv_nmos w=48u l=1u ng=12 ad=9.12p as=9.88p pd=52.56u ps=57.16u $ 3x XMBN, 200 to 360 uA: the pair's gm sets the loop gain
+XM1 o ref tail VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ long: low gds at the amplifier's output, which would take the signal from XMOD
+XM2 a fb tail VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ matches XM1
+XM3 a a VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ the pair's common mode leaves room for 0.5 V of Vsg, so less gm and noise than the pair
+XM4 o a VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ matches XM3
 
 * second stage and pass mirror
 XMOD o o VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ diode load: holds o low-ohmic, so its pole sits far above the loop's crossover
 XMD n o VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u $ 10x XMOD, the current gain of the second stage
 XMN n n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small: little capacitance on n
 XMN2 pd n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 4x XMN
-XMPD pd pd VDD VDD sg13_lv_pmos w=300u l=0.13u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u $ a quarter of XMP: the pd pole stays near 200 MHz
-XMP vreg pd VDD VDD sg13_lv_pmos w=1200u l=0.13u ng=240 ad=228p as=229.5p pd=1291u ps=1302u $ weak inversion at 0.5 mA: about 85 mV of headroom at slow
+XMPD pd pd VDD VDD sg13_lv_pmos w=600u l=0.2u ng=120 ad=114p as=115p pd=645.6u ps=666.8u $ a quarter of XMP
+XMP vreg pd VDD VDD sg13_lv_pmos w=2400u l=0.2u ng=480 ad=456p as=457p pd=2582u ps=2604u $ weak inversion at 0.5 to 1 mA with 0.1 V across it; L above minimum against DIBL
 
 * off state
 XMOFF_O o en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ switch
@@ -47,4 +62,6 @@ XCO8 VSS vreg VSS VSS sg13_lv_nmos w=1000u l=4u ng=10 ad=190p as=220p pd=1004u p
 Cw_o o VSS 2f $ wire estimate
 Cw_pd pd VSS 5f $ wire estimate, pass gate strap
 Cw_vreg vreg VSS 20f $ wire estimate, to the ring and its bias
+Cw_ref ref VSS 2f $ wire estimate
+Cw_fb fb VSS 2f $ wire estimate
 .ends kr_ldo

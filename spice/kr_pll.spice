@@ -35,7 +35,7 @@ Xb_sel_ring sel_ring_b sel_ring vdd_dig vss sg13g2_buf_1
 * The ring and its vbp branch run from vdd_ring, which kr_ldo regulates from vdd_dco. The tap buffer's
 * output stage stays on vdd_dco, so ck keeps its full swing into the prescalers.
 Xbias bias_en_b vbn vbp vdd_ring vdd_bias vss kr_bias
-Xldo bias_en_b vbn vdd_ring vdd_dco vss kr_ldo
+Xldo bias_en_b vbn vdd_ring vdd_bias vdd_dco vss kr_ldo
 Xdco dco_en_b band5_b band4_b band3_b band2_b band1_b band0_b fine6_b fine5_b fine4_b fine3_b fine2_b fine1_b fine0_b vbn vbp ck vdd_dco vdd_ring vss kr_dco
 
 * Prescalers and counters

@@ -303,7 +303,7 @@ def test_ring_supply_current_reads_the_sources_sign_and_refuses_a_missing_one():
 
 def test_regulator_deck_needs_a_positive_load():
     deck = noise.ldo_deck(["* lead"], 1.2, 0.9, 2000.0)
-    assert "Xldo vdd vbn vreg vdd 0 kr_ldo" in deck and "Rring vreg 0 2000" in deck
+    assert "Xldo vdd vbn vreg vdd vdd 0 kr_ldo" in deck and "Rring vreg 0 2000" in deck
     for load in (0.0, -1.0, float("nan")):
         with pytest.raises(noise.NoiseError):
             noise.ldo_deck(["* lead"], 1.2, 0.9, load)

@@ -89,7 +89,7 @@ def test_pushing_deck_steps_vdd_dco_through_the_regulator():
     assert lines[0] == "Pushing fit"
     assert "Xbias0 bias_en_0 vbn0 vbp0 vdd_ring0 vdd 0 kr_bias" in lines
     assert "Xbias1 bias_en_1 vbn1 vbp1 vdd_ring1 vdd 0 kr_bias" in lines
-    assert "Xldo0 bias_en_0 vbn0 vdd_ring0 vdd_dco0 0 kr_ldo" in lines
+    assert "Xldo0 bias_en_0 vbn0 vdd_ring0 vdd vdd_dco0 0 kr_ldo" in lines
     assert "Vdco0 vdd_dco0 0 PWL(0 {vdd} 60000p {vdd} 60100p {vdd+0.01})" in lines
     assert "Vdco1 vdd_dco1 0 {vdd+0.01}" in lines
     assert not any(line.startswith("Vring") for line in lines)

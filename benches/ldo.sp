@@ -1,15 +1,15 @@
-krinor ldo bench: the ring's regulator with the ring as its load, start-up, rejection, dropout and noise
+krinor ldo bench: the ring's regulator with the ring as its load, start-up, rejection, dropout, noise and the level's response to vdd_bias
 
 .param vdd=1.2
 .param tone=5m
 .param ton=20n tones=1u tramp=2u ttop=2.2u tend=3.2u
 
 * vdd_dco: the corner's supply, two tones from tones to tramp, then a rise to
-* 1.26 V and a ramp down to 0.85 V for the dropout
+* 60 mV above it and a ramp down to 0.85 V for the dropout
 Vin vin_base 0 DC {vdd} AC 1
 Btone vin_tone vin_base V = u(time-tones)*u(tramp-time)*(tone*sin(2*pi*1e6*(time-tones)) + tone*sin(2*pi*3e6*(time-tones)))
-Vramp vin vin_tone PWL(0 0 {tramp} 0 {ttop} {1.26-vdd} {tend} {0.85-vdd})
-Vbsup vbsup 0 {vdd}
+Vramp vin vin_tone PWL(0 0 {tramp} 0 {ttop} 0.06 {tend} {0.85-vdd})
+Vbsup vbsup 0 DC {vdd} AC 0
 Vlog vlog 0 {vdd}
 
 * bias and regulator on bias_en at ton, the ring released with them
@@ -21,7 +21,7 @@ Vdco dco_en_src 0 DC 0 PWL(0 0 {ton} 0 {ton+40p} {vdd})
 Xbdco dco_en dco_en_src vlog 0 sg13g2_buf_1
 
 Xbias en vbn vbp vreg vbsup 0 kr_bias
-Xldo en vbn vreg vin 0 kr_ldo
+Xldo en vbn vreg vbsup vin 0 kr_ldo
 * the ring through a meter, at band 0, fine 0, its largest load
 Vmeter vreg vring 0
 Xdco dco_en 0 0 0 0 0 0 0 0 0 0 0 0 0 vbn vbp ck vin vring 0 kr_dco
@@ -56,6 +56,13 @@ print v(vreg) > ldo_op.txt
 noise v(vreg) Vin dec 20 1e3 1e9 1
 setplot noise1
 wrdata ldo_noise.txt onoise_spectrum
+
+* the level's response to vdd_bias, through the reference divider and its filter
+alter vin acmag=0
+alter vbsup acmag=1
+ac dec 20 10 1e6
+let bias_gain = mag(v(vreg))
+wrdata ldo_bias.txt bias_gain
 .endc
 
 .end

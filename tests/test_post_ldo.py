@@ -13,16 +13,17 @@ TAU = 50e-9
 
 
 def vin_of(t, vdd=1.2, tones=True):
-    """vdd_dco as the deck drives it: the tones, then a rise to 1.26 V and the ramp down to 0.85 V."""
+    """vdd_dco as the deck drives it: the tones, then a rise to 60 mV above vdd and the ramp down to 0.85 V."""
     vin = np.full_like(t, vdd)
     if tones:
         inside = (t >= ldo.TONES_S[0]) & (t <= ldo.TONES_S[1])
         phase = t[inside] - ldo.TONES_S[0]
         vin[inside] += ldo.TONE_V * (np.sin(2 * np.pi * 1e6 * phase) + np.sin(2 * np.pi * 3e6 * phase))
     rise = (t > ldo.TONES_S[1]) & (t <= ldo.RAMP_S[0])
-    vin[rise] = vdd + (1.26 - vdd) * (t[rise] - ldo.TONES_S[1]) / (ldo.RAMP_S[0] - ldo.TONES_S[1])
+    top = vdd + ldo.RAMP_TOP_V
+    vin[rise] = vdd + (top - vdd) * (t[rise] - ldo.TONES_S[1]) / (ldo.RAMP_S[0] - ldo.TONES_S[1])
     ramp = t > ldo.RAMP_S[0]
-    vin[ramp] = 1.26 + (0.85 - 1.26) * (t[ramp] - ldo.RAMP_S[0]) / (ldo.RAMP_S[1] - ldo.RAMP_S[0])
+    vin[ramp] = top + (ldo.RAMP_BOTTOM_V - top) * (t[ramp] - ldo.RAMP_S[0]) / (ldo.RAMP_S[1] - ldo.RAMP_S[0])
     return vin
 
 
@@ -54,9 +55,18 @@ def write_noise(path, density=10e-9, low=1e3, high=1e9):
     path.write_text("\n".join(lines) + "\n")
 
 
-def folder_with(tmp_path, columns=None, **noise):
+def write_bias(path, level=0.9, corner=11e3):
+    """A first-order response of vreg to vdd_bias with its corner at corner."""
+    frequency = np.logspace(1, 6, 101)
+    gain = level / np.sqrt(1 + (frequency / corner) ** 2)
+    lines = [f"{'frequency':>16} {'bias_gain':>16}"] + [f"{f: .9e} {g: .9e}" for f, g in zip(frequency, gain)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def folder_with(tmp_path, columns=None, bias=None, **noise):
     write_run(tmp_path / "ldo_tran.txt", columns if columns is not None else run())
     write_noise(tmp_path / "ldo_noise.txt", **noise)
+    write_bias(tmp_path / "ldo_bias.txt", **(bias or {}))
     return tmp_path
 
 
@@ -67,12 +77,15 @@ def test_known_regulator_gives_every_figure(tmp_path):
     assert results["rejection_1mhz_db"] == pytest.approx(34.0, abs=0.1)
     assert results["rejection_3mhz_db"] == pytest.approx(30.0, abs=0.1)
     assert results["rejection_dc_db"] == pytest.approx(40.0, abs=0.2)
-    assert results["vreg_v"] == pytest.approx(LEVEL + SLOPE * (1.14 - 1.2), abs=0.3e-3)
+    # read at the corner's supply, 1.2 V here
+    assert results["vreg_v"] == pytest.approx(LEVEL, abs=0.3e-3)
     # regulation is lost where vin - 0.1 lies 5 mV under the line: 0.99 vin = 1.043
     assert results["dropout_vin_v"] == pytest.approx(1.043 / 0.99, abs=3e-3)
     assert results["dropout_mv"] == pytest.approx(100.0, abs=1.5)
-    assert results["dropout_margin_mv"] == pytest.approx(1e3 * (1.14 - 1.043 / 0.99), abs=3)
+    assert results["dropout_margin_mv"] == pytest.approx(1e3 * (1.2 - 1.043 / 0.99), abs=3)
     assert results["ring_ma"] == pytest.approx(0.5)
+    assert results["bias_v_per_v"] == pytest.approx(0.9, rel=1e-5)
+    assert results["bias_corner_khz"] == pytest.approx(11.0, rel=0.01)
     # 10 nV per root hertz from 10 kHz to 31.25 MHz
     assert results["noise_uv"] == pytest.approx(10e-3 * math.sqrt(31.25e6 - 1e4), rel=1e-3)
 
@@ -120,7 +133,7 @@ def test_an_output_that_rises_off_its_line_counts_as_out_of_regulation(tmp_path)
     columns["v(vreg)"][later] = LEVEL + SLOPE * (vin - 1.2) + np.where(vin < 1.10, 0.1 * (1.10 - vin), 0.0)
     results = ldo.figures(folder_with(tmp_path, columns))
     assert results["dropout_vin_v"] == pytest.approx(1.0485, abs=3e-3)
-    assert results["dropout_margin_mv"] == pytest.approx(1e3 * (1.14 - 1.0485), abs=3)
+    assert results["dropout_margin_mv"] == pytest.approx(1e3 * (1.2 - 1.0485), abs=3)
 
 
 def test_a_start_that_never_settles_fails(tmp_path):
@@ -170,3 +183,41 @@ def test_a_noise_run_short_of_the_band_fails(tmp_path):
         ldo.figures(folder_with(tmp_path, low=1e5))
     with pytest.raises(ldo.LdoError):
         ldo.noise_uv([1e3, 1e6, 1e9], [1e-8, -1e-8, 1e-8])
+
+
+def test_the_span_and_the_level_follow_the_corners_supply(tmp_path):
+    # at 1.14 V the level sits 0.06 V * SLOPE lower, and the line is fitted from 1.14 to 1.20 V
+    columns = run()
+    t = columns["time"]
+    columns["v(vin)"] = vin_of(t, vdd=1.14)
+    later = t > ldo.TONES_S[1]
+    columns["v(vreg)"][later] = np.minimum(LEVEL + SLOPE * (columns["v(vin)"][later] - 1.2), columns["v(vin)"][later] - HEADROOM)
+    results = ldo.figures(folder_with(tmp_path, columns))
+    assert results["vreg_v"] == pytest.approx(LEVEL - 0.06 * SLOPE, abs=0.3e-3)
+    assert results["rejection_dc_db"] == pytest.approx(40.0, abs=0.2)
+    assert results["dropout_margin_mv"] == pytest.approx(1e3 * (1.14 - 1.043 / 0.99), abs=3)
+
+
+def test_the_bias_response_reads_its_level_and_corner(tmp_path):
+    results = ldo.figures(folder_with(tmp_path, bias={"level": 0.45, "corner": 40e3}))
+    assert results["bias_v_per_v"] == pytest.approx(0.45, rel=1e-5)
+    assert results["bias_corner_khz"] == pytest.approx(40.0, rel=0.01)
+
+
+def test_a_bias_response_that_never_falls_fails(tmp_path):
+    with pytest.raises(ldo.LdoError):
+        ldo.figures(folder_with(tmp_path, bias={"corner": 1e9}))
+    with pytest.raises(ldo.LdoError):
+        ldo.bias_response([10.0, 100.0, 1000.0], [0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("text", ["frequency bias_gain\n10 0.9\n100 x\n1000 0.1\n",
+                                  "frequency gain\n10 0.9\n100 0.5\n1000 0.1\n"])
+def test_a_garbled_or_missing_bias_file_fails(tmp_path, text):
+    folder_with(tmp_path)
+    (tmp_path / "ldo_bias.txt").write_text(text)
+    with pytest.raises(ldo.LdoError):
+        ldo.figures(tmp_path)
+    (tmp_path / "ldo_bias.txt").unlink()
+    with pytest.raises(ldo.LdoError):
+        ldo.figures(tmp_path)

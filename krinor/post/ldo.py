@@ -1,4 +1,5 @@
-"""Figures of the ldo bench: kr_ldo's start-up, supply rejection, dropout and output noise with the ring as its load."""
+"""Figures of the ldo bench: kr_ldo's start-up, supply rejection, dropout, output noise and response to vdd_bias with the
+ring as its load."""
 
 import os
 import sys
@@ -8,13 +9,14 @@ import numpy as np
 
 from krinor import wave
 
-# the deck's timing: enable, the two tones on vdd_dco, and the ramp from 1.26 V down
+# the deck's timing: enable, the two tones on vdd_dco, and the ramp from RAMP_TOP_V above the corner's supply down
 ENABLE_S = 20e-9
 TONES_S = (1.0e-6, 2.0e-6)
 TONE_HZ = (1e6, 3e6)
 TONE_V = 5e-3
 RAMP_S = (2.2e-6, 3.2e-6)
-RAMP_V = (1.26, 0.85)
+RAMP_TOP_V = 0.06
+RAMP_BOTTOM_V = 0.85
 
 # start-up: vreg within STARTUP_TOLERANCE_V of its mean over the last SETTLED_S before the tones,
 # judged on WINDOW_S means so that the ring's own ripple does not count
@@ -22,12 +24,11 @@ STARTUP_TOLERANCE_V = 1e-3
 SETTLED_S = 200e-9
 WINDOW_S = 10e-9
 
-# rejection at DC is the slope of vreg on vdd_dco over the upper part of the ramp; regulation is lost
-# where vreg falls DROPOUT_V below that line
-REGULATED_V = (1.16, 1.26)
+# rejection at DC is the slope of vreg on vdd_dco from the corner's supply to the ramp's top; regulation is
+# lost where vreg falls DROPOUT_V below that line. The level follows vdd_bias, which sits at the corner's
+# supply, so the span moves with it.
 BIN_V = 2.5e-3
 DROPOUT_V = 5e-3
-LEVEL_AT_V = 1.14
 
 NOISE_BAND_HZ = (1e4, 31.25e6)
 COLUMNS = ("time", "v(vin)", "v(vreg)", "i(vmeter)")
@@ -109,22 +110,22 @@ def ramp_curve(t, vin, vreg, start=RAMP_S[0], stop=RAMP_S[1], width=BIN_V):
     return np.array(centres), np.array(means)
 
 
-def dc_figures(centres, means, regulated=REGULATED_V, drop=DROPOUT_V, level_at=LEVEL_AT_V):
-    """Rejection at DC (dB), vreg at level_at, and the dropout: the highest vdd_dco at which vreg lies more than
-    drop off the line fitted over the regulated span, and vdd_dco - vreg there.
+def dc_figures(centres, means, supply, top=RAMP_TOP_V, drop=DROPOUT_V):
+    """Rejection at DC (dB), vreg at the corner's supply, and the dropout: the highest vdd_dco at which vreg lies
+    more than drop off the line fitted from supply to supply + top, and vdd_dco - vreg there.
 
     vreg can leave the line upwards too: near the bottom of the supply the amplifier runs out of headroom before
     the pass device does, and its offset moves."""
-    span = (centres >= regulated[0]) & (centres <= regulated[1])
+    span = (centres >= supply) & (centres <= supply + top)
     if np.sum(span) < 5:
-        raise LdoError(f"the ramp does not cover {regulated[0]} to {regulated[1]} V")
+        raise LdoError(f"the ramp does not cover {supply:.3f} to {supply + top:.3f} V")
     slope, offset = np.polyfit(centres[span], means[span], 1)
     if slope == 0:
         raise LdoError("vreg does not move with vdd_dco at all")
-    near = np.abs(centres - level_at) <= BIN_V
+    near = np.abs(centres - supply) <= BIN_V
     if not np.any(near):
-        raise LdoError(f"the ramp does not pass {level_at} V")
-    below = np.nonzero((centres < regulated[0]) & (np.abs(means - slope * centres - offset) > drop))[0]
+        raise LdoError(f"the ramp does not pass {supply:.3f} V")
+    below = np.nonzero((centres < supply) & (np.abs(means - slope * centres - offset) > drop))[0]
     if len(below) == 0:
         raise LdoError(f"vreg never leaves regulation down to {centres.min():.3f} V")
     first = below[0]
@@ -132,6 +133,33 @@ def dc_figures(centres, means, regulated=REGULATED_V, drop=DROPOUT_V, level_at=L
             "vreg_v": float(np.mean(means[near])),
             "dropout_vin_v": float(centres[first]),
             "dropout_mv": float(1e3 * (centres[first] - means[first]))}
+
+
+def supply_of(t, vin, start=TONES_S[0], stop=TONES_S[1]):
+    """The corner's supply: vdd_dco's mean over the tones, which span whole cycles of both."""
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise LdoError(f"no samples between {start * 1e6:g} and {stop * 1e6:g} us")
+    return float(np.mean(vin[inside]))
+
+
+def bias_response(frequency, gain):
+    """vreg's response to vdd_bias: (V/V at the lowest frequency, the frequency in Hz where it has fallen by 3 dB)."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
+    if len(frequency) < 3 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(gain)):
+        raise LdoError("the vdd_bias run is not a finite response on a rising frequency grid")
+    level = gain[0]
+    if not level > 0:
+        raise LdoError(f"vreg follows vdd_bias by {level:g} V/V at {frequency[0]:g} Hz")
+    below = np.nonzero(gain < level / np.sqrt(2))[0]
+    if len(below) == 0:
+        raise LdoError(f"vreg's response to vdd_bias does not fall by 3 dB up to {frequency[-1]:g} Hz")
+    k = below[0]
+    if k == 0:
+        raise LdoError("vreg's response to vdd_bias is already 3 dB down at the first point")
+    # log-log interpolation between the points either side of the 3 dB level
+    fraction = (np.log(level / np.sqrt(2)) - np.log(gain[k - 1])) / (np.log(gain[k]) - np.log(gain[k - 1]))
+    return float(level), float(np.exp(np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
 
 
 def noise_uv(frequency, density, band=NOISE_BAND_HZ):
@@ -146,20 +174,24 @@ def noise_uv(frequency, density, band=NOISE_BAND_HZ):
     return float(1e6 * np.sqrt(np.trapezoid(psd, grid)))
 
 
-def read_noise(path):
+def read_columns(path, names):
     path = Path(path)
     if not path.is_file():
         raise LdoError(f"{path}: no such file")
     rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(rows) < 4 or rows[0] != ["frequency", "onoise_spectrum"]:
-        raise LdoError(f"{path}: not a noise spectrum with frequency and onoise_spectrum")
+    if len(rows) < 4 or rows[0] != list(names):
+        raise LdoError(f"{path}: not a table of {' and '.join(names)}")
     try:
         table = np.array([[float(word) for word in row] for row in rows[1:]])
     except ValueError as error:
         raise LdoError(f"{path}: unparsed line ({error})") from None
-    if table.ndim != 2 or table.shape[1] != 2:
-        raise LdoError(f"{path}: rows of other than two columns")
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise LdoError(f"{path}: rows of other than {len(names)} columns")
     return table[:, 0], table[:, 1]
+
+
+def read_noise(path):
+    return read_columns(path, ("frequency", "onoise_spectrum"))
 
 
 def figures(folder):
@@ -173,6 +205,7 @@ def figures(folder):
         raise LdoError(f"the run ends at {t[-1] * 1e6:.2f} us, before the ramp's end")
 
     results = {}
+    supply = supply_of(t, vin)
     results["startup_ns"], level = startup(t, vreg)
     results["startup_ns"] *= 1e9
     tones = (t >= TONES_S[0]) & (t <= TONES_S[1])
@@ -180,23 +213,27 @@ def figures(folder):
     if not results["ring_ma"] > 0:
         raise LdoError(f"the ring draws {results['ring_ma']:.3f} mA from vreg")
     results["rejection_1mhz_db"], results["rejection_3mhz_db"] = rejection(t, vin, vreg)
-    results.update(dc_figures(*ramp_curve(t, vin, vreg)))
-    results["dropout_margin_mv"] = 1e3 * (LEVEL_AT_V - results["dropout_vin_v"])
+    results.update(dc_figures(*ramp_curve(t, vin, vreg), supply))
+    results["dropout_margin_mv"] = 1e3 * (supply - results["dropout_vin_v"])
     results["vreg_settled_v"] = level
     results["noise_uv"] = noise_uv(*read_noise(folder / "ldo_noise.txt"))
+    results["bias_v_per_v"], corner = bias_response(*read_columns(folder / "ldo_bias.txt", ("frequency", "bias_gain")))
+    results["bias_corner_khz"] = 1e-3 * corner
     return results
 
 
 EXPLAINED = {
-    "vreg_v": f"vreg with vdd_dco at {LEVEL_AT_V} V on the ramp",
+    "vreg_v": "vreg with vdd_dco at the corner's supply on the ramp",
     "dropout_mv": f"vdd_dco - vreg where vreg leaves its regulated line by {DROPOUT_V * 1e3:g} mV",
-    "dropout_margin_mv": f"{LEVEL_AT_V} V above the vdd_dco at which regulation is lost",
-    "rejection_dc_db": f"slope of vreg on vdd_dco over {REGULATED_V[0]} to {REGULATED_V[1]} V",
+    "dropout_margin_mv": "the corner's supply above the vdd_dco at which regulation is lost",
+    "rejection_dc_db": f"slope of vreg on vdd_dco from the corner's supply to {RAMP_TOP_V * 1e3:g} mV above it",
     "rejection_1mhz_db": f"a {TONE_V * 1e3:g} mV tone at 1 MHz on vdd_dco against what reaches vreg",
     "rejection_3mhz_db": "the same at 3 MHz",
     "noise_uv": "vreg's noise from 10 kHz to 31.25 MHz, the ring parked and a resistor drawing its current",
     "startup_ns": f"from enable until vreg stays within {STARTUP_TOLERANCE_V * 1e3:g} mV of its level",
     "ring_ma": "the ring's mean current at band 0, fine 0, its largest load",
+    "bias_v_per_v": "vreg's move per volt of vdd_bias at 10 Hz, through the reference divider",
+    "bias_corner_khz": "where that response has fallen by 3 dB, the reference filter's corner",
 }
 
 

@@ -1,44 +1,46 @@
 * krinor ring supply regulator: vdd_ring from vdd_dco at a fixed share of vdd_bias
 * The pass device is the output of a PMOS current mirror whose diode sits on VDD, so its gate follows VDD and a
-* step on VDD meets a current source. The amplifier compares a filtered divider of vdd_bias with a divider of
-* vreg of the same resistor type, so the level is a ratio of resistors times vdd_bias at every corner.
+* step on VDD meets a current source. The amplifier compares vreg with a filtered divider of vdd_bias, both
+* taken down by matched followers, so the level is a ratio of two like resistors times vdd_bias at every corner.
 .subckt kr_ldo en vbn vreg vdd_bias VDD VSS
 
 * enable
 XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
 XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic only
 
-* reference, 0.585 of vdd_bias
-* The divider stays on while the regulator is disabled, so the filter is settled at bias_en once vdd_bias has
-* been up for about 0.1 ms.
-XRR1 vdd_bias ref VSS rhigh w=0.5u l=561u $ 1.66 MOhm, rhigh as the feedback divider, so the level is a ratio
-XRR2 ref VSS VSS rhigh w=0.5u l=792u $ 2.34 MOhm: 0.585 with XRR1, 0.97 MOhm seen from ref
-XCR ref VSS cap_cmim w=100u l=100u $ 15 pF: with 0.97 MOhm an 11 kHz corner, well below the loop's integral zero
-
-* feedback divider, 0.65 of vreg
-* Each resistor has a capacitor across it in the same ratio, so the divider holds its ratio at every frequency
-* and its own noise is filtered above 17 kHz. The level is 0.915 of vdd_bias with the amplifier's offset.
-XRF1 vreg fb VSS rhigh w=0.5u l=237u $ 0.70 MOhm, 0.8 uA from vreg
-XRF2 fb VSS VSS rhigh w=0.5u l=440u $ 1.30 MOhm: 0.65 with XRF1, a common mode of 0.68 to 0.75 V
-XCF1 vreg fb cap_cmim w=93.1u l=93.1u $ 13 pF: XRF1 times XCF1 equals XRF2 times XCF2
-XCF2 fb VSS cap_cmim w=68.3u l=68.3u $ 7 pF
+* reference, 0.904 of vdd_bias
+* The divider and its filter stay on while the regulator is disabled, so the reference is settled at bias_en
+* once vdd_bias has been up for about 0.1 ms.
+XRR1 vdd_bias refd VSS rhigh w=0.5u l=126u $ 0.37 MOhm, rhigh as XRR2, so the ratio holds over process and temperature
+XRR2 refd VSS VSS rhigh w=0.5u l=1177u $ 3.48 MOhm: 0.904 with XRR1, so the level is 0.915 of vdd_bias with the followers' offset
+XRS refd ref VSS rhigh w=0.5u l=677u $ 2 MOhm: carries no DC current, so no drop
+XCR ref VSS cap_cmim w=82u l=82u $ 10 pF: with 2.3 MOhm a 7 kHz corner, well below the loop's integral zero
 
 * bias chain from vbn
 XMR br vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ copy of the vbn diode in kr_bias, so about 60 uA
 XMBP br br VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ wide: low Vsg leaves XMR in saturation at slow
 XMBT bt br VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 2x XMBP
-XMBN bt bt VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ wide: low Vdsat, so the tail stays in saturation under a 0.68 V common mode at slow
+XMBN bt bt VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ wide: low Vdsat, so the tail stays in saturation under the followers' outputs
+
+* level shift
+* Matched NMOS followers take the reference and vreg down to a common mode that the pair has room for. A divider
+* of vreg would need capacitors to keep its noise out, and their mismatch settles with the divider's slow time
+* constant after every enable.
+XMFR rs ref VDD VSS sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ wide: weak inversion, low Vgs; long: flicker
+XMFF fs vreg VDD VSS sg13_lv_nmos w=40u l=1u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ matches XMFR
+XMSR rs bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ half of XMBN
+XMSF fs bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ matches XMSR
 
 * error amplifier
 XMT tail bt VSS VSS sg13_lv_nmos w=48u l=1u ng=12 ad=9.12p as=9.88p pd=52.56u ps=57.16u $ 3x XMBN, 200 to 360 uA: the pair's gm sets the loop gain
-XM1 o ref tail VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ long: low gds at the amplifier's output, which would take the signal from XMOD
-XM2 a fb tail VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ matches XM1
+XM1 o rs tail VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ long: low gds at the amplifier's output, which would take the signal from XMOD
+XM2 a fs tail VSS sg13_lv_nmos w=40u l=2u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ matches XM1
 XM3 a a VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ the pair's common mode leaves room for 0.5 V of Vsg, so less gm and noise than the pair
 XM4 o a VDD VDD sg13_lv_pmos w=40u l=1u ng=8 ad=7.6p as=8.6p pd=43.04u ps=49.52u $ matches XM3
 
 * second stage and pass mirror
 XMOD o o VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ diode load: holds o low-ohmic, so its pole sits far above the loop's crossover
-XMD n o VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u $ 10x XMOD, the current gain of the second stage
+XMD n o VDD VDD sg13_lv_pmos w=56u l=0.13u ng=14 ad=10.6p as=11.6p pd=60.3u ps=68.4u $ 7x XMOD, the current gain of the second stage; at 10x a load step rings at fast
 XMN n n VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small: little capacitance on n
 XMN2 pd n VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ 4x XMN
 XMPD pd pd VDD VDD sg13_lv_pmos w=600u l=0.2u ng=120 ad=114p as=115p pd=645.6u ps=666.8u $ a quarter of XMP
@@ -63,5 +65,6 @@ Cw_o o VSS 2f $ wire estimate
 Cw_pd pd VSS 5f $ wire estimate, pass gate strap
 Cw_vreg vreg VSS 20f $ wire estimate, to the ring and its bias
 Cw_ref ref VSS 2f $ wire estimate
-Cw_fb fb VSS 2f $ wire estimate
+Cw_rs rs VSS 2f $ wire estimate
+Cw_fs fs VSS 2f $ wire estimate
 .ends kr_ldo

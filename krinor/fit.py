@@ -695,22 +695,28 @@ def pushing_reading(stepped, held, vdd_step, before=PUSH_BEFORE, after=PUSH_AFTE
     held_hz_per_v is the held ring against the stepped ring before its step, so the settled pushing, and
     step_hz_per_v the stepped ring's own change across the step. pushing_hz_per_v, which the model takes, is
     the larger of the two, because through the regulator the step overshoots and settles back. lag_share
-    compares the change in the second half of the window after the step with that in the first."""
+    compares the change in the second half of the window after the step with that in the first.
+
+    Both rings are still drifting from their start by as much as a regulated step moves them (about 100 ppm over
+    the windows at fast), so every change of the stepped ring is taken against the held ring's own change over
+    the same windows."""
     if not (np.isfinite(vdd_step) and vdd_step != 0):
         raise FitError(f"supply step {vdd_step!r} V")
     f_before = 1 / ring_periods(stepped, *before)
     f_after = 1 / ring_periods(stepped, *after)
     f_held = 1 / ring_periods(held, *before)
+    g_after = 1 / ring_periods(held, *after)
     middle = (after[0] + after[1]) / 2
-    f_early = 1 / ring_periods(stepped, after[0], middle)
-    f_late = 1 / ring_periods(stepped, middle, after[1])
-    if abs(f_after - f_before) < 1e-5 * f_before:
-        raise FitError(f"the stepped ring's frequency moved by {abs(f_after / f_before - 1) * 1e6:.1f} ppm "
+    f_early = 1 / ring_periods(stepped, after[0], middle) - 1 / ring_periods(held, after[0], middle)
+    f_late = 1 / ring_periods(stepped, middle, after[1]) - 1 / ring_periods(held, middle, after[1])
+    move = (f_after - f_before) - (g_after - f_held)
+    if abs(move) < 1e-5 * f_before:
+        raise FitError(f"the stepped ring moved by {abs(move / f_before) * 1e6:.1f} ppm against the held ring "
                        f"across the step")
-    held, stepped = float((f_held - f_before) / vdd_step), float((f_after - f_before) / vdd_step)
+    held, stepped = float((f_held - f_before) / vdd_step), float(move / vdd_step)
     return {"pushing_hz_per_v": held if abs(held) >= abs(stepped) else stepped,
             "held_hz_per_v": held, "step_hz_per_v": stepped,
-            "lag_share": float((f_late - f_early) / (f_after - f_before)),
+            "lag_share": float((f_late - f_early) / move),
             "f_hz": float(f_before), "vdd_step_v": float(vdd_step)}
 
 

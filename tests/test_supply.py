@@ -47,9 +47,23 @@ def test_pushing_reading_sign_and_order():
     assert down["pushing_hz_per_v"] == pytest.approx(1.5e9, rel=1e-3)
     # the same edges read as a step up give the opposite sign
     assert fit.pushing_reading(stepped, held, 0.01)["pushing_hz_per_v"] == pytest.approx(-1.5e9, rel=1e-3)
-    # the held ring taken for the stepped one does not move across the step
+    # the held ring taken for the stepped one reads the opposite sign
+    assert fit.pushing_reading(held, stepped, -0.01)["step_hz_per_v"] == pytest.approx(-1.35e9, rel=1e-3)
+
+
+def test_pushing_reading_takes_the_step_against_the_held_rings_drift():
+    # both rings fall by 100 ppm a 40 ns; the step adds 0.5 MHz, the held ring sits 0.6 MHz up
+    drift = lambda t: 1.0e9 * (1 - 100e-6 * t / 40e-9)
+    stepped = edge_train(lambda t: drift(t) + (0.5e6 if t >= fit.PUSH_AT else 0.0), fit.PUSH_STOP)
+    held = edge_train(lambda t: drift(t) + 0.6e6, fit.PUSH_STOP)
+    result = fit.pushing_reading(stepped, held, 0.01)
+    assert result["step_hz_per_v"] == pytest.approx(50e6, rel=0.02)
+    assert result["held_hz_per_v"] == pytest.approx(60e6, rel=0.02)
+    assert result["pushing_hz_per_v"] == result["held_hz_per_v"]
+    assert abs(result["lag_share"]) < 0.05
+    # the same drift with no step fails, though the stepped ring's own frequency moves by 200 ppm
     with pytest.raises(fit.FitError):
-        fit.pushing_reading(held, stepped, -0.01)
+        fit.pushing_reading(edge_train(drift, fit.PUSH_STOP), edge_train(lambda t: drift(t) + 0.6e6, fit.PUSH_STOP), 0.01)
 
 
 def test_pushing_reading_sees_a_lag():

@@ -10,4 +10,4 @@ The regulator held the ring at 6 % above `vbn` in that run, and `vbn` is lowest 
 
 ## Fix
 
-Not made yet. The level at typical and fast must come up towards the slow corner's 1.06 V, so that 1 GHz falls near its old bands at every corner: a reference that does not follow `vbn` down at fast (for example a band-gap or a mix of `vbn` with a low-current NMOS threshold, which moves the other way), or a fine DAC scaled with the band. The slow corner's level is bound by the 1.14 V input and by `dco_high`, so the spread of the level over the corners has to shrink rather than move.
+The regulator's level now comes from a divider of `vdd_bias` and no longer follows `vbn` (`ldo-design.md`). It reads 1.094 / 1.040 / 1.148 V at typical / slow / fast in the scratch AC deck, so fast runs at the highest level instead of the lowest. In the `model` run at fast (`runs/ldo.md`) the DCO fit put 1 GHz in band 29 at fine 58 with a fine step of 0.428 MHz (0.427 MHz in the ring model), the gain trim passed at N = 12 and 16, and the loop locked in 15.84 us at N = 12 and 17.71 us at N = 16.

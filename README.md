@@ -20,7 +20,7 @@ terminal count.
     kr_tdc ◄── div ◄── kr_counters ◄──┬── kr_presc_nor ◄──┬──── kr_dco ◄── band[5:0], fine[6:0]
        │ q[31:0]        ▲   ▲         └── kr_presc_static ◄┘      ▲          ▲
        ▼                │   │ run_nor, sel_nor, m, s     vbn, vbp │          │ vdd_ring
-     kr_ctrl (ref domain)┴───┘  lock, codes, registers          kr_bias ──► kr_ldo ◄── vdd_dco
+     kr_ctrl (ref domain)┴───┘  lock, codes, registers          kr_bias ──► kr_ldo ◄── vdd_dco, vdd_bias
                                                                         vbn
 ```
 

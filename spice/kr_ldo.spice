@@ -14,7 +14,7 @@ XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XRR1 vdd_bias refd VSS rhigh w=0.5u l=126u $ 0.37 MOhm, rhigh as XRR2, so the ratio holds over process and temperature
 XRR2 refd VSS VSS rhigh w=0.5u l=1177u $ 3.48 MOhm: 0.904 with XRR1, so the level is 0.915 of vdd_bias with the followers' offset
 XRS refd ref VSS rhigh w=0.5u l=677u $ 2 MOhm: carries no DC current, so no drop
-XCR ref VSS cap_cmim w=82u l=82u $ 10 pF: with 2.3 MOhm a 7 kHz corner, well below the loop's integral zero
+XCR ref VSS cap_cmim w=82u l=82u $ 10 pF: with 2.3 MOhm and the follower's gate a corner near 6 kHz, well below the loop's integral zero
 
 * bias chain from vbn
 XMR br vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ copy of the vbn diode in kr_bias, so about 60 uA

@@ -14,6 +14,14 @@ The scratch decks are small Python drivers in `build/work/` (not in the tree) th
 | `ring_sup.py slow 0 0 ...` | the ring alone at band 0, fine 0 on a fixed supply, `vbp` on it | slow: 1494 MHz at 1.14 V, 1318 at 1.06 V, 1250 at 1.03 V; 0.34 to 0.44 mA |
 | `push_try.py push_fast 6 1.26` | `fit.pushing` at fast, band 6, fine 64 | 55 s CPU; held 27.2 MHz per V, stepped 43.6 MHz per V at 1155 MHz, tau 0 |
 
+The level from `vdd_bias` was designed with two further drivers in `build/work/` (not in the tree), which include the kit's corner sections of `cornerMOSlv.lib`, `cornerRES.lib` and `cornerCAP.lib` themselves: the regulator with `kr_bias`, no ring, a 2.5 kOhm load and `vdd_dco` and `vdd_bias` at the corner's supply unless said otherwise. Each run took under 1 s of CPU.
+
+| Deck | What it reads | Result |
+|---|---|---|
+| `ldo_ac.py CORNER LOAD [VIN]` | operating point and saturation of every amplifier device, `ac dec 20 1e3 1e9` on `vdd_dco` (rejection at 1 kHz, 1, 3 and 30 MHz and its least value), `ac` on `vdd_bias` (`vdd_ring` per volt at 10 Hz, 10 kHz and 100 kHz) and `.noise` of `vdd_ring` | the tries of `doc/notes/ldo-feedback-divider-start.md` and `ldo-reference-kick.md`; the final figures in `doc/notes/ldo-design.md` |
+| `ldo_tr.py CORNER LOAD` | a 200 uA load step at 100 ns and a +20 mV step of `vdd_dco` at 300 ns | the damping that set the second stage's ratio to 7 |
+| `ldo_kick.py CORNER LOAD` | the regulator and `kr_bias` enabled at 10 ns, the reference and `vdd_ring` at 0.5, 1 and 3 us | typical: the reference 1.58 mV under its level at 0.5 us and 1.44 mV at 3 us (`doc/notes/ldo-reference-kick.md`) |
+
 ## The ldo bench
 
 `signoff sim signoff/krinor.toml ldo --corner CORNER`, run folder `build/signoff/krinor.sim.ldo/spec/ldo/CORNER`.
@@ -64,3 +72,48 @@ Both pushing figures were timed at rises 9 to 17 of `ck` after the ring's start,
 | `supply_step_held_mv` | not measured: the pushing fit refused a response still moving by 101 % of its step | |
 
 In the pushing deck at slow the regulator was still recovering from the ring's start at 60 ns, when the step comes: `vdd_ring` of the unstepped ring fell from 1051.75 to 1050.38 mV between 30 and 58 ns and the stepped ring's frequency was still falling at 96 ns (`doc/notes/ldo-pushing-fit-slow.md`).
+
+## The level from vdd_bias
+
+### The loop model at fast
+
+`signoff sim signoff/krinor.toml model --corner fast -j 1 --out build/work/model-fast`, run folder `build/work/model-fast/spec/model/fast`. The machine ran seven to nine other single-threaded ngspice runs beside each of these.
+
+| Start | Circuits | CPU (GNU `time`, user) | Result |
+|---|---|---|---|
+| 10:16 | a divider of `vdd_ring` with capacitors against a divider of `vdd_bias` (6218213) | 187.6 s | stopped in the DCO fit: "too few windows to extrapolate the bias settling", the ring 0.99 % above its settled-bias frequency from 0.2 to 0.54 us (`doc/notes/ldo-feedback-divider-start.md`) |
+| 10:22 | matched followers, the second stage at 7 (95a2578) | 824.5 s (the bench's own count 13.8 CPU minutes) | locked, every row read; `supply_step_held_mv` not measured, because the pushing fit refused a stepped ring that moved by 4.5 ppm against a held ring that drifted by 107 ppm over the same windows |
+| 10:39 | the same circuits, the pushing fit taken against the held ring's drift (96ec060) | 826.0 s (the bench's own count 13.8 CPU minutes) | every model row met at fast; `supply_step_held_mv` 20 mV and `supply_step_small_held_mv` 1 mV, every step of 0.5 to 20 mV held both ways at N = 12 and 16 with at most 2 TDC steps of peak error; the other figures as in the run from 10:22 |
+
+Figures of the runs from 10:22 and 10:39, which read the same except where said:
+
+| Figure | Value | Row |
+|---|---|---|
+| Band and fine code for 1 GHz, fine step | 29, 58, 0.428 MHz (0.427 in the ring model; unregulated 36 and 0.353 MHz, the level that followed `vbn` 10 and 0.792 MHz) | |
+| Ring at bias enable, drift deck | 1824 ppm above its settled frequency, tau 0.40 us | |
+| Ring at bias enable, bias deck | 0.33 % under its settled-bias frequency at 0.3 us, tau 1.7 us, bias settle 4.9 us extrapolated (`doc/notes/ldo-reference-kick.md`) | |
+| TDC | step 16.90 ps, boundary width 0.940 steps | |
+| `lock_us` (N = 12 / 16) | 15.84 / 17.71 us, the trim passing at both | at most 25 us, met |
+| `bandwidth_mhz`, `peaking_db` | 2.326 to 2.439 MHz, 1.432 dB | met |
+| `flag_drop_periods`, `holdover_pct` | 2.169, 0.0284 % | met |
+| `jitter_ps` (cycle-level, worst N = 16) | 10.43 ps | at most 15 ps, met |
+| Budget at N = 12 / 16, frequency domain | 8.98 / 8.25 ps: ring 4.50 / 4.54, bias 6.21 / 4.69, regulator 2.96 / 2.24, TDC 1.64 / 1.63, fine DAC 3.21 / 4.21 | |
+| Pushing of `vdd_dco` through the regulator, band 29, fine 58, 999.5 MHz | held 7.45 MHz per V; the stepped ring 0.45 MHz per V on its own, 11.1 MHz per V against the held ring's drift, which the 10:39 run's model takes | |
+| `supply_step_held_mv`, `supply_step_small_held_mv` | 20 mV, 1 mV (10:39 run; not measured at 10:22) | |
+
+### The ldo bench
+
+`signoff sim signoff/krinor.toml ldo --corner typical -j 1 --out build/work/ldo-typical`, run folder `build/work/ldo-typical/spec/ldo/typical`, from 10:55 at 96ec060's circuits and bench (the ramp from 60 mV above the corner's supply, the AC run on `vdd_bias`). GNU `time`: 440.5 s user, 1.8 s system, 7 min 23 s wall, beside seven other single-threaded runs.
+
+| Figure | Value |
+|---|---|
+| `vreg_v`, `vreg_settled_v` | 1.092 V, 1.092 V |
+| `ring_ma` | 0.4435 mA |
+| `startup_ns` | 140 ns from a cold enable |
+| `rejection_1mhz_db`, `rejection_3mhz_db`, `rejection_dc_db` | 40.19, 39.90, 44.52 dB |
+| `dropout_vin_v`, `dropout_mv`, `dropout_margin_mv` | 1.111 V, 24.87 mV, 88.75 mV |
+| `noise_uv` | 67.27 uV |
+| `bias_v_per_v`, `bias_corner_khz` | 0.9073 V per V, 6.056 kHz |
+
+A scratch copy of the bench's deck (`build/work/ldotest`, the corner's sections included by hand, not in the tree) ran at 6218213's circuits to 2.1 us only, to check that the AC run on `vdd_bias` writes its table; it took 280 s and gave no figures. The bench was not run at slow or fast, and the `dco` bench at slow, which judges `dco_high` at the new level, was not run either.
+

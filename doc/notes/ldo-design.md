@@ -5,47 +5,60 @@ The ring used to run straight from `vdd_dco` and pushed 15.4 to 17.0 MHz per 10 
 | Port | Direction | Function |
 |---|---|---|
 | `en` | in | `bias_en`, so the sequencer's bias wait covers the regulator's start |
-| `vbn` | in | reference, the filtered NMOS bias of `kr_bias`; only gates load it |
+| `vbn` | in | the filtered NMOS bias of `kr_bias`, which sets the amplifier's currents; only gates load it |
 | `vreg` | out | `vdd_ring` |
+| `vdd_bias` | supply | the level's reference, through a divider that is on whenever `vdd_bias` is |
 | `VDD` | supply | `vdd_dco`, 1.14 to 1.26 V |
 | `VSS` | ground | |
 
 ## How it works
 
-The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` sits on `vdd_dco`. Its gate therefore follows `vdd_dco`, and a step there meets a current source, not a switch. The error amplifier is a five-transistor stage with `vbn` on one input and `vdd_ring` straight on the other. Its `vbn` input is 1.5 times as wide, which puts `vdd_ring` about 4 % above `vbn` with no resistive divider and so no divider noise. A PMOS diode holds the amplifier's output low-ohmic, and the loop's gain comes from the current ratios behind it (10, 4 and 4). The 400 pF output capacitor, eight NMOS capacitors of 1000 um by 4 um, sets the dominant pole near 30 MHz and takes the ring's cycle current.
+The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` sits on `vdd_dco`. Its gate therefore follows `vdd_dco`, and a step there meets a current source, not a switch. The level comes from a divider of `vdd_bias` (`XRR1`, `XRR2`, 0.904 of it), filtered by 2 MOhm and 10 pF to a corner near 6 kHz, well below the loop's integral zero near 0.12 MHz, so that the divider's noise reaches the ring only where the loop suppresses it. Matched NMOS followers take this reference and `vdd_ring` down by the same gate-source voltage to 0.70 to 0.78 V, where the five-transistor amplifier has room for its loads in strong inversion. The followers' offset puts `vdd_ring` about 12 mV above the reference, so the level is 0.915 of `vdd_bias`. Both divider resistors are `rhigh`, so the ratio does not move with process or temperature.
 
-The level follows `vbn`, which an NMOS diode sets at a large overdrive, so it is highest at slow. We use that: slow needs the speed, and typical and fast can run lower.
+The amplifier's output is held low-ohmic by a PMOS diode (`XMOD`), and the loop's gain comes from the current ratios behind it (7, 4 and 4). The 400 pF output capacitor, eight NMOS capacitors of 1000 um by 4 um, makes the output pole dominant and takes the ring's cycle current.
 
-| Corner | `vbn` | `vdd_ring` | Headroom at 1.14 V |
-|---|---|---|---|
-| typical | 0.904 V | 0.953 V | 187 mV |
-| slow | 0.991 V | 1.046 V | 94 mV |
-| fast | 0.833 V | 0.879 V | 261 mV |
+There is no divider on `vdd_ring`. One with a capacitor across each resistor kept its noise out, but its capacitor mismatch settled with a time constant of 9 us after every enable (`ldo-feedback-divider-start.md`).
 
-The ring draws 0.3 to 0.9 mA from `vdd_ring`, less than first thought, and the regulator adds about 0.45 mA of its own. At slow the pass device runs near the edge of saturation, in weak inversion, and the amplifier's loads share the 0.15 V between `vbn` and the supply, so slow is where the margin is smallest.
+## Level
+
+The level is nearly flat over the corners because it follows the supply and not `vbn`. The slow corner, where `vdd_bias` is lowest, gets the lowest level, which keeps the pass device in regulation at 1.14 V. Its 1.040 V is 6 mV under the 1.046 V at which the `dco` bench read 1320 MHz at band 0, so the ring should keep its 1250 MHz there, but the `dco` bench has not been run at the new level. Fast gets the highest level, so 1 GHz falls near its unregulated bands again.
+
+| Corner | `vdd_bias` | `vdd_ring` | Headroom | Level that followed `vbn` |
+|---|---|---|---|---|
+| typical | 1.20 V | 1.094 V | 106 mV | 0.953 V |
+| slow | 1.14 V | 1.040 V | 100 mV | 1.046 V |
+| fast | 1.26 V | 1.148 V | 112 mV | 0.879 V |
+
+These come from the scratch AC deck with a 2.5 kOhm load (`runs/ldo.md`). The headroom is 8 to 9 % of the supply at every corner, so `vdd_dco` must not sit much below `vdd_bias`: at slow, with `vdd_bias` at 1.14 V, the rejection at 1 kHz falls from 37.5 dB at 1.14 V of `vdd_dco` to 32.4 dB at 1.12 V and 24.9 dB at 1.10 V.
+
+The level follows `vdd_bias` by 0.91 V per V below the filter's corner. A step on `vdd_bias` therefore moves the ring through the reference, slowly (`ldo` bench, `bias_v_per_v` and `bias_corner_khz`: 0.907 V per V and 6.1 kHz at typical). At the ring's 1.6 MHz per mV a 10 mV step on `vdd_bias` moves it by about 15 MHz with a time constant of 26 us, and the datasheet states it. No model case steps `vdd_bias` yet, so whether lock holds through such a step has not been run.
 
 ## Results
 
-From scratch AC and transient decks of the schematic (the regulator with `kr_bias`, the ring parked and a 2.5 kOhm load, not in the tree; runs in `runs/ldo.md`):
+From scratch AC, noise and transient decks of the schematic (the regulator with `kr_bias`, a 2.5 kOhm load and no ring, not in the tree; runs in `runs/ldo.md`):
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| Rejection at 1 kHz | 37.9 dB | 33.2 dB | 42.0 dB |
-| Rejection at 1 MHz | 35.0 dB | 36.1 dB | 37.6 dB |
-| Rejection at 3 MHz | 34.7 dB | 35.8 dB | 37.1 dB |
-| Least rejection, 1 kHz to 1 GHz | 31.8 dB at 32 MHz | 30.1 dB at 25 MHz | 31.1 dB at 50 MHz |
-| Rejection at 1 kHz and 3 MHz, `vdd_dco` at 1.10 V | | 18.0 and 17.6 dB | |
-| Output noise, 1 MHz | 14.7 nV per root hertz | 20.9 | 11.6 |
-| Output noise, 3 MHz | 11.5 nV per root hertz | 16.8 | 8.9 |
-| Output noise, 10 kHz to 31.25 MHz | 59 uV | 72 uV | 48 uV |
-| After a 200 uA load step | settles in two half cycles | no overshoot | two half cycles |
+| Rejection at 1 kHz | 42.0 dB | 37.5 dB | 50.2 dB |
+| Rejection at 1 MHz | 40.0 dB | 36.4 dB | 45.2 dB |
+| Rejection at 3 MHz | 39.7 dB | 35.9 dB | 44.8 dB |
+| Least rejection, 1 kHz to 1 GHz | 27.7 dB at 40 MHz | 27.1 dB at 28 MHz | 27.8 dB at 56 MHz |
+| Rejection at 1 kHz and 3 MHz, `vdd_dco` at 1.12 V | | 32.4 and 31.5 dB | |
+| Rejection at 1 kHz and 3 MHz, `vdd_dco` at 1.10 V | | 24.9 and 24.6 dB | |
+| Output noise, 1 MHz | 13.5 nV per root hertz | 19.5 | 10.1 |
+| Output noise, 3 MHz | 11.5 nV per root hertz | 17.1 | 8.4 |
+| Output noise, 10 kHz to 31.25 MHz | 67 uV | 90 uV | 50 uV |
+| `vdd_ring` per volt of `vdd_bias` at 10 Hz and at 10 kHz | 0.907 and 0.47 V per V | 0.915 and 0.45 | 0.912 and 0.56 |
+| After a 200 uA load step | 15 % overshoot, 2.7 mV lower | 5 % overshoot, 4.8 mV lower | 26 % overshoot, 1.8 mV lower |
 
-The `ldo` bench runs the regulator with the running ring as its load, at band 0 and fine 0, where the ring draws the most. At typical (`runs/ldo.md`) it read 33.9 dB at 1 MHz, 33.9 dB at 3 MHz and 34.1 dB at DC over 1.16 to 1.26 V, and `vdd_ring` stayed within 5 mV of its line down to 1.039 V of input, 101 mV under 1.14 V. That run's start-up figure, 250 ns, was taken from a deck whose enable source carried a DC value, so the bias and the regulator started on and were off for only the first 20 ns. The deck now starts them cold and its start-up time has not been read yet.
+The noise at 1 and 3 MHz is that of the amplifier and the followers, close to the first form's (14.7 / 20.9 / 11.6 nV per root hertz at 1 MHz). Below about 100 kHz the reference divider's noise adds, filtered by the reference's corner near 6 kHz, where the loop suppresses the ring's frequency noise.
+
+The `ldo` bench runs the regulator with the running ring as its load, at band 0 and fine 0, where the ring draws the most, and with `vdd_bias` at the corner's supply. At typical (`runs/ldo.md`, schematic) it read `vdd_ring` at 1.092 V with the ring drawing 0.44 mA, 40.2 dB of rejection at 1 MHz, 39.9 dB at 3 MHz and 44.5 dB at DC from 1.20 to 1.26 V, and a start of 140 ns from a cold enable. `vdd_ring` stayed within 5 mV of its line down to 1.111 V of input, 89 mV under the corner's supply. Its output noise from 10 kHz to 31.25 MHz read 67 uV, and it moved by 0.907 V per volt of `vdd_bias` with a 3 dB corner at 6.1 kHz. The start figure is judged against the level over the last 200 ns before the tones, so it does not see the slow tail of `ldo-reference-kick.md`. The bench was not run at slow or fast.
 
 ## Pushing through the regulator
 
-`fit.pushing` now steps `vdd_dco` of two rings each on its own regulator. The regulator takes about 25 ns to recover from the ring's start at 1 ns, in which the rings drifted by 3 MHz at fast, ten times the regulated step, so its windows start at 40 ns and the step comes at 60 ns. The stepped ring overshoots and settles back over tens of ns, and it settles 0.1 to 0.2 MHz above the held ring, so the model takes the larger of the stepped and the held figure. In a scratch run of the fit at fast (band 6, 1155 MHz, schematic) the held ring read 27.2 MHz per V and the stepped one 43.6 MHz per V, 0.27 and 0.44 MHz per 10 mV against 15.4 MHz per 10 mV without the regulator.
+`fit.pushing` steps `vdd_dco` of two rings each on its own regulator, with the regulator's reference on the corner's supply. The regulator takes about 25 ns to recover from the ring's start at 1 ns, so its windows start at 40 ns and the step comes at 60 ns. With the level that followed `vbn` the stepped ring overshot and settled back over tens of ns, 0.1 to 0.2 MHz above the held ring, so the model takes the larger of the stepped and the held figure. Both rings still drift from their start by about 100 ppm over the windows, as much as a regulated step moves them, so the stepped ring's change is taken against the held ring's change over the same windows. In the `model` run at fast (band 29, fine 58, schematic, `runs/ldo.md`) the held ring read 7.45 MHz per V and the stepped one 11.1 MHz per V, 0.07 and 0.11 MHz per 10 mV, against 15.4 MHz per 10 mV without the regulator and 0.23 and 0.37 MHz per 10 mV with the level that followed `vbn`.
 
 ## Noise
 
-The regulator's output noise times the ring's pushing by its own supply is a budget source of its own (`ldo` in `krinor/noise.py`). The ring decks of the budget put the ring on the regulated level, and the rings that give the bias sensitivity each have a regulator of their own, so a step on `vbn` reaches them through the regulator's reference too. The noise is of the order of the bias term, and `ldo-noise-headroom.md` says why it is not lower yet.
+The regulator's output noise times the ring's pushing by its own supply is a budget source of its own (`ldo` in `krinor/noise.py`), and its deck holds the reference divider with the rest of the regulator. The ring decks of the budget put the ring on the regulated level, and the rings that give the bias sensitivity each have a regulator of their own, so a step on `vbn` reaches them through the regulator's currents too.

@@ -13,3 +13,5 @@ At slow `vbn` sits 0.15 V under the supply, so the input pair, its tail and its 
 ## Status
 
 The regulator keeps the first amplifier, and its noise stands as a budget source of its own (`ldo` in `krinor/noise.py`). Lowering it needs an input common mode below `vbn`, for example matched NMOS followers on both inputs into a PMOS pair, which frees the loads to run in strong inversion. That is not built.
+
+Since the level comes from `vdd_bias`, matched NMOS followers put the pair's common mode at 0.70 to 0.78 V and its loads run in strong inversion (`ldo-design.md`). The noise at 1 and 3 MHz stayed near the first amplifier's, 13.5 / 19.5 / 10.1 nV per root hertz at 1 MHz (typical / slow / fast, scratch noise deck with `kr_bias`, `runs/ldo.md`), because the followers add their own noise to the pair's. In the `model` run at fast the regulator's budget term read 2.96 ps at N = 12.

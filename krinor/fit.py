@@ -98,9 +98,10 @@ def code_bits(band, fine):
 # Ring with its loop loads
 
 def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=True, buffers=True):
-    """One kr_bias and kr_dco with the loads that ck drives in kr_pll: both prescalers, the counters and the
-    output multiplexer, with kr_pll's wire estimates. Codes reach the ring through kit buffers, or with buffers
-    False straight from sources."""
+    """One kr_bias, kr_ldo and kr_dco with the loads that ck drives in kr_pll: both prescalers, the counters and
+    the output multiplexer, with kr_pll's wire estimates. The regulator takes vdd_dco<index> down to the ring's
+    vdd_ring<index>, as in kr_pll. Codes reach the ring through kit buffers, or with buffers False straight from
+    sources."""
     names = [f"band{k}" for k in range(5, -1, -1)] + [f"fine{k}" for k in range(6, -1, -1)]
     lines = [f"* ring {index}: band {band}, fine {fine}"]
     for name, bit in zip(names, code_bits(band, fine)):
@@ -122,10 +123,11 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
         f"Xb{index}_bias_en bias_en_{index} bias_en_src{index} vdd 0 sg13g2_buf_1",
         f"Xb{index}_dco_en dco_en_{index} dco_en_src{index} vdd 0 sg13g2_buf_1",
         *([f"Xb{index}_rst rst_{index} rst_src{index} vdd 0 sg13g2_buf_1"] if loads else []),
-        f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_ring{index} 0 kr_bias",
+        f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_dco{index} 0 kr_bias",
+        f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd_dco{index} vdd_dco{index} 0 kr_ldo",
         f"Xdco{index} dco_en_{index} {' '.join(f'{name}_{index}' for name in names)} vbn{index} vbp{index} ck{index} "
-        f"vdd_ring{index} vdd_ring{index} 0 kr_dco",
-        f"Vring{index} vdd_ring{index} 0 {{vdd}}",
+        f"vdd_dco{index} vdd_ring{index} 0 kr_dco",
+        f"Vdco{index} vdd_dco{index} 0 {{vdd}}",
         f"Cw_ck{index} ck{index} 0 10f",
         f"Cw_vbn{index} vbn{index} 0 3f",
         f"Cw_vbp{index} vbp{index} 0 3f",
@@ -405,8 +407,9 @@ def divider(folder, header, netlist, vdd, minutes, band=None, fine=64):
 # DCO
 
 TABLE_BANDS = (0, 21, 42, 63)
-# long enough for eight edges after the first four at the slowest code at slow
-TABLE_STOP = {0: 20e-9, 21: 20e-9, 42: 40e-9, 63: 40e-9}
+# long enough for eight edges after the first four at the slowest code at slow; the ring on the regulator
+# gave 10 edges in 20 ns at band 21 and in 40 ns at band 63 there
+TABLE_STOP = {0: 20e-9, 21: 30e-9, 42: 40e-9, 63: 50e-9}
 # The ring's frequency converges with the time step: at typical, band 18, fine 64 it ran at 998.1, 1001.7
 # and 1002.7 MHz with a largest step of 40, 20 and 10 ps. The band table is taken at 40 ps to save time, and
 # scaled onto the runs near 1 GHz at a 10 ps step.
@@ -644,36 +647,42 @@ def near_fit(bands, f_fine0, f_fine127, band, fines, near, target=TARGET_HZ):
 # relaxed after a step. The rings run without the loop's loads, which sit behind the tap buffer on their own
 # supplies: at typical, band 18, fine 91, the loaded deck read 17.023 MHz per 10 mV and the bare one
 # 17.018, at a tenth of the CPU time.
+# The first window starts at 40 ns because the regulator takes about 25 ns to recover from the ring's start
+# at 1 ns; at fast the rings drifted by 3 MHz between 10 and 24 ns, ten times the regulated step.
 PUSH_STEP_V = 0.01
-PUSH_AT = 24e-9
+PUSH_AT = 60e-9
 PUSH_EDGE = 100e-12
-PUSH_STOP = 42e-9
-PUSH_BEFORE = (10e-9, 24e-9)
-PUSH_AFTER = (26e-9, 42e-9)
-# Share of the step's frequency change by which the two halves of the window after it may differ before
-# the response counts as lagging; the halves' own scatter at 10 ps is far below it.
+PUSH_STOP = 96e-9
+PUSH_BEFORE = (40e-9, 60e-9)
+PUSH_AFTER = (62e-9, 96e-9)
+# Share of the step's frequency change by which the second half of the window after it may still rise over
+# the first before the response counts as lagging; the halves' own scatter at 10 ps is far below it.
 PUSH_LAG_SHARE = 0.05
 
 
 def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR_STEP, loads=False):
-    """Ring 0 with its supply stepped by vdd_step at PUSH_AT and ring 1 at vdd + vdd_step throughout, each
-    with its own kr_bias on the corner's supply and its vbp branch on the ring's, as in kr_pll."""
+    """Ring 0 with its vdd_dco stepped by vdd_step at PUSH_AT and ring 1 at vdd + vdd_step throughout, each
+    through its own kr_ldo, with its own kr_bias core and the regulator's reference divider on the corner's
+    supply and its vbp branch on the regulated ring supply, as in kr_pll."""
     lines = [title, includes(header, netlist), "", "Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", ""]
     for index in range(2):
         circuit = ring_circuit(index, band, fine, 0, 1000, 1000, loads=loads)
-        bias = f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_ring{index} 0 kr_bias"
-        ring = f"Vring{index} vdd_ring{index} 0 {{vdd}}"
-        if circuit.count(bias) != 1 or circuit.count(ring) != 1:
-            raise FitError("the ring circuit no longer has its bias and supply lines as the pushing deck expects")
+        bias = f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd_dco{index} 0 kr_bias"
+        ldo = f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd_dco{index} vdd_dco{index} 0 kr_ldo"
+        ring = f"Vdco{index} vdd_dco{index} 0 {{vdd}}"
+        if circuit.count(bias) != 1 or circuit.count(ldo) != 1 or circuit.count(ring) != 1:
+            raise FitError("the ring circuit no longer has its bias, regulator and supply lines as the pushing deck expects")
         if index == 0:
-            supply = (f"Vring0 vdd_ring0 0 PWL(0 {{vdd}} {PUSH_AT * 1e12:.0f}p {{vdd}} "
+            supply = (f"Vdco0 vdd_dco0 0 PWL(0 {{vdd}} {PUSH_AT * 1e12:.0f}p {{vdd}} "
                       f"{(PUSH_AT + PUSH_EDGE) * 1e12:.0f}p {{vdd+{vdd_step:.6g}}})")
         else:
-            supply = f"Vring1 vdd_ring1 0 {{vdd+{vdd_step:.6g}}}"
-        circuit = [f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd 0 kr_bias" if line == bias
-                   else supply if line == ring else line for line in circuit]
+            supply = f"Vdco1 vdd_dco1 0 {{vdd+{vdd_step:.6g}}}"
+        moved = {bias: f"Xbias{index} bias_en_{index} vbn{index} vbp{index} vdd_ring{index} vdd 0 kr_bias",
+                 ldo: f"Xldo{index} bias_en_{index} vbn{index} vdd_ring{index} vdd vdd_dco{index} 0 kr_ldo",
+                 ring: supply}
+        circuit = [moved.get(line, line) for line in circuit]
         lines += circuit
-    saves = ["v(ck0)", "v(ck1)", "v(vbp0)", "v(vbp1)"]
+    saves = ["v(ck0)", "v(ck1)", "v(vbp0)", "v(vbp1)", "v(vdd_ring0)", "v(vdd_ring1)"]
     lines += [".control", "set num_threads=1", "option klu rshunt=1e12", f"save {' '.join(saves)}",
               f"tran 5p {PUSH_STOP:.4g} 0 {step * 1e12:.0f}p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {output} {' '.join(saves)}", ".endc", ".end", ""]
@@ -683,32 +692,40 @@ def pushing_deck(title, header, netlist, band, fine, vdd_step, output, step=NEAR
 def pushing_reading(stepped, held, vdd_step, before=PUSH_BEFORE, after=PUSH_AFTER):
     """Pushing in Hz/V from the rising edges of the stepped and the held ring.
 
-    pushing_hz_per_v is the held ring against the stepped ring before its step, so the settled pushing, and
-    step_hz_per_v the stepped ring's own change across the step. lag_share compares the change in the
-    second half of the window after the step with that in the first."""
+    held_hz_per_v is the held ring against the stepped ring before its step, so the settled pushing, and
+    step_hz_per_v the stepped ring's own change across the step. pushing_hz_per_v, which the model takes, is
+    the larger of the two, because through the regulator the step overshoots and settles back. lag_share
+    compares the change in the second half of the window after the step with that in the first.
+
+    Both rings are still drifting from their start by as much as a regulated step moves them (about 100 ppm over
+    the windows at fast), so every change of the stepped ring is taken against the held ring's own change over
+    the same windows."""
     if not (np.isfinite(vdd_step) and vdd_step != 0):
         raise FitError(f"supply step {vdd_step!r} V")
     f_before = 1 / ring_periods(stepped, *before)
     f_after = 1 / ring_periods(stepped, *after)
     f_held = 1 / ring_periods(held, *before)
+    g_after = 1 / ring_periods(held, *after)
     middle = (after[0] + after[1]) / 2
-    f_early = 1 / ring_periods(stepped, after[0], middle)
-    f_late = 1 / ring_periods(stepped, middle, after[1])
-    if abs(f_after - f_before) < 1e-5 * f_before:
-        raise FitError(f"the stepped ring's frequency moved by {abs(f_after / f_before - 1) * 1e6:.1f} ppm "
+    f_early = 1 / ring_periods(stepped, after[0], middle) - 1 / ring_periods(held, after[0], middle)
+    f_late = 1 / ring_periods(stepped, middle, after[1]) - 1 / ring_periods(held, middle, after[1])
+    move = (f_after - f_before) - (g_after - f_held)
+    if abs(move) < 1e-5 * f_before:
+        raise FitError(f"the stepped ring moved by {abs(move / f_before) * 1e6:.1f} ppm against the held ring "
                        f"across the step")
-    return {"pushing_hz_per_v": float((f_held - f_before) / vdd_step),
-            "step_hz_per_v": float((f_after - f_before) / vdd_step),
-            "lag_share": float((f_late - f_early) / (f_after - f_before)),
+    held, stepped = float((f_held - f_before) / vdd_step), float(move / vdd_step)
+    return {"pushing_hz_per_v": held if abs(held) >= abs(stepped) else stepped,
+            "held_hz_per_v": held, "step_hz_per_v": stepped,
+            "lag_share": float((f_late - f_early) / move),
             "f_hz": float(f_before), "vdd_step_v": float(vdd_step)}
 
 
 def pushing(folder, header, netlist, vdd, minutes, band=None, fine=64, vdd_step=PUSH_STEP_V):
     """The ring's pushing by its own supply (vdd_dco) with the bias on the corner's supply, at the code for 1 GHz.
 
-    The model steps by pushing_hz_per_v. tau_ns is 0 when the stepped ring reaches that frequency within
-    the first half of the window after its step; a lag beyond that is refused, since the deck is too short
-    to fit its time constant."""
+    The model steps by pushing_hz_per_v. tau_ns is 0 when the stepped ring reaches its frequency within
+    the first half of the window after its step, or overshoots and settles back; a response still rising
+    beyond that is refused, since the deck is too short to fit its time constant."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if band is None:
@@ -725,7 +742,7 @@ def pushing(folder, header, netlist, vdd, minutes, band=None, fine=64, vdd_step=
     vbp_before = float(np.mean(waves["v(vbp0)"][(t >= PUSH_BEFORE[0]) & (t < PUSH_BEFORE[1])]))
     vbp_after = float(np.mean(waves["v(vbp0)"][(t >= PUSH_AFTER[0]) & (t < PUSH_AFTER[1])]))
     vbp_held = float(np.mean(waves["v(vbp1)"][(t >= PUSH_BEFORE[0]) & (t < PUSH_BEFORE[1])]))
-    if abs(result["lag_share"]) > PUSH_LAG_SHARE:
+    if result["lag_share"] > PUSH_LAG_SHARE:
         raise FitError(f"the stepped ring's frequency still moved by {result['lag_share']:.1%} of its step "
                        f"across the window after it")
     result.update({"tau_ns": 0.0, "band": int(band), "fine": int(fine),

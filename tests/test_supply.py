@@ -47,9 +47,23 @@ def test_pushing_reading_sign_and_order():
     assert down["pushing_hz_per_v"] == pytest.approx(1.5e9, rel=1e-3)
     # the same edges read as a step up give the opposite sign
     assert fit.pushing_reading(stepped, held, 0.01)["pushing_hz_per_v"] == pytest.approx(-1.5e9, rel=1e-3)
-    # the held ring taken for the stepped one does not move across the step
+    # the held ring taken for the stepped one reads the opposite sign
+    assert fit.pushing_reading(held, stepped, -0.01)["step_hz_per_v"] == pytest.approx(-1.35e9, rel=1e-3)
+
+
+def test_pushing_reading_takes_the_step_against_the_held_rings_drift():
+    # both rings fall by 100 ppm a 40 ns; the step adds 0.5 MHz, the held ring sits 0.6 MHz up
+    drift = lambda t: 1.0e9 * (1 - 100e-6 * t / 40e-9)
+    stepped = edge_train(lambda t: drift(t) + (0.5e6 if t >= fit.PUSH_AT else 0.0), fit.PUSH_STOP)
+    held = edge_train(lambda t: drift(t) + 0.6e6, fit.PUSH_STOP)
+    result = fit.pushing_reading(stepped, held, 0.01)
+    assert result["step_hz_per_v"] == pytest.approx(50e6, rel=0.02)
+    assert result["held_hz_per_v"] == pytest.approx(60e6, rel=0.02)
+    assert result["pushing_hz_per_v"] == result["held_hz_per_v"]
+    assert abs(result["lag_share"]) < 0.05
+    # the same drift with no step fails, though the stepped ring's own frequency moves by 200 ppm
     with pytest.raises(fit.FitError):
-        fit.pushing_reading(held, stepped, -0.01)
+        fit.pushing_reading(edge_train(drift, fit.PUSH_STOP), edge_train(lambda t: drift(t) + 0.6e6, fit.PUSH_STOP), 0.01)
 
 
 def test_pushing_reading_sees_a_lag():
@@ -60,25 +74,41 @@ def test_pushing_reading_sees_a_lag():
     assert result["lag_share"] > 2 * fit.PUSH_LAG_SHARE
 
 
+def test_pushing_reading_takes_the_larger_of_an_overshoot_and_the_settled_step():
+    # through the regulator: 20 MHz at once, settling back to 13.5 MHz with a 10 ns time constant
+    overshoot = lambda t: 1.0e9 + 13.5e6 + 6.5e6 * math.exp(-(t - fit.PUSH_AT) / 10e-9) if t >= fit.PUSH_AT else 1.0e9
+    held = edge_train(lambda t: 1.0135e9, fit.PUSH_STOP)
+    result = fit.pushing_reading(edge_train(overshoot, fit.PUSH_STOP), held, 0.01)
+    assert result["lag_share"] < 0
+    assert result["held_hz_per_v"] == pytest.approx(1.35e9, rel=1e-3)
+    assert result["pushing_hz_per_v"] == result["step_hz_per_v"] > 1.40e9
+    # the same with a smaller overshoot than the held ring's figure keeps the held one
+    result = fit.pushing_reading(edge_train(overshoot, fit.PUSH_STOP), edge_train(lambda t: 1.03e9, fit.PUSH_STOP), 0.01)
+    assert result["pushing_hz_per_v"] == result["held_hz_per_v"] == pytest.approx(3.0e9, rel=1e-3)
+
+
 def test_pushing_reading_fails_on_missing_edges():
     held = edge_train(lambda t: 1.0e9, fit.PUSH_STOP)
     with pytest.raises(fit.FitError):
-        fit.pushing_reading(held[held < 20e-9], held, 0.01)
+        fit.pushing_reading(held[held < fit.PUSH_AT - 4e-9], held, 0.01)
     with pytest.raises(fit.FitError):
         fit.pushing_reading(held, held, 0.0)
     with pytest.raises(fit.FitError):
         fit.pushing_reading(held, held, 0.01)
 
 
-def test_pushing_deck_steps_the_ring_alone():
+def test_pushing_deck_steps_vdd_dco_through_the_regulator():
     deck = fit.pushing_deck("Pushing fit", "header.spice", "cells.spice", 18, 74, 0.01, "out.txt")
     lines = deck.splitlines()
     assert lines[0] == "Pushing fit"
     assert "Xbias0 bias_en_0 vbn0 vbp0 vdd_ring0 vdd 0 kr_bias" in lines
     assert "Xbias1 bias_en_1 vbn1 vbp1 vdd_ring1 vdd 0 kr_bias" in lines
-    assert "Vring0 vdd_ring0 0 PWL(0 {vdd} 24000p {vdd} 24100p {vdd+0.01})" in lines
-    assert "Vring1 vdd_ring1 0 {vdd+0.01}" in lines
-    assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_ring0 vdd_ring0 0 kr_dco") for line in lines)
+    assert "Xldo0 bias_en_0 vbn0 vdd_ring0 vdd vdd_dco0 0 kr_ldo" in lines
+    assert "Vdco0 vdd_dco0 0 PWL(0 {vdd} 60000p {vdd} 60100p {vdd+0.01})" in lines
+    assert "Vdco1 vdd_dco1 0 {vdd+0.01}" in lines
+    assert not any(line.startswith("Vring") for line in lines)
+    # the ring on the regulated supply, its tap buffer's output stage on vdd_dco
+    assert any(line.startswith("Xdco0 ") and line.endswith(" ck0 vdd_dco0 vdd_ring0 0 kr_dco") for line in lines)
     loaded = fit.pushing_deck("Pushing fit", "header.spice", "cells.spice", 18, 74, 0.01, "out.txt", loads=True)
     assert not any("vdd_ring" in line for line in loaded.splitlines() if line.startswith(("Xnor", "Xcnt", "Xmux")))
 

@@ -18,9 +18,10 @@ terminal count.
        │                              │                  ▲ sel_ring, rst_n │ ack
        ▼                              │    ck            │                 ▼
     kr_tdc ◄── div ◄── kr_counters ◄──┬── kr_presc_nor ◄──┬──── kr_dco ◄── band[5:0], fine[6:0]
-       │ q[31:0]        ▲   ▲         └── kr_presc_static ◄┘      ▲
-       ▼                │   │ run_nor, sel_nor, m, s              │ vbn, vbp
-     kr_ctrl (ref domain)┴───┘  lock, codes, registers          kr_bias
+       │ q[31:0]        ▲   ▲         └── kr_presc_static ◄┘      ▲          ▲
+       ▼                │   │ run_nor, sel_nor, m, s     vbn, vbp │          │ vdd_ring
+     kr_ctrl (ref domain)┴───┘  lock, codes, registers          kr_bias ──► kr_ldo ◄── vdd_dco, vdd_bias
+                                                                        vbn
 ```
 
 ## Results
@@ -56,8 +57,9 @@ step, which the logic bench catches; and a missing via in the drawn NOR counter,
 
 Runs outside CI are recorded with their commands: corner crossings in `runs/crossings.md` and
 `runs/crossings-dco.md`, the ring's drift after enable in `runs/ring-drift.md`, the band plate ties and their
-switch stress in `runs/dco-plate-tie.md`, and the flow's attempts in `runs/flow.md`. The `tdc` bench is
-configured but no row reads it, so CI does not run it.
+switch stress in `runs/dco-plate-tie.md`, the ring's regulator in `runs/ldo.md`, and the flow's attempts in
+`runs/flow.md`. The `tdc` and `ldo` benches are configured but no row reads them; CI runs the `ldo` bench for
+the datasheet and does not run the `tdc` bench.
 
 ## Running it
 

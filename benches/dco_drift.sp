@@ -29,19 +29,19 @@ Vcf3 cf3 0 {bit(fine, 3)}
 Vcf2 cf2 0 {bit(fine, 2)}
 Vcf1 cf1 0 {bit(fine, 1)}
 Vcf0 cf0 0 {bit(fine, 0)}
-Xbb5 band5 cb5 vlog 0 sg13g2_buf_1
-Xbb4 band4 cb4 vlog 0 sg13g2_buf_1
-Xbb3 band3 cb3 vlog 0 sg13g2_buf_1
-Xbb2 band2 cb2 vlog 0 sg13g2_buf_1
-Xbb1 band1 cb1 vlog 0 sg13g2_buf_1
-Xbb0 band0 cb0 vlog 0 sg13g2_buf_1
-Xbf6 fine6 cf6 vlog 0 sg13g2_buf_1
-Xbf5 fine5 cf5 vlog 0 sg13g2_buf_1
-Xbf4 fine4 cf4 vlog 0 sg13g2_buf_1
-Xbf3 fine3 cf3 vlog 0 sg13g2_buf_1
-Xbf2 fine2 cf2 vlog 0 sg13g2_buf_1
-Xbf1 fine1 cf1 vlog 0 sg13g2_buf_1
-Xbf0 fine0 cf0 vlog 0 sg13g2_buf_1
+Xbb5 band5 cb5 vring 0 sg13g2_buf_1
+Xbb4 band4 cb4 vring 0 sg13g2_buf_1
+Xbb3 band3 cb3 vring 0 sg13g2_buf_1
+Xbb2 band2 cb2 vring 0 sg13g2_buf_1
+Xbb1 band1 cb1 vring 0 sg13g2_buf_1
+Xbb0 band0 cb0 vring 0 sg13g2_buf_1
+Xbf6 fine6 cf6 vring 0 sg13g2_buf_1
+Xbf5 fine5 cf5 vring 0 sg13g2_buf_1
+Xbf4 fine4 cf4 vring 0 sg13g2_buf_1
+Xbf3 fine3 cf3 vring 0 sg13g2_buf_1
+Xbf2 fine2 cf2 vring 0 sg13g2_buf_1
+Xbf1 fine1 cf1 vring 0 sg13g2_buf_1
+Xbf0 fine0 cf0 vring 0 sg13g2_buf_1
 
 * bias, regulator and ring enabled on the same edge at 1 ns
 Vcen cen 0 PWL(0 0 1n 0 1.04n {vdd})

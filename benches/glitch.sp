@@ -47,23 +47,23 @@ Vband3 band3_src 0 PWL(0 {bit(band, 3)} 110n {bit(band, 3)} 110.04n {bit(band_up
 Vband2 band2_src 0 PWL(0 {bit(band, 2)} 110n {bit(band, 2)} 110.04n {bit(band_up, 2)} 140n {bit(band_up, 2)} 140.04n {bit(band_jump, 2)})
 Vband1 band1_src 0 PWL(0 {bit(band, 1)} 110n {bit(band, 1)} 110.04n {bit(band_up, 1)} 140n {bit(band_up, 1)} 140.04n {bit(band_jump, 1)})
 Vband0 band0_src 0 PWL(0 {bit(band, 0)} 110n {bit(band, 0)} 110.04n {bit(band_up, 0)} 140n {bit(band_up, 0)} 140.04n {bit(band_jump, 0)})
-Xbuf_band5 band5 band5_src vlog 0 sg13g2_buf_1
-Xbuf_band4 band4 band4_src vlog 0 sg13g2_buf_1
-Xbuf_band3 band3 band3_src vlog 0 sg13g2_buf_1
-Xbuf_band2 band2 band2_src vlog 0 sg13g2_buf_1
-Xbuf_band1 band1 band1_src vlog 0 sg13g2_buf_1
-Xbuf_band0 band0 band0_src vlog 0 sg13g2_buf_1
+Xbuf_band5 band5 band5_src vdd_ring 0 sg13g2_buf_1
+Xbuf_band4 band4 band4_src vdd_ring 0 sg13g2_buf_1
+Xbuf_band3 band3 band3_src vdd_ring 0 sg13g2_buf_1
+Xbuf_band2 band2 band2_src vdd_ring 0 sg13g2_buf_1
+Xbuf_band1 band1 band1_src vdd_ring 0 sg13g2_buf_1
+Xbuf_band0 band0 band0_src vdd_ring 0 sg13g2_buf_1
 
 * fine code at mid-scale (64)
 Vfine_hi fine_hi 0 {vdd}
 Vfine_lo fine_lo 0 0
-Xbuf_fine6 fine6 fine_hi vlog 0 sg13g2_buf_1
-Xbuf_fine5 fine5 fine_lo vlog 0 sg13g2_buf_1
-Xbuf_fine4 fine4 fine_lo vlog 0 sg13g2_buf_1
-Xbuf_fine3 fine3 fine_lo vlog 0 sg13g2_buf_1
-Xbuf_fine2 fine2 fine_lo vlog 0 sg13g2_buf_1
-Xbuf_fine1 fine1 fine_lo vlog 0 sg13g2_buf_1
-Xbuf_fine0 fine0 fine_lo vlog 0 sg13g2_buf_1
+Xbuf_fine6 fine6 fine_hi vdd_ring 0 sg13g2_buf_1
+Xbuf_fine5 fine5 fine_lo vdd_ring 0 sg13g2_buf_1
+Xbuf_fine4 fine4 fine_lo vdd_ring 0 sg13g2_buf_1
+Xbuf_fine3 fine3 fine_lo vdd_ring 0 sg13g2_buf_1
+Xbuf_fine2 fine2 fine_lo vdd_ring 0 sg13g2_buf_1
+Xbuf_fine1 fine1 fine_lo vdd_ring 0 sg13g2_buf_1
+Xbuf_fine0 fine0 fine_lo vdd_ring 0 sg13g2_buf_1
 
 * ring on its regulated supply
 Xbias bias_en vbn vbp vdd_ring vdd_dco 0 kr_bias

@@ -106,7 +106,7 @@ def ring_circuit(index, band, fine, bias_on_ps, ring_on_ps, release_ps, loads=Tr
     lines = [f"* ring {index}: band {band}, fine {fine}"]
     for name, bit in zip(names, code_bits(band, fine)):
         if buffers:
-            lines.append(f"Xb{index}_{name} {name}_{index} {'hi' if bit else '0'} vdd 0 sg13g2_buf_1")
+            lines.append(f"Xb{index}_{name} {name}_{index} {'hi' if bit else '0'} vdd_ring{index} 0 sg13g2_buf_1")
         else:
             lines.append(f"V{index}_{name} {name}_{index} 0 {'{vdd}' if bit else '0'}")
     # the hi, lo and reset buffers serve the loads alone

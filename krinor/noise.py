@@ -354,8 +354,8 @@ def bias_deck(lead, vdd):
 
 
 def ring_instance(tag, band, fine, vbn, vbp, ring="vreg"):
-    """One ring on fixed bias sources, its codes and tap buffer on vdd and its stages on the supply ring."""
-    codes, names = code_lines(tag, band, fine, "vdd")
+    """One ring on fixed bias sources, its tap buffer on vdd, and its stages and code buffers on the supply ring."""
+    codes, names = code_lines(tag, band, fine, ring)
     return codes + [f"Vbn{tag} vbn{tag} 0 {vbn:.6g}", f"Vbp{tag} vbp{tag} 0 {vbp:.6g}",
                     f"Xdco{tag} en {' '.join(names)} vbn{tag} vbp{tag} ck{tag} vdd {ring} 0 n1_{tag} n2_{tag} n3_{tag} kr_dco_noise",
                     f"Cck{tag} ck{tag} 0 30f"]
@@ -417,7 +417,7 @@ def ring_noise_deck(lead, vdd, vreg, band, fine, vbn, vbp, points):
 
     points: (node, v1, v2, v3). The ring's codes come from kit buffers and its bias from fixed sources, so the bias
     block's own noise stays out of this term."""
-    codes, names = code_lines("r", band, fine, "vdd")
+    codes, names = code_lines("r", band, fine, "vreg")
     lines = ["krinor noise: ring device noise at the cycle's bias points", *lead, f"Vdd vdd 0 {vdd}", f"Vreg vreg 0 {vreg:.6g}",
              f"Vhi hi 0 {vdd}", "Vlo lo 0 0", *codes, f"Vbn vbn 0 {vbn:.6g}", f"Vbp vbp 0 {vbp:.6g}",
              f"Xdco hi {' '.join(names)} vbn vbp ck vdd vreg 0 n1 n2 n3 kr_dco_noise", "Cck ck 0 30f",

@@ -3,23 +3,25 @@
 .subckt kr_pll ref rst_n bias_en dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 m2 m1 m0 s2 s1 s0 sel_nor run_nor div_rst sel_ring ck div ps q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 nor_ok ring_ack clk_out vdd_dig vdd_bias vdd_dco vdd_tdc vdd_nor vdd_static vdd_cnt vdd_mux vdd_spine vss
 
 * Code buffers
-* Every logic output reaches its block through a kit buffer on the digital supply.
+* Every logic output reaches its block through a kit buffer on the digital supply,
+* except the band and fine codes: their buffers sit on vdd_ring, so that no band switch
+* or fine capacitor gate rises above the ring's own supply (doc/notes/dco-band-switch-stress.md).
 Xb_rst_n rst_n_b rst_n vdd_dig vss sg13g2_buf_1
 Xb_bias_en bias_en_b bias_en vdd_dig vss sg13g2_buf_1
 Xb_dco_en dco_en_b dco_en vdd_dig vss sg13g2_buf_1
-Xb_band5 band5_b band5 vdd_dig vss sg13g2_buf_1
-Xb_band4 band4_b band4 vdd_dig vss sg13g2_buf_1
-Xb_band3 band3_b band3 vdd_dig vss sg13g2_buf_1
-Xb_band2 band2_b band2 vdd_dig vss sg13g2_buf_1
-Xb_band1 band1_b band1 vdd_dig vss sg13g2_buf_1
-Xb_band0 band0_b band0 vdd_dig vss sg13g2_buf_1
-Xb_fine6 fine6_b fine6 vdd_dig vss sg13g2_buf_1
-Xb_fine5 fine5_b fine5 vdd_dig vss sg13g2_buf_1
-Xb_fine4 fine4_b fine4 vdd_dig vss sg13g2_buf_1
-Xb_fine3 fine3_b fine3 vdd_dig vss sg13g2_buf_1
-Xb_fine2 fine2_b fine2 vdd_dig vss sg13g2_buf_1
-Xb_fine1 fine1_b fine1 vdd_dig vss sg13g2_buf_1
-Xb_fine0 fine0_b fine0 vdd_dig vss sg13g2_buf_1
+Xb_band5 band5_b band5 vdd_ring vss sg13g2_buf_1
+Xb_band4 band4_b band4 vdd_ring vss sg13g2_buf_1
+Xb_band3 band3_b band3 vdd_ring vss sg13g2_buf_1
+Xb_band2 band2_b band2 vdd_ring vss sg13g2_buf_1
+Xb_band1 band1_b band1 vdd_ring vss sg13g2_buf_1
+Xb_band0 band0_b band0 vdd_ring vss sg13g2_buf_1
+Xb_fine6 fine6_b fine6 vdd_ring vss sg13g2_buf_1
+Xb_fine5 fine5_b fine5 vdd_ring vss sg13g2_buf_1
+Xb_fine4 fine4_b fine4 vdd_ring vss sg13g2_buf_1
+Xb_fine3 fine3_b fine3 vdd_ring vss sg13g2_buf_1
+Xb_fine2 fine2_b fine2 vdd_ring vss sg13g2_buf_1
+Xb_fine1 fine1_b fine1 vdd_ring vss sg13g2_buf_1
+Xb_fine0 fine0_b fine0 vdd_ring vss sg13g2_buf_1
 Xb_m2 m2_b m2 vdd_dig vss sg13g2_buf_1
 Xb_m1 m1_b m1 vdd_dig vss sg13g2_buf_1
 Xb_m0 m0_b m0 vdd_dig vss sg13g2_buf_1

@@ -58,8 +58,8 @@ REFERENCE_START = 2e-9
 # A start further than this from the plan means the probe no longer describes the run.
 START_TOLERANCE_STEPS = 3
 # The init run starts with the bias enabled and settled at its operating point and enables the ring at 1 ns,
-# then takes its snapshot at 280 ns. From its enable the ring comes up to speed over about 60 ns while the weak
-# pull-ups recharge the off band plates (doc/notes/loop-start-ring-rise.md). The sequencer enables the bias and
+# then takes its snapshot at 280 ns. From its enable the ring comes up to speed over about 60 ns
+# (doc/notes/loop-start-ring-rise.md). The sequencer enables the bias and
 # the ring together, but the bias then needs its 1 us bypass pulse, which would take the init run past a
 # microsecond. Behind the 30 kHz filter the ring's start hardly moves the bias: at typical the ring stayed within
 # 0.45 fine steps of the frequency it settles to after a joint enable, from 50 ns to 0.5 us (`runs/ring-drift.md`).

@@ -56,6 +56,7 @@ area: deps $(LAYOUT)
 # Datasheet from the run folders of a whole sign-off run (CI's), with its area and plots
 SPEC ?= build/signoff/krinor/spec
 NOR_RUN ?= build/signoff/kr_presc_nor
+LDO_RUN ?= build/signoff/ldo
 RUN ?= the sign-off run in build/signoff of commit $(shell git rev-parse --short HEAD)
 
 datasheet: deps $(LAYOUT)
@@ -64,6 +65,7 @@ datasheet: deps $(LAYOUT)
 	$(PYTHON) -m krinor.area --section --logic $(firstword $(wildcard $(SPEC)/flow/*/timing_slow.rpt) \
 		$(SPEC)/flow/timing_slow.rpt) --out build/datasheet/area.md
 	$(PYTHON) -m krinor.datasheet doc/datasheet.md.in --spec $(SPEC) --spec kr_presc_nor=$(NOR_RUN)/spec \
+		--spec $(LDO_RUN)/spec \
 		--report $(NOR_RUN)/report.json --limits signoff/krinor.limits.toml --limits signoff/kr_presc_nor.limits.toml \
 		--text area=build/datasheet/area.md --run "$(RUN)" --out doc/datasheet.md
 

@@ -31,6 +31,12 @@ MAX_STEP = 5e-12
 
 # Bias sensitivity
 BIAS_STEP = 0.01
+# A kr_ldo whose ring is parked has no load, and the operating point of such a deck can leave vdd_ring some 70 mV
+# above its level (1.118 against 1.044 V at slow), which the started ring then takes 90 ns to draw down. The decks
+# start each regulated ring's supply at the regulator's level, and the rings are read once it has settled.
+SENSITIVITY_STOP = 50e-9
+SENSITIVITY_FROM = 30e-9
+SENSITIVITY_SETTLED = 1e-3
 
 # Gate stages on the reference side (two buffers, the launch stage and a
 # whole line, which is more than any tap needs) and on the divider side (the
@@ -374,7 +380,7 @@ def rings_deck(lead, vdd, vreg, cases, stop_s, title):
     lines = [title, *lead, *supply_lines(vdd, vreg)]
     for index, (band, fine, vbn, vbp, supply) in enumerate(cases):
         if supply is None:
-            lines += regulated_ring(index, band, fine, vbn, vbp)
+            lines += regulated_ring(index, band, fine, vbn, vbp) + [f".ic v(vreg{index})={vreg:.6g}"]
         else:
             lines += ring_instance(index, band, fine, vbn, vbp, ring=f"vs{index}") + [f"Vs{index} vs{index} 0 {supply:.6g}"]
     saves = " ".join([f"v(n1_{index})" for index in range(len(cases))]
@@ -477,15 +483,24 @@ def printed(path, names):
     return values
 
 
-def ring_frequencies(table, vdd, count, start):
-    """Frequency of each ring from its n1 rising edges after start."""
+def ring_frequencies(table, vdd, count, start, settled=None):
+    """Frequency of each ring from its n1 rising edges after start. With settled (a share), the two halves of
+    that span must agree within it, or the ring is still settling."""
     result = []
     for index in range(count):
         edges = wave.crossings(table["time"], table[f"v(n1_{index})"], vdd / 2, "rise")
         edges = edges[edges > start]
         if len(edges) < 5:
             raise NoiseError(f"ring {index} gave {len(edges)} edges after {start * 1e9:.0f} ns")
-        result.append((len(edges) - 1) / (edges[-1] - edges[0]))
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        if settled is not None:
+            half = len(edges) // 2
+            early = half / (edges[half] - edges[0])
+            late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
+            if abs(late - early) > settled * frequency:
+                raise NoiseError(f"ring {index} is still settling after {start * 1e9:.0f} ns: "
+                                 f"{early / 1e6:.2f} then {late / 1e6:.2f} MHz")
+        result.append(frequency)
     return result
 
 
@@ -632,15 +647,15 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     cases = [(band, fine, vbn, vbp, None), (band, fine, vbn + BIAS_STEP, vbp, None), (band, fine, vbn - BIAS_STEP, vbp, None),
              (band, fine, vbn, vbp + BIAS_STEP, None), (band, fine, vbn, vbp - BIAS_STEP, None),
              (band, fine, vbn, vbp + BIAS_STEP, vreg + BIAS_STEP), (band, fine, vbn, vbp - BIAS_STEP, vreg - BIAS_STEP)]
-    cpu["sensitivity"] = run_ngspice(folder, "noise_sensitivity", rings_deck(lead, vdd, vreg, cases, 14e-9,
+    cpu["sensitivity"] = run_ngspice(folder, "noise_sensitivity", rings_deck(lead, vdd, vreg, cases, SENSITIVITY_STOP,
                                      "krinor noise: ring frequency against vbn, vbp and its own supply"), deadline)
     table = read_table(folder / "rings.txt")
-    frequencies = ring_frequencies(table, vreg, len(cases), 5e-9)
+    frequencies = ring_frequencies(table, vreg, len(cases), SENSITIVITY_FROM, SENSITIVITY_SETTLED)
     f_ring = frequencies[0]
     sensitivity_n = (frequencies[1] - frequencies[2]) / (2 * BIAS_STEP)
     sensitivity_p = (frequencies[3] - frequencies[4]) / (2 * BIAS_STEP)
     pushing = (frequencies[5] - frequencies[6]) / (2 * BIAS_STEP)
-    ring_current = ring_supply_current(table, [5, 6], 5e-9)
+    ring_current = ring_supply_current(table, [5, 6], SENSITIVITY_FROM)
 
     # the regulator's own noise, with a resistor drawing the ring's current
     cpu["ldo"] = run_ngspice(folder, "noise_ldo", ldo_deck(lead, vdd, vbn, vreg / ring_current), deadline)

@@ -307,3 +307,31 @@ def test_regulator_deck_needs_a_positive_load():
     for load in (0.0, -1.0, float("nan")):
         with pytest.raises(noise.NoiseError):
             noise.ldo_deck(["* lead"], 1.2, 0.9, load)
+
+
+def ring_table(frequency_of_time, stop=50e-9, step=1e-12):
+    """n1 of one ring as a square wave whose phase is the integral of frequency_of_time."""
+    time = np.arange(0, stop, step)
+    phase = np.cumsum(frequency_of_time(time)) * step
+    return {"time": time, "v(n1_0)": np.where(np.mod(phase, 1.0) < 0.5, 1.0, 0.0)}
+
+
+def test_ring_frequencies_reads_a_known_ring_and_refuses_one_still_settling():
+    steady = ring_table(lambda t: np.full_like(t, 1.0e9))
+    assert noise.ring_frequencies(steady, 1.0, 1, 30e-9, 1e-3)[0] == pytest.approx(1.0e9, rel=2e-4)
+    slow = ring_table(lambda t: np.full_like(t, 0.5e9))
+    assert noise.ring_frequencies(slow, 1.0, 1, 30e-9, 1e-3)[0] == pytest.approx(0.5e9, rel=2e-4)
+    # falling by 1 % over the span, as a regulated ring drawing its supply down from above its level
+    falling = ring_table(lambda t: 1.0e9 * (1 - 0.01 * np.clip((t - 30e-9) / 20e-9, 0, 1)))
+    with pytest.raises(noise.NoiseError, match="still settling"):
+        noise.ring_frequencies(falling, 1.0, 1, 30e-9, 1e-3)
+    assert noise.ring_frequencies(falling, 1.0, 1, 30e-9)[0] < 1.0e9
+    with pytest.raises(noise.NoiseError):
+        noise.ring_frequencies(steady, 1.0, 1, 48e-9, 1e-3)
+
+
+def test_regulated_rings_start_at_the_regulators_level():
+    deck = noise.rings_deck(["* lead"], 1.14, 1.053, [(3, 51, 0.99, 0.13, None), (3, 51, 0.99, 0.13, 1.063)],
+                            noise.SENSITIVITY_STOP, "title")
+    assert ".ic v(vreg0)=1.053" in deck
+    assert ".ic v(vreg1)" not in deck

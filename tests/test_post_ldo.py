@@ -63,11 +63,20 @@ def write_bias(path, level=0.9, corner=11e3):
     path.write_text("\n".join(lines) + "\n")
 
 
-def folder_with(tmp_path, columns=None, bias=None, **noise):
+def folder_with(tmp_path, columns=None, bias=None, level=LEVEL, **noise):
     write_run(tmp_path / "ldo_tran.txt", columns if columns is not None else run())
     write_noise(tmp_path / "ldo_noise.txt", **noise)
     write_bias(tmp_path / "ldo_bias.txt", **(bias or {}))
+    (tmp_path / "ldo_op.txt").write_text(f"v(vreg) = {level:.10e}\n")
     return tmp_path
+
+
+def with_tail(columns, size, tau=23e-6):
+    """The run with a slow tail of size (V) at enable added to vreg up to the end of the tones."""
+    t = columns["time"]
+    inside = (t > ldo.ENABLE_S) & (t <= ldo.TONES_S[1])
+    columns["v(vreg)"][inside] += size * np.exp(-(t[inside] - ldo.ENABLE_S) / tau)
+    return columns
 
 
 def test_known_regulator_gives_every_figure(tmp_path):
@@ -88,6 +97,25 @@ def test_known_regulator_gives_every_figure(tmp_path):
     assert results["bias_corner_khz"] == pytest.approx(11.0, rel=0.01)
     # 10 nV per root hertz from 10 kHz to 31.25 MHz
     assert results["noise_uv"] == pytest.approx(10e-3 * math.sqrt(31.25e6 - 1e4), rel=1e-3)
+    assert results["vreg_settled_v"] == pytest.approx(LEVEL, abs=1e-9)
+    assert results["start_tail_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_a_slow_tail_is_judged_against_the_operating_point(tmp_path):
+    # 1.5 mV low at enable with a 23 us tail: the run's own last 200 ns sit as low as its first microsecond
+    with pytest.raises(ldo.LdoError, match="operating point"):
+        ldo.figures(folder_with(tmp_path, with_tail(run(), -1.5e-3)))
+
+
+def test_a_small_tail_reads_its_size_and_sign(tmp_path):
+    # +0.6 mV with a 23 us tail stays inside 1 mV, and reads about 0.6 * exp(-0.9 / 23) mV over 0.8 to 1 us
+    results = ldo.figures(folder_with(tmp_path, with_tail(run(), 0.6e-3)))
+    assert results["start_tail_mv"] == pytest.approx(0.6 * math.exp(-0.87 / 23), abs=0.01)
+    # the tail lifts the rise, so it comes within 1 mV where the rise is 1.6 mV short, and 0.4 mV when it is low
+    assert results["startup_ns"] == pytest.approx(50 * math.log(960 / 1.6), abs=12)
+    results = ldo.figures(folder_with(tmp_path, with_tail(run(), -0.6e-3)))
+    assert results["start_tail_mv"] == pytest.approx(-0.6 * math.exp(-0.87 / 23), abs=0.01)
+    assert results["startup_ns"] == pytest.approx(50 * math.log(960 / 0.4), abs=12)
 
 
 def test_a_tone_twice_as_large_reads_6_db_less(tmp_path):
@@ -164,6 +192,18 @@ def test_missing_files_fail(tmp_path):
     with pytest.raises(wave.WaveError):
         ldo.figures(tmp_path)
     write_run(tmp_path / "ldo_tran.txt", run())
+    with pytest.raises(ldo.LdoError):
+        ldo.figures(tmp_path)
+    folder_with(tmp_path)
+    (tmp_path / "ldo_op.txt").unlink()
+    with pytest.raises(ldo.LdoError):
+        ldo.figures(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "v(vreg) = x\n", "v(vbn) = 0.9\n", "v(vreg) = 1.0 1.1\n", "v(vreg) = -1.0\n"])
+def test_a_garbled_operating_point_fails(tmp_path, text):
+    folder_with(tmp_path)
+    (tmp_path / "ldo_op.txt").write_text(text)
     with pytest.raises(ldo.LdoError):
         ldo.figures(tmp_path)
 

@@ -18,8 +18,10 @@ RAMP_S = (2.2e-6, 3.2e-6)
 RAMP_TOP_V = 0.06
 RAMP_BOTTOM_V = 0.85
 
-# start-up: vreg within STARTUP_TOLERANCE_V of its mean over the last SETTLED_S before the tones,
-# judged on WINDOW_S means so that the ring's own ripple does not count
+# start-up: vreg within STARTUP_TOLERANCE_V of its level at the operating point with the regulator on, judged on
+# WINDOW_S means so that the ring's own ripple does not count. The operating point holds the reference filter
+# settled, so a tail slower than the run shows up against it, where a level read late in the run would
+# move with the tail. start_tail_mv is vreg's mean over the last SETTLED_S before the tones less that level.
 STARTUP_TOLERANCE_V = 1e-3
 SETTLED_S = 200e-9
 WINDOW_S = 10e-9
@@ -52,17 +54,35 @@ def window_means(t, v, start, stop, width=WINDOW_S):
     return starts + width / 2, np.array(means)
 
 
-def startup(t, vreg, enable=ENABLE_S, settled_by=TONES_S[0], tolerance=STARTUP_TOLERANCE_V):
-    """Time from enable until every window mean of vreg stays within tolerance of its settled level;
-    (time, settled level)."""
+def startup(t, vreg, level, enable=ENABLE_S, settled_by=TONES_S[0], tolerance=STARTUP_TOLERANCE_V):
+    """Time from enable until every window mean of vreg stays within tolerance of level, the settled level;
+    (time, vreg's mean over the last SETTLED_S before settled_by less level)."""
     centres, means = window_means(t, vreg, enable, settled_by)
-    settled = float(np.mean(means[centres > settled_by - SETTLED_S]))
-    outside = np.nonzero(np.abs(means - settled) > tolerance)[0]
+    tail = float(np.mean(means[centres > settled_by - SETTLED_S])) - level
+    outside = np.nonzero(np.abs(means - level) > tolerance)[0]
     if len(outside) == 0:
         raise LdoError("vreg was already at its level at enable, so the run shows no start-up")
     if centres[outside[-1]] > settled_by - SETTLED_S:
-        raise LdoError(f"vreg not within {tolerance * 1e3:g} mV of its level by {settled_by * 1e6:g} us")
-    return float(centres[outside[-1]] + WINDOW_S / 2 - enable), settled
+        raise LdoError(f"vreg not within {tolerance * 1e3:g} mV of its operating point by {settled_by * 1e6:g} us: "
+                       f"{tail * 1e3:+.3f} mV off it over the last {SETTLED_S * 1e9:.0f} ns")
+    return float(centres[outside[-1]] + WINDOW_S / 2 - enable), tail
+
+
+def read_level(path):
+    """vreg at the operating point with the regulator on, from the deck's print."""
+    path = Path(path)
+    if not path.is_file():
+        raise LdoError(f"{path}: no such file")
+    words = path.read_text(errors="replace").split()
+    if len(words) != 3 or words[:2] != ["v(vreg)", "="]:
+        raise LdoError(f"{path}: not a line v(vreg) = value")
+    try:
+        level = float(words[2])
+    except ValueError:
+        raise LdoError(f"{path}: unparsed value {words[2]}") from None
+    if not 0 < level < 2:
+        raise LdoError(f"{path}: vreg at {level:g} V at the operating point")
+    return level
 
 
 def tone_amplitudes(t, v, start, stop, frequencies=TONE_HZ):
@@ -206,8 +226,10 @@ def figures(folder):
 
     results = {}
     supply = supply_of(t, vin)
-    results["startup_ns"], level = startup(t, vreg)
+    level = read_level(folder / "ldo_op.txt")
+    results["startup_ns"], tail = startup(t, vreg, level)
     results["startup_ns"] *= 1e9
+    results["start_tail_mv"] = 1e3 * tail
     tones = (t >= TONES_S[0]) & (t <= TONES_S[1])
     results["ring_ma"] = float(1e3 * np.mean(columns["i(vmeter)"][tones]))
     if not results["ring_ma"] > 0:
@@ -230,7 +252,9 @@ EXPLAINED = {
     "rejection_1mhz_db": f"a {TONE_V * 1e3:g} mV tone at 1 MHz on vdd_dco against what reaches vreg",
     "rejection_3mhz_db": "the same at 3 MHz",
     "noise_uv": "vreg's noise from 10 kHz to 31.25 MHz, the ring parked and a resistor drawing its current",
-    "startup_ns": f"from enable until vreg stays within {STARTUP_TOLERANCE_V * 1e3:g} mV of its level",
+    "startup_ns": f"from enable until vreg stays within {STARTUP_TOLERANCE_V * 1e3:g} mV of its operating point",
+    "start_tail_mv": f"vreg over the last {SETTLED_S * 1e9:.0f} ns before the tones less its operating point",
+    "vreg_settled_v": "vreg at the operating point with the regulator on and a resistor drawing the ring's current",
     "ring_ma": "the ring's mean current at band 0, fine 0, its largest load",
     "bias_v_per_v": "vreg's move per volt of vdd_bias at 10 Hz, through the reference divider",
     "bias_corner_khz": "where that response has fallen by 3 dB, the reference filter's corner",

@@ -420,9 +420,12 @@ NEAR_FINES = (32, 96)
 # The drift and bias runs drive the codes from sources, not kit buffers, which cut their CPU by a quarter and
 # moved the drift from -757 to -825 ppm at typical (a sixth of a fine step). At 80 ps the windows scattered
 # by 1000 ppm at fast and 1200 ppm at typical, and the run was no faster, so the step stays at 40 ps.
+# The bias run lasts past the sequencer's bias wait (96 reference cycles, 1.536 us) so that it reads the settling
+# there and not an extrapolation. kr_bias's bypass pulse ends 0.95 to 1.25 us after enable, and a fit that has
+# to extrapolate takes only the windows after it.
 DRIFT_STOP = 1.0e-6
-BIAS_STOP = 0.6e-6
-BIAS_SKIP = 0.3e-6
+BIAS_STOP = 2.0e-6
+BIAS_SKIP = 1.3e-6
 DRIFT_STEP = 40e-12
 DRIFT_WINDOW = 60e-9
 

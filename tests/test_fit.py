@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -250,3 +253,24 @@ def test_tdc_deck_drives_div_as_the_counters_do():
     assert times[3] - times[1] == pytest.approx(fit.DIV_HIGH_S)
     with pytest.raises(fit.FitError):
         fit.tdc_deck("t", "h.spice", "n.spice", 5e-9, [0.0, 2e-9], "out.txt")
+
+
+def test_bias_run_outlasts_the_bias_wait():
+    text = (Path(__file__).parent.parent / "rtl" / "kr_seq.sv").read_text()
+    cycles = re.search(r"BIAS_FULL\s*=\s*11'd(\d+);", text)
+    assert cycles, "kr_seq.sv no longer states BIAS_FULL"
+    wait = int(cycles.group(1)) / 62.5e6
+    assert fit.BIAS_STOP >= wait + 0.3e-6
+    assert fit.BIAS_SKIP < wait
+
+
+def test_bias_settling_reads_a_tail_past_the_wait():
+    t = np.arange(0.06e-6, 2.0e-6, 0.06e-6)
+    # a ring that comes within 2e-4 by 1.2 us, and one 0.33 % low with a 1.7 us tail
+    quick = 1 - 0.01 * np.exp(-t / 0.25e-6)
+    settle, tau, _ = fit.bias_settling(t, quick, 2e-4, skip_s=fit.BIAS_SKIP)
+    assert 0.9e-6 < settle < 1.2e-6 and np.isnan(tau)
+    slow = 1 - 0.0033 * np.exp(-(t - 0.3e-6) / 1.7e-6)
+    settle, tau, _ = fit.bias_settling(t, slow, 2e-4, skip_s=fit.BIAS_SKIP)
+    assert tau == pytest.approx(1.7e-6, rel=1e-6)
+    assert settle == pytest.approx(0.3e-6 + 1.7e-6 * np.log(0.0033 / 2e-4), rel=1e-6)

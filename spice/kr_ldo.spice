@@ -14,9 +14,9 @@ XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * once vdd_bias has been up for about 0.1 ms.
 XRR1 vdd_bias refd VSS rhigh w=0.5u l=126u $ 0.37 MOhm, rhigh as XRR2, so the ratio holds over process and temperature
 XRR2 refd VSS VSS rhigh w=0.5u l=1177u $ 3.48 MOhm: 0.904 with XRR1, so the level is 0.915 of vdd_bias with the followers' offset
-XRS refd refs VSS rhigh w=0.5u l=677u $ 2 MOhm: carries no DC current, so no drop
-XMSI refs isolate ref vdd_bias sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ in series with 2 MOhm, so any size; small: little leakage while open
-XCR ref VSS cap_cmim w=82u l=82u $ 10 pF: with 2.3 MOhm and the follower's gate a corner near 6 kHz, well below the loop's integral zero
+XRS refd refs VSS rhigh w=0.5u l=338u $ 1 MOhm: carries only leakage, whose change at en it halves against 2 MOhm
+XMGI refs isolate ref vdd_bias sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ in series with 1 MOhm, so any size; small: little leakage while open
+XCR ref VSS cap_cmim w=108u l=108u $ 17.3 pF: with 1.33 MOhm a corner near 7 kHz, well below the loop's integral zero
 
 * bias chain from vbn
 XMR br vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ copy of the vbn diode in kr_bias, so about 60 uA
@@ -34,14 +34,14 @@ XMSR rs bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.
 XMSF fs bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ matches XMSR
 
 * follower gate switch
-* While disabled and for 0.7 to 0.95 us after en, XMFR's gate sits on the divider tap and the filter
+* While disabled and for 0.55 to 0.75 us after en, XMFR's gate sits on the divider tap and the filter
 * capacitor is cut off from it. XMFR turns on as vbn rises and its source falls by about 0.3 V, which
 * pulls about 15 fC from its gate. On the filter that was a 1.5 mV dip recovering over 23 us; on the
 * tap it recovers within 0.3 us. The switches and their logic sit on vdd_bias, so that no junction or
 * gate on the reference moves with vdd_dco.
-XMSD fgate kick_b refd vdd_bias sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ in series with 0.33 MOhm, so any size; small: little charge at its turn-off
-XMSF fgate kick ref vdd_bias sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.988p as=1.768p pd=6.72u ps=12.24u $ wide: about 0.8 kOhm, whose noise on the gate adds 4 % to the output's
-XMSX ref kick_b ref vdd_bias sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.988p as=1.768p pd=6.72u ps=12.24u $ as XMSF: its channel charge cancels XMSF's at the switch-over
+XMGD fgate kick_b refd vdd_bias sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ in series with 0.33 MOhm, so any size; small: little charge at its turn-off
+XMGF fgate kick ref vdd_bias sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.988p as=1.768p pd=6.72u ps=12.24u $ wide: about 0.8 kOhm, whose noise on the gate adds 4 % to the output's
+XMGX ref kick_b ref vdd_bias sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.988p as=1.768p pd=6.72u ps=12.24u $ as XMGF: its channel charge cancels XMGF's at the switch-over
 
 * error amplifier
 XMT tail bt VSS VSS sg13_lv_nmos w=48u l=1u ng=12 ad=9.12p as=9.88p pd=52.56u ps=57.16u $ 3x XMBN, 200 to 360 uA: the pair's gm sets the loop gain
@@ -66,8 +66,8 @@ XMOFF_R vreg enb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 * follower gate one-shot, on vdd_bias
 XMEB_N enb_ref en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic only
 XMEB_P enb_ref en vdd_bias vdd_bias sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic only
-XRD enb_ref dly VSS rhigh w=0.5u l=345u $ 1.02 MOhm, with XCD 0.7 to 0.95 us to the inverter's low threshold
-XCD dly VSS cap_cmim w=24u l=24u $ 0.86 pF: the tap has recovered from the follower's turn-on well before the pulse ends
+XRD enb_ref dly VSS rhigh w=0.5u l=345u $ 1.02 MOhm, with XCD 0.55 to 0.75 us to the inverter's low threshold
+XCD dly VSS cap_cmim w=21u l=21u $ 0.66 pF: the tap has recovered from the follower's turn-on before the pulse ends
 XMDI_N dlyx dly VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long L: the slow ramp draws only a few uA through the inverter
 XMDI_P dlyx dly vdd_bias vdd_bias sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long L: the slow ramp draws only a few uA through the inverter
 XMK_N kick dlyx VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic only

@@ -224,7 +224,7 @@ def test_project_netlist(kit):
     assert set(parts) == {"kr_bias", "kr_ldo", "kr_dco", "kr_presc_nor", "kr_presc_static", "kr_counters", "kr_tdc",
                           "kr_outmux", "kr_spinebuf", "kr_pll"}
     assert (parts["kr_dco"].mim, parts["kr_dco"].res) == (18, 0)
-    assert (parts["kr_ldo"].mos, parts["kr_ldo"].mim, parts["kr_ldo"].res) == (32, 1, 3)
+    assert (parts["kr_ldo"].mos, parts["kr_ldo"].mim, parts["kr_ldo"].res) == (48, 2, 4)
     assert (parts["kr_bias"].mim, parts["kr_bias"].res) == (11, 4)
     assert parts["kr_presc_nor"].mos == 43
     assert parts["kr_pll"].cells == 26

@@ -117,3 +117,64 @@ Figures of the runs from 10:22 and 10:39, which read the same except where said:
 
 A scratch copy of the bench's deck (`build/work/ldotest`, the corner's sections included by hand, not in the tree) ran at 6218213's circuits to 2.1 us only, to check that the AC run on `vdd_bias` writes its table; it took 280 s and gave no figures. The bench was not run at slow or fast, and the `dco` bench at slow, which judges `dco_high` at the new level, was not run either.
 
+
+## The reference kick at enable
+
+### Scratch deck
+
+`build/work/kick/kick.py CORNER LDO_FILE` (not in the tree) writes an ngspice deck with the kit's corner sections of `cornerMOSlv.lib`, `cornerRES.lib` and `cornerCAP.lib`, `kr_bias` and the given `kr_ldo`, a 2.5 kOhm load, `vdd_dco` and `vdd_bias` at the corner's supply, and `en` rising at 10 ns. It runs a 3 us transient (1 ns step), the operating point with `en` high, `ac dec 20 1e3 1e8` on `vdd_dco` and `.noise` of `vdd_ring`, and prints `vdd_ring` less its operating point over time. Each run took about 1 to 2 s of CPU. Schematic throughout.
+
+| Try | `vdd_ring` less its operating point at 1 us (typical / slow / fast) | Rejection at 1 kHz, slow | Noise at 1 MHz and 10 kHz to 31 MHz, typical |
+|---|---|---|---|
+| f990824, the gate on the filter | -1.507 / -1.328 / -1.716 mV | 35.4 dB | 13.46 nV per root hertz, 63.6 uV |
+| gate on the divider tap in a 0.86 pF pulse, 0.5 um switches on `vdd_dco`, filter joined to the tap | -0.194 / -0.217 / -0.174 mV | | |
+| as above, the filter cut off in the pulse, 0.15 um switches | -0.003 / -0.033 / +0.038 mV | 35.3 dB | 37.3 nV, 203.8 uV (3 MHz rejection 32.9 dB at typical) |
+| 5.2 um gate switch on `vdd_dco`, no dummy | -0.505 / -0.626 / -0.433 mV | 34.1 dB | 13.96 nV, 66.8 uV |
+| 5.2 um gate switch and dummy on `vdd_dco` | +0.067 / -0.093 / +0.124 mV | 33.0 dB | 13.96 nV, 66.8 uV |
+| 2 um gate switch and dummy on `vdd_dco` | +0.058 / -0.022 / +0.114 mV | 34.3 dB | 14.71 nV, 71.6 uV |
+| 5.2 um, switches and one-shot on `vdd_bias` (fc7d6d4) | +0.067 / -0.103 / +0.107 mV | 35.2 dB | 13.96 nV, 66.8 uV |
+| 10 um, on `vdd_bias` | +0.078 / -0.217 / +0.115 mV | 35.1 dB | 13.73 nV, 65.3 uV |
+| 5.2 um, filter 1 MOhm and 17.3 pF, pulse 0.66 pF (ed204c5) | +0.040 / -0.054 / +0.072 mV | 35.3 dB | 13.93 nV, 66.3 uV |
+| 10 um, filter 1 MOhm and 17.3 pF | +0.020 / -0.138 / +0.057 mV | 35.2 dB | 13.69 nV, 64.8 uV |
+
+At ed204c5 the pulse ends 0.69 / 0.73 / 0.56 us after `en` and the least rejection from 1 kHz to 10 MHz reads 36.3 / 31.3 / 41.1 dB (f990824: 36.3 / 31.4 / 40.8 dB).
+
+### The ldo bench
+
+`signoff sim signoff/krinor.toml ldo --corner CORNER --samples 0 -j 1 --out FOLDER`, run folder `FOLDER/spec/ldo/CORNER`, GNU `time` user CPU, beside one to two other runs of this work and the machine's other helpers. The runs of f990824 were made from a copy of that commit (`git archive`) in `build/work/basetree`; its own post judged them, and the start against the operating point was read afterwards with the post of 7414e77 on the same folders.
+
+| Circuits | Corner | Folder | CPU | Result |
+|---|---|---|---|---|
+| f990824 | typical | `build/work/RUNkick-base` | 257.1 s | startup_ns 370, ring_ma 0.4357, rejection 38.89 / 38.71 dB at 1 / 3 MHz, 43.03 dB at DC, vreg_v 1.091, dropout_vin_v 1.111 (25.86 mV, margin 88.75 mV), noise_uv 66.80, bias 0.9060 V per V and 6.068 kHz; against the operating point, vreg 1.514 mV low over 0.8 to 1 us, so the start fails |
+| f990824 | slow | `build/work/RUNkick-base-slow` | 246.8 s | startup_ns 410, ring_ma 0.2934, rejection 40.92 / 39.64 / 43.58 dB, vreg_v 1.040, dropout_vin_v 1.059 (24.35 mV, margin 81.25 mV), noise_uv 90.28, bias 0.9185 V per V and 5.609 kHz; 1.343 mV low, start fails |
+| f990824 | fast | `build/work/RUNkick-base-fast` | 290.4 s | startup_ns 160, ring_ma 0.6423, rejection 39.47 / 39.37 / 42.29 dB, vreg_v 1.144, dropout_vin_v 1.164 (25.68 mV, margin 96.25 mV), noise_uv 48.90, bias 0.9074 V per V and 7.761 kHz; 1.711 mV low, start fails |
+| fc7d6d4 | typical | `build/work/RUNkick-typical` | 302.0 s | no figures: the switch-over dip at 0.89 us fell in the last 200 ns before the tones, vreg 0.151 mV low there |
+| fc7d6d4 | slow | `build/work/RUNkick-slow` | 278.7 s | no figures: the same at 0.95 us, 0.753 mV low |
+| fc7d6d4 | fast | `build/work/RUNkick` | 325.2 s | startup_ns 710, start_tail_mv +0.155, rejection 39.27 / 39.16 / 41.97 dB, noise_uv 51.4 |
+| ed204c5 | typical | `build/work/RUNkick2-typical` | 306.3 s | startup_ns 690, start_tail_mv +0.036, ring_ma 0.4372, rejection 39.25 / 39.02 / 43.73 dB, vreg_v 1.093, vreg_settled_v 1.093, dropout_vin_v 1.114 (26.64 mV, margin 86.25 mV), noise_uv 69.76, bias 0.9057 V per V and 5.986 kHz |
+| ed204c5 | slow | `build/work/RUNkick2-slow` | 285.9 s | startup_ns 730, start_tail_mv -0.046, ring_ma 0.2947, rejection 41.12 / 39.67 / 44.12 dB, vreg_v 1.042, vreg_settled_v 1.042, dropout_vin_v 1.061 (24.99 mV, margin 78.75 mV), noise_uv 93.59, bias 0.9185 V per V and 5.457 kHz |
+| ed204c5 | fast | `build/work/RUNkick2-fast` | 335.7 s | startup_ns 550, start_tail_mv +0.079, ring_ma 0.6445, rejection 40.10 / 39.96 / 43.13 dB, vreg_v 1.146, vreg_settled_v 1.146, dropout_vin_v 1.166 (26.36 mV, margin 93.75 mV), noise_uv 50.75, bias 0.9069 V per V and 7.699 kHz |
+
+At slow `vreg_v` rose from 1.0404 to 1.042 V, while the operating point moved only from 1.0417 to 1.0421 V: the old run read the level on the kick's tail, 1.3 mV low. The point where regulation is lost moved up with the level by one 2.5 mV bin, and the headroom there (`dropout_mv`) stayed at 24 to 25 mV.
+
+### The DCO fit's bias deck
+
+`build/work/fitbias/fitbias.py CORNER CELLS` (not in the tree) runs `krinor.fit.dco` with `fit.JOBS = 1` on the corner's header (the kit's sections as `signoff` writes them) and the `cells.spice` of the matching `ldo` run above, and prints the fit and the bias track. The bias deck now runs to 2 us. Folders `build/work/fitbias/CORNER`; CPU is GNU `time` user of the whole DCO fit.
+
+| Circuits | Corner | CPU | Band, fine, fine step | `bias_settle_us` | Bias track (ppm from the drift deck's ring) |
+|---|---|---|---|---|---|
+| fc7d6d4 | fast | 198.5 s | 28, 53, 0.379 MHz | 0.770 | -586 at 0.71 us (the switch-over), -53 at 0.83, +1 to +38 from 1.0 to 2.0 us |
+| ed204c5 | typical | 190.8 s | 12, 84, 0.455 MHz | 1.147 | -432 at 0.85, -244 at 1.03, -224 at 1.15, -172 at 1.51, -154 at 1.93 us |
+| ed204c5 | slow | 186.5 s | 3, 53, 0.506 MHz | 17.9, extrapolated (tau 9.3 us) | -1626 at 0.90, -1482 at 1.50, -1419 at 1.93 us |
+| ed204c5 | fast | 215.4 s | 28, 54, 0.379 MHz | 0.650 | -307 at 0.65, -172 at 0.77, then -2 to -122 from 0.95 to 2.0 us, alternating from window to window |
+
+The bias deck alone at 2 us took 99.0 s of CPU at typical and 116.1 s at slow (copies of it saving the bias nodes, `diag_bias.cir`), against 52.6 s and 63.3 s for the drift deck at 1 us. The copies show where the remaining offset sits, as the bias deck's node less the drift deck's at 0.8 to 1 us:
+
+| Corner | `vdd_ring` | reference | `vbn` | `vbp` |
+|---|---|---|---|---|
+| typical, 1.2 to 1.9 us | +0.043 mV | +0.038 mV | +0.13 mV | +0.84 mV |
+| slow, 1.2 to 1.9 us | -0.030 mV | -0.046 mV | +0.10 mV | +5.65 mV |
+
+At slow the drift deck's own `vbp` rises by 0.67 mV from 0.15 to 0.85 us and its ring falls by 0.1 MHz, while the bias deck's ring holds 978.07 MHz within 0.02 MHz from 1.0 to 1.9 us (`doc/notes/fit-bias-reference-slow.md`).
+
+Read against the bias deck's own ring (its mean over 1.7 to 2.0 us) with the same 60 ns windows, by a scratch script on the fit's waveforms, the ring stays within half a fine step from 0.906 us at typical, 0.778 us at slow and 0.650 us at fast, and its windows after 1.2 us scatter by 1, 6 and 42 ppm rms.

@@ -13,9 +13,11 @@ The ring used to run straight from `vdd_dco` and pushed 15.4 to 17.0 MHz per 10 
 
 ## How it works
 
-The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` sits on `vdd_dco`. Its gate therefore follows `vdd_dco`, and a step there meets a current source, not a switch. The level comes from a divider of `vdd_bias` (`XRR1`, `XRR2`, 0.904 of it), filtered by 2 MOhm and 10 pF to a corner near 6 kHz, well below the loop's integral zero near 0.12 MHz, so that the divider's noise reaches the ring only where the loop suppresses it. Matched NMOS followers take this reference and `vdd_ring` down by the same gate-source voltage to 0.70 to 0.78 V, where the five-transistor amplifier has room for its loads in strong inversion. The followers' offset puts `vdd_ring` about 12 mV above the reference, so the level is 0.915 of `vdd_bias`. Both divider resistors are `rhigh`, so the ratio does not move with process or temperature.
+The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` sits on `vdd_dco`. Its gate therefore follows `vdd_dco`, and a step there meets a current source, not a switch. The level comes from a divider of `vdd_bias` (`XRR1`, `XRR2`, 0.904 of it), filtered by 1 MOhm and 17.3 pF, with the divider's own 0.33 MOhm a corner near 6 kHz, well below the loop's integral zero near 0.12 MHz, so that the divider's noise reaches the ring only where the loop suppresses it. Matched NMOS followers take this reference and `vdd_ring` down by the same gate-source voltage to 0.70 to 0.78 V, where the five-transistor amplifier has room for its loads in strong inversion. The followers' offset puts `vdd_ring` about 12 mV above the reference, so the level is 0.915 of `vdd_bias`. Both divider resistors are `rhigh`, so the ratio does not move with process or temperature.
 
 The amplifier's output is held low-ohmic by a PMOS diode (`XMOD`), and the loop's gain comes from the current ratios behind it (7, 4 and 4). The 400 pF output capacitor, eight NMOS capacitors of 1000 um by 4 um, makes the output pole dominant and takes the ring's cycle current.
+
+The reference follower `XMFR` turns on at `en` and pulls about 15 fC from its gate. Its gate therefore sits on the divider tap while the regulator is disabled and for 0.55 to 0.75 us after `en`, with the filter cut off from its resistor, and only then moves to the filter (`ldo-reference-kick.md`). A one-shot on `vdd_bias` times this, and the switches and their logic sit on `vdd_bias` too, so that nothing on the reference moves with `vdd_dco`.
 
 There is no divider on `vdd_ring`. One with a capacitor across each resistor kept its noise out, but its capacitor mismatch settled with a time constant of 9 us after every enable (`ldo-feedback-divider-start.md`).
 
@@ -31,11 +33,11 @@ The level is nearly flat over the corners because it follows the supply and not 
 
 These come from the scratch AC deck with a 2.5 kOhm load (`runs/ldo.md`). The headroom is 8 to 9 % of the supply at every corner, so `vdd_dco` must not sit much below `vdd_bias`: at slow, with `vdd_bias` at 1.14 V, the rejection at 1 kHz falls from 37.5 dB at 1.14 V of `vdd_dco` to 32.4 dB at 1.12 V and 24.9 dB at 1.10 V.
 
-The level follows `vdd_bias` by 0.91 V per V below the filter's corner. A step on `vdd_bias` therefore moves the ring through the reference, slowly (`ldo` bench, `bias_v_per_v` and `bias_corner_khz`: 0.907 V per V and 6.1 kHz at typical). At the ring's 1.6 MHz per mV a 10 mV step on `vdd_bias` moves it by about 15 MHz with a time constant of 26 us, and the datasheet states it. No model case steps `vdd_bias` yet, so whether lock holds through such a step has not been run.
+The level follows `vdd_bias` by 0.91 V per V below the filter's corner. A step on `vdd_bias` therefore moves the ring through the reference, slowly (`ldo` bench, `bias_v_per_v` and `bias_corner_khz`: 0.906 V per V and 6.0 kHz at typical, 5.5 kHz at slow and 7.7 kHz at fast). At the ring's 1.6 MHz per mV a 10 mV step on `vdd_bias` moves it by about 15 MHz with a time constant of 26 us, and the datasheet states it. No model case steps `vdd_bias` yet, so whether lock holds through such a step has not been run.
 
 ## Results
 
-From scratch AC, noise and transient decks of the schematic (the regulator with `kr_bias`, a 2.5 kOhm load and no ring, not in the tree; runs in `runs/ldo.md`):
+From scratch AC, noise and transient decks of the schematic (the regulator with `kr_bias`, a 2.5 kOhm load and no ring, not in the tree; runs in `runs/ldo.md`), before the follower's gate switch of `ldo-reference-kick.md`. The switch leaves the rejection within 0.2 dB below 10 MHz and adds about 4 % to the output noise (the `kick.py` deck of `runs/ldo.md`, and the `ldo` bench below):
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -53,7 +55,21 @@ From scratch AC, noise and transient decks of the schematic (the regulator with 
 
 The noise at 1 and 3 MHz is that of the amplifier and the followers, close to the first form's (14.7 / 20.9 / 11.6 nV per root hertz at 1 MHz). Below about 100 kHz the reference divider's noise adds, filtered by the reference's corner near 6 kHz, where the loop suppresses the ring's frequency noise.
 
-The `ldo` bench runs the regulator with the running ring as its load, at band 0 and fine 0, where the ring draws the most, and with `vdd_bias` at the corner's supply. At typical (`runs/ldo.md`, schematic) it read `vdd_ring` at 1.092 V with the ring drawing 0.44 mA, 40.2 dB of rejection at 1 MHz, 39.9 dB at 3 MHz and 44.5 dB at DC from 1.20 to 1.26 V, and a start of 140 ns from a cold enable. `vdd_ring` stayed within 5 mV of its line down to 1.111 V of input, 89 mV under the corner's supply. Its output noise from 10 kHz to 31.25 MHz read 67 uV, and it moved by 0.907 V per volt of `vdd_bias` with a 3 dB corner at 6.1 kHz. The start figure is judged against the level over the last 200 ns before the tones, so it does not see the slow tail of `ldo-reference-kick.md`. The bench was not run at slow or fast.
+The `ldo` bench runs the regulator with the running ring as its load, at band 0 and fine 0, where the ring draws the most, and with `vdd_bias` at the corner's supply. It judges the start against the operating point with the regulator on, where the reference filter is settled, so a tail slower than the run fails the start, and it prints what is left of one as `start_tail_mv`. With the gate switch (ed204c5, schematic, `runs/ldo.md`) it reads:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `vdd_ring` at the corner's supply | 1.093 V | 1.042 V | 1.146 V |
+| Ring current | 0.44 mA | 0.29 mA | 0.64 mA |
+| Start from a cold enable, `startup_ns` | 690 ns | 730 ns | 550 ns |
+| `start_tail_mv` | +0.036 mV | -0.046 mV | +0.079 mV |
+| Rejection at 1 MHz, 3 MHz, DC | 39.3, 39.0, 43.7 dB | 41.1, 39.7, 44.1 dB | 40.1, 40.0, 43.1 dB |
+| Regulation lost at `vdd_dco` of | 1.114 V | 1.061 V | 1.166 V |
+| Margin under the corner's supply | 86 mV | 79 mV | 94 mV |
+| Output noise, 10 kHz to 31.25 MHz | 69.8 uV | 93.6 uV | 50.8 uV |
+| `vdd_ring` per volt of `vdd_bias`, 3 dB corner | 0.906, 6.0 kHz | 0.919, 5.5 kHz | 0.907, 7.7 kHz |
+
+The start is set by the end of the gate switch's pulse, where `vdd_ring` dips by up to 2.5 mV for about 10 ns. Before the switch the bench at typical (f990824) read 38.9 and 38.7 dB at 1 and 3 MHz, 43.0 dB at DC, regulation lost at 1.111 V, 66.8 uV of noise, and `vdd_ring` 1.51 mV under its operating point at 1 us, a start it now fails. At slow it read regulation lost at 1.059 V with 24.4 mV of headroom there, against 1.061 V and 25.0 mV now. The level it read there sat 1.3 mV low on the kick's tail, so the true level is 0.35 mV higher than before and the headroom is unchanged within the bench's 2.5 mV bins. Its other figures at slow and fast are in `runs/ldo.md`.
 
 ## Pushing through the regulator
 

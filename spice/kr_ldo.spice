@@ -16,7 +16,7 @@ XRR1 vdd_bias refd VSS rhigh w=0.5u l=126u $ 0.37 MOhm, rhigh as XRR2, so the ra
 XRR2 refd VSS VSS rhigh w=0.5u l=1177u $ 3.48 MOhm: 0.904 with XRR1, so the level is 0.915 of vdd_bias with the followers' offset
 XRS refd refs VSS rhigh w=0.5u l=338u $ 1 MOhm: carries only leakage, whose change at en it halves against 2 MOhm
 XMGI refs isolate ref vdd_bias sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ in series with 1 MOhm, so any size; small: little leakage while open
-XCR ref VSS cap_cmim w=108u l=108u $ 17.3 pF: with 1.33 MOhm a corner near 7 kHz, well below the loop's integral zero
+XCR ref VSS cap_cmim w=108u l=108u $ 17.3 pF: with 1.33 MOhm a corner near 6 kHz, well below the loop's integral zero
 
 * bias chain from vbn
 XMR br vbn VSS VSS sg13_lv_nmos w=0.9u l=1.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ copy of the vbn diode in kr_bias, so about 60 uA
@@ -34,11 +34,12 @@ XMSR rs bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.
 XMSF fs bt VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ matches XMSR
 
 * follower gate switch
-* While disabled and for 0.55 to 0.75 us after en, XMFR's gate sits on the divider tap and the filter
-* capacitor is cut off from it. XMFR turns on as vbn rises and its source falls by about 0.3 V, which
-* pulls about 15 fC from its gate. On the filter that was a 1.5 mV dip recovering over 23 us; on the
-* tap it recovers within 0.3 us. The switches and their logic sit on vdd_bias, so that no junction or
-* gate on the reference moves with vdd_dco.
+* While disabled and for 0.55 to 0.75 us after en, XMFR's gate sits on the divider tap instead of the
+* filter, and in that pulse XMGI also cuts the filter off from its resistor, so the tap's dip does not
+* reach it. XMFR turns on as vbn rises and its source falls by about 0.3 V, which pulls about 15 fC from
+* its gate. On the filter that was a 1.5 mV dip recovering over 23 us; on the tap it recovers within
+* 0.3 us. The switches and their logic sit on vdd_bias, so that no junction or gate on the reference
+* moves with vdd_dco.
 XMGD fgate kick_b refd vdd_bias sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ in series with 0.33 MOhm, so any size; small: little charge at its turn-off
 XMGF fgate kick ref vdd_bias sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.988p as=1.768p pd=6.72u ps=12.24u $ wide: about 0.8 kOhm, whose noise on the gate adds 4 % to the output's
 XMGX ref kick_b ref vdd_bias sg13_lv_pmos w=5.2u l=0.13u ng=2 ad=0.988p as=1.768p pd=6.72u ps=12.24u $ as XMGF: its channel charge cancels XMGF's at the switch-over

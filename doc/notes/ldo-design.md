@@ -17,7 +17,7 @@ The pass device `XMP` is the output of a PMOS current mirror whose diode `XMPD` 
 
 The amplifier's output is held low-ohmic by a PMOS diode (`XMOD`), and the loop's gain comes from the current ratios behind it (7, 4 and 4). The 400 pF output capacitor, eight NMOS capacitors of 1000 um by 4 um, makes the output pole dominant and takes the ring's cycle current.
 
-The reference follower `XMFR` turns on at `en` and pulls about 15 fC from its gate. Its gate therefore sits on the divider tap while the regulator is disabled and for 0.55 to 0.75 us after `en`, with the filter cut off from its resistor, and only then moves to the filter (`ldo-reference-kick.md`). A one-shot on `vdd_bias` times this, and the switches and their logic sit on `vdd_bias` too, so that nothing on the reference moves with `vdd_dco`.
+The reference follower `XMFR` turns on at `en` and pulls about 15 fC from its gate. Its gate therefore sits on the divider tap while the regulator is disabled and for 0.55 to 0.75 us after `en`, and only then moves to the filter. During that pulse the filter is also cut off from its resistor, so the tap's dip does not reach it (`ldo-reference-kick.md`). A one-shot on `vdd_bias` times this, and the switches and their logic sit on `vdd_bias` too, so that nothing on the reference moves with `vdd_dco`.
 
 There is no divider on `vdd_ring`. One with a capacitor across each resistor kept its noise out, but its capacitor mismatch settled with a time constant of 9 us after every enable (`ldo-feedback-divider-start.md`).
 

@@ -141,7 +141,7 @@ At ed204c5 the pulse ends 0.69 / 0.73 / 0.56 us after `en` and the least rejecti
 
 ### The ldo bench
 
-`signoff sim signoff/krinor.toml ldo --corner CORNER --samples 0 -j 1 --out FOLDER`, run folder `FOLDER/spec/ldo/CORNER`, GNU `time` user CPU, beside one to two other runs of this work and the machine's other helpers. The runs of f990824 were made from a copy of that commit (`git archive`) in `build/work/basetree`; its own post judged them, and the start against the operating point was read afterwards with the post of 7414e77 on the same folders.
+`signoff sim signoff/krinor.toml ldo --corner CORNER --samples 0 -j 1 --out FOLDER`, run folder `FOLDER/spec/ldo/CORNER`, GNU `time` user CPU, beside one to two other runs of this work and the machine's other helpers. The runs of f990824 were made from a copy of that commit (`git archive`) in `build/work/basetree`; its own post judged them, and the start against the operating point was read afterwards with the post of 7414e77 on the same folders. The runs of fc7d6d4 and ed204c5 were judged by the post of 7414e77.
 
 | Circuits | Corner | Folder | CPU | Result |
 |---|---|---|---|---|

@@ -9,30 +9,30 @@ XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 Cw_enb enb VSS 1f $ wire estimate
 
 * stage 1
-XMS1P sp1 vbp VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 2x Lmin for flicker, wide for light starving
+XMS1P sp1 vbp VDD VDD sg13_lv_pmos w=40u l=0.26u ng=10 ad=7.6p as=8.74p pd=43.8u ps=52.37u $ 2x Lmin for flicker, 40u keeps band 0 above 1250 MHz at slow on vdd_ring
 XMI1P n2 n1 sp1 VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ Lmin, the weak PMOS sets the slow-corner speed
 XMI1N n2 n1 se1 VSS sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2x Lmin for flicker
-XMEN1 se1 en sn1 VSS sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ enable in series, as wide as the starving device
+XMEN1 se1 en sn1 VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ enable in series, as wide as the starving device
 Cw_se1 se1 VSS 1f $ wire estimate
-XMS1N sn1 vbn VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2x Lmin for flicker, wide for light starving
+XMS1N sn1 vbn VSS VSS sg13_lv_nmos w=16u l=0.26u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 2x Lmin for flicker, 16u keeps band 0 above 1250 MHz at slow on vdd_ring
 Cw_sp1 sp1 VSS 1f $ wire estimate
 Cw_sn1 sn1 VSS 1f $ wire estimate
 Cw_n2 n2 VSS 3f $ wire estimate
 
 * stage 2
-XMS2P sp2 vbp VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 2x Lmin for flicker, wide for light starving
+XMS2P sp2 vbp VDD VDD sg13_lv_pmos w=40u l=0.26u ng=10 ad=7.6p as=8.74p pd=43.8u ps=52.37u $ 2x Lmin for flicker, 40u keeps band 0 above 1250 MHz at slow on vdd_ring
 XMI2P n3 n2 sp2 VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ Lmin, the weak PMOS sets the slow-corner speed
 XMI2N n3 n2 sn2 VSS sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2x Lmin for flicker
-XMS2N sn2 vbn VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2x Lmin for flicker, wide for light starving
+XMS2N sn2 vbn VSS VSS sg13_lv_nmos w=16u l=0.26u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 2x Lmin for flicker, 16u keeps band 0 above 1250 MHz at slow on vdd_ring
 Cw_sp2 sp2 VSS 1f $ wire estimate
 Cw_sn2 sn2 VSS 1f $ wire estimate
 Cw_n3 n3 VSS 3f $ wire estimate
 
 * stage 3
-XMS3P sp3 vbp VDD VDD sg13_lv_pmos w=32u l=0.26u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u $ 2x Lmin for flicker, wide for light starving
+XMS3P sp3 vbp VDD VDD sg13_lv_pmos w=40u l=0.26u ng=10 ad=7.6p as=8.74p pd=43.8u ps=52.37u $ 2x Lmin for flicker, 40u keeps band 0 above 1250 MHz at slow on vdd_ring
 XMI3P n1 n3 sp3 VDD sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ Lmin, the weak PMOS sets the slow-corner speed
 XMI3N n1 n3 sn3 VSS sg13_lv_nmos w=4u l=0.26u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ 2x Lmin for flicker
-XMS3N sn3 vbn VSS VSS sg13_lv_nmos w=12u l=0.26u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ 2x Lmin for flicker, wide for light starving
+XMS3N sn3 vbn VSS VSS sg13_lv_nmos w=16u l=0.26u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ 2x Lmin for flicker, 16u keeps band 0 above 1250 MHz at slow on vdd_ring
 Cw_sp3 sp3 VSS 1f $ wire estimate
 Cw_sn3 sn3 VSS 1f $ wire estimate
 Cw_n1 n1 VSS 3f $ wire estimate

@@ -139,6 +139,13 @@ XMFD4 VSS fine4 VSS VSS sg13_lv_nmos w=4.032u l=2u ng=1 ad=1.3709p as=1.3709p pd
 XMFD5 VSS fine5 VSS VSS sg13_lv_nmos w=8.064u l=2u ng=1 ad=2.7418p as=2.7418p pd=16.808u ps=16.808u $ 16.1 um2, 16x the fine gate of this bit
 XMFD6 VSS fine6 VSS VSS sg13_lv_nmos w=16.128u l=2u ng=1 ad=5.4835p as=5.4835p pd=32.936u ps=32.936u $ 32.3 um2, 16x the fine gate of this bit
 
+* band line decoupling for bits 0 to 2
+* A kit buffer kicks its output above its supply at the start of a falling
+* edge, and the few fF of switch gate on these lines let the kick reach 0.1 V.
+XMBD0 VSS band0 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2, more than bit 3's own switch and tie gates
+XMBD1 VSS band1 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2, more than bit 3's own switch and tie gates
+XMBD2 VSS band2 VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2 um2, more than bit 3's own switch and tie gates
+
 * tap buffer
 XMT1N t1 n3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ small, loads n3
 XMT1P t1 n3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ small, loads n3

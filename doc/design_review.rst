@@ -368,9 +368,11 @@ list until those runs exist.
        node instead of VDD, weighted with the bit (``doc/notes/dco-band-switch-stress.md``).
      - The ``dco`` bench prints ``switch_stress_v``, the largest voltage between two terminals of any band
        switch, plate tie or fine-DAC device every cycle, and ``switch_stress_run_v`` over the whole sweep. The
-       off switches of bits 3 to 5 now see 1.183, 1.129 and 1.236 V at typical, slow and fast. The figure
-       itself reads 1.265 and 1.327 V at typical and fast, from the on switches, whose plates dip below
-       ground through their on-resistance, and at fast from the fine lines (not met, ``runs/dco-plate-tie.md``).
+       off switches of bits 3 to 5 saw 1.183, 1.129 and 1.236 V at typical, slow and fast on ``vdd_dco``, and
+       the figure itself 1.265 and 1.327 V at typical and fast, from the on switches, whose plates dip below
+       ground through their on-resistance (``runs/dco-plate-tie.md``). With the ring and its code buffers on
+       ``vdd_ring`` and a capacitor on each of the band lines of bits 0 to 2, it reads 1.158, 1.111 and
+       1.213 V, and 1.178, 1.113 and 1.229 V with code changes (schematic, a31c197, ``runs/dco-regulated.md``).
    * - V6
      - ``make deps`` ran ``pip install`` into the first ``python3`` on the path, which an externally managed
        distribution Python refuses, and ``make layout`` did not depend on it. The README said two commands

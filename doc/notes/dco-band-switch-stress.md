@@ -16,7 +16,7 @@ A high-value resistor from each plate to its node was tried first, in a probe at
 
 ## Measured
 
-The `dco` bench saves the band plates and the code lines and, for each of its eight runs, takes the signed extremes between every pair of terminals of every band switch, plate tie, fine-DAC device and fine-line capacitor. `switch_stress_v` is the largest of them over the settled part of every slot, so it is the stress that repeats every cycle at a code. `switch_stress_run_v` takes the whole run, with the start from the parked ring and every code change. The run folder's `dco_stress.csv` gives each device's worst. The figures below are from the schematic, at commit f78d029 (`runs/dco-plate-tie.md`).
+The `dco` bench saves the band plates and the code lines and, for each of its eight runs, takes the signed extremes between every pair of terminals of every band switch, plate tie, fine-DAC device and fine-line capacitor. `switch_stress_v` is the largest of them over the settled part of every slot, so it is the stress that repeats every cycle at a code. `switch_stress_run_v` takes the whole run, with the start from the parked ring and every code change. The run folder's `dco_stress.csv` gives each device's worst. The figures below are from the schematic, at commit f78d029 (`runs/dco-plate-tie.md`), with the ring and the code buffers still on `vdd_dco`.
 
 | Every cycle | typical | slow | fast |
 |---|---|---|---|
@@ -30,15 +30,26 @@ The `dco` bench saves the band plates and the code lines and, for each of its ei
 | `switch_stress_v` | 1.265 V | 1.209 V | 1.327 V |
 | `switch_stress_run_v` | 1.361 V | 1.288 V | 1.428 V |
 
-The off switches of bits 3 to 5 now stay within 1.26 V at every corner.
+The off switches of bits 3 to 5 stayed within 1.26 V at every corner.
 
-## Not met
+On `vdd_dco` the figure every cycle read 1.265 V at typical and 1.327 V at fast, above 1.26 V, for two reasons that the ties do not touch:
 
-`switch_stress_v` is 1.265 V at typical and 1.327 V at fast, above 1.26 V, for two reasons that the band bank's ties do not touch.
+- An on switch holds its plate at 0 V only through its on-resistance. On each falling edge of the node the MIM pulls the plate below ground by up to about 65 mV at fast, while the gate sits at the code line's supply. Every bit's switch has the same on-resistance against its capacitor, so every on switch sees this, most of all at the fastest bands. The tie of an on bit sees the same from its gate to the node.
+- The fine code lines follow n1 a little through the fine-DAC gates, so a line at its supply rises above it (`dco-fine-line-bounce.md`).
 
-- An on switch holds its plate at 0 V only through its on-resistance. On each falling edge of the node the MIM pulls the plate below ground by up to about 65 mV at fast, while the gate sits at VDD. Every bit's switch has the same on-resistance against its capacitor, so every on switch sees this, most of all at the fastest bands (bands 0 to 7, up to 2.65 GHz at fast). The tie of an on bit sees the same from its gate to the node (1.266 V at fast).
-- The fine code lines follow n1 a little through the fine-DAC gates, so a line at VDD rises to 1.286 V at fast (`dco-fine-line-bounce.md`).
+## On the regulated supply
 
-Over the whole run the largest figure comes from bits 0 to 2, whose plates float while off. A plate that turns off while its node is high is pushed below ground on the next falling edge, and when its bit turns on again its gate rises before the switch has pulled the plate back to 0 V.
+The ring, its band bank and the band and fine code buffers now run from `vdd_ring` (`ldo-design.md`), 1.094, 1.040 and 1.148 V at typical, slow and fast, so every gate and plate sits about 0.1 V lower against the 1.26 V rating. Both mechanisms remain, but now on top of the ring's own supply. At a code change each kit buffer also kicks its line above its supply, which reached 1.31 V across the bit-0 switches at fast until the lines of bits 0 to 2 got their own capacitors (`dco-band-line-kick.md`). With those capacitors and the wider starving devices of `dco-slow-top-band-regulated.md`, the `dco` bench reads (schematic, a31c197, `runs/dco-regulated.md`):
 
-Meeting 1.26 V at fast every cycle would need switches with less on-resistance against their capacitors, which adds junction to the off state, and stiffer fine lines. Neither has been tried.
+| Largest voltage | typical | slow | fast |
+|---|---|---|---|
+| on switch of bits 0 to 2, gate above plate, every cycle | 1.158 V | 1.111 V | 1.213 V |
+| off switch of bits 3 to 5, plate above gate, every cycle | 1.081 V | 1.034 V | 1.129 V |
+| plate tie, any pair, every cycle | 1.139 V | 1.088 V | 1.194 V |
+| fine-line capacitor, every cycle | 1.113 V | 1.060 V | 1.169 V |
+| `switch_stress_v` | 1.158 V | 1.111 V | 1.213 V |
+| `switch_stress_run_v` | 1.178 V | 1.113 V | 1.229 V |
+
+Both figures are within 1.26 V at every corner, with 47 mV left at fast every cycle and 31 mV over the whole run. The on switches' plate dip on top of `vdd_ring` sets both at fast, so the margin shrinks one for one with a higher regulated level. Over the whole run the switches of bits 0 to 2 also see their floating plates pushed below ground when a bit turns off while its node is high, and the gate rising again before the switch has pulled the plate back to 0 V.
+
+The bench changes only bits 0 to 2 inside each of its runs, so a code change of bits 3 to 5, which band search makes, is not in the run figure. Their lines carry more gate than the lines of bits 0 to 2 did before their capacitors, so their kick should be smaller than the 0.1 V seen there, but it has not been simulated.

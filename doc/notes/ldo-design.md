@@ -21,7 +21,7 @@ There is no divider on `vdd_ring`. One with a capacitor across each resistor kep
 
 ## Level
 
-The level is nearly flat over the corners because it follows the supply and not `vbn`. The slow corner, where `vdd_bias` is lowest, gets the lowest level, which keeps the pass device in regulation at 1.14 V. Its 1.040 V is 6 mV under the 1.046 V at which the `dco` bench read 1320 MHz at band 0, so the ring should keep its 1250 MHz there, but the `dco` bench has not been run at the new level. Fast gets the highest level, so 1 GHz falls near its unregulated bands again.
+The level is nearly flat over the corners because it follows the supply and not `vbn`. The slow corner, where `vdd_bias` is lowest, gets the lowest level, which keeps the pass device in regulation at 1.14 V. At its 1.040 V the `dco` bench read band 0 at 1206 MHz, under the 1250 MHz the schematic must keep at slow, because the band plate ties had cost about 6 % since the 1320 MHz read at 1.046 V. The ring's starving devices were widened for it, and the bench now reads 1287 MHz (`dco-slow-top-band-regulated.md`, `runs/dco-regulated.md`). Fast gets the highest level, so 1 GHz falls near its unregulated bands again.
 
 | Corner | `vdd_bias` | `vdd_ring` | Headroom | Level that followed `vbn` |
 |---|---|---|---|---|

@@ -38,4 +38,6 @@ The regulated supply also serves the band switches' rating (`dco-band-switch-str
 form in place and the band and fine code buffers moved onto `vdd_ring`, so that no switch or fine gate
 rises above the ring's own supply, the `dco` bench at fast read `switch_stress_v` 0.933 V (1.024 V with
 code changes) against 1.327 V on `vdd_dco` today (schematic, 2026-12-25, 0.88 V ring supply; the second
-form's 1.15 V at fast will read higher). Both changes go into the loop together.
+form's 1.15 V at fast will read higher). Both changes go into the loop together. On the second form the
+bench read 1.154, 1.107 and 1.208 V at typical, slow and fast (1.251, 1.182 and 1.305 V with code changes,
+f990824, `runs/dco-regulated.md`).

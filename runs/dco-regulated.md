@@ -60,3 +60,4 @@ The probes are a small Python driver and decks in `build/work/scratch/` (not in 
 |---|---|---|---|
 | `ring.py slow VARIANT 0:0` | the ring at fixed codes, from the parked ring, period over 40 to 60 ns on n1 | 4 to 40 s a code | the tries of `doc/notes/dco-slow-top-band-regulated.md`. f990824 read 1204.0 MHz at band 0 and 1027.7 / 964.1 MHz at band 3, fine 0 / 127, against 1205.8, 1025.3 and 963.5 MHz in the bench |
 | `sweep_fast*.sp` | bands 0 to 7 at fine 0 and 127, slots of 2 ns, the peaks of `band0` to `band2`, `fine6` and `vdd_ring` | 39 s | the tries of `doc/notes/dco-band-line-kick.md` |
+| `kick35_fast.sp` | band 0, fine 0 at fast, bits 3, 4 and 5 each toggled every 4 ns from 6, 7 and 8 ns to 50 ns, a31c197: the peaks of `band3` to `band5` and the largest voltage between the terminals of their switches and ties | 42 s | 1.188, 1.171 and 1.161 V on the lines, 1.207 V gate above plate on `xmb2_3` and `xmb3_3` |

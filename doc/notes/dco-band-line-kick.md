@@ -12,4 +12,4 @@ When the kit buffer's output falls, its output stage's input rises first, and th
 
 Each of the lines of bits 0 to 2 has a 4 by 0.5 um NMOS capacitor (2 um2) to ground. The same scratch run with 0.5, 1 and 2 um2 on each line read the peak of `band0` as 1.202, 1.184 and 1.169 V, and with 2 um2 `band1` and `band2` peak at 1.167 and 1.165 V. A buffer with a slower output stage would also do, but the kit's `buf_1` is what both the bench and `kr_pll` place. With the capacitors the `dco` bench reads `switch_stress_run_v` as 1.178, 1.113 and 1.229 V at typical, slow and fast (a31c197, `runs/dco-regulated.md`), and the figure every cycle is unchanged.
 
-The line of bit 3 carries 1.16 um2 of switch and tie gate, near the 1 um2 case above, and bits 4 and 5 carry more, so they have no capacitor. The bench holds bits 3 to 5 still inside each of its runs, so their kick is not in `switch_stress_run_v`. By that load it should stay near 0.03 V above `vdd_ring`.
+The line of bit 3 carries 1.16 um2 of switch and tie gate, near the 1 um2 case above, and bits 4 and 5 carry more, so they have no capacitor. The bench holds bits 3 to 5 still inside each of its runs, so their kick is not in `switch_stress_run_v`. A scratch run at fast toggled them from band 0 every 4 ns with bits 0 to 2 at 0 and fine 0. The line `band3` peaked at 1.188 V, `band4` at 1.171 V and `band5` at 1.161 V, and the largest voltage on their switches and ties was 1.207 V, gate above plate on the bit-3 switches of n2 and n3 (a31c197, `runs/dco-regulated.md`).

@@ -52,4 +52,4 @@ The ring, its band bank and the band and fine code buffers now run from `vdd_rin
 
 Both figures are within 1.26 V at every corner, with 47 mV left at fast every cycle and 31 mV over the whole run. The on switches' plate dip on top of `vdd_ring` sets both at fast, so the margin shrinks one for one with a higher regulated level. Over the whole run the switches of bits 0 to 2 also see their floating plates pushed below ground when a bit turns off while its node is high, and the gate rising again before the switch has pulled the plate back to 0 V.
 
-The bench changes only bits 0 to 2 inside each of its runs, so a code change of bits 3 to 5, which band search makes, is not in the run figure. Their lines carry more gate than the lines of bits 0 to 2 did before their capacitors, so their kick should be smaller than the 0.1 V seen there, but it has not been simulated.
+The bench changes only bits 0 to 2 inside each of its runs, so a code change of bits 3 to 5, which band search makes, is not in the run figure. A scratch run at fast that toggled them read at most 1.207 V on their switches and ties (`dco-band-line-kick.md`).

@@ -61,3 +61,28 @@ The probes are a small Python driver and decks in `build/work/scratch/` (not in 
 | `ring.py slow VARIANT 0:0` | the ring at fixed codes, from the parked ring, period over 40 to 60 ns on n1 | 4 to 40 s a code | the tries of `doc/notes/dco-slow-top-band-regulated.md`. f990824 read 1204.0 MHz at band 0 and 1027.7 / 964.1 MHz at band 3, fine 0 / 127, against 1205.8, 1025.3 and 963.5 MHz in the bench |
 | `sweep_fast*.sp` | bands 0 to 7 at fine 0 and 127, slots of 2 ns, the peaks of `band0` to `band2`, `fine6` and `vdd_ring` | 39 s | the tries of `doc/notes/dco-band-line-kick.md` |
 | `kick35_fast.sp` | band 0, fine 0 at fast, bits 3, 4 and 5 each toggled every 4 ns from 6, 7 and 8 ns to 50 ns, a31c197: the peaks of `band3` to `band5` and the largest voltage between the terminals of their switches and ties | 42 s | 1.188, 1.171 and 1.161 V on the lines, 1.207 V gate above plate on `xmb2_3` and `xmb3_3` |
+
+## Drift after enable with the wider starving devices
+
+The drift deck (`benches/dco_drift.sp`: the bias, the regulator and the ring enabled at 1 ns, every band bit flipped at 1.601 us and back at 1.801 us, fine 64) was run at typical in band 15, the band for 1.0 GHz of a31c197, on a31c197 and on the `kr_dco` of f990824. The scratch configurations `build/work/drift/drift.toml` and `drift-base.toml` (not in the tree) list the cells of the `dco` bench, the typical corner with `band = 15` as a parameter, and one bench `drift` with the deck. The second takes its schematics from a copy of `spice/` with the older `kr_dco`. From the tree's root:
+
+    signoff sim build/work/drift/drift.toml drift --corner typical -j 1 --out build/work/drift/drift-typical
+    SIGNOFF_DIR=build/work/drift/drift-typical/spec/drift/typical SIGNOFF_VDD=1.2 python3 -m krinor.post.dco steps 0.412 1601 1801
+
+The tolerance is the typical `fine_step_mhz` of a31c197 for both. The last row is a line through the 16 ns windows from 1.3 to 1.6 us after enable, after the bias filter's bypass, computed by hand from `drift_wave.txt`. The post-processing's own rate starts at 0.6 us, inside the bias settling, and reads 1185 and 1431 ppm/us.
+
+| Figure | a31c197 | f990824 |
+|---|---|---|
+| Run folder | `build/work/drift/drift-typical` | `build/work/drift/base-typical` |
+| CPU | 10.7 min | 10.4 min |
+| settled frequency, 1.501 to 1.601 us | 993.0 MHz | 918.3 MHz |
+| first ck edge after enable | 204 ns | 207 ns |
+| ring within one fine step after enable | 768 ns | 772 ns |
+| within one fine step after every bit flips | 4 ns (510.6 MHz) | 4 ns (471.9 MHz) |
+| within one fine step after they flip back | 12 ns | 8 ns |
+| settled value after flipping back, against before | +27 ppm | +15 ppm |
+| `vbn` and `vbp` within 0.1 % | 784 and 688 ns | 784 and 688 ns |
+| window at 700 / 1000 / 1300 ns against settled | -765 / -115 / +11 ppm | -946 / -115 / -41 ppm |
+| drift, line through the windows from 1.3 to 1.6 us | +29 ppm/us | +50 ppm/us |
+
+The wider starving devices leave the ring's settling after enable and after band changes as it was. The drift deck was not run at slow or fast.

@@ -423,7 +423,11 @@ NEAR_FINES = (32, 96)
 # The bias run lasts past the sequencer's bias wait (96 reference cycles, 1.536 us) so that it reads the settling
 # there and not an extrapolation. kr_bias's bypass pulse ends 0.95 to 1.25 us after enable, and a fit that has
 # to extrapolate takes only the windows after it.
+# After the bypass the 30 kHz filter's residue decays with about 5 us, so the ring's tail can sit a few hundred
+# ppm off the drift run's ring and barely move within the run (-240 ppm from 1.0 to 2.0 us at typical). Such a
+# tail gives no settling time; the offset at the wait's end is read either way.
 DRIFT_STOP = 1.0e-6
+BIAS_WAIT = 96 / 62.5e6
 BIAS_STOP = 2.0e-6
 BIAS_SKIP = 1.3e-6
 DRIFT_STEP = 40e-12
@@ -601,10 +605,15 @@ def dco(folder, header, netlist, vdd, minutes, bias=True):
                                                          DRIFT_WINDOW)
         bias_centres = bias_centres - 1e-9
         ratio = bias_frequencies / (f_inf - amplitude * np.exp(-bias_centres / tau))
-        bias_settle, bias_tau, bias_share = bias_settling(bias_centres, ratio, result["fine_step_hz"] / TARGET_HZ / 2,
-                                                          BIAS_SKIP)
-        result.update({"bias_settle_us": 1e6 * bias_settle, "bias_tau_us": 1e6 * bias_tau, "bias_share_at_1us": bias_share,
+        result.update({"bias_offset_at_wait_ppm": 1e6 * (float(np.interp(BIAS_WAIT, bias_centres, ratio)) - 1),
                        "bias_track": [[float(c), float(r)] for c, r in zip(bias_centres, ratio)]})
+        try:
+            bias_settle, bias_tau, bias_share = bias_settling(bias_centres, ratio,
+                                                              result["fine_step_hz"] / TARGET_HZ / 2, BIAS_SKIP)
+            result.update({"bias_settle_us": 1e6 * bias_settle, "bias_tau_us": 1e6 * bias_tau,
+                           "bias_share_at_1us": bias_share})
+        except FitError as error:
+            result.update({"bias_settle_us": None, "bias_settle_unread": str(error)})
     result.update({
         "drift_ppm": float(1e6 * amplitude / f_inf),
         "drift_tau_us": float(tau * 1e6),

@@ -260,6 +260,7 @@ def test_bias_run_outlasts_the_bias_wait():
     cycles = re.search(r"BIAS_FULL\s*=\s*11'd(\d+);", text)
     assert cycles, "kr_seq.sv no longer states BIAS_FULL"
     wait = int(cycles.group(1)) / 62.5e6
+    assert fit.BIAS_WAIT == pytest.approx(wait)
     assert fit.BIAS_STOP >= wait + 0.3e-6
     assert fit.BIAS_SKIP < wait
 
@@ -274,3 +275,11 @@ def test_bias_settling_reads_a_tail_past_the_wait():
     settle, tau, _ = fit.bias_settling(t, slow, 2e-4, skip_s=fit.BIAS_SKIP)
     assert tau == pytest.approx(1.7e-6, rel=1e-6)
     assert settle == pytest.approx(0.3e-6 + 1.7e-6 * np.log(0.0033 / 2e-4), rel=1e-6)
+
+
+def test_a_flat_tail_off_its_value_gives_no_settling():
+    t = np.arange(0.06e-6, 2.0e-6, 0.06e-6)
+    # settled within the bypass, then flat 240 ppm low with a scatter of 20 ppm, as the typical run of the 30 kHz filter
+    flat = 1 - 2.4e-4 - 0.01 * np.exp(-t / 0.1e-6) + 2e-5 * np.cos(7 * t / 0.06e-6)
+    with pytest.raises(fit.FitError):
+        fit.bias_settling(t, flat, 2e-4, skip_s=fit.BIAS_SKIP)

@@ -11,3 +11,7 @@ The drift deck starts from an operating point with the bias and the regulator on
 ## Fix
 
 Not made. The regulator is not involved. The fit needs a settled reference for the ring, for example a drift deck long enough for the `vbp` filter to settle, or one whose filter starts from the running ring's leakage, and `kr_bias`'s filter leakage at slow needs its own look. Until then `bias_settle_us` at slow does not measure the bias settling.
+
+## At typical, with the wider starving devices
+
+With the `kr_dco` of b74e37a (wider starving devices), the `model` bench at typical stopped in the DCO fit with "the ring's frequency does not approach its settled-bias value". The bias deck's ring held -210 to -280 ppm from the drift deck's ring from 1.0 to 2.0 us, within a scatter of about 25 ppm, so the exponential fitted from 1.3 us had no falling slope. The same gap as above, now larger than half a fine step (206 ppm), left nothing to extrapolate. The fit now records `bias_offset_at_wait_ppm`, the bias deck's ring against the drift deck's at the end of the 1.536 us wait, every time, and where the tail gives no settling time it records `bias_settle_us` as unread with the reason instead of stopping the bench (`tests/test_fit.py`). No row or datasheet figure reads either.

@@ -19,17 +19,22 @@ XMP4 x b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u p
 XMN4 x ck x1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ fast output stage
 XMN5 x1 b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ fast output stage
 * output inverters and keeper
-* Both keeper halves are off from before ck rises until at least 200 ps after, so that
-* the keeper does not bias the decision, and the keeper then regenerates a flip-flop
-* caught near its threshold. x floats while ck is low, and the keeper holds it.
+* Both keeper halves are off from before ck rises until at least 200 ps after, and the
+* keeper then regenerates a flip-flop caught near its threshold. x floats while ck is low,
+* and the keeper holds it.
 XMN6 q x VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ drives a logic input
 XMP6 q x VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ drives a logic input
-* The clocked devices sit next to x. With them off, x sees the same load whatever q
-* holds, so the old state cannot slow the new one.
+* The clocked devices sit next to x, so with them off x sees the same load whatever q holds.
 XMN7 x keep k1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ regenerates x
 XMN8 k1 q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as MN7
 XMP7 x keepb k2 VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as MN7, 1.5 ratio
 XMP8 k2 q VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ as MP7
+* reset of x
+* x is pulled high while the keeper is off and ck is still low, so every decision starts
+* from the same level. Left floating, x kept the old level and a tap within a few ps of
+* the aperture repeated the last decision. q pulses low before each sample.
+XMP9 r1 keep VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.3u left the reset incomplete
+XMP10 x ck r1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ as MP9
 Cw_a a VSS 0.3f $ wire estimate
 Cw_a1 a1 VSS 0.3f $ wire estimate
 Cw_b b VSS 0.3f $ wire estimate
@@ -38,6 +43,7 @@ Cw_x x VSS 0.3f $ wire estimate
 Cw_x1 x1 VSS 0.3f $ wire estimate
 Cw_k1 k1 VSS 0.3f $ wire estimate
 Cw_k2 k2 VSS 0.3f $ wire estimate
+Cw_r1 r1 VSS 0.3f $ wire estimate
 .ends kr_tdc_ff
 
 .subckt kr_tdc_inva in out VDD VSS

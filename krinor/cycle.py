@@ -305,13 +305,17 @@ def corner_loops(folder):
     except (OSError, ValueError) as error:
         raise CycleError(f"{folder}: {error}") from None
     rows = model.dco_table(fits["dco"])
+    try:
+        width = model.tdc_width(fits["tdc"])
+    except model.ModelError as error:
+        raise CycleError(f"{folder}: {error}") from None
     loops = {}
     for n in (12, 16):
         band, _, kdco = model.fine_step_hz(rows, n)
         per_code = n * kdco / (n * model.F_REF) ** 2
         loops[n] = {"n": n, "f_ref_hz": model.F_REF, "seconds_per_code": per_code,
                     "code_centre": model.centre_code(rows, band, n), "tdc_step_s": fits["tdc"]["step_s"],
-                    "tdc_offset_s": fits["tdc"]["offset_s"], "tdc_width_steps": float(fits["tdc"].get("width_steps", 0.0)),
+                    "tdc_offset_s": fits["tdc"]["offset_s"], "tdc_width_steps": width,
                     "inverse": inverse_gain(per_code / fits["tdc"]["step_s"])}
     return loops, terms
 

@@ -347,8 +347,13 @@ def tdc_hysteresis(delays, codes):
     step = 1.0 / slope
     offset_up = (TAPS / 2 - intercept_up) / slope
     offset_down = (TAPS / 2 - intercept_down) / slope
+
+    # the width in steps is intercept_down - intercept_up, so its resolution is their difference's standard error
+    variance = np.sum(residual ** 2) / (len(residual) - 3) * np.linalg.inv(design.T @ design)
+    resolution = np.sqrt(variance[1, 1] + variance[2, 2] - 2 * variance[1, 2])
     return {"step_s": float(step), "offset_s": float((offset_up + offset_down) / 2), "offset_up_s": float(offset_up),
-            "offset_down_s": float(offset_down), "width_steps": float((offset_up - offset_down) / step)}
+            "offset_down_s": float(offset_down), "width_steps": float((offset_up - offset_down) / step),
+            "width_resolution_steps": float(resolution)}
 
 
 def tdc(folder, header, netlist, vdd, minutes, count=21, reach=(0.26e-9, 0.27e-9)):

@@ -167,16 +167,33 @@ def plusargs(fits, drift=True):
             f"+ck_to_div_ns={divider['ck_to_div_s'] * 1e9:.6f}", f"+ck_to_ps_ns={divider['ck_to_ps_s'] * 1e9:.6f}",
             f"+nor_min_hz={NOR_RANGE_HZ[0]:.1f}", f"+nor_max_hz={NOR_RANGE_HZ[1]:.1f}"]
     if "width_steps" in tdc:
-        width = float(tdc["width_steps"])
-        if not (math.isfinite(width) and width >= 0):
-            raise ModelError(f"the TDC fit's boundary width ({width:.3g} steps) is not a width")
-        args.append(f"+tdc_width_steps={width:.6f}")
+        args.append(f"+tdc_width_steps={tdc_width(tdc):.6f}")
     if "ck_to_div_nor_s" in divider:
         args.append(f"+ck_to_div_nor_ns={divider['ck_to_div_nor_s'] * 1e9:.6f}")
     if drift:
         settle, tau = settle_drift(dco)
         args += [f"+settle_ppm={settle:.3f}", f"+settle_tau_us={tau:.6f}"]
     return args
+
+
+def tdc_width(tdc):
+    """The TDC fit's boundary width in steps, 0 if it gives none. A TDC without memory reads a small width of
+    either sign, so a negative width within the fit's resolution counts as 0, and one beyond it fails."""
+    if "width_steps" not in tdc:
+        return 0.0
+    try:
+        width = float(tdc["width_steps"])
+        resolution = float(tdc.get("width_resolution_steps", 0.0))
+    except (TypeError, ValueError):
+        raise ModelError(f"the TDC fit's boundary width ({tdc['width_steps']!r}) is not a number") from None
+    if not (math.isfinite(width) and math.isfinite(resolution) and resolution >= 0):
+        raise ModelError(f"the TDC fit's boundary width ({width:.3g} steps, resolution {resolution:.3g}) is not a width")
+    if width >= 0:
+        return width
+    if width >= -resolution:
+        return 0.0
+    raise ModelError(f"the TDC fit's boundary width ({width:.3g} steps) is negative beyond its resolution "
+                     f"({resolution:.3g} steps)")
 
 
 def settle_drift(dco):
@@ -704,7 +721,8 @@ def main(argv):
         tdc = fits["tdc"]
         say(f"tdc fit: step {tdc['step_s'] * 1e12:.2f} ps, offset {tdc['offset_s'] * 1e12:+.2f} ps (up "
             f"{tdc['offset_up_s'] * 1e12:+.2f}, down {tdc['offset_down_s'] * 1e12:+.2f}), boundary width "
-            f"{tdc['width_steps']:.3f} steps")
+            f"{tdc['width_steps']:.3f} steps (resolution {tdc.get('width_resolution_steps', float('nan')):.3f}), "
+            f"{tdc_width(tdc):.3f} taken by the model")
         figure("tdc_step_ps", tdc["step_s"] * 1e12, f"schematic, {corner}, TDC fit")
         figure("tdc_offset_up_ps", tdc["offset_up_s"] * 1e12, f"schematic, {corner}, TDC fit swept upwards")
         figure("tdc_offset_down_ps", tdc["offset_down_s"] * 1e12, f"schematic, {corner}, TDC fit swept downwards")
@@ -966,7 +984,7 @@ def noise_budget(folder, header, netlist, vdd, fits, rows, loops, say):
         tracking = cycle.tracking_set()
     except cycle.CycleError as error:
         raise ModelError(f"cycle-level run: {error}") from None
-    width = float(fits["tdc"].get("width_steps", 0.0))
+    width = tdc_width(fits["tdc"])
     say(f"cycle-level runs: TDC boundary width {width:.2f} steps "
         f"({'from the TDC fit' if 'width_steps' in fits['tdc'] else 'the TDC fit gives none'}), "
         f"ring and bias terms of the N = 16 band at every N")

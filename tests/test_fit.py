@@ -213,6 +213,26 @@ def test_tdc_hysteresis_on_an_ideal_quantiser_with_memory():
         assert found["offset_up_s"] - found["offset_down_s"] == pytest.approx(width * 22e-12, abs=3e-12)
 
 
+def test_tdc_width_resolution_is_the_spread_of_the_width():
+    # codes on a straight line with 0.5 codes of noise: the fitted width scatters about 0 by the resolution
+    delays = fit.tdc_sweep(0.26e-9, 0.27e-9, 21)
+    rng = np.random.default_rng(7)
+    widths, resolutions = [], []
+    for _ in range(300):
+        codes = 16 + (delays - 5e-12) / 22e-12 + rng.normal(0, 0.5, len(delays))
+        found = fit.tdc_hysteresis(delays, codes)
+        widths.append(found["width_steps"])
+        resolutions.append(found["width_resolution_steps"])
+    assert np.mean(resolutions) == pytest.approx(np.std(widths), rel=0.15)
+    assert 0.12 < np.mean(resolutions) < 0.25
+
+
+def test_tdc_width_of_a_memoryless_quantiser_is_zero_within_resolution():
+    delays = fit.tdc_sweep(0.26e-9, 0.27e-9, 21)
+    found = fit.tdc_hysteresis(delays, quantiser_with_memory(delays, 22e-12, 5e-12, 0.0))
+    assert abs(found["width_steps"]) <= found["width_resolution_steps"] < 0.3
+
+
 def test_tdc_hysteresis_knows_up_from_down():
     # the same readings in the opposite order: the boundaries now sit lower going up, a negative width
     delays = fit.tdc_sweep(0.26e-9, 0.27e-9, 21)

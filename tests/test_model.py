@@ -132,6 +132,27 @@ def test_worst_bandwidth_in_both_orders():
         model.worst_bandwidth([])
 
 
+def test_tdc_width_takes_a_small_negative_width_as_none():
+    case = json.loads((CASES / "tdc_width.json").read_text())
+    for entry in case["taken"]:
+        assert model.tdc_width(entry["tdc"]) == entry["width"]
+    for tdc in case["refused"]:
+        with pytest.raises(model.ModelError):
+            model.tdc_width(tdc)
+
+
+def test_plusargs_pass_the_width_the_model_takes():
+    case = json.loads((CASES / "typical.json").read_text())
+    fits = typed_fits(case)
+    fits["tdc"].update({"width_steps": -0.011, "width_resolution_steps": 0.06})
+    assert "+tdc_width_steps=0.000000" in model.plusargs(fits)
+    fits["tdc"].update({"width_steps": 0.447})
+    assert "+tdc_width_steps=0.447000" in model.plusargs(fits)
+    fits["tdc"].update({"width_steps": -0.25})
+    with pytest.raises(model.ModelError):
+        model.plusargs(fits)
+
+
 def test_fit_loop_recovers_the_coefficients():
     frequencies = np.geomspace(0.1e6, 10e6, 30)
     z = np.exp(2j * math.pi * frequencies / model.F_REF)

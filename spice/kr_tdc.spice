@@ -62,8 +62,8 @@ XMP out in VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u
 .ends kr_tdc_invc
 
 .subckt kr_tdc_invd in out VDD VSS
-XMN out in VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ drives 32 flip-flop clocks
-XMP out in VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u $ 1.5 ratio
+XMN out in VSS VSS sg13_lv_nmos w=3.4u l=0.13u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u $ 32 flip-flop clocks, 1.4 times for the reset gates
+XMP out in VDD VDD sg13_lv_pmos w=5.1u l=0.13u ng=1 ad=1.734p as=1.734p pd=10.88u ps=10.88u $ 1.5 ratio
 .ends kr_tdc_invd
 
 .subckt kr_tdc_invk in out VDD VSS
@@ -315,10 +315,12 @@ Cw_o3 o3 VSS 1.5f $ wire estimate
 Xo4 o3 o4 VDD VSS kr_tdc_stage
 Xo4_ld o4 VDD VSS kr_tdc_load
 Cw_o4 o4 VSS 1.5f $ wire estimate
-Xo_dly0 o4 VDD VSS kr_tdc_load $ four of these centre the line for the counters' drive
+Xo_dly0 o4 VDD VSS kr_tdc_load $ five of these centre the line for the counters' drive
 Xo_dly1 o4 VDD VSS kr_tdc_load $ as Xo_dly0
 Xo_dly2 o4 VDD VSS kr_tdc_load $ as Xo_dly0
 Xo_dly3 o4 VDD VSS kr_tdc_load $ as Xo_dly0
+Xo_dly4 o4 VDD VSS kr_tdc_load $ as Xo_dly0
+Xo_trim0 o4 VDD VSS kr_tdc_trim $ the last 5 ps, a trim more moves typical off centre
 Xck1 o4 ckn VDD VSS kr_tdc_invc
 Xck2 ckn ck VDD VSS kr_tdc_invd
 Cw_ckn ckn VSS 1.0f $ wire estimate

@@ -227,6 +227,10 @@ TDC_START_S = 2e-9
 # A short period keeps the run short. q is read after div has fallen, while the keepers hold it.
 TDC_PERIOD_S = 5e-9
 TDC_READ_S = 3e-9
+# The loop's own drive: its reference period, q read on the falling edge of ref where kr_ctrl takes the
+# count, and delays 8.0 ps apart, under half a step at every corner. It costs about five times the short run.
+TDC_LOOP_PERIOD_S = 16e-9
+TDC_LOOP_DELAYS = 67
 
 
 def tdc_sweep(reach_low, reach_high, count):
@@ -266,7 +270,7 @@ def tdc_deck(title, header, netlist, period_s, delays, output):
 
 def tdc_codes(waves, level, read_s=1.5e-9):
     """(div minus ref, ones in q) for every div edge with a reference edge within a quarter period, in time
-    order, q read read_s after the div edge."""
+    order, q read read_s after the div edge, or with read_s None on the falling edge of ref that follows."""
     ref_edges, div_edges = rises(waves, "v(ref)", level), rises(waves, "v(div)", level)
     if len(ref_edges) < 2 or len(div_edges) < 2:
         raise FitError("the TDC run has fewer than two reference or divider edges")
@@ -275,10 +279,15 @@ def tdc_codes(waves, level, read_s=1.5e-9):
     if missing:
         raise FitError(f"the TDC run lacks q{missing[0]}")
     t = waves["time"]
+    ref_falls = wave.crossings(t, waves["v(ref)"], level, "fall") if read_s is None else None
     delays, codes = [], []
     for edge in div_edges:
         nearest = ref_edges[np.argmin(np.abs(ref_edges - edge))]
-        read = edge + read_s
+        if read_s is None:
+            later = ref_falls[(ref_falls > max(nearest, edge)) & (ref_falls < nearest + period)]
+            read = later[0] if len(later) else np.inf
+        else:
+            read = edge + read_s
         if abs(edge - nearest) > period / 4 or read > t[-1]:
             continue
         ones = sum(int(np.interp(read, t, waves[f"v(q{k})"]) > level) for k in range(TAPS))
@@ -356,18 +365,25 @@ def tdc_hysteresis(delays, codes):
             "width_resolution_steps": float(resolution)}
 
 
-def tdc(folder, header, netlist, vdd, minutes, count=21, reach=(0.26e-9, 0.27e-9)):
+def tdc(folder, header, netlist, vdd, minutes, count=21, reach=(0.26e-9, 0.27e-9), period_s=TDC_PERIOD_S,
+        read_s=TDC_READ_S):
     """TDC step, offsets and boundary width at this corner, from one run of kr_tdc with div swept from
-    -reach[0] to +reach[1] after ref in count cycles and back in count - 1; a single reach serves both ends."""
+    -reach[0] to +reach[1] after ref in count cycles of period_s and back in count - 1; a single reach serves
+    both ends. q is read read_s after div, or with read_s None on the falling edge of ref."""
     reach = (reach, reach) if np.isscalar(reach) else tuple(reach)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "fit_tdc.cir"
     deck.write_text(tdc_deck("TDC fit: div swept up and down across ref, one delay a cycle", header, netlist,
-                             TDC_PERIOD_S, tdc_sweep(reach[0], reach[1], count), "fit_tdc.txt"))
+                             period_s, tdc_sweep(reach[0], reach[1], count), "fit_tdc.txt"))
     run_ngspice(deck, minutes)
-    delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2, TDC_READ_S)
+    delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2, read_s)
     return {**tdc_hysteresis(delays, codes), "taps": TAPS}
+
+
+def tdc_loop(folder, header, netlist, vdd, minutes):
+    """The TDC fit with div driven as the loop drives it, for the width the loop sees."""
+    return tdc(folder, header, netlist, vdd, minutes, count=TDC_LOOP_DELAYS, period_s=TDC_LOOP_PERIOD_S, read_s=None)
 
 
 # Divider delays
@@ -756,10 +772,11 @@ def pushing(folder, header, netlist, vdd, minutes, band=None, fine=64, vdd_step=
     return result
 
 def main(argv=None):
-    """python3 -m krinor.fit dco|divider|tdc|pushing FOLDER: one fit through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    """python3 -m krinor.fit dco|divider|tdc|tdc_loop|pushing FOLDER: one fit through the corner's $SIGNOFF_HEADER
+    and $SIGNOFF_NETLIST."""
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in ("dco", "divider", "tdc", "pushing"):
-        print("usage: python3 -m krinor.fit dco|divider|tdc|pushing FOLDER", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in ("dco", "divider", "tdc", "tdc_loop", "pushing"):
+        print("usage: python3 -m krinor.fit dco|divider|tdc|tdc_loop|pushing FOLDER", file=sys.stderr)
         return 2
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

@@ -135,6 +135,39 @@ def test_tdc_codes_reads_a_thermometer():
     assert np.allclose(delays, 100e-12, atol=1e-12) and np.all(codes == 20)
 
 
+def test_tdc_codes_read_on_the_falling_edge_of_ref():
+    # q holds 20 ones until 1 ns before each ref fall and 12 after, so only a read at the fall gives 12
+    t = np.linspace(0, 200e-9, 200001)
+    phase = t % 16e-9
+    ref = (phase > 2e-9) & (phase < 10e-9)
+    div = (phase > 2e-9 - 50e-12) & (phase < 4e-9)
+    waves = {"time": t, "v(ref)": 1.2 * ref, "v(div)": 1.2 * div}
+    for k in range(32):
+        waves[f"v(q{k})"] = np.where(phase < 9e-9, 1.2 if k < 20 else 0.0, 1.2 if k < 12 else 0.0)
+    delays, codes = fit.tdc_codes(waves, 0.6, None)
+    assert len(codes) == 12 and np.allclose(delays, -50e-12, atol=1e-12) and np.all(codes == 12)
+    delays, codes = fit.tdc_codes(waves, 0.6, 1.5e-9)
+    assert np.all(codes == 20)
+
+
+def test_tdc_codes_fail_without_a_ref_fall_to_read_on():
+    t = np.linspace(0, 200e-9, 200001)
+    # every ref pulse ends before its div edge, so no fall follows the div edge within the cycle
+    phase = t % 16e-9
+    waves = {"time": t, "v(ref)": 1.2 * ((phase > 2e-9) & (phase < 2.05e-9)), "v(div)": 1.2 * (phase > 2.1e-9)}
+    for k in range(32):
+        waves[f"v(q{k})"] = np.full_like(t, 1.2 if k < 20 else 0.0)
+    assert len(fit.tdc_codes(waves, 0.6, 1.5e-9)[1]) == 13
+    with pytest.raises(fit.FitError):
+        fit.tdc_codes(waves, 0.6, None)
+
+
+def test_tdc_loop_form_steps_under_half_the_fast_step():
+    delays = fit.tdc_sweep(0.26e-9, 0.27e-9, fit.TDC_LOOP_DELAYS)
+    assert np.max(np.abs(np.diff(delays))) < 16.9e-12 / 2
+    assert fit.TDC_LOOP_PERIOD_S == pytest.approx(16e-9)
+
+
 def test_tdc_codes_fail_on_a_missing_tap():
     t = np.linspace(0, 40e-9, 4001)
     waves = {"time": t, "v(ref)": 1.2 * ((t % 8e-9) > 2e-9), "v(div)": 1.2 * ((t % 8e-9) > 2.1e-9)}

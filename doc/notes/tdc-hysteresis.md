@@ -57,7 +57,7 @@ The memory is smaller but not gone. The fit now sweeps up and back down over the
 
 We also measured the memory directly in a scratch deck at typical (`build/work/kscan/mem_typical_r2`, keeper from `div` with the swapped stack and six offset loads). Each delay was read twice, once after a cycle at -250 ps (every flip-flop near the boundary holding 0) and once after one at +250 ps (holding 1), 4 ps apart from -44 to +8 ps. The boundary from 15 to 16 moved from about -31 ps coming from below to below -44 ps coming from above, and the one from 16 to 17 from about -6 ps to about -16 ps. That is about 10 ps (0.45 step), as the fit reads at typical.
 
-We have not found the remaining cause. The likeliest is the output stage. When `ck` rises, `x` starts to fall through `MN4` and `MN5` while `b` is still precharged, and it recovers only if `b` then falls. A flip-flop that held 0 starts with `x` high, so `x` dips and pulls `b` down through the gate-to-drain capacitance of `MP4` and `MN5`, which helps `b` fall and keep the old 0. A flip-flop that held 1 starts with `x` low and has no dip. A 2.3 fF gate capacitor on `b` (`build/work/kscan/mem_typical_cap`) did not reduce the memory and moved the line's centre by about two codes, so it was not kept. Setting `x` to one level in the part of the keeper window before `ck` would remove the dip's dependence on the old state, at the cost of a pulse on `q` before each sample. That has not been tried.
+We have not found the remaining cause. The likeliest is the output stage. When `ck` rises, `x` starts to fall through `MN4` and `MN5` while `b` is still precharged, and it recovers only if `b` then falls. A flip-flop that held 0 starts with `x` high, so `x` dips and pulls `b` down through the gate-to-drain capacitance of `MP4` and `MN5`, which helps `b` fall and keep the old 0. A flip-flop that held 1 starts with `x` low and has no dip. A 2.3 fF gate capacitor on `b` (`build/work/kscan/mem_typical_cap`) did not reduce the memory and moved the line's centre by about two codes, so it was not kept. Setting `x` to one level in the part of the keeper window before `ck` would remove the dip's dependence on the old state, at the cost of a pulse on `q` before each sample. That is now done, and the widths are within the fit's resolution (`tdc-memory-reset.md`).
 
 The loop model now takes the fitted width as a hysteresis (`model/kr_tdc_model.sv`, `+tdc_width_steps`). A tap whose reference edge lies within half the width of its sampling instant keeps its last value, so a code moves only once the phase has passed a boundary by half the width in the direction of travel. Its test ramps the delay up and down in 1 ps steps and finds each boundary half a width either side of the memoryless one (`tests/test_tdc_model.py`).
 

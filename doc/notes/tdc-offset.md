@@ -44,7 +44,7 @@ The fit (`krinor/fit.py`, `tdc`) and the `tdc` bench now drive `div` through a c
 
 The first form of the fit (fa28fd5) placed each downward point half a spacing between two upward ones. Up and down then read different codes of the line, whose DNL reaches half a step, and two fits of the fast corner that differed only by one offset load gave widths of 0.23 and 0.74 steps. With both directions on the same delays the DNL is common to both and drops out of the width.
 
-The new drive and the keeper change (`tdc-hysteresis.md`) moved the line's centre. With the six offset loads on `o4` the fit read a mean offset of -19.1 ps at typical, with three it read +4.1, +10.4 and +13.6 ps at typical, slow and fast, and with four -5.3, -1.6 and +10.8 ps (first sweep). Four loads are kept. One load moves the centre by about 9 ps.
+The new drive and the keeper change (`tdc-hysteresis.md`) moved the line's centre. With the six offset loads on `o4` the fit read a mean offset of -19.1 ps at typical, with three it read +4.1, +10.4 and +13.6 ps at typical, slow and fast, and with four -5.3, -1.6 and +10.8 ps (first sweep). Four loads were kept. One load moves the centre by about 9 ps. The reset of `x` (`tdc-memory-reset.md`) later took five loads, a trim and a larger clock driver.
 
 ## Result
 

@@ -25,6 +25,7 @@ The fit is `krinor.fit.tdc` called by a small driver in `build/work/` (not in th
 | the same | short | `build/work/fit-var/ck34l5t1-fast` | fast | 145.3 s | 17.08 ps | +6.54 (+6.26, +6.83) ps | -0.034 (0.164) |
 | the same | loop | `build/work/fit-var/ck34l5t1-slow` | slow | 778.4 s (13 min wall) | 32.25 ps | -6.67 (-4.78, -8.57) ps | 0.118 (0.055) |
 | 784b1c9, the same circuit, `SIGNOFF_HEADER=... SIGNOFF_NETLIST=spice/kr_tdc.spice python3 -m krinor.fit tdc_loop .` | loop | `build/work/fit-loop/fast` | fast | 772.0 s | 17.32 ps | +5.51 (+5.32, +5.69) ps | -0.022 (0.082) |
+| the same | loop | `build/work/fit-loop/typical` | typical | 806.7 s | 22.99 ps | -5.33 (-6.09, -4.57) ps | -0.066 (0.085) |
 
 Failed and stopped runs: the first two driver runs of `fit-x1` failed in about 1 s, once without the tree on the Python path and once without a `.spiceinit` (ngspice then knows no PSP model). A loop-form run of `ck34l5t1` at typical was stopped by its id after a few seconds, because the short form was wanted there, and its folder was reused for the short run.
 

@@ -26,7 +26,7 @@ TDC fit, short form as the `model` bench runs it, schematic, run folders in `run
 
 Every width is now inside the fit's resolution, the standard error of the difference between the two intercepts. The `model` bench takes a negative width within it as 0 (`krinor/model.py`, `tdc_width`). The mean offsets are -0.13, -0.13 and +0.38 step, against -0.18, -0.11 and +0.54 before. The step rose by 1 to 3 %.
 
-The loop form of the fit (`fit.tdc_loop`: 16 ns cycles, q read on the falling edge of ref, 8.0 ps between delays both ways) read 0.118 step at slow (resolution 0.055) and -0.022 at fast (0.082), in 778 and 772 CPU s against 121 and 145 s for the short form. The width at slow is twice its resolution, so a memory of about a tenth of a step may remain there. The loop form is not the `model` bench's fit, whose five-minute allowance it would overrun.
+The loop form of the fit (`fit.tdc_loop`: 16 ns cycles, q read on the falling edge of ref, 8.0 ps between delays both ways) read -0.066 step at typical (resolution 0.085), 0.118 at slow (0.055) and -0.022 at fast (0.082), in 807, 778 and 772 CPU s against 130, 121 and 145 s for the short form. The width at slow is twice its resolution, so a memory of about a tenth of a step may remain there. The loop form is not the `model` bench's fit, whose five-minute allowance it would overrun.
 
 The `tdc` bench at slow on the final circuit (`build/work/RUNtdcff/tdc-slow`, 13.6 CPU minutes) read a width of 0.054 step, an offset of -6.38 ps (up -5.52, down -7.24), a step of 31.8 ps, a DNL of 0.25 LSB, no bubble, 121.38 uW against 97.75 before, and a last q settled 1.812 ns after the div edge against 1.979 ns before. The bench has not been run at typical or fast with this circuit.
 

@@ -32,9 +32,9 @@ set_input_delay -clock ref_clk -min 0.0 $ref_inputs
 set_false_path -from [get_ports rst_n] -to [get_clocks {div ps}]
 
 # The TDC code is counted as it arrives and taken on the falling edge of ref.
-# Its last bit settled 1.6 ns after the div edge at slow in the loop bench's
-# TDC fit (clean-clone CI of 151aec1), and in lock div lies within the TDC's
-# 0.5 ns of ref, so the code is budgeted at 2.5 ns after ref.
+# Its last bit settled 1.81 ns after the div edge at slow in the tdc bench with
+# the reset of x (runs/tdc.md), and in lock div lies within a few TDC steps of
+# ref, so the code is budgeted at 2.5 ns after ref.
 set tdc_budget 2.5
 set_input_delay -clock ref_clk -max $tdc_budget [get_ports {q[*]}]
 set_input_delay -clock ref_clk -min 0.0 [get_ports {q[*]}]

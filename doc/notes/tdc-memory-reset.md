@@ -30,4 +30,4 @@ The loop form of the fit (`fit.tdc_loop`: 16 ns cycles, q read on the falling ed
 
 The `tdc` bench at slow on the final circuit (`build/work/RUNtdcff/tdc-slow`, 13.6 CPU minutes) read a width of 0.054 step, an offset of -6.38 ps (up -5.52, down -7.24), a step of 31.8 ps, a DNL of 0.25 LSB, no bubble, 121.38 uW against 97.75 before, and a last q settled 1.812 ns after the div edge against 1.979 ns before. The bench has not been run at typical or fast with this circuit.
 
-The reset adds settling after `ck`, because each q that reads 1 now rises from 0 after every sample, where before it stayed high. The bench's settling at slow still fell by 0.17 ns with the larger clock driver (the two changes were not measured apart), but q now moves in every cycle and 134 of the bench's 151 cycles miss its aim of steady q 1 ns after the div edge (42 before). The logic reads q much later. `flow/constraint.sdc` budgets the code at 2.5 ns after ref, from a last bit settled 1.6 ns after the div edge at slow in an earlier fit. With 1.81 ns, and div within a few steps of ref in lock, the code settles about 1.9 ns after ref and 0.6 ns of the budget is left. The comment there still quotes 1.6 ns, and the flow has not been run again.
+The reset adds settling after `ck`, because each q that reads 1 now rises from 0 after every sample, where before it stayed high. The bench's settling at slow still fell by 0.17 ns with the larger clock driver (the two changes were not measured apart), but q now moves in every cycle and 134 of the bench's 151 cycles miss its aim of steady q 1 ns after the div edge (42 before). The logic reads q much later. `flow/constraint.sdc` budgets the code at 2.5 ns after ref, from a last bit settled 1.6 ns after the div edge at slow in an earlier fit. With 1.81 ns, and div within a few steps of ref in lock, the code settles about 1.9 ns after ref and 0.6 ns of the budget is left. Its comment now quotes the 1.81 ns, and the flow's timing is taken again in CI.

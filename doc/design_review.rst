@@ -388,7 +388,9 @@ list until those runs exist.
      - The sets in ``tests/cases/logic/`` came from schematic runs made before the NOR counter was drawn, and
        the extracted counter's clock-to-output is 15 to 20 % longer.
      - Stale inputs to ``logic_bench``
-     - The sets are typed in again from the clean-clone CI run of 151aec1, which each file's header names.
+     - The sets are typed in again from named runs, which each file's header names: the ring from the ``dco``
+       bench on the regulated ring supply (``runs/dco-regulated.md``), the TDC from the ``model`` bench's fit with
+       the reset of the TDC's flip-flops, and the divider from the clean-clone CI run of 151aec1.
      - ``logic`` bench with the three sets.
    * - V8
      - Figures disagreed across the README, some cited runs outside CI, and ``runs/loop-cpu.md`` named a

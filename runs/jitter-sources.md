@@ -21,3 +21,21 @@ with the arithmetic alone (no device noise) in parentheses. The first row repeat
 At slow the TDC's boundary width sets the figure. A quieter bias alone takes slow from 14.85 to about
 14.4 ps, while a memoryless TDC takes it to about 10.9 ps and both together to 10.6 ps. The 10.7 ps aim at
 slow therefore needs the TDC's width brought down as well as the bias noise.
+
+## The three changes, model runs of 2026-12-25
+
+`signoff sim signoff/krinor.toml model --corner CORNER --samples 0 -j 1 --out build/work/RUN` on copies of the
+tree outside CI, schematic fits. `jitter_ps` is the row's figure (cycle-level, worst of N = 12 and 16); the
+budget is the frequency-domain split at N = 12 in NOR mode. CPU is the bench's own count.
+
+| Tree | Run | typical | slow | fast | CPU, min |
+|---|---|---|---|---|---|
+| f990824: the ring on `kr_ldo`, the code buffers on `vdd_ring` | `model-typical`, `model-slow` | 10.75 ps | not measured, the noise budget stopped (`doc/notes/noise-regulated-ring-start.md`) | | 7.6 / 7.1 |
+| 9999c56: the noise budget's regulated rings read once settled | `model2-slow`, `model2-fast` | | 15.44 ps, 15.55 from the arithmetic alone; TDC width 0.76 step | 9.16 ps | 9.9 / 9.6 |
+| b74e37a: the regulator's kick fixed, wider starving devices, band-line capacitors | `model3-slow`, `model3-fast`, `model3b-typical` | 9.94 ps | 15.78 ps | 9.37 ps | |
+| 48efff2: the TDC's flip-flops reset before each decision | `model4-typical`, `model4-slow`, `model4-fast` | 8.79 ps | 12.17 ps | 6.56 ps | 12.7 / 12.5 / 12.9 |
+
+With the reset the TDC fit reads widths of 0.043 / 0.065 / -0.034 step (the last taken as none, being inside
+the fit's resolution), and the arithmetic alone gives 3.61 / 6.27 / 3.33 ps at N = 16. The budget at slow, N = 12,
+reads 11.88 ps: ring 7.71, regulator 7.77, fine DAC 3.18, TDC 3.09, bias 1.18 ps. The regulator's output noise
+(`ldo` bench) is largest at slow, so the 10.7 ps aim there now needs a quieter regulator or ring.

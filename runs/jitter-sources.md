@@ -30,9 +30,9 @@ budget is the frequency-domain split at N = 12 in NOR mode. CPU is the bench's o
 
 | Tree | Run | typical | slow | fast | CPU, min |
 |---|---|---|---|---|---|
-| f990824: the ring on `kr_ldo`, the code buffers on `vdd_ring` | `model-typical`, `model-slow` | 10.75 ps | not measured, the noise budget stopped (`doc/notes/noise-regulated-ring-start.md`) | | 7.6 / 7.1 |
-| 9999c56: the noise budget's regulated rings read once settled | `model2-slow`, `model2-fast` | | 15.44 ps, 15.55 from the arithmetic alone; TDC width 0.76 step | 9.16 ps | 9.9 / 9.6 |
-| b74e37a: the regulator's kick fixed, wider starving devices, band-line capacitors | `model3-slow`, `model3-fast`, `model3b-typical` | 9.94 ps | 15.78 ps | 9.37 ps | |
+| f990824: the ring on `kr_ldo`, the code buffers on `vdd_ring` | `model-typical`, `model-slow` | 10.75 ps | not measured, the noise budget stopped (`doc/notes/noise-regulated-ring-start.md`) | | 7.7 / 7.2 |
+| 9999c56: the noise budget's regulated rings read once settled | `model2-slow`, `model2-fast` | | 15.44 ps, 15.55 from the arithmetic alone; TDC width 0.76 step | 9.16 ps | 9.9 / 10.2 |
+| b74e37a: the regulator's kick fixed, wider starving devices, band-line capacitors | `model3-slow`, `model3-fast`, `model3b-typical` | 9.94 ps | 15.78 ps | 9.37 ps | 12.4 / 11.6 / 12.4 |
 | 48efff2: the TDC's flip-flops reset before each decision | `model4-typical`, `model4-slow`, `model4-fast` | 8.79 ps | 12.17 ps | 6.56 ps | 12.7 / 12.5 / 12.9 |
 
 With the reset the TDC fit reads widths of 0.043 / 0.065 / -0.034 step (the last taken as none, being inside

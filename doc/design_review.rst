@@ -335,14 +335,16 @@ list until those runs exist.
      - Loses lock on supply noise that no row simulates
      - The ring's bias decoupled to the ring's own supply, the pushing and a supply step in the model, the
        tolerated supply noise in the datasheet, then at least 28 dB of supply rejection (W4).
-     - The ``model`` bench fits the ring's pushing of its own supply and steps it by 0.5, 1, 2 and 20 mV in
-       lock at N = 12 and 16, printing ``supply_step_held_mv`` (``doc/notes/loop-supply-step.md``): 2 mV is
-       lost at every corner. The ``dco`` bench prints ``push_mhz_per_10mv`` for ``vdd_dco`` alone
-       (``doc/notes/dco-ring-supply-pushing.md``). The ``vbp`` diode and filter of ``kr_bias`` now sit on the
-       ring's own supply (``vring``), which took the pushing from 16.97 / 16.34 / 15.40 to CI_PUSH MHz per
-       10 mV at typical / slow / fast (CI_RUN). That is still far from the 28 dB of W4, and 2 mV is still lost
-       at every corner. The regulator's first form failed in the loop (``doc/notes/ring-regulator-first-form.md``),
-       so the rejection itself is not built yet (not met).
+     - The ring, its band bank, its code buffers and the ``vbp`` branch of ``kr_bias`` run from ``vdd_ring``,
+       which ``kr_ldo`` regulates from ``vdd_dco`` at 0.915 of ``vdd_bias`` (``doc/notes/ldo-design.md``; the
+       first form, which followed ``vbn``, failed in the loop, ``doc/notes/ring-regulator-first-form.md``). The
+       ``ldo`` bench, which CI runs at every corner for the datasheet, reads 39.3 / 41.1 / 40.1 dB of rejection
+       at 1 MHz and 43.7 / 44.1 / 43.1 dB at DC at typical / slow / fast (``runs/ldo.md``, outside CI). The
+       ``dco`` bench reads a pushing of 0.16 / 0.20 / 0.10 MHz per 10 mV of ``vdd_dco`` against 16.97 / 16.34 /
+       15.40 on the bare ring (``runs/dco-regulated.md``). The ``model`` bench steps the ring in lock by 0.5, 1, 2
+       and 20 mV of ``vdd_dco`` through its fitted pushing at N = 12 and 16, both ways
+       (``doc/notes/loop-supply-step.md``), and holds every step at every corner: ``supply_step_held_mv`` 20
+       (``runs/jitter-sources.md``, runs ``model4``, outside CI).
    * - V4
      - The filter rounds the fine code with no dither, and a cycle-level model of its integer arithmetic settles
        into a limit cycle of 6.5 to 8 ps at typical and about 11 ps at slow, while the budget takes
@@ -358,7 +360,9 @@ list until those runs exist.
        dithered in tracking (``doc/notes/loop-tracking-set.md``): 10.63, 14.85 and 10.04 ps at typical, slow
        and fast in the clean-clone CI of dced7b2, so the margin at slow is thin. With the bias corner at 30 kHz
        (W5) the model read ``jitter_bias_n12_ps`` 1.33 ps at typical against 8.03 ps before, and ``jitter_ps``
-       9.10 and 14.71 ps at typical and slow (2026-12-25, ``runs/ci-cpu.md``).
+       9.10 and 14.71 ps at typical and slow (2026-12-25, ``runs/ci-cpu.md``). With the ring on its regulator
+       and the TDC's flip-flops reset before each decision (X1, ``doc/notes/tdc-memory-reset.md``) it reads 8.79,
+       12.17 and 6.56 ps (``runs/jitter-sources.md``, outside CI), so the 10.7 ps aim is not met at slow.
    * - V5
      - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
        the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at
@@ -460,13 +464,18 @@ would have failed.
        regulator dropout, against ``dco_high`` of 1000 MHz.
      - Keep the length unless the slow schematic holds 1250 MHz with any dropout, and take the flicker saving
        from the bias.
-     - Run still to come: ``dco`` bench at slow with the ring's flicker share printed.
+     - The inverter PMOS keep the minimum length. On the regulated supply (1.04 V at slow) the ring first read
+       1206 MHz at slow, band 0, fine 0, so the starving devices were widened
+       (``doc/notes/dco-slow-top-band-regulated.md``): the ``dco`` bench reads 1287 MHz there (schematic,
+       ``runs/dco-regulated.md``, outside CI). The ring's flicker share is in the ``model`` bench's budget
+       (``jitter_ring_n16_ps``); the bench prints no share of its own.
    * - W4
      - A regulated ring supply with rejection "to a few MHz"
      - At fast, N = 12 the trimmed proportional path corrects only 0.091 MHz a TDC step, so a 3 MHz ring step
        peaks at 28.6 steps, past the TDC's range.
      - At least 28 dB from DC to a few MHz, so 20 mV moves the ring at most 1 MHz, judged at fast, N = 12.
-     - The supply-step model case of V3 runs at fast, N = 12 and 16; the rejection itself is still to come.
+     - ``kr_ldo`` (V3): about 40 dB at 1 and 3 MHz and 43 to 44 dB at DC at every corner in the ``ldo`` bench,
+       and the supply-step model case of V3 holds 20 mV at every corner, N = 12 and 16.
    * - W5
      - A 2 MOhm bias filter for a 40 kHz corner
      - At ff, 1.14 V, 125 C leakage drops 14.5 and 21.8 mV across the resistors, about 18 MHz of ring frequency

@@ -436,6 +436,12 @@ TABLE_STOP = {0: 20e-9, 21: 30e-9, 42: 40e-9, 63: 50e-9}
 # scaled onto the runs near 1 GHz at a 10 ps step.
 NEAR_STEP = 10e-12
 NEAR_FINES = (32, 96)
+# The ring's start draws its regulator down, and the regulator takes tens of ns to come back: read over 12 to 30 ns,
+# the near runs of the DCO fit sat 475 ppm under the settled ring at typical and 980 ppm under at slow, where the
+# ring settles only about 60 ns after its start. They run to 80 ns and are read from 50 ns, within 15 ppm of the
+# settled ring at every corner in runs to 120 ns (doc/notes/fit-near-runs-regulator.md).
+NEAR_STOP = 80e-9
+NEAR_FROM = 50e-9
 # The ck loads sit behind the tap buffer. Without them the near runs read within 5 ppm of the loaded ones
 # at typical and ran ten times faster, so the DCO runs have the ring and bias alone.
 # The drift and bias runs drive the codes from sources, not kit buffers, which cut their CPU by a quarter and
@@ -453,6 +459,12 @@ BIAS_STOP = 2.0e-6
 BIAS_SKIP = 1.3e-6
 DRIFT_STEP = 40e-12
 DRIFT_WINDOW = 60e-9
+
+
+def late_edges(rise_times, start):
+    """The edges after start."""
+    edges = np.asarray(rise_times, float)
+    return edges[edges > start]
 
 
 def settled_frequency(rise_times, skip=4, least=8):
@@ -608,10 +620,11 @@ def dco(folder, header, netlist, vdd, minutes, bias=True):
     for fine in NEAR_FINES:
         deck = folder / f"fit_dco_near{fine}.cir"
         deck.write_text(ring_deck(f"DCO fit: band {band}, fine {fine}", header, netlist, [(band, fine, 0, 1000, 1000)],
-                                  30e-9, deck.with_suffix(".txt").name, step=NEAR_STEP, loads=False))
+                                  NEAR_STOP, deck.with_suffix(".txt").name, step=NEAR_STEP, loads=False))
         decks.append(deck)
     cpu += run_all(decks, left())
-    near = [settled_frequency(rises(read_waves(folder / f"fit_dco_near{fine}.txt"), "v(ck0)", level), skip=12)
+    near = [settled_frequency(late_edges(rises(read_waves(folder / f"fit_dco_near{fine}.txt"), "v(ck0)", level),
+                                         NEAR_FROM), skip=0)
             for fine in NEAR_FINES]
     result = near_fit(TABLE_BANDS, f_fine0, f_fine127, band, NEAR_FINES, near)
 

@@ -336,3 +336,17 @@ def test_a_flat_tail_off_its_value_gives_no_settling():
     flat = 1 - 2.4e-4 - 0.01 * np.exp(-t / 0.1e-6) + 2e-5 * np.cos(7 * t / 0.06e-6)
     with pytest.raises(fit.FitError):
         fit.bias_settling(t, flat, 2e-4, skip_s=fit.BIAS_SKIP)
+
+
+def test_near_runs_are_read_after_the_regulator_has_recovered():
+    # a ring that starts 1 % fast and falls onto 1 GHz by 40 ns, as the regulated ring after its start at slow
+    t = np.arange(1e-9, fit.NEAR_STOP, 1e-12)
+    frequency = 1e9 * (1 + 0.01 * np.clip(1 - t / 40e-9, 0, 1))
+    phase = np.cumsum(frequency) * 1e-12
+    edges = t[np.nonzero(np.diff(np.floor(phase)))[0] + 1]
+    late = fit.settled_frequency(fit.late_edges(edges, fit.NEAR_FROM), skip=0)
+    assert late == pytest.approx(1e9, rel=2e-5)
+    assert fit.settled_frequency(edges[edges < 30e-9], skip=12) > 1.001e9
+    assert fit.NEAR_STOP - fit.NEAR_FROM >= 25e-9
+    with pytest.raises(fit.FitError):
+        fit.settled_frequency(fit.late_edges(edges, fit.NEAR_STOP - 2e-9), skip=0)

@@ -158,3 +158,20 @@ minutes by the command's own count (fits 6.2, the init, probe and loop decks 31.
 The gap between the fit's TDC offset and the one the loop's logic read fell from 35.3 ps (1.6 steps) to 8.1 ps
 (0.36 step) with the keeper's fix and the fit's new drive. The clean-clone CI of dced7b2 has the slow and fast
 corners.
+
+On 48efff2 (the ring on `kr_ldo` with wider starving devices, the regulator's kick fixed and the TDC's flip-flops
+reset before each decision), `signoff sim signoff/krinor.toml loop --corner typical --samples 0 -j 1 --out
+build/work/loop-typical` ran outside CI beside three `model` runs and one `settle` run, in a copy of the tree:
+35.9 CPU minutes by the command's own count, 2154 s of CPU in all (fits 6.5 minutes). Every row was met: count 0,
+sign 0, NOR periods 4, narrowest pulse 49.39 %, 3.91 mW, and `model_error_pct` 19.77 % against its limit of 20 %
+(`model_refit_error_pct` 3.50 %). The fits beside the run:
+
+| Corner | TDC offset, fit / run | ck to div (static), fit / run | ck to ps, fit / run | ck to div on the NOR counter, run |
+|---|---|---|---|---|
+| typical | -3.0 / -7.6 ps | 163.5 / 165.7 ps | 213.3 / 210.1 ps | 160.8 ps |
+
+The model fell behind the run's divider edges by about 3 ps a cycle, from 0 at the start to 28 ps after 11 cycles.
+The DCO fit's near runs had read the ring before its regulator recovered from the ring's start; with them read
+from 50 to 80 ns, the fit at typical and `model.compare` on the same run state read 17.66 %
+(`doc/notes/fit-near-runs-regulator.md`). The settling run at typical beside it, `settle-typical`, held 16 NOR
+cycles with no lock drop and a hold error of 13.78 ps.

@@ -33,4 +33,4 @@ The scratch probe (the `dco` bench's netlist at slow with `kr_dco` swapped, band
 
 A wider inverter PMOS does little, because it loads the stage before it as much as it speeds its own. Shorter ties would work as well, but they change the ties' conduction, which sets the carry into bit 5 (`dco-plate-tie-carry.md`).
 
-With the fix the `dco` bench at slow reads 1287 MHz (a31c197, which also holds the band line capacitors of `dco-band-line-kick.md`). Every band runs 7 to 9 % faster at every corner, 1.0 GHz moves from band 3 to 4 at slow, 12 to 15 at typical and 28 to 33 at fast, the fine step near 1 GHz falls from 0.455 to 0.412 MHz at typical, 0.486 to 0.476 MHz at slow and 0.379 to 0.347 MHz at fast, and the power near 1 GHz rises by 0.4 % at slow, 3.6 % at typical and 4.3 % at fast (`runs/dco-regulated.md`). The loop model has not been run with the wider devices, so the ring's noise, the jitter at slow, where the margin is thin, and the gain trim with the new fine steps are not known yet. The drift deck at typical settles after enable and after band changes as it did before the change (768 against 772 ns, `runs/dco-regulated.md`), and it has not been run at slow or fast.
+With the fix the `dco` bench at slow reads 1287 MHz (a31c197, which also holds the band line capacitors of `dco-band-line-kick.md`). Every band runs 7 to 9 % faster at every corner, 1.0 GHz moves from band 3 to 4 at slow, 12 to 15 at typical and 28 to 33 at fast, the fine step near 1 GHz falls from 0.455 to 0.412 MHz at typical, 0.486 to 0.476 MHz at slow and 0.379 to 0.347 MHz at fast, and the power near 1 GHz rises by 0.4 % at slow, 3.6 % at typical and 4.3 % at fast (`runs/dco-regulated.md`). The loop model with the wider devices and the regulator's kick fixed (b74e37a, `runs/jitter-sources.md`, outside CI) locked at every corner with the gain trim passing and read `jitter_ps` 9.94 / 15.78 / 9.37 ps at typical / slow / fast; with the TDC's reset of 48efff2 it read 8.79 / 12.17 / 6.56 ps. The drift deck at typical settles after enable and after band changes as it did before the change (768 against 772 ns, `runs/dco-regulated.md`), and it has not been run at slow or fast.

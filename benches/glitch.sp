@@ -68,6 +68,9 @@ Xbuf_fine0 fine0 fine_lo vdd_ring 0 sg13g2_buf_1
 * ring on its regulated supply
 Xbias bias_en vbn vbp vdd_ring vdd_dco 0 kr_bias
 Xldo bias_en vbn vdd_ring vdd_dco vdd_dco 0 kr_ldo
+* The regulator's reference filter settles over 23 us. At fast the operating point fell back to a
+* pseudo-transient that left it at 0.65 V and the ring stopped, so it starts at the divider's level.
+.ic v(xldo.ref)={0.904*vdd} v(xldo.refs)={0.904*vdd} v(xldo.fgate)={0.904*vdd}
 Xdco dco_en band5 band4 band3 band2 band1 band0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vbn vbp ck vdd_dco vdd_ring 0 kr_dco
 
 * ck load: both prescalers running and the counters held in reset with M = 4, S = 0

@@ -538,7 +538,9 @@ def loop_deck(header, netlist, vdd, vvp, high, tstop, mode, reference_delay=0.0,
                   "wrdata init.txt all", ".endc", ".end", ""]
         return "\n".join(lines)
     if mode == "probe":
-        lines += control(["v(ref)", "v(div)", "v(ck)"], ["v(ref)", "v(div)", "v(ck)"], "probe.txt", "div", vdd, tstop)
+        # The counters' operating point can leave div high at the start (fast, 2026-12-25), and a stop on div high
+        # then ends the run at once, so the probe runs to its end and the first rise is read from its waveform.
+        lines += control(["v(ref)", "v(div)", "v(ck)"], ["v(ref)", "v(div)", "v(ck)"], "probe.txt", None, vdd, tstop)
         return "\n".join(lines)
     saves = ["v(ref)", "v(div)", "v(ck)", "v(ps)", "v(xpll.pn)", "v(xpll.xcnt.use_nor)", "v(clk_out)", "v(lock)",
              "v(sel_nor)", "v(sel_ring)", "v(done)", *(f"v{name}#branch" for name in SUPPLIES)]

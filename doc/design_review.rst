@@ -338,13 +338,13 @@ list until those runs exist.
      - The ring, its band bank, its code buffers and the ``vbp`` branch of ``kr_bias`` run from ``vdd_ring``,
        which ``kr_ldo`` regulates from ``vdd_dco`` at 0.915 of ``vdd_bias`` (``doc/notes/ldo-design.md``; the
        first form, which followed ``vbn``, failed in the loop, ``doc/notes/ring-regulator-first-form.md``). The
-       ``ldo`` bench, which CI runs at every corner for the datasheet, reads 39.3 / 41.1 / 40.1 dB of rejection
-       at 1 MHz and 43.7 / 44.1 / 43.1 dB at DC at typical / slow / fast (``runs/ldo.md``, outside CI). The
-       ``dco`` bench reads a pushing of 0.16 / 0.20 / 0.10 MHz per 10 mV of ``vdd_dco`` against 16.97 / 16.34 /
-       15.40 on the bare ring (``runs/dco-regulated.md``). The ``model`` bench steps the ring in lock by 0.5, 1, 2
-       and 20 mV of ``vdd_dco`` through its fitted pushing at N = 12 and 16, both ways
-       (``doc/notes/loop-supply-step.md``), and holds every step at every corner: ``supply_step_held_mv`` 20
-       (``runs/jitter-sources.md``, runs ``model4``, outside CI).
+       ``ldo`` bench, which CI runs at every corner for the datasheet, reads 38.3 / 39.8 / 39.0 dB of rejection
+       at 1 MHz, 38.1 / 38.7 / 38.9 dB at 3 MHz and 42.6 / 43.0 / 41.9 dB at DC at typical / slow / fast. The
+       ``dco`` bench reads a pushing of 0.16 / 0.17 / 0.12 MHz per 10 mV of ``vdd_dco`` against 16.97 / 16.34 /
+       15.40 on the bare ring. The ``model`` bench steps the ring in lock by 0.5, 1, 2 and 20 mV of ``vdd_dco``
+       through its fitted pushing at N = 12 and 16, both ways (``doc/notes/loop-supply-step.md``), and holds
+       every step at every corner: ``supply_step_held_mv`` 20. All from the clean-clone CI of 9621e0a
+       (``runs/ci-cpu.md``), which failed on two benches at fast for other causes.
    * - V4
      - The filter rounds the fine code with no dither, and a cycle-level model of its integer arithmetic settles
        into a limit cycle of 6.5 to 8 ps at typical and about 11 ps at slow, while the budget takes
@@ -361,8 +361,9 @@ list until those runs exist.
        and fast in the clean-clone CI of dced7b2, so the margin at slow is thin. With the bias corner at 30 kHz
        (W5) the model read ``jitter_bias_n12_ps`` 1.33 ps at typical against 8.03 ps before, and ``jitter_ps``
        9.10 and 14.71 ps at typical and slow (2026-12-25, ``runs/ci-cpu.md``). With the ring on its regulator
-       and the TDC's flip-flops reset before each decision (X1, ``doc/notes/tdc-memory-reset.md``) it reads 8.79,
-       12.17 and 6.56 ps (``runs/jitter-sources.md``, outside CI), so the 10.7 ps aim is not met at slow.
+       and the TDC's flip-flops reset before each decision (X1, ``doc/notes/tdc-memory-reset.md``) it reads 8.80,
+       12.11 and 6.55 ps in the clean-clone CI of 9621e0a, so the 10.7 ps aim is not met at slow after three
+       recorded changes (``runs/jitter-sources.md``).
    * - V5
      - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
        the ring node's swing onto it, so the off switch sees about 1.6 V drain to gate every cycle (1.7 V at
@@ -376,7 +377,8 @@ list until those runs exist.
        the figure itself 1.265 and 1.327 V at typical and fast, from the on switches, whose plates dip below
        ground through their on-resistance (``runs/dco-plate-tie.md``). With the ring and its code buffers on
        ``vdd_ring`` and a capacitor on each of the band lines of bits 0 to 2, it reads 1.158, 1.111 and
-       1.213 V, and 1.178, 1.113 and 1.229 V with code changes (schematic, a31c197, ``runs/dco-regulated.md``).
+       1.213 V, and 1.178, 1.114 and 1.229 V with code changes (schematic, the clean-clone CI of 9621e0a;
+       ``runs/dco-regulated.md`` has the tries).
    * - V6
      - ``make deps`` ran ``pip install`` into the first ``python3`` on the path, which an externally managed
        distribution Python refuses, and ``make layout`` did not depend on it. The README said two commands
@@ -466,8 +468,8 @@ would have failed.
        from the bias.
      - The inverter PMOS keep the minimum length. On the regulated supply (1.04 V at slow) the ring first read
        1206 MHz at slow, band 0, fine 0, so the starving devices were widened
-       (``doc/notes/dco-slow-top-band-regulated.md``): the ``dco`` bench reads 1287 MHz there (schematic,
-       ``runs/dco-regulated.md``, outside CI). The ring's flicker share is in the ``model`` bench's budget
+       (``doc/notes/dco-slow-top-band-regulated.md``): the ``dco`` bench reads 1288 MHz there (schematic,
+       the clean-clone CI of 9621e0a). The ring's flicker share is in the ``model`` bench's budget
        (``jitter_ring_n16_ps``); the bench prints no share of its own.
    * - W4
      - A regulated ring supply with rejection "to a few MHz"
@@ -484,8 +486,10 @@ would have failed.
        sized from that crossing.
      - ``benches/dco_drift.sp`` at every corner puts the ring within one fine step 596 to 772 ns after enable,
        inside the bias settle of 96 cycles, and ``benches/bias_leak.sp`` gives the drops at five corners
-       (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model was 17.38, 18.73 and
-       18.48 us at typical, slow and fast; the ``loop`` bench with the new bias is still to come.
+       (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model reads 16.86, 18.73 and
+       18.99 us at typical, slow and fast, and the ``loop`` bench with the new bias met every row at typical and
+       slow, in the clean-clone CI of 9621e0a. At fast its probe stopped at its start
+       (``doc/notes/fast-benches-regulator-start.md``) and was run again outside CI (``runs/loop-cpu.md``).
 
 
 Fourth review, after the flow, the faults, the trim and the model's own fits

@@ -476,8 +476,9 @@ would have failed.
      - At fast, N = 12 the trimmed proportional path corrects only 0.091 MHz a TDC step, so a 3 MHz ring step
        peaks at 28.6 steps, past the TDC's range.
      - At least 28 dB from DC to a few MHz, so 20 mV moves the ring at most 1 MHz, judged at fast, N = 12.
-     - ``kr_ldo`` (V3): about 40 dB at 1 and 3 MHz and 43 to 44 dB at DC at every corner in the ``ldo`` bench,
-       and the supply-step model case of V3 holds 20 mV at every corner, N = 12 and 16.
+     - ``kr_ldo`` (V3): 38.1 to 39.8 dB at 1 and 3 MHz and 41.9 to 43.0 dB at DC at every corner in the ``ldo``
+       bench, and the supply-step model case of V3 holds 20 mV at every corner, N = 12 and 16 (clean-clone CI of
+       9621e0a).
    * - W5
      - A 2 MOhm bias filter for a 40 kHz corner
      - At ff, 1.14 V, 125 C leakage drops 14.5 and 21.8 mV across the resistors, about 18 MHz of ring frequency

@@ -285,3 +285,58 @@ its fault stage never ran. What it had read by then:
 
 The deck benches took 14.7 to 15.6 minutes of wall time a `dco` run, 11 to 13 a `divider` run and 15 to 17 a
 `glitch` run on the full machine, and the model runs 12.5 / 11.6 / 11.6 CPU minutes by their own count.
+
+## Clean-clone CI of 427e34f (2026-12-25, lost)
+
+A clean-clone `.ci/run` of 427e34f was started at 11:37 and had reached its loop runs at 12:17, when its machine
+was shut down. Nothing of it was kept, and no figure here comes from it.
+
+## Clean-clone CI of 9621e0a (2026-12-25, failed)
+
+`.ci/run` was started at 14:54 on a clean clone of commit 9621e0a (the ring on `kr_ldo` with its kick fixed, the
+wider starving devices and band-line capacitors, the TDC's flip-flops reset before each decision, the logic sets
+typed in again), with `../shared` beside it, an empty HOME and the environment of the run of df6104a. Build and
+754 tests passed. `signoff/kr_presc_nor.toml` gave SIGNOFF PASS (spec items in 422 s, the layout fault caught).
+`signoff/krinor.toml` met 27 of 33 spec items in 3679 s and caught all three of its faults in 1218 s, but gave
+SIGNOFF FAIL: at fast the `glitch` bench's band search found no ring and the `loop` bench's phase probe stopped
+at its start, so `glitch_pulse` and the five `loop` rows had no value at fast
+(`doc/notes/fast-benches-regulator-start.md`). The regulator's bench ran beside them at every corner. The run
+ended with exit 1 after 83.0 minutes of wall time and 446.8 CPU minutes (GNU `time`), so `make datasheet` did not
+run and `doc/datasheet.md` still names an earlier run.
+
+Minutes of each run. The `model` and `loop` benches give their own CPU count; the others give the wall time of
+their run folder, one run a core, on a full machine.
+
+| Bench | typical | slow | fast | Other runs | Sum |
+|---|---|---|---|---|---|
+| dco | 10.6 | 11.2 | 11.0 | 6 mismatch samples at typical, 7.0 to 11.1 each | 97.6 |
+| nor | 2.9 | 2.7 | 3.3 | 125 C at each corner (2.8, 2.8, 3.6), 6 samples at typical (2.9 to 3.1 each) | 35.1 |
+| fallback | | | | 125 C at each corner: 3.6, 3.2, 4.0 | 10.8 |
+| divider | 7.2 | 6.4 | 7.4 | | 21.0 |
+| glitch | 10.2 | 9.8 | 10.8 (no figures) | | 30.8 |
+| ldo | 9.5 | 8.8 | 10.0 | beside the sign-off, for the datasheet | 28.3 |
+| model | 13.8 | 13.5 | 12.5 | | 39.8 |
+| settle | 25.3 | 23.8 | 20.7 | | 69.8 |
+| loop | 36.9 | 30.4 | 14.5 wall, stopped in the probe | the `model` bench's fits included | 81.8 |
+| flow | 16.1 wall | | | no corners, two threads | about 30 |
+| logic, reset | 1.3 | | | no corners | 1.3 |
+
+What it read, all from the schematic:
+
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| `dco`: range, least overlap, fine step near 1 GHz | 413.4 to 1821 MHz, 39.50 %, 0.412 MHz | 268.7 to 1288 MHz, 22.13 %, 0.476 MHz | 633.8 to 2536 MHz, 53.60 %, 0.347 MHz |
+| `dco`: pushing of `vdd_dco`, `switch_stress_v`, `switch_stress_run_v` | 0.16 MHz per 10 mV, 1.158, 1.178 V | 0.17, 1.111, 1.114 V | 0.12, 1.213, 1.229 V |
+| `ldo`: rejection at 1 MHz, 3 MHz, DC; output noise | 38.31, 38.13, 42.60 dB; 69.4 uV | 39.78, 38.71, 42.98 dB; 93.7 uV | 39.00, 38.89, 41.92 dB; 50.6 uV |
+| `model`: lock, `jitter_ps`, `supply_step_held_mv`, TDC width | 16.86 us, 8.80 ps, 20, 0.043 step | 18.73 us, 12.11 ps, 20, 0.065 step | 18.99 us, 6.55 ps, 20, -0.034 step (none) |
+| `settle`: NOR cycles, drops, hold error | 16, 0, 13.2 ps | 16, 0, 16.8 ps | 16, 0, 9.6 ps |
+| `loop`: count, sign, pulse, power, `model_error_pct` | 0, 0, 49.4 %, 3.91 mW, 17.66 % | 0, 0, 47.1 %, 3.13 mW, 17.03 % | no figures |
+
+The sum is about 447 CPU minutes, about 56 minutes on 8 cores at best, against CI's aim of 30 and its limit of
+120. The DCO fit's longer bias run (2 us) and the TDC fit took the `model` bench from about 10 to 13 to 14
+minutes a corner, and the `ldo` bench adds 28 minutes beside the sign-off.
+
+After it, 37f7810 starts the `glitch` deck's regulator reference at the divider's level and lets the loop probe
+run to its end. On that commit, outside CI and one thread each, `signoff sim signoff/krinor.toml glitch --corner
+fast --samples 0 -j 1` read `glitch_pulse` 45.51 % (met), duty 49.07 to 49.39 %, and the `loop` bench at fast is
+recorded in `runs/loop-cpu.md`. No clean-clone CI of 37f7810 has been run.

@@ -309,8 +309,8 @@ their run folder, one run a core, on a full machine.
 
 | Bench | typical | slow | fast | Other runs | Sum |
 |---|---|---|---|---|---|
-| dco | 10.6 | 11.2 | 11.0 | 6 mismatch samples at typical, 7.0 to 11.1 each | 97.6 |
-| nor | 2.9 | 2.7 | 3.3 | 125 C at each corner (2.8, 2.8, 3.6), 6 samples at typical (2.9 to 3.1 each) | 35.1 |
+| dco | 10.6 | 11.2 | 11.0 | 6 mismatch samples at typical, 7.0 to 11.1 each | 94.6 |
+| nor | 2.9 | 2.7 | 3.3 | 125 C at each corner (2.8, 2.8, 3.6), 6 samples at typical (2.9 to 3.1 each) | 36.0 |
 | fallback | | | | 125 C at each corner: 3.6, 3.2, 4.0 | 10.8 |
 | divider | 7.2 | 6.4 | 7.4 | | 21.0 |
 | glitch | 10.2 | 9.8 | 10.8 (no figures) | | 30.8 |
@@ -332,8 +332,8 @@ What it read, all from the schematic:
 | `settle`: NOR cycles, drops, hold error | 16, 0, 13.2 ps | 16, 0, 16.8 ps | 16, 0, 9.6 ps |
 | `loop`: count, sign, pulse, power, `model_error_pct` | 0, 0, 49.4 %, 3.91 mW, 17.66 % | 0, 0, 47.1 %, 3.13 mW, 17.03 % | no figures |
 
-The sum is about 447 CPU minutes, about 56 minutes on 8 cores at best, against CI's aim of 30 and its limit of
-120. The DCO fit's longer bias run (2 us) and the TDC fit took the `model` bench from about 10 to 13 to 14
+The table sums to about 444 minutes without the fault runs, and GNU time counted 446.8 CPU minutes for the whole
+run, about 56 minutes on 8 cores at best, against CI's aim of 30 and its limit of 120. The DCO fit's longer bias run (2 us) and the TDC fit took the `model` bench from about 10 to 13 to 14
 minutes a corner, and the `ldo` bench adds 28 minutes beside the sign-off.
 
 After it, 37f7810 starts the `glitch` deck's regulator reference at the divider's level and lets the loop probe

@@ -1,16 +1,16 @@
 # TDC: runs and CPU time
 
-Every figure here is from the schematic with estimated wire loads. CPU is the user time of GNU `time` (`/usr/bin/time -v`), one ngspice process on one thread, with two to four other single-threaded runs on the machine.
+Every figure here is from the schematic with estimated wire loads. CPU is the user time of GNU `time -v`, one ngspice process on one thread, with two to four other single-threaded runs on the machine.
 
 ## TDC fit alone
 
-The fit is `krinor.fit.tdc` called by a small driver in `build/work/` (not in the tree), `tdcfit.py CORNER FOLDER [NETLIST] [short]`, with the corner headers of the `model` bench runs (`header.spice` of `/work/wt/run1/main/build/work/model-typical/spec/model/typical` and `model2-{slow,fast}/spec/model/CORNER`, copied to `build/work/hdr/`) and the kit's OSDI models in a `.spiceinit` of the run folder. The short form is the one the `model` bench runs (21 delays up from -260 to +270 ps and 20 back, 5 ns cycles, q read 3 ns after div). The loop form is `fit.tdc_loop`, which the slow row below ran as the driver's default before it had that name (67 delays 8.0 ps apart each way, 16 ns cycles, q read on the falling edge of ref). A try's netlist is a copy of `spice/kr_tdc.spice` in `build/work/var/`. Widths are in steps, with the fit's resolution beside them.
+The fit is `krinor.fit.tdc` called by a small driver in `build/work/` (not in the tree), `tdcfit.py CORNER FOLDER [NETLIST] [short]`, with the corner headers of the `model` bench runs (`header.spice` of `build/work/model-typical/spec/model/typical` and `build/work/model2-{slow,fast}/spec/model/CORNER` in a copy of the tree, copied to `build/work/hdr/`) and the kit's OSDI models in a `.spiceinit` of the run folder. The short form is the one the `model` bench runs (21 delays up from -260 to +270 ps and 20 back, 5 ns cycles, q read 3 ns after div). The loop form is `fit.tdc_loop`, which the slow row below ran as the driver's default before it had that name (67 delays 8.0 ps apart each way, 16 ns cycles, q read on the falling edge of ref). A try's netlist is a copy of `spice/kr_tdc.spice` in `build/work/var/`. Widths are in steps, with the fit's resolution beside them.
 
 | Circuit | Form | Run folder | Corner | CPU | Step | Offset, mean (up, down) | Width (resolution) |
 |---|---|---|---|---|---|---|---|
-| eb76862, before the reset (the `model` bench's own fit) | short | `/work/wt/run1/main/build/work/model-typical/spec/model/typical` | typical | 2.0 min (the bench's count) | 22.68 ps | -4.16 (+0.90, -9.23) ps | 0.447 |
-| the same | short | `/work/wt/run1/main/build/work/model2-slow/spec/model/slow` | slow | 2.0 min (the bench's count) | 31.84 ps | -3.61 (+8.47, -15.69) ps | 0.759 |
-| the same | short | `/work/wt/run1/main/build/work/model2-fast/spec/model/fast` | fast | 2.3 min (the bench's count) | 16.90 ps | +9.15 (+17.09, +1.21) ps | 0.940 |
+| eb76862, before the reset (the `model` bench's own fit) | short | `build/work/model-typical/spec/model/typical` | typical | 2.0 min (the bench's count) | 22.68 ps | -4.16 (+0.90, -9.23) ps | 0.447 |
+| the same | short | `build/work/model2-slow/spec/model/slow` | slow | 2.0 min (the bench's count) | 31.84 ps | -3.61 (+8.47, -15.69) ps | 0.759 |
+| the same | short | `build/work/model2-fast/spec/model/fast` | fast | 2.3 min (the bench's count) | 16.90 ps | +9.15 (+17.09, +1.21) ps | 0.940 |
 | c4e5984, reset of `x` | short | `build/work/fit-x1/typical-a` | typical | 163.4 s | 23.57 ps | -8.89 (-8.37, -9.41) ps | 0.044 (0.173) |
 | the same | short | `build/work/fit-x1/slow-a` | slow | 157.9 s | 33.17 ps | -12.66 (-11.49, -13.84) ps | 0.071 (0.094) |
 | the same | short | `build/work/fit-x1/fast-a` | fast | 137.0 s | 17.62 ps | +4.83 (+5.53, +4.13) ps | 0.079 (0.118) |

@@ -14,7 +14,7 @@ The DCO fit's near runs set the model's ring near 1 GHz. They ran 30 ns from the
 | slow | 1027.466 MHz (-981 ppm) | 1028.475 MHz | 1028.54 MHz (+62 ppm) |
 | fast | 1022.832 MHz (+137 ppm) | 1022.692 MHz | 1022.688 MHz |
 
-At slow the ring settles only about 60 ns after its start. The decks were copies of the near runs of the `loop` and `model` run folders above, run outside the tree (`/tmp/near`).
+At slow the ring settles only about 60 ns after its start. The decks were copies of the near runs of the `loop` and `model` run folders above, run outside the tree.
 
 ## Fix
 

@@ -2,7 +2,7 @@
 
 ## Seen
 
-With the keeper off from before `ck` (`tdc-hysteresis.md`), the TDC still remembered its last code. The `model` bench's TDC fit read boundary widths of 0.447, 0.759 and 0.940 steps at typical, slow and fast. At slow the `model` bench's jitter row read 15.44 ps against its limit of 15 ps (schematic fits, run folder `/work/wt/run1/main/build/work/model2-slow/spec/model/slow`), and the cycle-level run on that folder gave 11.5 ps with the width set to 0 (`python3 -m krinor.cycle --set 600,12,1 --without width FOLDER`). In the review's up and down cycles with the same line and `ck` timing (`doc/design_review.rst`, X1), `x` started the decision at 1.2 V after a 0 and at 0 V after a 1. For a tap within about 7 ps of the aperture, `b` stopped part way (0.55 to 0.65 V), `x` drifted from its old level while the keeper was off, and the keeper then restored the old value.
+With the keeper off from before `ck` (`tdc-hysteresis.md`), the TDC still remembered its last code. The `model` bench's TDC fit read boundary widths of 0.447, 0.759 and 0.940 steps at typical, slow and fast. At slow the `model` bench's jitter row read 15.44 ps against its limit of 15 ps (schematic fits, run folder `build/work/model2-slow/spec/model/slow` of a copy of the tree at 9999c56), and the cycle-level run on that folder gave 11.5 ps with the width set to 0 (`python3 -m krinor.cycle --set 600,12,1 --without width FOLDER`). In the review's up and down cycles with the same line and `ck` timing (`doc/design_review.rst`, X1), `x` started the decision at 1.2 V after a 0 and at 0 V after a 1. For a tap within about 7 ps of the aperture, `b` stopped part way (0.55 to 0.65 V), `x` drifted from its old level while the keeper was off, and the keeper then restored the old value.
 
 ## Cause
 

@@ -490,7 +490,8 @@ would have failed.
        (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model reads 16.86, 18.73 and
        18.99 us at typical, slow and fast, and the ``loop`` bench with the new bias met every row at typical and
        slow, in the clean-clone CI of 9621e0a. At fast its probe stopped at its start
-       (``doc/notes/fast-benches-regulator-start.md``) and was run again outside CI (``runs/loop-cpu.md``).
+       (``doc/notes/fast-benches-regulator-start.md``). Run again outside CI with the probe mended, it met every
+       row at fast, ``model_error_pct`` 7.09 % (``runs/loop-cpu.md``).
 
 
 Fourth review, after the flow, the faults, the trim and the model's own fits

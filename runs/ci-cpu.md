@@ -338,5 +338,6 @@ minutes a corner, and the `ldo` bench adds 28 minutes beside the sign-off.
 
 After it, 37f7810 starts the `glitch` deck's regulator reference at the divider's level and lets the loop probe
 run to its end. On that commit, outside CI and one thread each, `signoff sim signoff/krinor.toml glitch --corner
-fast --samples 0 -j 1` read `glitch_pulse` 45.51 % (met), duty 49.07 to 49.39 %, and the `loop` bench at fast is
-recorded in `runs/loop-cpu.md`. No clean-clone CI of 37f7810 has been run.
+fast --samples 0 -j 1` read `glitch_pulse` 45.51 % (met), duty 49.07 to 49.39 %, in 9.9 CPU minutes, and the `loop`
+bench at fast met every row with `model_error_pct` 7.09 % in 41.0 CPU minutes (`runs/loop-cpu.md`). No clean-clone
+CI of 37f7810 has been run.

@@ -175,3 +175,14 @@ The DCO fit's near runs had read the ring before its regulator recovered from th
 from 50 to 80 ns, the fit at typical and `model.compare` on the same run state read 17.66 %
 (`doc/notes/fit-near-runs-regulator.md`). The settling run at typical beside it, `settle-typical`, held 16 NOR
 cycles with no lock drop and a hold error of 13.78 ps.
+
+On 37f7810 (the phase probe run to its end, `doc/notes/fast-benches-regulator-start.md`), `signoff sim
+signoff/krinor.toml loop --corner fast --samples 0 -j 1 --out build/work/loop-fast` ran outside CI in a copy of the
+tree, beside one `glitch` run: 41.0 CPU minutes by the command's own count (GNU `time` 2455 s user). Its probe
+started with `div` high, as in the failed CI of 9621e0a, ran to 60 ns and read the first divider rises at 26.2,
+42.2 and 58.2 ns. Every row was met: count 0, sign 0, NOR periods 4, narrowest pulse 48.86 %, 5.00 mW and
+`model_error_pct` 7.09 % (`model_refit_error_pct` 4.30 %). The fits beside the run:
+
+| Corner | TDC offset, fit / run | ck to div (static), fit / run | ck to ps, fit / run | ck to div on the NOR counter, run |
+|---|---|---|---|---|
+| fast | +6.5 / -10.5 ps | 122.3 / 121.9 ps | 156.9 / 151.1 ps | 118.8 ps |

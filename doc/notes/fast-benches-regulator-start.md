@@ -15,4 +15,4 @@ The probe starts the counters from their own operating point, a static solution 
 
 ## Fix
 
-The `glitch` deck starts `ref`, `refs` and the follower's gate at the divider's level (`.ic`, 0.904 of the supply), which represents a `vdd_bias` that has been up for longer than the filter's settling. The probe no longer stops on `div` and runs to its 60 ns end, and the first rise of `div` is read from its waveform as before. Both benches were run again at fast on 37f7810 (`runs/ci-cpu.md`).
+The `glitch` deck starts `ref`, `refs` and the follower's gate at the divider's level (`.ic`, 0.904 of the supply), which represents a `vdd_bias` that has been up for longer than the filter's settling. The probe no longer stops on `div` and runs to its 60 ns end, and the first rise of `div` is read from its waveform as before. Both benches were run again at fast on 37f7810, outside CI: `glitch_pulse` read 45.51 %, and the loop's probe, again starting with `div` high, read its first divider rise at 26.2 ns, after which the loop met every row with `model_error_pct` 7.09 % (`runs/ci-cpu.md`, `runs/loop-cpu.md`).

@@ -26,7 +26,7 @@ The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` hig
 | BAND, FINE | Loaded into `band`, `fine` and the integral while the loop is open, and again at each restart in PRESET mode. |
 | LOCK_CODE | Lock qualification count, 2^(LOCK_CODE+2) cycles (4 to 512, reset 32). |
 | WINDOW_CODE | NOR check window, 2^(WINDOW_CODE+2) cycles (4 to 512, reset 64). |
-| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 96 cycles. Only 64 cycles covers the bias's own settling (below), so a shorter settle starts acquisition with the ring still several fine steps slow. With 8 to 32 cycles the ring regulator's reference also switches over to its filter during acquisition, 0.55 to 0.75 us after EN, and `vdd_ring` steps by about 0.7 mV (`doc/notes/ldo-reference-kick.md`). |
+| SETTLE_CODE | Bias settle in PRESET mode, 2^(SETTLE_CODE+3) cycles (8 to 64, reset 64). Without PRESET the bias settle is 96 cycles. Only 64 cycles covers the bias's own settling (below), so a shorter settle starts acquisition with the ring still several fine steps slow. With 8 to 32 cycles the ring regulator's reference also switches over to its filter during acquisition, 0.55 to 0.75 us after EN, and `vdd_ring`, still 0.4 to 0.8 mV low then, steps to its level (`doc/notes/ldo-reference-kick.md`, schematic scratch runs outside CI). |
 | READ_SEL | Selects the CODE readback. |
 
 A testbench that wants a quick start writes TIMING = 0x1B (settle 8, window 32, lock count 32) or 0x00 (settle 8, window 4, lock count 4).

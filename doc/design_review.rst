@@ -275,6 +275,12 @@ note in ``doc/notes/``.
      - No ``nor`` figure
      - Gear below 10 MHz and a floor of 1 MHz, which is under the counter's bottom at fast and 125 C.
      - ``nor`` bench at every corner.
+   * - U11
+     - EN written soon after power-up starts the band search with ``vdd_ring`` still rising
+       (``ldo-powerup-wait.md``).
+     - Calibration can fail
+     - EN waits 0.3 ms after ``vdd_bias`` settles, as the datasheet states.
+     - ``benches/ldo_powerup.sp`` at every corner (``runs/ldo.md``).
 
 Third review, after the logic, model, corners and the drawn NOR counter
 -----------------------------------------------------------------------

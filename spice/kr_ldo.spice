@@ -10,8 +10,8 @@ XMEN_N enb en VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 XMEN_P enb en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic only
 
 * reference, 0.904 of vdd_bias
-* The divider and its filter stay on while the regulator is disabled, so the reference is settled at bias_en
-* once vdd_bias has been up for about 0.1 ms.
+* The divider and its filter stay on while the regulator is disabled. From power-up they bring vdd_ring within
+* 0.3 mV of its level in 0.18 to 0.26 ms (benches/ldo_powerup.sp), so EN must wait 0.3 ms after vdd_bias is up.
 XRR1 vdd_bias refd VSS rhigh w=0.5u l=126u $ 0.37 MOhm, rhigh as XRR2, so the ratio holds over process and temperature
 XRR2 refd VSS VSS rhigh w=0.5u l=1177u $ 3.48 MOhm: 0.904 with XRR1, so the level is 0.915 of vdd_bias with the followers' offset
 XRS refd refs VSS rhigh w=0.5u l=338u $ 1 MOhm: carries only leakage, whose change at en it halves against 2 MOhm

@@ -58,7 +58,7 @@ step, which the logic bench catches; and a missing via in the drawn NOR counter,
 Runs outside CI are recorded with their commands: corner crossings in `runs/crossings.md` and
 `runs/crossings-dco.md`, the ring's drift after enable in `runs/ring-drift.md`, the band plate ties and their
 switch stress in `runs/dco-plate-tie.md`, the `dco` bench on the ring's regulator in `runs/dco-regulated.md`,
-the regulator itself in `runs/ldo.md`, the TDC's flip-flop reset in `runs/tdc.md`, the jitter by source in
+the regulator itself and its start from power-up in `runs/ldo.md`, the TDC's flip-flop reset in `runs/tdc.md`, the jitter by source in
 `runs/jitter-sources.md`, and the flow's attempts in `runs/flow.md`. The `tdc` and `ldo` benches are configured
 but no row reads them. CI runs the `ldo` bench at every corner for the datasheet and does not run the `tdc` bench.
 

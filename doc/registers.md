@@ -19,7 +19,7 @@ The register port of `kr_ctrl` is synchronous to `ref_clk`. A write (`wr_en` hig
 
 | Field | Meaning |
 |---|---|
-| EN | Starts the sequencer. Clearing it unwinds NOR mode, releases the ring and then stops the DCO and bias. |
+| EN | Starts the sequencer. After power-up it must not be written until 0.3 ms after `vdd_bias` has reached its level, so that the ring's regulator has settled (datasheet, Start-up and reset). Clearing it unwinds NOR mode, releases the ring and then stops the DCO and bias. |
 | NOR_ALLOW | The NOR check may run, and NOR mode may stay, only while this bit is set. |
 | PRESET | Start from BAND, FINE and an integral of FINE with the bias settle from SETTLE_CODE, and skip band search. The gain trim still runs, because the tracking set needs the measured loop gain. |
 | M, S | Divider ratio N = 4M + S. Only (3,0), (3,1), (3,2), (3,3) and (4,0) are taken. |

@@ -14,6 +14,7 @@ the 8 cores of CI.
 | divider | 18.1 | 18.1 | 18.5 | | 54.7 | the same run |
 | glitch | 16.1 | 16.5 | 16.1 | | 48.7 | the same run |
 | tdc | 9.9 | 9.2 | 11.1 | | 30, not run in CI | `doc/notes/tdc-offset.md`, 2026-12-22; signoff runs no bench that no row reads, and no row reads `tdc` |
+| ldo_powerup | 0.36 | 0.35 | 0.38 | | 1.1, not run in CI | `runs/ldo.md`, 2026-12-26, GNU `time` user, one run at a time |
 | model | 13.6 | 13.7 | 14.2 | | 41.5 | clean-clone `.ci/run` of 151aec1, the command's own count |
 | settle | 19.8 | 17.5 | 25.5 | | 62.8 | the same run, fits included |
 | loop | 26.3 | 21.3 | 29.0 | | 76.6 | the same run, the command's own count (`runs/loop-cpu.md`) |

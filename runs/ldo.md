@@ -178,3 +178,23 @@ The bias deck alone at 2 us took 99.0 s of CPU at typical and 116.1 s at slow (c
 At slow the drift deck's own `vbp` rises by 0.67 mV from 0.15 to 0.85 us and its ring falls by 0.1 MHz, while the bias deck's ring holds 978.07 MHz within 0.02 MHz from 1.0 to 1.9 us (`doc/notes/fit-bias-reference-slow.md`).
 
 Read against the bias deck's own ring (its mean over 1.7 to 2.0 us) with the same 60 ns windows, by a scratch script on the fit's waveforms, the ring stays within half a fine step from 0.906 us at typical, 0.778 us at slow and 0.650 us at fast, and its windows after 1.2 us scatter by 1, 6 and 42 ppm rms.
+
+## Power-up
+
+`benches/ldo_powerup.sp` ramps `vdd_bias`, `vdd_dco` and `vdd_dig` from 0 in 10 ns and runs `kr_bias` and `kr_ldo` wired as in `kr_pll`, with `bias_en` through its `kr_pll` buffer and 1.8 kOhm in place of the ring. The first transient raises `bias_en` 2 us after the ramp, the second 0.3 ms after it. Times are from the end of the ramp, and the level is the mean of `vdd_ring` from 0.55 to 0.6 ms, which moved by under 1 uV between 0.5 and 0.6 ms. It ran on 2026-12-26 with a scratch configuration (`build/work/powerup/powerup.toml`, not in the tree) that lists `kr_bias` and `kr_ldo` as schematics, the three corners of the locked limits and one bench `powerup` with this deck. From the tree's root:
+
+    signoff sim build/work/powerup/powerup.toml powerup --corner typical,slow,fast -j 3 --out build/work/powerup/run
+
+Folders `build/work/powerup/run/spec/powerup/CORNER`. The three runs took 64 s of CPU together (GNU `time`, user), about 21 s each when run one at a time.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| `vdd_ring` level | 1.0906 V | 1.0351 V | 1.1457 V |
+| below its level 20 us after the ramp | 913 mV | 782 mV | 602 mV |
+| below its level 100 us after the ramp | 40.0 mV | 59.4 mV | 12.8 mV |
+| within 1 mV of its level from | 198 us | 220 us | 153 us |
+| within 0.3 mV of its level from | 230 us | 255 us | 178 us |
+| EN at 0.3 ms: below its level at the band search (EN plus 1.8 us) | 0.017 mV | 0.119 mV | -0.055 mV |
+| EN at 0.3 ms: below its level 25 us after EN | -0.002 mV | 0.054 mV | -0.012 mV |
+
+The reference's divider and filter charge from the ramp whatever `bias_en` does, so the early enable only shows where `vdd_ring` stands at each time. The figures set the wait before EN in the datasheet and the register map (`doc/notes/ldo-powerup-wait.md`). No model or loop run was made with EN at 0.3 ms.

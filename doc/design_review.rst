@@ -349,8 +349,8 @@ list until those runs exist.
        ``dco`` bench reads a pushing of 0.16 / 0.17 / 0.12 MHz per 10 mV of ``vdd_dco`` against 16.97 / 16.34 /
        15.40 on the bare ring. The ``model`` bench steps the ring in lock by 0.5, 1, 2 and 20 mV of ``vdd_dco``
        through its fitted pushing at N = 12 and 16, both ways (``doc/notes/loop-supply-step.md``), and holds
-       every step at every corner: ``supply_step_held_mv`` 20. All from the clean-clone CI of 9621e0a
-       (``runs/ci-cpu.md``), which failed on two benches at fast for other causes.
+       every step at every corner: ``supply_step_held_mv`` 20. All from the clean-clone CI of 3431983
+       (``runs/ci-cpu.md``).
    * - V4
      - The filter rounds the fine code with no dither, and a cycle-level model of its integer arithmetic settles
        into a limit cycle of 6.5 to 8 ps at typical and about 11 ps at slow, while the budget takes
@@ -368,7 +368,7 @@ list until those runs exist.
        (W5) the model read ``jitter_bias_n12_ps`` 1.33 ps at typical against 8.03 ps before, and ``jitter_ps``
        9.10 and 14.71 ps at typical and slow (2026-12-25, ``runs/ci-cpu.md``). With the ring on its regulator
        and the TDC's flip-flops reset before each decision (X1, ``doc/notes/tdc-memory-reset.md``) it reads 8.80,
-       12.11 and 6.55 ps in the clean-clone CI of 9621e0a, so the 10.7 ps aim is not met at slow after three
+       12.11 and 6.55 ps in the clean-clone CI of 3431983, so the 10.7 ps aim is not met at slow after three
        recorded changes (``runs/jitter-sources.md``).
    * - V5
      - With band bits 3 to 5 off, the pull-up holds each bottom plate near VDD while the MIM capacitor couples
@@ -383,7 +383,7 @@ list until those runs exist.
        the figure itself 1.265 and 1.327 V at typical and fast, from the on switches, whose plates dip below
        ground through their on-resistance (``runs/dco-plate-tie.md``). With the ring and its code buffers on
        ``vdd_ring`` and a capacitor on each of the band lines of bits 0 to 2, it reads 1.158, 1.111 and
-       1.213 V, and 1.178, 1.114 and 1.229 V with code changes (schematic, the clean-clone CI of 9621e0a;
+       1.213 V, and 1.178, 1.114 and 1.229 V with code changes (schematic, the clean-clone CI of 3431983;
        ``runs/dco-regulated.md`` has the tries).
    * - V6
      - ``make deps`` ran ``pip install`` into the first ``python3`` on the path, which an externally managed
@@ -475,7 +475,7 @@ would have failed.
      - The inverter PMOS keep the minimum length. On the regulated supply (1.04 V at slow) the ring first read
        1206 MHz at slow, band 0, fine 0, so the starving devices were widened
        (``doc/notes/dco-slow-top-band-regulated.md``): the ``dco`` bench reads 1288 MHz there (schematic,
-       the clean-clone CI of 9621e0a). The ring's flicker share is in the ``model`` bench's budget
+       the clean-clone CI of 3431983). The ring's flicker share is in the ``model`` bench's budget
        (``jitter_ring_n16_ps``); the bench prints no share of its own.
    * - W4
      - A regulated ring supply with rejection "to a few MHz"
@@ -484,7 +484,7 @@ would have failed.
      - At least 28 dB from DC to a few MHz, so 20 mV moves the ring at most 1 MHz, judged at fast, N = 12.
      - ``kr_ldo`` (V3): 38.1 to 39.8 dB at 1 and 3 MHz and 41.9 to 43.0 dB at DC at every corner in the ``ldo``
        bench, and the supply-step model case of V3 holds 20 mV at every corner, N = 12 and 16 (clean-clone CI of
-       9621e0a).
+       3431983).
    * - W5
      - A 2 MOhm bias filter for a 40 kHz corner
      - At ff, 1.14 V, 125 C leakage drops 14.5 and 21.8 mV across the resistors, about 18 MHz of ring frequency
@@ -494,10 +494,8 @@ would have failed.
      - ``benches/dco_drift.sp`` at every corner puts the ring within one fine step 596 to 772 ns after enable,
        inside the bias settle of 96 cycles, and ``benches/bias_leak.sp`` gives the drops at five corners
        (``runs/ring-drift.md``, ``bias-filter-settling.md``). ``lock_time`` in the model reads 16.86, 18.73 and
-       18.99 us at typical, slow and fast, and the ``loop`` bench with the new bias met every row at typical and
-       slow, in the clean-clone CI of 9621e0a. At fast its probe stopped at its start
-       (``doc/notes/fast-benches-regulator-start.md``). Run again outside CI with the probe mended, it met every
-       row at fast, ``model_error_pct`` 7.09 % (``runs/loop-cpu.md``).
+       18.99 us at typical, slow and fast, and the ``loop`` bench with the new bias met every row at every corner
+       (``model_error_pct`` 17.66, 17.03 and 7.09 %), in the clean-clone CI of 3431983.
 
 
 Fourth review, after the flow, the faults, the trim and the model's own fits

@@ -342,3 +342,46 @@ run to its end. On that commit, outside CI and one thread each, `signoff sim sig
 fast --samples 0 -j 1` read `glitch_pulse` 45.51 % (met), duty 49.07 to 49.39 %, in 9.9 CPU minutes, and the `loop`
 bench at fast met every row with `model_error_pct` 7.09 % in 41.0 CPU minutes (`runs/loop-cpu.md`). No clean-clone
 CI of 37f7810 has been run.
+
+## Clean-clone CI of 3431983 (2026-12-26)
+
+`.ci/run` was started at 02:12 on a clean clone of commit 3431983 (the circuits of 9621e0a with the fixes of
+37f7810 to the `glitch` deck and the loop probe, and the power-up wait in the documents), with `../shared` beside
+it, an empty HOME, the environment reduced to PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, HOME, CI and LANG, and
+the distribution's own `python3` first on PATH. Build and 754 tests passed. `signoff/krinor.toml` gave SIGNOFF PASS
+(33 of 33 spec items in 4886 s, the three faults caught in 1546 s), `signoff/kr_presc_nor.toml` SIGNOFF PASS (spec
+items in 517 s, the layout fault caught), and `signoff/pending` holds no row. `make datasheet` wrote
+`doc/datasheet.md` and the plots from its folders. It ended with exit 0 after 108.8 minutes of wall time and 571.6
+CPU minutes (GNU `time`, user and system). A first start of the same commit at 02:07, with all of `/usr/bin` first on
+PATH, took Debian's Icarus 12 and stopped at `make test` on the two testbenches of X7 in `doc/design_review.rst`.
+
+Minutes of each run. The `model`, `loop`, `flow` and TDC fault runs give their own CPU count; the others give the
+wall time of their run folder, one run a core, on a full machine.
+
+| Bench | typical | slow | fast | Other runs | Sum |
+|---|---|---|---|---|---|
+| dco | 13.2 | 13.0 | 13.2 | 6 mismatch samples at typical, 8.8 to 13.6 each | 114.7 |
+| nor | 3.4 | 3.1 | 3.8 | 125 C at each corner (3.3, 3.2, 4.2), 6 samples at typical (3.4 to 3.6 each) | 41.9 |
+| fallback | | | | 125 C at each corner: 4.4, 3.9, 4.9 | 13.2 |
+| divider | 8.7 | 7.9 | 9.1 | | 25.7 |
+| glitch | 11.6 | 11.0 | 12.7 | | 35.3 |
+| ldo | 11.7 | 10.2 | 11.4 | beside the sign-off, for the datasheet | 33.3 |
+| model | 15.1 | 14.8 | 15.2 | | 45.1 |
+| settle | 28.6 | 27.5 | 23.4 | | 79.5 |
+| loop | 46.0 | 38.0 | 49.1 | the `model` bench's fits included | 133.1 |
+| flow | 35.8 (19.0 wall) | | | no corners, two threads | 35.8 |
+| logic, reset | 1.4 | | | no corners | 1.4 |
+| nor, drawn counter alone | | | | 125 C at each corner: 6.5, 6.8, 8.6 | 21.9 |
+| TDC fault (`model` bench) | 16.0 | 9.6 | 16.1 | | 41.7 |
+| static counter fault, logic fault | | | | 1.0 and 1.4 | 2.4 |
+
+The table sums to about 625 minutes, against the 571.6 CPU minutes that GNU `time` counted, because a folder's wall
+time on a full machine exceeds its CPU time. Every bench ran about 10 to 25 % longer than in the CI of 9621e0a, and the
+`loop` run at fast now runs whole (49.1 minutes). The faults start only after the spec items, so their 26 minutes
+add to the wall time. At 108.8 minutes the run is within CI's limit of 120 by 11 minutes and far over its aim of 30.
+
+Every figure that the two runs share reads the same as in the CI of 9621e0a, to the printed digit: `dco` range 413.4
+to 1821 / 268.7 to 1288 / 633.8 to 2536 MHz, lock 16.86 / 18.73 / 18.99 us, `jitter_ps` 8.80 / 12.11 / 6.55 ps,
+`supply_step_held_mv` 20, TDC width 0.043 / 0.065 / -0.034 step and `loop_model_agreement` 17.66 / 17.03 % at
+typical / slow. The two figures that the earlier run lacked: `glitch_pulse` at fast 45.51 %, and the `loop` bench at
+fast with `model_error_pct` 7.09 %, pulse 48.86 % and 5.00 mW, each as in the runs of 37f7810 outside CI.

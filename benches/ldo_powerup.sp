@@ -14,7 +14,7 @@ Xben en en_src vdd_dig 0 sg13g2_buf_1
 
 Xbias en vbn vbp vdd_ring vdd_bias 0 kr_bias
 Xldo en vbn vdd_ring vdd_bias vdd_dco 0 kr_ldo
-* the ring stands in as its current at the settled level; the reference's filter, not the load, sets the wait
+* 1.8 kOhm draws the ring's current at its settled level; the reference's filter, not the load, sets the wait
 Rring vdd_ring 0 1.8k
 
 .option rshunt=1e12

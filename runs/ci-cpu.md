@@ -347,13 +347,14 @@ CI of 37f7810 has been run.
 
 `.ci/run` was started at 02:12 on a clean clone of commit 3431983 (the circuits of 9621e0a with the fixes of
 37f7810 to the `glitch` deck and the loop probe, and the power-up wait in the documents), with `../shared` beside
-it, an empty HOME, the environment reduced to PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, HOME, CI and LANG, and
-the distribution's own `python3` first on PATH. Build and 754 tests passed. `signoff/krinor.toml` gave SIGNOFF PASS
-(33 of 33 spec items in 4886 s, the three faults caught in 1546 s), `signoff/kr_presc_nor.toml` SIGNOFF PASS (spec
+it, an empty HOME, the environment reduced to PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, HOME, CI and LANG, and the
+distribution's own `python3` first on PATH. Build and 754 tests passed. `signoff/krinor.toml` gave SIGNOFF PASS (33
+of 33 spec items in 4886 s, the three faults caught in 1546 s), `signoff/kr_presc_nor.toml` SIGNOFF PASS (spec
 items in 517 s, the layout fault caught), and `signoff/pending` holds no row. `make datasheet` wrote
 `doc/datasheet.md` and the plots from its folders. It ended with exit 0 after 108.8 minutes of wall time and 571.6
-CPU minutes (GNU `time`, user and system). A first start of the same commit at 02:07, with all of `/usr/bin` first on
-PATH, took Debian's Icarus 12 and stopped at `make test` on the two testbenches of X7 in `doc/design_review.rst`.
+CPU minutes (GNU `time`, user and system). A first start of the same commit at 02:07, with all of the
+distribution's binaries first on PATH, took Debian's Icarus 12 and stopped at `make test` on the two testbenches of
+X7 in `doc/design_review.rst`.
 
 Minutes of each run. The `model`, `loop`, `flow` and TDC fault runs give their own CPU count; the others give the
 wall time of their run folder, one run a core, on a full machine.

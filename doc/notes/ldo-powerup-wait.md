@@ -2,7 +2,7 @@
 
 ## Seen
 
-Nothing in the datasheet or the register map said how soon after power-up EN may be written, and the comment on the reference in `spice/kr_ldo.spice` said that the reference is settled once `vdd_bias` has been up for about 0.1 ms. From a 10 ns ramp of every supply, `vdd_ring` was still 40, 59 and 13 mV below its level 0.1 ms after the ramp at typical, slow and fast, and 913, 782 and 602 mV below it at 20 us (`benches/ldo_powerup.sp`, schematic, `runs/ldo.md`). At the ring's 1.6 to 2 MHz per mV, an EN written that early starts the band search on a ring that then speeds up by tens to hundreds of MHz through the sequence, so the band it picks is left behind and calibration can fail or lock can come long after the lock-time row's 25 us.
+Nothing in the datasheet or the register map said how soon after power-up EN may be written, and the comment on the reference in `spice/kr_ldo.spice` said that the reference is settled once `vdd_bias` has been up for about 0.1 ms. From a 10 ns ramp of every supply, `vdd_ring` was still 40, 59 and 13 mV below its level 0.1 ms after the ramp at typical, slow and fast, and 913, 782 and 602 mV below it at 20 us (`benches/ldo_powerup.sp`, schematic, `runs/ldo.md`). At the ring's 1.6 to 2 MHz per mV, an EN written that early starts the band search on a ring that then speeds up by tens to hundreds of MHz through the sequence, so the band it picks is left behind. What the sequencer then does was not simulated here, because no model run starts on an unsettled supply; calibration failing or lock coming after the lock-time row's 25 us are the risks.
 
 ## Cause
 

@@ -120,8 +120,8 @@ pushing of about 2 MHz per mV of its own supply (`ring_sup.py` in the same recor
 at slow and less at the other corners. An earlier EN starts the band search on a ring that speeds up as its supply
 settles (`vdd_ring` was still 13 to 59 mV low 0.1 ms after the ramp), so calibration can fail or lock can come
 later than the times below, although no model run starts on an unsettled supply. A slower ramp leaves the filter
-nearer its level when `vdd_bias` arrives, so the same wait holds. It is needed once after power-up: the divider and
-its filter stay on while EN is clear.
+nearer its level when `vdd_bias` arrives, so the same wait holds (over a 100 us ramp, 198 and 223 us after its end
+at typical and slow). It is needed once after power-up: the divider and its filter stay on while EN is clear.
 
 | Phase | States | What happens | N = 12, typical | N = 16, typical | N = 16, slow | N = 16, fast |
 |---|---|---|---|---|---|---|

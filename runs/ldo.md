@@ -198,3 +198,5 @@ Folders `build/work/powerup/run/spec/powerup/CORNER`. The three runs took 64 s o
 | EN at 0.3 ms: below its level 25 us after EN | -0.002 mV | 0.054 mV | -0.012 mV |
 
 The reference's divider and filter charge from the ramp whatever `bias_en` does, so the early enable only shows where `vdd_ring` stands at each time. The figures set the wait before EN in the datasheet and the register map (`doc/notes/ldo-powerup-wait.md`). No model or loop run was made with EN at 0.3 ms.
+
+Two scratch copies of the deck in `build/work/powerup/variants/` (not in the tree), run the same day as benches of the same configuration (folders `build/work/powerup/load33k` and `build/work/powerup/ramp100u`), test the load and the ramp. With 3.3 kOhm in place of 1.8 kOhm at slow (0.32 mA, about the ring's 0.31 mA at band 0, fine 0), `vdd_ring` came within 1 mV and 0.3 mV of its level at 220 and 255 us, as with 1.8 kOhm, so the load does not set the wait. With every supply ramped over 100 us instead of 10 ns, it came within 0.3 mV 198 us after the ramp's end at typical and 223 us at slow, earlier than after the fast ramp. That copy's second transient still writes EN 0.3 ms after the ramp's start, so its deficits at EN are not the wait's and are not used.

@@ -386,3 +386,25 @@ to 1821 / 268.7 to 1288 / 633.8 to 2536 MHz, lock 16.86 / 18.73 / 18.99 us, `jit
 `supply_step_held_mv` 20, TDC width 0.043 / 0.065 / -0.034 step and `loop_model_agreement` 17.66 / 17.03 % at
 typical / slow. The two figures that the earlier run lacked: `glitch_pulse` at fast 45.51 %, and the `loop` bench at
 fast with `model_error_pct` 7.09 %, pulse 48.86 % and 5.00 mW, each as in the runs of 37f7810 outside CI.
+
+## Clean-clone CI of e2c7e1b (2026-12-26, past the limit)
+
+`.ci/run` was started at 04:10 on a clean clone of commit e2c7e1b, the tree of 3431983 with documents and records
+added, in the same environment. It passed whole: 754 tests, `signoff/krinor.toml` SIGNOFF PASS (33 of 33 spec items
+in 5766 s, the three faults caught in 1774 s), `signoff/kr_presc_nor.toml` SIGNOFF PASS, nothing pending, exit 0.
+It took 127.5 minutes of wall time and 671.2 CPU minutes, past CI's limit of 120, against 108.8 and 571.6 for the
+same work in the CI of 3431983 (`doc/notes/ci-fault-jobs.md`).
+
+From the run folders' first and last file times, in minutes from the start of the first run:
+
+| Phase | Start | End |
+|---|---|---|
+| `dco`, `nor`, `fallback`, `divider`, `glitch`, with the drawn counter's sign-off and the `ldo` bench beside them | 0 | 37.9 |
+| `settle` (three corners) | 24.9 | 60.9 |
+| `model` (typical and slow together, fast when typical ended) | 36.3 | 73.8 |
+| `loop` (typical, slow, fast) | 32.4 | 96.1 (fast: 60.1 minutes) |
+| `flow`, `logic`, `reset` | 56.0 | 82.0 |
+| faults: logic and static counter | 96.1 | 97.9 |
+| TDC fault, `model` at typical and slow, then fast | 96.1 | 125.7 |
+
+From 8d7bc23 `.ci/run` gives the sign-off nine jobs on eight cores, so the TDC fault runs its three corners at once.

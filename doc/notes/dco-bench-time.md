@@ -98,3 +98,57 @@ A run takes 72 % to 86 % of the old CPU time, about 6 CPU minutes against CI's 7
 | `ngspice -b probe-b40.sp`, band 40 at fine 0 alone | `build/work/probe` | slow | 0.3 min | 466.8 MHz, against 425.2 to 425.7 MHz in both decks. The copy ran at 1.2 V (its operating point shows `vdut` at 1.2 V, where the signoff runs show 1.14 V), so it is no reference, and band 40 at slow has no reference run |
 
 The probe decks are the assembled decks of these runs with their control blocks replaced, and they are not in the tree.
+
+## Third cut, not kept
+
+### Seen
+
+In the clean-clone CI a `dco` run takes 10 to 13 CPU minutes, and nine of them run in the first phase. On this machine (load average about 6.5) the deck of 26e0d64 took 15.0 CPU minutes at typical (`build/work/dco-before`), and its sweep file is the same to the last digit as that of the clean-clone CI of 3431983, which has the same deck and cells.
+
+### Tried
+
+Each code got a slot of its own length, 2.2 of its expected period with 8 % to spare, from PWL sources in place of the pulse trains. A slot dropped 0.7 of that period and timed one whole period on each ring node. The warm-up (15 periods), the gap after the fine step (6.6 of the second pass's slowest period), the time step and the mid-scale and pushing runs were left as they were. The expected period of a code was the same code's period in the group before, grown by that group's spread over eight bands, which all nine runs of the clean-clone CI of 3431983 (the same deck and cells) bear out to within 10 %. A group with a missed slot would run once more with slots half as long again.
+
+That form (`build/work/dco-new1`, typical) took 11.1 CPU minutes against 15.0, with 35700 time points against 47000. Its band table moved by far more than a reading's scatter in the first three groups:
+
+| Group | Largest move at fine 0 | Largest move at fine 127 |
+|---|---|---|
+| bands 0 to 7 | -1898 ppm (band 5) | -432 ppm (band 2) |
+| bands 8 to 15 | -1348 ppm (band 10) | -376 ppm (band 9) |
+| bands 16 to 23 | -789 ppm (band 17) | +203 ppm (band 20) |
+| bands 24 to 63 | mostly within 150 ppm, -483 ppm at band 52 | mostly within 150 ppm, -257 ppm at band 33 |
+
+### Why
+
+The ring's regulated supply is not settled while the first groups are read. A run of bands 0 to 7 in the form of 26e0d64 (`build/work/probe`, typical) shows `vring` falling from 1100.1 mV at release to 1090.4 mV at 12 to 14 ns, recovering to 1092.5 mV by 24 ns, and falling again by about 1.6 mV after the fine step before it recovers by 44 ns. `vbn` does not move. The ring's own pushing is about 1.6 % per 10 mV, so every millivolt of `vring` is about 0.16 % of frequency. Band 0 at fine 0 falls from 1850 to 1819 MHz over the first 10 ns, still by about 0.5 MHz a period at the end of the warm-up. A shorter slot reads each code earlier in this recovery, which accounts for the moves above, and the power column shows the same recovery shifted in time.
+
+The printed figures of the two forms at typical:
+
+| Figure | 26e0d64 | shorter form | cause of the change |
+|---|---|---|---|
+| f_min_mhz | 413.4 | 413.3 | scatter |
+| f_max_mhz | 1821 | 1822 | band 0 read 0.5 periods earlier in the recovery, +428 ppm |
+| overlap_min_pct | 39.50 (band 0) | 39.50 (band 1) | bands 0 to 2 at fine 0 moved with the supply |
+| band_750, band_1000 | 27, 15 | 27, 15 | |
+| fine_range_1000_mhz | 52.30 | 52.65 | band 15 at fine 0 +215 ppm, at fine 127 -128 ppm |
+| fine_step_mhz | 0.4118 | 0.4145 | the same |
+| f_mid_1000_mhz, power_mw | 995.0, 1.479 | 995.0, 1.479 | |
+| push_fine, push_f_mhz | 57, 998.5 | 57, 998.5 | |
+| push_mhz_per_10mv | 0.1595 | 0.198 | see below |
+| switch_stress_v | 1.158 | 1.158 | |
+| switch_stress_run_v | 1.178 (xmf0) | 1.165 (xmb2_0) | the code changes fall at other points of the recovery |
+
+The pushing runs themselves were not changed, but the PWL corners of the sweep sources, left at the last group's times, put 12 more time points into each of them, and the -10 mV run then read 998.309 against 998.379 MHz. The pushing figure is the half difference of two readings about 320 ppm apart, so 70 ppm of step noise in one reading moves it by a quarter. The six mismatch samples of the same CI give 0.073 to 0.22 MHz per 10 mV, which is the same order.
+
+### What remains
+
+The form was not kept, and the deck is still that of 26e0d64. Each reading's place in the regulator's recovery is part of what the table holds, so no slot, gap or warm-up can be shortened without moving the first groups by up to 0.2 %. A shorter bench needs a start in which `vring` has settled before the first slot (a longer warm-up at the group's first code, or a sweep that keeps the ring running between groups), and it will give a table that differs from today's by up to 0.2 % in bands 0 to 23, against limits that leave room (range 413 to 1821 MHz against 750 and 1000, overlap 39.5 % against 10 %). The pushing figure would then also need a longer reading, or readings of both supply steps in one run, before a change of breakpoints no longer moves it.
+
+### Runs
+
+| Command | Run folder | CPU | Outcome |
+|---|---|---|---|
+| `signoff sim signoff/krinor.toml dco --corner typical --samples 0 -j 1` at 26e0d64 | `build/work/dco-before` | 15.0 min (load average about 6.5) | figures as in the clean-clone CI of 3431983 |
+| the same with the per-code slots | `build/work/dco-new1` | 11.1 min | figures above, not kept |
+| `ngspice -b p_g0v.sp`, bands 0 to 7 in the form of 26e0d64 with `vring`, `vbn` and `vbp` saved | `build/work/probe` | about 2 min | the supply recovery above |
+| `ngspice -b p_g0.sp`, the same with each ring period written out | `build/work/probe` | 1.9 min | the period of each cycle after release and after each code change |

@@ -20,6 +20,7 @@ Vlog vlog 0 {vdd}
 *   237-269   reference lost, two cycles, bypass selected
 *   280       sel_ring rises again
 *   320-336   rst_n pulse, with sel_ring low at 321 and the ring stopped at 324
+*   360       end, after the reference has passed twice from 339 ns
 * A loss of two cycles already skips both falling edges that each two-stage
 * synchroniser in the multiplexer needs, so we keep the losses that short.
 
@@ -121,16 +122,25 @@ Xload_ack load_ack ack vlog 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 
-* Bisect for the band nearest 1.0 GHz at this corner, fine code at mid-scale,
+* Search for the band nearest 1.0 GHz at this corner, fine code at mid-scale,
 * from short runs. Higher codes run slower. Rises 2 to 4 come within 14 ns down
 * to 300 MHz; only a ring above 0.8 GHz is timed again over rises 3 to 9, so
 * that no measure can fail.
+* The period is close to linear in the band code, so each next code is
+* interpolated from the last two runs (the first from a slope of 5% of the band 0
+* period a code) and kept inside the bracket. A monotonic curve gives the same
+* bracket and pick as a bisection in three or four runs instead of six. After
+* five runs the search falls back to halving the bracket.
 let lo = 0
 let hi = 63
 let f_lo = 1e9
 let f_hi = 1e9
+let slope = 0.05
+let runs = 0
+let mid = 31
+let band_last = 0
+let period_last = 0
 while hi - lo > 1
-  let mid = floor((lo + hi) / 2)
   alterparam band = $&mid
   reset
   tran 20p 14n
@@ -149,6 +159,26 @@ while hi - lo > 1
     let hi = mid
     let f_hi = f_mid
   end
+  let runs = runs + 1
+
+  * next code
+  let period = 1 / f_mid
+  let target = floor((lo + hi) / 2)
+  if runs = 1
+    let target = floor((1e-9 * (1 + slope * mid) / period - 1) / slope + 0.5)
+  end
+  if runs > 1 & runs < 5 & period <> period_last
+    let target = floor(mid + (1e-9 - period) * (mid - band_last) / (period - period_last) + 0.5)
+  end
+  let band_last = mid
+  let period_last = period
+  let mid = target
+  if mid < lo + 1
+    let mid = lo + 1
+  end
+  if mid > hi - 1
+    let mid = hi - 1
+  end
 end
 let pick = hi
 let f_pick = f_hi
@@ -161,7 +191,7 @@ echo glitch: band $&pick, ring near $&f_pick_mhz MHz at fine 64
 
 alterparam band = $&pick
 reset
-tran 20p 376n
+tran 20p 360n
 wrdata glitch.txt v(ck) v(ref) v(sel_ring) v(rst_n) v(spine) v(vdd_path) i(vpath) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0) v(mux_out) v(ack) v(dco_en) v(pn) v(ps)
 .endc
 

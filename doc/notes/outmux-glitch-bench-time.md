@@ -39,3 +39,40 @@ Each run was alone on one thread beside the other clones' simulations. CPU is us
 | `signoff sim signoff/krinor.toml glitch --corner typical -j 1` (38880dc) | `build/work/glitch-ref-typical` | typical | 1172 s | as "Before" above |
 | the same, new deck | `build/work/glitch-new-typical` | typical | 734 s | as "After" above |
 | the same | `build/work/glitch-new-slow` | slow | 639 s | 47.06, 48.63, 48.90, 22.39, 1.359 |
+
+## Band search by interpolation, and a shorter tail
+
+In the clean-clone CI of e2c7e1b the bench still took 11.0 to 12.7 CPU minutes a corner. The band search ran six short runs, each with its own operating point, and the main run went on for 40 ns after the last reset was released.
+
+The ring period is close to linear in the band code (0.57 ns at band 0 to 2.39 ns at band 63 at typical, in the `dco` table of the same CI). The search therefore no longer halves its bracket but interpolates the next code. After the first run at band 31 it assumes a slope of 5 % of the band 0 period a code, and from then on it takes the line through its last two runs. Each code is rounded and kept strictly inside the bracket. On a monotonic curve any such search ends with the same bracket, and so with the same two measured frequencies and the same pick, as the bisection. On the three corners' tables, scaled from 0.4 to 2.6 times, it took two to four runs and always agreed with the bisection. From the sixth run on it halves the bracket again, so a curve far from a line cannot turn it into a walk. At typical it ran bands 31, 15 and 14, and at fast 31, 32 and 33.
+
+The main run now ends at 360 ns instead of 376 ns. After the release at 336 ns the reference reaches the spine at 339 ns and again at 355 ns, which is all that the check after a reset reads, so the cycle from 371 ns added nothing. Every other event keeps its time, and the waveform up to 360 ns is the same as before.
+
+The other stretches stay. From 72 to 100 ns the ring is steady at the first band, which gives the 28 cycles of `power_mw` and duty cycles of that band. The 10 ns between the settling windows of the two band changes hold the only steady cycles at the next band, which set `duty_pct_min` at typical and slow. From 150 to 200 ns the ring is steady at the last band, which sets `duty_pct_max` at every corner (181 ns at typical, 186 ns at fast). The 48 ns switch window and the 10 ns settling window of the post script fix where each of these can start.
+
+### Result
+
+All columns are from the schematic. Before is the CI of e2c7e1b (`build/signoff/krinor/spec/glitch/CORNER` of that clone), after is `build/work/glitch-short-CORNER`.
+
+| Figure | typical, before | typical, after | fast, before | fast, after |
+|---|---|---|---|---|
+| band (ring near) | 15 (1000.23 MHz) | 15 (1000.23 MHz) | 33 (992.774 MHz) | 33 (992.774 MHz) |
+| min_pulse_pct | 47.03 | 47.03 | 45.51 | 45.51 |
+| duty_pct_min | 50.15 | 50.15 | 49.07 | 49.07 |
+| duty_pct_max | 50.56 | 50.56 | 49.39 | 49.39 |
+| switch_ns | 22.19 | 22.19 | 21.78 | 21.78 |
+| power_mw | 1.462 | 1.462 | 1.609 | 1.609 |
+
+Every figure agrees to the last printed digit, as it must, since the pick and every event up to 360 ns are unchanged.
+
+### Runs
+
+The runs at typical were made on the same machine within an hour, each on one thread beside four to six other simulations, so both sit above what the CI machine gives. The old deck ran from a scratch configuration (`build/work/oldcfg`) that differs from `signoff/krinor.toml` only in the deck path. CPU is user plus system time of the whole command.
+
+| Command | Run folder | Deck | CPU |
+|---|---|---|---|
+| `signoff sim build/work/oldcfg/krinor.toml glitch --corner typical --samples 0 -j 1` | `build/work/glitch-old-typical` | before (e2c7e1b) | 1066 s |
+| `signoff sim signoff/krinor.toml glitch --corner typical --samples 0 -j 1` | `build/work/glitch-short-typical` | after | 918 s |
+| `signoff sim signoff/krinor.toml glitch --corner fast --samples 0 -j 1` | `build/work/glitch-short-fast` | after | 1041 s |
+
+The bench takes about 14 % less CPU at typical. A separate run of the deck's circuit with only an operating point and one 14 ns search run (`build/work/exp-op/run`, same machine) took 6 s for the operating point and 45 s for the search run with its own, so the three search runs saved are about 150 s of the 1066 s and the 16 ns of tail about 30 s more. The rest is the main run, which now takes about four fifths of the bench, and its time is set by the 20 ps step and by events whose spacing the figures need, as above. In the CI of e2c7e1b the bench took 11.6, 11.0 and 12.7 CPU minutes at typical, slow and fast, and should take about 10, 9.5 and 11 minutes there. Slow was not run with the new deck. On the slow corner's `dco` table the search needs four runs instead of six.

@@ -57,8 +57,11 @@ save ck out en sel5 vdd vdut#branch
 
 * The search, one input frequency an iteration
 * Each frequency runs divide by 5 and then, if that passed, divide by 4.
-* phase 1 steps down from 750 MHz, 2 bisects a failure below it,
-* 3 steps up by 1.25 times, 4 bisects the first failure above, 5 ends.
+* phase 1 runs 750 MHz and then the 100 MHz floor, 2 bisects a failure at the floor,
+* 3 bisects between 750 MHz and the 6 GHz ceiling, 4 runs the ceiling itself when
+* nothing below it failed, 5 ends. The counter is static logic, which has no
+* low-frequency limit and only a speed limit at the top, so a pass holds for every
+* frequency between it and 750 MHz.
 * The verdict here only steers the search. The post script judges every run
 * again from its waveform and refuses a search whose steering it disagrees with.
 echo "# file frequency_hz modulus verdict" > fallback_runs.txt
@@ -69,7 +72,7 @@ let lo_pass = 0
 let lo_fail = 0
 let hi_pass = 0
 let hi_fail = 0
-let step_down = 450e6
+let step_down = 650e6
 let f_bottom = 100e6
 let f_ceiling = 6e9
 let resolution = 25e6
@@ -166,29 +169,24 @@ while phase < 5
       if phase = 3
         if passed > 0.5
           let hi_pass = f
-          if f < f_ceiling - 1e6
-            let f_next = 1.25*f
-            if f_next > f_ceiling
-              let f_next = f_ceiling
-            end
-          else
-            let phase = 5
-          end
-        else
-          let hi_fail = f
-          let phase = 4
-        end
-      else
-        if passed > 0.5
-          let hi_pass = f
         else
           let hi_fail = f
         end
         if hi_fail - hi_pass > resolution
           let f_next = (hi_pass + hi_fail)/2
         else
-          let phase = 5
+          if hi_fail > f_ceiling - 1e6
+            let f_next = f_ceiling
+            let phase = 4
+          else
+            let phase = 5
+          end
         end
+      else
+        if passed > 0.5
+          let hi_pass = f
+        end
+        let phase = 5
       end
     end
   end
@@ -200,11 +198,7 @@ while phase < 5
   if phase = 3
     if f_next < 1
       let hi_pass = 750e6
-      let f_next = 1.25*750e6
-    end
-  end
-  if phase = 4
-    if f_next < 1
+      let hi_fail = f_ceiling
       let f_next = (hi_pass + hi_fail)/2
     end
   end

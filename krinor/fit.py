@@ -1,17 +1,17 @@
 """Block fits of the loop benches: the ring with its loop loads, the divider delays and the TDC line."""
 
+import fcntl
+import hashlib
 import json
 import os
 import re
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from krinor import wave
+from krinor import runner, wave
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TARGET_HZ = 1.0e9
@@ -35,35 +35,81 @@ class FitError(Exception):
 # Running ngspice
 
 def run_ngspice(deck, minutes, allow_shim_time=False):
-    """Run deck in its own folder on one thread; its CPU seconds, or FitError on any error line or time-out."""
+    """Run deck in its own folder on one thread; its CPU seconds, or FitError on any error line or when it uses
+    more than minutes of CPU time."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
-    deadline = time.monotonic() + max(1.0, minutes * 60)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise FitError(f"{deck.name} ran past {minutes:.1f} minutes; see {log}")
-            time.sleep(0.2)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    try:
+        code, cpu = runner.run(["ngspice", "-b", deck.name], deck.parent, log, max(1.0, minutes * 60))
+    except runner.OverBudget as error:
+        raise FitError(f"{deck.name} {error}; see {log}") from None
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR.search(line)]
     if allow_shim_time:
         errors = [line for line in errors if not SHIM_TIME.search(line)]
-    if process.returncode != 0 or errors:
-        raise FitError(f"ngspice failed on {deck.name} (exit {process.returncode}): "
+    if code != 0 or errors:
+        raise FitError(f"ngspice failed on {deck.name} (exit {code}): "
                        f"{'; '.join(errors[:3]) or 'no message'}; see {log}")
-    return usage.ru_utime + usage.ru_stime
+    return cpu
 
 
 def run_all(decks, minutes, jobs=None):
     """Run several decks, at most jobs (default JOBS) at once; their total CPU seconds."""
     with ThreadPoolExecutor(max_workers=jobs or JOBS) as pool:
         return sum(pool.map(lambda deck: run_ngspice(deck, minutes), decks))
+
+
+# Fits shared by the benches of one sign-off run
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [Path(__file__), Path(wave.__file__)]
+
+
+def bench_cache():
+    """The folder of fits shared by the benches of a sign-off run (build/fits), or None outside signoff."""
+    return ROOT / "build" / "fits" if os.environ.get("SIGNOFF_DIR") else None
+
+
+def fit_key(name, header, netlist, vdd, options):
+    """A fit's key: its name, supply and options, the corner's header, the netlist without its comment lines and
+    the fits' own source."""
+    digest = hashlib.sha256(json.dumps([name, float(vdd), options], sort_keys=True).encode())
+    for path in (Path(header), Path(netlist)):
+        text = path.read_text(errors="replace")
+        if path == Path(netlist):
+            text = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+        digest.update(text.encode())
+    for path in SOURCES:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared(cache, function, folder, header, netlist, vdd, minutes, **options):
+    """function's fit, run once for every bench of a sign-off run that asks for it with the same corner, netlist
+    and options. The model, loop and settle benches of a corner ask for some of the same fits; the first to come
+    runs it while the others wait, and they take its result with no CPU time of their own (cpu_s 0). With cache
+    None the fit simply runs."""
+    if cache is None:
+        return json.loads(json.dumps(function(folder, header, netlist, vdd, minutes, **options)))
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = fit_key(function.__name__, header, netlist, vdd, options)
+    entry = cache / f"{function.__name__}_{key}.json"
+    with open(cache / f"{function.__name__}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.exists():
+            try:
+                stored = json.loads(entry.read_text())
+                result, source = stored["result"], stored["folder"]
+            except (ValueError, KeyError, TypeError):
+                raise FitError(f"shared fit {entry} is garbled") from None
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / f"shared_{function.__name__}.txt").write_text(f"{source}\n")
+            return {**result, "cpu_s": 0.0, "shared_from": source}
+        result = json.loads(json.dumps(function(folder, header, netlist, vdd, minutes, **options)))
+        written = entry.with_suffix(".part")
+        written.write_text(json.dumps({"folder": str(Path(folder).resolve()), "result": result}))
+        written.replace(entry)
+        return result
 
 
 def includes(header, netlist):
@@ -376,9 +422,9 @@ def tdc(folder, header, netlist, vdd, minutes, count=21, reach=(0.26e-9, 0.27e-9
     deck = folder / "fit_tdc.cir"
     deck.write_text(tdc_deck("TDC fit: div swept up and down across ref, one delay a cycle", header, netlist,
                              period_s, tdc_sweep(reach[0], reach[1], count), "fit_tdc.txt"))
-    run_ngspice(deck, minutes)
+    cpu = run_ngspice(deck, minutes)
     delays, codes = tdc_codes(read_waves(folder / "fit_tdc.txt"), vdd / 2, read_s)
-    return {**tdc_hysteresis(delays, codes), "taps": TAPS}
+    return {**tdc_hysteresis(delays, codes), "taps": TAPS, "cpu_s": float(cpu)}
 
 
 def tdc_loop(folder, header, netlist, vdd, minutes):
@@ -602,10 +648,8 @@ def dco(folder, header, netlist, vdd, minutes, bias=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     level = vdd / 2
-    started = time.monotonic()
-    left = lambda: minutes - (time.monotonic() - started) / 60
-
-    f_fine0, f_fine127, cpu = band_table(folder, header, netlist, vdd, left())
+    f_fine0, f_fine127, cpu = band_table(folder, header, netlist, vdd, minutes)
+    left = lambda: minutes - cpu / 60
 
     # fine step near 1 GHz at the small step, one deck a code, and the drift from enable
     band = choose_band(TABLE_BANDS, f_fine0, f_fine127)

@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,8 +21,9 @@ TARGET_HZ = 1.0e9
 M, S = 4, 0
 N = 4 * M + S
 MAX_STEP = fit.MAX_STEP
-# One ngspice at a time in the fits, because the three corners of a bench run side by side.
-FIT_JOBS = 1
+# Fits run four decks at once, because the transistor loop, the longest bench, needs them first or waits for
+# the model or settling bench to end the same fit (krinor.fit.shared).
+FIT_JOBS = 4
 
 # Settling run
 # TIMING: the shortest settle, lock count and NOR window that the registers allow (8, 4 and 4 cycles).
@@ -597,9 +599,10 @@ def settle(folder, header, netlist, vdd):
     # The run takes the bias as settled. The TDC's fit places the start and, with the ring's fine step, gives
     # the loop gain that is loaded in place of the trim's reading.
     fit.JOBS = FIT_JOBS
-    dco = fit.dco(folder, header, netlist, vdd, math.inf, bias=False)
-    divider = fit.divider(folder, header, netlist, vdd, math.inf, dco["band_for_1ghz"])
-    tdc = fit.tdc(folder, header, netlist, vdd, math.inf, count=LOOP_TDC_DELAYS, reach=LOOP_TDC_REACH)
+    cache = fit.bench_cache()
+    dco = fit.shared(cache, fit.dco, folder, header, netlist, vdd, math.inf, bias=False)
+    divider = fit.shared(cache, fit.divider, folder, header, netlist, vdd, math.inf, band=dco["band_for_1ghz"])
+    tdc = fit.shared(cache, fit.tdc, folder, header, netlist, vdd, math.inf, count=LOOP_TDC_DELAYS, reach=LOOP_TDC_REACH)
     gain = gain_q6(dco, tdc)
     fits = {"dco": dco, "divider": divider, "tdc": tdc}
     (folder / "fits.json").write_text(json.dumps(fits, indent=1))
@@ -629,28 +632,34 @@ def settle(folder, header, netlist, vdd):
     return figures
 
 
-def all_fits(folder, header, netlist, vdd, minutes, say=None):
-    """The model bench's block fits at this corner (`model.fit_blocks`), which the judged comparison runs on, and
-    the TDC's step for the run itself, one ngspice at a time.
-
-    The run takes its band table from the DCO fit. Its fine step near 1 GHz comes from the init run, and the TDC's
-    offset and the divider's delays from the run itself, so its own TDC fit needs only the step. 13 delays over
-    +-0.3 ns serve for it, which keeps ten off the rails at fast, where the line is shortest (16 TDC steps of
-    17 ps)."""
+def table_fit(blocks, folder, header, netlist, vdd, say):
+    """The model bench's DCO fit at this corner (`model.fit_block`) into blocks, and the band table that the init
+    run takes from it."""
     from krinor import model
-
-    started = model.cpu_seconds()
+    fit.JOBS = FIT_JOBS
     try:
-        blocks = model.fit_blocks(folder, header, netlist, vdd, say or (lambda text: None))
+        dco = model.fit_block("dco", blocks, folder, header, netlist, vdd, say)
     except model.ModelError as error:
         raise LoopError(str(error)) from None
-    blocks_cpu = model.cpu_seconds() - started
-    fit.JOBS = FIT_JOBS
-    dco = blocks["dco"]
-    table = {"f_fine0_hz": [f / dco["table_scale"] for f in dco["f_fine0_hz"]],
-             "f_fine127_hz": [f / dco["table_scale"] for f in dco["f_fine127_hz"]], "cpu_s": blocks_cpu}
-    tdc = fit.tdc(folder, header, netlist, vdd, minutes, count=LOOP_TDC_DELAYS, reach=LOOP_TDC_REACH)
-    return {"table": table, "tdc": tdc, "blocks": blocks}
+    return {"f_fine0_hz": [f / dco["table_scale"] for f in dco["f_fine0_hz"]],
+            "f_fine127_hz": [f / dco["table_scale"] for f in dco["f_fine127_hz"]], "cpu_s": dco["cpu_s"]}
+
+
+def later_fits(blocks, folder, header, netlist, vdd, minutes, say):
+    """The model bench's divider and TDC fits into blocks, which the judged comparison runs on, and the TDC's step
+    for the run itself; they run beside the init run, which needs only the band table.
+
+    The run's fine step near 1 GHz comes from the init run, and the TDC's offset and the divider's delays from
+    the run itself, so its own TDC fit needs only the step. 13 delays over +-0.3 ns serve for it, which keeps ten
+    off the rails at fast, where the line is shortest (16 TDC steps of 17 ps)."""
+    from krinor import model
+    try:
+        for name in ("divider", "tdc"):
+            model.fit_block(name, blocks, folder, header, netlist, vdd, say)
+        return fit.shared(fit.bench_cache(), fit.tdc, folder, header, netlist, vdd, minutes, count=LOOP_TDC_DELAYS,
+                          reach=LOOP_TDC_REACH)
+    except (model.ModelError, fit.FitError) as error:
+        raise LoopError(str(error)) from None
 
 
 def init_codes(table):
@@ -743,20 +752,24 @@ def gain_q6(dco, tdc):
 
 
 def transistor_loop(folder, header, netlist, vdd, corner, started):
-    fits = all_fits(folder, header, netlist, vdd, LOOP_MINUTES, lambda text: print(text, file=sys.stderr))
-    blocks = fits.pop("blocks")
-    tdc = fits["tdc"]
+    say = lambda text: print(text, file=sys.stderr)
+    blocks = {}
+    fits = {"table": table_fit(blocks, folder, header, netlist, vdd, say)}
     band, first, second = init_codes(fits["table"])
-    notes = {"fit_cpu_s": fits["table"]["cpu_s"], "init_codes": [first, second]}
 
-    # init run: the ring started from rest, its state, and its frequency at two fine codes in this deck
+    # init run: the ring started from rest, its state, and its frequency at two fine codes in this deck, with
+    # the later fits beside it
     high = operating_levels(band, first, ring_running=False)
     compile_top(folder, "kr_loop_top", {"BAND": band, "FINE": first, "FINE_LATER": second,
                                         "LATER_PS": round(INIT_LATER * 1e12), "INIT": 1,
                                         "HIGH_AT_OP": f"28'd{operating_mask(high)}"}, "kr_init.vvp")
     init_pll = (folder / "kr_pll_init.spice", bench_pll(folder / "kr_pll_init.spice", "init"))
-    cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init",
-                                             pll=init_pll), LOOP_MINUTES)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        later = pool.submit(later_fits, blocks, folder, header, netlist, vdd, LOOP_MINUTES, say)
+        cpu = run_deck(folder, "init", loop_deck(header, netlist, vdd, "kr_init.vvp", high, INIT_STOP, "init",
+                                                 pll=init_pll), LOOP_MINUTES)
+        tdc = fits["tdc"] = later.result()
+    notes = {"fit_cpu_s": sum(block["cpu_s"] for block in (*blocks.values(), tdc)), "init_codes": [first, second]}
     initial = init_snapshot(folder / "init.txt", INIT_SNAPSHOT)
     dco = init_dco(fits["table"], band, (first, second), fit.rises(read_waves(folder / "init_ck.txt"), "v(ck)", vdd / 2))
     fits["dco"] = dco

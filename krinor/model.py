@@ -6,13 +6,14 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
 import numpy as np
+
+from krinor import runner
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -45,10 +46,13 @@ TONE_PERIODS = np.unique(np.round(np.geomspace(600, 5, 40)).astype(int))
 SETTLE_NS = 10000.0
 MEASURE_NS = 16000.0
 
+# CPU minutes (krinor.runner), about four times what each takes on an idle machine, because a full one
+# inflates the CPU time too (by 1.7 times beside seven other runs)
 VERILATOR_MINUTES = 10
 RUN_MINUTES = 5
-FIT_MINUTES = {"dco": 10, "divider": 4, "tdc": 5}
-NOISE_MINUTES = 10
+FIT_MINUTES = {"dco": 20, "divider": 8, "tdc": 12}
+FIT_JOBS = 4
+NOISE_MINUTES = 20
 # Sources of the frequency-domain noise budget (krinor.noise.output_spectra): the ring's devices, the bias, the
 # ring's regulator, the TDC's quantization, the fine DAC's quantization, the divider path's edge, the TDC line's
 # edge and the reference.
@@ -147,16 +151,14 @@ def build(folder, preload=False):
         command += ["-DKR_PRELOAD", f"-I{PRELOAD.parent}"]
     command += [str(path) for path in [*RTL, *BLOCKS, TOP]]
     log = folder / ("build_preload.log" if preload else "build.log")
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=folder,
-                                  timeout=VERILATOR_MINUTES * 60, env={**os.environ, "MAKEFLAGS": "-j1"})
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"verilator ran past {VERILATOR_MINUTES} minutes; see {log}") from None
+    try:
+        code, _ = runner.run(command, folder, log, VERILATOR_MINUTES * 60, env={**os.environ, "MAKEFLAGS": "-j1"})
+    except runner.OverBudget as error:
+        raise ModelError(f"verilator {error}; see {log}") from None
     binary = obj / "kr_model"
-    if done.returncode != 0 or not binary.is_file():
+    if code != 0 or not binary.is_file():
         errors = [line for line in log.read_text(errors="replace").splitlines() if "%Error" in line]
-        raise ModelError(f"verilator failed (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}; see {log}")
+        raise ModelError(f"verilator failed (exit {code}): {'; '.join(errors[:3]) or 'no message'}; see {log}")
     return binary
 
 
@@ -215,16 +217,14 @@ def run(binary, folder, name, args):
     log = folder / f"{name}.log"
     if record.exists():
         record.unlink()
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run([str(binary), f"+record={record.name}", *args], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=RUN_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"model run {name} ran past {RUN_MINUTES} minutes; see {log}") from None
+    try:
+        code, _ = runner.run([str(binary), f"+record={record.name}", *args], folder, log, RUN_MINUTES * 60)
+    except runner.OverBudget as error:
+        raise ModelError(f"model run {name} {error}; see {log}") from None
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if "%Error" in line or "Assertion failed" in line]
-    if done.returncode != 0 or errors:
-        raise ModelError(f"model run {name} failed (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}; "
+    if code != 0 or errors:
+        raise ModelError(f"model run {name} failed (exit {code}): {'; '.join(errors[:3]) or 'no message'}; "
                          f"see {log}")
     return read_record(record)
 
@@ -574,7 +574,7 @@ SUPPLY_DIRECTIONS = (1, -1)
 SUPPLY_US = 6.0
 SUPPLY_BEFORE_NS = 1000.0
 SUPPLY_DEVIATION_PCT = 0.5
-PUSHING_MINUTES = 2
+PUSHING_MINUTES = 4
 
 
 class SupplyStep:
@@ -672,21 +672,29 @@ def supply_run(binary, folder, fits, push, n, step_mv):
     return supply_step(record, n, step_mv)
 
 
+def fit_block(name, fits, folder, header, netlist, vdd, say):
+    """One block fit of the model (dco, divider or tdc) into fits; the divider runs on the ring at the DCO fit's
+    codes for 1 GHz."""
+    from krinor import fit
+    codes = {"band": fits["dco"]["band_for_1ghz"], "fine": fits["dco"]["fine_for_1ghz"]} if name == "divider" else {}
+    try:
+        fits[name] = fit.shared(fit.bench_cache(), getattr(fit, name), Path(folder) / f"fit_{name}", header, netlist,
+                                vdd, FIT_MINUTES[name], **codes)
+    except fit.FitError as error:
+        raise ModelError(f"{name} fit: {error}") from None
+    shared = f", shared from {fits[name]['shared_from']}" if "shared_from" in fits[name] else ""
+    say(f"{name} fit: {json.dumps({k: v for k, v in fits[name].items() if k != 'drift_track'})} "
+        f"({fits[name]['cpu_s'] / 60:.1f} CPU minutes{shared})")
+    return fits[name]
+
+
 def fit_blocks(folder, header, netlist, vdd, say):
     from krinor import fit
-    # one simulation at a time, the bench's share of the machine
-    fit.JOBS = 1
+    # The loop bench waits for the same fits, so they run several decks at once.
+    fit.JOBS = FIT_JOBS
     fits = {}
     for name in ("dco", "divider", "tdc"):
-        started = cpu_seconds()
-        # the divider runs on the ring at this corner's codes for 1 GHz
-        codes = {"band": fits["dco"]["band_for_1ghz"], "fine": fits["dco"]["fine_for_1ghz"]} if name == "divider" else {}
-        try:
-            fits[name] = getattr(fit, name)(Path(folder) / f"fit_{name}", header, netlist, vdd, FIT_MINUTES[name], **codes)
-        except fit.FitError as error:
-            raise ModelError(f"{name} fit: {error}") from None
-        say(f"{name} fit: {json.dumps({k: v for k, v in fits[name].items() if k != 'drift_track'})} "
-            f"({(cpu_seconds() - started) / 60:.1f} CPU minutes)")
+        fit_block(name, fits, folder, header, netlist, vdd, say)
     return fits
 
 

@@ -5,15 +5,12 @@ import json
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from krinor import wave
+from krinor import runner, wave
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BAND_LOW_HZ = 10e3
@@ -224,27 +221,24 @@ def combine(freq, spectra):
 
 # ngspice
 
-def run_ngspice(folder, name, text, deadline):
-    """Write name.cir in folder and run it on one thread; its CPU seconds, or NoiseError on any error line."""
+def run_ngspice(folder, name, text, budget_s):
+    """Write name.cir in folder and run it on one thread; its CPU seconds, or NoiseError on any error line or when
+    it uses more than budget_s of CPU time."""
     deck = folder / f"{name}.cir"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    left = deadline - time.monotonic()
-    if left <= 0:
-        raise NoiseError(f"no time left for {name}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=left)
-        except subprocess.TimeoutExpired:
-            raise NoiseError(f"{deck} ran out of time; see {log}") from None
-        except FileNotFoundError:
-            raise NoiseError("ngspice is not installed") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if budget_s <= 0:
+        raise NoiseError(f"no CPU time left for {name}")
+    try:
+        code, cpu = runner.run(["ngspice", "-b", deck.name], folder, log, budget_s)
+    except runner.OverBudget as error:
+        raise NoiseError(f"{deck} {error}; see {log}") from None
+    except FileNotFoundError:
+        raise NoiseError("ngspice is not installed") from None
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise NoiseError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(errors[:3]) or 'no message'}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if code != 0 or errors:
+        raise NoiseError(f"ngspice failed on {deck} (exit {code}): {'; '.join(errors[:3]) or 'no message'}")
+    return cpu
 
 
 def read_table(path):
@@ -594,11 +588,11 @@ def bias_frequency_psd(folder, freq, sensitivity_n, sensitivity_p):
 
 # The budget
 
-def choose_band(lead, folder, vdd, vreg, vbn, vbp, target_hz, deadline):
+def choose_band(lead, folder, vdd, vreg, vbn, vbp, target_hz, budget_s):
     """Band at mid fine nearest the target, from rings at five bands; the CPU seconds it took."""
     bands = [0, 16, 32, 48, 63]
     cpu = run_ngspice(folder, "noise_bands", rings_deck(lead, vdd, vreg, [(band, 64, vbn, vbp, vreg) for band in bands],
-                                                          24e-9, "krinor noise: ring frequency across the bands"), deadline)
+                                                          24e-9, "krinor noise: ring frequency across the bands"), budget_s)
     frequencies = ring_frequencies(read_table(folder / "rings.txt"), vreg, len(bands), 4e-9)
     periods = 1 / np.array(frequencies)
     if not np.all(np.diff(periods) > 0):
@@ -615,8 +609,8 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     impulse sensitivity from charge kicks. loop gives the output frequency (f_out_hz) and may name a band and fine
     code for the ring (band, fine); otherwise the ring's band is searched here. The terms hold for both divider
     modes, because kr_counters retimes div on ck."""
-    started = time.monotonic()
-    deadline = started + minutes * 60
+    cpu = {}
+    left = lambda: minutes * 60 - sum(cpu.values())
     folder, header, netlist = Path(folder), Path(header), Path(netlist)
     if not (isinstance(loop.get("f_out_hz"), (int, float)) and loop["f_out_hz"] > 0):
         raise NoiseError("the loop gives no output frequency")
@@ -627,10 +621,9 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     netlist_text = netlist.read_text(errors="replace")
     (folder / "kr_dco_noise.spice").write_text(probe_ring(netlist_text))
     lead = includes(header, netlist, netlist_text) + ['.include "kr_dco_noise.spice"']
-    cpu = {}
 
     # bias and regulator point, bias noise
-    cpu["bias"] = run_ngspice(folder, "noise_bias", bias_deck(lead, vdd), deadline)
+    cpu["bias"] = run_ngspice(folder, "noise_bias", bias_deck(lead, vdd), left())
     vbn, vbp, vreg = printed(folder / "bias_op.txt", ["v(vbn)", "v(vbp)", "v(vreg)"])
 
     # band, frequency and bias sensitivity
@@ -642,13 +635,13 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     if "band" in loop:
         band, fine = int(loop["band"]), int(loop.get("fine", 64))
     else:
-        band, cpu["bands"] = choose_band(lead, folder, vdd, vreg, vbn, vbp, target, deadline)
+        band, cpu["bands"] = choose_band(lead, folder, vdd, vreg, vbn, vbp, target, left())
         fine = 64
     cases = [(band, fine, vbn, vbp, None), (band, fine, vbn + BIAS_STEP, vbp, None), (band, fine, vbn - BIAS_STEP, vbp, None),
              (band, fine, vbn, vbp + BIAS_STEP, None), (band, fine, vbn, vbp - BIAS_STEP, None),
              (band, fine, vbn, vbp + BIAS_STEP, vreg + BIAS_STEP), (band, fine, vbn, vbp - BIAS_STEP, vreg - BIAS_STEP)]
     cpu["sensitivity"] = run_ngspice(folder, "noise_sensitivity", rings_deck(lead, vdd, vreg, cases, SENSITIVITY_STOP,
-                                     "krinor noise: ring frequency against vbn, vbp and its own supply"), deadline)
+                                     "krinor noise: ring frequency against vbn, vbp and its own supply"), left())
     table = read_table(folder / "rings.txt")
     frequencies = ring_frequencies(table, vreg, len(cases), SENSITIVITY_FROM, SENSITIVITY_SETTLED)
     f_ring = frequencies[0]
@@ -658,14 +651,14 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     ring_current = ring_supply_current(table, [5, 6], SENSITIVITY_FROM)
 
     # the regulator's own noise, with a resistor drawing the ring's current
-    cpu["ldo"] = run_ngspice(folder, "noise_ldo", ldo_deck(lead, vdd, vbn, vreg / ring_current), deadline)
+    cpu["ldo"] = run_ngspice(folder, "noise_ldo", ldo_deck(lead, vdd, vbn, vreg / ring_current), left())
 
     # impulse sensitivity
     period = 1 / f_ring
     start = SETTLE_CYCLES * period
     kicks = kick_times(start, period)
     stop = start + (len(kicks) * KICK_SPACING + 2) * period
-    cpu["kicks"] = run_ngspice(folder, "noise_kicks", kick_deck(lead, vdd, vreg, band, fine, vbn, vbp, kicks, stop), deadline)
+    cpu["kicks"] = run_ngspice(folder, "noise_kicks", kick_deck(lead, vdd, vreg, band, fine, vbn, vbp, kicks, stop), left())
     reference = read_table(folder / "kick_reference.txt")
     sensitivity = kick_sensitivity(reference, read_table(folder / "kick_charged.txt"), kicks, vreg, period)
     levels = levels_at(reference, [at for _, at in kicks])
@@ -673,7 +666,7 @@ def measure(folder, header, netlist, vdd, loop, minutes):
 
     # device noise at the cycle's bias points
     cpu["ring_noise"] = run_ngspice(folder, "noise_ring", ring_noise_deck(lead, vdd, vreg, band, fine, vbn, vbp, points),
-                                    deadline)
+                                    left())
     nodes = []
     for node in range(3):
         rows = [index for index, (kicked, _) in enumerate(kicks) if kicked == node]
@@ -691,7 +684,7 @@ def measure(folder, header, netlist, vdd, loop, minutes):
     ring_white, ring_flicker = ring_coefficients(nodes)
 
     # divider path and TDC line edges
-    cpu["edges"] = run_ngspice(folder, "noise_edges", edge_deck(lead, vdd), deadline)
+    cpu["edges"] = run_ngspice(folder, "noise_edges", edge_deck(lead, vdd), left())
     edge_white, edge_flicker, edge_details = edge_terms(folder, vdd)
 
     grid = bias_grid()

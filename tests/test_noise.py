@@ -252,7 +252,7 @@ def test_missing_output_fails(tmp_path):
 def test_a_failing_deck_fails(tmp_path):
     deck = "broken deck\nX1 a b no_such_cell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(noise.NoiseError):
-        noise.run_ngspice(tmp_path, "broken", deck, deadline=noise.time.monotonic() + 60)
+        noise.run_ngspice(tmp_path, "broken", deck, 60)
 
 
 def test_probe_ring_needs_the_stage_nodes():

@@ -408,3 +408,16 @@ From the run folders' first and last file times, in minutes from the start of th
 | TDC fault, `model` at typical and slow, then fast | 96.1 | 125.7 |
 
 From 8d7bc23 `.ci/run` gives the sign-off nine jobs on eight cores, so the TDC fault runs its three corners at once.
+
+## CI of 26e0d64 (2026-12-26, past the limit)
+
+The project's CI of 26e0d64, the tree of e2c7e1b with nine jobs for the main sign-off, did not end within its 120
+minutes. Its log gives the build, 754 tests passed in 85.65 s, and the spec stage of `signoff/krinor.toml`: 21 of 33
+items met in 6457 s. The `loop` bench at typical and at one more corner had not ended after signoff's 75 minutes, and
+the `model` bench at typical and at one more corner exited 1 with `supply_step_held_mv` not measured, which voided
+every `model` row there. The faults, the drawn counter's sign-off and the `ldo` bench had not printed when it was
+stopped. The cause and the fix are in `doc/notes/ci-wall-time-limits.md`.
+
+A clean-clone `.ci/run` of 26e0d64 here, started at 06:20 in the same environment as that of e2c7e1b, was stopped
+with its session at 07:15, 55 minutes in, while the `model` runs at typical and slow were in their noise decks and
+the loop runs were still going. None of its figures is used.

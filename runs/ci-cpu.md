@@ -421,3 +421,21 @@ stopped. The cause and the fix are in `doc/notes/ci-wall-time-limits.md`.
 A clean-clone `.ci/run` of 26e0d64 here, started at 06:20 in the same environment as that of e2c7e1b, was stopped
 with its session at 07:15, 55 minutes in, while the `model` runs at typical and slow were in their noise decks and
 the loop runs were still going. None of its figures is used.
+
+## Shared block fits at typical (2026-12-26)
+
+The three command benches of one corner were started together on the tree of 79ed4a5 before its fit jobs were
+raised to four (the model's fits then ran one deck at a time), each `signoff sim signoff/krinor.toml BENCH --corner
+typical --samples 0 -j 1 --out build/work/cache-BENCH`, with the fits shared in `build/fits`. Other simulations kept
+eight to ten runs on the machine's eight cores, so every CPU figure is about 1.5 to 1.7 times that of the same work
+in the CI of 3431983 (the model's DCO fit 8.5 against 5.0 CPU minutes, its noise decks 8.1 against 4.8). CPU is
+GNU `time`, user and system, of the whole command.
+
+| Bench | CPU (min) | Wall (min) | Fits | Figures, against the CI of 3431983 |
+|---|---|---|---|---|
+| model | 26.9 | 26.2 | DCO, divider and TDC fits run here | lock 16.86 us, bandwidth 2.186 MHz, peaking 0.899 dB, jitter 8.795 ps, flag drop 2.167 periods, holdover 0.007932 %, `supply_step_held_mv` 20: the same |
+| settle | 46.5 | 45.3 | DCO (without bias), divider and TDC (13 delays) fits run here | 16 NOR cycles, 0 drops, hold error 13.208 ps: the same to the last digit |
+| loop | 56.0 | 63.1 | every fit shared, 0 CPU of its own (the DCO and divider fits from `model`, the 13-delay TDC fit from `settle`) | count 0, sign 0, NOR periods 4, pulse 49.39 %, power 3.9075 mW, `model_error_pct` 17.6592 %: the same |
+
+The loop run waited about 14 minutes for the model's one-deck-at-a-time DCO and divider fits before its init run
+started, which the four-deck fits of 79ed4a5 shorten to about 3.

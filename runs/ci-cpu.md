@@ -438,4 +438,5 @@ GNU `time`, user and system, of the whole command.
 | loop | 56.0 | 63.1 | every fit shared, 0 CPU of its own (the DCO and divider fits from `model`, the 13-delay TDC fit from `settle`) | count 0, sign 0, NOR periods 4, pulse 49.39 %, power 3.9075 mW, `model_error_pct` 17.6592 %: the same |
 
 The loop run waited about 14 minutes for the model's one-deck-at-a-time DCO and divider fits before its init run
-started, which the four-deck fits of 79ed4a5 shorten to about 3.
+started. The DCO fit is twelve short decks, so four at once, as in 79ed4a5, should cut that wait to about a third;
+that was not run alone.

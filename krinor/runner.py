@@ -33,8 +33,8 @@ def stat_fields(text):
     return parent, ticks * TICK_S
 
 
-def tree_cpu_s(pid):
-    """CPU seconds of pid and every live process below it, with the children that each has reaped."""
+def tree(pid):
+    """(CPU seconds, pids) of pid and every live process below it, the CPU with the children each has reaped."""
     parents, cpu = {}, {}
     for entry in Path("/proc").iterdir():
         if not entry.name.isdigit():
@@ -44,32 +44,37 @@ def tree_cpu_s(pid):
         except (OSError, ValueError):
             # the process ended between the listing and the read
             continue
-    below, total, frontier = {pid}, 0.0, [pid]
+    below, total, frontier = [pid], 0.0, [pid]
     while frontier:
         current = frontier.pop()
         total += cpu.get(current, 0.0)
         children = [child for child, parent in parents.items() if parent == current and child not in below]
-        below.update(children)
+        below += children
         frontier += children
-    return total
+    return total, below
 
 
 def run(argv, cwd, log, budget_s, env=None):
     """Run argv in cwd with its output in log; (exit code, CPU seconds). OverBudget when the process tree's CPU
-    time passes budget_s, after the tree is killed."""
+    time passes budget_s, after the tree is killed. The child stays in the caller's process group, so whatever
+    stops the caller's group (signoff's bench time-out) stops it too."""
     if not budget_s > 0:
         raise ValueError(f"CPU budget {budget_s!r} s")
     with open(log, "w") as handle:
-        process = subprocess.Popen(argv, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=env,
-                                   start_new_session=True)
+        process = subprocess.Popen(argv, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=env)
         used = 0.0
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
-            used = max(used, tree_cpu_s(process.pid))
+            total, pids = tree(process.pid)
+            used = max(used, total)
             if used > budget_s:
-                os.killpg(process.pid, signal.SIGKILL)
+                for member in reversed(pids):
+                    try:
+                        os.kill(member, signal.SIGKILL)
+                    except ProcessLookupError:
+                        pass
                 os.wait4(process.pid, 0)
                 raise OverBudget(used, budget_s)
             time.sleep(POLL_S)

@@ -1,5 +1,6 @@
 import os
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -20,11 +21,20 @@ def test_waiting_uses_no_budget(tmp_path):
     assert cpu < 0.5
 
 
-def test_children_count_against_the_budget(tmp_path):
+def test_children_count_against_the_budget_and_are_stopped(tmp_path):
+    marker = f"spin_{tmp_path.name}"
     nested = [sys.executable, "-c",
-              "import subprocess, sys; subprocess.run([sys.executable, '-c', 'while True: pass'])"]
+              f"import subprocess, sys; subprocess.run([sys.executable, '-c', 'while True: pass', '{marker}'])"]
     with pytest.raises(runner.OverBudget):
         runner.run(nested, tmp_path, tmp_path / "nested.log", 0.5)
+    left = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if entry.name.isdigit() and marker in (entry / "cmdline").read_text():
+                left.append(entry.name)
+        except OSError:
+            continue
+    assert not left
 
 
 def test_exit_code_and_output_are_kept(tmp_path):

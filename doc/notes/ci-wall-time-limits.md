@@ -17,3 +17,4 @@ The same load stretched the longest bench. The `loop` run takes 38 to 49 CPU min
 - The `loop` bench runs its DCO fit four decks at once and its divider and TDC fits beside its init run, which needs only the band table.
 - `.ci/run` starts the drawn counter's sign-off and the regulator's bench when the main sign-off reaches its planted faults, which leave most cores idle, so the spec items run nine jobs on eight cores.
 - The `model` bench's limit in `signoff/krinor.toml` is 45 minutes, against 30, because a corner whose fits it runs itself takes about 15 CPU minutes.
+- The `glitch` bench finds its band in three runs in place of six and ends its main run at 360 ns, and the `fallback` bench bisects between 750 MHz and its ceiling in place of walking up (`outmux-glitch-bench-time.md`, `fallback-bench-time.md`). A shorter `dco` sweep moved the band table by up to 0.2 % and was not kept (`dco-bench-time.md`).

@@ -10,7 +10,10 @@ from pathlib import Path
 # nine jobs on eight cores beside other runs) a wall-time limit fails runs that would have ended well inside it.
 # Every deck still ends on its own stop time or cycle count, and signoff's bench minutes bound a command that hangs
 # without using CPU.
-POLL_S = 0.2
+# The first look comes soon, for the many short model runs; the pause then grows, because each look reads every
+# process's stat file, which cost a waiting bench 8 % of a core at a look every 0.2 s.
+POLL_FIRST_S = 0.05
+POLL_LONGEST_S = 2.0
 TICK_S = 1.0 / os.sysconf("SC_CLK_TCK")
 
 
@@ -62,7 +65,7 @@ def run(argv, cwd, log, budget_s, env=None):
         raise ValueError(f"CPU budget {budget_s!r} s")
     with open(log, "w") as handle:
         process = subprocess.Popen(argv, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=env)
-        used = 0.0
+        used, pause = 0.0, POLL_FIRST_S
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
@@ -77,6 +80,7 @@ def run(argv, cwd, log, budget_s, env=None):
                         pass
                 os.wait4(process.pid, 0)
                 raise OverBudget(used, budget_s)
-            time.sleep(POLL_S)
+            time.sleep(pause)
+            pause = min(2 * pause, POLL_LONGEST_S)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, max(used, usage.ru_utime + usage.ru_stime)

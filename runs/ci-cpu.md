@@ -440,3 +440,24 @@ GNU `time`, user and system, of the whole command.
 The loop run waited about 14 minutes for the model's one-deck-at-a-time DCO and divider fits before its init run
 started. The DCO fit is twelve short decks, so four at once, as in 79ed4a5, should cut that wait to about a third;
 that was not run alone.
+
+## Clean-clone CI of 8f2cafe (2026-12-26, stopped)
+
+`.ci/run` was started at 10:40 on a clean clone of 8f2cafe (CPU-time limits, shared fits, the drawn counter's
+sign-off and the `ldo` bench held back to the faults, nine jobs) in the environment of the run of e2c7e1b, and was
+stopped at 11:33 in its spec stage, so it has no verdict. Build and tests passed. From its run folders' first and
+last file times:
+
+| Runs | Start | End |
+|---|---|---|
+| `dco`, nine runs at once | 10:42 | 10:58 to 10:59 |
+| `nor`, twelve runs | 10:58 to 11:04 | 11:04 to 11:11 |
+| `fallback`, `divider`, `glitch` | 11:04 to 11:10 | 11:10 to 11:31 and later |
+| `settle`, three corners | 11:11 | still running |
+| `loop`, three corners | 11:21 to 11:24 | still running |
+| `model` | 11:30 | still running |
+
+signoff starts the runs in the order of the rows in `signoff/krinor.limits.toml`, so the loop runs, the longest,
+began 40 minutes in, behind every block deck and the settling runs, and would have ended CI about 45 minutes later.
+Each bench process that waited on a simulation used about 8 % of a core reading `/proc` five times a second. The
+next commit runs two jobs a core with signoff's patience at 2, and looks at `/proc` at most every 2 s.

@@ -461,3 +461,11 @@ signoff starts the runs in the order of the rows in `signoff/krinor.limits.toml`
 began 40 minutes in, behind every block deck and the settling runs, and would have ended CI about 45 minutes later.
 Each bench process that waited on a simulation used about 8 % of a core reading `/proc` five times a second. The
 next commit runs two jobs a core with signoff's patience at 2, and looks at `/proc` at most every 2 s.
+
+## Clean-clone CI of a0dac0f (2026-12-26, stopped)
+
+`.ci/run` of a0dac0f (two jobs a core, patience 2) was started at 11:33 and stopped at 12:00, 27 minutes in, with no
+verdict. The nine `dco` runs started together at 11:35 and were still running at 12:00, each at half a core, and the
+twelve `nor` runs, the `fallback`, `divider` and `glitch` runs held the other seven jobs. No settling, loop or model
+run had started, so the loop runs would again have begun about 32 minutes in. The next commit runs three jobs a core
+with patience 3.

@@ -469,3 +469,30 @@ verdict. The nine `dco` runs started together at 11:35 and were still running at
 twelve `nor` runs, the `fallback`, `divider` and `glitch` runs held the other seven jobs. No settling, loop or model
 run had started, so the loop runs would again have begun about 32 minutes in. The next commit runs three jobs a core
 with patience 3.
+
+## Clean-clone CI of de6f998 (2026-12-26)
+
+`.ci/run` of de6f998 (three jobs a core, patience 3, CPU-time limits, shared fits, the drawn counter's sign-off and
+the `ldo` bench at the faults) was started at 12:00 on a clean clone in the environment of the run of e2c7e1b.
+Build and 765 tests passed in about 3 minutes. `signoff/krinor.toml` met 33 of 33 spec items in 5670 s. From the run
+folders' first and last file times:
+
+| Runs | Start | End |
+|---|---|---|
+| `dco` (nine), `nor` (twelve), `fallback` (three), at once | 12:03 | 12:17 to 12:45 |
+| `divider`, `glitch`, `settle` | 12:17 to 12:19 | 12:49 to 13:17 |
+| `loop`, three corners | 12:20 to 12:21 | 13:24 / 13:33 / 13:37 (slow / typical / fast) |
+| `model`, three corners | 12:22 to 12:24 | 13:02 to 13:03 |
+| `logic`, `reset`, `flow` | 12:44 | 12:44 to 13:17 |
+| faults, the drawn counter's sign-off and the `ldo` bench | 13:38 | see below |
+
+By the commands' own counts the loop runs took 56.9 / 43.2 / 60.6 CPU minutes at typical / slow / fast (each ran
+the DCO, divider and TDC fits that the model runs then took from it), the model runs 10.1 / 14.3 / 10.0 and the
+settling runs 32.9 / 32.2 / 27.8 (deck and fits). With 24 runs on eight cores every run's CPU time grew: a loop
+init run, 4.5 minutes of wall time in the CI of 3431983, took 20. The loop runs started 20 minutes in, against 40
+with one job a core, but ran at a third of a core while the block decks lasted, and the spec stage ended 95 minutes
+in, with only the three loop runs left for its last 20 minutes.
+
+Every figure that the run shares with the CI of 3431983 reads the same to the printed digit, among them lock
+16.86 / 18.73 / 18.99 us, `jitter_ps` 8.795 / 12.11 / 6.554 ps, `supply_step_held_mv` 20, `loop_model_agreement`
+17.66 / 17.03 / 7.09 %, hold error 13.21 / 16.78 / 9.57 ps and `dco_low` 413.4 / 268.7 MHz.

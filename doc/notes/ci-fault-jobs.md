@@ -10,4 +10,4 @@ signoff runs each fault as a run of its own with a third of the jobs, which on e
 
 ## Fix
 
-`.ci/run` gives the main sign-off at least nine jobs, so each fault gets three and the TDC fault's three corners run at once. A start of `signoff run --only faults` with `-j 9` and with `-j 12`, stopped after 25 s, wrote `-j 3` and `-j 4` into the faults' command lines. No bench, row or fault changed. The CI of 26e0d64 that followed passed its limit for other reasons (`ci-wall-time-limits.md`), after which the drawn counter's sign-off and the `ldo` bench run beside the faults and no longer beside the spec items.
+`.ci/run` gives the main sign-off at least nine jobs, so each fault gets three and the TDC fault's three corners run at once. A start of `signoff run --only faults` with `-j 9` and with `-j 12`, stopped after 25 s, wrote `-j 3` and `-j 4` into the faults' command lines. No bench, row or fault changed. The CI of 26e0d64 that followed passed its limit for other reasons (`ci-wall-time-limits.md`), after which the drawn counter's sign-off and the `ldo` bench run beside the faults and no longer beside the spec items, and the main sign-off runs three jobs a core, so each fault gets eight.

@@ -15,6 +15,7 @@ The same load stretched the longest bench. The `loop` run takes 38 to 49 CPU min
 - Every simulation that the benches start is bounded by the CPU time of its process tree (`krinor/runner.py`), never by the clock, at about three times what it takes. A deck still ends on its own stop time or cycle count, and signoff's bench minutes still stop a command that hangs.
 - The `model`, `loop` and `settle` benches of a corner share their block fits (`krinor.fit.shared`, in `build/fits`). The first bench to ask runs a fit while the others wait for it, so each fit runs once a corner in place of two or three times.
 - The `loop` bench runs its DCO fit four decks at once and its divider and TDC fits beside its init run, which needs only the band table.
-- `.ci/run` starts the drawn counter's sign-off and the regulator's bench when the main sign-off reaches its planted faults, which leave most cores idle, so the spec items run nine jobs on eight cores.
+- `.ci/run` starts the drawn counter's sign-off and the regulator's bench when the main sign-off reaches its planted faults, which leave most cores idle.
+- signoff starts the runs in the order of the rows in `signoff/krinor.limits.toml`, so the settling, loop and model runs, the longest, come after every block deck. With one job a core the loop runs started 40 minutes in, and with two they still waited behind the nine `dco` runs, which hold half a core each for about 30 minutes (`runs/ci-cpu.md`). `.ci/run` now gives the main sign-off three jobs a core, so the loop runs start about ten minutes in and share the cores with the block decks, and `patience = 3` in `signoff/krinor.toml` triples every bench's wall-time limit to match.
 - The `model` bench's limit in `signoff/krinor.toml` is 45 minutes, against 30, because a corner whose fits it runs itself takes about 15 CPU minutes.
 - The `glitch` bench finds its band in three runs in place of six and ends its main run at 360 ns, and the `fallback` bench bisects between 750 MHz and its ceiling in place of walking up (`outmux-glitch-bench-time.md`, `fallback-bench-time.md`). A shorter `dco` sweep moved the band table by up to 0.2 % and was not kept (`dco-bench-time.md`).

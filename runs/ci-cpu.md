@@ -484,7 +484,7 @@ folders' first and last file times:
 | `loop`, three corners | 12:20 to 12:21 | 13:24 / 13:33 / 13:37 (slow / typical / fast) |
 | `model`, three corners | 12:22 to 12:24 | 13:02 to 13:03 |
 | `logic`, `reset`, `flow` | 12:44 | 12:44 to 13:17 |
-| faults, the drawn counter's sign-off and the `ldo` bench | 13:38 | see below |
+| faults, the drawn counter's sign-off and the `ldo` bench | 13:38 | 13:58 |
 
 By the commands' own counts the loop runs took 56.9 / 43.2 / 60.6 CPU minutes at typical / slow / fast (each ran
 the DCO, divider and TDC fits that the model runs then took from it), the model runs 10.1 / 14.3 / 10.0 and the
@@ -496,3 +496,11 @@ in, with only the three loop runs left for its last 20 minutes.
 Every figure that the run shares with the CI of 3431983 reads the same to the printed digit, among them lock
 16.86 / 18.73 / 18.99 us, `jitter_ps` 8.795 / 12.11 / 6.554 ps, `supply_step_held_mv` 20, `loop_model_agreement`
 17.66 / 17.03 / 7.09 %, hold error 13.21 / 16.78 / 9.57 ps and `dco_low` 413.4 / 268.7 MHz.
+
+The three faults were caught in 1196 s (`kr_tdc_stage_length` by `lock_time`, whose faulted model runs locked at two
+corners and so ran the whole bench), `signoff/krinor.toml` and `signoff/kr_presc_nor.toml` both gave SIGNOFF PASS,
+`signoff/pending` holds no row, and `make datasheet` wrote `doc/datasheet.md` and the plots, which are committed
+from this run (the static counter's top now reads 2083 MHz, from the `fallback` bench's bisection). The run ended
+with exit 0 after 117.3 minutes of wall time and 729 CPU minutes (GNU `time`), inside CI's limit of 120 by under
+three minutes. The loop chain (DCO fit, init, probe and run, one after another) and the faults' model runs after it
+set that time, so they come first in the next shortening.
